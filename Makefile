@@ -1,0 +1,40 @@
+# Delquar receiver slice
+CORNER ?= tt
+PYTHON ?= python3
+CONFIG := signoff/delquar.toml
+RUNS := build/signoff/delquar.sim
+
+.PHONY: lane iir slicer bias channel eye unit signoff test help
+
+help:
+	@echo "make lane [CORNER=tt|ss|ff]   the whole lane on transistors"
+	@echo "make test                     unit tests, then signoff run and the pending list"
+	@echo "make iir | slicer | bias      one block bench at CORNER"
+	@echo "make channel                  regenerate and check the channel model"
+	@echo "make eye                      lane eye plot at tt into doc/img"
+
+lane:
+	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+iir slicer bias:
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+channel:
+	$(PYTHON) channel/fit.py
+	$(PYTHON) channel/check.py --out build/channel --plot doc/img/channel_loss.png
+
+eye:
+	signoff sim $(CONFIG) lane --corner tt
+	cp $(RUNS).lane/spec/lane/tt/eye.png doc/img/lane_eye_tt.png
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+test: unit
+	$(PYTHON) channel/fit.py --check
+	signoff run $(CONFIG)
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending

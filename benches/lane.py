@@ -1,0 +1,420 @@
+#!/usr/bin/env python3
+"""Lane bench on transistors."""
+
+import argparse
+import os
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure.align import align  # noqa: E402
+from measure.decisions import decisions  # noqa: E402
+from measure.eye import middle_eye, outer_levels  # noqa: E402
+from measure import pam4, pwl, waveform  # noqa: E402
+
+UI = 62.5e-12
+CLOCK_PERIOD = 2 * UI
+TX_AMPLITUDE = 0.4          # +3 level into a matched load, 800 mVppd differential
+TX_EDGE = 20e-12
+CLOCK_EDGE = 25e-12
+CLOCK_AMPLITUDE = 0.25      # per line, open circuit
+TX_START = 0.2e-9
+WARMUP_SYMBOLS = 20
+COMPARED_SYMBOLS = 130
+SENT_SYMBOLS = 190
+MAX_LAG = 60                # decisions between a symbol leaving and being decided
+READ_BEFORE = 5e-12         # read a slicer this long before it updates
+TX_SOURCE_GAIN = 2          # open circuit against a matched load
+DECISION_MARGIN = 0.02      # V of slicer output below which a decision is undecided
+NEIGHBOUR_MEAN = 15e-3
+NEIGHBOUR_STEP = 30e-3
+NEIGHBOUR_PERIOD = 0.5e-9
+NEIGHBOUR_EDGE = 50e-12
+SLICERS = 7
+PHASE0_DATA = (0, 1, 2)
+PHASE1_DATA = (3, 4, 5)
+
+SPICEINIT = """set num_threads=1
+set ngbehavior=hsa
+osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
+osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
+"""
+
+
+def say(text):
+    print(f"lane: {text}", flush=True)
+
+
+def read_codes(path):
+    """Codes file of `name = integer` lines."""
+    codes = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        name, equals, value = line.partition("=")
+        if not equals:
+            raise ValueError(f"{path}:{number}: expected name = value")
+        codes[name.strip()] = float(value)
+    needed = ["ff", "fb", "trim", "clock_delay_ps"] + [f"threshold{k}" for k in range(SLICERS)]
+    missing = [name for name in needed if name not in codes]
+    if missing:
+        raise ValueError(f"{path}: missing {', '.join(missing)}")
+    return codes
+
+
+def code_bits(value, width):
+    """Bits of an unsigned code, most significant first."""
+    value = int(value)
+    if not 0 <= value < 2 ** width:
+        raise ValueError(f"code {value} does not fit {width} bits")
+    return [(value >> bit) & 1 for bit in range(width - 1, -1, -1)]
+
+
+def threshold_bits(value):
+    """Sign and 7-bit magnitude of a threshold code."""
+    value = int(value)
+    if abs(value) > 127:
+        raise ValueError(f"threshold code {value} is outside +-127")
+    return [1 if value > 0 else 0] + code_bits(abs(value), 7)
+
+
+def rail(bit):
+    return "vddl" if bit else "0"
+
+
+def write_spiceinit(folder):
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    (folder / ".spiceinit").write_text(SPICEINIT.format(pdk=pdk))
+
+
+def run_ngspice(folder, deck_name):
+    """Run one deck in batch and fail on any error."""
+    log = folder / (deck_name + ".log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or "Error" in text or "error:" in text.lower():
+        tail = "\n".join(text.splitlines()[-20:])
+        raise RuntimeError(f"ngspice failed on {deck_name}, see {log}\n{tail}")
+    return text
+
+
+def front_end_line(codes, tx_nets, clock_nets):
+    """Instance of rx_afe with its codes tied to the rails."""
+    ports = list(tx_nets) + list(clock_nets)
+    ports += [f"q{k}{side}" for k in range(SLICERS) for side in "pn"] + ["ckdp", "ckdn"]
+    ports += ["vddl", rail(codes.get("cal", 0))]
+    ports += [rail(b) for b in code_bits(codes["ff"], 5)]
+    ports += [rail(b) for b in code_bits(codes["fb"], 5)]
+    ports += [rail(b) for b in code_bits(codes["trim"], 4)]
+    for k in range(SLICERS):
+        ports += [rail(b) for b in threshold_bits(codes[f"threshold{k}"])]
+    ports += ["vcc", "vddl", "0"]
+    words = ["xafe"] + ports + ["rx_afe"]
+    lines, line = [], words[0]
+    for word in words[1:]:
+        if len(line) + len(word) > 100:
+            lines.append(line)
+            line = "+"
+        line += " " + word
+    lines.append(line)
+    return "\n".join(lines)
+
+
+def deck_text(header, netlist, codes, tx_files, clock_cm, tx_cm, tstop, operating_point):
+    """The whole lane as one ngspice deck."""
+    delay = codes["clock_delay_ps"] * 1e-12
+    high, low = clock_cm + CLOCK_AMPLITUDE, clock_cm - CLOCK_AMPLITUDE
+    width = CLOCK_PERIOD / 2 - CLOCK_EDGE
+    # Put the rising zero crossing of ckinp - ckinn at the clock delay.
+    start = delay - CLOCK_EDGE / 2
+    clock_p = f"pulse({low} {high} {start} {CLOCK_EDGE} {CLOCK_EDGE} {width} {CLOCK_PERIOD})"
+    clock_n = f"pulse({high} {low} {start} {CLOCK_EDGE} {CLOCK_EDGE} {width} {CLOCK_PERIOD})"
+    neighbour = neighbour_pwl(tstop)
+    if operating_point:
+        tx_sources = f"vtxp txp_source 0 dc {tx_cm}\nvtxn txn_source 0 dc {tx_cm}"
+        clock_p = clock_n = f"dc {clock_cm}"
+        analysis = ""
+        source = "1e9"
+        control = "op\nprint v(padp) v(ckinp) v(vcc)\n"
+    else:
+        source = "50"
+        tx_sources = f".include {tx_files[0]}\n.include {tx_files[1]}"
+        analysis = f".tran 1p {tstop:.4e} 0 1p"
+        probes = " ".join(["v(xafe.s0p)", "v(xafe.s0n)", "v(xafe.s1p)", "v(xafe.s1n)"] +
+                          [f"v(q{k}p) v(q{k}n)" for k in range(SLICERS)] +
+                          ["v(ckinp)", "v(ckinn)", "v(xafe.ck0p)", "v(xafe.ck0n)", "v(xafe.ck2p)",
+                           "v(xafe.ck2n)", "v(vcc)", "i(vboard)", "i(vlow)"])
+        control = (f"save {probes}\nrun\n"
+                   "let s0 = v(xafe.s0p) - v(xafe.s0n)\n"
+                   "let s1 = v(xafe.s1p) - v(xafe.s1n)\n"
+                   + "".join(f"let q{k} = v(q{k}p) - v(q{k}n)\n" for k in range(SLICERS)) +
+                   "let clock = v(ckinp) - v(ckinn)\n"
+                   "let slicer_clock0 = v(xafe.ck0p) - v(xafe.ck0n)\n"
+                   "let slicer_clock1 = v(xafe.ck2p) - v(xafe.ck2n)\n"
+                   "let supply = -i(vboard)\n"
+                   "let low_supply = -i(vlow)\n"
+                   "wrdata lane.txt s0 s1 " + " ".join(f"q{k}" for k in range(SLICERS)) +
+                   " clock slicer_clock0 slicer_clock1 v(vcc) supply low_supply\n")
+    return f"""* Delquar lane
+.include {header}
+.include {netlist}
+.include {ROOT}/afe/rx_afe.spice
+.include {ROOT}/channel/channel.spice
+.include {ROOT}/channel/pads.spice
+.include {ROOT}/lane/package.spice
+.include {ROOT}/benches/lane/loads.spice
+
+* supplies
+vboard board 0 {{vdd}}
+xpackage board vcc 0 package
+ineighbour vcc 0 {neighbour}
+vlow low 0 {{vddl}}
+rlow low vddl 0.5
+
+* bench transmitter, 50 ohm a line (open for the operating point)
+{tx_sources}
+rtxp txp_source txp {source}
+rtxn txn_source txn {source}
+xpads_far txp txn 0 pads
+xchannel txp txn padp padn 0 channel
+xpads_near padp padn 0 pads
+
+* bench clock, 50 ohm a line (open for the operating point)
+vckp ckp_source 0 {clock_p}
+vckn ckn_source 0 {clock_n}
+rckp ckp_source ckinp {source}
+rckn ckn_source ckinn {source}
+
+* receiver
+{front_end_line(codes, ("padp", "padn"), ("ckinp", "ckinn"))}
+
+* next stages
+""" + "".join(f"xnext{k} q{k}p q{k}n vcc 0 next_input wire=15f\n" for k in range(SLICERS)) + f"""xnextd ckdp ckdn vcc 0 next_input wire=20f
+
+{analysis}
+.control
+{control}.endc
+.end
+"""
+
+
+def neighbour_pwl(tstop):
+    """Neighbour's 30 mA steps at 2 GHz, from its 15 mA mean."""
+    points = [(0.0, NEIGHBOUR_MEAN), (0.1e-9, NEIGHBOUR_MEAN)]
+    t = 0.1e-9
+    level = NEIGHBOUR_STEP
+    for _ in range(int(tstop / (NEIGHBOUR_PERIOD / 2)) + 2):
+        points.append((t + NEIGHBOUR_EDGE, level))
+        t += NEIGHBOUR_PERIOD / 2
+        points.append((t, level))
+        level = NEIGHBOUR_STEP - level
+    return "pwl(" + " ".join(f"{time:.4e} {value:.4e}" for time, value in points) + ")"
+
+
+def operating_point(folder, header, netlist, codes):
+    """Levels that the pads and the clock input settle to on their own."""
+    deck = deck_text(header, netlist, codes, None, 0.0, 0.0, 1e-9, operating_point=True)
+    (folder / "lane_op.sp").write_text(deck)
+    text = run_ngspice(folder, "lane_op.sp")
+    values = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            values[name.strip()] = float(value.split()[0])
+    for needed in ("v(padp)", "v(ckinp)", "v(vcc)"):
+        if needed not in values:
+            raise RuntimeError(f"operating point lacks {needed}")
+    return values["v(padp)"], values["v(ckinp)"], values["v(vcc)"]
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--codes", help="codes file (default tests/cases/lane_codes_CORNER.txt)")
+    parser.add_argument("--reread", action="store_true",
+                        help="measure the waveform that an earlier run left in the out folder")
+    parser.add_argument("--plot", help="phase-0 eye plot (default eye.png in the out folder)")
+    args = parser.parse_args()
+    for name in ("header", "netlist", "out"):
+        if not getattr(args, name):
+            parser.error(f"--{name} or its SIGNOFF variable is needed")
+    folder = Path(args.out).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    codes_path = Path(args.codes or ROOT / "tests" / "cases" / f"lane_codes_{args.corner}.txt")
+    codes = read_codes(codes_path)
+    say(f"corner {args.corner}, codes from {codes_path.name}")
+    started = time.time()
+
+    # Find the levels that the bench sources must sit at.
+    tx_cm, clock_cm, vcc_op = operating_point(folder, args.header, args.netlist, codes)
+    say(f"pads at {tx_cm:.3f} V, clock input at {clock_cm:.3f} V, die rail {vcc_op:.3f} V")
+
+    # Write the transmitter's PRBS7 as Gray PAM4.
+    symbols = np.asarray(pam4.gray_symbols(pam4.prbs7(2 * SENT_SYMBOLS)))
+    points = pwl.pam4_pwl(symbols, UI, TX_EDGE, TX_AMPLITUDE, TX_START)
+    # Each source is open-circuit, so it carries twice the swing that reaches a matched load.
+    times, values = points[:, 0], points[:, 1]
+    pwl.write_pwl_source(folder / "txp.spice", "vtxp", "txp_source", "0",
+                         np.column_stack([times, tx_cm + TX_SOURCE_GAIN * values / 2]))
+    pwl.write_pwl_source(folder / "txn.spice", "vtxn", "txn_source", "0",
+                         np.column_stack([times, tx_cm - TX_SOURCE_GAIN * values / 2]))
+    tstop = TX_START + (SENT_SYMBOLS + 2) * UI
+
+    # Run the lane.
+    deck = deck_text(args.header, args.netlist, codes, ("txp.spice", "txn.spice"), clock_cm, tx_cm,
+                     tstop, operating_point=False)
+    (folder / "lane.sp").write_text(deck)
+    say(f"transient of {SENT_SYMBOLS} symbols, {tstop * 1e9:.2f} ns")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if args.reread:
+        say("reading the earlier run's waveform")
+    else:
+        run_ngspice(folder, "lane.sp")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    say(f"ngspice took {cpu:.0f} CPU s")
+
+    names = (["s0", "s1"] + [f"q{k}" for k in range(SLICERS)] +
+             ["clock", "slicer_clock0", "slicer_clock1", "v(vcc)", "supply", "low_supply"])
+    wave = waveform.read_wrdata(folder / "lane.txt", names)
+    t = wave["time"]
+
+    # Pair every rising bench edge with the falling edge after it.
+    rising = clock_crossings(t, wave["clock"], rising=True)
+    rising = rising[rising > TX_START]
+    falling = clock_crossings(t, wave["clock"], rising=False)
+    falling = falling[falling > rising[0]]
+    count = min(len(rising), len(falling)) - 1
+
+    # Read every slicer just before its next update.
+    decided, undecided = {}, 0
+    for k in range(SLICERS):
+        edges = falling if k in PHASE1_DATA else rising
+        bits_k, missed = decisions(t, wave[f"q{k}"], edges[1:count + 1] - READ_BEFORE,
+                                                    DECISION_MARGIN)
+        decided[k] = np.asarray(bits_k)
+        undecided += missed
+    phase0, bubbles0 = pam4.thermometer_symbols(*(decided[k] for k in PHASE0_DATA))
+    phase1, bubbles1 = pam4.thermometer_symbols(*(decided[k] for k in PHASE1_DATA))
+    received = np.empty(2 * count, dtype=int)
+    received[0::2] = phase0
+    received[1::2] = phase1
+
+    # Align decisions to the symbols sent after the warm-up.
+    sent = symbols[WARMUP_SYMBOLS:]
+    lag, compared, errors = align(sent, received, max_lag=MAX_LAG, min_compared=127)
+    say(f"aligned at lag {lag}, {compared} symbols compared, {errors} wrong")
+
+    # Estimate where the slicers sample from the clock at their pins.
+    delay0 = clock_delay(t, wave["slicer_clock0"], rising[:count], rising=True)
+    delay1 = clock_delay(t, wave["slicer_clock1"], falling[:count], rising=False)
+    say(f"clock reaches the slicers {delay0 * 1e12:.1f} ps (phase 0) and {delay1 * 1e12:.1f} ps "
+        f"(phase 1) after the bench edge")
+
+    # Decision i samples near rising[0] + i UI and belongs to sent[i - lag].
+    eye_symbols = sent[:compared]
+    heights, widths, offsets, levels = [], [], [], []
+    for name, delay in (("s0", delay0), ("s1", delay1)):
+        nominal = rising[0] + lag * UI + delay
+        first = middle_eye(t, wave[name], eye_symbols, UI, nominal)
+        # Centre the phase window on the eye once, so its width is not cut by the window.
+        centred = nominal + first.phase
+        eye = middle_eye(t, wave[name], eye_symbols, UI, centred)
+        offset = first.phase + eye.phase
+        heights.append(eye.height)
+        widths.append(eye.width)
+        offsets.append(offset)
+        levels.append(outer_levels(t, wave[name], eye_symbols, UI, centred, eye.phase))
+        say(f"{name}: middle eye {eye.height * 1e3:.1f} mV, {eye.width:.3f} UI, centre "
+            f"{offset * 1e12:+.1f} ps from the clock at the slicer")
+        if name == "s0":
+            plot_eye(args.plot or folder / "eye.png", t, wave[name], eye_symbols, nominal + offset,
+                     args.corner)
+    window = (t >= rising[0] + lag * UI) & (t <= rising[0] + (lag + compared) * UI)
+    supply = float(np.mean(wave["supply"][window])) - NEIGHBOUR_MEAN
+    low_supply = float(np.mean(wave["low_supply"][window]))
+    ripple = float(np.ptp(wave["v(vcc)"][window]))
+
+    print(f"symbols_compared = {compared}")
+    print(f"symbol_errors = {errors}")
+    print(f"eye_height_mv = {min(heights) * 1e3:.2f}")
+    print(f"eye_width_ui = {min(widths):.4f}")
+    print(f"bubbles = {bubbles0 + bubbles1}")
+    print(f"undecided = {undecided}")
+    print(f"sampling_offset0_ps = {offsets[0] * 1e12:.1f}")
+    print(f"sampling_offset1_ps = {offsets[1] * 1e12:.1f}")
+    for name, (upper, lower) in zip(("s0", "s1"), levels):
+        print(f"upper_level_{name}_mv = {upper * 1e3:.1f}")
+        print(f"lower_level_{name}_mv = {lower * 1e3:.1f}")
+    print(f"vcc_ripple_mv = {ripple * 1e3:.1f}")
+    print(f"vcc_current_ma = {supply * 1e3:.2f}")
+    print(f"vddl_current_ma = {low_supply * 1e3:.3f}")
+    print(f"cpu_seconds = {cpu:.0f}")
+    say(f"done in {time.time() - started:.0f} s")
+
+
+def clock_delay(t, slicer_clock, bench_edges, rising):
+    """Mean delay from the bench clock edge to the crossing at the slicer."""
+    crossings = clock_crossings(t, slicer_clock, rising)
+    # Allow a crossing slightly ahead of the bench edge, as an ideal buffer gives.
+    index = np.searchsorted(crossings, bench_edges - UI / 4)
+    index = index[index < len(crossings)]
+    delays = crossings[index] - bench_edges[:len(index)]
+    if len(delays) < 10 or np.ptp(delays) > UI / 2:
+        raise RuntimeError("the clock at the slicers does not follow the bench clock")
+    return float(np.mean(delays))
+
+
+def plot_eye(path, t, volts, symbols, centre, corner):
+    """Eye diagram of the slicer input over two UI."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    offsets = np.linspace(-UI, UI, 161)
+    for k in range(len(symbols)):
+        at = centre + k * UI + offsets
+        if at[0] < t[0] or at[-1] > t[-1]:
+            continue
+        axes.plot(offsets * 1e12, np.interp(at, t, volts) * 1e3, color="tab:blue", alpha=0.25, linewidth=0.8)
+    axes.axvline(0, color="grey", linewidth=0.8)
+    axes.set_xlabel("time from sampling instant (ps)")
+    axes.set_ylabel("slicer input, differential (mV)")
+    axes.set_title(f"Lane eye at the phase-0 slicer input, {corner}, schematic")
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+def clock_crossings(t, clock, rising):
+    """Zero crossings of the bench clock."""
+    sign = np.sign(clock)
+    if rising:
+        index = np.nonzero((sign[:-1] < 0) & (sign[1:] >= 0))[0]
+    else:
+        index = np.nonzero((sign[:-1] > 0) & (sign[1:] <= 0))[0]
+    if len(index) < 10:
+        raise RuntimeError("the bench clock has too few edges")
+    fraction = -clock[index] / (clock[index + 1] - clock[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:
+        print(f"lane: FAILED: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)

@@ -1,0 +1,145 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan, and each finding below was worked as a concrete
+failing case. A second reading of the plan added the cases S1 to S6. The table
+gives the fix and the test or run that covers each one. "Not built yet" means
+the part that carries the test comes later, and the case then stands in the
+pending list of the sign-off configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Updating both taps with the same sign makes the zero-forcing point a
+       saddle (the Jacobian of the residual cursors has determinant
+       -h0 h1). A 9 dB channel trains from (0, 0) to a = 0, b = -0.5 with
+       a closed middle eye.
+     - blocks the lane
+     - The feedback tap is updated with the opposite sign.
+     - Logic bench from all four corner codes on two cursor sets, and the
+       logic fault that flips the sign. Not built yet.
+   * - R2
+     - Trimming slicer offsets without the equaliser's currents leaves its
+       offset (6 to 9 mV sigma) in, and tracking only the +3 level moves the
+       lower threshold by 5/3 of it.
+     - errors on many parts
+     - The trim runs with every equaliser current flowing and a twin input
+       pair at vcm. Both outer levels are tracked and the thresholds are
+       centred on their midpoint.
+     - The twin pair is in the equaliser (cal input). The offset deck and
+       the logic case with a 15 mV data-path offset are not built yet.
+   * - R3
+     - A follower into a degenerated preamp lacks about 120 mV of headroom at
+       2.337 V and 0 C with the slow HBT.
+     - fails in range
+     - Every stack is sized at 2.337 V, wcs, 0 C. The slicer buffer is a
+       degenerated CML stage, not a follower, so the preamp input sits at
+       collector level.
+     - Block benches print the smallest Vce at that point. The headroom row
+       (oppoint deck) is not built yet.
+   * - R4
+     - One register-driven bias enable also stopped the logic's only clock,
+       so the slice could neither start nor wake.
+     - blocks start-up
+     - The bias block has an always-on clock group started by the rail and a
+       data group gated by en.
+     - Bias bench (start-up from the rail ramp, en ramp). The wake row's
+       model run is not built yet.
+   * - R5
+     - In idle, released current sources sit near 2.1 V of Vce with their
+       bases floating, and off trim caps float toward vcc.
+     - breaks a device
+     - Rail-powered shunts hold every gated bias line at gnd unless en is
+       high. Every trim cap's bottom plate has a pull-down.
+     - Bias bench (line with en low and vddl absent). The lv_stress row
+       (powerseq deck) is not built yet.
+   * - R6
+     - Each 1:8 tree with its own divider wakes in an independent phase that
+       no word rotation can undo.
+     - training fails
+     - One deser_clk chain clocks every tree.
+     - Not built yet (deser bench, model with seeded divider states).
+   * - R7
+     - A model with scalar gains and pure delays disagrees with the pole-made
+       transistor delay by 13 to 80% on middle-eye height.
+     - blocks model agreement
+     - The model convolves with the equaliser's pulse responses exported for
+       each code.
+     - Not built yet (model, blocks bench).
+   * - R8
+     - With n equal poles trimmed to -180 degrees the loop keeps 0.42 of its
+       gain at 8 GHz for n = 6, which leaves about 13 dB of peaking before the
+       main path's own roll-off.
+     - blocks iir_peaking
+     - At least six loop stages or stages kept flat to 8 GHz.
+     - The iir bench prints the loop's gain and phase at 8 GHz for every trim
+       code, and the peaking.
+   * - R9
+     - One lane run took 30 to 40 minutes and CI about 60.
+     - fails every lane row
+     - The lane runs alone (no deser chain, no block benches), the neighbour
+       starts at its mean, and the lane bench has 60 minutes.
+     - The lane bench logs its CPU seconds.
+   * - R10
+     - A 300 mVppd floor at the slicer input leaves no margin on the 40 mV
+       middle eye.
+     - blocks eye_height at ss
+     - At least 400 mVppd at the slicer input at ss with trained taps.
+     - The lane at ss prints the outer levels and the eye height.
+   * - S1
+     - Phase-1 slicer data changes half a bit away from phase-0 data, but
+       every demux14 shares one 4 GHz clock, which leaves about 31 ps to a
+       transition.
+     - half the lines fail
+     - A CML retiming latch moves phase-1 data to the phase-0 edge before
+       demux14.
+     - Not built yet. The deser bench must run from real phase-0 and phase-1
+       slicers on the shared clock and check symbol order.
+   * - S2
+     - Live data enters through the feed-forward tap during offset trim, so
+       the search finds the data's median, not the offset.
+     - errors on many parts
+     - With cal high the main Gm and the feed-forward tap both take their
+       input from the twin pair at vcm.
+     - The iir bench checks that no pad signal reaches the summer with cal
+       high. The offset deck with PAM4 data on the pads is not built yet.
+   * - S3
+     - The 2:1 stage inside the logic and its capture from deser18 are in no
+       bench, so flow slack can pass under an invented input delay.
+     - corrupt words
+     - The model drives the logic at 250 Mb/s through the real 2:1 stage, and
+       the flow constrains those inputs with delays measured by the deser
+       bench.
+     - Not built yet.
+   * - S4
+     - No row holds the npn13G2 breakdown and reverse-Vbe limits, so a
+       missing shunt can leave a floating-base device at 2 V of Vce.
+     - breaks a device
+     - Project rows for the largest floating-base Vce (1.4 V) and reverse Vbe
+       (1.0 V), measured in oppoint and powerseq, with powerseq also at bcs,
+       2.625 V and 100 C.
+     - Not built yet (oppoint and powerseq decks).
+   * - S5
+     - The deser bench loads each shared clock with one chain, and the energy
+       sum adds one chain's power.
+     - energy and timing
+     - The shared clocks carry the input devices and wiring of all seven
+       demux14 and 25 deser18, and each block's power is multiplied by its
+       instance count.
+     - Not built yet (deser bench, energy row).
+   * - S6
+     - Level tracking and tap adaptation stop at ready, so a part trained cold
+       loses its margin when it warms.
+     - errors after warm-up
+     - Both loops keep running in ready and are frozen in idle and until the
+       bias has settled after wake.
+     - Not built yet (logic bench case that drifts levels and cursors after
+       ready, then idles and wakes).
