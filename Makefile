@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/delquar.toml
 RUNS := build/signoff/delquar.sim
 
-.PHONY: lane iir slicer bias channel eye unit signoff test help
+.PHONY: lane iir slicer bias channel channel-rebuilt eye unit signoff test help
 
 help:
 	@echo "make lane [CORNER=tt|ss|ff]   the whole lane on transistors"
@@ -33,8 +33,13 @@ unit:
 signoff:
 	signoff run $(CONFIG)
 
-test: unit
-	$(PYTHON) channel/fit.py --check
+channel-rebuilt:
+	@mkdir -p build/channel
+	$(PYTHON) channel/fit.py --out build/channel/channel.spice
+	cmp build/channel/channel.spice channel/channel.spice
+	@echo "channel: the committed netlist equals the one just generated"
+
+test: unit channel-rebuilt
 	signoff run $(CONFIG)
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending

@@ -15,3 +15,19 @@ xload2 vcc c2 gnd rppd w=2u l=1.3u
 Cw_inp inp gnd {wire}
 Cw_inn inn gnd {wire}
 .ends next_input
+
+.subckt slicer_input inp inn vcc gnd
+* preamp input pair of one slicer
+xq1 c1 inp e1 gnd npn13G2 Nx=1
+xq2 c2 inn e2 gnd npn13G2 Nx=1
+* 600 ohm degeneration, 0.6 mA a side
+xdegeneration e1 e2 gnd rppd w=1u l=2.1u
+xtail1 e1 gnd gnd rppd w=1u l=6u
+xtail2 e2 gnd gnd rppd w=1u l=6u
+* 450 ohm loads
+xload1 vcc c1 gnd rppd w=1u l=1.5u
+xload2 vcc c2 gnd rppd w=1u l=1.5u
+* wiring along the slicer row
+Cw_inp inp gnd 10f
+Cw_inn inn gnd 10f
+.ends slicer_input

@@ -1,0 +1,319 @@
+#!/usr/bin/env python3
+"""Bias generator bench.
+
+Builds ngspice decks from a corner header and the block netlists, runs them
+one at a time on one thread and prints figures as `name = number`.
+"""
+
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+
+SPICEINIT = "/tmp/work/kit/spiceinit"
+UNIT_TARGET_UA = 500.0
+
+# Neighbour on the rail, as the lane bench drives it
+NEIGHBOUR_MEAN = 15e-3
+NEIGHBOUR_STEP = 30e-3
+NEIGHBOUR_PERIOD = 0.5e-9
+NEIGHBOUR_EDGE = 20e-12
+NEIGHBOUR_STOP = 50e-9
+
+# Log lines that mark a failed analysis
+# A gmin stepping warning that ngspice recovers from is not a failure.
+FAILURE_MARKS = ["timestep too small", "simulation(s) aborted", "singular matrix",
+                 "op failed"]
+
+# Unit loads: (Nx, copies); the Nx=1 sense unit is added separately
+DATA_LOAD = [(10, 11), (9, 1)]
+CLOCK_LOAD = [(10, 2), (9, 1)]
+DATA_WIRE_PF = 1.5
+CLOCK_WIRE_PF = 0.35
+
+# Every sg13_lv terminal of the block: nets inside the instance
+LV_NETS = ["en", "xbias.shunt", "0"]
+
+# Bias npn carrying current: (collector, emitter, name)
+BIAS_NPN = [
+    ("xbias.clock_top", "0", "clock multiplier"),
+    ("xbias.data_top", "0", "data multiplier"),
+    ("vcc", "ibclk", "clock follower"),
+    ("vcc", "ib", "data follower"),
+]
+
+
+def parse_arguments():
+    parser = argparse.ArgumentParser(description="bias generator bench")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", nargs="+",
+                        default=os.environ.get("SIGNOFF_NETLIST", "").split() or None)
+    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
+    arguments = parser.parse_args()
+    if not arguments.header or not arguments.netlist or not arguments.out:
+        parser.error("header, netlist and out are required (or SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR)")
+    return arguments
+
+
+def unit_loads(line, load, wire_pf, tag):
+    """Unit sources on a line: one Nx=1 sense unit plus larger copies."""
+    lines = [
+        f"Xsense_{tag} sense_{tag} {line} sense_emitter_{tag} 0 npn13G2 Nx=1",
+        f"Xsense_{tag}_r sense_emitter_{tag} 0 0 rppd w=1u l=1u",
+        f"Vsense_{tag} tail_rail sense_{tag} 0",
+    ]
+    index = 0
+    for nx, copies in load:
+        for _ in range(copies):
+            index += 1
+            lines.append(f"Xload_{tag}{index} tail_rail {line} load_emitter_{tag}{index} 0 npn13G2 Nx={nx}")
+            lines.append(f"Xload_{tag}{index}_r load_emitter_{tag}{index} 0 0 rppd w={nx}u l=1u")
+    lines.append(f"Cwire_{tag} {line} 0 {wire_pf}p")
+    return lines
+
+
+def deck(title, header, netlists, body, control):
+    """Assemble one deck."""
+    text = [f"* {title}", f".include {header}"]
+    text += [f".include {name}" for name in netlists]
+    # Tail rail stand-in: unit collectors near 1.2 V as in the slice
+    text.append("Vtail tail_rail 0 1.2")
+    text += unit_loads("ib", DATA_LOAD, DATA_WIRE_PF, "data")
+    text += unit_loads("ibclk", CLOCK_LOAD, CLOCK_WIRE_PF, "clock")
+    text += body
+    text += [".control", *control, ".endc", ".end", ""]
+    return "\n".join(text)
+
+
+def run_deck(out, name, text):
+    """Run one deck in the out folder and return its log."""
+    path = os.path.join(out, name + ".cir")
+    with open(path, "w") as handle:
+        handle.write(text)
+    print(f"running {name}", flush=True)
+    result = subprocess.run(["ngspice", "-b", name + ".cir"], cwd=out,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    with open(os.path.join(out, name + ".log"), "w") as handle:
+        handle.write(log)
+    if result.returncode != 0:
+        print(log[-3000:])
+        sys.exit(f"ngspice failed on {name}")
+    # Catch an aborted analysis even when ngspice itself exits cleanly
+    failures = [row for row in log.splitlines()
+                if any(mark in row.lower() for mark in FAILURE_MARKS)]
+    if failures:
+        print("\n".join(failures[:5]))
+        sys.exit(f"{name} failed to converge")
+    return log
+
+
+def neighbour_pwl():
+    """Neighbour's 30 mA steps at 2 GHz, from its 15 mA mean."""
+    points = [(0.0, NEIGHBOUR_MEAN), (0.1e-9, NEIGHBOUR_MEAN)]
+    t = 0.1e-9
+    level = NEIGHBOUR_STEP
+    for _ in range(int(NEIGHBOUR_STOP / (NEIGHBOUR_PERIOD / 2)) + 2):
+        points.append((t + NEIGHBOUR_EDGE, level))
+        t += NEIGHBOUR_PERIOD / 2
+        points.append((t, level))
+        level = NEIGHBOUR_STEP - level
+    return "pwl(" + " ".join(f"{time:.4e} {value:.4e}" for time, value in points) + ")"
+
+
+def corner_label(header):
+    """Temperature and supply read from the corner header."""
+    temperature, supply = "?", "?"
+    with open(header) as handle:
+        for row in handle:
+            words = row.split()
+            if len(words) >= 2 and words[0].lower() == ".temp":
+                temperature = words[1]
+            if len(words) >= 2 and words[0].lower() == ".param" and words[1].startswith("vdd="):
+                supply = words[1].split("=")[1]
+    return f"{os.path.basename(header)} at {temperature} C, vcc {supply} V"
+
+
+def read_table(out, name, columns):
+    """Read a wrdata file into lists keyed by column name."""
+    path = os.path.join(out, name)
+    if not os.path.exists(path):
+        sys.exit(f"missing data {name}")
+    table = {column: [] for column in columns}
+    with open(path) as handle:
+        for row in handle:
+            fields = row.split()
+            if len(fields) < 2 * len(columns):
+                continue
+            try:
+                values = [float(fields[2 * k + 1]) for k in range(len(columns))]
+                time = float(fields[0])
+            except ValueError:
+                continue
+            table.setdefault("time", []).append(time)
+            for column, value in zip(columns, values):
+                table[column].append(value)
+    if not table.get("time"):
+        sys.exit(f"empty data {name}")
+    return table
+
+
+def read_prints(log, names):
+    """Read `name = value` lines printed by ngspice."""
+    values = {}
+    for row in log.splitlines():
+        parts = row.split("=", 1)
+        if len(parts) != 2:
+            continue
+        key = parts[0].strip().lower()
+        if key in names:
+            try:
+                values[key] = float(parts[1].split()[0])
+            except (ValueError, IndexError):
+                pass
+    missing = [name for name in names if name not in values]
+    if missing:
+        sys.exit(f"missing measure {missing}")
+    return values
+
+
+def lv_worst(table):
+    """Largest voltage between any two sg13_lv terminals."""
+    worst = 0.0
+    columns = [table[name] for name in ("lv_gate", "lv_drain")]
+    for gate, drain in zip(*columns):
+        worst = max(worst, abs(gate), abs(drain), abs(gate - drain))
+    return worst
+
+
+def settle_time(time, current, final, start, band=0.01):
+    """Time after start from which current stays within band of final."""
+    last_out = start
+    for t, value in zip(time, current):
+        if t < start:
+            continue
+        if abs(value - final) > band * abs(final):
+            last_out = t
+    return last_out - start
+
+
+def main():
+    arguments = parse_arguments()
+    out = os.path.abspath(arguments.out)
+    header = os.path.abspath(arguments.header)
+    netlists = [os.path.abspath(name) for name in arguments.netlist]
+    os.makedirs(out, exist_ok=True)
+    shutil.copy(SPICEINIT, os.path.join(out, ".spiceinit"))
+    figures = {}
+    lv_seen = []
+    print(f"corner {corner_label(header)}", flush=True)
+
+    # Operating point, headroom and line impedance at 2 GHz
+    supplies = ["Vcc vcc_pin 0 {vdd}", "Vbias_supply vcc_pin vcc 0",
+                "Vvddl vddl 0 {vddl}", "Ven en 0 {vddl}",
+                "Xbias en ibclk ib vcc vddl 0 bias",
+                "Iprobe_data 0 ib dc 0 ac 1", "Iprobe_clock 0 ibclk dc 0 ac 0"]
+    nodes = sorted({node for pair in BIAS_NPN for node in pair[:2]} - {"0"})
+    prints = " ".join(f"v({node})" for node in nodes)
+    control = ["op",
+               "print i(vsense_data) i(vsense_clock) i(vbias_supply) v(en) v(xbias.shunt) " + prints,
+               "ac lin 1 2e9 2e9",
+               "print mag(v(ib))",
+               "alter iprobe_data ac = 0",
+               "alter iprobe_clock ac = 1",
+               "ac lin 1 2e9 2e9",
+               "print mag(v(ibclk))"]
+    log = run_deck(out, "bias_op", deck("bias operating point", header, netlists, supplies, control))
+    names = ["i(vsense_data)", "i(vsense_clock)", "i(vbias_supply)", "v(en)", "v(xbias.shunt)"]
+    names += [f"v({node})" for node in nodes]
+    values = read_prints(log, names + ["mag(v(ib))", "mag(v(ibclk))"])
+    figures["unit_current_ua"] = values["i(vsense_data)"] * 1e6
+    figures["unit_clock_current_ua"] = values["i(vsense_clock)"] * 1e6
+    figures["bias_vcc_ma"] = values["i(vbias_supply)"] * 1e3
+    figures["line_impedance_2ghz_ohm"] = values["mag(v(ib))"]
+    figures["clock_line_impedance_2ghz_ohm"] = values["mag(v(ibclk))"]
+    voltage = lambda node: 0.0 if node == "0" else values[f"v({node})"]
+    headroom = [(voltage(c) - voltage(e), label) for c, e, label in BIAS_NPN]
+    figures["min_vce_v"] = min(headroom)[0]
+    print(f"tightest headroom on {min(headroom)[1]}", flush=True)
+    lv_seen.append(max(abs(voltage("en")), abs(voltage("xbias.shunt")),
+                       abs(voltage("en") - voltage("xbias.shunt"))))
+
+    # Neighbour ripple through the package onto the die rail
+    body = ["Vcc vcc_board 0 {vdd}", "Lpackage vcc_board package 0.5n",
+            "Rpackage package vcc 0.2", "Xdecap vcc 0 decap",
+            "Vbias_supply vcc bias_vcc 0",
+            "Xbias en ibclk ib bias_vcc vddl 0 bias",
+            "Vvddl vddl 0 {vddl}", "Ven en 0 {vddl}",
+            f"Ineighbour vcc 0 {neighbour_pwl()}"]
+    control = ["tran 2p 50n 0 5p",
+               "meas tran ripple_vcc pp v(vcc) from=40n to=50n",
+               "meas tran ripple_data pp i(vsense_data) from=40n to=50n",
+               "meas tran ripple_clock pp i(vsense_clock) from=40n to=50n"]
+    log = run_deck(out, "bias_ripple", deck("bias ripple", header, netlists, body, control))
+    values = read_prints(log, ["ripple_vcc", "ripple_data", "ripple_clock"])
+    figures["ripple_mv"] = values["ripple_vcc"] * 1e3
+    figures["unit_ripple_ua"] = values["ripple_data"] * 1e6
+    figures["unit_clock_ripple_ua"] = values["ripple_clock"] * 1e6
+
+    # vcc first, then vddl, then wake and idle
+    # vcc ramps over 1 us with vddl and en at 0, vddl follows at 3 us,
+    # en rises at 5 us and falls at 7.5 us
+    body = ["Vcc vcc 0 pwl(0 0 1u {vdd})",
+            "Vvddl vddl 0 pwl(0 0 3u 0 4u {vddl})",
+            "Ven en 0 pwl(0 0 5u 0 5.01u {vddl} 7.5u {vddl} 7.6u 0)",
+            "Xbias en ibclk ib vcc vddl 0 bias"]
+    columns = ["i(vsense_clock)", "i(vsense_data)", "v(ib)", "v(en)", "v(xbias.shunt)", "v(vcc)"]
+    control = ["tran 1n 9u 0 2n",
+               "wrdata bias_vcc_first.txt " + " ".join(columns)]
+    run_deck(out, "bias_vcc_first", deck("bias vcc first", header, netlists, body, control))
+    table = read_table(out, "bias_vcc_first.txt", ["clock", "data", "ib", "lv_gate", "lv_drain", "vcc"])
+    time = table["time"]
+    clock_final = next(c for t, c in zip(time, table["clock"]) if t >= 2.9e-6)
+    figures["settled_ns"] = settle_time([t for t in time if t < 3e-6], table["clock"], clock_final, 0.0) * 1e9
+    figures["ib_off_mv"] = max(v for t, v in zip(time, table["ib"]) if t < 5e-6) * 1e3
+    data_final = next(c for t, c in zip(time, table["data"]) if t >= 7.4e-6)
+    wake = [(t, c) for t, c in zip(time, table["data"]) if 5e-6 <= t < 7.5e-6]
+    rise10 = next(t for t, c in wake if c >= 0.1 * data_final)
+    rise90 = next(t for t, c in wake if c >= 0.9 * data_final)
+    figures["ramp_ns"] = (rise90 - rise10) * 1e9
+    figures["settle_ns"] = settle_time([t for t, _ in wake], [c for _, c in wake], data_final, 5e-6) * 1e9
+    figures["ib_idle_mv"] = max(v for t, v in zip(time, table["ib"]) if t >= 8.5e-6) * 1e3
+    figures["unit_wake_current_ua"] = data_final * 1e6
+    lv_seen.append(lv_worst(table))
+
+    # vddl first with en high, then vcc
+    body = ["Vcc vcc 0 pwl(0 0 2u 0 3u {vdd})",
+            "Vvddl vddl 0 pwl(0 0 1u {vddl})",
+            "Ven en 0 pwl(0 0 1u {vddl})",
+            "Xbias en ibclk ib vcc vddl 0 bias"]
+    columns = ["v(en)", "v(xbias.shunt)", "i(vsense_data)"]
+    control = ["tran 1n 5u 0 2n",
+               "wrdata bias_vddl_first.txt " + " ".join(columns)]
+    run_deck(out, "bias_vddl_first", deck("bias vddl first", header, netlists, body, control))
+    table = read_table(out, "bias_vddl_first.txt", ["lv_gate", "lv_drain", "data"])
+    lv_seen.append(lv_worst(table))
+    figures["unit_vddl_first_ua"] = table["data"][-1] * 1e6
+
+    figures["lv_max_v"] = max(lv_seen)
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    # Report every limit missed; figures above are printed either way
+    missed = []
+    if abs(figures["unit_current_ua"] / UNIT_TARGET_UA - 1) > 0.1:
+        missed.append("unit current outside 10%")
+    if figures["ramp_ns"] < 50:
+        missed.append("ramp under 50 ns")
+    if figures["ib_off_mv"] > 50 or figures["ib_idle_mv"] > 50:
+        missed.append("ib above 50 mV while off")
+    if figures["lv_max_v"] > 1.32:
+        missed.append("sg13_lv terminals beyond 1.32 V")
+    if figures["min_vce_v"] < 0.3:
+        missed.append("bias npn under 0.3 V")
+    for reason in missed:
+        print(f"bias limit missed: {reason}", flush=True)
+
+
+if __name__ == "__main__":
+    main()

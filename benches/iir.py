@@ -1,0 +1,329 @@
+#!/usr/bin/env python3
+"""IIR front-end bench."""
+import argparse
+import os
+import resource
+import re
+import string
+import subprocess
+
+import numpy
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+FRAME = os.path.join(HERE, 'iir', 'frame.spice')
+
+UI_PS = 62.5
+F_PEAK = 8e9
+TAP_CODES = [(0, 0), (16, 16), (31, 31), (0, 31), (31, 0)]
+TRIM_CODES = range(16)
+PAM4_LEVELS = (-0.36, -0.12, 0.12, 0.36)
+BIAS_CURRENT = 10e-6
+BLOCKS = ('rx_term', 'iir', 'sbuf')
+
+SLICER_LOAD = """\
+* slicer input stand-in $name
+xq_${name}p ${name}cn $inp ${name}ep 0 npn13G2 Nx=2
+xq_${name}n ${name}cp $inn ${name}en 0 npn13G2 Nx=2
+xr_${name}p ${name}ep ${name}t 0 rppd w=1u l=0.14u
+xr_${name}n ${name}en ${name}t 0 rppd w=1u l=0.14u
+xq_${name}t ${name}t ib ${name}te 0 npn13G2 Nx=1
+xr_${name}t ${name}te 0 0 rppd w=1.2u l=1u
+r${name}p vcc_load ${name}cp 300
+r${name}n vcc_load ${name}cn 300
+c${name}p $inp 0 10f
+c${name}n $inn 0 10f
+"""
+
+
+def spiceinit_lines():
+    pdk = os.environ.get('PDK_ROOT', '/opt/pdk')
+    osdi = os.path.join(pdk, 'ihp-sg13g2', 'libs.tech', 'ngspice', 'osdi')
+    return ['set num_threads=1', 'set ngbehavior=hsa',
+            f'osdi {osdi}/psp103.osdi', f'osdi {osdi}/r3_cmc.osdi']
+
+
+def parse_arguments():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument('--header', default=os.environ.get('SIGNOFF_HEADER'))
+    parser.add_argument('--netlist', nargs='+',
+                        default=(os.environ.get('SIGNOFF_NETLIST') or '').split() or None)
+    parser.add_argument('--out', default=os.environ.get('SIGNOFF_DIR'))
+    arguments = parser.parse_args()
+    for name in ('header', 'netlist', 'out'):
+        if not getattr(arguments, name):
+            parser.error(f'--{name} is not given and its environment variable is empty')
+    return arguments
+
+
+def netlist_files(paths):
+    """Expand folders and keep the three front-end blocks."""
+    files = []
+    for path in paths:
+        if os.path.isdir(path):
+            files += [os.path.join(path, f'{block}.spice') for block in BLOCKS]
+        else:
+            files.append(path)
+    text = ''.join(open(f).read().lower() for f in files if os.path.isfile(f))
+    for block in BLOCKS:
+        if not re.search(rf'^\s*\.subckt\s+{block}\s', text, re.M):
+            raise SystemExit(f'iir bench: no subckt {block} in {" ".join(files)}')
+    return files, text
+
+
+def npn_devices(text):
+    """List (block, instance, collector, emitter) of every npn13G2 inside the blocks."""
+    devices = []
+    block = None
+    for line in text.splitlines():
+        words = line.split(';')[0].split()
+        if not words:
+            continue
+        if words[0] == '.subckt':
+            block = words[1]
+        elif words[0] == '.ends':
+            block = None
+        elif block in BLOCKS and words[0].startswith('x') and 'npn13g2' in words:
+            devices.append((block, words[0], words[1], words[3]))
+    return devices
+
+
+def loads():
+    parts = []
+    for buffer in (0, 1):
+        for k in range(4):
+            parts.append(string.Template(SLICER_LOAD).substitute(
+                name=f'slicer{buffer}{k}', inp=f's{buffer}p', inn=f's{buffer}n'))
+    return '\n'.join(parts)
+
+
+def code_commands(ff, fb, trim, cal=0):
+    lines = []
+    for bit in range(5):
+        lines.append(f'alter vff{bit} dc = {"$level" if ff >> bit & 1 else "0"}')
+        lines.append(f'alter vfb{bit} dc = {"$level" if fb >> bit & 1 else "0"}')
+    for bit in range(4):
+        lines.append(f'alter vtrim{bit} dc = {"$level" if trim >> bit & 1 else "0"}')
+    lines.append(f'alter vcal dc = {"$level" if cal else "0"}')
+    return lines
+
+
+def ac_case(name, ff, fb, trim, cal=0):
+    return (code_commands(ff, fb, trim, cal)
+            + ['ac dec 100 1e7 2e10',
+               f'wrdata ac_{name}.txt v(inp,inn) v(yp,yn) v(s0p,s0n) v(s1p,s1n)',
+               'destroy all'])
+
+
+def operating_point_commands(devices):
+    lines = code_commands(31, 31, 8) + ['op']
+    for block, instance, collector, emitter in devices:
+        top = {'rx_term': 'xterm', 'iir': 'xiir', 'sbuf': 'xsbuf0'}[block]
+        path = f'{top}.{instance}'
+        node_c = f'{top}.{collector}' if collector not in PORTS[block] else PORTS[block][collector]
+        node_e = f'{top}.{emitter}' if emitter not in PORTS[block] else PORTS[block][emitter]
+        lines.append(f'let vce = v({node_c}) - v({node_e})')
+        lines.append(f'let ic = @q.{path}.qnpn13g2[ic]')
+        lines.append(f'echo device {path} $&vce $&ic')
+    lines += ['echo supply term $&i(vmeter_term)', 'echo supply iir $&i(vmeter_iir)',
+              'echo supply sbuf0 $&i(vmeter_sbuf0)', 'echo supply sbuf1 $&i(vmeter_sbuf1)',
+              'echo supply iir_low $&i(vmeter_low)',
+              'echo level vcm $&v(vcm)', 'echo level vcc $&v(vcc)',
+              'let ycm = (v(yp) + v(yn)) / 2', 'echo level summer $&ycm',
+              'let scm = (v(s0p) + v(s0n)) / 2', 'echo level sbuf $&scm',
+              'destroy all']
+    return lines
+
+
+PORTS = {
+    'rx_term': {'inp': 'inp', 'inn': 'inn', 'vcm': 'vcm', 'vcc': 'vcc_term', 'gnd': '0'},
+    'iir': {'inp': 'inp', 'inn': 'inn', 'vcm': 'vcm', 'outp': 'yp', 'outn': 'yn',
+            'vcc': 'vcc_iir', 'ib': 'ib', 'gnd': '0'},
+    'sbuf': {'inp': 'yp', 'inn': 'yn', 'outp': 's0p', 'outn': 's0n', 'vcc': 'vcc_sbuf0',
+             'ib': 'ib', 'gnd': '0'},
+}
+
+
+def write_deck(path, title, header, files, control):
+    frame = string.Template(open(FRAME).read())
+    text = frame.substitute(
+        title=title, header=os.path.abspath(header),
+        netlists='\n'.join(f'.include {os.path.abspath(f)}' for f in files),
+        loads=loads(),
+        control='\n'.join(['.control', 'op', 'let lowrail = v(vddl)', 'set level = $&lowrail'] + control + ['quit', '.endc']))
+    open(path, 'w').write(text)
+
+
+def run_deck(out, name):
+    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    log = os.path.join(out, f'{name}.log')
+    with open(log, 'w') as handle, open(log + '.err', 'w') as errors:
+        result = subprocess.run(['ngspice', '-b', f'{name}.cir'], cwd=out,
+                                stdout=handle, stderr=errors)
+    text = open(log).read()
+    problems = open(log + '.err').read() + text
+    if result.returncode != 0 or re.search(r'^Error|Timestep too small',
+                                          problems, re.I):
+        raise SystemExit(f'iir bench: ngspice failed on {name}, see {log}')
+    return text, resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+
+
+def read_ac(out, name):
+    path = os.path.join(out, f'ac_{name}.txt')
+    if not os.path.isfile(path):
+        raise SystemExit(f'iir bench: {path} is missing')
+    data = numpy.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] < 12 or len(data) < 100:
+        raise SystemExit(f'iir bench: {path} is garbled')
+    frequency = data[:, 0]
+    x = data[:, 1] + 1j * data[:, 2]
+    y = data[:, 4] + 1j * data[:, 5]
+    s0 = data[:, 7] + 1j * data[:, 8]
+    return frequency, y / x, s0 / x
+
+
+def at(frequency, values, target):
+    """Interpolate a complex response at one frequency, magnitude and unwrapped phase."""
+    magnitude = numpy.interp(target, frequency, numpy.abs(values))
+    phase = numpy.interp(target, frequency, numpy.unwrap(numpy.angle(values)))
+    return magnitude * numpy.exp(1j * phase), phase
+
+
+def loop_response(frequency, h_open, h_feedback):
+    """Loop L = b D from y = M x + b D y, with a = 0."""
+    loop = 1 - h_open / h_feedback
+    delay = loop / loop[0]
+    value, _ = at(frequency, loop, F_PEAK)
+    _, phase = at(frequency, delay, F_PEAK)
+    return abs(value), numpy.degrees(phase), -phase / (2 * numpy.pi * F_PEAK) * 1e12, loop[0].real
+
+
+def rlm(inputs, outputs):
+    order = numpy.argsort(inputs)
+    levels = numpy.interp(PAM4_LEVELS, inputs[order], outputs[order])
+    spacing = numpy.diff(levels)
+    return 3 * spacing.min() / (levels[-1] - levels[0])
+
+
+def figure(name, value):
+    if value is None or not numpy.isfinite(value):
+        raise SystemExit(f'iir bench: figure {name} is missing')
+    print(f'{name} = {value:.4g}', flush=True)
+
+
+def main():
+    arguments = parse_arguments()
+    out = os.path.abspath(arguments.out)
+    os.makedirs(out, exist_ok=True)
+    with open(os.path.join(out, '.spiceinit'), 'w') as handle:
+        handle.write('\n'.join(spiceinit_lines()) + '\n')
+    for name in os.listdir(out):
+        if name.endswith('.txt') or name.endswith('.log'):
+            os.remove(os.path.join(out, name))
+    files, text = netlist_files(arguments.netlist)
+    devices = npn_devices(text)
+    cpu = 0.0
+
+    # Sweep the trim codes with the feedback tap alone
+    print('iir bench: operating point, trim sweep and level ramp', flush=True)
+    control = operating_point_commands(devices)
+    control += ac_case('open', 0, 0, 0)
+    for trim in TRIM_CODES:
+        control += ac_case(f'loop_t{trim}', 0, 31, trim)
+    control += code_commands(0, 0, 0) + [
+        'tran 20p 6n 1n',
+        'wrdata ramp_main.txt v(inp,inn) v(yp,yn) v(s0p,s0n)', 'destroy all']
+    write_deck(os.path.join(out, 'trim.cir'), 'trim sweep', arguments.header, files, control)
+    log, seconds = run_deck(out, 'trim')
+    cpu += seconds
+
+    # Read the operating point
+    points = re.findall(r'^device (\S+) (\S+) (\S+)', log, re.M)
+    vce = [(float(v), name) for name, v, i in points if abs(float(i)) > BIAS_CURRENT]
+    if len(points) != len(devices) or not vce:
+        raise SystemExit('iir bench: operating point of the npn13G2 devices is missing')
+    supplies = dict((m.group(1), float(m.group(2)))
+                    for m in re.finditer(r'^supply (\S+) (\S+)', log, re.M))
+    levels = dict((m.group(1), float(m.group(2)))
+                  for m in re.finditer(r'^level (\S+) (\S+)', log, re.M))
+    if len(supplies) != 5 or len(levels) != 4:
+        raise SystemExit('iir bench: supply currents or levels are missing')
+
+    # Pick the trim code nearest one UI
+    frequency, h_open, _ = read_ac(out, 'open')
+    table = []
+    for trim in TRIM_CODES:
+        _, h_loop, _ = read_ac(out, f'loop_t{trim}')
+        gain, phase, delay, dc = loop_response(frequency, h_open, h_loop)
+        table.append((trim, delay, gain, phase, dc))
+    trim_code = min(table, key=lambda row: abs(row[1] - UI_PS))[0]
+    with open(os.path.join(out, 'loop_trim.txt'), 'w') as handle:
+        handle.write('trim_code loop_delay_ps loop_gain_8ghz loop_phase_8ghz_deg loop_gain_dc\n')
+        for row in table:
+            handle.write('%d %.2f %.4f %.1f %.4f\n' % row)
+
+    # Run the tap codes at that trim
+    print(f'iir bench: tap codes at trim {trim_code}', flush=True)
+    control = []
+    for ff, fb in TAP_CODES:
+        control += ac_case(f'ff{ff}_fb{fb}', ff, fb, trim_code)
+    control += ac_case('calibration', 16, 8, trim_code, cal=1)
+    control += ac_case('preset', 16, 8, trim_code)
+    write_deck(os.path.join(out, 'codes.cir'), 'tap codes', arguments.header, files, control)
+    _, seconds = run_deck(out, 'codes')
+    cpu += seconds
+
+    responses = {}
+    for ff, fb in TAP_CODES:
+        frequency, summer, slicer = read_ac(out, f'ff{ff}_fb{fb}')
+        responses[(ff, fb)] = (summer, slicer)
+
+    # Check that no data reaches the slicers in calibration
+    _, _, calibration = read_ac(out, 'calibration')
+    _, _, preset = read_ac(out, 'preset')
+    leak_dc = abs(calibration[0]) / abs(preset[0])
+    leak_peak = abs(at(frequency, calibration, F_PEAK)[0]) / abs(at(frequency, preset, F_PEAK)[0])
+
+    # Print the figures
+    summer, slicer = responses[(31, 31)]
+    figure('peaking_db', 20 * numpy.log10(abs(at(frequency, slicer, F_PEAK)[0]) / abs(slicer[0])))
+    figure('peaking_summer_db',
+           20 * numpy.log10(abs(at(frequency, summer, F_PEAK)[0]) / abs(summer[0])))
+    summer, slicer = responses[(0, 0)]
+    figure('dc_gain_db', 20 * numpy.log10(abs(slicer[0])))
+    figure('dc_gain_summer_db', 20 * numpy.log10(abs(summer[0])))
+    figure('main_gain_8ghz_db', 20 * numpy.log10(abs(at(frequency, slicer, F_PEAK)[0])))
+    for (ff, fb), (summer, slicer) in responses.items():
+        figure(f'gain_dc_ff{ff}_fb{fb}_db', 20 * numpy.log10(abs(slicer[0])))
+        figure(f'gain_8ghz_ff{ff}_fb{fb}_db',
+               20 * numpy.log10(abs(at(frequency, slicer, F_PEAK)[0])))
+    feedforward = responses[(31, 0)][0] / responses[(0, 0)][0] - 1
+    figure('ff_tap_dc', feedforward[0].real)
+    figure('calibration_leak_dc_db', 20 * numpy.log10(leak_dc))
+    figure('calibration_leak_8ghz_db', 20 * numpy.log10(leak_peak))
+    for trim, delay, gain, phase, dc in table:
+        figure(f'loop_delay_ps_t{trim}', delay)
+        figure(f'loop_gain_t{trim}', gain)
+        figure(f'loop_phase_deg_t{trim}', phase)
+    figure('loop_gain_dc', table[trim_code][4])
+    figure('trim_code', trim_code)
+    figure('trim_span_ps', table[-1][1] - table[0][1])
+    figure('trim_step_max_ps', max(b[1] - a[1] for a, b in zip(table, table[1:])))
+
+    sweep = numpy.loadtxt(os.path.join(out, 'ramp_main.txt'))
+    if sweep.ndim != 2 or sweep.shape[1] != 6 or sweep[:, 1].min() > -0.4 or sweep[:, 1].max() < 0.4:
+        raise SystemExit('iir bench: level ramp is garbled')
+    figure('rlm', rlm(sweep[:, 1], sweep[:, 3]))
+    figure('rlm_sbuf', rlm(sweep[:, 1], sweep[:, 5]))
+    worst = min(vce)
+    figure('min_vce_mv', worst[0] * 1e3)
+    print(f'iir bench: lowest Vce in {worst[1]}', flush=True)
+    for name in ('term', 'iir', 'sbuf0', 'sbuf1'):
+        figure(f'supply_{name}_ma', supplies[name] * 1e3)
+    figure('supply_iir_vddl_ma', supplies['iir_low'] * 1e3)
+    for name in ('vcm', 'summer', 'sbuf'):
+        figure(f'{name}_below_vcc_v', levels['vcc'] - levels[name])
+    print(f'iir bench: {cpu:.1f} CPU seconds in ngspice', flush=True)
+
+
+if __name__ == '__main__':
+    main()

@@ -1,0 +1,145 @@
+#!/usr/bin/env python3
+"""Front-end eye over tap codes."""
+
+import argparse
+import os
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import lane  # noqa: E402
+from measure import pam4, pwl, waveform  # noqa: E402
+from measure.eye import middle_eye, outer_levels  # noqa: E402
+
+SYMBOLS = 170
+WARMUP = 20
+
+
+def say(text):
+    print(f"taps: {text}", flush=True)
+
+
+def deck_text(header, netlist, ff, fb, trim, tx_cm, tstop):
+    """Termination, equaliser and slicer buffers behind the channel."""
+    codes = " ".join(lane.rail(b) for b in lane.code_bits(ff, 5) + lane.code_bits(fb, 5) +
+                      lane.code_bits(trim, 4))
+    return f"""* Front-end eye, ff {ff} fb {fb} trim {trim}
+.include {header}
+.include {netlist}
+.include {lane.ROOT}/channel/channel.spice
+.include {lane.ROOT}/channel/pads.spice
+.include {lane.ROOT}/lane/package.spice
+.include {lane.ROOT}/benches/lane/loads.spice
+
+* supplies
+vboard board 0 {{vdd}}
+xpackage board vcc 0 package
+ineighbour vcc 0 {lane.neighbour_pwl(tstop)}
+vlow low 0 {{vddl}}
+rlow low vddl 0.5
+
+* bench transmitter, 50 ohm a line
+.include txp.spice
+.include txn.spice
+rtxp txp_source txp 50
+rtxn txn_source txn 50
+xpads_far txp txn 0 pads
+xchannel txp txn padp padn 0 channel
+xpads_near padp padn 0 pads
+
+* front end without slicers
+xbias vddl ibclk ib vcc vddl 0 bias
+xdecap vcc 0 decap
+xterm padp padn vcm vddl vcc 0 rx_term
+xiir padp padn vcm yp yn {codes} 0 ib vcc vddl 0 iir
+xsbuf0 yp yn s0p s0n ib vcc 0 sbuf
+xsbuf1 yp yn s1p s1n ib vcc 0 sbuf
+""" + "".join(f"xslicer_input0_{k} s0p s0n vcc 0 slicer_input\n" for k in range(4)) + \
+        "".join(f"xslicer_input1_{k} s1p s1n vcc 0 slicer_input\n" for k in range(3)) + f"""
+.tran 1p {tstop:.4e} 0 1p
+.control
+save v(s0p) v(s0n)
+run
+let s0 = v(s0p) - v(s0n)
+wrdata eye.txt s0
+.endc
+.end
+"""
+
+
+def run_case(folder, header, netlist, ff, fb, trim, tx_cm, symbols, tstop):
+    """One tap pair: its eye at the phase-0 slicer input."""
+    case = folder / f"ff{ff}_fb{fb}"
+    case.mkdir(parents=True, exist_ok=True)
+    lane.write_spiceinit(case)
+    for name in ("txp.spice", "txn.spice"):
+        (case / name).write_text((folder / name).read_text())
+    (case / "eye.sp").write_text(deck_text(header, netlist, ff, fb, trim, tx_cm, tstop))
+    lane.run_ngspice(case, "eye.sp")
+    wave = waveform.read_wrdata(case / "eye.txt", ["s0"])
+    return wave
+
+
+def best_eye(wave, symbols):
+    """Best middle eye over the symbol alignment and phase."""
+    t = wave["time"]
+    best = None
+    # Try every whole-UI latency that the channel and front end can have.
+    for latency in range(12, 40):
+        centre = lane.TX_START + (WARMUP + latency + 0.5) * lane.UI
+        eye_symbols = symbols[WARMUP:SYMBOLS - latency - 2]
+        eye = middle_eye(t, wave["s0"], eye_symbols, lane.UI, centre)
+        if best is None or eye.height > best[0].height:
+            best = (eye, centre)
+    eye, centre = best
+    centred = centre + eye.phase
+    eye = middle_eye(t, wave["s0"], symbols[WARMUP:SYMBOLS - 40], lane.UI, centred)
+    levels = outer_levels(t, wave["s0"], symbols[WARMUP:SYMBOLS - 40], lane.UI, centred, eye.phase)
+    return eye, centred + eye.phase, levels
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--header", required=True)
+    parser.add_argument("--netlist", required=True)
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--trim", type=int, required=True)
+    parser.add_argument("--ff", type=int, nargs="+", default=[4, 8, 12, 16])
+    parser.add_argument("--fb", type=int, nargs="+", default=[0, 4, 8])
+    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--tx-cm", type=float, required=True, help="pad common mode from the lane bench")
+    args = parser.parse_args()
+    folder = Path(args.out).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # Write the transmitter once for every case.
+    symbols = np.asarray(pam4.gray_symbols(pam4.prbs7(2 * SYMBOLS)))
+    points = pwl.pam4_pwl(symbols, lane.UI, lane.TX_EDGE, lane.TX_AMPLITUDE, lane.TX_START)
+    times, values = points[:, 0], points[:, 1]
+    gain = lane.TX_SOURCE_GAIN / 2
+    pwl.write_pwl_source(folder / "txp.spice", "vtxp", "txp_source", "0",
+                         np.column_stack([times, args.tx_cm + gain * values]))
+    pwl.write_pwl_source(folder / "txn.spice", "vtxn", "txn_source", "0",
+                         np.column_stack([times, args.tx_cm - gain * values]))
+    tstop = lane.TX_START + (SYMBOLS + 2) * lane.UI
+
+    cases = [(ff, fb) for ff in args.ff for fb in args.fb]
+    say(f"{len(cases)} tap pairs at trim {args.trim}, {args.jobs} at a time")
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        futures = {case: pool.submit(run_case, folder, args.header, args.netlist, *case, args.trim,
+                                     args.tx_cm, symbols, tstop) for case in cases}
+        for (ff, fb), future in futures.items():
+            eye, centre, levels = best_eye(future.result(), symbols)
+            print(f"ff {ff:2d} fb {fb:2d}: eye {eye.height * 1e3:6.1f} mV {eye.width:.3f} UI, "
+                  f"centre at {centre * 1e12:.1f} ps, levels {levels.upper * 1e3:.1f} "
+                  f"{levels.lower * 1e3:.1f} mV", flush=True)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    say(f"{usage.ru_utime + usage.ru_stime:.0f} CPU s")
+
+
+if __name__ == "__main__":
+    main()

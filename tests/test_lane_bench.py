@@ -1,0 +1,134 @@
+"""Lane bench helpers."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import lane  # noqa: E402
+
+UI = lane.UI
+
+
+def clock_wave(delay, count=40, step=0.25e-12):
+    """Sine clock at 8 GHz whose rising zero crossings sit at delay + k * 125 ps."""
+    t = np.arange(0, count * lane.CLOCK_PERIOD, step)
+    return t, np.sin(2 * np.pi * (t - delay) / lane.CLOCK_PERIOD)
+
+
+def test_threshold_bits_sign_and_magnitude():
+    print("threshold codes to sign and magnitude bits")
+    assert lane.threshold_bits(5) == [1, 0, 0, 0, 0, 1, 0, 1]
+    assert lane.threshold_bits(-5) == [0, 0, 0, 0, 0, 1, 0, 1]
+    assert lane.threshold_bits(0) == [0] * 8
+    assert lane.threshold_bits(127) == [1] * 8
+
+
+def test_code_bits_most_significant_first():
+    print("tap and trim codes to bits")
+    assert lane.code_bits(16, 5) == [1, 0, 0, 0, 0]
+    assert lane.code_bits(1, 5) == [0, 0, 0, 0, 1]
+    assert lane.code_bits(6, 4) == [0, 1, 1, 0]
+
+
+@pytest.mark.parametrize("value, width", [(32, 5), (-1, 4), (16, 4)])
+def test_code_bits_out_of_range_raises(value, width):
+    print(f"code {value} in {width} bits must raise")
+    with pytest.raises(ValueError):
+        lane.code_bits(value, width)
+
+
+@pytest.mark.parametrize("value", [128, -128, 300])
+def test_threshold_out_of_range_raises(value):
+    print(f"threshold code {value} must raise")
+    with pytest.raises(ValueError):
+        lane.threshold_bits(value)
+
+
+def codes_text(skip=None):
+    names = ["ff", "fb", "trim", "clock_delay_ps"] + [f"threshold{k}" for k in range(7)]
+    return "".join(f"{name} = 3\n" for name in names if name != skip)
+
+
+def test_read_codes(tmp_path):
+    print("codes file with comments")
+    path = tmp_path / "codes.txt"
+    path.write_text("# found by hand\n" + codes_text() + "cal = 0  # trailing comment\n")
+    codes = lane.read_codes(path)
+    assert codes["ff"] == 3 and codes["threshold6"] == 3 and codes["cal"] == 0
+
+
+def test_read_codes_missing_name_raises(tmp_path):
+    print("codes file without fb must raise")
+    path = tmp_path / "codes.txt"
+    path.write_text(codes_text(skip="fb"))
+    with pytest.raises(ValueError, match="fb"):
+        lane.read_codes(path)
+
+
+def test_read_codes_garbled_raises(tmp_path):
+    print("garbled codes file must raise")
+    path = tmp_path / "codes.txt"
+    path.write_text(codes_text() + "trim 7\n")
+    with pytest.raises(ValueError):
+        lane.read_codes(path)
+    path.write_text(codes_text() + "trim = seven\n")
+    with pytest.raises(ValueError):
+        lane.read_codes(path)
+
+
+def test_read_codes_missing_file_raises(tmp_path):
+    print("missing codes file must raise")
+    with pytest.raises(OSError):
+        lane.read_codes(tmp_path / "absent.txt")
+
+
+def test_clock_crossings_rising_and_falling():
+    print("rising and falling crossings of a known clock")
+    t, clock = clock_wave(20e-12)
+    rising = lane.clock_crossings(t, clock, rising=True)
+    falling = lane.clock_crossings(t, clock, rising=False)
+    assert np.allclose(rising[:5], 20e-12 + np.arange(5) * lane.CLOCK_PERIOD, atol=0.05e-12)
+    assert np.allclose(falling[:5], 20e-12 + UI + np.arange(5) * lane.CLOCK_PERIOD, atol=0.05e-12)
+
+
+def test_clock_crossings_flat_clock_raises():
+    print("a dead clock must raise")
+    t = np.arange(0, 5e-9, 1e-12)
+    with pytest.raises(RuntimeError):
+        lane.clock_crossings(t, np.full(t.size, 0.3), rising=True)
+
+
+def test_clock_delay_known():
+    print("delay from bench edge to slicer clock, 17 ps")
+    t, bench = clock_wave(20e-12)
+    _, slicer = clock_wave(37e-12)
+    edges = lane.clock_crossings(t, bench, rising=True)[:-1]
+    assert lane.clock_delay(t, slicer, edges, rising=True) == pytest.approx(17e-12, abs=0.1e-12)
+
+
+def test_clock_delay_inverted_clock_reads_half_period():
+    print("a slicer clock with p and n swapped reads 62.5 ps late")
+    t, bench = clock_wave(20e-12)
+    edges = lane.clock_crossings(t, bench, rising=True)[:-1]
+    assert lane.clock_delay(t, -bench, edges, rising=True) == pytest.approx(UI, abs=0.1e-12)
+
+
+def test_clock_delay_wandering_clock_raises():
+    print("a slicer clock that does not follow the bench must raise")
+    t, bench = clock_wave(20e-12)
+    edges = lane.clock_crossings(t, bench, rising=True)[:-1]
+    # Run the slicer clock at 7 GHz, so its crossings drift through the whole period.
+    wandering = np.sin(2 * np.pi * t * 7e9)
+    with pytest.raises(RuntimeError):
+        lane.clock_delay(t, wandering, edges, rising=True)
+
+
+def test_neighbour_starts_at_mean_and_steps_full():
+    print("neighbour current starts at 15 mA and steps between 0 and 30 mA")
+    text = lane.neighbour_pwl(3e-9)
+    values = [float(x) for x in text[4:-1].split()][1::2]
+    assert values[0] == pytest.approx(15e-3)
+    assert max(values) == pytest.approx(30e-3) and min(values) == pytest.approx(0.0)
