@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/delquar.toml
 RUNS := build/signoff/delquar.sim
 
-.PHONY: lane iir slicer bias channel channel-rebuilt eye unit signoff test help
+.PHONY: lane iir slicer bias channel channel-rebuilt channel-check eye unit signoff test help
 
 help:
 	@echo "make lane [CORNER=tt|ss|ff]   the whole lane on transistors"
@@ -21,7 +21,7 @@ iir slicer bias:
 
 channel:
 	$(PYTHON) channel/fit.py
-	$(PYTHON) channel/check.py --out build/channel --plot doc/img/channel_loss.png
+	$(PYTHON) channel/check.py build/channel --plot doc/img/channel_loss.png
 
 eye:
 	signoff sim $(CONFIG) lane --corner tt
@@ -39,7 +39,10 @@ channel-rebuilt:
 	cmp build/channel/channel.spice channel/channel.spice
 	@echo "channel: the committed netlist equals the one just generated"
 
-test: unit channel-rebuilt
+channel-check:
+	$(PYTHON) channel/check.py build/channel
+
+test: unit channel-rebuilt channel-check
 	signoff run $(CONFIG)
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending

@@ -7,18 +7,14 @@ one at a time on one thread and prints figures as `name = number`.
 
 import argparse
 import os
-import shutil
 import subprocess
 import sys
+from pathlib import Path
 
-SPICEINIT = "/tmp/work/kit/spiceinit"
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from lane import neighbour_pwl, write_spiceinit  # noqa: E402
+
 UNIT_TARGET_UA = 500.0
-
-# Neighbour on the rail, as the lane bench drives it
-NEIGHBOUR_MEAN = 15e-3
-NEIGHBOUR_STEP = 30e-3
-NEIGHBOUR_PERIOD = 0.5e-9
-NEIGHBOUR_EDGE = 20e-12
 NEIGHBOUR_STOP = 50e-9
 
 # Log lines that mark a failed analysis
@@ -109,19 +105,6 @@ def run_deck(out, name, text):
     return log
 
 
-def neighbour_pwl():
-    """Neighbour's 30 mA steps at 2 GHz, from its 15 mA mean."""
-    points = [(0.0, NEIGHBOUR_MEAN), (0.1e-9, NEIGHBOUR_MEAN)]
-    t = 0.1e-9
-    level = NEIGHBOUR_STEP
-    for _ in range(int(NEIGHBOUR_STOP / (NEIGHBOUR_PERIOD / 2)) + 2):
-        points.append((t + NEIGHBOUR_EDGE, level))
-        t += NEIGHBOUR_PERIOD / 2
-        points.append((t, level))
-        level = NEIGHBOUR_STEP - level
-    return "pwl(" + " ".join(f"{time:.4e} {value:.4e}" for time, value in points) + ")"
-
-
 def corner_label(header):
     """Temperature and supply read from the corner header."""
     temperature, supply = "?", "?"
@@ -204,7 +187,7 @@ def main():
     header = os.path.abspath(arguments.header)
     netlists = [os.path.abspath(name) for name in arguments.netlist]
     os.makedirs(out, exist_ok=True)
-    shutil.copy(SPICEINIT, os.path.join(out, ".spiceinit"))
+    write_spiceinit(Path(out))
     figures = {}
     lv_seen = []
     print(f"corner {corner_label(header)}", flush=True)
@@ -246,7 +229,7 @@ def main():
             "Vbias_supply vcc bias_vcc 0",
             "Xbias en ibclk ib bias_vcc vddl 0 bias",
             "Vvddl vddl 0 {vddl}", "Ven en 0 {vddl}",
-            f"Ineighbour vcc 0 {neighbour_pwl()}"]
+            f"Ineighbour vcc 0 {neighbour_pwl(NEIGHBOUR_STOP)}"]
     control = ["tran 2p 50n 0 5p",
                "meas tran ripple_vcc pp v(vcc) from=40n to=50n",
                "meas tran ripple_data pp i(vsense_data) from=40n to=50n",
@@ -265,7 +248,8 @@ def main():
             "Ven en 0 pwl(0 0 5u 0 5.01u {vddl} 7.5u {vddl} 7.6u 0)",
             "Xbias en ibclk ib vcc vddl 0 bias"]
     columns = ["i(vsense_clock)", "i(vsense_data)", "v(ib)", "v(en)", "v(xbias.shunt)", "v(vcc)"]
-    control = ["tran 1n 9u 0 2n",
+    # Keep steps at 0.2 ns: with 2 ns the en edge at 100 C stops on a time-step failure.
+    control = ["tran 1n 9u 0 0.2n",
                "wrdata bias_vcc_first.txt " + " ".join(columns)]
     run_deck(out, "bias_vcc_first", deck("bias vcc first", header, netlists, body, control))
     table = read_table(out, "bias_vcc_first.txt", ["clock", "data", "ib", "lv_gate", "lv_drain", "vcc"])
@@ -289,7 +273,7 @@ def main():
             "Ven en 0 pwl(0 0 1u {vddl})",
             "Xbias en ibclk ib vcc vddl 0 bias"]
     columns = ["v(en)", "v(xbias.shunt)", "i(vsense_data)"]
-    control = ["tran 1n 5u 0 2n",
+    control = ["tran 1n 5u 0 0.2n",
                "wrdata bias_vddl_first.txt " + " ".join(columns)]
     run_deck(out, "bias_vddl_first", deck("bias vddl first", header, netlists, body, control))
     table = read_table(out, "bias_vddl_first.txt", ["lv_gate", "lv_drain", "data"])

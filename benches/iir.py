@@ -216,8 +216,9 @@ def main():
     os.makedirs(out, exist_ok=True)
     with open(os.path.join(out, '.spiceinit'), 'w') as handle:
         handle.write('\n'.join(spiceinit_lines()) + '\n')
+    # Clear earlier outputs, but never the caller's command log in the same folder.
     for name in os.listdir(out):
-        if name.endswith('.txt') or name.endswith('.log'):
+        if name.endswith(('.txt', '.log')) and not name.startswith('command'):
             os.remove(os.path.join(out, name))
     files, text = netlist_files(arguments.netlist)
     devices = npn_devices(text)

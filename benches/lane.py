@@ -23,13 +23,12 @@ UI = 62.5e-12
 CLOCK_PERIOD = 2 * UI
 TX_AMPLITUDE = 0.4          # +3 level into a matched load, 800 mVppd differential
 TX_EDGE = 20e-12
-CLOCK_EDGE = 25e-12
-CLOCK_AMPLITUDE = 0.25      # per line, open circuit
+CLOCK_AMPLITUDE = 0.25      # per line, open circuit, a sine with 26 ps from 20 to 80%
 TX_START = 0.2e-9
 WARMUP_SYMBOLS = 20
-COMPARED_SYMBOLS = 130
-SENT_SYMBOLS = 190
-MAX_LAG = 60                # decisions between a symbol leaving and being decided
+SENT_SYMBOLS = 180          # 20 of warm-up, about 42 in flight, at least 127 compared
+MAX_STEP = 2e-12            # ten points on a 20 ps edge
+MAX_LAG = 48                # decisions from a symbol leaving to its decision, 40 to 42 seen
 READ_BEFORE = 5e-12         # read a slicer this long before it updates
 TX_SOURCE_GAIN = 2          # open circuit against a matched load
 DECISION_MARGIN = 0.02      # V of slicer output below which a decision is undecided
@@ -133,12 +132,12 @@ def front_end_line(codes, tx_nets, clock_nets):
 def deck_text(header, netlist, codes, tx_files, clock_cm, tx_cm, tstop, operating_point):
     """The whole lane as one ngspice deck."""
     delay = codes["clock_delay_ps"] * 1e-12
-    high, low = clock_cm + CLOCK_AMPLITUDE, clock_cm - CLOCK_AMPLITUDE
-    width = CLOCK_PERIOD / 2 - CLOCK_EDGE
-    # Put the rising zero crossing of ckinp - ckinn at the clock delay.
-    start = delay - CLOCK_EDGE / 2
-    clock_p = f"pulse({low} {high} {start} {CLOCK_EDGE} {CLOCK_EDGE} {width} {CLOCK_PERIOD})"
-    clock_n = f"pulse({high} {low} {start} {CLOCK_EDGE} {CLOCK_EDGE} {width} {CLOCK_PERIOD})"
+    if not 0 <= delay < CLOCK_PERIOD:
+        raise ValueError(f"clock delay {delay * 1e12:.1f} ps is outside one clock period")
+    # Hold the clock balanced until its first rising zero crossing at the clock delay,
+    # because the latches' operating point fails to converge with the clock held at a rail.
+    clock_p = f"sin({clock_cm} {CLOCK_AMPLITUDE} {1 / CLOCK_PERIOD:.6e} {delay:.4e} 0 0)"
+    clock_n = f"sin({clock_cm} {-CLOCK_AMPLITUDE} {1 / CLOCK_PERIOD:.6e} {delay:.4e} 0 0)"
     neighbour = neighbour_pwl(tstop)
     if operating_point:
         tx_sources = f"vtxp txp_source 0 dc {tx_cm}\nvtxn txn_source 0 dc {tx_cm}"
@@ -149,7 +148,7 @@ def deck_text(header, netlist, codes, tx_files, clock_cm, tx_cm, tstop, operatin
     else:
         source = "50"
         tx_sources = f".include {tx_files[0]}\n.include {tx_files[1]}"
-        analysis = f".tran 1p {tstop:.4e} 0 1p"
+        analysis = f".tran {MAX_STEP:.1e} {tstop:.4e} 0 {MAX_STEP:.1e}"
         probes = " ".join(["v(xafe.s0p)", "v(xafe.s0n)", "v(xafe.s1p)", "v(xafe.s1n)"] +
                           [f"v(q{k}p) v(q{k}n)" for k in range(SLICERS)] +
                           ["v(ckinp)", "v(ckinn)", "v(xafe.ck0p)", "v(xafe.ck0n)", "v(xafe.ck2p)",
@@ -384,13 +383,14 @@ def plot_eye(path, t, volts, symbols, centre, corner):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
-    offsets = np.linspace(-UI, UI, 161)
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=80)
+    offsets = np.linspace(-UI, UI, 81)
     for k in range(len(symbols)):
         at = centre + k * UI + offsets
         if at[0] < t[0] or at[-1] > t[-1]:
             continue
-        axes.plot(offsets * 1e12, np.interp(at, t, volts) * 1e3, color="tab:blue", alpha=0.25, linewidth=0.8)
+        axes.plot(offsets * 1e12, np.interp(at, t, volts) * 1e3, color="tab:blue", linewidth=0.5,
+                  antialiased=False)
     axes.axvline(0, color="grey", linewidth=0.8)
     axes.set_xlabel("time from sampling instant (ps)")
     axes.set_ylabel("slicer input, differential (mV)")

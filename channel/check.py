@@ -166,7 +166,7 @@ def plot(path, model_frequency, model_db, spice_frequency, spice_db, loss_8ghz):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("out", nargs="?", default="/tmp/work/channel", help="run folder")
+    parser.add_argument("out", nargs="?", default="build/channel", help="run folder")
     parser.add_argument("--netlist", default=str(fit.NETLIST_PATH))
     parser.add_argument("--plot", help="write the loss plot to this PNG")
     args = parser.parse_args(argv)

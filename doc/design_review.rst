@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan, and each finding below was worked as a concrete
-failing case. A second reading of the plan added the cases S1 to S6. The table
+failing case. A second reading of the plan added the cases S1 to S6. The
+trim rule of the lesser notes (at least 34 ps in steps of at most 2.3 ps) is
+held by the project rows trim_span and trim_step on the iir bench. The table
 gives the fix and the test or run that covers each one. "Not built yet" means
 the part that carries the test comes later, and the case then stands in the
 pending list of the sign-off configuration.
@@ -43,24 +45,24 @@ pending list of the sign-off configuration.
      - Every stack is sized at 2.337 V, wcs, 0 C. The slicer buffer is a
        degenerated CML stage, not a follower, so the preamp input sits at
        collector level.
-     - Block benches print the smallest Vce at that point. The headroom row
-       (oppoint deck) is not built yet.
+     - The project row iir_headroom (iir bench) and the slicer bench print the
+       smallest Vce. The headroom row (oppoint deck) is not built yet.
    * - R4
      - One register-driven bias enable also stopped the logic's only clock,
        so the slice could neither start nor wake.
      - blocks start-up
      - The bias block has an always-on clock group started by the rail and a
        data group gated by en.
-     - Bias bench (start-up from the rail ramp, en ramp). The wake row's
-       model run is not built yet.
+     - The project row wake_ramp (bias bench, start-up from the rail ramp and
+       the en ramp). The wake row's model run is not built yet.
    * - R5
      - In idle, released current sources sit near 2.1 V of Vce with their
        bases floating, and off trim caps float toward vcc.
      - breaks a device
      - Rail-powered shunts hold every gated bias line at gnd unless en is
        high. Every trim cap's bottom plate has a pull-down.
-     - Bias bench (line with en low and vddl absent). The lv_stress row
-       (powerseq deck) is not built yet.
+     - The project row idle_shunt (bias bench, line with en low and vddl
+       absent). The lv_stress row (powerseq deck) is not built yet.
    * - R6
      - Each 1:8 tree with its own divider wakes in an independent phase that
        no word rotation can undo.
@@ -81,7 +83,8 @@ pending list of the sign-off configuration.
      - blocks iir_peaking
      - At least six loop stages or stages kept flat to 8 GHz.
      - The iir bench prints the loop's gain and phase at 8 GHz for every trim
-       code, and the peaking.
+       code, and the peaking. The locked row iir_peaking waits for the blocks
+       bench.
    * - R9
      - One lane run took 30 to 40 minutes and CI about 60.
      - fails every lane row
@@ -109,8 +112,9 @@ pending list of the sign-off configuration.
      - errors on many parts
      - With cal high the main Gm and the feed-forward tap both take their
        input from the twin pair at vcm.
-     - The iir bench checks that no pad signal reaches the summer with cal
-       high. The offset deck with PAM4 data on the pads is not built yet.
+     - The project row calibration_leak holds the pad signal at the slicer
+       buffers under -60 dB at DC with cal high (iir bench, every corner).
+       The offset deck with PAM4 data on the pads is not built yet.
    * - S3
      - The 2:1 stage inside the logic and its capture from deser18 are in no
        bench, so flow slack can pass under an invented input delay.

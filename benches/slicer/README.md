@@ -49,6 +49,23 @@ The transient drives clk_buf from a 50 ohm source per line at 8 GHz with 25 ps e
 
 ## Results
 
-RESULTS_TABLE
+The final sizing was run at ff and ss_cold. The tt and ss rows come from the run before the DAC current was raised by 10 percent. Their DAC rows were not rerun and will grow by about 8 percent (the raise moved ff from 227 to 246 mV). Their other rows do not depend on the DAC.
+
+| Figure | tt | ss | ff | ss_cold |
+|---|---|---|---|---|
+| threshold_lsb_mv | 1.99 | 2.27 | 1.96 | 2.19 |
+| threshold_full_scale_mv | 250.9 | 282.3 | 245.6 | 282.5 |
+| clk_to_q_ps | 12.9 | 19.1 | 9.9 | 15.0 |
+| decisions_wrong (of 119) | 0 | 0 | 0 | 0 |
+| q_swing_mvppd at the next stage | 623 | 654 | 583 | 668 |
+| min_vce_mv | 495 | 404 | 527 | 325 |
+| slicer current, code 0 and code 125 (mA) | 3.39, 4.04 | 3.35, 4.00 | 3.43, 4.13 | 3.36, 4.03 |
+| clk_buf current (mA) | 15.9 | 15.9 | 16.1 | 15.8 |
+| clock common mode at the slicer (V) | 1.496 | 1.404 | 1.622 | 1.289 |
+| clock swing at the slicer (mVppd) | 556 | 574 | 523 | 596 |
+| clock rise 20 to 80 percent (ps) | 11.3 | 14.5 | 9.3 | 12.5 |
+| dp input capacitance at 8 GHz (fF) | 3.3 | 3.7 | 3.0 | 3.5 |
+
+The clock common mode sits about 1.0 V below vcc (1.05 V at ss_cold). The smallest Vce at ss_cold is the slave tail source with the clock high (325 mV). Full scale at ff is 245.6 mV, 1.8 percent short of the 250 mV range, because the DAC current is fixed by the bias line while the threshold follows the 600 ohm rppd degeneration, which is 10 percent low at ff. Shortening the DAC emitter resistors by another 2 percent closes it, and was not run.
 
 The input capacitance of dp is taken from an AC run of one slicer with the master tracking. It holds the preamp device and the 50 ohm source is left out. Add the wiring from sbuf to get the load on sbuf.
