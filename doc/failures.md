@@ -20,4 +20,34 @@ Each failure met while building the lane, with its cause and the fix. Open ones 
 
 **The base shunt pulled the data follower a volt under its emitter.** When en fell, the shunt emptied the follower's base far faster than the 12 pF line, which reverse-biased the follower toward its 1.0 V limit and stopped the transient. The base shunt now acts through 5 kohm (10 ns) and the line shunt through 200 ohm (2.4 ns), so the line falls first.
 
-**Open: the bias bench's power-up deck stops at ss when en falls in 100 ns.** ngspice reports a NaN in the VBIC thermal node of the bench's unit sense transistor at 100 C and then a time-step failure. With a 1 us fall the deck completes. The lane never toggles en, so its runs are unaffected.
+**The bias bench's power-up deck stopped at ss when en fell.** ngspice reported a NaN in the VBIC thermal node of the bench's unit sense transistor at 100 C and then a time-step failure, with 2 ns steps across a 100 ns edge. The bench now limits the step to 0.2 ns in its power-up decks, and the deck completes at every corner.
+
+**Open: the unit current spreads from -16% (ss) to +11% (ff).** The Vbe multiplier's drop follows Vbe, so the current falls when hot, and the wcs resistors lower it further. The slicers' DAC steps follow the same lines, which is one reason the lane's thresholds differ from the slicer bench's (below). A PTAT share in the multiplier is the next step.
+
+## Equaliser
+
+**Emitter caps in the delay stages removed the delay.** The zero cancels a stage's phase faster than its loss. The delay stages have no caps, and the loop holds eight stages instead of five.
+
+**Peaking at ss was first 10.1 dB.** Eight cascaded degenerated stages each lose gain at ss. The tap node load was raised, so full-code taps reach -0.46 at ss, and -0.68 at tt and -0.89 at ff at DC, past the nominal -0.5.
+
+**Open: trim steps of 3.1 to 3.7 ps against 2.3 ps.** Binary cap weights and a delay that flattens as capacitance grows give uneven steps. A fifth trim bit or thermometer-coded upper bits would close it. The project row trim_step stays pending.
+
+**Open: the loop measurement loses trim codes 9 to 15 at ss.** There the loop gain is under 0.1, and the summer's loading by the tap code swamps 1 - H(0,0)/H(0,31), so trim_span reads 17 ps at ss. Codes 0 to 8 are monotonic and cover 62.5 ps.
+
+**A DC sweep at 100 C stalled in gmin stepping.** The bench takes the level compression from a slow 5 ns ramp instead.
+
+**The outer levels at the slicer input sat near 300 mV at tt, past the 250 mV DAC.** The error slicer could not reach the upper level. The slicer buffer's loads went from 150 to 120 ohm, which puts the outer levels near 250 mV at tt and 240 mV at ss.
+
+## Slicer
+
+**Bit 5 ran at 80 uA a cell instead of 89.** Its switches had w=4.8u with ng=2, but w is the total width. They are 9.6u now, so switch width follows current in every bit.
+
+**Full scale was 270 mV at tt, then 227 mV at ff.** Switch resistance and the small sources' Vbe were left out of the first sums, and the threshold follows the 600 ohm degeneration, 10% low at bcs. The DAC current was raised 10%, which gives 246 mV at ff. A further 2.3% made the lane's operating point fail to converge at tt, so it was taken back (below).
+
+**Seven binary DAC sources would not be monotonic at 100 C.** Densities 64 times apart move the 63 to 64 step by about -2 steps. Bits 4 to 6 are copies of one 102 uA cell.
+
+## Lane
+
+**The lane's operating point fails to converge for some codes.** With the bench clock held at a rail, ss and ff stopped in the transient operating point, so the clock is now a sine that sits at its common mode until its first edge. Even so, a change of a few DAC codes or a 2% change in the DAC resistors can stop gmin and source stepping with a NaN in a VBIC thermal node. A run with ideal bias fails the same way, and one without slicers converges, so the latches are the cause. Open: the next step is to start the transient from node voltages of a converged run (uic), with the package current and the long time constants set.
+
+**Thresholds in the lane differ from the slicer bench's DAC scale.** Fitting each slicer's decisions to its input at the sampling instant shows effective thresholds 45 to 50 mV off at ss and up to 50 mV high on the upper slicers at ff, and a step that is not uniform across the large bits. The bench biases its DAC with an ideal unit source, while the lane uses the bias block (above). At ss and ff the codes were moved by hand from those fits, which the threshold loop of the training logic will do in place once it exists.
