@@ -3,6 +3,7 @@ CORNER ?= tt
 PYTHON ?= python3
 CONFIG := signoff/delquar.toml
 RUNS := build/signoff/delquar.sim
+PACKAGES := build/.python-packages
 
 .PHONY: lane iir slicer bias channel channel-rebuilt channel-check eye unit signoff test help
 
@@ -13,33 +14,39 @@ help:
 	@echo "make channel                  regenerate and check the channel model"
 	@echo "make eye                      lane eye plot at tt into doc/img"
 
-lane:
+# Install the Python packages that the benches import, once a machine
+$(PACKAGES):
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
+	@touch $@
+
+lane: $(PACKAGES)
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
-iir slicer bias:
+iir slicer bias: $(PACKAGES)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-channel:
+channel: $(PACKAGES)
 	$(PYTHON) channel/fit.py
 	$(PYTHON) channel/check.py build/channel --plot doc/img/channel_loss.png
 
-eye:
+eye: $(PACKAGES)
 	signoff sim $(CONFIG) lane --corner tt
 	cp $(RUNS).lane/spec/lane/tt/eye.png doc/img/lane_eye_tt.png
 
-unit:
+unit: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
 signoff:
 	signoff run $(CONFIG)
 
-channel-rebuilt:
+channel-rebuilt: $(PACKAGES)
 	@mkdir -p build/channel
 	$(PYTHON) channel/fit.py --out build/channel/channel.spice
 	cmp build/channel/channel.spice channel/channel.spice
 	@echo "channel: the committed netlist equals the one just generated"
 
-channel-check:
+channel-check: $(PACKAGES)
 	$(PYTHON) channel/check.py build/channel
 
 test: unit channel-rebuilt channel-check

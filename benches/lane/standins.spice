@@ -1,4 +1,9 @@
-* Behavioural stand-ins for closing the lane (development only)
+* Behavioural lane stand-ins
+* The lane was first closed on these ideal models, then each block was swapped for
+* its transistor netlist. They serve to debug the lane bench alone, for example
+*   python3 benches/lane.py --header HEADER --netlist benches/lane/standins.spice
+*     --codes CODES --out build/standins
+* with HEADER from any signoff run folder. No configuration lists them.
 .subckt rx_term inp inn vcm en vcc gnd
 r1 inp vcm 50
 r2 inn vcm 50

@@ -11,9 +11,30 @@ package 0.5 nH + 0.2 ohm, neighbour 30 mA at 2 GHz ── vcc ── decap 200 p
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic, in the run that `make test` makes (`signoff run signoff/delquar.toml`), unless the row names another bench. SIGNOFF OPEN is the verdict: the rows that are met pass, and every other row is on the pending list.
 
-Figures marked schematic come from ngspice on the hand-written transistor netlists with estimated wire loads; no block is drawn yet. The lane compares at least 127 symbols, which proves no low error rate: ngspice's devices are silent in transient.
+| Figure | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| PRBS7 symbol errors, Gray PAM4 at 16 GBd through the 9 dB channel with supply bounce | 0 | 0 | 4 | 0 | lane |
+| Symbols compared after 20 of warm-up | at least 127 | 138 | 138 | 138 | lane |
+| Middle-eye height at the slicer input | at least 40 mV | 140.8 mV | 98.6 mV | 131.7 mV | lane |
+| Middle-eye width at the slicer input | at least 0.30 UI | 0.556 UI | 0.553 UI | 0.538 UI | lane |
+| Outer levels at the slicer input | | +250, -245 mV | +240, -241 mV | +247, -236 mV | lane |
+| vcc current of the lane, neighbour excluded | | 87.6 mA | 72.1 mA | 97.1 mA | lane |
+| Lane CPU time (a target, not a limit) | under 900 s | 473 s | 533 s | 492 s | lane |
+| Peaking at 8 GHz over DC, both taps at full code | at least 12 dB | 20.7 dB | 14.2 dB | 30.5 dB | iir |
+| Pad signal at the slicer buffers with cal high, DC | at most -60 dB | -96.2 dB | -86.5 dB | -90.0 dB | iir |
+| Trim span of the loop delay | at least 34 ps | 39.4 ps | 17.5 ps | 39.3 ps | iir |
+| Largest trim step | at most 2.3 ps | 3.34 ps | 3.67 ps | 3.05 ps | iir |
+| Smallest Vce of a biased npn13G2 in the front end | at least 300 mV | 607 mV | 541 mV | 640 mV | iir |
+| Data bias ramp after en, 10 to 90% | at least 50 ns | 92 ns | 109 ns | 74 ns | bias |
+| Data bias line with en low and vddl absent | at most 50 mV | 7.0 mV | 6.5 mV | 7.2 mV | bias |
+
+The lane's tap, trim, threshold and clock codes come from files in tests/cases, one a corner, whose headers say how each code was found. They stand in for training until the logic and the model exist. At ss the best of three recorded attempts leaves 4 errors, because the slicers' thresholds in the lane sit up to 50 mV off the slicer bench's DAC scale. The specification judges eye height, eye width and peaking on an extracted layout, and no block is drawn yet.
+
+![Lane eye at tt](doc/img/lane_eye_tt.png)
+
+The schematic is ngspice on the hand-written transistor netlists, with the kit's junction models and estimated wire loads. The lane compares 138 symbols, which proves no low error rate, because ngspice's devices are silent in transient. doc/datasheet.md has the block figures, and doc/design_review.rst and doc/failures.md say what was found on the way.
 
 ## Set-up and commands
 

@@ -42,7 +42,7 @@ Each failure met while building the lane, with its cause and the fix. Open ones 
 
 **Bit 5 ran at 80 uA a cell instead of 89.** Its switches had w=4.8u with ng=2, but w is the total width. They are 9.6u now, so switch width follows current in every bit.
 
-**Full scale was 270 mV at tt, then 227 mV at ff.** Switch resistance and the small sources' Vbe were left out of the first sums, and the threshold follows the 600 ohm degeneration, 10% low at bcs. The DAC current was raised 10%, which gives 246 mV at ff. A further 2.3% made the lane's operating point fail to converge at tt, so it was taken back (below).
+**Full scale was 270 mV at tt, then 227 mV at ff.** Switch resistance and the small sources' Vbe were left out of the first sums, and the threshold follows the 600 ohm degeneration, 10% low at bcs. The DAC current was raised 10%, which gives 246 mV at ff. Open: ff stays 1.8% short of 250 mV, because a further 2.3% made the lane's operating point fail to converge at tt and was taken back (below).
 
 **Seven binary DAC sources would not be monotonic at 100 C.** Densities 64 times apart move the 63 to 64 step by about -2 steps. Bits 4 to 6 are copies of one 102 uA cell.
 
