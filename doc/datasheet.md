@@ -71,19 +71,19 @@ The trim steps are binary-weighted caps on seven loop nodes, and the largest ste
 
 `make slicer` runs the slicer bench: the threshold DAC by a search on the preamp difference, a transient of 119 decisions at 8 GHz with inputs 10 mV either side of the threshold, and the operating point.
 
-All columns come from `make slicer` on the committed netlist, tt in the last run and ff and ss_cold (2.337 V, wcs, 0 C) in runs made while the slicer was designed.
+All columns come from `make slicer` on the committed netlist, tt and ss in the last runs and ff and ss_cold (2.337 V, wcs, 0 C) in runs made while the slicer was designed.
 
-| Figure | tt | ff | ss_cold |
-|---|---|---|---|
-| threshold step at small codes | 2.15 mV | 1.96 mV | 2.19 mV |
-| threshold at code 125 | 271 mV | 246 mV | 283 mV |
-| decisions wrong of 119 at 8 GHz, +-10 mV about the threshold | 0 | 0 | 0 |
-| clock to output | 12.9 ps | 9.9 ps | 15.0 ps |
-| output swing at the next-stage stand-in | 623 mVppd | 583 mVppd | 668 mVppd |
-| clock at the slicer: common mode, swing, 20 to 80% rise | 1.50 V, 556 mVppd, 11.3 ps | 1.62 V, 523 mVppd, 9.3 ps | 1.29 V, 596 mVppd, 12.5 ps |
-| smallest Vce of a biased npn13G2 | 472 mV | 527 mV | 325 mV |
-| slicer current at code 0 and code 125 | 3.39, 4.09 mA | 3.43, 4.13 mA | 3.36, 4.03 mA |
-| clk_buf current | 15.9 mA | 16.1 mA | 15.8 mA |
+| Figure | tt | ss | ff | ss_cold |
+|---|---|---|---|---|
+| threshold step at small codes | 2.15 mV | 2.45 mV | 1.96 mV | 2.19 mV |
+| threshold at code 125 | 271 mV | 305 mV | 246 mV | 283 mV |
+| decisions wrong of 119 at 8 GHz, +-10 mV about the threshold | 0 | 0 | 0 | 0 |
+| clock to output | 12.9 ps | 19.1 ps | 9.9 ps | 15.0 ps |
+| output swing at the next-stage stand-in | 623 mVppd | 654 mVppd | 583 mVppd | 668 mVppd |
+| clock at the slicer: common mode, swing, 20 to 80% rise | 1.50 V, 556 mVppd, 11.3 ps | 1.40 V, 574 mVppd, 14.5 ps | 1.62 V, 523 mVppd, 9.3 ps | 1.29 V, 596 mVppd, 12.5 ps |
+| smallest Vce of a biased npn13G2 | 472 mV | 380 mV | 527 mV | 325 mV |
+| slicer current at code 0 and code 125 | 3.39, 4.09 mA | 3.35, 4.05 mA | 3.43, 4.13 mA | 3.36, 4.03 mA |
+| clk_buf current | 15.9 mA | 15.9 mA | 16.1 mA | 15.8 mA |
 
 The DAC reaches 246 mV at ff, 1.8% short of 250 mV. In the lane the slicers' effective thresholds differ from these steps, because the lane biases the DAC from the bias block, whose unit current moves from -16% to +11% over the corners (see Bias).
 
