@@ -220,6 +220,19 @@ def neighbour_pwl(tstop):
     return "pwl(" + " ".join(f"{time:.4e} {value:.4e}" for time, value in points) + ")"
 
 
+def write_transmitter(folder, count, common_mode):
+    """Gray PAM4 of a PRBS7 as two includable PWL sources; returns the symbols."""
+    symbols = np.asarray(pam4.gray_symbols(pam4.prbs7(2 * count)))
+    points = pwl.pam4_pwl(symbols, UI, TX_EDGE, TX_AMPLITUDE, TX_START)
+    # Each source is open-circuit, so it carries twice the swing that reaches a matched load.
+    times, values = points[:, 0], points[:, 1]
+    pwl.write_pwl_source(folder / "txp.spice", "vtxp", "txp_source", "0",
+                         np.column_stack([times, common_mode + TX_SOURCE_GAIN * values / 2]))
+    pwl.write_pwl_source(folder / "txn.spice", "vtxn", "txn_source", "0",
+                         np.column_stack([times, common_mode - TX_SOURCE_GAIN * values / 2]))
+    return symbols
+
+
 def operating_point(folder, header, netlist, codes):
     """Levels that the pads and the clock input settle to on their own."""
     deck = deck_text(header, netlist, codes, None, 0.0, 0.0, 1e-9, operating_point=True)
@@ -262,15 +275,7 @@ def main():
     tx_cm, clock_cm, vcc_op = operating_point(folder, args.header, args.netlist, codes)
     say(f"pads at {tx_cm:.3f} V, clock input at {clock_cm:.3f} V, die rail {vcc_op:.3f} V")
 
-    # Write the transmitter's PRBS7 as Gray PAM4.
-    symbols = np.asarray(pam4.gray_symbols(pam4.prbs7(2 * SENT_SYMBOLS)))
-    points = pwl.pam4_pwl(symbols, UI, TX_EDGE, TX_AMPLITUDE, TX_START)
-    # Each source is open-circuit, so it carries twice the swing that reaches a matched load.
-    times, values = points[:, 0], points[:, 1]
-    pwl.write_pwl_source(folder / "txp.spice", "vtxp", "txp_source", "0",
-                         np.column_stack([times, tx_cm + TX_SOURCE_GAIN * values / 2]))
-    pwl.write_pwl_source(folder / "txn.spice", "vtxn", "txn_source", "0",
-                         np.column_stack([times, tx_cm - TX_SOURCE_GAIN * values / 2]))
+    symbols = write_transmitter(folder, SENT_SYMBOLS, tx_cm)
     tstop = TX_START + (SENT_SYMBOLS + 2) * UI
 
     # Run the lane.

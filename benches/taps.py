@@ -2,7 +2,6 @@
 """Front-end eye over tap codes."""
 
 import argparse
-import os
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -12,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import lane  # noqa: E402
-from measure import pam4, pwl, waveform  # noqa: E402
+from measure import waveform  # noqa: E402
 from measure.eye import middle_eye, outer_levels  # noqa: E402
 
 SYMBOLS = 170
@@ -117,14 +116,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     # Write the transmitter once for every case.
-    symbols = np.asarray(pam4.gray_symbols(pam4.prbs7(2 * SYMBOLS)))
-    points = pwl.pam4_pwl(symbols, lane.UI, lane.TX_EDGE, lane.TX_AMPLITUDE, lane.TX_START)
-    times, values = points[:, 0], points[:, 1]
-    gain = lane.TX_SOURCE_GAIN / 2
-    pwl.write_pwl_source(folder / "txp.spice", "vtxp", "txp_source", "0",
-                         np.column_stack([times, args.tx_cm + gain * values]))
-    pwl.write_pwl_source(folder / "txn.spice", "vtxn", "txn_source", "0",
-                         np.column_stack([times, args.tx_cm - gain * values]))
+    symbols = lane.write_transmitter(folder, SYMBOLS, args.tx_cm)
     tstop = lane.TX_START + (SYMBOLS + 2) * lane.UI
 
     cases = [(ff, fb) for ff in args.ff for fb in args.fb]
