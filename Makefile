@@ -5,12 +5,13 @@ CONFIG := signoff/delquar.toml
 RUNS := build/signoff/delquar.sim
 PACKAGES := build/.python-packages
 
-.PHONY: packages logic-check lane iir slicer bias channel channel-rebuilt channel-check eye unit signoff test help
+.PHONY: packages logic-check lane iir slicer bias crossed-corners channel channel-rebuilt channel-check eye unit signoff test help
 
 help:
 	@echo "make lane [CORNER=tt|ss|ff]   the whole lane on transistors"
 	@echo "make test                     unit tests, then signoff run and the pending list"
 	@echo "make iir | slicer | bias      one block bench at CORNER"
+	@echo "make crossed-corners          each block bench once at the four crossed corners (not in CI)"
 	@echo "make channel                  regenerate and check the channel model"
 	@echo "make eye                      lane eye plot at tt into doc/img"
 	@echo "make model                    train the logic on the model (synthetic responses)"
@@ -32,6 +33,9 @@ lane: $(PACKAGES)
 
 iir slicer bias: $(PACKAGES)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+crossed-corners: $(PACKAGES)
+	$(PYTHON) benches/crossed_corners.py --out build/crossed
 
 channel: $(PACKAGES)
 	$(PYTHON) channel/fit.py

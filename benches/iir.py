@@ -20,19 +20,9 @@ PAM4_LEVELS = (-0.36, -0.12, 0.12, 0.36)
 BIAS_CURRENT = 10e-6
 BLOCKS = ('rx_term', 'iir', 'sbuf')
 
-SLICER_LOAD = """\
-* slicer input stand-in $name
-xq_${name}p ${name}cn $inp ${name}ep 0 npn13G2 Nx=2
-xq_${name}n ${name}cp $inn ${name}en 0 npn13G2 Nx=2
-xr_${name}p ${name}ep ${name}t 0 rppd w=1u l=0.14u
-xr_${name}n ${name}en ${name}t 0 rppd w=1u l=0.14u
-xq_${name}t ${name}t ib ${name}te 0 npn13G2 Nx=1
-xr_${name}t ${name}te 0 0 rppd w=1.2u l=1u
-r${name}p vcc_load ${name}cp 300
-r${name}n vcc_load ${name}cn 300
-c${name}p $inp 0 10f
-c${name}n $inn 0 10f
-"""
+# The lane's slicer-input stand-in, four slicers on phase 0 and three on phase 1
+LOADS = os.path.join(os.path.dirname(os.path.abspath(__file__)), 'lane', 'loads.spice')
+SLICERS_ON_BUFFER = (4, 3)
 
 
 def spiceinit_lines():
@@ -56,15 +46,15 @@ def parse_arguments():
 
 
 def netlist_files(paths):
-    """Expand folders and keep the three front-end blocks."""
+    """Expand folders and keep the three front-end blocks and the bias block."""
     files = []
     for path in paths:
         if os.path.isdir(path):
-            files += [os.path.join(path, f'{block}.spice') for block in BLOCKS]
+            files += [os.path.join(path, f'{block}.spice') for block in BLOCKS + ('bias',)]
         else:
             files.append(path)
     text = ''.join(open(f).read().lower() for f in files if os.path.isfile(f))
-    for block in BLOCKS:
+    for block in BLOCKS + ('bias',):
         if not re.search(rf'^\s*\.subckt\s+{block}\s', text, re.M):
             raise SystemExit(f'iir bench: no subckt {block} in {" ".join(files)}')
     return files, text
@@ -88,11 +78,10 @@ def npn_devices(text):
 
 
 def loads():
-    parts = []
-    for buffer in (0, 1):
-        for k in range(4):
-            parts.append(string.Template(SLICER_LOAD).substitute(
-                name=f'slicer{buffer}{k}', inp=f's{buffer}p', inn=f's{buffer}n'))
+    parts = [f'.include {LOADS}']
+    for buffer, count in enumerate(SLICERS_ON_BUFFER):
+        for k in range(count):
+            parts.append(f'xslicer_input{buffer}_{k} s{buffer}p s{buffer}n vcc_load 0 slicer_input')
     return '\n'.join(parts)
 
 

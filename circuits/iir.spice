@@ -223,6 +223,12 @@ xm_fb4ssw fb4ssw fb4 gnd gnd sg13_lv_nmos w=48u l=0.13u ng=10
 xr_tapp vcc tapp gnd rppd w=8.0u l=2.8u  ; 99 ohm, full-code taps reach -0.45 at ss
 xr_tapn vcc tapn gnd rppd w=8.0u l=2.8u
 
+* trim pull-down gate, from vcc
+* Gate the plates' pull-downs from vcc, not vddl: with vcc up first an off
+* plate would otherwise follow its stage's output towards vcc.
+xr_hold_top vcc hold gnd rppd w=0.5u l=288u   ; 150 kohm
+xr_hold_bottom hold gnd gnd rppd w=0.5u l=190u   ; 100 kohm, 1.0 V at 2.5 V, 1.05 V at 2.625 V
+
 * delay stage 1
 xq_d1p d1n tapp d1ep gnd npn13G2 Nx=1  ; 1.0 mA a side
 xq_d1n d1p tapn d1en gnd npn13G2 Nx=1
@@ -235,28 +241,28 @@ xr_d1p vcc d1p gnd rppd w=1.0u l=0.72u  ; 251 ohm, gain 1 and 7 ps at trim 0
 xr_d1n vcc d1n gnd rppd w=1.0u l=0.72u
 xc_t1p0 d1p t1p0 cap_cmim w=1.65u l=1.65u  ; 4.1 fF, trim bit 0
 xm_t1p0 t1p0 trim0 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-xm_t1p0_pd t1p0 vddl gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
+xm_t1p0_pd t1p0 hold gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
 xc_t1n0 d1n t1n0 cap_cmim w=1.65u l=1.65u
 xm_t1n0 t1n0 trim0 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-xm_t1n0_pd t1n0 vddl gnd gnd sg13_lv_nmos w=0.15u l=2u
+xm_t1n0_pd t1n0 hold gnd gnd sg13_lv_nmos w=0.15u l=2u
 xc_t1p1 d1p t1p1 cap_cmim w=2.20u l=2.20u  ; 7.3 fF, trim bit 1
 xm_t1p1 t1p1 trim1 gnd gnd sg13_lv_nmos w=1u l=0.13u
-xm_t1p1_pd t1p1 vddl gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
+xm_t1p1_pd t1p1 hold gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
 xc_t1n1 d1n t1n1 cap_cmim w=2.20u l=2.20u
 xm_t1n1 t1n1 trim1 gnd gnd sg13_lv_nmos w=1u l=0.13u
-xm_t1n1_pd t1n1 vddl gnd gnd sg13_lv_nmos w=0.15u l=2u
+xm_t1n1_pd t1n1 hold gnd gnd sg13_lv_nmos w=0.15u l=2u
 xc_t1p2 d1p t1p2 cap_cmim w=2.94u l=2.94u  ; 13.0 fF, trim bit 2
 xm_t1p2 t1p2 trim2 gnd gnd sg13_lv_nmos w=2u l=0.13u
-xm_t1p2_pd t1p2 vddl gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
+xm_t1p2_pd t1p2 hold gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
 xc_t1n2 d1n t1n2 cap_cmim w=2.94u l=2.94u
 xm_t1n2 t1n2 trim2 gnd gnd sg13_lv_nmos w=2u l=0.13u
-xm_t1n2_pd t1n2 vddl gnd gnd sg13_lv_nmos w=0.15u l=2u
+xm_t1n2_pd t1n2 hold gnd gnd sg13_lv_nmos w=0.15u l=2u
 xc_t1p3 d1p t1p3 cap_cmim w=4.04u l=4.04u  ; 24.5 fF, trim bit 3
 xm_t1p3 t1p3 trim3 gnd gnd sg13_lv_nmos w=4u l=0.13u
-xm_t1p3_pd t1p3 vddl gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
+xm_t1p3_pd t1p3 hold gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
 xc_t1n3 d1n t1n3 cap_cmim w=4.04u l=4.04u
 xm_t1n3 t1n3 trim3 gnd gnd sg13_lv_nmos w=4u l=0.13u
-xm_t1n3_pd t1n3 vddl gnd gnd sg13_lv_nmos w=0.15u l=2u
+xm_t1n3_pd t1n3 hold gnd gnd sg13_lv_nmos w=0.15u l=2u
 Cw_d1p d1p gnd 5f  ; wire load estimate, 20 um stage pitch
 Cw_d1n d1n gnd 5f
 
@@ -272,28 +278,28 @@ xr_d2p vcc d2p gnd rppd w=1.0u l=0.72u  ; 251 ohm, gain 1 and 7 ps at trim 0
 xr_d2n vcc d2n gnd rppd w=1.0u l=0.72u
 xc_t2p0 d2p t2p0 cap_cmim w=1.65u l=1.65u  ; 4.1 fF, trim bit 0
 xm_t2p0 t2p0 trim0 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-xm_t2p0_pd t2p0 vddl gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
+xm_t2p0_pd t2p0 hold gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
 xc_t2n0 d2n t2n0 cap_cmim w=1.65u l=1.65u
 xm_t2n0 t2n0 trim0 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-xm_t2n0_pd t2n0 vddl gnd gnd sg13_lv_nmos w=0.15u l=2u
+xm_t2n0_pd t2n0 hold gnd gnd sg13_lv_nmos w=0.15u l=2u
 xc_t2p1 d2p t2p1 cap_cmim w=2.20u l=2.20u  ; 7.3 fF, trim bit 1
 xm_t2p1 t2p1 trim1 gnd gnd sg13_lv_nmos w=1u l=0.13u
-xm_t2p1_pd t2p1 vddl gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
+xm_t2p1_pd t2p1 hold gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
 xc_t2n1 d2n t2n1 cap_cmim w=2.20u l=2.20u
 xm_t2n1 t2n1 trim1 gnd gnd sg13_lv_nmos w=1u l=0.13u
-xm_t2n1_pd t2n1 vddl gnd gnd sg13_lv_nmos w=0.15u l=2u
+xm_t2n1_pd t2n1 hold gnd gnd sg13_lv_nmos w=0.15u l=2u
 xc_t2p2 d2p t2p2 cap_cmim w=2.94u l=2.94u  ; 13.0 fF, trim bit 2
 xm_t2p2 t2p2 trim2 gnd gnd sg13_lv_nmos w=2u l=0.13u
-xm_t2p2_pd t2p2 vddl gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
+xm_t2p2_pd t2p2 hold gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
 xc_t2n2 d2n t2n2 cap_cmim w=2.94u l=2.94u
 xm_t2n2 t2n2 trim2 gnd gnd sg13_lv_nmos w=2u l=0.13u
-xm_t2n2_pd t2n2 vddl gnd gnd sg13_lv_nmos w=0.15u l=2u
+xm_t2n2_pd t2n2 hold gnd gnd sg13_lv_nmos w=0.15u l=2u
 xc_t2p3 d2p t2p3 cap_cmim w=4.04u l=4.04u  ; 24.5 fF, trim bit 3
 xm_t2p3 t2p3 trim3 gnd gnd sg13_lv_nmos w=4u l=0.13u
-xm_t2p3_pd t2p3 vddl gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
+xm_t2p3_pd t2p3 hold gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
 xc_t2n3 d2n t2n3 cap_cmim w=4.04u l=4.04u
 xm_t2n3 t2n3 trim3 gnd gnd sg13_lv_nmos w=4u l=0.13u
-xm_t2n3_pd t2n3 vddl gnd gnd sg13_lv_nmos w=0.15u l=2u
+xm_t2n3_pd t2n3 hold gnd gnd sg13_lv_nmos w=0.15u l=2u
 Cw_d2p d2p gnd 5f  ; wire load estimate, 20 um stage pitch
 Cw_d2n d2n gnd 5f
 
@@ -309,28 +315,28 @@ xr_d3p vcc d3p gnd rppd w=1.0u l=0.72u  ; 251 ohm, gain 1 and 7 ps at trim 0
 xr_d3n vcc d3n gnd rppd w=1.0u l=0.72u
 xc_t3p0 d3p t3p0 cap_cmim w=1.65u l=1.65u  ; 4.1 fF, trim bit 0
 xm_t3p0 t3p0 trim0 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-xm_t3p0_pd t3p0 vddl gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
+xm_t3p0_pd t3p0 hold gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
 xc_t3n0 d3n t3n0 cap_cmim w=1.65u l=1.65u
 xm_t3n0 t3n0 trim0 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-xm_t3n0_pd t3n0 vddl gnd gnd sg13_lv_nmos w=0.15u l=2u
+xm_t3n0_pd t3n0 hold gnd gnd sg13_lv_nmos w=0.15u l=2u
 xc_t3p1 d3p t3p1 cap_cmim w=2.20u l=2.20u  ; 7.3 fF, trim bit 1
 xm_t3p1 t3p1 trim1 gnd gnd sg13_lv_nmos w=1u l=0.13u
-xm_t3p1_pd t3p1 vddl gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
+xm_t3p1_pd t3p1 hold gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
 xc_t3n1 d3n t3n1 cap_cmim w=2.20u l=2.20u
 xm_t3n1 t3n1 trim1 gnd gnd sg13_lv_nmos w=1u l=0.13u
-xm_t3n1_pd t3n1 vddl gnd gnd sg13_lv_nmos w=0.15u l=2u
+xm_t3n1_pd t3n1 hold gnd gnd sg13_lv_nmos w=0.15u l=2u
 xc_t3p2 d3p t3p2 cap_cmim w=2.94u l=2.94u  ; 13.0 fF, trim bit 2
 xm_t3p2 t3p2 trim2 gnd gnd sg13_lv_nmos w=2u l=0.13u
-xm_t3p2_pd t3p2 vddl gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
+xm_t3p2_pd t3p2 hold gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
 xc_t3n2 d3n t3n2 cap_cmim w=2.94u l=2.94u
 xm_t3n2 t3n2 trim2 gnd gnd sg13_lv_nmos w=2u l=0.13u
-xm_t3n2_pd t3n2 vddl gnd gnd sg13_lv_nmos w=0.15u l=2u
+xm_t3n2_pd t3n2 hold gnd gnd sg13_lv_nmos w=0.15u l=2u
 xc_t3p3 d3p t3p3 cap_cmim w=4.04u l=4.04u  ; 24.5 fF, trim bit 3
 xm_t3p3 t3p3 trim3 gnd gnd sg13_lv_nmos w=4u l=0.13u
-xm_t3p3_pd t3p3 vddl gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
+xm_t3p3_pd t3p3 hold gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
 xc_t3n3 d3n t3n3 cap_cmim w=4.04u l=4.04u
 xm_t3n3 t3n3 trim3 gnd gnd sg13_lv_nmos w=4u l=0.13u
-xm_t3n3_pd t3n3 vddl gnd gnd sg13_lv_nmos w=0.15u l=2u
+xm_t3n3_pd t3n3 hold gnd gnd sg13_lv_nmos w=0.15u l=2u
 Cw_d3p d3p gnd 5f  ; wire load estimate, 20 um stage pitch
 Cw_d3n d3n gnd 5f
 
@@ -346,28 +352,28 @@ xr_d4p vcc d4p gnd rppd w=1.0u l=0.72u  ; 251 ohm, gain 1 and 7 ps at trim 0
 xr_d4n vcc d4n gnd rppd w=1.0u l=0.72u
 xc_t4p0 d4p t4p0 cap_cmim w=1.65u l=1.65u  ; 4.1 fF, trim bit 0
 xm_t4p0 t4p0 trim0 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-xm_t4p0_pd t4p0 vddl gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
+xm_t4p0_pd t4p0 hold gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
 xc_t4n0 d4n t4n0 cap_cmim w=1.65u l=1.65u
 xm_t4n0 t4n0 trim0 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-xm_t4n0_pd t4n0 vddl gnd gnd sg13_lv_nmos w=0.15u l=2u
+xm_t4n0_pd t4n0 hold gnd gnd sg13_lv_nmos w=0.15u l=2u
 xc_t4p1 d4p t4p1 cap_cmim w=2.20u l=2.20u  ; 7.3 fF, trim bit 1
 xm_t4p1 t4p1 trim1 gnd gnd sg13_lv_nmos w=1u l=0.13u
-xm_t4p1_pd t4p1 vddl gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
+xm_t4p1_pd t4p1 hold gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
 xc_t4n1 d4n t4n1 cap_cmim w=2.20u l=2.20u
 xm_t4n1 t4n1 trim1 gnd gnd sg13_lv_nmos w=1u l=0.13u
-xm_t4n1_pd t4n1 vddl gnd gnd sg13_lv_nmos w=0.15u l=2u
+xm_t4n1_pd t4n1 hold gnd gnd sg13_lv_nmos w=0.15u l=2u
 xc_t4p2 d4p t4p2 cap_cmim w=2.94u l=2.94u  ; 13.0 fF, trim bit 2
 xm_t4p2 t4p2 trim2 gnd gnd sg13_lv_nmos w=2u l=0.13u
-xm_t4p2_pd t4p2 vddl gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
+xm_t4p2_pd t4p2 hold gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
 xc_t4n2 d4n t4n2 cap_cmim w=2.94u l=2.94u
 xm_t4n2 t4n2 trim2 gnd gnd sg13_lv_nmos w=2u l=0.13u
-xm_t4n2_pd t4n2 vddl gnd gnd sg13_lv_nmos w=0.15u l=2u
+xm_t4n2_pd t4n2 hold gnd gnd sg13_lv_nmos w=0.15u l=2u
 xc_t4p3 d4p t4p3 cap_cmim w=4.04u l=4.04u  ; 24.5 fF, trim bit 3
 xm_t4p3 t4p3 trim3 gnd gnd sg13_lv_nmos w=4u l=0.13u
-xm_t4p3_pd t4p3 vddl gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
+xm_t4p3_pd t4p3 hold gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
 xc_t4n3 d4n t4n3 cap_cmim w=4.04u l=4.04u
 xm_t4n3 t4n3 trim3 gnd gnd sg13_lv_nmos w=4u l=0.13u
-xm_t4n3_pd t4n3 vddl gnd gnd sg13_lv_nmos w=0.15u l=2u
+xm_t4n3_pd t4n3 hold gnd gnd sg13_lv_nmos w=0.15u l=2u
 Cw_d4p d4p gnd 5f  ; wire load estimate, 20 um stage pitch
 Cw_d4n d4n gnd 5f
 
@@ -383,28 +389,28 @@ xr_d5p vcc d5p gnd rppd w=1.0u l=0.72u  ; 251 ohm, gain 1 and 7 ps at trim 0
 xr_d5n vcc d5n gnd rppd w=1.0u l=0.72u
 xc_t5p0 d5p t5p0 cap_cmim w=1.65u l=1.65u  ; 4.1 fF, trim bit 0
 xm_t5p0 t5p0 trim0 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-xm_t5p0_pd t5p0 vddl gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
+xm_t5p0_pd t5p0 hold gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
 xc_t5n0 d5n t5n0 cap_cmim w=1.65u l=1.65u
 xm_t5n0 t5n0 trim0 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-xm_t5n0_pd t5n0 vddl gnd gnd sg13_lv_nmos w=0.15u l=2u
+xm_t5n0_pd t5n0 hold gnd gnd sg13_lv_nmos w=0.15u l=2u
 xc_t5p1 d5p t5p1 cap_cmim w=2.20u l=2.20u  ; 7.3 fF, trim bit 1
 xm_t5p1 t5p1 trim1 gnd gnd sg13_lv_nmos w=1u l=0.13u
-xm_t5p1_pd t5p1 vddl gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
+xm_t5p1_pd t5p1 hold gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
 xc_t5n1 d5n t5n1 cap_cmim w=2.20u l=2.20u
 xm_t5n1 t5n1 trim1 gnd gnd sg13_lv_nmos w=1u l=0.13u
-xm_t5n1_pd t5n1 vddl gnd gnd sg13_lv_nmos w=0.15u l=2u
+xm_t5n1_pd t5n1 hold gnd gnd sg13_lv_nmos w=0.15u l=2u
 xc_t5p2 d5p t5p2 cap_cmim w=2.94u l=2.94u  ; 13.0 fF, trim bit 2
 xm_t5p2 t5p2 trim2 gnd gnd sg13_lv_nmos w=2u l=0.13u
-xm_t5p2_pd t5p2 vddl gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
+xm_t5p2_pd t5p2 hold gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
 xc_t5n2 d5n t5n2 cap_cmim w=2.94u l=2.94u
 xm_t5n2 t5n2 trim2 gnd gnd sg13_lv_nmos w=2u l=0.13u
-xm_t5n2_pd t5n2 vddl gnd gnd sg13_lv_nmos w=0.15u l=2u
+xm_t5n2_pd t5n2 hold gnd gnd sg13_lv_nmos w=0.15u l=2u
 xc_t5p3 d5p t5p3 cap_cmim w=4.04u l=4.04u  ; 24.5 fF, trim bit 3
 xm_t5p3 t5p3 trim3 gnd gnd sg13_lv_nmos w=4u l=0.13u
-xm_t5p3_pd t5p3 vddl gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
+xm_t5p3_pd t5p3 hold gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
 xc_t5n3 d5n t5n3 cap_cmim w=4.04u l=4.04u
 xm_t5n3 t5n3 trim3 gnd gnd sg13_lv_nmos w=4u l=0.13u
-xm_t5n3_pd t5n3 vddl gnd gnd sg13_lv_nmos w=0.15u l=2u
+xm_t5n3_pd t5n3 hold gnd gnd sg13_lv_nmos w=0.15u l=2u
 Cw_d5p d5p gnd 5f  ; wire load estimate, 20 um stage pitch
 Cw_d5n d5n gnd 5f
 
@@ -420,28 +426,28 @@ xr_d6p vcc d6p gnd rppd w=1.0u l=0.72u  ; 251 ohm, gain 1 and 7 ps at trim 0
 xr_d6n vcc d6n gnd rppd w=1.0u l=0.72u
 xc_t6p0 d6p t6p0 cap_cmim w=1.65u l=1.65u  ; 4.1 fF, trim bit 0
 xm_t6p0 t6p0 trim0 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-xm_t6p0_pd t6p0 vddl gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
+xm_t6p0_pd t6p0 hold gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
 xc_t6n0 d6n t6n0 cap_cmim w=1.65u l=1.65u
 xm_t6n0 t6n0 trim0 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-xm_t6n0_pd t6n0 vddl gnd gnd sg13_lv_nmos w=0.15u l=2u
+xm_t6n0_pd t6n0 hold gnd gnd sg13_lv_nmos w=0.15u l=2u
 xc_t6p1 d6p t6p1 cap_cmim w=2.20u l=2.20u  ; 7.3 fF, trim bit 1
 xm_t6p1 t6p1 trim1 gnd gnd sg13_lv_nmos w=1u l=0.13u
-xm_t6p1_pd t6p1 vddl gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
+xm_t6p1_pd t6p1 hold gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
 xc_t6n1 d6n t6n1 cap_cmim w=2.20u l=2.20u
 xm_t6n1 t6n1 trim1 gnd gnd sg13_lv_nmos w=1u l=0.13u
-xm_t6n1_pd t6n1 vddl gnd gnd sg13_lv_nmos w=0.15u l=2u
+xm_t6n1_pd t6n1 hold gnd gnd sg13_lv_nmos w=0.15u l=2u
 xc_t6p2 d6p t6p2 cap_cmim w=2.94u l=2.94u  ; 13.0 fF, trim bit 2
 xm_t6p2 t6p2 trim2 gnd gnd sg13_lv_nmos w=2u l=0.13u
-xm_t6p2_pd t6p2 vddl gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
+xm_t6p2_pd t6p2 hold gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
 xc_t6n2 d6n t6n2 cap_cmim w=2.94u l=2.94u
 xm_t6n2 t6n2 trim2 gnd gnd sg13_lv_nmos w=2u l=0.13u
-xm_t6n2_pd t6n2 vddl gnd gnd sg13_lv_nmos w=0.15u l=2u
+xm_t6n2_pd t6n2 hold gnd gnd sg13_lv_nmos w=0.15u l=2u
 xc_t6p3 d6p t6p3 cap_cmim w=4.04u l=4.04u  ; 24.5 fF, trim bit 3
 xm_t6p3 t6p3 trim3 gnd gnd sg13_lv_nmos w=4u l=0.13u
-xm_t6p3_pd t6p3 vddl gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
+xm_t6p3_pd t6p3 hold gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
 xc_t6n3 d6n t6n3 cap_cmim w=4.04u l=4.04u
 xm_t6n3 t6n3 trim3 gnd gnd sg13_lv_nmos w=4u l=0.13u
-xm_t6n3_pd t6n3 vddl gnd gnd sg13_lv_nmos w=0.15u l=2u
+xm_t6n3_pd t6n3 hold gnd gnd sg13_lv_nmos w=0.15u l=2u
 Cw_d6p d6p gnd 5f  ; wire load estimate, 20 um stage pitch
 Cw_d6n d6n gnd 5f
 
@@ -457,28 +463,28 @@ xr_d7p vcc d7p gnd rppd w=1.0u l=0.72u  ; 251 ohm, gain 1 and 7 ps at trim 0
 xr_d7n vcc d7n gnd rppd w=1.0u l=0.72u
 xc_t7p0 d7p t7p0 cap_cmim w=1.65u l=1.65u  ; 4.1 fF, trim bit 0
 xm_t7p0 t7p0 trim0 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-xm_t7p0_pd t7p0 vddl gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
+xm_t7p0_pd t7p0 hold gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
 xc_t7n0 d7n t7n0 cap_cmim w=1.65u l=1.65u
 xm_t7n0 t7n0 trim0 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-xm_t7n0_pd t7n0 vddl gnd gnd sg13_lv_nmos w=0.15u l=2u
+xm_t7n0_pd t7n0 hold gnd gnd sg13_lv_nmos w=0.15u l=2u
 xc_t7p1 d7p t7p1 cap_cmim w=2.20u l=2.20u  ; 7.3 fF, trim bit 1
 xm_t7p1 t7p1 trim1 gnd gnd sg13_lv_nmos w=1u l=0.13u
-xm_t7p1_pd t7p1 vddl gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
+xm_t7p1_pd t7p1 hold gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
 xc_t7n1 d7n t7n1 cap_cmim w=2.20u l=2.20u
 xm_t7n1 t7n1 trim1 gnd gnd sg13_lv_nmos w=1u l=0.13u
-xm_t7n1_pd t7n1 vddl gnd gnd sg13_lv_nmos w=0.15u l=2u
+xm_t7n1_pd t7n1 hold gnd gnd sg13_lv_nmos w=0.15u l=2u
 xc_t7p2 d7p t7p2 cap_cmim w=2.94u l=2.94u  ; 13.0 fF, trim bit 2
 xm_t7p2 t7p2 trim2 gnd gnd sg13_lv_nmos w=2u l=0.13u
-xm_t7p2_pd t7p2 vddl gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
+xm_t7p2_pd t7p2 hold gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
 xc_t7n2 d7n t7n2 cap_cmim w=2.94u l=2.94u
 xm_t7n2 t7n2 trim2 gnd gnd sg13_lv_nmos w=2u l=0.13u
-xm_t7n2_pd t7n2 vddl gnd gnd sg13_lv_nmos w=0.15u l=2u
+xm_t7n2_pd t7n2 hold gnd gnd sg13_lv_nmos w=0.15u l=2u
 xc_t7p3 d7p t7p3 cap_cmim w=4.04u l=4.04u  ; 24.5 fF, trim bit 3
 xm_t7p3 t7p3 trim3 gnd gnd sg13_lv_nmos w=4u l=0.13u
-xm_t7p3_pd t7p3 vddl gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
+xm_t7p3_pd t7p3 hold gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
 xc_t7n3 d7n t7n3 cap_cmim w=4.04u l=4.04u
 xm_t7n3 t7n3 trim3 gnd gnd sg13_lv_nmos w=4u l=0.13u
-xm_t7n3_pd t7n3 vddl gnd gnd sg13_lv_nmos w=0.15u l=2u
+xm_t7n3_pd t7n3 hold gnd gnd sg13_lv_nmos w=0.15u l=2u
 Cw_d7p d7p gnd 5f  ; wire load estimate, 20 um stage pitch
 Cw_d7n d7n gnd 5f
 

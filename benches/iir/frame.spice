@@ -12,12 +12,9 @@ vmeter_sbuf1 vcc vcc_sbuf1 0
 vmeter_load vcc vcc_load 0
 vmeter_low vddl vddl_iir 0
 
-* bias line from a 0.5 mA unit replica
-* The replica's base is buffered because the line feeds about 60 tail bases.
-ireplica vcc ibref 0.5m
-xq_replica ibref ibref replica_e 0 npn13G2 Nx=1
-xr_replica replica_e 0 0 rppd w=1u l=1u
-ebuffer ib 0 ibref 0 1
+* bias block, data group enabled, as in the lane
+vmeter_bias vcc vcc_bias 0
+xbias vddl ibclk ib vcc_bias vddl 0 bias
 
 * transmitter at the termination's common mode, 50 ohm a line
 * The ramp gives the level sweep as a slow transient, because DC sweeps stall at 100 C.

@@ -25,18 +25,18 @@ Every figure below comes from the schematic, in the run that `make test` makes (
 | Outer levels at the slicer input | | +250, -245 mV | +240, -241 mV | +247, -236 mV | lane |
 | vcc current of the lane, neighbour excluded | | 87.6 mA | 72.1 mA | 97.1 mA | lane |
 | Lane CPU time (a target, not a limit) | under 900 s | 415 s | 481 s | 445 s | lane |
-| Peaking at 8 GHz over DC, both taps at full code | at least 12 dB | 20.7 dB | 14.2 dB | 30.5 dB | iir |
-| Pad signal at the slicer buffers with cal high, DC | at most -60 dB | -96.2 dB | -86.5 dB | -90.0 dB | iir |
-| Trim span of the loop delay | at least 34 ps | 39.4 ps | 17.5 ps | 39.3 ps | iir |
-| Largest trim step | at most 2.3 ps | 3.34 ps | 3.67 ps | 3.05 ps | iir |
-| Smallest Vce of a biased npn13G2 in the front end | at least 300 mV | 607 mV | 541 mV | 640 mV | iir |
+| Peaking at 8 GHz over DC, both taps at full code | at least 12 dB | 22.0 dB | 13.1 dB | 37.1 dB | iir |
+| Pad signal at the slicer buffers with cal high, DC | at most -60 dB | -95.9 dB | -86.3 dB | -88.3 dB | iir |
+| Trim span of the loop delay | at least 34 ps | 39.6 ps | 17.6 ps | 39.4 ps | iir |
+| Largest trim step | at most 2.3 ps | 3.35 ps | 3.70 ps | 3.05 ps | iir |
+| Smallest Vce of a biased npn13G2 in the front end | at least 300 mV | 602 mV | 570 mV | 618 mV | iir |
 | Data bias ramp after en, 10 to 90% | at least 50 ns | 92 ns | 109 ns | 74 ns | bias |
 | Data bias line with en low and vddl absent | at most 50 mV | 7.0 mV | 6.5 mV | 7.2 mV | bias |
 | Smallest Vce less 0.3 V of a biased npn13G2, 0 C | at least 0 | 10.1 mV | 1.2 mV | 45.7 mV | oppoint |
 | Smallest Vce less 0.3 V of a biased npn13G2, 100 C | at least 0 | no figure | no figure | no figure | oppoint |
 | Largest floating-base Vce, 0 C | at most 1.4 V | 0.56 V | 0.57 V | 0.55 V | oppoint |
 | Largest reverse Vbe, 0 C | at most 1.0 V | 0.45 V | 0.39 V | 0.49 V | oppoint |
-| Largest sg13_lv terminal voltage, vcc first | at most 1.32 V | 2.21 V | no figure | 2.29 V | powerseq |
+| Largest sg13_lv terminal voltage, either order | at most 1.32 V | 1.205 V | no figure | 1.265 V | powerseq |
 | Drawn code sets with no operating point | 0 of 8 | 1 | 0 | 1 | operating_point |
 
 The logic bench runs once, on the model with synthetic responses, and prints no corner.
@@ -49,7 +49,7 @@ The logic bench runs once, on the model with synthetic responses, and prints no 
 | Wake from idle with kept codes to error-free data | at most 1000 ns | 144 ns (synthetic responses, not a row yet) | make model |
 | Horizontal margin at 1e-12, estimate | at least 0.2 UI | 0.404 UI (synthetic responses, not a row yet) | make model |
 
-The lane's tap, trim, threshold and clock codes come from files in tests/cases, one a corner, whose headers say how each code was found. They stand in for the codes that the logic finds on the model, because the lane that trains on the model was built on a front end with constant-gm and swing-reference bias, and the lane's operating point does not converge on it (doc/failures.md). That front end is in the project's history, and the landed front end is the first lane's. "No figure" means the bench's transient stopped on a time step at that temperature, and the row stays on the pending list. At ss the best of three recorded attempts leaves 4 errors, because the slicers' thresholds in the lane sit up to 50 mV off the slicer bench's DAC scale. The specification judges eye height, eye width and peaking on an extracted layout, and no block is drawn yet.
+The lane's tap, trim, threshold and clock codes come from files in tests/cases, one a corner, whose headers say how each code was found. They stand in for the codes that the logic finds on the model, because the lane that trains on the model was built on a front end with constant-gm and swing-reference bias, and the lane's operating point does not converge on it (doc/failures.md). That front end, and a second attempt with replica-stack bias lines, are kept on the branch constant-gm-front-end, and the landed front end is the first lane's. "No figure" means the bench's transient stopped on a time step at that temperature, and the row stays on the pending list. At ss the best of three recorded attempts leaves 4 errors, because the slicers' thresholds in the lane sit up to 50 mV off the slicer bench's DAC scale. The specification judges eye height, eye width and peaking on an extracted layout, and no block is drawn yet.
 
 ![Lane eye at tt](doc/img/lane_eye_tt.png)
 
@@ -70,6 +70,7 @@ You need the machine's ngspice, Icarus Verilog, Verilator and Yosys, the IHP SG1
 | `make lane` | the whole lane on transistors at the typical corner (`CORNER=ss` or `ff` for the others) |
 | `make test` | unit tests, the channel netlist check, then `signoff run signoff/delquar.toml`, then the pending list |
 | `make iir`, `make slicer`, `make bias` | one block bench at `CORNER` |
+| `make crossed-corners` | each block bench once at the four crossed corners (slow and cold, fast and hot at 2.375 V, passives against transistors both ways), outside CI, into build/crossed |
 | `make channel` | regenerate the channel netlist and its check and plot |
 | `make eye` | the typical lane's eye plot into doc/img |
 | `make model` | the logic trained on the real-number model, then the budget and bathtub, into build/model_run |

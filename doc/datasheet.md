@@ -48,24 +48,24 @@ Each corner's codes come from a file in tests/cases whose header says how each c
 
 ## Equaliser
 
-`make iir` runs the iir bench: AC from the pads (50 ohm source and 180 fF a line) to the slicer-buffer output, loaded by both buffers and slicer input stand-ins.
+`make iir` runs the iir bench: AC from the pads (50 ohm source and 180 fF a line) to the slicer-buffer output, biased from the bias block and loaded by both buffers and the lane's slicer-input stand-ins (four on phase 0, three on phase 1).
 
 All figures come from the run that `make test` makes, on the schematic.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| peaking at 8 GHz over DC, both taps at full code | 20.7 dB | 14.2 dB | 30.5 dB |
-| DC gain at codes (0, 0), pads to slicer input | 0.16 dB | -0.27 dB | 0.38 dB |
+| peaking at 8 GHz over DC, both taps at full code | 22.0 dB | 13.1 dB | 37.1 dB |
+| DC gain at codes (0, 0), pads to slicer input | 0.21 dB | -0.51 dB | 0.58 dB |
 | trim code nearest 62.5 ps of loop delay | 5 | 2 | 8 |
-| trim span, largest step | 39.4 ps, 3.34 ps | 17.5 ps, 3.67 ps | 39.3 ps, 3.05 ps |
-| level compression at 720 mVppd (RLM) | 0.992 | 0.989 | 0.988 |
-| pad signal at the slicer buffers with cal high, DC and 8 GHz | -96, -31 dB | -87, -30 dB | -90, -32 dB |
-| smallest Vce of a biased npn13G2 | 607 mV | 541 mV | 640 mV |
-| vcc current of iir, each sbuf, rx_term | 34.6, 4.0, 0.32 mA | 34.3, 4.0, 0.29 mA | 34.8, 4.0, 0.36 mA |
+| trim span, largest step | 39.6 ps, 3.35 ps | 17.6 ps, 3.70 ps | 39.4 ps, 3.05 ps |
+| level compression at 720 mVppd (RLM) | 0.992 | 0.991 | 0.991 |
+| pad signal at the slicer buffers with cal high, DC and 8 GHz | -96, -31 dB | -86, -30 dB | -88, -31 dB |
+| smallest Vce of a biased npn13G2 | 602 mV | 570 mV | 618 mV |
+| vcc current of iir, each sbuf, rx_term | 35.3, 4.1, 0.32 mA | 30.2, 3.5, 0.29 mA | 38.3, 4.4, 0.36 mA |
 
-The main Gm takes 4 mA a side with 125 ohm between its emitters into a 106 ohm summer load. The tap node drives eight CML delay stages, seven of them with 4-bit trim caps whose bottom plates have pull-downs, and the last stage feeds the summer. In calibration the main Gm and the feed-forward tap take twin pairs whose bases sit at vcm, while the feedback tap and the delay stages keep their codes.
+The main Gm takes 4 mA a side with 125 ohm between its emitters into a 106 ohm summer load. The tap node drives eight CML delay stages, seven of them with 4-bit trim caps whose bottom plates have pull-downs, and the last stage feeds the summer. The pull-downs take their gate from a divider on vcc (1.0 V at 2.5 V), so an off plate stays at gnd while vcc is up before vddl; the powerseq bench reads 1.205 V (tt) and 1.265 V (ff) as the largest sg13_lv terminal voltage in either order. In calibration the main Gm and the feed-forward tap take twin pairs whose bases sit at vcm, while the feedback tap and the delay stages keep their codes.
 
-The trim steps are binary-weighted caps on seven loop nodes, and the largest step is 3.1 to 3.7 ps against the 2.3 ps that the design review asks for. Full-code taps reach -0.68 at tt, -0.46 at ss and -0.89 at ff at DC, because the tap node load was raised until ss kept 12 dB of peaking.
+The trim steps are binary-weighted caps on seven loop nodes, and the largest step is 3.1 to 3.7 ps against the 2.3 ps that the design review asks for. Full-code taps reach -0.69 at tt, -0.40 at ss and -0.97 at ff at DC on the bias block's current, against the -0.5 to -0.65 of design review R14; the tap node load was raised until ss kept 12 dB of peaking.
 
 ## Slicer and clock buffer
 

@@ -50,7 +50,7 @@ Each failure met while building the lane, with its cause and the fix. Open ones 
 
 **The lane's operating point fails to converge for some codes.** With the bench clock held at a rail, ss and ff stopped in the transient operating point, so the clock is now a sine that sits at its common mode until its first edge. Even so, a change of a few DAC codes or a 2% change in the DAC resistors can stop gmin and source stepping with a NaN in a VBIC thermal node. A run with ideal bias fails the same way, and one without slicers converges, so the latches are the cause. Open: the next step is to start the transient from node voltages of a converged run (uic), with the package current and the long time constants set.
 
-**Open: the lane's operating point fails for some code sets, from the latches with self-heating.** With the bench clock balanced, each latch's hold pair carries half its tail at a loop gain near 2.9, so every latch has up to three DC states and only the small preamp differential breaks the tie. Near them Newton drives an npn13G2 thermal node (11 K a milliwatt at Nx=1) to an impossible temperature, ngspice's limiter replaces a NaN only once a process, and every later NaN stops gmin and then source stepping. Reduced at tt, any one or two slicers converge and three fail; with self-heating off in every device (a model change, not a fix) all code sets converge. A clock held at a rail is worse, because one latch of each pair is then in full hold. A nodeset on the latch outputs, leakage on floating DAC nodes and the nodedamping option did not fix it at every corner. A hold pair that favours the track side has one DC state but costs a master-slave race of about 9 ps and 14% of regeneration time, so it was not applied. The operating-point bench over eight drawn code sets holds the case: on the landed front end 1 of 8 sets fails at tt and at ff and none at ss.
+**Open: the lane's operating point fails for some code sets, from the latches with self-heating.** With the bench clock balanced, each latch's hold pair carries half its tail at a loop gain near 2.9, so every latch has up to three DC states and only the small preamp differential breaks the tie. Near them Newton drives an npn13G2 thermal node (11 K a milliwatt at Nx=1) to an impossible temperature, ngspice's limiter replaces a NaN only once a process, and every later NaN stops gmin and then source stepping. Reduced at tt, any one or two slicers converge and three fail; with self-heating off in every device (a model change, not a fix) all code sets converge. A clock held at a rail is worse, because one latch of each pair is then in full hold. A nodeset on the latch outputs, leakage on floating DAC nodes and the nodedamping option did not fix it at every corner. A hold pair that favours the track side has one DC state but costs a master-slave race of about 9 ps and 14% of regeneration time, so it was not applied. The operating-point bench over eight drawn code sets holds the case: on the landed front end 1 of 8 sets fails at tt and at ff and none at ss. Minimum pmos clamps that tie every switched-off tail and DAC cell to its base line, so that no node floats in any code state, did not help: with them 2 of the first 4 sets failed at tt, and they were taken out. A reduction on the constant-gm branch's front end points at the self-heating model itself: with every npn13G2 isothermal all 16 decks of the 8 sets converge at tt and the NaN message never appears, while a single npn13G2 on ideal sources at a Vbe of 0.07 V or less raises that NaN alone. ngspice's temperature limiter (DEVlimitlog in its device support code, read here) replaces the NaN with 0 only on the first NaN of a process, so a second one in any of the 480 heated devices during gmin stepping stops the solve, and which code sets fail depends on the Newton path. Making single blocks isothermal (slicers, DAC cells, latches, off devices), bleeding floating nodes, gmin options and seeding the heated solve from the isothermal one each moved the failures to other sets without removing them; the seeded solves ran past 300 s.
 
 **ngspice falls back to a pseudo-transient after source stepping fails.** It can run for many minutes, and its end is not a DC solution. The operating-point bench cuts it short with `optran 0 1 1 0 0 0`, which keeps the stepping methods.
 
@@ -61,6 +61,10 @@ Each failure met while building the lane, with its cause and the fix. Open ones 
 **Open: the constant-gm and swing-reference bias met the tap reach, and the front end stopped converging.** The new bias (a Delta-Vbe core with a start-up injection, a Vbe/R cell, followers in closed loops and sg13_hv mirrors and pass switches) held code 31 of both taps between -0.503 and -0.646 at every corner and both temperature ends, and the swing lines within 2.2%. With it the lane front end's operating point failed for 7 of 8 drawn code sets at tt and all 8 at ss and ff, the slicer bench's at ss and ff, and the powerseq transient stopped on a time step in the swing follower. The lane could not run, so the front end went back to the first lane's and the new one stays in the history until its operating point converges.
 
 A reduction on the slicer bench's decks points at the new bias lines. Each line is a follower whose base is a high-impedance node (an hv pmos drain against the reference collector), loaded by about 600 unit bases. With ideal sources on the three lines all 23 slicers of that bench converge at ss, and with the real lines they fail; holding the three top nodes at their solved values also converges. A two-junction clamp from each top node to its line let the slicer bench's operating points converge at tt and ss, but not its DC sweep (every slicer balanced at its threshold) nor ff, where the latches fail the fast gmin stepping even on ideal bias, and the lane front end then failed all 8 drawn code sets at tt. On this front end the self-heating NaN message appears on the first Newton iteration even in decks that go on to converge, so it is not the cause there. AC coupling in the latch's hold pair was weighed and not built, because a hold pair with a DC loop gain under 1 loses its hold drive within about 18 clock cycles of equal decisions, and PRBS7 PAM4 has runs that long at the threshold slicers.
+
+**Open: replica stacks converged no better, and let the lines sag under load.** The second attempt kept the constant-gm core and the Vbe current, and drove each line open loop from a replica stack (the mirrored current through a diode for the follower's Vbe, a diode for the unit's Vbe and the unit's rppd). The bias bench read 504, 503 and 502 uA on the three lines at tt, with the wake ramp at 94 ns. The lane front end's operating point still failed for 5 to 6 of the 8 drawn code sets at tt, whatever the variant: a 20 kohm base resistor in each follower, the hv pmos pass and pull switches removed from the mirror gates, minimum pmos clamps on every switched-off tail and DAC cell. Single decks that a variant cleared failed again under the next one, so only the 8-set bench decides. With the first lane's bias lines and the new iir, 4 of 8 failed. Open loop, a line also sagged 35 mV under seven slicers and 77 mV under the slicer bench's 23, which took the DAC's full scale from 278 to 215 mV. The branch's DAC clamps also carry a fault: in the bank whose sign is on, a zero bit's two clamps and its sign switch form a path from the swing line to ground of about 16 uA a cell. The next step is the closed-loop line with the pass switches left out and its wake ramp shaped at the top node. That work is kept on the branch constant-gm-front-end.
+
+**The slicer bench loaded one bias block with 23 slicers and their next-stage tails.** That is three times the lane's load on the swing line. The bench on the branch gives each group of seven slicers its own bias block and loads each output with the lane's next-stage stand-in.
 
 **Constant-gm alone did not hold the taps over process.** Code 31 still spread from -0.52 (ss) to -0.88 (ff), about 7% a stage, from the HBT emitter resistance (about 41 ohm for one emitter, scaled 0.73 and 1.27 by the corners) and from resistor pairs of unequal length. Two-emitter pairs, equal lengths, six delay stages and a 110 ohm tap load brought it to about 3% a stage.
 
@@ -92,7 +96,7 @@ A reduction on the slicer bench's decks points at the new bias lines. Each line 
 
 ## Device limits
 
-**Open: lv_stress reads 2.21 V with vcc up first.** The iir trim switches' pull-down gates sit on vddl, so their cap bottom plates float toward vcc until vddl rises. A pull-down that works without vddl (an rppd of 100 to 200 kohm to gnd, or a gate one Vbe from vcc) is the fix.
+**lv_stress read 2.21 V with vcc up first.** The iir trim switches' pull-down gates sat on vddl, so their cap bottom plates floated toward vcc until vddl rose. The pull-downs now take their gate from a divider on vcc (1.0 V at 2.5 V, 1.05 V at 2.625 V), and the powerseq bench reads 1.205 V at tt in both orders.
 
 **Open: a slicer preamp loses its Vce at full DAC code with a +3 run held.** That side's load drops about 0.63 V. A lower slicer input common mode or a lower-drop DAC path is the fix; at the trained codes (about -70) it passes by about 160 mV.
 
