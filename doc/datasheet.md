@@ -105,6 +105,24 @@ All figures come from the run that `make test` makes, on the schematic.
 
 Each line comes from its own Vbe multiplier fed by a resistor from vcc and buffered by a follower. The multiplier has one operating state, so the block needs no start-up circuit, and a resistor from vcc into its base cancels the first-order supply slope. The data line's follower base charges through 20 kohm into 2 pF, which gives the ramp, and vcc-powered npn shunts hold it and the line at gnd unless en is high.
 
+## Crossed corners
+
+`make crossed-corners` runs the iir, slicer and bias benches once at each crossing that the specification's ranges allow and the locked corners leave out. It is not part of CI. The figures below come from one such run on the schematic.
+
+| Figure | slow and cold (ss, 2.375 V, 0 C) | fast and hot (ff, 2.375 V, 100 C) | slow passives, fast HBT (27 C) | fast passives, slow HBT (27 C) |
+|---|---|---|---|---|
+| peaking at 8 GHz, both taps at full code (at least 12 dB) | 18.5 dB | 20.2 dB | 38.6 dB | 13.7 dB |
+| feed-forward tap at code 31, DC | -0.58 | -0.68 | -0.96 | -0.47 |
+| pad signal at the slicer buffers with cal high, DC (at most -60 dB) | -105 dB | **-58.3 dB** | -88.1 dB | -93.8 dB |
+| trim span (at least 34 ps), largest step (at most 2.3 ps) | **24.6 ps**, **3.74 ps** | 34.2 ps, **3.04 ps** | 49.0 ps, **4.51 ps** | **33.5 ps**, **2.84 ps** |
+| smallest Vce in the iir bench | 444 mV | 544 mV | 572 mV | 581 mV |
+| slicer threshold at full code, largest step | 283 mV, 2.26 mV | 267 mV, 2.28 mV | 274 mV, 2.19 mV | 269 mV, 2.18 mV |
+| slicer decisions wrong at 8 GHz | 0 | 0 | 0 | 0 |
+| unit current on ib and ibclk (target 500 uA) | 444, 438 uA | 551, 530 uA | 470, 451 uA | 531, 530 uA |
+| data bias ramp after en (at least 50 ns) | 111 ns | 77 ns | 112 ns | 74 ns |
+
+Figures in bold miss a limit. The fast and hot crossing at low supply lets 58.3 dB of the pad signal through with cal high, 1.7 dB short of the -60 dB project row, which passes at every locked corner. The trim span and step misses and the tap reach, spread from -0.47 to -0.96 by the passives against the HBTs, are the ones that the locked corners already show (design review R14).
+
 ## Registers
 
 The logic is reached through a synchronous port in the 125 MHz domain (address, write_data, write_enable, read_data), and read_data is valid the cycle after the address. Writes in the first two cycles after reset_n rises are lost to the reset synchroniser. logic/README.md gives the training states and their time-outs.

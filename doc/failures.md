@@ -34,6 +34,8 @@ Each failure met while building the lane, with its cause and the fix. Open ones 
 
 **Open: the loop measurement loses trim codes 9 to 15 at ss.** There the loop gain is under 0.1, and the summer's loading by the tap code swamps 1 - H(0,0)/H(0,31), so trim_span reads 17 ps at ss. Codes 0 to 8 are monotonic and cover 62.5 ps.
 
+**Open: with cal high, 58.3 dB of the pad signal reaches the slicer buffers at the fast and hot crossing.** At ff with vcc at 2.375 V and 100 C the iir bench reads -58.3 dB against the -60 dB project row, which holds at every locked corner (-86 to -96 dB). The crossed-corner run found it; its cause has not been traced.
+
 **A DC sweep at 100 C stalled in gmin stepping.** The bench takes the level compression from a slow 5 ns ramp instead.
 
 **The outer levels at the slicer input sat near 300 mV at tt, past the 250 mV DAC.** The error slicer could not reach the upper level. The slicer buffer's loads went from 150 to 120 ohm, which puts the outer levels near 250 mV at tt and 240 mV at ss.
