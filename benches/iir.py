@@ -19,6 +19,8 @@ TRIM_CODES = range(16)
 PAM4_LEVELS = (-0.36, -0.12, 0.12, 0.36)
 BIAS_CURRENT = 10e-6
 BLOCKS = ('rx_term', 'iir', 'sbuf')
+# The blocks under test and the bias block that feeds them
+CELLS = BLOCKS + ('bias',)
 
 # The lane's slicer-input stand-in, four slicers on phase 0 and three on phase 1
 LOADS = os.path.join(os.path.dirname(os.path.abspath(__file__)), 'lane', 'loads.spice')
@@ -46,15 +48,15 @@ def parse_arguments():
 
 
 def netlist_files(paths):
-    """Expand folders and keep the three front-end blocks and the bias block."""
+    """Expand folders and keep the cells of the bench."""
     files = []
     for path in paths:
         if os.path.isdir(path):
-            files += [os.path.join(path, f'{block}.spice') for block in BLOCKS + ('bias',)]
+            files += [os.path.join(path, f'{block}.spice') for block in CELLS]
         else:
             files.append(path)
     text = ''.join(open(f).read().lower() for f in files if os.path.isfile(f))
-    for block in BLOCKS + ('bias',):
+    for block in CELLS:
         if not re.search(rf'^\s*\.subckt\s+{block}\s', text, re.M):
             raise SystemExit(f'iir bench: no subckt {block} in {" ".join(files)}')
     return files, text

@@ -13,8 +13,7 @@ vmeter_load vcc vcc_load 0
 vmeter_low vddl vddl_iir 0
 
 * bias block, data group enabled, as in the lane
-vmeter_bias vcc vcc_bias 0
-xbias vddl ibclk ib vcc_bias vddl 0 bias
+xbias vddl ibclk ib vcc vddl 0 bias
 
 * transmitter at the termination's common mode, 50 ohm a line
 * The ramp gives the level sweep as a slow transient, because DC sweeps stall at 100 C.
