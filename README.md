@@ -18,13 +18,13 @@ Every figure below comes from the schematic, in the run that `make test` makes (
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| PRBS7 symbol errors, Gray PAM4 at 16 GBd through the 9 dB channel with supply bounce | 0 | 0 | 4 | 0 | lane |
+| PRBS7 symbol errors, Gray PAM4 at 16 GBd through the 9 dB channel with supply bounce | 0 | 0 | 3 | 0 | lane |
 | Symbols compared after 20 of warm-up | at least 127 | 138 | 138 | 138 | lane |
-| Middle-eye height at the slicer input | at least 40 mV | 140.8 mV | 98.6 mV | 131.7 mV | lane |
-| Middle-eye width at the slicer input | at least 0.30 UI | 0.556 UI | 0.553 UI | 0.538 UI | lane |
-| Outer levels at the slicer input | | +250, -245 mV | +240, -241 mV | +247, -236 mV | lane |
+| Middle-eye height at the slicer input | at least 40 mV | 140.0 mV | 99.2 mV | 130.6 mV | lane |
+| Middle-eye width at the slicer input | at least 0.30 UI | 0.555 UI | 0.555 UI | 0.537 UI | lane |
+| Outer levels at the slicer input, phase 0 | | +252, -243 mV | +240, -241 mV | +247, -236 mV | lane |
 | vcc current of the lane, neighbour excluded | | 87.6 mA | 72.1 mA | 97.1 mA | lane |
-| Lane CPU time (a target, not a limit) | under 900 s | 415 s | 481 s | 445 s | lane |
+| Lane CPU time (a target, not a limit) | under 900 s | 532 s | 632 s | 518 s | lane |
 | Peaking at 8 GHz over DC, both taps at full code | at least 12 dB | 22.0 dB | 13.1 dB | 37.1 dB | iir |
 | Pad signal at the slicer buffers with cal high, DC | at most -60 dB | -95.9 dB | -86.3 dB | -88.3 dB | iir |
 | Trim span of the loop delay | at least 34 ps | 39.6 ps | 17.6 ps | 39.4 ps | iir |
@@ -37,7 +37,7 @@ Every figure below comes from the schematic, in the run that `make test` makes (
 | Largest floating-base Vce, 0 C | at most 1.4 V | 0.56 V | 0.57 V | 0.55 V | oppoint |
 | Largest reverse Vbe, 0 C | at most 1.0 V | 0.45 V | 0.39 V | 0.49 V | oppoint |
 | Largest sg13_lv terminal voltage, either order | at most 1.32 V | 1.205 V | no figure | 1.265 V | powerseq |
-| Drawn code sets with no operating point | 0 of 8 | 1 | 0 | 1 | operating_point |
+| Drawn code sets with no operating point | 0 of 8 | 3 | 0 | 0 | operating_point |
 
 The logic bench runs once, on the model with synthetic responses, and prints no corner.
 
@@ -49,7 +49,7 @@ The logic bench runs once, on the model with synthetic responses, and prints no 
 | Wake from idle with kept codes to error-free data | at most 1000 ns | 144 ns (synthetic responses, not a row yet) | make model |
 | Horizontal margin at 1e-12, estimate | at least 0.2 UI | 0.404 UI (synthetic responses, not a row yet) | make model |
 
-The lane's tap, trim, threshold and clock codes come from files in tests/cases, one a corner, whose headers say how each code was found. They stand in for the codes that the logic finds on the model, because the lane that trains on the model was built on a front end with constant-gm and swing-reference bias, and the lane's operating point does not converge on it (doc/failures.md). That front end, and a second attempt with replica-stack bias lines, are kept on the branch constant-gm-front-end, and the landed front end is the first lane's. "No figure" means the bench's transient stopped on a time step at that temperature, and the row stays on the pending list. At ss the best of three recorded attempts leaves 4 errors, because the slicers' thresholds in the lane sit up to 50 mV off the slicer bench's DAC scale. The specification judges eye height, eye width and peaking on an extracted layout, and no block is drawn yet.
+The lane's tap, trim, threshold and clock codes come from files in tests/cases, one a corner, whose headers say how each code was found. They stand in for the codes that the logic finds on the model, because the lane that trains on the model was built on a front end with constant-gm and swing-reference bias, and the lane's operating point does not converge on it (doc/failures.md). That front end, and a second attempt with replica-stack bias lines, are kept on the branch constant-gm-front-end, and the landed front end is the first lane's. "No figure" means the bench's transient stopped on a time step at that temperature, and the row stays on the pending list. At ss the last run leaves 3 errors (4 in each of the three recorded attempts before it), because the slicers' thresholds in the lane sit up to 50 mV off the slicer bench's DAC scale. The specification judges eye height, eye width and peaking on an extracted layout, and no block is drawn yet.
 
 ![Lane eye at tt](doc/img/lane_eye_tt.png)
 

@@ -34,17 +34,17 @@ All figures come from the run that `make test` makes (`signoff run signoff/delqu
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | symbols compared, after 20 of warm-up | 138 | 138 | 138 |
-| symbol errors | 0 | 4 | 0 |
-| middle-eye height | 140.8 mV | 98.6 mV | 131.7 mV |
-| middle-eye width | 0.556 UI | 0.553 UI | 0.538 UI |
+| symbol errors | 0 | 3 | 0 |
+| middle-eye height | 140.0 mV | 99.2 mV | 130.6 mV |
+| middle-eye width | 0.555 UI | 0.555 UI | 0.537 UI |
 | eye centre from the clock at the slicer pins, phase 0 and 1 | -4.9, -6.8 ps | -3.9, -4.9 ps | -1.0, -2.0 ps |
-| outer levels, phase-0 slicer input | +250, -245 mV | +240, -241 mV | +247, -236 mV |
-| vcc ripple on the die, peak to peak | 23.8 mV | 21.8 mV | 26.5 mV |
+| outer levels, phase-0 slicer input | +252, -243 mV | +240, -241 mV | +247, -236 mV |
+| vcc ripple on the die, peak to peak | 23.5 mV | 21.8 mV | 26.5 mV |
 | vcc current, neighbour excluded | 87.6 mA | 72.1 mA | 97.1 mA |
-| ngspice CPU time | 473 s | 533 s | 492 s |
+| ngspice CPU time | 532 s | 632 s | 518 s |
 | codes ff, fb, trim | 8, 8, 5 | 10, 6, 2 | 6, 6, 8 |
 
-Each corner's codes come from a file in tests/cases whose header says how each code was found: the trim from the iir bench, the taps from the largest middle eye of `benches/taps.py` (the front end without slicers, behind the channel), the thresholds from the outer levels, and the clock phase from the eye centre less the clock delay to the slicers. At ss and ff the thresholds were then moved by fitting each slicer's decisions to its input at the sampling instant. The ss row keeps the best of three recorded attempts (4, no run, and 13 errors), because the slicers' thresholds in the lane sit up to 50 mV off the slicer bench's DAC scale there. No energy figure is given until div2, demux14, c2c, deser_clk and deser18 are in the sum.
+Each corner's codes come from a file in tests/cases whose header says how each code was found: the trim from the iir bench, the taps from the largest middle eye of `benches/taps.py` (the front end without slicers, behind the channel), the thresholds from the outer levels, and the clock phase from the eye centre less the clock delay to the slicers. At ss and ff the thresholds were then moved by fitting each slicer's decisions to its input at the sampling instant. At ss the last run leaves 3 errors, after three recorded attempts of 4, no run and 13 errors, because the slicers' thresholds in the lane sit up to 50 mV off the slicer bench's DAC scale there. No energy figure is given until div2, demux14, c2c, deser_clk and deser18 are in the sum.
 
 ## Equaliser
 

@@ -52,7 +52,7 @@ Each failure met while building the lane, with its cause and the fix. Open ones 
 
 **The lane's operating point fails to converge for some codes.** With the bench clock held at a rail, ss and ff stopped in the transient operating point, so the clock is now a sine that sits at its common mode until its first edge. Even so, a change of a few DAC codes or a 2% change in the DAC resistors can stop gmin and source stepping with a NaN in a VBIC thermal node. A run with ideal bias fails the same way, and one without slicers converges, so the latches are the cause. Open: the next step is to start the transient from node voltages of a converged run (uic), with the package current and the long time constants set.
 
-**Open: the lane's operating point fails for some code sets, from the latches with self-heating.** With the bench clock balanced, each latch's hold pair carries half its tail at a loop gain near 2.9, so every latch has up to three DC states and only the small preamp differential breaks the tie. Near them Newton drives an npn13G2 thermal node (11 K a milliwatt at Nx=1) to an impossible temperature, ngspice's limiter replaces a NaN only once a process, and every later NaN stops gmin and then source stepping. Reduced at tt, any one or two slicers converge and three fail; with self-heating off in every device (a model change, not a fix) all code sets converge. A clock held at a rail is worse, because one latch of each pair is then in full hold. A nodeset on the latch outputs, leakage on floating DAC nodes and the nodedamping option did not fix it at every corner. A hold pair that favours the track side has one DC state but costs a master-slave race of about 9 ps and 14% of regeneration time, so it was not applied. The operating-point bench over eight drawn code sets holds the case: on the landed front end 1 of 8 sets fails at tt and at ff and none at ss. Minimum pmos clamps that tie every switched-off tail and DAC cell to its base line, so that no node floats in any code state, did not help: with them 2 of the first 4 sets failed at tt, and they were taken out. A reduction on the constant-gm branch's front end points at the self-heating model itself: with every npn13G2 isothermal all 16 decks of the 8 sets converge at tt and the NaN message never appears, while a single npn13G2 on ideal sources at a Vbe of 0.07 V or less raises that NaN alone. ngspice's temperature limiter (DEVlimitlog in its device support code, read here) replaces the NaN with 0 only on the first NaN of a process, so a second one in any of the 480 heated devices during gmin stepping stops the solve, and which code sets fail depends on the Newton path. Making single blocks isothermal (slicers, DAC cells, latches, off devices), bleeding floating nodes, gmin options and seeding the heated solve from the isothermal one each moved the failures to other sets without removing them; the seeded solves ran past 300 s.
+**Open: the lane's operating point fails for some code sets, from the latches with self-heating.** With the bench clock balanced, each latch's hold pair carries half its tail at a loop gain near 2.9, so every latch has up to three DC states and only the small preamp differential breaks the tie. Near them Newton drives an npn13G2 thermal node (11 K a milliwatt at Nx=1) to an impossible temperature, ngspice's limiter replaces a NaN only once a process, and every later NaN stops gmin and then source stepping. Reduced at tt, any one or two slicers converge and three fail; with self-heating off in every device (a model change, not a fix) all code sets converge. A clock held at a rail is worse, because one latch of each pair is then in full hold. A nodeset on the latch outputs, leakage on floating DAC nodes and the nodedamping option did not fix it at every corner. A hold pair that favours the track side has one DC state but costs a master-slave race of about 9 ps and 14% of regeneration time, so it was not applied. The operating-point bench over eight drawn code sets holds the case: on the first lane's front end 1 of 8 sets failed at tt and at ff and none at ss, and after the trim pull-downs moved to a divider on vcc 3 fail at tt and none at ss and ff. Minimum pmos clamps that tie every switched-off tail and DAC cell to its base line, so that no node floats in any code state, did not help: with them 2 of the first 4 sets failed at tt, and they were taken out. A reduction on the constant-gm branch's front end points at the self-heating model itself: with every npn13G2 isothermal all 16 decks of the 8 sets converge at tt and the NaN message never appears, while a single npn13G2 on ideal sources at a Vbe of 0.07 V or less raises that NaN alone. ngspice's temperature limiter (DEVlimitlog in its device support code, read here) replaces the NaN with 0 only on the first NaN of a process, so a second one in any of the 480 heated devices during gmin stepping stops the solve, and which code sets fail depends on the Newton path. Making single blocks isothermal (slicers, DAC cells, latches, off devices), bleeding floating nodes, gmin options and seeding the heated solve from the isothermal one each moved the failures to other sets without removing them; the seeded solves ran past 300 s.
 
 **ngspice falls back to a pseudo-transient after source stepping fails.** It can run for many minutes, and its end is not a DC solution. The operating-point bench cuts it short with `optran 0 1 1 0 0 0`, which keeps the stepping methods.
 
