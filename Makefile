@@ -1,6 +1,9 @@
 # Delquar receiver slice
 CORNER ?= tt
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(CURDIR)/$(VENV)/bin/python
+# Put the project's own Python first, for the benches that signoff starts as python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/delquar.toml
 RUNS := build/signoff/delquar.sim
 PACKAGES := build/.python-packages
@@ -21,6 +24,7 @@ help:
 packages: $(PACKAGES)
 $(PACKAGES): requirements.txt
 	@mkdir -p build
+	@test -x $(PYTHON) || python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@touch $@
 

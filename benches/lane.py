@@ -18,6 +18,7 @@ from measure.align import align  # noqa: E402
 from measure.decisions import decisions  # noqa: E402
 from measure.eye import middle_eye, outer_levels  # noqa: E402
 from measure import pam4, pwl, waveform  # noqa: E402
+from benches import runner  # noqa: E402
 
 UI = 62.5e-12
 CLOCK_PERIOD = 2 * UI
@@ -97,6 +98,8 @@ def write_spiceinit(folder):
 def run_ngspice(folder, deck_name):
     """Run one deck in batch and fail on any error."""
     log = folder / (deck_name + ".log")
+    deck = folder / deck_name
+    deck.write_text(runner.start_thermal_nodes(deck.read_text(), folder))
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT)

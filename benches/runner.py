@@ -8,6 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from benches import thermal
+
 ROOT = Path(__file__).resolve().parent.parent
 
 UNIT_INTERVAL = 62.5e-12
@@ -32,10 +34,21 @@ def say(bench, text):
     print(f"{bench}: {text}", flush=True)
 
 
+def kit_root():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def start_thermal_nodes(deck, folder):
+    """The deck with every kit HBT's thermal node started at ambient."""
+    try:
+        return thermal.with_nodesets(deck, folder, kit_root())
+    except thermal.NetlistError as error:
+        raise BenchError(f"thermal nodesets: {error}") from None
+
+
 def write_spiceinit(folder):
     """Put the kit's OSDI models and one thread into a run folder."""
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    osdi = Path(pdk) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    osdi = kit_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     Path(folder, ".spiceinit").write_text(SPICEINIT.format(osdi=osdi))
 
 
@@ -51,6 +64,8 @@ def run_deck(folder, name, text=None, outputs=()):
         write_spiceinit(folder)
     if text is not None:
         (folder / name).write_text(text)
+    deck = folder / name
+    deck.write_text(start_thermal_nodes(deck.read_text(), folder))
     log = folder / (Path(name).stem + ".log")
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
