@@ -7,20 +7,15 @@ one at a time on one thread and prints figures as `name = number`.
 
 import argparse
 import os
-import subprocess
 import sys
-from pathlib import Path
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from lane import neighbour_pwl, write_spiceinit  # noqa: E402
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from benches import runner  # noqa: E402
+from benches.lane import neighbour_pwl  # noqa: E402
 
+BENCH = "bias"
 UNIT_TARGET_UA = 500.0
 NEIGHBOUR_STOP = 50e-9
-
-# Log lines that mark a failed analysis
-# A gmin stepping warning that ngspice recovers from is not a failure.
-FAILURE_MARKS = ["timestep too small", "simulation(s) aborted", "singular matrix",
-                 "op failed"]
 
 # Unit loads: (Nx, copies); the Nx=1 sense unit is added separately
 DATA_LOAD = [(10, 11), (9, 1)]
@@ -82,27 +77,10 @@ def deck(title, header, netlists, body, control):
     return "\n".join(text)
 
 
-def run_deck(out, name, text):
-    """Run one deck in the out folder and return its log."""
-    path = os.path.join(out, name + ".cir")
-    with open(path, "w") as handle:
-        handle.write(text)
+def run_deck(out, name, text, outputs=()):
+    """Run one deck in the out folder through the shared runner and return its log."""
     print(f"running {name}", flush=True)
-    result = subprocess.run(["ngspice", "-b", name + ".cir"], cwd=out,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    with open(os.path.join(out, name + ".log"), "w") as handle:
-        handle.write(log)
-    if result.returncode != 0:
-        print(log[-3000:])
-        sys.exit(f"ngspice failed on {name}")
-    # Catch an aborted analysis even when ngspice itself exits cleanly
-    failures = [row for row in log.splitlines()
-                if any(mark in row.lower() for mark in FAILURE_MARKS)]
-    if failures:
-        print("\n".join(failures[:5]))
-        sys.exit(f"{name} failed to converge")
-    return log
+    return runner.run_deck(out, name + ".cir", text, outputs=outputs)
 
 
 def corner_label(header):
@@ -122,7 +100,7 @@ def read_table(out, name, columns):
     """Read a wrdata file into lists keyed by column name."""
     path = os.path.join(out, name)
     if not os.path.exists(path):
-        sys.exit(f"missing data {name}")
+        raise runner.BenchError(f"missing data {name}")
     table = {column: [] for column in columns}
     with open(path) as handle:
         for row in handle:
@@ -138,7 +116,7 @@ def read_table(out, name, columns):
             for column, value in zip(columns, values):
                 table[column].append(value)
     if not table.get("time"):
-        sys.exit(f"empty data {name}")
+        raise runner.BenchError(f"empty data {name}")
     return table
 
 
@@ -157,7 +135,7 @@ def read_prints(log, names):
                 pass
     missing = [name for name in names if name not in values]
     if missing:
-        sys.exit(f"missing measure {missing}")
+        raise runner.BenchError(f"missing measure {missing}")
     return values
 
 
@@ -187,7 +165,7 @@ def main():
     header = os.path.abspath(arguments.header)
     netlists = [os.path.abspath(name) for name in arguments.netlist]
     os.makedirs(out, exist_ok=True)
-    write_spiceinit(Path(out))
+    runner.write_spiceinit(out)
     figures = {}
     lv_seen = []
     print(f"corner {corner_label(header)}", flush=True)
@@ -251,7 +229,8 @@ def main():
     # Keep steps at 0.2 ns: with 2 ns the en edge at 100 C stops on a time-step failure.
     control = ["tran 1n 9u 0 0.2n",
                "wrdata bias_vcc_first.txt " + " ".join(columns)]
-    run_deck(out, "bias_vcc_first", deck("bias vcc first", header, netlists, body, control))
+    run_deck(out, "bias_vcc_first", deck("bias vcc first", header, netlists, body, control),
+             outputs=["bias_vcc_first.txt"])
     table = read_table(out, "bias_vcc_first.txt", ["clock", "data", "ib", "lv_gate", "lv_drain", "vcc"])
     time = table["time"]
     clock_final = next(c for t, c in zip(time, table["clock"]) if t >= 2.9e-6)
@@ -275,7 +254,8 @@ def main():
     columns = ["v(en)", "v(xbias.shunt)", "i(vsense_data)"]
     control = ["tran 1n 5u 0 0.2n",
                "wrdata bias_vddl_first.txt " + " ".join(columns)]
-    run_deck(out, "bias_vddl_first", deck("bias vddl first", header, netlists, body, control))
+    run_deck(out, "bias_vddl_first", deck("bias vddl first", header, netlists, body, control),
+             outputs=["bias_vddl_first.txt"])
     table = read_table(out, "bias_vddl_first.txt", ["lv_gate", "lv_drain", "data"])
     lv_seen.append(lv_worst(table))
     figures["unit_vddl_first_ua"] = table["data"][-1] * 1e6
@@ -300,4 +280,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    runner.guarded(BENCH, main)

@@ -2,17 +2,20 @@
 """IIR front-end bench."""
 import argparse
 import os
-import resource
 import re
 import string
-import subprocess
+import sys
 
 import numpy
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.dirname(HERE))
+from benches import limits, runner  # noqa: E402
+
+BENCH = 'iir bench'
 FRAME = os.path.join(HERE, 'iir', 'frame.spice')
 
-UI_PS = 62.5
+UNIT_INTERVAL_PS = runner.UNIT_INTERVAL * 1e12
 F_PEAK = 8e9
 TAP_CODES = [(0, 0), (16, 16), (31, 31), (0, 31), (31, 0)]
 TRIM_CODES = range(16)
@@ -22,16 +25,12 @@ BLOCKS = ('rx_term', 'iir', 'sbuf')
 # The blocks under test and the bias block that feeds them
 CELLS = BLOCKS + ('bias',)
 
+# Instances of the blocks under test in the frame; the bias block is left out
+MEASURED = ('xterm', 'xiir', 'xsbuf0')
+
 # The lane's slicer-input stand-in, four slicers on phase 0 and three on phase 1
-LOADS = os.path.join(os.path.dirname(os.path.abspath(__file__)), 'lane', 'loads.spice')
+LOADS = os.path.join(HERE, 'lane', 'loads.spice')
 SLICERS_ON_BUFFER = (4, 3)
-
-
-def spiceinit_lines():
-    pdk = os.environ.get('PDK_ROOT', '/opt/pdk')
-    osdi = os.path.join(pdk, 'ihp-sg13g2', 'libs.tech', 'ngspice', 'osdi')
-    return ['set num_threads=1', 'set ngbehavior=hsa',
-            f'osdi {osdi}/psp103.osdi', f'osdi {osdi}/r3_cmc.osdi']
 
 
 def parse_arguments():
@@ -58,25 +57,19 @@ def netlist_files(paths):
     text = ''.join(open(f).read().lower() for f in files if os.path.isfile(f))
     for block in CELLS:
         if not re.search(rf'^\s*\.subckt\s+{block}\s', text, re.M):
-            raise SystemExit(f'iir bench: no subckt {block} in {" ".join(files)}')
+            raise runner.BenchError(f'no subckt {block} in {" ".join(files)}')
     return files, text
 
 
 def npn_devices(text):
-    """List (block, instance, collector, emitter) of every npn13G2 inside the blocks."""
-    devices = []
-    block = None
-    for line in text.splitlines():
-        words = line.split(';')[0].split()
-        if not words:
-            continue
-        if words[0] == '.subckt':
-            block = words[1]
-        elif words[0] == '.ends':
-            block = None
-        elif block in BLOCKS and words[0].startswith('x') and 'npn13g2' in words:
-            devices.append((block, words[0], words[1], words[3]))
-    return devices
+    """List (path, collector, emitter) of every npn13G2 inside the measured blocks."""
+    subckts, _ = limits.parse_netlist(text)
+    _, top = limits.parse_netlist(open(FRAME).read())
+    top = [instance for instance in top if instance[0] in MEASURED]
+    if len(top) != len(MEASURED):
+        raise runner.BenchError(f'the frame lacks one of {", ".join(MEASURED)}')
+    devices = limits.npn_devices(limits.flatten(subckts, top))
+    return [(path, collector, emitter) for path, collector, base, emitter in devices]
 
 
 def loads():
@@ -107,12 +100,8 @@ def ac_case(name, ff, fb, trim, cal=0):
 
 def operating_point_commands(devices):
     lines = code_commands(31, 31, 8) + ['op']
-    for block, instance, collector, emitter in devices:
-        top = {'rx_term': 'xterm', 'iir': 'xiir', 'sbuf': 'xsbuf0'}[block]
-        path = f'{top}.{instance}'
-        node_c = f'{top}.{collector}' if collector not in PORTS[block] else PORTS[block][collector]
-        node_e = f'{top}.{emitter}' if emitter not in PORTS[block] else PORTS[block][emitter]
-        lines.append(f'let vce = v({node_c}) - v({node_e})')
+    for path, collector, emitter in devices:
+        lines.append(f'let vce = v({collector}) - v({emitter})')
         lines.append(f'let ic = @q.{path}.qnpn13g2[ic]')
         lines.append(f'echo device {path} $&vce $&ic')
     lines += ['echo supply term $&i(vmeter_term)', 'echo supply iir $&i(vmeter_iir)',
@@ -125,15 +114,6 @@ def operating_point_commands(devices):
     return lines
 
 
-PORTS = {
-    'rx_term': {'inp': 'inp', 'inn': 'inn', 'vcm': 'vcm', 'vcc': 'vcc_term', 'gnd': '0'},
-    'iir': {'inp': 'inp', 'inn': 'inn', 'vcm': 'vcm', 'outp': 'yp', 'outn': 'yn',
-            'vcc': 'vcc_iir', 'ib': 'ib', 'gnd': '0'},
-    'sbuf': {'inp': 'yp', 'inn': 'yn', 'outp': 's0p', 'outn': 's0n', 'vcc': 'vcc_sbuf0',
-             'ib': 'ib', 'gnd': '0'},
-}
-
-
 def write_deck(path, title, header, files, control):
     frame = string.Template(open(FRAME).read())
     text = frame.substitute(
@@ -144,27 +124,25 @@ def write_deck(path, title, header, files, control):
     open(path, 'w').write(text)
 
 
-def run_deck(out, name):
-    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    log = os.path.join(out, f'{name}.log')
-    with open(log, 'w') as handle, open(log + '.err', 'w') as errors:
-        result = subprocess.run(['ngspice', '-b', f'{name}.cir'], cwd=out,
-                                stdout=handle, stderr=errors)
-    text = open(log).read()
-    problems = open(log + '.err').read() + text
-    if result.returncode != 0 or re.search(r'^Error|Timestep too small',
-                                          problems, re.I):
-        raise SystemExit(f'iir bench: ngspice failed on {name}, see {log}')
-    return text, resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+def output_files(control):
+    """Files that the wrdata lines of a control block write."""
+    return [line.split()[1] for line in control if line.startswith('wrdata ')]
+
+
+def run_deck(out, name, control):
+    """Run one deck through the shared runner; return its log and CPU seconds."""
+    started = runner.cpu_seconds()
+    text = runner.run_deck(out, f'{name}.cir', outputs=output_files(control))
+    return text, runner.cpu_seconds() - started
 
 
 def read_ac(out, name):
     path = os.path.join(out, f'ac_{name}.txt')
     if not os.path.isfile(path):
-        raise SystemExit(f'iir bench: {path} is missing')
+        raise runner.BenchError(f'{path} is missing')
     data = numpy.loadtxt(path)
     if data.ndim != 2 or data.shape[1] < 12 or len(data) < 100:
-        raise SystemExit(f'iir bench: {path} is garbled')
+        raise runner.BenchError(f'{path} is garbled')
     frequency = data[:, 0]
     x = data[:, 1] + 1j * data[:, 2]
     y = data[:, 4] + 1j * data[:, 5]
@@ -197,7 +175,7 @@ def rlm(inputs, outputs):
 
 def figure(name, value):
     if value is None or not numpy.isfinite(value):
-        raise SystemExit(f'iir bench: figure {name} is missing')
+        raise runner.BenchError(f'figure {name} is missing')
     print(f'{name} = {value:.4g}', flush=True)
 
 
@@ -205,8 +183,7 @@ def main():
     arguments = parse_arguments()
     out = os.path.abspath(arguments.out)
     os.makedirs(out, exist_ok=True)
-    with open(os.path.join(out, '.spiceinit'), 'w') as handle:
-        handle.write('\n'.join(spiceinit_lines()) + '\n')
+    runner.write_spiceinit(out)
     # Clear earlier outputs, but never the caller's command log in the same folder.
     for name in os.listdir(out):
         if name.endswith(('.txt', '.log')) and not name.startswith('command'):
@@ -225,20 +202,20 @@ def main():
         'tran 20p 6n 1n',
         'wrdata ramp_main.txt v(inp,inn) v(yp,yn) v(s0p,s0n)', 'destroy all']
     write_deck(os.path.join(out, 'trim.cir'), 'trim sweep', arguments.header, files, control)
-    log, seconds = run_deck(out, 'trim')
+    log, seconds = run_deck(out, 'trim', control)
     cpu += seconds
 
     # Read the operating point
     points = re.findall(r'^device (\S+) (\S+) (\S+)', log, re.M)
     vce = [(float(v), name) for name, v, i in points if abs(float(i)) > BIAS_CURRENT]
     if len(points) != len(devices) or not vce:
-        raise SystemExit('iir bench: operating point of the npn13G2 devices is missing')
+        raise runner.BenchError('operating point of the npn13G2 devices is missing')
     supplies = dict((m.group(1), float(m.group(2)))
                     for m in re.finditer(r'^supply (\S+) (\S+)', log, re.M))
     levels = dict((m.group(1), float(m.group(2)))
                   for m in re.finditer(r'^level (\S+) (\S+)', log, re.M))
     if len(supplies) != 5 or len(levels) != 4:
-        raise SystemExit('iir bench: supply currents or levels are missing')
+        raise runner.BenchError('supply currents or levels are missing')
 
     # Pick the trim code nearest one UI
     frequency, h_open, _ = read_ac(out, 'open')
@@ -247,7 +224,7 @@ def main():
         _, h_loop, _ = read_ac(out, f'loop_t{trim}')
         gain, phase, delay, dc = loop_response(frequency, h_open, h_loop)
         table.append((trim, delay, gain, phase, dc))
-    trim_code = min(table, key=lambda row: abs(row[1] - UI_PS))[0]
+    trim_code = min(table, key=lambda row: abs(row[1] - UNIT_INTERVAL_PS))[0]
     with open(os.path.join(out, 'loop_trim.txt'), 'w') as handle:
         handle.write('trim_code loop_delay_ps loop_gain_8ghz loop_phase_8ghz_deg loop_gain_dc\n')
         for row in table:
@@ -261,7 +238,7 @@ def main():
     control += ac_case('calibration', 16, 8, trim_code, cal=1)
     control += ac_case('preset', 16, 8, trim_code)
     write_deck(os.path.join(out, 'codes.cir'), 'tap codes', arguments.header, files, control)
-    _, seconds = run_deck(out, 'codes')
+    _, seconds = run_deck(out, 'codes', control)
     cpu += seconds
 
     responses = {}
@@ -303,7 +280,7 @@ def main():
 
     sweep = numpy.loadtxt(os.path.join(out, 'ramp_main.txt'))
     if sweep.ndim != 2 or sweep.shape[1] != 6 or sweep[:, 1].min() > -0.4 or sweep[:, 1].max() < 0.4:
-        raise SystemExit('iir bench: level ramp is garbled')
+        raise runner.BenchError('level ramp is garbled')
     figure('rlm', rlm(sweep[:, 1], sweep[:, 3]))
     figure('rlm_sbuf', rlm(sweep[:, 1], sweep[:, 5]))
     worst = min(vce)
@@ -318,4 +295,4 @@ def main():
 
 
 if __name__ == '__main__':
-    main()
+    runner.guarded(BENCH, main)

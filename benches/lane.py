@@ -1,10 +1,6 @@
 #!/usr/bin/env python3
 """Lane bench on transistors."""
 
-import argparse
-import os
-import resource
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -20,8 +16,6 @@ from measure.eye import middle_eye, outer_levels  # noqa: E402
 from measure import pam4, pwl, waveform  # noqa: E402
 from benches import runner  # noqa: E402
 
-UI = 62.5e-12
-CLOCK_PERIOD = 2 * UI
 TX_AMPLITUDE = 0.4          # +3 level into a matched load, 800 mVppd differential
 TX_EDGE = 20e-12
 CLOCK_AMPLITUDE = 0.25      # per line, open circuit, a sine with 26 ps from 20 to 80%
@@ -41,15 +35,11 @@ SLICERS = 7
 PHASE0_DATA = (0, 1, 2)
 PHASE1_DATA = (3, 4, 5)
 
-SPICEINIT = """set num_threads=1
-set ngbehavior=hsa
-osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
-osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
-"""
+BENCH = "lane"
 
 
 def say(text):
-    print(f"lane: {text}", flush=True)
+    runner.say(BENCH, text)
 
 
 def read_codes(path):
@@ -90,26 +80,6 @@ def rail(bit):
     return "vddl" if bit else "0"
 
 
-def write_spiceinit(folder):
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    (folder / ".spiceinit").write_text(SPICEINIT.format(pdk=pdk))
-
-
-def run_ngspice(folder, deck_name):
-    """Run one deck in batch and fail on any error."""
-    log = folder / (deck_name + ".log")
-    deck = folder / deck_name
-    deck.write_text(runner.start_thermal_nodes(deck.read_text(), folder))
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0 or "Error" in text or "error:" in text.lower():
-        tail = "\n".join(text.splitlines()[-20:])
-        raise RuntimeError(f"ngspice failed on {deck_name}, see {log}\n{tail}")
-    return text
-
-
 def front_end_line(codes, tx_nets, clock_nets):
     """Instance of rx_afe with its codes tied to the rails."""
     ports = list(tx_nets) + list(clock_nets)
@@ -135,12 +105,12 @@ def front_end_line(codes, tx_nets, clock_nets):
 def deck_text(header, netlist, codes, tx_files, clock_cm, tx_cm, tstop, operating_point):
     """The whole lane as one ngspice deck."""
     delay = codes["clock_delay_ps"] * 1e-12
-    if not 0 <= delay < CLOCK_PERIOD:
+    if not 0 <= delay < runner.CLOCK_PERIOD:
         raise ValueError(f"clock delay {delay * 1e12:.1f} ps is outside one clock period")
     # Hold the clock balanced until its first rising zero crossing at the clock delay,
     # because the latches' operating point fails to converge with the clock held at a rail.
-    clock_p = f"sin({clock_cm} {CLOCK_AMPLITUDE} {1 / CLOCK_PERIOD:.6e} {delay:.4e} 0 0)"
-    clock_n = f"sin({clock_cm} {-CLOCK_AMPLITUDE} {1 / CLOCK_PERIOD:.6e} {delay:.4e} 0 0)"
+    clock_p = f"sin({clock_cm} {CLOCK_AMPLITUDE} {1 / runner.CLOCK_PERIOD:.6e} {delay:.4e} 0 0)"
+    clock_n = f"sin({clock_cm} {-CLOCK_AMPLITUDE} {1 / runner.CLOCK_PERIOD:.6e} {delay:.4e} 0 0)"
     neighbour = neighbour_pwl(tstop)
     if operating_point:
         tx_sources = f"vtxp txp_source 0 dc {tx_cm}\nvtxn txn_source 0 dc {tx_cm}"
@@ -226,7 +196,7 @@ def neighbour_pwl(tstop):
 def write_transmitter(folder, count, common_mode):
     """Gray PAM4 of a PRBS7 as two includable PWL sources; returns the symbols."""
     symbols = np.asarray(pam4.gray_symbols(pam4.prbs7(2 * count)))
-    points = pwl.pam4_pwl(symbols, UI, TX_EDGE, TX_AMPLITUDE, TX_START)
+    points = pwl.pam4_pwl(symbols, runner.UNIT_INTERVAL, TX_EDGE, TX_AMPLITUDE, TX_START)
     # Each source is open-circuit, so it carries twice the swing that reaches a matched load.
     times, values = points[:, 0], points[:, 1]
     pwl.write_pwl_source(folder / "txp.spice", "vtxp", "txp_source", "0",
@@ -239,8 +209,7 @@ def write_transmitter(folder, count, common_mode):
 def operating_point(folder, header, netlist, codes):
     """Levels that the pads and the clock input settle to on their own."""
     deck = deck_text(header, netlist, codes, None, 0.0, 0.0, 1e-9, operating_point=True)
-    (folder / "lane_op.sp").write_text(deck)
-    text = run_ngspice(folder, "lane_op.sp")
+    text = runner.run_deck(folder, "lane_op.sp", deck)
     values = {}
     for line in text.splitlines():
         name, equals, value = line.partition(" = ")
@@ -248,27 +217,19 @@ def operating_point(folder, header, netlist, codes):
             values[name.strip()] = float(value.split()[0])
     for needed in ("v(padp)", "v(ckinp)", "v(vcc)"):
         if needed not in values:
-            raise RuntimeError(f"operating point lacks {needed}")
+            raise runner.BenchError(f"operating point lacks {needed}")
     return values["v(padp)"], values["v(ckinp)"], values["v(vcc)"]
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser = runner.bench_arguments(__doc__)
     parser.add_argument("--codes", help="codes file (default tests/cases/lane_codes_CORNER.txt)")
     parser.add_argument("--reread", action="store_true",
                         help="measure the waveform that an earlier run left in the out folder")
     parser.add_argument("--plot", help="phase-0 eye plot (default eye.png in the out folder)")
-    args = parser.parse_args()
-    for name in ("header", "netlist", "out"):
-        if not getattr(args, name):
-            parser.error(f"--{name} or its SIGNOFF variable is needed")
-    folder = Path(args.out).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(folder)
+    args = runner.checked_arguments(parser)
+    folder = args.out
+    runner.write_spiceinit(folder)
     codes_path = Path(args.codes or ROOT / "tests" / "cases" / f"lane_codes_{args.corner}.txt")
     codes = read_codes(codes_path)
     say(f"corner {args.corner}, codes from {codes_path.name}")
@@ -279,20 +240,19 @@ def main():
     say(f"pads at {tx_cm:.3f} V, clock input at {clock_cm:.3f} V, die rail {vcc_op:.3f} V")
 
     symbols = write_transmitter(folder, SENT_SYMBOLS, tx_cm)
-    tstop = TX_START + (SENT_SYMBOLS + 2) * UI
+    tstop = TX_START + (SENT_SYMBOLS + 2) * runner.UNIT_INTERVAL
 
     # Run the lane.
     deck = deck_text(args.header, args.netlist, codes, ("txp.spice", "txn.spice"), clock_cm, tx_cm,
                      tstop, operating_point=False)
     (folder / "lane.sp").write_text(deck)
     say(f"transient of {SENT_SYMBOLS} symbols, {tstop * 1e9:.2f} ns")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = runner.cpu_seconds()
     if args.reread:
         say("reading the earlier run's waveform")
     else:
-        run_ngspice(folder, "lane.sp")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        runner.run_deck(folder, "lane.sp", outputs=("lane.txt",))
+    cpu = runner.cpu_seconds() - before
     say(f"ngspice took {cpu:.0f} CPU s")
 
     names = (["s0", "s1"] + [f"q{k}" for k in range(SLICERS)] +
@@ -336,22 +296,23 @@ def main():
     eye_symbols = sent[:compared]
     heights, widths, offsets, levels = [], [], [], []
     for name, delay in (("s0", delay0), ("s1", delay1)):
-        nominal = rising[0] + lag * UI + delay
-        first = middle_eye(t, wave[name], eye_symbols, UI, nominal)
+        nominal = rising[0] + lag * runner.UNIT_INTERVAL + delay
+        first = middle_eye(t, wave[name], eye_symbols, runner.UNIT_INTERVAL, nominal)
         # Centre the phase window on the eye once, so its width is not cut by the window.
         centred = nominal + first.phase
-        eye = middle_eye(t, wave[name], eye_symbols, UI, centred)
+        eye = middle_eye(t, wave[name], eye_symbols, runner.UNIT_INTERVAL, centred)
         offset = first.phase + eye.phase
         heights.append(eye.height)
         widths.append(eye.width)
         offsets.append(offset)
-        levels.append(outer_levels(t, wave[name], eye_symbols, UI, centred, eye.phase))
+        levels.append(outer_levels(t, wave[name], eye_symbols, runner.UNIT_INTERVAL, centred, eye.phase))
         say(f"{name}: middle eye {eye.height * 1e3:.1f} mV, {eye.width:.3f} UI, centre "
             f"{offset * 1e12:+.1f} ps from the clock at the slicer")
         if name == "s0":
             plot_eye(args.plot or folder / "eye.png", t, wave[name], eye_symbols, nominal + offset,
                      args.corner)
-    window = (t >= rising[0] + lag * UI) & (t <= rising[0] + (lag + compared) * UI)
+    first_sample = rising[0] + lag * runner.UNIT_INTERVAL
+    window = (t >= first_sample) & (t <= first_sample + compared * runner.UNIT_INTERVAL)
     supply = float(np.mean(wave["supply"][window])) - NEIGHBOUR_MEAN
     low_supply = float(np.mean(wave["low_supply"][window]))
     ripple = float(np.ptp(wave["v(vcc)"][window]))
@@ -378,11 +339,11 @@ def clock_delay(t, slicer_clock, bench_edges, rising):
     """Mean delay from the bench clock edge to the crossing at the slicer."""
     crossings = clock_crossings(t, slicer_clock, rising)
     # Allow a crossing slightly ahead of the bench edge, as an ideal buffer gives.
-    index = np.searchsorted(crossings, bench_edges - UI / 4)
+    index = np.searchsorted(crossings, bench_edges - runner.UNIT_INTERVAL / 4)
     index = index[index < len(crossings)]
     delays = crossings[index] - bench_edges[:len(index)]
-    if len(delays) < 10 or np.ptp(delays) > UI / 2:
-        raise RuntimeError("the clock at the slicers does not follow the bench clock")
+    if len(delays) < 10 or np.ptp(delays) > runner.UNIT_INTERVAL / 2:
+        raise runner.BenchError("the clock at the slicers does not follow the bench clock")
     return float(np.mean(delays))
 
 
@@ -392,9 +353,9 @@ def plot_eye(path, t, volts, symbols, centre, corner):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     figure, axes = plt.subplots(figsize=(6, 4), dpi=80)
-    offsets = np.linspace(-UI, UI, 81)
+    offsets = np.linspace(-runner.UNIT_INTERVAL, runner.UNIT_INTERVAL, 81)
     for k in range(len(symbols)):
-        at = centre + k * UI + offsets
+        at = centre + k * runner.UNIT_INTERVAL + offsets
         if at[0] < t[0] or at[-1] > t[-1]:
             continue
         axes.plot(offsets * 1e12, np.interp(at, t, volts) * 1e3, color="tab:blue", linewidth=0.5,
@@ -415,14 +376,10 @@ def clock_crossings(t, clock, rising):
     else:
         index = np.nonzero((sign[:-1] > 0) & (sign[1:] <= 0))[0]
     if len(index) < 10:
-        raise RuntimeError("the bench clock has too few edges")
+        raise runner.BenchError("the bench clock has too few edges")
     fraction = -clock[index] / (clock[index + 1] - clock[index])
     return t[index] + fraction * (t[index + 1] - t[index])
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as error:
-        print(f"lane: FAILED: {error}", file=sys.stderr, flush=True)
-        sys.exit(1)
+    runner.guarded(BENCH, main)

@@ -21,6 +21,9 @@ osdi {osdi}/psp103.osdi
 osdi {osdi}/r3_cmc.osdi
 """
 
+# Problems that mark an operating point that was not found
+OPERATING_POINT_FAILED = ("operating point could not be simulated", "transient op failed",
+                          "source stepping failed")
 # One rule for a failed run: any of these lines, a nonzero exit or a missing output.
 FAILURE_LINES = re.compile(r"\berror\b|no convergence|timestep too small|time step too small",
                            re.IGNORECASE)
@@ -57,22 +60,52 @@ def failure_lines(text):
     return [line for line in text.splitlines() if FAILURE_LINES.search(line)]
 
 
-def run_deck(folder, name, text=None, outputs=()):
-    """Run one deck in batch and return its log; raise BenchError on any failure."""
+def run_deck(folder, name, text=None, outputs=(), start_thermal=False):
+    """Run one deck in batch and return its log; raise BenchError on any failure.
+
+    With start_thermal, every kit HBT's thermal node starts at ambient: that cleared some
+    of the lane front end's operating points, but slows every load of the first solve and
+    took the slicer bench past its time limit. When the operating point fails, the deck runs
+    once more from the other start, since the two starts take different Newton paths
+    (doc/failures.md, Lane); the first log is kept beside the second.
+    """
     folder = Path(folder)
     if not (folder / ".spiceinit").exists():
         write_spiceinit(folder)
-    if text is not None:
-        (folder / name).write_text(text)
+    if text is None:
+        text = (folder / name).read_text()
+    try:
+        return run_once(folder, name, text, outputs, start_thermal)
+    except BenchError as error:
+        if not operating_point_failed(str(error)):
+            raise
+        first = folder / (Path(name).stem + ".log")
+        first.replace(folder / (Path(name).stem + ".first.log"))
+        return run_once(folder, name, text, outputs, not start_thermal)
+
+
+def operating_point_failed(message):
+    """Whether a failed run's problems say that its operating point was not found."""
+    return any(mark in message.lower() for mark in OPERATING_POINT_FAILED)
+
+
+def run_once(folder, name, text, outputs, start_thermal):
+    """One ngspice run of a deck, with or without the thermal nodesets."""
     deck = folder / name
-    deck.write_text(start_thermal_nodes(deck.read_text(), folder))
+    deck.write_text(start_thermal_nodes(text, folder) if start_thermal else text)
     log = folder / (Path(name).stem + ".log")
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
+    # Keep stderr apart and put it after stdout: merged as they run, ngspice's unbuffered
+    # notes land inside its block-buffered stdout and split the lines that benches read.
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+                                stderr=subprocess.PIPE, stdin=subprocess.DEVNULL)
     text = log.read_text(errors="replace")
+    if text and not text.endswith("\n"):
+        text += "\n"
+    text += result.stderr.decode(errors="replace")
+    log.write_text(text)
     problems = failure_lines(text)
     if result.returncode != 0:
         problems.insert(0, f"ngspice exited with {result.returncode}")

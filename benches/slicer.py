@@ -5,20 +5,16 @@ import argparse
 import math
 import os
 import re
-import resource
-import subprocess
 import sys
 
 import numpy as np
 
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2"
-SPICEINIT = f"""set num_threads=1
-set ngbehavior=hsa
-osdi {PDK}/libs.tech/ngspice/osdi/psp103.osdi
-osdi {PDK}/libs.tech/ngspice/osdi/r3_cmc.osdi
-"""
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from benches import runner  # noqa: E402
+from benches.runner import ROOT  # noqa: E402
 
-PERIOD = 125e-12
+BENCH = "slicer bench"
+PERIOD = runner.CLOCK_PERIOD
 CLOCK_EDGE = 25e-12
 CLOCK_DELAY = 100e-12
 CLOCK_OPEN_SWING = 0.2       # each line, open circuit, so 400 mVppd at the pins
@@ -34,7 +30,10 @@ SECANT_STEP = 0.002
 SEARCH_RUNS = 2
 IC_CONDUCTING = 2e-6
 
-DAC_MAGNITUDES = [0, 1, 2, 4, 8, 16, 32, 64, 100, 125]
+DAC_MAGNITUDES = [0, 1, 2, 4, 8, 16, 32, 64, 100, 125, 127]
+FULL_CODE = 127
+GROUP_SIZE = 7               # slicers on one bias block, as in the lane
+LOAD_UNIT_SIZE = 10          # Nx of each stand-in unit on a bias line
 
 # transient slicers: name, clock branch, phase, signed code
 TRANSIENT_SLICERS = [
@@ -53,8 +52,7 @@ def log(message):
 
 
 def fail(message):
-    print(f"[slicer bench] error: {message}", flush=True)
-    sys.exit(1)
+    raise runner.BenchError(message)
 
 
 # netlist parsing
@@ -100,48 +98,91 @@ def code_label(code, negative_zero=False):
 
 # deck pieces
 
-def deck_head(title, header, netlists):
+def line_units(netlists, cell):
+    """Unit loads (summed Nx) that one instance of a cell puts on the ib line."""
+    blocks = read_subckt_devices(netlists)
+    if cell not in blocks:
+        fail(f"no subckt {cell} in the netlists")
+    ports, devices = blocks[cell]
+    if "ib" not in ports:
+        fail(f"subckt {cell} has no ib port")
+    units = 0.0
+    for path in netlists:
+        with open(path) as handle:
+            inside = False
+            for raw in handle:
+                words = raw.split("$")[0].split()
+                if not words:
+                    continue
+                head = words[0].lower()
+                if head == ".subckt":
+                    inside = words[1].lower() == cell
+                elif head == ".ends":
+                    inside = False
+                elif inside and head.startswith("x") and "npn13g2" in [w.lower() for w in words]:
+                    if words[2].lower() == "ib":
+                        sizes = [w for w in words if w.lower().startswith("nx=")]
+                        units += float(sizes[0].split("=")[1]) if sizes else 1.0
+    return units
+
+
+def line_load(line, units, tag):
+    """Unit sources on a bias line standing in for the front end's other blocks on it."""
+    lines = []
+    remaining = int(round(units))
+    index = 0
+    while remaining > 0:
+        size = min(LOAD_UNIT_SIZE, remaining)
+        index += 1
+        lines += [f"Xload_{tag}{index} tail_rail {line} load_{tag}{index}_e 0 npn13G2 Nx={size}",
+                  f"Xload_{tag}{index}_r load_{tag}{index}_e 0 0 rppd w={size}u l=1u"]
+        remaining -= size
+    return lines
+
+
+def bias_groups(count):
+    """Line names of the bias blocks that feed count slicers, seven a block as in the lane."""
+    return [f"ib_{group}" for group in range((count + GROUP_SIZE - 1) // GROUP_SIZE)]
+
+
+def deck_head(title, header, netlists, slicers):
+    """Supplies, one bias block a group of seven slicers, clock tree and divider stand-in.
+
+    Each bias block carries, besides its own slicers, unit loads for the equaliser and both
+    slicer buffers that the lane puts on the same line; the clock tree sits on the first block,
+    and the other blocks carry its load as units too.
+    """
     lines = [f"* {title}", f".include {header}"]
     lines += [f".include {path}" for path in netlists]
+    lines += [f".include {ROOT}/benches/lane/loads.spice",
+              "Vvcc vcc 0 {vdd}",
+              "Vvddl vddl 0 {vddl}",
+              "* Hold the stand-in units' collectors at a tail's level, as the bias bench does:",
+              "* at vcc they avalanche and push the line up.",
+              "Vtail_rail tail_rail 0 1.2"]
+    others = line_units(netlists, "iir") + 2 * line_units(netlists, "sbuf")
+    clock_units = line_units(netlists, "clk_buf")
+    for group, line in enumerate(bias_groups(slicers)):
+        lines += [f"* bias block {group}, with the line's other loads",
+                  f"Xbias_{group} vddl ibclk_{group} {line} vcc vddl 0 bias"]
+        lines += line_load(line, others + (clock_units if group else 0), f"g{group}_")
     lines += [
-        "Vvcc vcc 0 {vdd}",
-        "Vvddl vddl 0 {vddl}",
-        "* bias line replica",
-        "Iunit vcc ib_ref 0.5m",
-        "Xunit ib_ref ib_ref unit_e 0 npn13G2 Nx=1",
-        "Xunit_r unit_e 0 0 rppd w=1u l=1u",
-        "Eib ib 0 ib_ref 0 1",
-        "Eibclk ibclk 0 ib_ref 0 1",
         "Vsup_clk vcc vcc_clk 0",
         "Rclock_p clock_source_p ckinp 50",
         "Rclock_n clock_source_n ckinn 50",
-        "Xclk ckinp ckinn ck0p ck0n ck1p ck1n ck2p ck2n ck3p ck3n ckdp ckdn ib ibclk vcc_clk 0 clk_buf",
-        "* divider stand-in",
-        "Xdiv_p div_cp ckdp div_e 0 npn13G2 Nx=2",
-        "Xdiv_n div_cn ckdn div_e 0 npn13G2 Nx=2",
-        "Rdiv_p vcc div_cp 300",
-        "Rdiv_n vcc div_cn 300",
-        "Xdiv_tail div_e ibclk div_te 0 npn13G2 Nx=2",
-        "Xdiv_tail_r div_te 0 0 rppd w=2u l=1u",
-        "Cdiv_p ckdp 0 20f",
-        "Cdiv_n ckdn 0 20f",
+        "Xclk ckinp ckinn ck0p ck0n ck1p ck1n ck2p ck2n ck3p ck3n ckdp ckdn ib_0 ibclk_0 vcc_clk 0 clk_buf",
+        "* divider input, as the lane loads it",
+        "Xnext_divider ckdp ckdn vcc 0 next_input wire=20f",
     ]
     return lines
 
 
-def slicer_lines(name, dp, dn, ckp, ckn, code):
+def slicer_lines(name, dp, dn, ckp, ckn, code, line):
     nets = " ".join(code_nets(code))
     return [
         f"Vsup_{name} vcc vcc_{name} 0",
-        f"X{name} {dp} {dn} {ckp} {ckn} q_{name}_p q_{name}_n {nets} ib vcc_{name} vddl 0 slicer",
-        f"Xnext_{name}_p next_{name}_cp q_{name}_p next_{name}_e 0 npn13G2 Nx=2",
-        f"Xnext_{name}_n next_{name}_cn q_{name}_n next_{name}_e 0 npn13G2 Nx=2",
-        f"Rnext_{name}_p vcc next_{name}_cp 300",
-        f"Rnext_{name}_n vcc next_{name}_cn 300",
-        f"Xnext_{name}_tail next_{name}_e ib next_{name}_te 0 npn13G2 Nx=2",
-        f"Xnext_{name}_r next_{name}_te 0 0 rppd w=2u l=1u",
-        f"Cnext_{name}_p q_{name}_p 0 15f",
-        f"Cnext_{name}_n q_{name}_n 0 15f",
+        f"X{name} {dp} {dn} {ckp} {ckn} q_{name}_p q_{name}_n {nets} {line} vcc_{name} vddl 0 slicer",
+        f"Xnext_{name} q_{name}_p q_{name}_n vcc 0 next_input wire=15f",
     ]
 
 
@@ -158,19 +199,9 @@ def hierarchy_devices(blocks, instance, subckt, port_nets):
 
 # ngspice
 
-def run_ngspice(folder, deck_name, text):
-    path = os.path.join(folder, deck_name)
-    with open(path, "w") as handle:
-        handle.write(text)
+def run_ngspice(folder, deck_name, text, outputs):
     log(f"running ngspice on {deck_name}")
-    result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    with open(path + ".log", "w") as handle:
-        handle.write(result.stdout)
-    if result.returncode != 0 or "simulation interrupted" in result.stdout.lower():
-        fail(f"ngspice failed on {deck_name}, see {path}.log")
-    if re.search(r"(doAnalyses|no convergence|Timestep too small)", result.stdout):
-        fail(f"ngspice did not converge on {deck_name}, see {path}.log")
+    runner.run_deck(folder, deck_name, text, outputs=outputs)
 
 
 def read_print(path):
@@ -229,7 +260,8 @@ def dc_codes():
 
 def dc_deck(header, netlists, blocks, folder, names, estimates, tag, with_operating_point):
     """Operating points at each slicer's estimated threshold and at estimate + SECANT_STEP."""
-    lines = deck_head(f"Slicer threshold search {tag}", header, netlists)
+    lines = deck_head(f"Slicer threshold search {tag}", header, netlists, len(names) + 1)
+    groups = bias_groups(len(names) + 1)
     lines += [
         "Vdelta delta 0 0",
         "Vscale scale 0 1",
@@ -239,17 +271,18 @@ def dc_deck(header, netlists, blocks, folder, names, estimates, tag, with_operat
     ]
     devices = hierarchy_devices(blocks, "xclk", "clk_buf",
                                 ["ckinp", "ckinn", "ck0p", "ck0n", "ck1p", "ck1n", "ck2p", "ck2n",
-                                 "ck3p", "ck3n", "ckdp", "ckdn", "ib", "ibclk", "vcc_clk", "0"])
-    for name, code, negative_zero in names:
+                                 "ck3p", "ck3n", "ckdp", "ckdn", "ib_0", "ibclk_0", "vcc_clk", "0"])
+    for index, (name, code, negative_zero) in enumerate(names):
+        bias_line = groups[index // GROUP_SIZE]
         estimate = estimates[name]
         for line, sign in (("p", 1), ("n", -1)):
             lines.append(f"Bdata_{name}_{line} data_{name}_{line} 0 V = v(vcc) - {DATA_CM_BELOW_VCC} "
                          f"+ {sign / 2} * v(scale) * ({estimate:.9f} + v(delta))")
             lines.append(f"Rin_{name}_{line} data_{name}_{line} d{line}_{name} 50")
-        lines += slicer_lines(name, f"dp_{name}", f"dn_{name}", "ck0p", "ck0n", code)
+        lines += slicer_lines(name, f"dp_{name}", f"dn_{name}", "ck0p", "ck0n", code, bias_line)
         devices += hierarchy_devices(blocks, f"x{name}", "slicer",
                                      [f"dp_{name}", f"dn_{name}", "ck0p", "ck0n", f"q_{name}_p", f"q_{name}_n"]
-                                     + code_nets(code) + ["ib", f"vcc_{name}", "vddl", "0"])
+                                     + code_nets(code) + [bias_line, f"vcc_{name}", "vddl", "0"])
     probes = [f"@q.{device}.qnpn13g2[ic]" for device, c, b, e in devices]
     differences = []
     for name, code, negative_zero in names:
@@ -269,7 +302,7 @@ def dc_deck(header, netlists, blocks, folder, names, estimates, tag, with_operat
             f"Vcap_p cap_p 0 DC {{vdd - {DATA_CM_BELOW_VCC}}} AC 1",
             f"Vcap_n cap_n 0 {{vdd - {DATA_CM_BELOW_VCC}}}",
         ]
-        lines += slicer_lines("cap", "cap_p", "cap_n", "ck0p", "ck0n", 0)
+        lines += slicer_lines("cap", "cap_p", "cap_n", "ck0p", "ck0n", 0, groups[-1])
         control += ["alter Vscale dc = 0"]
         for state, value in (("clock_low", -1), ("clock_high", 1)):
             control += [f"alter Vclock_state dc = {value}", "op", f"print all > op_{state}.txt"]
@@ -282,7 +315,12 @@ def dc_deck(header, netlists, blocks, folder, names, estimates, tag, with_operat
     for start in range(0, len(differences), 20):
         control.append(f"wrdata search_{tag}_{start // 20}.txt {' '.join(differences[start:start + 20])}")
     control += [".endc", ".end"]
-    run_ngspice(folder, f"search_{tag}.sp", "\n".join(lines + control) + "\n")
+    outputs = [f"search_{tag}_{start // 20}.txt" for start in range(0, len(differences), 20)]
+    if with_operating_point:
+        states = ("clock_low", "clock_high")
+        outputs += [f"{kind}_{state}.txt" for kind in ("op", "ic") for state in states]
+        outputs.append("ac.txt")
+    run_ngspice(folder, f"search_{tag}.sp", "\n".join(lines + control) + "\n", outputs)
     return devices
 
 
@@ -397,7 +435,8 @@ def expected_bit(time, phase):
 
 
 def transient_deck(header, netlists, folder, thresholds):
-    lines = deck_head("Slicer 8 GHz transient", header, netlists)
+    lines = deck_head("Slicer 8 GHz transient", header, netlists, len(TRANSIENT_SLICERS))
+    bias_line = bias_groups(len(TRANSIENT_SLICERS))[0]
     high = f"{{vdd + {CLOCK_OPEN_SWING}}}"
     low = f"{{vdd - {CLOCK_OPEN_SWING}}}"
     width = PERIOD / 2 - CLOCK_EDGE
@@ -416,7 +455,7 @@ def transient_deck(header, netlists, folder, thresholds):
         ckp, ckn = f"ck{branch}p", f"ck{branch}n"
         if phase == 1:
             ckp, ckn = ckn, ckp
-        lines += slicer_lines(name, f"dp_{name}", f"dn_{name}", ckp, ckn, code)
+        lines += slicer_lines(name, f"dp_{name}", f"dn_{name}", ckp, ckn, code, bias_line)
     stop = CLOCK_DELAY + (CYCLES + 1) * PERIOD
     vectors = ["v(ck0p)", "v(ck0n)", "v(ck1p)", "v(ck1n)", "v(ck2p)", "v(ck2n)", "v(ck3p)", "v(ck3n)",
                "v(ckdp)", "v(ckdn)", "i(vsup_clk)"]
@@ -429,7 +468,7 @@ def transient_deck(header, netlists, folder, thresholds):
         ".endc",
         ".end",
     ]
-    run_ngspice(folder, "tran.sp", "\n".join(lines + control) + "\n")
+    run_ngspice(folder, "tran.sp", "\n".join(lines + control) + "\n", ["tran.txt"])
     return vectors
 
 
@@ -494,6 +533,19 @@ def transient_results(folder, vectors):
     return results
 
 
+def dac_figures(thresholds):
+    """Mean threshold a code over the range, switching point at code 0, and full scale (V).
+
+    thresholds maps (signed code, negative zero) to volts at the slicer input. Code 0 is read
+    as the lane drives it, with the sign bit low. Full scale is the smaller of the two ends.
+    """
+    top, bottom = thresholds[(FULL_CODE, False)], thresholds[(-FULL_CODE, True)]
+    zero = thresholds[(0, True)]
+    if not top > zero > bottom:
+        fail("the DAC transfer does not rise over its range")
+    return (top - bottom) / (2 * FULL_CODE), zero, min(top, -bottom)
+
+
 def main():
     parser = argparse.ArgumentParser(description="slicer and clk_buf bench")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
@@ -506,8 +558,7 @@ def main():
     netlists = [os.path.abspath(path) for path in args.netlist]
     folder = os.path.abspath(args.out)
     os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(SPICEINIT)
+    runner.write_spiceinit(folder)
 
     blocks = read_subckt_devices(netlists)
     for needed in ("slicer", "clk_buf"):
@@ -545,6 +596,10 @@ def main():
     print(f"threshold_full_scale_mv = {full_scale * 1e3:.3f}")
     print(f"threshold_full_scale_positive_mv = {thresholds[(125, False)] * 1e3:.3f}")
     print(f"threshold_full_scale_negative_mv = {thresholds[(-125, True)] * 1e3:.3f}")
+    gain, offset, full_scale_dac = dac_figures(thresholds)
+    print(f"dac_gain_mv = {gain * 1e3:.5f}")
+    print(f"dac_offset_mv = {offset * 1e3:.3f}")
+    print(f"dac_full_scale_mv = {full_scale_dac * 1e3:.2f}")
     print(f"clk_to_q_ps = {result['clk_to_q'] * 1e12:.2f}")
     print(f"clk_to_q_max_ps = {result['clk_to_q_max'] * 1e12:.2f}")
     print(f"decisions_wrong = {result['wrong']}")
@@ -565,12 +620,10 @@ def main():
     print(f"clk_buf_current_ma = {result['current_clk'] * 1e3:.3f}")
     for frequency, value in capacitance:
         print(f"input_cap_{frequency / 1e9:.0f}ghz_ff = {value * 1e15:.2f}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_seconds = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"cpu_seconds = {runner.cpu_seconds():.1f}")
     if result["wrong"] != 0:
         log("wrong decisions in the transient")
-    return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    runner.guarded(BENCH, main)

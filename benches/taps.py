@@ -2,24 +2,24 @@
 """Front-end eye over tap codes."""
 
 import argparse
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import lane  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import lane, runner  # noqa: E402
 from measure import waveform  # noqa: E402
 from measure.eye import middle_eye, outer_levels  # noqa: E402
 
+BENCH = "taps"
 SYMBOLS = 170
 WARMUP = 20
+# Two ngspice runs at once, the machine's share for one helper
+JOBS = 2
 
 
 def say(text):
-    print(f"taps: {text}", flush=True)
+    runner.say(BENCH, text)
 
 
 def deck_text(header, netlist, ff, fb, trim, tx_cm, tstop):
@@ -29,10 +29,10 @@ def deck_text(header, netlist, ff, fb, trim, tx_cm, tstop):
     return f"""* Front-end eye, ff {ff} fb {fb} trim {trim}
 .include {header}
 .include {netlist}
-.include {lane.ROOT}/channel/channel.spice
-.include {lane.ROOT}/channel/pads.spice
-.include {lane.ROOT}/lane/package.spice
-.include {lane.ROOT}/benches/lane/loads.spice
+.include {runner.ROOT}/channel/channel.spice
+.include {runner.ROOT}/channel/pads.spice
+.include {runner.ROOT}/lane/package.spice
+.include {runner.ROOT}/benches/lane/loads.spice
 
 * supplies
 vboard board 0 {{vdd}}
@@ -74,11 +74,11 @@ def run_case(folder, header, netlist, ff, fb, trim, tx_cm, symbols, tstop):
     """One tap pair: its eye at the phase-0 slicer input."""
     case = folder / f"ff{ff}_fb{fb}"
     case.mkdir(parents=True, exist_ok=True)
-    lane.write_spiceinit(case)
+    runner.write_spiceinit(case)
     for name in ("txp.spice", "txn.spice"):
         (case / name).write_text((folder / name).read_text())
-    (case / "eye.sp").write_text(deck_text(header, netlist, ff, fb, trim, tx_cm, tstop))
-    lane.run_ngspice(case, "eye.sp")
+    deck = deck_text(header, netlist, ff, fb, trim, tx_cm, tstop)
+    runner.run_deck(case, "eye.sp", deck, outputs=("eye.txt",))
     wave = waveform.read_wrdata(case / "eye.txt", ["s0"])
     return wave
 
@@ -89,15 +89,15 @@ def best_eye(wave, symbols):
     best = None
     # Try every whole-UI latency that the channel and front end can have.
     for latency in range(12, 40):
-        centre = lane.TX_START + (WARMUP + latency + 0.5) * lane.UI
+        centre = lane.TX_START + (WARMUP + latency + 0.5) * runner.UNIT_INTERVAL
         eye_symbols = symbols[WARMUP:SYMBOLS - latency - 2]
-        eye = middle_eye(t, wave["s0"], eye_symbols, lane.UI, centre)
+        eye = middle_eye(t, wave["s0"], eye_symbols, runner.UNIT_INTERVAL, centre)
         if best is None or eye.height > best[0].height:
             best = (eye, centre)
     eye, centre = best
     centred = centre + eye.phase
-    eye = middle_eye(t, wave["s0"], symbols[WARMUP:SYMBOLS - 40], lane.UI, centred)
-    levels = outer_levels(t, wave["s0"], symbols[WARMUP:SYMBOLS - 40], lane.UI, centred, eye.phase)
+    eye = middle_eye(t, wave["s0"], symbols[WARMUP:SYMBOLS - 40], runner.UNIT_INTERVAL, centred)
+    levels = outer_levels(t, wave["s0"], symbols[WARMUP:SYMBOLS - 40], runner.UNIT_INTERVAL, centred, eye.phase)
     return eye, centred + eye.phase, levels
 
 
@@ -109,7 +109,7 @@ def main():
     parser.add_argument("--trim", type=int, required=True)
     parser.add_argument("--ff", type=int, nargs="+", default=[4, 8, 12, 16])
     parser.add_argument("--fb", type=int, nargs="+", default=[0, 4, 8])
-    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--jobs", type=int, default=JOBS)
     parser.add_argument("--tx-cm", type=float, required=True, help="pad common mode from the lane bench")
     args = parser.parse_args()
     folder = Path(args.out).resolve()
@@ -117,7 +117,7 @@ def main():
 
     # Write the transmitter once for every case.
     symbols = lane.write_transmitter(folder, SYMBOLS, args.tx_cm)
-    tstop = lane.TX_START + (SYMBOLS + 2) * lane.UI
+    tstop = lane.TX_START + (SYMBOLS + 2) * runner.UNIT_INTERVAL
 
     cases = [(ff, fb) for ff in args.ff for fb in args.fb]
     say(f"{len(cases)} tap pairs at trim {args.trim}, {args.jobs} at a time")
@@ -129,9 +129,8 @@ def main():
             print(f"ff {ff:2d} fb {fb:2d}: eye {eye.height * 1e3:6.1f} mV {eye.width:.3f} UI, "
                   f"centre at {centre * 1e12:.1f} ps, levels {levels.upper * 1e3:.1f} "
                   f"{levels.lower * 1e3:.1f} mV", flush=True)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    say(f"{usage.ru_utime + usage.ru_stime:.0f} CPU s")
+    say(f"{runner.cpu_seconds():.0f} CPU s")
 
 
 if __name__ == "__main__":
-    main()
+    runner.guarded(BENCH, main)

@@ -4,6 +4,7 @@
 # where the VBIC model returns NaN, and ngspice replaces only the first NaN of a process.
 # A nodeset holds every thermal node at ambient until the first solve has converged.
 
+import re
 from pathlib import Path
 
 
@@ -21,7 +22,7 @@ def logical_lines(text, lower=True):
     """Lines with continuations joined and comments dropped, in lower case unless asked."""
     lines = []
     for raw in (text.lower() if lower else text).splitlines():
-        line = raw.split(";", 1)[0].rstrip()
+        line = re.split(r";|\s\$", raw, maxsplit=1)[0].rstrip()
         stripped = line.strip()
         if not stripped or stripped.startswith("*"):
             continue

@@ -6,16 +6,17 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import lane  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import lane, runner  # noqa: E402
 
-UI = lane.UI
+UNIT_INTERVAL = runner.UNIT_INTERVAL
+CLOCK_PERIOD = runner.CLOCK_PERIOD
 
 
 def clock_wave(delay, count=40, step=0.25e-12):
     """Sine clock at 8 GHz whose rising zero crossings sit at delay + k * 125 ps."""
-    t = np.arange(0, count * lane.CLOCK_PERIOD, step)
-    return t, np.sin(2 * np.pi * (t - delay) / lane.CLOCK_PERIOD)
+    t = np.arange(0, count * CLOCK_PERIOD, step)
+    return t, np.sin(2 * np.pi * (t - delay) / CLOCK_PERIOD)
 
 
 def test_threshold_bits_sign_and_magnitude():
@@ -90,8 +91,8 @@ def test_clock_crossings_rising_and_falling():
     t, clock = clock_wave(20e-12)
     rising = lane.clock_crossings(t, clock, rising=True)
     falling = lane.clock_crossings(t, clock, rising=False)
-    assert np.allclose(rising[:5], 20e-12 + np.arange(5) * lane.CLOCK_PERIOD, atol=0.05e-12)
-    assert np.allclose(falling[:5], 20e-12 + UI + np.arange(5) * lane.CLOCK_PERIOD, atol=0.05e-12)
+    assert np.allclose(rising[:5], 20e-12 + np.arange(5) * CLOCK_PERIOD, atol=0.05e-12)
+    assert np.allclose(falling[:5], 20e-12 + UNIT_INTERVAL + np.arange(5) * CLOCK_PERIOD, atol=0.05e-12)
 
 
 def test_clock_crossings_flat_clock_raises():
@@ -113,7 +114,7 @@ def test_clock_delay_inverted_clock_reads_half_period():
     print("a slicer clock with p and n swapped reads 62.5 ps late")
     t, bench = clock_wave(20e-12)
     edges = lane.clock_crossings(t, bench, rising=True)[:-1]
-    assert lane.clock_delay(t, -bench, edges, rising=True) == pytest.approx(UI, abs=0.1e-12)
+    assert lane.clock_delay(t, -bench, edges, rising=True) == pytest.approx(UNIT_INTERVAL, abs=0.1e-12)
 
 
 def test_clock_delay_wandering_clock_raises():

@@ -6,20 +6,19 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import lane  # noqa: E402
-import taps  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import lane, runner, taps  # noqa: E402
 from measure import pam4  # noqa: E402
 
-UI = lane.UI
+UNIT_INTERVAL = runner.UNIT_INTERVAL
 
 
 def delayed_wave(latency_ui, shift, amplitude=0.3):
     """Ideal PAM4 with one-UI ramps, delayed by whole UIs and a shift."""
     symbols = np.asarray(pam4.gray_symbols(pam4.prbs7(2 * taps.SYMBOLS)))
-    t = np.arange(0, lane.TX_START + (taps.SYMBOLS + 2) * UI, 0.5e-12)
-    start = lane.TX_START + latency_ui * UI + shift
-    index = np.clip(np.floor((t - start) / UI).astype(int), 0, len(symbols) - 1)
+    t = np.arange(0, lane.TX_START + (taps.SYMBOLS + 2) * UNIT_INTERVAL, 0.5e-12)
+    start = lane.TX_START + latency_ui * UNIT_INTERVAL + shift
+    index = np.clip(np.floor((t - start) / UNIT_INTERVAL).astype(int), 0, len(symbols) - 1)
     volts = symbols[index] / 3 * amplitude
     # Ramp each transition over one UI, so the eye peaks only at the symbol centre.
     kernel = np.ones(125) / 125
@@ -32,7 +31,7 @@ def test_best_eye_finds_latency_and_centre(latency):
     print(f"known latency of {latency} UI and 7 ps")
     wave, symbols = delayed_wave(latency, 7e-12)
     eye, centre, levels = taps.best_eye(wave, symbols)
-    expected = lane.TX_START + (taps.WARMUP + latency + 0.5) * UI + 7e-12
+    expected = lane.TX_START + (taps.WARMUP + latency + 0.5) * UNIT_INTERVAL + 7e-12
     assert centre == pytest.approx(expected, abs=2.5e-12)
     assert eye.height == pytest.approx(0.2, abs=0.01)
     assert levels.upper == pytest.approx(0.3, abs=0.005)

@@ -12,7 +12,7 @@ from benches.thermal import NetlistError  # noqa: E402
 
 CELLS = """* two levels
 .subckt pair inp inn outp outn tail vcc gnd
-xq_left outp inp tail gnd npn13G2 Nx=2
+xq_left outp inp tail gnd npn13G2 Nx=2     $ 1 mA, the inline comment names no cell
 xq_right outn inn tail gnd
 + npn13G2l nx=1 el=2.5
 xr_left vcc outp gnd rppd w=1u l=2u

@@ -1,0 +1,252 @@
+"""Shared bench runner and the benches that run through it."""
+
+import os
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from benches import bias, iir, lane, runner, slicer, taps  # noqa: E402
+from benches.runner import BenchError  # noqa: E402
+
+CLEAN_LOG = """Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+Warning: Model issue on line 233 :
+v(a) = 1.0
+"""
+TIMESTEP_LOG = "doAnalyses: TRAN:  Timestep too small; time = 1.5e-06, timestep = 1e-21\n"
+OP_FAILED_LOG = """Warning: source stepping failed
+Error: The operating point could not be simulated successfully.
+doAnalyses: iteration limit reached
+op simulation(s) aborted
+"""
+
+FAKE_NGSPICE = """#!{python}
+import os, sys
+# Stand-in for ngspice: print a given log, write the given outputs, exit with a given code.
+# A second log stands for the run whose deck holds the thermal nodesets, when one is given.
+deck = open(sys.argv[-1]).read()
+second = bool(os.environ.get("FAKE_LOG_NODESETS")) and ".nodeset" in deck
+print(open(os.environ["FAKE_LOG_NODESETS" if second else "FAKE_LOG"]).read(), end="")
+# Break a stdout line with a note on stderr, as a buffered ngspice does.
+if os.environ.get("FAKE_NOTE"):
+    sys.stdout.write("device xq 0.87 ")
+    sys.stdout.flush()
+    sys.stderr.write("Note: Starting dynamic gmin stepping\\n")
+    sys.stderr.flush()
+    sys.stdout.write("0.001\\n")
+for name in os.environ.get("FAKE_WRITES", "").split():
+    open(name, "w").write("0 0\\n")
+sys.exit(0 if second else int(os.environ.get("FAKE_EXIT", "0")))
+"""
+
+DECK = """* runner test
+xq c b e 0 npn13G2 Nx=1
+r1 c 0 1k
+.control
+op
+.endc
+.end
+"""
+
+
+@pytest.fixture
+def ngspice(tmp_path, monkeypatch):
+    """A fake ngspice first on PATH; returns a setter for its log, outputs and exit code."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    program = folder / "ngspice"
+    program.write_text(FAKE_NGSPICE.format(python=sys.executable))
+    program.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+
+    def set_run(log, writes=(), exit_code=0, note=False, nodeset_log=None):
+        path = tmp_path / "fake.log"
+        path.write_text(log)
+        monkeypatch.setenv("FAKE_LOG", str(path))
+        if nodeset_log is not None:
+            (tmp_path / "fake_nodesets.log").write_text(nodeset_log)
+            monkeypatch.setenv("FAKE_LOG_NODESETS", str(tmp_path / "fake_nodesets.log"))
+        else:
+            monkeypatch.delenv("FAKE_LOG_NODESETS", raising=False)
+        monkeypatch.setenv("FAKE_NOTE", "1" if note else "")
+        monkeypatch.setenv("FAKE_WRITES", " ".join(writes))
+        monkeypatch.setenv("FAKE_EXIT", str(exit_code))
+
+    return set_run
+
+
+def test_failure_lines_pick_errors_and_time_steps_only():
+    print("two failing lines among notes and warnings")
+    log = CLEAN_LOG + TIMESTEP_LOG + "Error: no such vector v(x)\n"
+    assert runner.failure_lines(log) == [TIMESTEP_LOG.strip(), "Error: no such vector v(x)"]
+    assert runner.failure_lines(CLEAN_LOG) == []
+    assert runner.failure_lines("Warning: no convergence in step 3\n") != []
+    assert runner.failure_lines("time step too small at 2 ns\n") != []
+
+
+def test_clean_run_returns_its_log_with_one_thread_and_nodesets(tmp_path, ngspice):
+    print("a clean run: log back, one thread, the HBT's thermal node started only when asked")
+    ngspice(CLEAN_LOG, writes=["out.txt"])
+    folder = tmp_path / "run"
+    folder.mkdir()
+    text = runner.run_deck(folder, "deck.cir", DECK, outputs=["out.txt"])
+    assert "v(a) = 1.0" in text
+    assert (folder / "deck.log").read_text() == text
+    assert "set num_threads=1" in (folder / ".spiceinit").read_text()
+    assert ".nodeset" not in (folder / "deck.cir").read_text()
+    runner.run_deck(folder, "deck.cir", DECK, outputs=["out.txt"], start_thermal=True)
+    assert ".nodeset v(xq.t)=0" in (folder / "deck.cir").read_text()
+
+
+def test_stderr_notes_do_not_split_stdout_lines(tmp_path, ngspice):
+    print("a note on stderr in the middle of a stdout line goes after stdout")
+    ngspice(CLEAN_LOG, note=True)
+    folder = tmp_path / "run"
+    folder.mkdir()
+    lines = runner.run_deck(folder, "deck.cir", DECK).splitlines()
+    assert "device xq 0.87 0.001" in lines
+    assert lines[-1] == "Note: Starting dynamic gmin stepping"
+
+
+@pytest.mark.parametrize("log, writes, exit_code, reason", [
+    (TIMESTEP_LOG, ["out.txt"], 0, "Timestep too small"),
+    (OP_FAILED_LOG, ["out.txt"], 0, "operating point could not"),
+    (CLEAN_LOG, ["out.txt"], 1, "exited with 1"),
+    (CLEAN_LOG, [], 0, "no output out.txt"),
+])
+def test_failed_runs_raise(tmp_path, ngspice, log, writes, exit_code, reason):
+    print(f"failing run: {reason}")
+    ngspice(log, writes=writes, exit_code=exit_code)
+    folder = tmp_path / "run"
+    folder.mkdir()
+    with pytest.raises(BenchError, match=reason):
+        runner.run_deck(folder, "deck.cir", DECK, outputs=["out.txt"])
+
+
+def test_an_output_left_by_an_earlier_run_does_not_count(tmp_path, ngspice):
+    print("a stale output is removed before the run")
+    ngspice(CLEAN_LOG)
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "out.txt").write_text("stale\n")
+    with pytest.raises(BenchError, match="no output"):
+        runner.run_deck(folder, "deck.cir", DECK, outputs=["out.txt"])
+
+
+def lane_codes():
+    codes = {"ff": 16, "fb": 8, "trim": 5, "clock_delay_ps": 30}
+    codes.update({f"threshold{k}": 0 for k in range(lane.SLICERS)})
+    return codes
+
+
+def run_iir(folder):
+    (folder / "trim.cir").write_text(DECK)
+    iir.run_deck(folder, "trim", ["op"])
+
+
+def run_slicer(folder):
+    slicer.run_ngspice(folder, "tran.sp", DECK, [])
+
+
+def run_bias(folder):
+    bias.run_deck(folder, "bias_op", DECK)
+
+
+def run_lane(folder):
+    (folder / "header.spice").write_text("* header\n")
+    (folder / "cells.spice").write_text("* cells\n")
+    lane.operating_point(folder, folder / "header.spice", folder / "cells.spice", lane_codes())
+
+
+def run_taps(folder):
+    (folder / "header.spice").write_text("* header\n")
+    (folder / "cells.spice").write_text("* cells\n")
+    for name in ("txp.spice", "txn.spice"):
+        (folder / name).write_text("* source\n")
+    taps.run_case(folder, folder / "header.spice", folder / "cells.spice", 16, 8, 5, 1.7, None, 1e-9)
+
+
+@pytest.mark.parametrize("bench", [run_iir, run_slicer, run_bias, run_lane, run_taps],
+                         ids=["iir", "slicer", "bias", "lane", "taps"])
+def test_every_bench_fails_a_time_step_through_the_shared_rule(tmp_path, ngspice, bench):
+    print(f"{bench.__name__}: ngspice exits 0 but its log holds a time step too small")
+    ngspice(TIMESTEP_LOG, writes=["eye.txt"])
+    folder = tmp_path / "run"
+    folder.mkdir()
+    with pytest.raises(BenchError, match="Timestep too small"):
+        bench(folder)
+    # Taps runs each case in a folder of its own.
+    assert "set num_threads=1" in next(folder.rglob(".spiceinit")).read_text()
+
+
+def test_iir_wrdata_files_are_outputs():
+    print("the iir bench asks the runner for every file its wrdata lines write")
+    control = ["op", "wrdata ac_open.txt v(yp,yn)", "destroy all", "wrdata ramp_main.txt v(inp,inn)"]
+    assert iir.output_files(control) == ["ac_open.txt", "ramp_main.txt"]
+
+
+def test_iir_finds_every_npn_through_the_delay_stages():
+    print("npn13G2 paths and nodes of the measured blocks, the delay stages included")
+    text = "".join((ROOT / "circuits" / f"{cell}.spice").read_text().lower()
+                   for cell in ("rx_term", "iir", "sbuf", "bias"))
+    devices = {path: (collector, emitter) for path, collector, emitter in iir.npn_devices(text)}
+    # rx_term 1, sbuf 4, iir 106 of which 28 in the seven delay stages
+    assert len(devices) == 111
+    assert sum(path.startswith("xiir.xdelay") and path.count(".") == 2 for path in devices) == 28
+    assert devices["xiir.xdelay3.xpair_p"] == ("xiir.delay3_n", "xiir.xdelay3.emitter_p")
+    assert devices["xiir.xdelay1.xpair_n"] == ("xiir.delay1_p", "xiir.xdelay1.emitter_n")
+    assert devices["xiir.xdelay8_n"] == ("yp", "xiir.delay8_en")
+    assert devices["xsbuf0.xpair_p"] == ("s0n", "xsbuf0.emitter_p")
+    assert devices["xterm.xfollower"] == ("vcc_term", "vcm")
+    assert not any(path.startswith(("xsbuf1.", "xbias.")) for path in devices)
+
+
+def test_iir_refuses_a_netlist_without_its_blocks(tmp_path):
+    print("a netlist without the iir subcircuit must fail")
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt rx_term inp inn vcm en vcc gnd\n.ends rx_term\n")
+    with pytest.raises(BenchError, match="no subckt"):
+        iir.netlist_files([str(path)])
+
+
+def test_benches_share_one_unit_interval():
+    print("62.5 ps and the 125 ps clock from the runner")
+    assert runner.UNIT_INTERVAL == pytest.approx(62.5e-12)
+    assert runner.CLOCK_PERIOD == pytest.approx(125e-12)
+    assert slicer.PERIOD == runner.CLOCK_PERIOD
+    assert iir.UNIT_INTERVAL_PS == pytest.approx(62.5)
+    assert not hasattr(lane, "UI") and not hasattr(lane, "SPICEINIT")
+
+
+def test_a_failed_operating_point_runs_once_more_from_the_other_start(tmp_path, ngspice):
+    print("no operating point from the zero start, one with the thermal nodes at ambient")
+    ngspice(OP_FAILED_LOG, writes=["out.txt"], exit_code=1, nodeset_log=CLEAN_LOG)
+    folder = tmp_path / "run"
+    folder.mkdir()
+    text = runner.run_deck(folder, "deck.cir", DECK, outputs=["out.txt"])
+    assert "v(a) = 1.0" in text
+    assert ".nodeset v(xq.t)=0" in (folder / "deck.cir").read_text()
+    assert "could not be simulated" in (folder / "deck.first.log").read_text()
+
+
+def test_the_other_start_from_nodesets_is_the_zero_start(tmp_path, ngspice):
+    print("a deck that starts with nodesets retries without them")
+    ngspice(CLEAN_LOG, writes=["out.txt"], nodeset_log=OP_FAILED_LOG)
+    folder = tmp_path / "run"
+    folder.mkdir()
+    runner.run_deck(folder, "deck.cir", DECK, outputs=["out.txt"], start_thermal=True)
+    assert ".nodeset" not in (folder / "deck.cir").read_text()
+
+
+def test_a_time_step_failure_is_not_run_again(tmp_path, ngspice):
+    print("a transient that stops on a time step fails at once")
+    ngspice(TIMESTEP_LOG, writes=["out.txt"], nodeset_log=CLEAN_LOG)
+    folder = tmp_path / "run"
+    folder.mkdir()
+    with pytest.raises(BenchError, match="Timestep too small"):
+        runner.run_deck(folder, "deck.cir", DECK, outputs=["out.txt"])
+    assert not (folder / "deck.first.log").exists()

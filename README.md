@@ -10,7 +10,7 @@ package 0.5 nH + 0.2 ohm, neighbour 30 mA at 2 GHz ── vcc ── decap 200 p
 real-number lane (model) ── 192 data lines + 8 error lines at 250 Mb/s ── logic: 2:1, decoder, aligner, PRBS7, registers, training
 ```
 
-The logic trains the taps, thresholds and offsets through its register port, and today it is proven on the real-number model only. The demultiplexer, converters and 1:8 trees between the slicers and the logic are not built yet.
+The logic trains the taps, thresholds and offsets through its register port on the real-number model, and the lane on transistors then runs with the codes it found. The demultiplexer, converters and 1:8 trees between the slicers and the logic are not built yet, so the model stands in for them.
 
 ## Results
 
@@ -70,6 +70,7 @@ You need the machine's ngspice, Icarus Verilog, Verilator and Yosys, the IHP SG1
 | `make lane` | the whole lane on transistors at the typical corner (`CORNER=ss` or `ff` for the others) |
 | `make test` | unit tests, the channel netlist check, then `signoff run signoff/delquar.toml`, then the pending list |
 | `make iir`, `make slicer`, `make bias` | one block bench at `CORNER` |
+| `make blocks` | the blocks bench at `CORNER`: the block benches again, the transistor responses, the model's parameter file and training on the model |
 | `make crossed-corners` | each block bench once at the four crossed corners (slow and cold, fast and hot at 2.375 V, passives against transistors both ways), outside CI, into build/crossed |
 | `make channel` | regenerate the channel netlist and its check and plot |
 | `make eye` | the typical lane's eye plot into doc/img |
@@ -78,9 +79,9 @@ You need the machine's ngspice, Icarus Verilog, Verilator and Yosys, the IHP SG1
 | `make logic-check` | the logic's unit benches and reset test, then synthesis with no latch |
 | `make logic-bench` | the self-checking logic bench on the model |
 
-`make lane` prints the bench's progress, then signoff's line for each row that the lane feeds, and last the lane's own comparison (for example `lane: aligned at lag 41, 138 symbols compared, 0 wrong`). It exits nonzero whenever one of those rows is missed or not measured. Today energy and model_agreement are never measured by the lane, so `make lane` exits nonzero even after an error-free lane; read its last line for the lane's result.
+`make lane` first runs the blocks bench at that corner (the iir, slicer and bias benches, the transistor responses and training on the model), unless a blocks bench on the same corner, netlist and sources has already left its result under build/blocks, and then the lane on transistors with the codes that the logic found. It prints the bench's progress, then signoff's line for each row that the lane feeds, and last the lane's own comparison (for example `lane: aligned at lag 41, 138 symbols compared, 0 wrong`). It exits nonzero whenever one of those rows is missed or not measured. Today energy is never measured by the lane, so `make lane` exits nonzero even after an error-free lane; read its last line for the lane's result.
 
-`.ci/run` installs make and the pinned Python packages, checks for the tools above, and calls `make test`.
+`.ci/run` installs make and python3-venv where they are missing, checks for the tools above, and calls `make test`. The Makefile keeps the pinned Python packages in a venv under build/ and puts it first on PATH for every bench.
 
 ## Layout of the project
 
@@ -90,7 +91,7 @@ You need the machine's ngspice, Icarus Verilog, Verilator and Yosys, the IHP SG1
 | afe/ | rx_afe.spice, the front end that joins the leaves |
 | lane/ | the package model |
 | channel/ | the channel generator, its netlist and its check |
-| benches/ | the lane bench, the block benches, the operating-point, oppoint and powerseq benches, and their shared runner (runner.py, used by the newer benches) |
+| benches/ | the lane bench, the blocks bench, the block benches, the operating-point, oppoint and powerseq benches, and their shared runner (runner.py) |
 | measure/ | decoding, alignment, eye and waveform code used by the benches |
 | logic/ | the training logic in SystemVerilog, its register table and its unit benches |
 | model/ | the real-number lane under Verilator, its harness, the budget and the logic bench |

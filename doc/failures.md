@@ -54,6 +54,14 @@ Each failure met while building the lane, with its cause and the fix. Open ones 
 
 **Open: the lane's operating point fails for some code sets, from the latches with self-heating.** With the bench clock balanced, each latch's hold pair carries half its tail at a loop gain near 2.9, so every latch has up to three DC states and only the small preamp differential breaks the tie. Near them Newton drives an npn13G2 thermal node (11 K a milliwatt at Nx=1) to an impossible temperature, ngspice's limiter replaces a NaN only once a process, and every later NaN stops gmin and then source stepping. Reduced at tt, any one or two slicers converge and three fail; with self-heating off in every device (a model change, not a fix) all code sets converge. A clock held at a rail is worse, because one latch of each pair is then in full hold. A nodeset on the latch outputs, leakage on floating DAC nodes and the nodedamping option did not fix it at every corner. A hold pair that favours the track side has one DC state but costs a master-slave race of about 9 ps and 14% of regeneration time, so it was not applied. The operating-point bench over eight drawn code sets holds the case: on the first lane's front end 1 of 8 sets failed at tt and at ff and none at ss, and after the trim pull-downs moved to a divider on vcc 3 fail at tt and none at ss and ff. Minimum pmos clamps that tie every switched-off tail and DAC cell to its base line, so that no node floats in any code state, did not help: with them 2 of the first 4 sets failed at tt, and they were taken out. A reduction on the constant-gm branch's front end points at the self-heating model itself: with every npn13G2 isothermal all 16 decks of the 8 sets converge at tt and the NaN message never appears, while a single npn13G2 on ideal sources at a Vbe of 0.07 V or less raises that NaN alone. ngspice's temperature limiter (DEVlimitlog in its device support code, read here) replaces the NaN with 0 only on the first NaN of a process, so a second one in any of the 480 heated devices during gmin stepping stops the solve, and which code sets fail depends on the Newton path. Making single blocks isothermal (slicers, DAC cells, latches, off devices), bleeding floating nodes, gmin options and seeding the heated solve from the isothermal one each moved the failures to other sets without removing them; the seeded solves ran past 300 s.
 
+**A failed operating point now runs once more from a second start.** A nodeset at zero rise on every npn13G2 thermal node holds it while ngspice's first solve converges (benches/thermal.py finds them by walking the netlist). On the operating-point bench the eight drawn code sets failed 0, 1 and 0 times at tt, ss and ff with the nodesets, against 3, 0 and 0 without, and the sets that failed one way converged the other. The nodesets also slow every matrix load of the first solve (ngspice walks every node for each nodeset): the slicer bench's threshold search went from 11 minutes past its 30-minute limit, and the lane from 532 to 896 CPU seconds at tt. So the shared runner starts every deck without them and, only when the operating point fails, runs it once more with them (or the other way round for the blocks bench's sampling deck), keeping the first log.
+
+**Open: a response deck of the blocks bench reaches no operating point at tt.** The deck for feed-forward bit 2 failed every stepping method from the zero start; from the thermal-nodeset start gmin stepping reported success on a state with 2.7e11 A in the transmitter source, and the transient stopped at its first step. The bench stops there, so the blocks rows have no figure at tt.
+
+**Open: ngspice's Newton fails even when it starts from the converged solution.** With a nodeset on every one of the 5557 nodes at the values of a converged operating point (tt, drawn set 1, driven), the plain Newton still failed, and dynamic gmin stepping took 8 minutes to a solution 0.1 mV off the first at the pads. Holding every node at those values with .ic in a transient's operating point failed the plain Newton too, and so did 500 and 5000 iterations. The remaining failures therefore do not come from a poor starting point. In a private copy of the HBT model card, setting tnf (the temperature coefficient of NF) to 1e-5 or below, or to a negative value, removed the single device's NaN, which places it where the model is evaluated more than about 6000 K below ambient on some iteration.
+
+**A power-up transient as the starting point was too slow.** A transient from zero rails ramped in 10 ns needs no operating point and raised no NaN, but after 60 ns the bias lines had only just come up (the data follower warms from about 20 ns on) and vcc sat 15 mV high; carried on to 1 us it ran at 50 ps steps past 220 ns. ngspice's own transient operating point (optran with ramped sources) ran past 10 minutes on one deck.
+
 **ngspice falls back to a pseudo-transient after source stepping fails.** It can run for many minutes, and its end is not a DC solution. The operating-point bench cuts it short with `optran 0 1 1 0 0 0`, which keeps the stepping methods.
 
 **Thresholds in the lane differ from the slicer bench's DAC scale.** Fitting each slicer's decisions to its input at the sampling instant shows effective thresholds 45 to 50 mV off at ss and up to 50 mV high on the upper slicers at ff, and a step that is not uniform across the large bits. The bench biases its DAC with an ideal unit source, while the lane uses the bias block (above). At ss and ff the codes were moved by hand from those fits, which the threshold loop of the training logic will do in place once it exists.
