@@ -8,9 +8,10 @@ import subprocess
 import sys
 from pathlib import Path
 
-from benches import thermal
-
 ROOT = Path(__file__).resolve().parent.parent
+# Reach the package from a bench that imports this file by its bare name.
+sys.path.insert(0, str(ROOT))
+from benches import thermal  # noqa: E402
 
 UNIT_INTERVAL = 62.5e-12
 CLOCK_PERIOD = 2 * UNIT_INTERVAL

@@ -250,3 +250,13 @@ def test_a_time_step_failure_is_not_run_again(tmp_path, ngspice):
     with pytest.raises(BenchError, match="Timestep too small"):
         runner.run_deck(folder, "deck.cir", DECK, outputs=["out.txt"])
     assert not (folder / "deck.first.log").exists()
+
+
+@pytest.mark.parametrize("script", ["iir", "slicer", "bias", "lane", "taps", "blocks",
+                                    "operating_point", "oppoint", "powerseq", "crossed_corners"])
+def test_every_bench_script_starts(script):
+    print(f"benches/{script}.py --help from the project root, as signoff starts it")
+    import subprocess
+    result = subprocess.run([sys.executable, f"benches/{script}.py", "--help"], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr[-500:]
