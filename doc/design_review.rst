@@ -82,9 +82,12 @@ pending list of the sign-off configuration.
      - blocks model agreement
      - The model convolves with the equaliser's pulse responses exported for
        each code.
-     - The model convolves with per-bit responses. The blocks bench that
-       exports them from transistor runs, with its pulse and burst checks,
-       was built on the constant-gm front end and is not in the landed tree.
+     - The model convolves with per-bit responses that the blocks bench
+       exports from transistor runs at each corner, and the project rows
+       model_pulse_agreement and model_burst_agreement compare them. At ff
+       the pulses agree within 3.7% of the peak and the burst misses at 10%
+       of the swing at codes (31, 31); at tt the bench stops on one response
+       deck.
    * - R8
      - With n equal poles trimmed to -180 degrees the loop keeps 0.42 of its
        gain at 8 GHz for n = 6, which leaves about 13 dB of peaking before the
@@ -185,7 +188,8 @@ pending list of the sign-off configuration.
      - The circuit fault that must move a model row swaps the feed-forward
        tap's polarity.
      - The fault iir_feedforward_polarity on the blocks bench
-       (model_eye_height). Not in the landed tree with the blocks bench.
+       (model_eye_height). The patch is built for the landed iir; it is not
+       in the configuration yet, and it was not run.
    * - R14
      - Eight degenerated stages on one bias spread the full-code tap from
        -0.46 (ss) to -0.89 (ff), and the DAC's full scale fell to 246 mV at
@@ -194,9 +198,11 @@ pending list of the sign-off configuration.
      - A constant-gm bias for the linear stages and a swing reference for the
        DAC, latches and clocks.
      - Project rows for code 31 of each tap within -0.5 to -0.65 at every
-       corner, at 0 and 100 C, and for the DAC full scale. The constant-gm
-       front end met the tap rows, but the lane's operating point does not
-       converge on it, so it is not in the landed tree.
+       corner, at 0 and 100 C, and for the DAC full scale (dac_full_scale on
+       the slicer bench, which now gives each group of seven slicers its own
+       bias block). The constant-gm front end met the tap rows, but the
+       lane's operating point does not converge on it, so it is not in the
+       landed tree.
    * - R15
      - After wake, the words sampled while the shunted chain held every line
        low reach the loops as all -3, and every update has one sign.

@@ -14,7 +14,7 @@ The logic trains the taps, thresholds and offsets through its register port on t
 
 ## Results
 
-Every figure below comes from the schematic, in the run that `make test` makes (`signoff run signoff/delquar.toml`), unless the row names another bench. SIGNOFF OPEN is the verdict: the rows that are met pass, and every other row is on the pending list.
+Every figure below comes from the schematic. The lane, iir, bias, oppoint and powerseq figures come from the last CI run that finished (`make test`, on 8b4b205), since this change renamed nets only in those blocks. The slicer and blocks figures come from this change's own blocks bench runs (the slicer bench runs inside it): at tt the blocks bench stops on one response deck, so those rows have no figure, and at ss it was stopped before its end outside CI. The operating-point row gives the figures before the runner retried a failed operating point from its second start; the CI run of this change has them with the retry. SIGNOFF OPEN is the verdict: the rows that are met pass, and every other row is on the pending list.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -37,7 +37,13 @@ Every figure below comes from the schematic, in the run that `make test` makes (
 | Largest floating-base Vce, 0 C | at most 1.4 V | 0.56 V | 0.57 V | 0.55 V | oppoint |
 | Largest reverse Vbe, 0 C | at most 1.0 V | 0.45 V | 0.39 V | 0.49 V | oppoint |
 | Largest sg13_lv terminal voltage, either order | at most 1.32 V | 1.205 V | no figure | 1.265 V | powerseq |
-| Drawn code sets with no operating point | 0 of 8 | 3 | 0 | 0 | operating_point |
+| Slicer DAC threshold at code 127, seven slicers a bias block (R14) | at least 250 mV | 268.4 mV | 255.8 mV | 263.5 mV | slicer |
+| Peaking at 8 GHz over DC, both taps at full code | at least 12 dB | no figure | not run here | 37.1 dB | blocks |
+| Middle-eye height on the model at the codes the logic trained | at least 40 mV | no figure | not run here | 19.4 mV | blocks |
+| Wake from idle with kept codes to error-free data, model with transistor bias settling | at most 1000 ns | no figure | not run here | 2269 ns | blocks |
+| Model pulses against transistors, largest difference over the peak (R7) | at most 5% | no figure | not run here | 3.72% | blocks |
+| Model PRBS7 burst against transistors, RMS over the swing (R7) | at most 3% | no figure | not run here | 10.0% | blocks |
+| Drawn code sets with no operating point | 0 of 8 | 3 | 0 | 0 | operating_point, before the retry |
 
 The logic bench runs once, on the model with synthetic responses, and prints no corner.
 
@@ -49,7 +55,7 @@ The logic bench runs once, on the model with synthetic responses, and prints no 
 | Wake from idle with kept codes to error-free data | at most 1000 ns | 144 ns (synthetic responses, not a row yet) | make model |
 | Horizontal margin at 1e-12, estimate | at least 0.2 UI | 0.404 UI (synthetic responses, not a row yet) | make model |
 
-The lane's tap, trim, threshold and clock codes come from files in tests/cases, one a corner, whose headers say how each code was found. They stand in for the codes that the logic finds on the model, because the lane that trains on the model was built on a front end with constant-gm and swing-reference bias, and the lane's operating point does not converge on it (doc/failures.md). That front end, and a second attempt with replica-stack bias lines, are kept on the branch constant-gm-front-end, and the landed front end is the first lane's. "No figure" means the bench's transient stopped on a time step at that temperature, and the row stays on the pending list. At ss the last run leaves 3 errors (4 in each of the three recorded attempts before it), because the slicers' thresholds in the lane sit up to 50 mV off the slicer bench's DAC scale. The specification judges eye height, eye width and peaking on an extracted layout, and no block is drawn yet.
+The lane's tap, trim, threshold and clock codes still come from files in tests/cases, one a corner, whose headers say how each code was found. The blocks bench now exports the equaliser's transistor responses, the slicers' DAC transfer and the bias settling at each corner and trains the logic on the model with them, but the lane does not go on from it yet: at tt one of its response decks (feed-forward bit 2) reaches no operating point, so that corner has no blocks figures, and at ff training ends on the feedback rail with a closed model eye. The constant-gm front end that met the tap-reach rows stays in the history (8688e59), and the landed front end is the first lane's. "No figure" means the bench stopped before it printed the figure, and the row stays on the pending list. At ss the lane leaves 3 errors, because the slicers' thresholds in the lane sit up to 50 mV off the DAC scale that the hand-picked codes assumed. The specification judges eye height, eye width and peaking on an extracted layout, and no block is drawn yet.
 
 ![Lane eye at tt](doc/img/lane_eye_tt.png)
 

@@ -69,23 +69,22 @@ The trim steps are binary-weighted caps on seven loop nodes, and the largest ste
 
 ## Slicer and clock buffer
 
-`make slicer` runs the slicer bench: the threshold DAC by a search on the preamp difference, a transient of 119 decisions at 8 GHz with inputs 10 mV either side of the threshold, and the operating point.
+`make slicer` runs the slicer bench: the threshold DAC by a search on the preamp difference, a transient of 119 decisions at 8 GHz with inputs 10 mV either side of the threshold, and the operating point. Each group of seven slicers takes its own bias block, whose line also carries unit stand-ins for the equaliser, both slicer buffers and, past the first group, the clock tree, as the lane loads it, and each slicer output drives the lane's next-stage stand-in.
 
-All columns come from `make slicer` on the committed netlist, tt and ss in the last runs and ff and ss_cold (2.337 V, wcs, 0 C) in runs made while the slicer was designed.
+The columns come from the slicer bench as the blocks bench ran it on this change's netlists, on the schematic; at ss that run was stopped after the DAC search, so only the DAC figures are given there.
 
-| Figure | tt | ss | ff | ss_cold |
-|---|---|---|---|---|
-| threshold step at small codes | 2.15 mV | 2.45 mV | 1.96 mV | 2.19 mV |
-| threshold at code 125 | 271 mV | 305 mV | 246 mV | 283 mV |
-| decisions wrong of 119 at 8 GHz, +-10 mV about the threshold | 0 | 0 | 0 | 0 |
-| clock to output | 12.9 ps | 19.1 ps | 9.9 ps | 15.0 ps |
-| output swing at the next-stage stand-in | 623 mVppd | 654 mVppd | 583 mVppd | 668 mVppd |
-| clock at the slicer: common mode, swing, 20 to 80% rise | 1.50 V, 556 mVppd, 11.3 ps | 1.40 V, 574 mVppd, 14.5 ps | 1.62 V, 523 mVppd, 9.3 ps | 1.29 V, 596 mVppd, 12.5 ps |
-| smallest Vce of a biased npn13G2 | 472 mV | 380 mV | 527 mV | 325 mV |
-| slicer current at code 0 and code 125 | 3.39, 4.09 mA | 3.35, 4.05 mA | 3.43, 4.13 mA | 3.36, 4.03 mA |
-| clk_buf current | 15.9 mA | 15.9 mA | 16.1 mA | 15.8 mA |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| threshold step at small codes | 2.11 mV | 2.10 mV | 2.05 mV |
+| threshold at code 125, and at code 127 | 264, 268 mV | 251, 256 mV | 259, 263 mV |
+| decisions wrong of 119 at 8 GHz, +-10 mV about the threshold | 0 | not run here | 0 |
+| clock to output | 13.1 ps | not run here | 9.7 ps |
+| output swing at the next-stage stand-in | 597 mVppd | not run here | 633 mVppd |
+| smallest Vce of a biased npn13G2 | 482 mV | not run here | 484 mV |
+| slicer current at code 0 and code 125 | 3.26, 3.93 mA | not run here | 3.71, 4.46 mA |
+| clk_buf current | 15.4 mA | not run here | 17.3 mA |
 
-The DAC reaches 246 mV at ff, 1.8% short of 250 mV. In the lane the slicers' effective thresholds differ from these steps, because the lane biases the DAC from the bias block, whose unit current moves from -16% to +11% over the corners (see Bias).
+The DAC's full scale at code 127 is the project row dac_full_scale (at least 250 mV), met at every corner. An ss_cold column from earlier runs on an ideal bias line is not repeated.
 
 ## Bias
 
