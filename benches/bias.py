@@ -50,7 +50,7 @@ def parse_arguments():
 def unit_loads(line, load, wire_pf, tag):
     """Unit sources on a line: one Nx=1 sense unit plus larger copies."""
     lines = [
-        f"Xsense_{tag} sense_{tag} {line} sense_emitter_{tag} 0 npn13G2 Nx=1",
+        f"Xsense_{tag} sense_{tag} {line} sense_emitter_{tag} 0 npn13G2 Nx=1 selft={{hbt_selft}}",
         f"Xsense_{tag}_r sense_emitter_{tag} 0 0 rppd w=1u l=1u",
         f"Vsense_{tag} tail_rail sense_{tag} 0",
     ]
@@ -58,7 +58,7 @@ def unit_loads(line, load, wire_pf, tag):
     for nx, copies in load:
         for _ in range(copies):
             index += 1
-            lines.append(f"Xload_{tag}{index} tail_rail {line} load_emitter_{tag}{index} 0 npn13G2 Nx={nx}")
+            lines.append(f"Xload_{tag}{index} tail_rail {line} load_emitter_{tag}{index} 0 npn13G2 Nx={nx} selft={{hbt_selft}}")
             lines.append(f"Xload_{tag}{index}_r load_emitter_{tag}{index} 0 0 rppd w={nx}u l=1u")
     lines.append(f"Cwire_{tag} {line} 0 {wire_pf}p")
     return lines

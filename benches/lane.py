@@ -117,7 +117,7 @@ def deck_text(header, netlist, codes, tx_files, clock_cm, tx_cm, tstop, operatin
         clock_p = clock_n = f"dc {clock_cm}"
         analysis = ""
         source = "1e9"
-        control = "op\nprint v(padp) v(ckinp) v(vcc)\n"
+        control = "heated_op\nprint v(padp) v(ckinp) v(vcc)\n"
     else:
         source = "50"
         tx_sources = f".include {tx_files[0]}\n.include {tx_files[1]}"
@@ -126,7 +126,7 @@ def deck_text(header, netlist, codes, tx_files, clock_cm, tx_cm, tstop, operatin
                           [f"v(q{k}p) v(q{k}n)" for k in range(SLICERS)] +
                           ["v(ckinp)", "v(ckinn)", "v(xafe.ck0p)", "v(xafe.ck0n)", "v(xafe.ck2p)",
                            "v(xafe.ck2n)", "v(vcc)", "i(vboard)", "i(vlow)"])
-        control = (f"save {probes}\nrun\n"
+        control = (f"save {probes}\nheated_op\nrun\n"
                    "let s0 = v(xafe.s0p) - v(xafe.s0n)\n"
                    "let s1 = v(xafe.s1p) - v(xafe.s1n)\n"
                    + "".join(f"let q{k} = v(q{k}p) - v(q{k}n)\n" for k in range(SLICERS)) +
@@ -193,16 +193,21 @@ def neighbour_pwl(tstop):
     return "pwl(" + " ".join(f"{time:.4e} {value:.4e}" for time, value in points) + ")"
 
 
-def write_transmitter(folder, count, common_mode):
-    """Gray PAM4 of a PRBS7 as two includable PWL sources; returns the symbols."""
+def write_transmitter(folder, count, common_mode, balanced=True):
+    """Gray PAM4 of a PRBS7 as two includable PWL sources; returns the symbols.
+
+    Balanced, the sources solve the heated operating point at their common mode, so that
+    no data level is frozen into the device temperatures; otherwise at the first symbol.
+    """
+    dc = common_mode if balanced else None
     symbols = np.asarray(pam4.gray_symbols(pam4.prbs7(2 * count)))
     points = pwl.pam4_pwl(symbols, runner.UNIT_INTERVAL, TX_EDGE, TX_AMPLITUDE, TX_START)
     # Each source is open-circuit, so it carries twice the swing that reaches a matched load.
     times, values = points[:, 0], points[:, 1]
     pwl.write_pwl_source(folder / "txp.spice", "vtxp", "txp_source", "0",
-                         np.column_stack([times, common_mode + TX_SOURCE_GAIN * values / 2]))
+                         np.column_stack([times, common_mode + TX_SOURCE_GAIN * values / 2]), dc)
     pwl.write_pwl_source(folder / "txn.spice", "vtxn", "txn_source", "0",
-                         np.column_stack([times, common_mode - TX_SOURCE_GAIN * values / 2]))
+                         np.column_stack([times, common_mode - TX_SOURCE_GAIN * values / 2]), dc)
     return symbols
 
 
@@ -227,6 +232,8 @@ def main():
     parser.add_argument("--reread", action="store_true",
                         help="measure the waveform that an earlier run left in the out folder")
     parser.add_argument("--plot", help="phase-0 eye plot (default eye.png in the out folder)")
+    parser.add_argument("--rounds-at", choices=("balanced", "first-symbol"), default="balanced",
+                        help="transmitter state of the heated operating point's rounds")
     args = runner.checked_arguments(parser)
     folder = args.out
     runner.write_spiceinit(folder)
@@ -239,7 +246,7 @@ def main():
     tx_cm, clock_cm, vcc_op = operating_point(folder, args.header, args.netlist, codes)
     say(f"pads at {tx_cm:.3f} V, clock input at {clock_cm:.3f} V, die rail {vcc_op:.3f} V")
 
-    symbols = write_transmitter(folder, SENT_SYMBOLS, tx_cm)
+    symbols = write_transmitter(folder, SENT_SYMBOLS, tx_cm, args.rounds_at == "balanced")
     tstop = TX_START + (SENT_SYMBOLS + 2) * runner.UNIT_INTERVAL
 
     # Run the lane.

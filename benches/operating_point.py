@@ -66,10 +66,10 @@ def driven_deck(deck):
 
 def short_fallback(deck):
     """The deck with ngspice's pseudo-transient fallback cut short."""
-    start = ".control\nop\n"
+    start = ".control\nheated_op\n"
     if deck.count(start) != 1:
         raise BenchError("the lane deck has no single operating point in its control block")
-    return deck.replace(start, f".control\n{SHORT_FALLBACK}\nop\n")
+    return deck.replace(start, f".control\n{SHORT_FALLBACK}\nheated_op\n")
 
 
 def solved_levels(text):

@@ -22,9 +22,6 @@ osdi {osdi}/psp103.osdi
 osdi {osdi}/r3_cmc.osdi
 """
 
-# Problems that mark an operating point that was not found
-OPERATING_POINT_FAILED = ("operating point could not be simulated", "transient op failed",
-                          "source stepping failed")
 # One rule for a failed run: any of these lines, a nonzero exit or a missing output.
 FAILURE_LINES = re.compile(r"\berror\b|no convergence|timestep too small|time step too small",
                            re.IGNORECASE)
@@ -42,12 +39,12 @@ def kit_root():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 
-def start_thermal_nodes(deck, folder):
-    """The deck with every kit HBT's thermal node started at ambient."""
+def heated_deck(deck, folder, self_heating):
+    """The deck with its heated operating points written out (thermal.heated)."""
     try:
-        return thermal.with_nodesets(deck, folder, kit_root())
+        return thermal.heated(deck, folder, kit_root(), self_heating)
     except thermal.NetlistError as error:
-        raise BenchError(f"thermal nodesets: {error}") from None
+        raise BenchError(f"heated operating point: {error}") from None
 
 
 def write_spiceinit(folder):
@@ -61,39 +58,20 @@ def failure_lines(text):
     return [line for line in text.splitlines() if FAILURE_LINES.search(line)]
 
 
-def run_deck(folder, name, text=None, outputs=(), start_thermal=False):
+def run_deck(folder, name, text=None, outputs=(), self_heating="frozen"):
     """Run one deck in batch and return its log; raise BenchError on any failure.
 
-    With start_thermal, every kit HBT's thermal node starts at ambient: that cleared some
-    of the lane front end's operating points, but slows every load of the first solve and
-    took the slicer bench past its time limit. When the operating point fails, the deck runs
-    once more from the other start, since the two starts take different Newton paths
-    (doc/failures.md, Lane); the first log is kept beside the second.
+    Each heated_op line of the deck's control block becomes an isothermal solve and three
+    rounds of device temperatures (thermal.heated), and the analyses after it run at those
+    temperatures. The deck is written once, as it runs, so a failed deck stays as it failed.
     """
     folder = Path(folder)
     if not (folder / ".spiceinit").exists():
         write_spiceinit(folder)
     if text is None:
         text = (folder / name).read_text()
-    try:
-        return run_once(folder, name, text, outputs, start_thermal)
-    except BenchError as error:
-        if not operating_point_failed(str(error)):
-            raise
-        first = folder / (Path(name).stem + ".log")
-        first.replace(folder / (Path(name).stem + ".first.log"))
-        return run_once(folder, name, text, outputs, not start_thermal)
-
-
-def operating_point_failed(message):
-    """Whether a failed run's problems say that its operating point was not found."""
-    return any(mark in message.lower() for mark in OPERATING_POINT_FAILED)
-
-
-def run_once(folder, name, text, outputs, start_thermal):
-    """One ngspice run of a deck, with or without the thermal nodesets."""
     deck = folder / name
-    deck.write_text(start_thermal_nodes(text, folder) if start_thermal else text)
+    deck.write_text(heated_deck(text, folder, self_heating))
     log = folder / (Path(name).stem + ".log")
     for output in outputs:
         (folder / output).unlink(missing_ok=True)

@@ -134,7 +134,7 @@ def line_load(line, units, tag):
     while remaining > 0:
         size = min(LOAD_UNIT_SIZE, remaining)
         index += 1
-        lines += [f"Xload_{tag}{index} tail_rail {line} load_{tag}{index}_e 0 npn13G2 Nx={size}",
+        lines += [f"Xload_{tag}{index} tail_rail {line} load_{tag}{index}_e 0 npn13G2 Nx={size} selft={{hbt_selft}}",
                   f"Xload_{tag}{index}_r load_{tag}{index}_e 0 0 rppd w={size}u l=1u"]
         remaining -= size
     return lines

@@ -1,8 +1,9 @@
-"""Thermal-node nodesets for the kit's HBTs."""
+"""Heated operating points of the kit's HBTs."""
 
-# From its zero start, Newton can drive an npn13G2 thermal node to an impossible temperature,
-# where the VBIC model returns NaN, and ngspice replaces only the first NaN of a process.
-# A nodeset holds every thermal node at ambient until the first solve has converged.
+# Newton with each npn13G2's thermal node in the matrix can drive that node thousands of
+# kelvin below ambient, where the VBIC model returns NaN. So every deck solves with
+# self-heating off (selft=0 on each instance, through the hbt_selft parameter) and then
+# sets each device's temperature from its own power, round by round.
 
 import re
 from pathlib import Path
@@ -11,11 +12,23 @@ from pathlib import Path
 class NetlistError(ValueError):
     """A netlist that the walk cannot read."""
 
-# The kit's four-terminal HBT cells; each holds one VBIC device whose thermal node is t.
-HBT_CELLS = ("npn13g2", "npn13g2l", "npn13g2v")
-# Ambient rise that every thermal node starts from.
-START_RISE = 0.0
-MARK = "* thermal nodes start at ambient"
+
+# The kit's HBT cell that the project uses; its VBIC device is qnpn13g2.
+HBT_CELL = "npn13g2"
+# Other kit HBT cells, whose thermal resistance follows other laws
+OTHER_HBT_CELLS = ("npn13g2l", "npn13g2v", "npn13g2_5t", "npn13g2l_5t", "npn13g2v_5t")
+SELF_HEATING_PARAMETER = "selft={hbt_selft}"
+
+# Thermal resistance of npn13G2, 3.26e3 (4/Nx)^0.9 K/W. rci is 12.9 (4/Nx) ohm in every
+# model section, so it gives Nx; the model's cth reads 1e-12 below Nx=4 and cannot.
+RTH_AT_NX4 = 3.26e3
+RCI_AT_NX4 = 12.9
+RTH_EXPONENT = 0.9
+ROUNDS = 3
+
+# Control line that a deck writes where it wants its heated operating point
+HEATED_OP = "heated_op"
+MODES = ("frozen", "live")
 
 
 def logical_lines(text, lower=True):
@@ -48,7 +61,8 @@ def read_cells(texts):
     top, cells, current = [], {}, None
     for text in texts:
         for line in logical_lines(text):
-            words = line.split()
+            # Join 'name = value' so that each parameter is one word.
+            words = re.sub(r"\s*=\s*", "=", line).split()
             if words[0] == ".subckt":
                 if current is not None or len(words) < 2:
                     raise NetlistError(f"unexpected subcircuit line: {line}")
@@ -66,7 +80,11 @@ def read_cells(texts):
 
 
 def hbt_paths(top, cells, depth_limit=16):
-    """Hierarchical names of every kit HBT instance under the top level."""
+    """Hierarchical names of every npn13G2 instance under the top level.
+
+    Raises on an instance without the self-heating parameter, which would carry its
+    thermal node into Newton, and on the kit's other HBT cells.
+    """
     paths = []
 
     def walk(instances, prefix, depth):
@@ -75,26 +93,17 @@ def hbt_paths(top, cells, depth_limit=16):
         for words in instances:
             cell = instance_cell(words)
             name = prefix + words[0]
-            if cell in HBT_CELLS:
+            if cell == HBT_CELL:
+                if SELF_HEATING_PARAMETER not in words:
+                    raise NetlistError(f"{name} lacks {SELF_HEATING_PARAMETER}")
                 paths.append(name)
+            elif cell in OTHER_HBT_CELLS:
+                raise NetlistError(f"{name} is a {cell}, whose thermal resistance has no rule here")
             elif cell in cells:
                 walk(cells[cell], name + ".", depth + 1)
 
     walk(top, "", 0)
     return paths
-
-
-def nodesets(texts):
-    """Nodeset lines that start every HBT's thermal node at ambient."""
-    top, cells = read_cells(texts)
-    paths = hbt_paths(top, cells)
-    return "".join(f".nodeset v({path}.t)={START_RISE:g}\n" for path in paths)
-
-
-def deck_nodesets(deck, files):
-    """Nodesets for a deck text and the project netlists it includes."""
-    texts = [Path(name).read_text() for name in files]
-    return nodesets(texts + [deck])
 
 
 def project_files(deck, folder, kit_root, depth_limit=8):
@@ -124,17 +133,47 @@ def project_files(deck, folder, kit_root, depth_limit=8):
     return found
 
 
-def with_nodesets(deck, folder, kit_root):
-    """The deck with its HBT thermal nodes started at ambient, ahead of its control block."""
-    if MARK in deck:
-        return deck
+def rise_line(path):
+    """Set one device's temperature rise from its power in the last solution."""
+    device = f"@q.{path}.qnpn13g2"
+    model = f"@{path}:npn13g2_nx_vbic"
+    return (f"alter {device}[dtemp] = {device}[p] * {RTH_AT_NX4:g} * "
+            f"({model}[rci] / {RCI_AT_NX4:g}) ^ {RTH_EXPONENT:g}")
+
+
+def heating_rounds(paths, rounds=ROUNDS):
+    """Control lines: an isothermal solve, then rounds of device temperatures and solves."""
+    lines = ["* heated operating point: isothermal solve, then each npn13G2 at its own power",
+             "op"]
+    for _ in range(rounds):
+        lines += [rise_line(path) for path in paths]
+        lines.append("op")
+    return lines
+
+
+def heated(deck, folder, kit_root, mode="frozen"):
+    """The deck with the self-heating parameter set and each heated_op line expanded.
+
+    frozen: selft=0 on every npn13G2 and each heated_op line becomes the rounds, so that
+    later analyses run at the solved temperatures. live: selft=1, the kit's own thermal
+    node in every device, and heated_op is a plain op. Sources solve at their dc values in
+    an op and start from their waveforms at time 0 in a transient, so a bench gives each
+    data and clock source a dc value at zero differential and its common mode.
+    """
+    if mode not in MODES:
+        raise NetlistError(f"self-heating mode {mode!r} is not one of {', '.join(MODES)}")
+    rows = deck.splitlines()
+    if not rows or rows[0].lstrip().startswith("."):
+        raise NetlistError("deck has no title line")
     files = project_files(deck, folder, kit_root)
-    lines = MARK + "\n" + nodesets([Path(name).read_text() for name in files] + [deck])
-    marks = [".control", ".end"]
-    for mark in marks:
-        index = next((k for k, line in enumerate(deck.splitlines())
-                      if line.strip().lower() == mark), None)
-        if index is not None:
-            rows = deck.splitlines()
-            return "\n".join(rows[:index]) + "\n" + lines + "\n".join(rows[index:]) + "\n"
-    raise NetlistError("deck has neither a control block nor an end line")
+    texts = [Path(name).read_text() for name in files] + [deck]
+    paths = hbt_paths(*read_cells(texts))
+    marks = [k for k, row in enumerate(rows) if row.strip().lower() == HEATED_OP]
+    if paths and mode == "frozen" and not marks:
+        raise NetlistError(f"deck holds {len(paths)} npn13G2 but no {HEATED_OP} line")
+    expansion = heating_rounds(paths) if mode == "frozen" else ["op"]
+    body = []
+    for k, row in enumerate(rows[1:], 1):
+        body += expansion if k in marks else [row]
+    selft = 0 if mode == "frozen" else 1
+    return "\n".join([rows[0], f".param hbt_selft={selft}"] + body) + "\n"

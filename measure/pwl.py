@@ -56,10 +56,14 @@ def write_pwl(path, points):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def write_pwl_source(path, name, positive, negative, points):
-    """Write an includable ngspice PWL voltage source of points."""
+def write_pwl_source(path, name, positive, negative, points, dc=None):
+    """Write an includable ngspice PWL voltage source of points.
+
+    With dc, an operating point solves at that value and a transient starts from the points.
+    """
     lines = format_points(points)
-    text = [f"* {name} waveform", f"{name} {positive} {negative} pwl("]
+    level = "" if dc is None else f"dc {VALUE_FORMAT.format(dc)} "
+    text = [f"* {name} waveform", f"{name} {positive} {negative} {level}pwl("]
     text += [f"+ {line}" for line in lines]
     text.append("+ )")
     Path(path).write_text("\n".join(text) + "\n")
