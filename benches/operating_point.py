@@ -22,12 +22,15 @@ THRESHOLD_LIMIT = 127
 SOURCE_RESISTANCE = "50"    # the bench transmitter and clock, as in the lane's transient
 OPEN_RESISTANCE = "1e9"
 DRIVEN_SOURCES = ("rtxp", "rtxn", "rckp", "rckn")
-LEVELS = ("v(padp)", "v(ckinp)", "v(vcc)")
+# Levels printed after each solve: pads, clock input and die rail
+LEVELS = ("pad", "clock", "rail")
+STATES = ("open", "driven")
 # Lines of a log whose operating point came from a fallback, not from a DC solution.
 NOT_SOLVED = ("source stepping failed", "transient op started")
 # Keep ngspice's own steps (plain Newton, dynamic and true gmin, then source stepping) and skip
 # its pseudo-transient fallback (a final time of 0), whose end the bench never accepts.
 SHORT_FALLBACK = "optran 0 1 1 0 0 0"
+LANE_CONTROL = "heated_op\nprint v(padp) v(ckinp) v(vcc)\n"
 
 
 def say(text):
@@ -48,56 +51,58 @@ def draw_code_sets(seed=CODE_SEED, count=CODE_SETS):
     return sets
 
 
-def driven_deck(deck):
-    """The lane's operating-point deck with its sources through 50 ohm, as the transient starts."""
-    lines = deck.splitlines()
-    count = 0
-    for index, line in enumerate(lines):
-        words = line.split()
-        if words and words[0] in DRIVEN_SOURCES:
-            if len(words) != 4 or words[3] != OPEN_RESISTANCE:
-                raise BenchError(f"unexpected source line in the lane deck: {line}")
-            lines[index] = " ".join(words[:3] + [SOURCE_RESISTANCE])
-            count += 1
-    if count != len(DRIVEN_SOURCES):
-        raise BenchError(f"found {count} of the {len(DRIVEN_SOURCES)} bench source resistors")
-    return "\n".join(lines) + "\n"
+def printed_levels(state):
+    """Control lines that print the pad, clock input and rail levels of one state."""
+    lines = [f"let {state}_{name} = {node}" for name, node in
+             zip(LEVELS, ("v(padp)", "v(ckinp)", "v(vcc)"))]
+    return lines + ["print " + " ".join(f"{state}_{name}" for name in LEVELS)]
 
 
-def short_fallback(deck):
-    """The deck with ngspice's pseudo-transient fallback cut short."""
-    start = ".control\nheated_op\n"
-    if deck.count(start) != 1:
-        raise BenchError("the lane deck has no single operating point in its control block")
-    return deck.replace(start, f".control\n{SHORT_FALLBACK}\nheated_op\n")
+def code_set_deck(deck):
+    """The lane's open operating-point deck, going on to its sources driven through 50 ohm.
+
+    The heated operating point is solved with the sources open, as the lane finds its levels.
+    The sources are then set to those levels through 50 ohm, where the lane's transient starts,
+    and solved once more at the same device temperatures.
+    """
+    if deck.count(LANE_CONTROL) != 1:
+        raise BenchError("the lane deck has no single heated operating point in its control block")
+    resistors = {words[0]: words[3:] for words in map(str.split, deck.splitlines())
+                 if len(words) >= 3 and words[0] in DRIVEN_SOURCES}
+    for name in DRIVEN_SOURCES:
+        if resistors.get(name) != [OPEN_RESISTANCE]:
+            raise BenchError(f"the lane deck has no open source resistor {name}")
+    control = [SHORT_FALLBACK, "heated_op"] + printed_levels("open")
+    # Set the sources to the levels that the pins took alone.
+    control += ["set pad_level = $&open_pad", "set clock_level = $&open_clock",
+                "alter vtxp dc = $pad_level", "alter vtxn dc = $pad_level",
+                "alter vckp dc = $clock_level", "alter vckn dc = $clock_level"]
+    control += [f"alter {name} = {SOURCE_RESISTANCE}" for name in DRIVEN_SOURCES]
+    control += ["op"] + printed_levels("driven")
+    return deck.replace(LANE_CONTROL, "\n".join(control) + "\n")
 
 
 def solved_levels(text):
-    """Pad, clock input and die rail levels of a log; raise BenchError if no DC solution."""
+    """{state: (pad, clock input, rail)} of a log; raise BenchError if either has no DC solution."""
     low = text.lower()
     fallback = [line for line in NOT_SOLVED if line in low]
     if fallback:
         raise BenchError("no DC solution: " + ", ".join(fallback))
+    names = [f"{state}_{name}" for state in STATES for name in LEVELS]
     values = {}
     for line in text.splitlines():
         name, equals, value = line.partition(" = ")
-        if equals and name.strip() in LEVELS:
+        if equals and name.strip() in names:
             try:
                 values[name.strip()] = float(value.split()[0])
             except (ValueError, IndexError):
                 raise BenchError(f"unreadable level: {line}") from None
-    missing = [name for name in LEVELS if name not in values]
+    missing = [name for name in names if name not in values]
     if missing:
         raise BenchError("the log lacks " + ", ".join(missing))
     if not all(np.isfinite(list(values.values()))):
         raise BenchError("a level is not finite")
-    return tuple(values[name] for name in LEVELS)
-
-
-def solve(folder, name, deck):
-    """Run one operating point; return its levels."""
-    text = runner.run_deck(folder, name, short_fallback(deck))
-    return solved_levels(text)
+    return {state: tuple(values[f"{state}_{name}"] for name in LEVELS) for state in STATES}
 
 
 def main():
@@ -111,26 +116,18 @@ def main():
         shown = ", ".join(f"{name} {value:g}" for name, value in codes.items()
                           if name != "clock_delay_ps")
         say(f"code set {index + 1} of {len(code_sets)}: {shown}")
-        # Find the levels with open sources, as the lane does first.
-        open_deck = lane.deck_text(args.header, args.netlist, codes, None, 0.0, 0.0, 1e-9,
-                                   operating_point=True)
+        deck = code_set_deck(lane.deck_text(args.header, args.netlist, codes, None, 0.0, 0.0,
+                                            1e-9, operating_point=True))
+        before = cpu_seconds()
         try:
-            tx_cm, clock_cm, vcc = solve(folder, f"open{index}.sp", open_deck)
+            levels = solved_levels(runner.run_deck(folder, f"codes{index}.sp", deck))
         except BenchError as error:
             failures += 1
-            say(f"code set {index + 1}: open operating point failed: {error}")
+            say(f"code set {index + 1}: no operating point: {error}")
             continue
-        # Drive the sources at those levels through 50 ohm, where the transient starts.
-        deck = driven_deck(lane.deck_text(args.header, args.netlist, codes, None, clock_cm, tx_cm,
-                                          1e-9, operating_point=True))
-        try:
-            solve(folder, f"driven{index}.sp", deck)
-        except BenchError as error:
-            failures += 1
-            say(f"code set {index + 1}: driven operating point failed: {error}")
-            continue
-        say(f"code set {index + 1}: converged, pads at {tx_cm:.3f} V, clock input at "
-            f"{clock_cm:.3f} V, die rail {vcc:.3f} V")
+        pad, clock, rail = levels["driven"]
+        say(f"code set {index + 1}: converged open and driven in {cpu_seconds() - before:.0f} "
+            f"CPU s, pads at {pad:.3f} V, clock input at {clock:.3f} V, die rail {rail:.3f} V")
     print(f"failures = {failures}")
     print(f"code_sets = {len(code_sets)}")
     print(f"cpu_seconds = {cpu_seconds():.0f}")

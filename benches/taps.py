@@ -62,6 +62,7 @@ xsbuf1 yp yn s1p s1n ib vcc 0 sbuf
 .tran 1p {tstop:.4e} 0 1p
 .control
 save v(s0p) v(s0n)
+heated_op
 run
 let s0 = v(s0p) - v(s0n)
 wrdata eye.txt s0

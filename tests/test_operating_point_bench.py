@@ -34,41 +34,53 @@ def test_code_sets_cover_the_whole_code_space():
         assert any(value < 0 for value in values) and any(value > 0 for value in values)
 
 
-def test_code_sets_make_a_lane_deck():
-    print("every drawn set gives a lane deck with its threshold bits")
-    for codes in operating_point.draw_code_sets():
-        deck = lane.deck_text("header.spice", "cells.spice", codes, None, 0.0, 0.0, 1e-9,
-                              operating_point=True)
-        assert "xafe" in deck and "op\n" in deck
-
-
-def test_driven_deck_puts_50_ohm_on_the_four_sources():
-    print("open deck to driven deck")
-    codes = operating_point.draw_code_sets()[0]
-    deck = lane.deck_text("header.spice", "cells.spice", codes, None, 2.45, 1.7, 1e-9,
+def open_deck(codes=None):
+    codes = codes or operating_point.draw_code_sets()[0]
+    return lane.deck_text("header.spice", "cells.spice", codes, None, 0.0, 0.0, 1e-9,
                           operating_point=True)
-    driven = operating_point.driven_deck(deck)
-    for name, nodes in (("rtxp", "txp_source txp"), ("rtxn", "txn_source txn"),
-                        ("rckp", "ckp_source ckinp"), ("rckn", "ckn_source ckinn")):
-        assert f"{name} {nodes} 50\n" in driven
-        assert f"{name} {nodes} 1e9" not in driven
-    assert "vtxp txp_source 0 dc 1.7" in driven
-    assert "vckp ckp_source 0 dc 2.45" in driven
 
 
-def test_driven_deck_refuses_a_missing_source():
-    print("a deck without the clock source resistors must fail")
-    deck = "\n".join(["rtxp txp_source txp 1e9", "rtxn txn_source txn 1e9"])
-    with pytest.raises(BenchError):
-        operating_point.driven_deck(deck)
-    with pytest.raises(BenchError):
-        operating_point.driven_deck(deck + "\nrckp ckp_source ckinp 1e9\nrckn ckn_source ckinn 2k")
+def test_code_sets_make_a_lane_deck():
+    print("every drawn set gives a lane deck with its threshold bits and a heated operating point")
+    for codes in operating_point.draw_code_sets():
+        deck = open_deck(codes)
+        assert "xafe" in deck and "heated_op\n" in deck
+        assert operating_point.code_set_deck(deck).count("heated_op") == 1
+
+
+def test_code_set_deck_solves_open_then_drives_the_sources_through_50_ohm():
+    print("open heated operating point, then the four sources at the pins' levels through 50 ohm")
+    deck = operating_point.code_set_deck(open_deck())
+    control = deck[deck.index(".control"):].splitlines()
+    heated = control.index("heated_op")
+    assert control[heated - 1] == operating_point.SHORT_FALLBACK
+    for name in operating_point.DRIVEN_SOURCES:
+        assert control.index(f"alter {name} = 50") > heated
+    assert control.index("alter vtxp dc = $pad_level") > control.index("print open_pad open_clock open_rail")
+    assert control.index("alter vckn dc = $clock_level") > heated
+    driven = control.index("print driven_pad driven_clock driven_rail")
+    # The driven solve is a plain op at the temperatures of the open one.
+    assert control[driven - 4] == "op"
+    assert "rtxp txp_source txp 1e9" in deck
+
+
+def test_code_set_deck_refuses_a_deck_without_its_sources_or_its_operating_point():
+    print("a driven resistor where an open one should be, a missing one, and no heated_op")
+    deck = open_deck()
+    with pytest.raises(BenchError, match="rckn"):
+        operating_point.code_set_deck(deck.replace("rckn ckn_source ckinn 1e9", "rckn ckn_source ckinn 50"))
+    with pytest.raises(BenchError, match="rtxp"):
+        operating_point.code_set_deck(deck.replace("rtxp txp_source txp 1e9\n", ""))
+    with pytest.raises(BenchError, match="heated operating point"):
+        operating_point.code_set_deck(deck.replace("heated_op\n", "op\n"))
 
 
 def test_levels_of_a_converged_log():
-    print("converged log: pads, clock input and rail")
+    print("converged log: pads, clock input and rail, open and driven")
     levels = operating_point.solved_levels((CASES / "op_converged.log").read_text())
-    assert levels == pytest.approx((1.720601, 2.478256, 2.478340), abs=1e-6)
+    assert levels["open"] == pytest.approx((1.721359, 2.479256, 2.479340), abs=1e-6)
+    assert levels["driven"] == pytest.approx((1.721373, 2.479258, 2.479340), abs=1e-6)
+    assert levels["open"] != levels["driven"]
 
 
 def test_fallback_log_is_no_solution():
@@ -78,10 +90,10 @@ def test_fallback_log_is_no_solution():
 
 
 @pytest.mark.parametrize("change", [
-    ("v(vcc) = 2.478340e+00\n", ""),
-    ("v(padp) = 1.720601e+00", "v(padp) = nan"),
-    ("v(ckinp) = 2.478256e+00", "v(ckinp) = garbled"),
-    ("v(padp) = 1.720601e+00", "v(padp) ="),
+    ("driven_rail = 2.479340e+00\n", ""),
+    ("open_pad = 1.721359e+00", "open_pad = nan"),
+    ("driven_clock = 2.479258e+00", "driven_clock = garbled"),
+    ("open_pad = 1.721359e+00", "open_pad ="),
 ])
 def test_missing_or_garbled_level_fails(change):
     print(f"log with {change[1]!r} in place of {change[0].strip()!r}")
@@ -95,15 +107,3 @@ def test_empty_log_fails():
     print("empty log")
     with pytest.raises(BenchError):
         operating_point.solved_levels("")
-
-
-def test_short_fallback_comes_before_the_operating_point():
-    print("optran line, without a pseudo-transient, goes in front of op once")
-    codes = operating_point.draw_code_sets()[0]
-    deck = lane.deck_text("header.spice", "cells.spice", codes, None, 0.0, 0.0, 1e-9,
-                          operating_point=True)
-    short = operating_point.short_fallback(deck)
-    assert ".control\noptran 0 1 1 0 0 0\nop\n" in short
-    assert short.count("optran") == 1
-    with pytest.raises(BenchError):
-        operating_point.short_fallback(deck.replace(".control\nop\n", ".control\ntran 1p 1n\n"))

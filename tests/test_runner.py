@@ -26,10 +26,7 @@ op simulation(s) aborted
 FAKE_NGSPICE = """#!{python}
 import os, sys
 # Stand-in for ngspice: print a given log, write the given outputs, exit with a given code.
-# A second log stands for the run whose deck holds the thermal nodesets, when one is given.
-deck = open(sys.argv[-1]).read()
-second = bool(os.environ.get("FAKE_LOG_NODESETS")) and ".nodeset" in deck
-print(open(os.environ["FAKE_LOG_NODESETS" if second else "FAKE_LOG"]).read(), end="")
+print(open(os.environ["FAKE_LOG"]).read(), end="")
 # Break a stdout line with a note on stderr, as a buffered ngspice does.
 if os.environ.get("FAKE_NOTE"):
     sys.stdout.write("device xq 0.87 ")
@@ -39,14 +36,14 @@ if os.environ.get("FAKE_NOTE"):
     sys.stdout.write("0.001\\n")
 for name in os.environ.get("FAKE_WRITES", "").split():
     open(name, "w").write("0 0\\n")
-sys.exit(0 if second else int(os.environ.get("FAKE_EXIT", "0")))
+sys.exit(int(os.environ.get("FAKE_EXIT", "0")))
 """
 
 DECK = """* runner test
-xq c b e 0 npn13G2 Nx=1
+xq c b e 0 npn13G2 Nx=1 selft={hbt_selft}
 r1 c 0 1k
 .control
-op
+heated_op
 .endc
 .end
 """
@@ -63,15 +60,10 @@ def ngspice(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
 
-    def set_run(log, writes=(), exit_code=0, note=False, nodeset_log=None):
+    def set_run(log, writes=(), exit_code=0, note=False):
         path = tmp_path / "fake.log"
         path.write_text(log)
         monkeypatch.setenv("FAKE_LOG", str(path))
-        if nodeset_log is not None:
-            (tmp_path / "fake_nodesets.log").write_text(nodeset_log)
-            monkeypatch.setenv("FAKE_LOG_NODESETS", str(tmp_path / "fake_nodesets.log"))
-        else:
-            monkeypatch.delenv("FAKE_LOG_NODESETS", raising=False)
         monkeypatch.setenv("FAKE_NOTE", "1" if note else "")
         monkeypatch.setenv("FAKE_WRITES", " ".join(writes))
         monkeypatch.setenv("FAKE_EXIT", str(exit_code))
@@ -88,8 +80,8 @@ def test_failure_lines_pick_errors_and_time_steps_only():
     assert runner.failure_lines("time step too small at 2 ns\n") != []
 
 
-def test_clean_run_returns_its_log_with_one_thread_and_nodesets(tmp_path, ngspice):
-    print("a clean run: log back, one thread, the HBT's thermal node started only when asked")
+def test_clean_run_returns_its_log_with_one_thread_and_the_heated_op(tmp_path, ngspice):
+    print("a clean run: log back, one thread, the deck as it ran with its rounds written out")
     ngspice(CLEAN_LOG, writes=["out.txt"])
     folder = tmp_path / "run"
     folder.mkdir()
@@ -97,9 +89,32 @@ def test_clean_run_returns_its_log_with_one_thread_and_nodesets(tmp_path, ngspic
     assert "v(a) = 1.0" in text
     assert (folder / "deck.log").read_text() == text
     assert "set num_threads=1" in (folder / ".spiceinit").read_text()
-    assert ".nodeset" not in (folder / "deck.cir").read_text()
-    runner.run_deck(folder, "deck.cir", DECK, outputs=["out.txt"], start_thermal=True)
-    assert ".nodeset v(xq.t)=0" in (folder / "deck.cir").read_text()
+    deck = (folder / "deck.cir").read_text()
+    assert ".param hbt_selft=0" in deck and "heated_op" not in deck
+    assert deck.count("alter @q.xq.qnpn13g2[dtemp]") == 3 and ".nodeset" not in deck
+
+
+def test_live_self_heating_is_asked_for_by_name(tmp_path, ngspice):
+    print("live: selft=1 and a plain op; an unknown mode fails before ngspice runs")
+    ngspice(CLEAN_LOG, writes=["out.txt"])
+    folder = tmp_path / "run"
+    folder.mkdir()
+    runner.run_deck(folder, "deck.cir", DECK, outputs=["out.txt"], self_heating="live")
+    deck = (folder / "deck.cir").read_text()
+    assert ".param hbt_selft=1" in deck and "alter" not in deck
+    with pytest.raises(BenchError, match="mode"):
+        runner.run_deck(folder, "other.cir", DECK, self_heating="warm")
+    assert not (folder / "other.log").exists()
+
+
+def test_a_deck_without_heated_op_fails_before_it_runs(tmp_path, ngspice):
+    print("an HBT deck whose control block solves with a plain op")
+    ngspice(CLEAN_LOG, writes=["out.txt"])
+    folder = tmp_path / "run"
+    folder.mkdir()
+    with pytest.raises(BenchError, match="heated operating point"):
+        runner.run_deck(folder, "deck.cir", DECK.replace("heated_op", "op"))
+    assert not (folder / "deck.log").exists()
 
 
 def test_stderr_notes_do_not_split_stdout_lines(tmp_path, ngspice):
@@ -222,34 +237,17 @@ def test_benches_share_one_unit_interval():
     assert not hasattr(lane, "UI") and not hasattr(lane, "SPICEINIT")
 
 
-def test_a_failed_operating_point_runs_once_more_from_the_other_start(tmp_path, ngspice):
-    print("no operating point from the zero start, one with the thermal nodes at ambient")
-    ngspice(OP_FAILED_LOG, writes=["out.txt"], exit_code=1, nodeset_log=CLEAN_LOG)
+def test_a_failed_operating_point_is_not_run_again(tmp_path, ngspice):
+    print("no operating point: the bench fails, and the deck and log stay as they ran")
+    ngspice(OP_FAILED_LOG, writes=["out.txt"], exit_code=1)
     folder = tmp_path / "run"
     folder.mkdir()
-    text = runner.run_deck(folder, "deck.cir", DECK, outputs=["out.txt"])
-    assert "v(a) = 1.0" in text
-    assert ".nodeset v(xq.t)=0" in (folder / "deck.cir").read_text()
-    assert "could not be simulated" in (folder / "deck.first.log").read_text()
-
-
-def test_the_other_start_from_nodesets_is_the_zero_start(tmp_path, ngspice):
-    print("a deck that starts with nodesets retries without them")
-    ngspice(CLEAN_LOG, writes=["out.txt"], nodeset_log=OP_FAILED_LOG)
-    folder = tmp_path / "run"
-    folder.mkdir()
-    runner.run_deck(folder, "deck.cir", DECK, outputs=["out.txt"], start_thermal=True)
-    assert ".nodeset" not in (folder / "deck.cir").read_text()
-
-
-def test_a_time_step_failure_is_not_run_again(tmp_path, ngspice):
-    print("a transient that stops on a time step fails at once")
-    ngspice(TIMESTEP_LOG, writes=["out.txt"], nodeset_log=CLEAN_LOG)
-    folder = tmp_path / "run"
-    folder.mkdir()
-    with pytest.raises(BenchError, match="Timestep too small"):
+    with pytest.raises(BenchError, match="could not be simulated"):
         runner.run_deck(folder, "deck.cir", DECK, outputs=["out.txt"])
-    assert not (folder / "deck.first.log").exists()
+    assert "could not be simulated" in (folder / "deck.log").read_text()
+    assert ".nodeset" not in (folder / "deck.cir").read_text()
+    assert sorted(path.name for path in folder.iterdir()) == [".spiceinit", "deck.cir", "deck.log",
+                                                               "out.txt"]
 
 
 @pytest.mark.parametrize("script", ["iir", "slicer", "bias", "lane", "taps", "blocks",
