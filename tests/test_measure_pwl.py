@@ -92,3 +92,21 @@ def test_ngspice_round_trip(tmp_path):
     played = sample(wave["time"], wave["tx"], points[:, 0])
     print(f"{wave['time'].size} points, worst difference {np.abs(played - points[:, 1]).max():.2e} V")
     assert np.allclose(played, points[:, 1], atol=1e-6)
+
+
+def test_dc_value_serves_the_operating_point_and_the_points_the_transient(tmp_path):
+    """An op solves at the dc value; a transient starts from the first point."""
+    points = np.array([[0.0, 0.4], [100e-12, 0.4], [120e-12, -0.4], [200e-12, -0.4]])
+    write_pwl_source(tmp_path / "tx.spice", "Vtx", "tx", "0", points, dc=0.1)
+    assert (tmp_path / "tx.spice").read_text().splitlines()[1] == "Vtx tx 0 dc 1.000000e-01 pwl("
+    deck = ["* Source dc and waveform", ".include tx.spice", "Rload tx 0 1k", ".control",
+            "set num_threads=1", "op", "print v(tx)", "tran 1p 0.2n 0 2p",
+            "print v(tx)[0]", ".endc", ".end"]
+    (tmp_path / "deck.cir").write_text("\n".join(deck) + "\n")
+    print("running ngspice")
+    result = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=tmp_path, check=True,
+                            capture_output=True, text=True)
+    values = [float(line.split("=")[1]) for line in result.stdout.splitlines()
+              if line.startswith("v(tx")]
+    print(f"op {values[0]:.3f} V, transient start {values[1]:.3f} V")
+    assert values == pytest.approx([0.1, 0.4], abs=1e-6)
