@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 from measure.align import align  # noqa: E402
 from measure.decisions import decisions  # noqa: E402
 from measure.eye import middle_eye, outer_levels  # noqa: E402
+from measure.threshold import switching_threshold  # noqa: E402
 from measure import pam4, pwl, waveform  # noqa: E402
 from benches import runner  # noqa: E402
 
@@ -27,6 +28,7 @@ MAX_LAG = 48                # decisions from a symbol leaving to its decision, 4
 READ_BEFORE = 5e-12         # read a slicer this long before it updates
 TX_SOURCE_GAIN = 2          # open circuit against a matched load
 DECISION_MARGIN = 0.02      # V of slicer output below which a decision is undecided
+THRESHOLD_PHASES = 41       # phases across one UI for the switching points
 NEIGHBOUR_MEAN = 15e-3
 NEIGHBOUR_STEP = 30e-3
 NEIGHBOUR_PERIOD = 0.5e-9
@@ -260,7 +262,7 @@ def main():
     else:
         runner.run_deck(folder, "lane.sp", outputs=("lane.txt",))
     cpu = runner.cpu_seconds() - before
-    say(f"ngspice took {cpu:.0f} CPU s")
+    say(f"the transient took {cpu:.0f} CPU s")
 
     names = (["s0", "s1"] + [f"q{k}" for k in range(SLICERS)] +
              ["clock", "slicer_clock0", "slicer_clock1", "v(vcc)", "supply", "low_supply"])
@@ -299,6 +301,18 @@ def main():
     say(f"clock reaches the slicers {delay0 * 1e12:.1f} ps (phase 0) and {delay1 * 1e12:.1f} ps "
         f"(phase 1) after the bench edge")
 
+    # Find each slicer's switching point from its decisions, which it took at the edges read.
+    phases = np.linspace(-runner.UNIT_INTERVAL / 2, runner.UNIT_INTERVAL / 2, THRESHOLD_PHASES)
+    thresholds = {}
+    for k in range(SLICERS):
+        phase1 = k in PHASE1_DATA
+        edges, delay = (falling, delay1) if phase1 else (rising, delay0)
+        thresholds[k] = switching_threshold(t, wave["s1" if phase1 else "s0"], edges[:count] + delay,
+                                            decided[k], phases)
+        say(f"slicer {k} switches at {thresholds[k].level * 1e3:+.1f} mV, "
+            f"+-{thresholds[k].margin / 2 * 1e3:.1f} mV, {thresholds[k].phase * 1e12:+.1f} ps "
+            f"from the clock at its pins")
+
     # Decision i samples near rising[0] + i UI and belongs to sent[i - lag].
     eye_symbols = sent[:compared]
     heights, widths, offsets, levels = [], [], [], []
@@ -335,10 +349,13 @@ def main():
     for name, (upper, lower) in zip(("s0", "s1"), levels):
         print(f"upper_level_{name}_mv = {upper * 1e3:.1f}")
         print(f"lower_level_{name}_mv = {lower * 1e3:.1f}")
+    for k, found in thresholds.items():
+        print(f"threshold{k}_mv = {found.level * 1e3:.2f}")
+        print(f"threshold_margin{k}_mv = {found.margin * 1e3:.2f}")
     print(f"vcc_ripple_mv = {ripple * 1e3:.1f}")
     print(f"vcc_current_ma = {supply * 1e3:.2f}")
     print(f"vddl_current_ma = {low_supply * 1e3:.3f}")
-    print(f"cpu_seconds = {cpu:.0f}")
+    print(f"cpu_seconds = {runner.cpu_seconds():.0f}")
     say(f"done in {time.time() - started:.0f} s")
 
 
