@@ -302,13 +302,16 @@ def main():
         f"(phase 1) after the bench edge")
 
     # Find each slicer's switching point from its decisions, which it took at the edges read.
+    # Leave out the decisions ahead of the first compared symbol, since the latches start
+    # from the operating point's state before data arrives.
     phases = np.linspace(-runner.UNIT_INTERVAL / 2, runner.UNIT_INTERVAL / 2, THRESHOLD_PHASES)
+    settled = (lag + 1) // 2
     thresholds = {}
     for k in range(SLICERS):
         phase1 = k in PHASE1_DATA
         edges, delay = (falling, delay1) if phase1 else (rising, delay0)
-        thresholds[k] = switching_threshold(t, wave["s1" if phase1 else "s0"], edges[:count] + delay,
-                                            decided[k], phases)
+        thresholds[k] = switching_threshold(t, wave["s1" if phase1 else "s0"],
+                                            edges[settled:count] + delay, decided[k][settled:], phases)
         say(f"slicer {k} switches at {thresholds[k].level * 1e3:+.1f} mV, "
             f"+-{thresholds[k].margin / 2 * 1e3:.1f} mV, {thresholds[k].phase * 1e12:+.1f} ps "
             f"from the clock at its pins")

@@ -6,7 +6,8 @@ specification and the plan, and each finding below was worked as a concrete
 failing case. A second reading of the plan added the cases S1 to S6. After
 the first lane its netlists were read for faults with short operating-point
 and mismatch decks, and the revised plan was reviewed once more, which added
-R11 to R15. The
+R11 to R15. A third round, after the training logic and the model, read
+the landed netlists, benches, logic and model and added R16 to R28. The
 trim rule of the lesser notes (at least 34 ps in steps of at most 2.3 ps) is
 held by the project rows trim_span and trim_step on the iir bench. The table
 gives the fix and the test or run that covers each one. "Not built yet" means
@@ -209,3 +210,118 @@ pending list of the sign-off configuration.
      - kept codes move on every wake
      - The loops stay frozen for a count of words after the bias settles.
      - The logic bench's drift, idle and wake case.
+   * - R16
+     - From a zero start, Newton drives an npn13G2 thermal node thousands of
+       kelvin below ambient, where the model returns NaN. Decks of the
+       operating-point bench, a blocks-bench response deck, the constant-gm
+       front end and the 100 C oppoint and powerseq transients failed.
+     - blocks benches
+     - Every deck solves isothermally (selft off on every npn13G2) and sets
+       each device's temperature from its own power in three rounds of
+       dtemp and op; analyses run at those temperatures. The retry from a
+       second start and the thermal nodesets are gone.
+     - op_convergence on the operating-point bench (eight drawn code sets at
+       every corner, no retry), and the blocks, oppoint and powerseq figures
+       at every corner and at 100 C.
+   * - R17
+     - Sign-sign LMS on the feedback tap slides along the eye's flat ridge or
+       pins b at a rail, and a pinned tap still reaches ready.
+     - eye 25 to 57% below the best
+     - A coarse search over b scored by an eye figure, b held in ready, a
+       feedback limit register and a failure code for a tap on a rail.
+     - Logic bench cases with tap steps 30% short and long and a post-cursor
+       beyond the feed-forward tap's reach. Not built yet.
+   * - R18
+     - Thresholds set from the outer levels alone sit about twice the third
+       cursor off the middle eye.
+     - margin on every part
+     - The error slicer tracks all four levels and each threshold sits at
+       the midpoint of its neighbours.
+     - A logic bench case with a residual third cursor and level compression.
+       Not built yet.
+   * - R19
+     - The model cuts each pulse at 40 UI and superposes small-signal loop
+       bits with no limiting.
+     - model_agreement
+     - Pulses run until the loop's tail is under 1e-3 of the peak, the loop
+       is fitted at the trained code pairs, and the summer's limiting comes
+       from the burst.
+     - Pulse and burst agreement at the trained pair at each corner. Not
+       built yet.
+   * - R20
+     - One voltage bias line spreads the full-code taps from -0.39 (ss) to
+       past 1 in loop gain (ff), and the constant-gm attempt failed in its
+       distribution.
+     - tap range and training
+     - A PTAT core from unit arrays in common centroid sending currents to
+       local references in each block.
+     - Both tap-reach rows at every corner and both temperature ends, with
+       op_convergence on the same front end. Not built yet.
+   * - R21
+     - The iir bench took its DC at 10 MHz, on the HBT thermal pole, read the
+       peaking after the slicer buffer, and lacked rx_afe's loads on the
+       summer. At ss that read 13.06 dB where the summer over 100 Hz gives
+       11.75 dB.
+     - iir_peaking passes falsely
+     - The peaking is read at the summer with rx_afe's wire loads, over a DC
+       from two heated operating points, and AC serves only from 100 MHz.
+     - iir_peaking on the blocks bench's equaliser part, and the project row
+       feedback_loop_band (the loop's largest gain from DC to 1 GHz at full
+       feedback code, at most 0.7).
+   * - R22
+     - Every tap slice is one Nx=1 pair, so the emitter resistance takes 14
+       to 17% of the top slice's weight and code 16 reads less than code 15.
+     - training starts on a backward step
+     - Slices at one current density, or one steered quad a tap.
+     - A project row for the largest backward step of each tap. Not built
+       yet.
+   * - R23
+     - The lane reads its middle eye at its best phase near the clock
+       crossing, never at the latch's sampling instant, and shows 99 mV at ss
+       on a run with 3 symbol errors.
+     - eye rows pass on a failing lane
+     - The slicer part measures the aperture, and the lane reads all three
+       eyes at that instant against the thresholds actually set.
+     - The blocks bench's slicer part prints the sampling instant and
+       window, and the lane prints each slicer's switching point from its
+       own decisions. The eye rows read that way are not built yet.
+   * - R24
+     - The delay trim trims the loop gain too (0.58 at code 0 to 0.05 at
+       code 15 at tt), and its steps shrink as it grows.
+     - trim_span counts delay with no loop
+     - Trim that holds the stage bandwidth, with graded thermometer units or
+       interpolation.
+     - trim_span, trim_step, and a row for the loop gain across the trim
+       codes. Not built yet.
+   * - R25
+     - At frozen temperatures an AC run has no thermal pole, so its 100 Hz
+       point is the gain above it and reads the taps 10 to 19% high.
+     - tap and loop rows read wrong
+     - A DC figure is the difference of two heated operating points at input
+       plus and minus delta, each with its own rounds, and AC serves only from
+       100 MHz. The tap rows are stated in the data band.
+     - The equaliser part's DC gain, feed-forward tap and loop gain at DC,
+       and feedback_loop_band. The tap-reach rows at 100 MHz come with the
+       new bias.
+   * - R26
+     - Rounds solved with the clock static and the data at one level freeze
+       one side of every pair about 11 K hot for the whole transient.
+     - offsets frozen into every run
+     - Every data and clock source carries a dc value at zero differential
+       and its common mode, so the rounds solve balanced while the transient
+       starts from its waveform.
+     - The lane at tt run both ways, with the difference in switching points
+       and eye in Design failures, Heated operating points.
+   * - R27
+     - The psrr deck no longer holds the parts that carry the ripple.
+     - psrr reads the wrong circuit
+     - The deck holds rx_term, iir, iir_delay, sbuf and the bias block with
+       its local references on the package and decap.
+     - psrr on that deck. Not built yet.
+   * - R28
+     - Equal-density tap slices load both loop nodes with about 100 fF more,
+       which costs 2 to 4 dB and 15 to 25 ps of loop at 8 GHz.
+     - peaking and trim range
+     - Count the slices' capacitance in the loop budget, or steer one quad a
+       tap from a DAC outside the signal path.
+     - The loop-gain table at ss and 0 C with the chosen tap. Not built yet.
