@@ -17,6 +17,7 @@ xbias vddl ibclk ib vcc vddl 0 bias
 
 * transmitter at the termination's common mode, 50 ohm a line
 * The ramp gives the level sweep as a slow transient, because DC sweeps stall at 100 C.
+* Operating points solve at the dc value, zero or the bench's small step.
 vdiff txd 0 dc 0 ac 1 pwl(0 -1 1n -1 6n 1)
 ecommon txcm 0 vcm 0 1
 etxp txp txcm txd 0 0.5
@@ -27,21 +28,21 @@ cpad_p inp 0 180f
 cpad_n inn 0 180f
 
 * codes
-vff4 ff4 0 0
-vff3 ff3 0 0
-vff2 ff2 0 0
-vff1 ff1 0 0
-vff0 ff0 0 0
-vfb4 fb4 0 0
-vfb3 fb3 0 0
-vfb2 fb2 0 0
-vfb1 fb1 0 0
-vfb0 fb0 0 0
-vtrim3 trim3 0 0
-vtrim2 trim2 0 0
-vtrim1 trim1 0 0
-vtrim0 trim0 0 0
-vcal cal 0 0
+vff4 ff4 0 dc 0
+vff3 ff3 0 dc 0
+vff2 ff2 0 dc 0
+vff1 ff1 0 dc 0
+vff0 ff0 0 dc 0
+vfb4 fb4 0 dc 0
+vfb3 fb3 0 dc 0
+vfb2 fb2 0 dc 0
+vfb1 fb1 0 dc 0
+vfb0 fb0 0 dc 0
+vtrim3 trim3 0 dc 0
+vtrim2 trim2 0 dc 0
+vtrim1 trim1 0 dc 0
+vtrim0 trim0 0 dc 0
+vcal cal 0 dc 0
 ven en 0 'vddl'
 
 * front end under test
@@ -51,5 +52,8 @@ xsbuf0 yp yn s0p s0n ib vcc_sbuf0 0 sbuf
 xsbuf1 yp yn s1p s1n ib vcc_sbuf1 0 sbuf
 
 $loads
+
+* wire loads of rx_afe on the summer and the slicer rows
+$wires
 $control
 .end
