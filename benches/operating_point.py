@@ -27,9 +27,6 @@ LEVELS = ("pad", "clock", "rail")
 STATES = ("open", "driven")
 # Lines of a log whose operating point came from a fallback, not from a DC solution.
 NOT_SOLVED = ("source stepping failed", "transient op started")
-# Keep ngspice's own steps (plain Newton, dynamic and true gmin, then source stepping) and skip
-# its pseudo-transient fallback (a final time of 0), whose end the bench never accepts.
-SHORT_FALLBACK = "optran 0 1 1 0 0 0"
 LANE_CONTROL = "heated_op\nprint v(padp) v(ckinp) v(vcc)\n"
 
 
@@ -72,7 +69,7 @@ def code_set_deck(deck):
     for name in DRIVEN_SOURCES:
         if resistors.get(name) != [OPEN_RESISTANCE]:
             raise BenchError(f"the lane deck has no open source resistor {name}")
-    control = [SHORT_FALLBACK, "heated_op"] + printed_levels("open")
+    control = ["heated_op"] + printed_levels("open")
     # Set the sources to the levels that the pins took alone.
     control += ["set pad_level = $&open_pad", "set clock_level = $&open_clock",
                 "alter vtxp dc = $pad_level", "alter vtxn dc = $pad_level",

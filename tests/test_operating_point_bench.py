@@ -53,7 +53,8 @@ def test_code_set_deck_solves_open_then_drives_the_sources_through_50_ohm():
     deck = operating_point.code_set_deck(open_deck())
     control = deck[deck.index(".control"):].splitlines()
     heated = control.index("heated_op")
-    assert control[heated - 1] == operating_point.SHORT_FALLBACK
+    # The lane's own solver settings, with no optran line.
+    assert control[heated - 1] == ".control" and "optran" not in deck
     for name in operating_point.DRIVEN_SOURCES:
         assert control.index(f"alter {name} = 50") > heated
     assert control.index("alter vtxp dc = $pad_level") > control.index("print open_pad open_clock open_rail")
