@@ -24,7 +24,11 @@ SELF_HEATING_PARAMETER = "selft={hbt_selft}"
 RTH_AT_NX4 = 3.26e3
 RCI_AT_NX4 = 12.9
 RTH_EXPONENT = 0.9
-ROUNDS = 3
+# Rounds end once every device's temperature agrees with its own power within SETTLED
+# kelvin (about 0.2 mV of Vbe); a round that lands on another DC solution moves the
+# powers, so it shows as a change and takes further rounds.
+SETTLED = 0.1
+MAX_ROUNDS = 8
 
 # Control line that a deck writes where it wants its heated operating point
 HEATED_OP = "heated_op"
@@ -133,21 +137,48 @@ def project_files(deck, folder, kit_root, depth_limit=8):
     return found
 
 
-def rise_line(path):
-    """Set one device's temperature rise from its power in the last solution."""
-    device = f"@q.{path}.qnpn13g2"
-    model = f"@{path}:npn13g2_nx_vbic"
-    return (f"alter {device}[dtemp] = {device}[p] * {RTH_AT_NX4:g} * "
-            f"({model}[rci] / {RCI_AT_NX4:g}) ^ {RTH_EXPONENT:g}")
+def rise_lines(paths):
+    """Each device's temperature rise from its power in the last solution, into thermal_rise."""
+    lines = []
+    for index, path in enumerate(paths):
+        device = f"@q.{path}.qnpn13g2"
+        model = f"@{path}:npn13g2_nx_vbic"
+        lines.append(f"let thermal_rise[{index}] = {device}[p] * {RTH_AT_NX4:g} * "
+                     f"({model}[rci] / {RCI_AT_NX4:g}) ^ {RTH_EXPONENT:g}")
+    return lines
 
 
-def heating_rounds(paths, rounds=ROUNDS):
-    """Control lines: an isothermal solve, then rounds of device temperatures and solves."""
+def check_lines():
+    """The largest difference between the rises from the last solution and those applied."""
+    return ["let thermal_change = vecmax(abs(thermal_rise - thermal_applied))"]
+
+
+def heating_rounds(paths, rounds=MAX_ROUNDS, settled=SETTLED):
+    """Control lines: an isothermal solve, then rounds of device temperatures until settled.
+
+    Each op makes a plot of its own, so the rises are kept in the first solve's plot and
+    the last solve's plot is made current at the end. A state that has not settled after
+    the last round ends the deck with an error line, which fails the run.
+    """
+    if not paths:
+        return ["op"]
     lines = ["* heated operating point: isothermal solve, then each npn13G2 at its own power",
-             "op"]
-    for _ in range(rounds):
-        lines += [rise_line(path) for path in paths]
-        lines.append("op")
+             "op", "set thermal_store = $curplot", "set thermal_solved = $curplot",
+             f"let thermal_rise = vector({len(paths)}) * 0", "let thermal_applied = thermal_rise",
+             "let thermal_round = 0", f"repeat {rounds}", "setplot $thermal_store"]
+    lines += rise_lines(paths) + check_lines()
+    lines += [f"if thermal_change < {settled:g}", "break", "end"]
+    lines += [f"alter @q.{path}.qnpn13g2[dtemp] = thermal_rise[{index}]"
+              for index, path in enumerate(paths)]
+    lines += ["let thermal_applied = thermal_rise", "let thermal_round = thermal_round + 1", "op",
+              "set thermal_solved = $curplot", "end"]
+    # Check the last solution whether or not the rounds ran out.
+    lines += ["setplot $thermal_store"] + rise_lines(paths) + check_lines()
+    lines += ["echo heated operating point: $&thermal_round rounds with "
+              "largest change $&thermal_change K",
+              f"if thermal_change >= {settled:g}",
+              f"echo Error: heated operating point not settled after {rounds} rounds",
+              "end", "setplot $thermal_solved"]
     return lines
 
 

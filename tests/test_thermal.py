@@ -53,37 +53,57 @@ def test_every_kit_hbt_is_found_by_its_hierarchical_name():
 
 def test_a_round_sets_each_device_from_its_own_power():
     print("rth of Nx=1 is 11.35 K/mW: 3.26e3 (rci / 12.9)^0.9 with rci = 51.6 ohm")
-    line = thermal.rise_line("xa.xq")
-    assert line == ("alter @q.xa.xq.qnpn13g2[dtemp] = @q.xa.xq.qnpn13g2[p] * 3260 * "
-                    "(@xa.xq:npn13g2_nx_vbic[rci] / 12.9) ^ 0.9")
+    lines = thermal.rise_lines(["xa.xq", "xb"])
+    assert lines[0] == ("let thermal_rise[0] = @q.xa.xq.qnpn13g2[p] * 3260 * "
+                        "(@xa.xq:npn13g2_nx_vbic[rci] / 12.9) ^ 0.9")
+    assert lines[1].startswith("let thermal_rise[1] = @q.xb.qnpn13g2[p]")
     rci_nx1 = 12.9 * 4
     assert 3260 * (rci_nx1 / 12.9) ** 0.9 == pytest.approx(11352, rel=1e-3)
 
 
-def test_heated_op_becomes_an_isothermal_solve_and_three_rounds(tmp_path):
-    print("frozen: selft off, op, then three rounds of seven devices, each ending in op")
+def control_of(text):
+    rows = text.splitlines()
+    return rows[rows.index(".control") + 1:rows.index(".endc")]
+
+
+def test_heated_op_becomes_an_isothermal_solve_and_rounds_until_settled(tmp_path):
+    print("frozen: selft off, op, then a bounded loop of rises, a check, alters and op")
     text = written(tmp_path)
     rows = text.splitlines()
     assert rows[0] == "* bench" and rows[1] == ".param hbt_selft=0"
     assert "heated_op" not in text
-    assert text.count("alter @q.") == 3 * len(PATHS)
-    start = rows.index(".control")
-    body = rows[start + 1:rows.index(".endc")]
-    solves = [k for k, row in enumerate(body) if row == "op"]
-    assert len(solves) == 4
-    # Each round alters every device after a solve and before the next.
-    for first, second in zip(solves, solves[1:]):
-        assert second - first == len(PATHS) + 1
-    assert body[solves[0] + 1] == thermal.rise_line(PATHS[0])
-    assert body[-1] == "print v(a)" and body[-2] == "op"
+    body = control_of(text)
+    assert body[1] == "op"
+    loop = body.index(f"repeat {thermal.MAX_ROUNDS}")
+    end = body.index("end", body.index("break") + 2)
+    inside = body[loop + 1:end]
+    # Rises, then the check and its way out, then the alters and the solve.
+    assert inside[0] == "setplot $thermal_store"
+    assert inside[1:1 + len(PATHS)] == thermal.rise_lines(PATHS)
+    check = inside.index("let thermal_change = vecmax(abs(thermal_rise - thermal_applied))")
+    assert inside[check + 1:check + 4] == [f"if thermal_change < {thermal.SETTLED:g}", "break", "end"]
+    alters = [row for row in inside if row.startswith("alter @q.")]
+    assert alters[0] == "alter @q.xfirst.xpair.xq_left.qnpn13g2[dtemp] = thermal_rise[0]"
+    assert len(alters) == len(PATHS) and inside[-2:] == ["op", "set thermal_solved = $curplot"]
+    # The last solution is checked once more, and an unsettled one fails the run.
+    after = body[end + 1:]
+    assert after.count(thermal.rise_lines(PATHS)[-1]) == 1
+    assert any(row.startswith("echo Error: heated operating point not settled") for row in after)
+    assert after[-2:] == ["setplot $thermal_solved", "print v(a)"]
 
 
 def test_every_heated_op_line_is_expanded(tmp_path):
     print("two modes, two heated operating points")
     deck = DECK.replace("print v(a)\n", "print v(a)\nalter vcode dc = 1\nheated_op\n")
     text = written(tmp_path, deck)
-    assert text.count("alter @q.") == 6 * len(PATHS)
+    assert text.count("alter @q.") == 2 * len(PATHS)
+    assert text.count(f"repeat {thermal.MAX_ROUNDS}") == 2
     assert "heated_op" not in text
+
+
+def test_a_deck_with_no_powered_device_solves_once():
+    print("no HBT: the heated operating point is a plain op")
+    assert thermal.heating_rounds([]) == ["op"]
 
 
 def test_live_keeps_the_kit_thermal_node_and_a_plain_op(tmp_path):
@@ -135,7 +155,7 @@ def test_a_kit_include_is_not_followed(tmp_path):
     (tmp_path / "cells.spice").write_text(CELLS)
     deck = DECK.replace("* bench\n", f"* bench\n.include {kit / 'models.lib'}\n")
     text = thermal.heated(deck, tmp_path, kit)
-    assert text.count("alter @q.") == 3 * len(PATHS)
+    assert text.count("alter @q.") == len(PATHS)
 
 
 @pytest.mark.parametrize("text, reason", [
