@@ -1,13 +1,11 @@
 #!/usr/bin/env python3
 """Blocks bench and model parameters."""
 
-import fcntl
-import hashlib
-import json
 import os
 import re
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -70,7 +68,19 @@ STEP_OFFSETS = np.arange(-35e-12, 24e-12, 2.5e-12)
 WARMUP_PERIODS = 3
 DECISION_MARGIN = 0.02
 
-FRONT_END_BENCHES = {name: ["benches/" + name + ".py"] for name in ("iir", "slicer", "bias")}
+# Largest differential that a heated operating point at zero differential may leave on the
+# balanced nets. Three clean rounds leave about 1e-8 V; see balanced_heated_op.
+BALANCE_LIMIT = 1e-5
+HEATED_REPEATS = 3
+FRONT_END_PAIRS = (("yp", "yn"), ("s0p", "s0n"), ("s1p", "s1n"))
+SAMPLING_PAIRS = (("s0p", "s0n"), ("s1p", "s1n"))
+
+# Block benches that run as parts of this one, each figure printed again under its prefix
+PARTS = ("iir", "slicer", "bias")
+PART_COMMANDS = {name: ["benches/" + name + ".py"] for name in PARTS}
+# Every part and deck runs one ngspice at a time, so two jobs hold two ngspice processes.
+JOBS = 2
+
 MODEL_FIGURES = ("feedforward_code", "feedback_code", "trim_code", "clock_phase_ps",
                  "eye_height_mv", "eye_centre_ps", "outer_level_upper_mv", "outer_level_lower_mv",
                  "prbs_errors", "symbols_compared", "training_words", "training_ready") + \
@@ -80,35 +90,60 @@ MODEL_COMMANDS = {"model": ["model/run.py"], "budget": ["model/budget.py"]}
 MODEL_SEED = 1
 MODEL_TRAINING_FAILED = 1
 
-# Results that the lane bench reuses when it runs on the same corner, netlist and sources
-SHARED = ROOT / "build" / "blocks"
-SOURCES = ("benches/*.py", "benches/*/*.spice", "model/*.py", "model/*.sv", "model/*.cpp",
-           "logic/*.sv", "channel/*.spice", "lane/*.spice", "afe/*.spice")
-
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=(.*)$")
+NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
 
 def say(text):
     runner_say("blocks", text)
 
 
+class Ledger:
+    """CPU seconds of the scripts reaped so far, so that the rest of the children's are decks."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.scripts = 0.0
+
+    def reap(self, process):
+        """Wait for a script and count its CPU seconds with those of the runs it waited for."""
+        # Wait without reaping, then reap and count in one step, so that decks() never
+        # sees the script's seconds in the children's total before they are counted here.
+        os.waitid(os.P_PID, process.pid, os.WEXITED | os.WNOWAIT)
+        with self.lock:
+            _, status, usage = os.wait4(process.pid, 0)
+            seconds = usage.ru_utime + usage.ru_stime
+            self.scripts += seconds
+        process.returncode = os.waitstatus_to_exitcode(status)
+        return seconds
+
+    def decks(self):
+        """CPU seconds of the decks that this process ran and reaped itself."""
+        with self.lock:
+            return cpu_seconds() - self.scripts
+
+
+LEDGER = Ledger()
+
+
 # Figures printed by other scripts
 
 def read_figures(text, source):
-    """Return {name: value} of the `name = number` lines of a script's output."""
+    """Return {name: value} of the `name = number` lines of a script's output.
+
+    A line that names a figure must hold one finite number, and no name may come twice.
+    """
     figures = {}
     for line in text.splitlines():
         match = FIGURE_LINE.match(line)
         if not match:
             continue
-        name, value = match.groups()
-        try:
-            number = float(value)
-        except ValueError:
-            raise BenchError(f"{source}: figure {name} is not a number: {value!r}") from None
-        if not np.isfinite(number):
-            raise BenchError(f"{source}: figure {name} is not finite: {value!r}")
-        figures[name] = number
+        name, value = match.group(1), match.group(2).strip()
+        if not NUMBER.match(value):
+            raise BenchError(f"{source}: figure {name} is not a number: {value!r}")
+        if name in figures:
+            raise BenchError(f"{source}: figure {name} is printed twice")
+        figures[name] = float(value)
     return figures
 
 
@@ -120,20 +155,45 @@ def needed(figures, names, source):
     return {name: figures[name] for name in names}
 
 
-def run_script(command, folder, environment, source, allowed=(0,)):
-    """Run a bench or model script in its own folder and return its figures."""
+class Script:
+    """Figures, CPU seconds and failure (None if it passed) of one script run."""
+
+    def __init__(self, figures, seconds, failure=None):
+        self.figures = figures
+        self.seconds = seconds
+        self.failure = failure
+
+    def checked(self):
+        """The figures of a script that passed; raise on a failed one."""
+        if self.failure:
+            raise BenchError(self.failure)
+        return self.figures
+
+
+def run_script(command, folder, environment, source, allowed=(0,), ledger=LEDGER):
+    """Run a bench or model script in its own folder; a failure is returned, not raised.
+
+    A script that exits with a code outside allowed keeps the figures it printed. One whose
+    figure lines can't be read keeps none.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     # Keep the log beside the folder, since a bench may clear logs inside its own.
     log = folder.with_name(folder.name + ".log")
     with open(log, "w") as handle:
-        result = subprocess.run(command, cwd=ROOT, env=environment, stdout=handle,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        process = subprocess.Popen(command, cwd=ROOT, env=environment, stdout=handle,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        seconds = ledger.reap(process)
     text = log.read_text(errors="replace")
-    if result.returncode not in allowed:
+    try:
+        figures = read_figures(text, source)
+    except BenchError as error:
+        return Script({}, seconds, f"{error} ({log})")
+    if process.returncode not in allowed:
         tail = " | ".join(text.strip().splitlines()[-3:])
-        raise BenchError(f"{source} exited with {result.returncode} ({log}): {tail}")
-    return read_figures(text, source)
+        return Script(figures, seconds,
+                      f"{source} exited with {process.returncode} ({log}): {tail}")
+    return Script(figures, seconds)
 
 
 def per_slicer(figures, name, source):
@@ -145,22 +205,27 @@ def per_slicer(figures, name, source):
     raise BenchError(f"{source} printed neither {name} nor {name}0 to {name}{SLICERS - 1}")
 
 
-def run_bench(arguments, folder, name):
-    """Run one front-end block bench into its own folder and return its figures."""
+def run_part(arguments, folder, name, ledger=LEDGER):
+    """Run one block bench as a part of this one, in its own folder."""
     environment = dict(os.environ, SIGNOFF_HEADER=str(arguments.header),
                        SIGNOFF_NETLIST=str(arguments.netlist), SIGNOFF_CORNER=arguments.corner,
                        SIGNOFF_DIR=str(folder / name))
-    say(f"{name} bench")
-    return run_script([sys.executable] + FRONT_END_BENCHES[name], folder / name, environment,
-                      f"{name} bench")
+    say(f"{name} part started")
+    return run_script([sys.executable] + PART_COMMANDS[name], folder / name, environment,
+                      f"{name} part", ledger=ledger)
+
+
+def relayed(part, figures):
+    """A part's figures as this bench prints them, each name behind the part's prefix."""
+    return [f"{part}_{name} = {value:.10g}" for name, value in figures.items()]
 
 
 def loop_figures(iir):
     """Trim code, peaking and the loop's gain and phase at 8 GHz for every trim code."""
-    trim = int(needed(iir, ["trim_code"], "iir bench")["trim_code"])
+    trim = int(needed(iir, ["trim_code"], "iir part")["trim_code"])
     loop_names = [f"loop_gain_t{k}" for k in range(TRIM_CODES)]
     loop_names += [f"loop_phase_deg_t{k}" for k in range(TRIM_CODES)]
-    loop = needed(iir, loop_names + ["peaking_db"], "iir bench")
+    loop = needed(iir, loop_names + ["peaking_db"], "iir part")
     return {
         "trim": trim,
         "peaking_db": loop["peaking_db"],
@@ -169,14 +234,18 @@ def loop_figures(iir):
     }
 
 
-def slicer_and_bias_figures(slicer, bias):
-    """DAC transfer of each slicer and the bias settling time."""
+def slicer_figures(slicer):
+    """DAC transfer of each slicer."""
     return {
-        "dac_gain_mv": per_slicer(slicer, "dac_gain_mv", "slicer bench"),
-        "dac_offset_mv": per_slicer(slicer, "dac_offset_mv", "slicer bench"),
-        "dac_full_scale_mv": min(per_slicer(slicer, "dac_full_scale_mv", "slicer bench")),
-        "settle_ns": needed(bias, ["settle_ns"], "bias bench")["settle_ns"],
+        "dac_gain_mv": per_slicer(slicer, "dac_gain_mv", "slicer part"),
+        "dac_offset_mv": per_slicer(slicer, "dac_offset_mv", "slicer part"),
+        "dac_full_scale_mv": min(per_slicer(slicer, "dac_full_scale_mv", "slicer part")),
     }
+
+
+def bias_figures(bias):
+    """Settling time of the bias lines."""
+    return {"settle_ns": needed(bias, ["settle_ns"], "bias part")["settle_ns"]}
 
 
 def level_pwl(levels, start, ui=UNIT_INTERVAL, edge=TX_EDGE):
@@ -195,6 +264,7 @@ def level_pwl(levels, start, ui=UNIT_INTERVAL, edge=TX_EDGE):
 
 
 def write_source(path, name, positive, negative, points, ac=0):
+    """PWL source about its common-mode node, at zero differential in an operating point."""
     text = [f"* {name}", f"{name} {positive} {negative} dc 0 ac {ac} pwl("]
     text += [f"+ {time:.9e} {value:.6e}" for time, value in points]
     text.append("+ )")
@@ -222,11 +292,44 @@ def code_sources(feedforward, feedback, trim):
     return "\n".join(lines)
 
 
+def balanced_heated_op(pairs):
+    """Control lines of a heated operating point whose balanced nets must stay balanced.
+
+    Each op of the rounds starts afresh, and one can land on another solution after gmin
+    stepping (0.54 V across y was seen at tt); the next round then freezes that state's
+    imbalance into the device temperatures, and the last round leaves some of it. Further
+    sets of rounds from there clear it, so up to HEATED_REPEATS run while the pairs stay
+    unbalanced, and the deck prints what is left for the bench to check.
+    """
+    total = " + ".join(f"abs(v({positive}) - v({negative}))" for positive, negative in pairs)
+    return ["heated_op", f"let imbalance = {total}",
+            f"repeat {HEATED_REPEATS}", f"if imbalance < {BALANCE_LIMIT:g}", "break", "end",
+            "echo heated_op_repeated = 1", "heated_op", f"let imbalance = {total}", "end",
+            "echo heated_imbalance = $&imbalance"]
+
+
+def checked_balance(log, count, deck):
+    """Raise unless the deck printed count imbalances, each within BALANCE_LIMIT.
+
+    Returns how many sets of rounds were run again.
+    """
+    values = [float(value) for value in
+              re.findall(r"^heated_imbalance = (\S+)", log, re.M)]
+    if len(values) != count:
+        raise BenchError(f"{deck} printed {len(values)} heated imbalances, not {count}")
+    for value in values:
+        if not 0 <= value <= BALANCE_LIMIT:
+            raise BenchError(f"{deck}: a heated operating point at zero differential leaves "
+                             f"{value * 1e3:.4g} mV across its balanced nets")
+    return len(re.findall(r"^heated_op_repeated = 1", log, re.M))
+
+
 def front_end_deck(header, netlist, ports, prefix, case, tstop, pad_cm=None):
     """Transmitter, channel, pads, rx_term, iir, both sbuf and the slicer input stand-ins.
 
     With no pad common mode given, the deck first finds it with the transmitter open and
-    prints it with the summer's common mode and the noise at the slicer input.
+    prints it with the summer's common mode and the noise at the slicer input. Each
+    analysis follows a heated operating point of its own codes.
     """
     name, (feedforward, feedback, trim) = case
     instances = afe_instances(ports)
@@ -243,17 +346,21 @@ def front_end_deck(header, netlist, ports, prefix, case, tstop, pad_cm=None):
         pad_cm = 0.0
         control += [
             "* Find the pads' own common mode with the transmitter open.",
-            "alter rtxp = 1e9", "alter rtxn = 1e9", "op",
+            "alter rtxp = 1e9", "alter rtxn = 1e9", *balanced_heated_op(FRONT_END_PAIRS),
             "let padcm = v(padp)", "let lowrail = v(vddl)", "let summer = (v(yp) + v(yn)) / 2",
             "echo pad_cm = $&padcm", "echo summer_cm = $&summer",
             "set level = $&lowrail", "set padlevel = $&padcm",
             "alter rtxp = 50", "alter rtxn = 50", "alter vtxcm dc = $padlevel",
             "* Read the noise at the slicer input at the preset feed-forward code.",
-            "alter vff4 dc = $level",
+            "alter vff4 dc = $level", *balanced_heated_op(FRONT_END_PAIRS),
             f"noise v(s0p,s0n) vtxp dec 20 1e7 {2 / UNIT_INTERVAL:.4g}",
-            "setplot noise2", "let noise_total = onoise_total",
+            "* The integrated noise is the current plot after the analysis.",
+            "let noise_total = onoise_total",
             "echo noise_total = $&noise_total", "destroy all",
             f"alter vff4 dc = {'$level' if feedforward >> 4 & 1 else '0'}"]
+    # Solve the device temperatures at the case's codes with the transmitter at zero
+    # differential (its sources' dc value), then run the pulse from its real waveform.
+    control += balanced_heated_op(FRONT_END_PAIRS)
     control += ["save v(padp) v(padn) v(yp) v(yn) v(s0p) v(s0n) v(s1p) v(s1n)",
                 f"tran {MAX_STEP:.1e} {tstop:.4e} 0 {MAX_STEP:.1e}",
                 "let x = v(padp) - v(padn)", "let y = v(yp) - v(yn)",
@@ -469,8 +576,9 @@ def sampling_deck(header, netlist, ports, summer_cm):
     bias = afe_instance("xbias", instances, ports)
     decap = afe_instance("xdecap", instances, ports)
     tstop = CLOCK_DELAY + (len(STEP_OFFSETS) + WARMUP_PERIODS + 1) * CLOCK_PERIOD
-    clock_p = f"sin(0 {CLOCK_AMPLITUDE} {1 / CLOCK_PERIOD:.6e} {CLOCK_DELAY:.4e} 0 0)"
-    clock_n = f"sin(0 {-CLOCK_AMPLITUDE} {1 / CLOCK_PERIOD:.6e} {CLOCK_DELAY:.4e} 0 0)"
+    # Give each clock line dc 0, its sine's offset, so that both sit at the rail in the op.
+    clock_p = f"dc 0 sin(0 {CLOCK_AMPLITUDE} {1 / CLOCK_PERIOD:.6e} {CLOCK_DELAY:.4e} 0 0)"
+    clock_n = f"dc 0 sin(0 {-CLOCK_AMPLITUDE} {1 / CLOCK_PERIOD:.6e} {CLOCK_DELAY:.4e} 0 0)"
     probes = " ".join(["v(ckinp)", "v(ckinn)", "v(s0p)", "v(s0n)", "v(s1p)", "v(s1n)"] +
                       [f"v(q{k}p) v(q{k}n)" for k in range(SLICERS)])
     return f"""* Delquar blocks bench, slicer sampling instant
@@ -512,10 +620,12 @@ xnextd ckdp ckdn vcc 0 next_input wire=20f
 {chr(10).join(slicers)}
 {front_end_wire_loads(("s0p", "s0n", "s1p", "s1n"))}
 
-.tran 2e-12 {tstop:.4e} 0 1e-12
 .control
+* Solve the device temperatures with the clock at its common mode and the data at zero
+* differential, then run from the sources' waveforms.
+{chr(10).join(balanced_heated_op(SAMPLING_PAIRS))}
 save {probes}
-run
+tran 2e-12 {tstop:.4e} 0 1e-12
 let clock = v(ckinp) - v(ckinn)
 let s0 = v(s0p) - v(s0n)
 let s1 = v(s1p) - v(s1n)
@@ -629,7 +739,7 @@ def write_parameters(path, corner, trim, responses, blocks):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def run_model(folder, parameters, seed=MODEL_SEED):
+def run_model(folder, parameters, seed=MODEL_SEED, ledger=LEDGER):
     """Train on the model and read its figures, then the budget's horizontal margin.
 
     Returns the figures and the list of failures, so that the bench can print what it has
@@ -640,17 +750,19 @@ def run_model(folder, parameters, seed=MODEL_SEED):
     model = run_script([sys.executable] + MODEL_COMMANDS["model"] +
                        ["--parameters", str(parameters), "--out", str(folder / "model"),
                         "--seed", str(seed)], folder / "model", environment, "model",
-                       allowed=(0, MODEL_TRAINING_FAILED))
-    figures = needed(model, MODEL_FIGURES, "model")
+                       allowed=(0, MODEL_TRAINING_FAILED), ledger=ledger)
+    say(f"model: {model.seconds:.0f} CPU s with its build")
+    figures = needed(model.checked(), MODEL_FIGURES, "model")
     if figures["training_ready"]:
-        figures.update(needed(model, ["wake_ns"], "model"))
+        figures.update(needed(model.figures, ["wake_ns"], "model"))
     failures = []
     try:
         codes = [str(int(figures["feedforward_code"])), str(int(figures["feedback_code"]))]
         budget = run_script([sys.executable] + MODEL_COMMANDS["budget"] +
                             ["--parameters", str(parameters), "--codes"] + codes,
-                            folder / "budget", environment, "budget")
-        figures.update(needed(budget, ["hmargin_ui"], "budget"))
+                            folder / "budget", environment, "budget", ledger=ledger)
+        say(f"budget: {budget.seconds:.0f} CPU s")
+        figures.update(needed(budget.checked(), ["hmargin_ui"], "budget"))
     except (BenchError, OSError) as error:
         failures.append(str(error))
     return figures, failures
@@ -658,8 +770,14 @@ def run_model(folder, parameters, seed=MODEL_SEED):
 
 # Transistor responses
 
-def transistor_responses(arguments, folder, trim, jobs=2):
-    """Pulse responses, loop and buffer kernels, R7 checks and the sampling instant."""
+def transistor_responses(arguments, folder, trim, pool=None, ledger=LEDGER):
+    """Pulse responses, loop and buffer kernels, R7 checks and the sampling instant.
+
+    The decks run in pool, which may hold other jobs of the bench, or in a pool of JOBS.
+    """
+    if pool is None:
+        with ThreadPoolExecutor(max_workers=JOBS) as own:
+            return transistor_responses(arguments, folder, trim, own, ledger)
     header = Path(arguments.header).resolve()
     netlist = Path(arguments.netlist).resolve()
     ports = subckt_ports(netlist.read_text())
@@ -685,26 +803,42 @@ def transistor_responses(arguments, folder, trim, jobs=2):
         prefix, stop, codes = cases[name]
         say(f"running {name}")
         deck = front_end_deck(header, netlist, ports, prefix, (name, codes), stop, pad_cm)
-        return run_deck(folder, f"{name}.sp", deck, [f"{name}.txt"])
+        log = run_deck(folder, f"{name}.sp", deck, [f"{name}.txt"])
+        repeated = checked_balance(log, 1 if pad_cm is not None else 3, name)
+        if repeated:
+            say(f"{name}: rounds run again {repeated} times to balance the heated op")
+        return log
+
+    def run_sampling(deck):
+        log = run_deck(folder, "sampling.sp", deck, ["sampling.txt"])
+        repeated = checked_balance(log, 1, "sampling")
+        if repeated:
+            say(f"sampling: rounds run again {repeated} times to balance the heated op")
+        return log
 
     # Run the main pulse first, since it finds the common modes that the others start from.
-    main_log = run("main")
+    started = ledger.decks()
+    main_log = pool.submit(run, "main").result()
     pad_cm = echoed(main_log, "pad_cm")
     summer_cm = echoed(main_log, "summer_cm")
     noise = echoed(main_log, "noise_total")
+    main_seconds = ledger.decks() - started
+    say(f"main pulse: pads at {pad_cm:.4f} V, summer at {summer_cm:.4f} V, "
+        f"{main_seconds:.0f} CPU s")
     write_data_sources(folder)
     sampling = sampling_deck(header, netlist, ports, summer_cm)
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        try:
-            futures = [pool.submit(run_deck, folder, "sampling.sp", sampling, ["sampling.txt"], True)]
-            say("running sampling")
-            futures += [pool.submit(run, name, pad_cm) for name in cases if name != "main"]
-            for future in futures:
-                future.result()
-        except BaseException:
-            # Drop the queued decks, so that a failure ends the bench soon.
-            pool.shutdown(wait=False, cancel_futures=True)
-            raise
+    say("running sampling")
+    futures = [pool.submit(run_sampling, sampling)]
+    futures += [pool.submit(run, name, pad_cm) for name in cases if name != "main"]
+    try:
+        for future in futures:
+            future.result()
+    except BaseException:
+        # Drop the queued decks, so that a failure ends the bench soon.
+        for future in futures:
+            future.cancel()
+        raise
+    say(f"{len(futures)} further decks: {ledger.decks() - started - main_seconds:.0f} CPU s")
 
     # Sample every pulse at 16 a UI from the launch.
     count = RESPONSE_UI * SAMPLES_PER_UI
@@ -750,16 +884,52 @@ def transistor_responses(arguments, folder, trim, jobs=2):
     }
 
 
-def run_blocks(arguments, folder):
-    """Every step of the blocks bench; returns the figures that the lane bench goes on from."""
-    blocks = loop_figures(run_bench(arguments, folder, "iir"))
-    say(f"trim code {blocks['trim']}, peaking {blocks['peaking_db']:.2f} dB")
-    # Run the slicer and bias benches beside the responses, which need only the trim code.
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        slicer = pool.submit(run_bench, arguments, folder, "slicer")
-        bias = pool.submit(run_bench, arguments, folder, "bias")
-        responses = transistor_responses(arguments, folder / "responses", blocks["trim"])
-        blocks.update(slicer_and_bias_figures(slicer.result(), bias.result()))
+def collect(future, name, failures):
+    """Print a finished part's figures under its prefix and return them, or None if it failed."""
+    part = future.result()
+    say(f"{name} part: {part.seconds:.0f} CPU s, {len(part.figures)} figures"
+        + (", failed" if part.failure else ""))
+    for line in relayed(name, part.figures):
+        print(line, flush=True)
+    if part.failure:
+        failures.append(part.failure)
+        return None
+    return part.figures
+
+
+def run_blocks(arguments, folder, ledger=LEDGER):
+    """Every step of the blocks bench: the parts, the responses and the model.
+
+    Returns what it found and the list of failures. Each part runs to its end whatever the
+    others do, and what needs a failed part is left out.
+    """
+    failures = []
+    blocks, responses, model = {}, None, None
+    # Start iir and bias at once, and the slicer in the first free job.
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        parts = {name: pool.submit(run_part, arguments, folder, name, ledger)
+                 for name in ("iir", "bias", "slicer")}
+        try:
+            iir = collect(parts["iir"], "iir", failures)
+            if iir is not None:
+                blocks.update(loop_figures(iir))
+                say(f"trim code {blocks['trim']}, peaking {blocks['peaking_db']:.2f} dB")
+                responses = transistor_responses(arguments, folder / "responses", blocks["trim"],
+                                                 pool, ledger)
+        except Exception as error:  # the other parts still run, so that their figures print
+            failures.append(f"responses: {error}")
+        slicer = collect(parts["slicer"], "slicer", failures)
+        bias = collect(parts["bias"], "bias", failures)
+    try:
+        if slicer is not None:
+            blocks.update(slicer_figures(slicer))
+        if bias is not None:
+            blocks.update(bias_figures(bias))
+    except BenchError as error:
+        failures.append(str(error))
+    if failures or responses is None:
+        return blocks, responses, model, failures
+
     say(f"DAC full scale {blocks['dac_full_scale_mv']:.1f} mV, bias settles in "
         f"{blocks['settle_ns']:.1f} ns")
     blocks["sample_delay"] = responses["sample_delay"]
@@ -767,111 +937,51 @@ def run_blocks(arguments, folder):
     parameters = folder / "model_parameters.txt"
     write_parameters(parameters, arguments.corner, blocks["trim"], responses, blocks)
     say(f"model parameters in {parameters}")
-    model, failures = run_model(folder, parameters)
+    try:
+        model, model_failures = run_model(folder, parameters, ledger=ledger)
+        failures += model_failures
+    except (BenchError, OSError) as error:
+        failures.append(str(error))
     return blocks, responses, model, failures
 
 
-def cache_key(header, netlist, corner):
-    """Digest of the corner, the netlist and every project source the blocks result follows."""
-    digest = hashlib.sha256(corner.encode())
-    # Leave out comment lines, which name the bench that wrote the file.
-    for path in (Path(header), Path(netlist)):
-        lines = [line for line in path.read_text().splitlines() if not line.startswith("*")]
-        digest.update("\n".join(lines).encode())
-    for pattern in SOURCES:
-        for path in sorted(ROOT.glob(pattern)):
-            digest.update(str(path.relative_to(ROOT)).encode())
-            digest.update(path.read_bytes())
-    return digest.hexdigest()
-
-
-def to_json(blocks, responses, model):
-    """The blocks result as plain lists and numbers."""
-    def plain(value):
-        if isinstance(value, np.ndarray):
-            return value.tolist()
-        if isinstance(value, dict):
-            return {(",".join(map(str, key)) if isinstance(key, tuple) else str(key)): plain(item)
-                    for key, item in value.items()}
-        if isinstance(value, (list, tuple)):
-            return [plain(item) for item in value]
-        if isinstance(value, (np.floating, np.integer)):
-            return value.item()
-        return value
-    return json.dumps({"blocks": plain(blocks), "responses": plain(responses),
-                       "model": plain(model)})
-
-
-def from_json(text):
-    """The blocks result of to_json, with arrays, integer keys and tuple keys restored."""
-    data = json.loads(text)
-    blocks, responses, model = data["blocks"], data["responses"], data["model"]
-    blocks["sample_delay"] = {int(key): value for key, value in blocks["sample_delay"].items()}
-    responses["sample_delay"] = {int(key): value for key, value in responses["sample_delay"].items()}
-    for name in ("main",):
-        responses[name] = np.asarray(responses[name])
-    for name in ("feedforward_bits", "loop_bits", "sbuf"):
-        responses[name] = [np.asarray(item) for item in responses[name]]
-    for name in ("pulse_errors", "burst_errors"):
-        responses[name] = {tuple(int(part) for part in key.split(",")): value
-                           for key, value in responses[name].items()}
-    return blocks, responses, model
-
-
-def shared_blocks(arguments, folder):
-    """The blocks result of this corner and netlist: reused if another bench made it, else run.
-
-    A lock makes a second bench on the same corner wait for the first, so that the blocks
-    bench and the lane bench never both run it. Only a result without failures is kept.
-    """
-    key = cache_key(arguments.header, arguments.netlist, arguments.corner)
-    place = SHARED / f"{arguments.corner}-{key[:20]}"
-    place.mkdir(parents=True, exist_ok=True)
-    with open(place / "lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        result = place / "result.json"
-        if result.is_file():
-            say(f"reusing the blocks result of this corner, netlist and sources from {place}")
-            blocks, responses, model = from_json(result.read_text())
-            return blocks, responses, model, []
-        blocks, responses, model, failures = run_blocks(arguments, folder)
-        if not failures:
-            result.write_text(to_json(blocks, responses, model))
-        return blocks, responses, model, failures
-
-
 def print_blocks(blocks, responses, model):
-    """Figures of the blocks bench as `name = value` lines."""
-    print(f"peaking_db = {blocks['peaking_db']:.3f}")
-    print(f"model_eye_height_mv = {model['eye_height_mv']:.2f}")
-    print(f"training_ready = {int(model['training_ready'])}")
-    if "wake_ns" in model:
-        print(f"wake_ns = {model['wake_ns']:.1f}")
-    if "hmargin_ui" in model:
-        print(f"hmargin_ui = {model['hmargin_ui']:.4f}")
-    for k in range(TRIM_CODES):
-        print(f"loop_gain{k} = {blocks['loop_gain'][k]:.4f}")
-        print(f"loop_phase_deg{k} = {blocks['loop_phase_deg'][k]:.2f}")
-    print(f"trim_code = {blocks['trim']}")
-    print(f"feedforward_code = {int(model['feedforward_code'])}")
-    print(f"feedback_code = {int(model['feedback_code'])}")
-    for k in range(SLICERS):
-        print(f"dac_code{k} = {int(model[f'dac_code{k}'])}")
-    print(f"sample_delay_ps0 = {responses['sample_delay'][0] * 1e12:.2f}")
-    print(f"sample_delay_ps1 = {responses['sample_delay'][1] * 1e12:.2f}")
-    print(f"noise_mv = {responses['noise_mv']:.4f}")
-    for (feedforward, feedback), error in responses["pulse_errors"].items():
-        print(f"pulse_error_pct_{feedforward}_{feedback} = {error:.3f}")
-    print(f"pulse_error_pct = {max(responses['pulse_errors'].values()):.3f}")
-    for (feedforward, feedback), error in responses["burst_errors"].items():
-        print(f"burst_error_pct_{feedforward}_{feedback} = {error:.3f}")
-    print(f"burst_error_pct = {max(responses['burst_errors'].values()):.3f}")
+    """Figures of the blocks bench as `name = value` lines, as far as each step went."""
+    if "peaking_db" in blocks:
+        print(f"peaking_db = {blocks['peaking_db']:.3f}")
+    if model:
+        print(f"model_eye_height_mv = {model['eye_height_mv']:.2f}")
+        print(f"training_ready = {int(model['training_ready'])}")
+        if "wake_ns" in model:
+            print(f"wake_ns = {model['wake_ns']:.1f}")
+        if "hmargin_ui" in model:
+            print(f"hmargin_ui = {model['hmargin_ui']:.4f}")
+    if "trim" in blocks:
+        for k in range(TRIM_CODES):
+            print(f"loop_gain{k} = {blocks['loop_gain'][k]:.4f}")
+            print(f"loop_phase_deg{k} = {blocks['loop_phase_deg'][k]:.2f}")
+        print(f"trim_code = {blocks['trim']}")
+    if model:
+        print(f"feedforward_code = {int(model['feedforward_code'])}")
+        print(f"feedback_code = {int(model['feedback_code'])}")
+        for k in range(SLICERS):
+            print(f"dac_code{k} = {int(model[f'dac_code{k}'])}")
+    if responses:
+        print(f"sample_delay_ps0 = {responses['sample_delay'][0] * 1e12:.2f}")
+        print(f"sample_delay_ps1 = {responses['sample_delay'][1] * 1e12:.2f}")
+        print(f"noise_mv = {responses['noise_mv']:.4f}")
+        for (feedforward, feedback), error in responses["pulse_errors"].items():
+            print(f"pulse_error_pct_{feedforward}_{feedback} = {error:.3f}")
+        print(f"pulse_error_pct = {max(responses['pulse_errors'].values()):.3f}")
+        for (feedforward, feedback), error in responses["burst_errors"].items():
+            print(f"burst_error_pct_{feedforward}_{feedback} = {error:.3f}")
+        print(f"burst_error_pct = {max(responses['burst_errors'].values()):.3f}")
 
 
 def main():
     parser = bench_arguments(__doc__)
     arguments = checked_arguments(parser)
-    blocks, responses, model, failures = shared_blocks(arguments, arguments.out)
+    blocks, responses, model, failures = run_blocks(arguments, arguments.out)
     print_blocks(blocks, responses, model)
     print(f"cpu_seconds = {cpu_seconds():.0f}", flush=True)
     if failures:

@@ -2,6 +2,8 @@
 
 import argparse
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -10,7 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import blocks, frontend  # noqa: E402
+from benches import blocks, frontend, thermal  # noqa: E402
 from benches.runner import BenchError  # noqa: E402
 
 UI = blocks.UNIT_INTERVAL
@@ -193,18 +195,28 @@ def test_crossings_known():
 
 def test_read_figures_and_needed():
     print("figures from a script's output")
-    text = "iir bench: running\npeaking_db = 13.5\ntrim_code = 7\nnot a figure = here\n"
+    text = ("iir bench: running\npeaking_db = 13.5\ntrim_code = 7\nnot a figure = here\n"
+            "  leak_db = -6.2e+01\n")
     figures = blocks.read_figures(text, "iir bench")
-    assert figures == {"peaking_db": 13.5, "trim_code": 7}
+    assert figures == {"peaking_db": 13.5, "trim_code": 7, "leak_db": -62.0}
     with pytest.raises(BenchError, match="loop_gain3"):
         blocks.needed(figures, ["trim_code", "loop_gain3"], "iir bench")
 
 
-@pytest.mark.parametrize("line", ["peaking_db = 13.5dB", "peaking_db = nan", "trim_code = inf"])
+@pytest.mark.parametrize("line", ["peaking_db = 13.5dB", "peaking_db = 13.5 dB", "peaking_db = nan",
+                                  "trim_code = inf", "trim_code =", "trim_code = 1_000",
+                                  "trim_code = 0x1f"])
 def test_read_figures_refuses_garbled_numbers(line):
     print(f"{line!r} must raise")
     with pytest.raises(BenchError):
         blocks.read_figures(line + "\n", "iir bench")
+
+
+def test_read_figures_refuses_a_name_printed_twice():
+    print("a figure printed twice must raise, whatever its values")
+    for text in ("trim_code = 5\ntrim_code = 5\n", "trim_code = 5\npeaking_db = 13\ntrim_code = 6\n"):
+        with pytest.raises(BenchError, match="twice"):
+            blocks.read_figures(text, "iir part")
 
 
 def test_per_slicer_forms():
@@ -248,70 +260,231 @@ def test_parameter_file_reads_back(tmp_path):
     assert np.allclose(parameters.loop_bits[4], loop_bump(-0.16))
 
 
-def shared_result():
-    blocks_figures = {"trim": 7, "peaking_db": 21.5, "loop_gain": [0.5] * 16,
-                      "loop_phase_deg": [90.0] * 16, "dac_gain_mv": [2.0] * 7,
-                      "dac_offset_mv": [0.5] * 7, "dac_full_scale_mv": 260.0, "settle_ns": 80.0,
-                      "sample_delay": {0: 1.0e-11, 1: 7.25e-11}, "noise_mv": 1.25}
-    responses = {"main": np.arange(5.0), "feedforward_bits": [np.ones(3), np.zeros(3)],
-                 "loop_bits": [np.full(4, 0.25)], "sbuf": [np.ones(2), np.ones(2) * 2],
-                 "pulse_errors": {(0, 0): 1.5, (31, 31): 2.5},
-                 "burst_errors": {(16, 0): 0.5}, "sample_delay": {0: 1.0e-11, 1: 7.25e-11},
-                 "noise_mv": 1.25}
-    model = {"eye_height_mv": 61.0, "training_ready": 1.0}
-    return blocks_figures, responses, model
 
 
-def test_blocks_result_survives_its_file():
-    print("arrays, tuple keys and phase keys come back as they went")
-    blocks_figures, responses, model = shared_result()
-    again = blocks.from_json(blocks.to_json(blocks_figures, responses, model))
-    assert again[0]["sample_delay"] == {0: 1.0e-11, 1: 7.25e-11}
-    assert again[0]["trim"] == 7
-    assert np.array_equal(again[1]["main"], np.arange(5.0))
-    assert np.array_equal(again[1]["sbuf"][1], np.ones(2) * 2)
-    assert again[1]["pulse_errors"] == {(0, 0): 1.5, (31, 31): 2.5}
-    assert again[2] == model
+# Parts of the bench
+
+FAKE_PART = """import os, sys
+print("fake part: running", flush=True)
+print(f"own_folder = {int(os.path.basename(os.environ['SIGNOFF_DIR']) == sys.argv[1])}")
+sys.stdout.write(open(sys.argv[2]).read())
+sys.exit(int(sys.argv[3]))
+"""
 
 
-def test_a_garbled_result_file_fails():
-    print("a cut result file")
-    with pytest.raises(ValueError):
-        blocks.from_json('{"blocks": {"trim": 7}')
+def fake_parts(tmp_path, monkeypatch, outputs):
+    """Point each part's command at a script printing its given text and exiting as given."""
+    script = tmp_path / "fake_part.py"
+    script.write_text(FAKE_PART)
+    for name, (text, code) in outputs.items():
+        printed = tmp_path / f"{name}_output.txt"
+        printed.write_text(text)
+        monkeypatch.setitem(blocks.PART_COMMANDS, name, [str(script), name, str(printed), str(code)])
+    return argparse.Namespace(header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice",
+                              corner="tt")
 
 
-def test_cache_key_follows_corner_and_netlist(tmp_path):
-    print("same inputs, same key; another corner or netlist, another key")
-    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    header.write_text("* tt\n.temp 27\n")
-    netlist.write_text(".subckt sbuf a b\n.ends\n")
-    first = blocks.cache_key(header, netlist, "tt")
-    assert first == blocks.cache_key(header, netlist, "tt")
-    assert first != blocks.cache_key(header, netlist, "ss")
-    netlist.write_text("* The cells of another bench\n.subckt sbuf a b\n.ends\n")
-    assert first == blocks.cache_key(header, netlist, "tt")
-    netlist.write_text(".subckt sbuf a b c\n.ends\n")
-    assert first != blocks.cache_key(header, netlist, "tt")
+def test_parts_come_through_under_their_prefixes(tmp_path, monkeypatch):
+    print("two parts printing the same name reach the bench's output apart")
+    arguments = fake_parts(tmp_path, monkeypatch, {
+        "iir": ("trim_code = 5\ncalibration_leak_dc_db = -71.5\n", 0),
+        "bias": ("ramp_ns = 80\ntrim_code = 9\n", 0)})
+    lines = []
+    for name in ("iir", "bias"):
+        part = blocks.run_part(arguments, tmp_path / "run", name, blocks.Ledger())
+        assert part.failure is None
+        assert (tmp_path / "run" / f"{name}.log").is_file()
+        lines += blocks.relayed(name, part.figures)
+    assert lines == ["iir_own_folder = 1", "iir_trim_code = 5", "iir_calibration_leak_dc_db = -71.5",
+                     "bias_own_folder = 1", "bias_ramp_ns = 80", "bias_trim_code = 9"]
 
 
-def test_second_bench_reuses_a_clean_result(tmp_path, monkeypatch):
-    print("the first bench runs, the second reuses; a failed run is not kept")
-    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    header.write_text("* tt\n")
-    netlist.write_text("* cells\n")
-    monkeypatch.setattr(blocks, "SHARED", tmp_path / "shared")
-    runs = []
-    outcome = {"failures": ["budget printed no hmargin_ui"]}
+@pytest.mark.parametrize("text", ["trim_code = 5\ntrim_code = 5\n", "trim_code = 5\nramp_ns = 80 ns\n"])
+def test_a_part_with_unreadable_figures_fails_with_none(tmp_path, monkeypatch, text):
+    print(f"a part printing {text!r} fails and relays nothing")
+    arguments = fake_parts(tmp_path, monkeypatch, {"slicer": (text, 0)})
+    part = blocks.run_part(arguments, tmp_path / "run", "slicer", blocks.Ledger())
+    assert part.failure and "slicer part" in part.failure
+    assert part.figures == {}
 
-    def fake_run(arguments, folder):
-        runs.append(folder)
-        return (*shared_result(), list(outcome["failures"]))
 
-    monkeypatch.setattr(blocks, "run_blocks", fake_run)
-    arguments = argparse.Namespace(header=header, netlist=netlist, corner="tt")
-    assert blocks.shared_blocks(arguments, tmp_path / "a")[3] == outcome["failures"]
-    outcome["failures"] = []
-    assert blocks.shared_blocks(arguments, tmp_path / "b")[3] == []
-    again = blocks.shared_blocks(arguments, tmp_path / "c")
-    assert len(runs) == 2
-    assert again[3] == [] and again[0]["trim"] == 7
+def test_a_part_that_exits_nonzero_keeps_its_figures_and_fails(tmp_path, monkeypatch):
+    print("a failed part's figures are printed, and its failure is kept")
+    arguments = fake_parts(tmp_path, monkeypatch, {"bias": ("ramp_ns = 80\n", 1)})
+    part = blocks.run_part(arguments, tmp_path / "run", "bias", blocks.Ledger())
+    assert part.figures == {"own_folder": 1, "ramp_ns": 80}
+    assert "exited with 1" in part.failure
+    with pytest.raises(BenchError):
+        part.checked()
+
+
+def test_script_seconds_are_not_counted_as_decks(tmp_path):
+    print("a script's CPU seconds are its own, and the decks' count leaves them out")
+    script = tmp_path / "busy.py"
+    script.write_text("total = 0\nfor k in range(3000000):\n    total += k\nprint('total =', total)\n")
+    ledger = blocks.Ledger()
+    before = ledger.decks()
+    result = blocks.run_script([sys.executable, str(script)], tmp_path / "busy", {}, "busy",
+                               ledger=ledger)
+    assert result.figures == {"total": float(sum(range(3000000)))}
+    assert result.seconds > 0.05
+    assert ledger.scripts == pytest.approx(result.seconds)
+    assert abs(ledger.decks() - before) < 0.02
+
+
+def fake_part_results(failing=()):
+    iir = {"trim_code": 5.0, "peaking_db": 13.2}
+    iir.update({f"loop_gain_t{k}": 0.5 for k in range(16)})
+    iir.update({f"loop_phase_deg_t{k}": -180.0 for k in range(16)})
+    figures = {"iir": iir,
+               "slicer": {"dac_gain_mv": 2.0, "dac_offset_mv": 0.5, "dac_full_scale_mv": 251.0},
+               "bias": {"settle_ns": 90.0, "ramp_ns": 60.0}}
+    return {name: blocks.Script(values, 1.0, f"{name} part exited with 1" if name in failing else None)
+            for name, values in figures.items()}
+
+
+def run_fake_blocks(tmp_path, monkeypatch, failing):
+    results = fake_part_results(failing)
+    calls = []
+    monkeypatch.setattr(blocks, "run_part", lambda arguments, folder, name, ledger: results[name])
+
+    def responses(arguments, folder, trim, pool, ledger):
+        calls.append(("responses", trim))
+        return {"sample_delay": {0: 1e-11, 1: 7e-11}, "noise_mv": 1.0}
+
+    def model(folder, parameters, ledger):
+        calls.append(("model",))
+        return {"eye_height_mv": 50.0}, []
+
+    monkeypatch.setattr(blocks, "transistor_responses", responses)
+    monkeypatch.setattr(blocks, "write_parameters", lambda *values: None)
+    monkeypatch.setattr(blocks, "run_model", model)
+    arguments = argparse.Namespace(header="h", netlist="n", corner="tt")
+    return blocks.run_blocks(arguments, tmp_path), calls
+
+
+def test_every_part_prints_before_a_failed_one_fails_the_bench(tmp_path, monkeypatch, capsys):
+    print("the slicer part fails: all three parts print, the responses run, the model does not")
+    (found, responses, model, failures), calls = run_fake_blocks(tmp_path, monkeypatch, ("slicer",))
+    printed = capsys.readouterr().out
+    for line in ("iir_trim_code = 5", "slicer_dac_full_scale_mv = 251", "bias_ramp_ns = 60"):
+        assert line in printed.splitlines()
+    assert failures == ["slicer part exited with 1"]
+    assert calls == [("responses", 5)]
+    assert model is None and found["trim"] == 5 and "dac_gain_mv" not in found
+
+
+def test_a_failed_iir_part_leaves_out_the_responses(tmp_path, monkeypatch, capsys):
+    print("the iir part fails: no responses and no model, the other parts still print")
+    (found, responses, model, failures), calls = run_fake_blocks(tmp_path, monkeypatch, ("iir",))
+    printed = capsys.readouterr().out.splitlines()
+    assert "iir_peaking_db = 13.2" in printed and "bias_settle_ns = 90" in printed
+    assert calls == [] and responses is None and failures == ["iir part exited with 1"]
+
+
+def test_all_parts_passing_reach_the_model(tmp_path, monkeypatch):
+    print("with every part passing, the model runs on the parts' figures")
+    (found, responses, model, failures), calls = run_fake_blocks(tmp_path, monkeypatch, ())
+    assert failures == [] and calls == [("responses", 5), ("model",)]
+    assert found["dac_full_scale_mv"] == 251.0 and found["settle_ns"] == 90.0
+
+
+# Heated operating points of the decks
+
+def test_balance_check_known_values():
+    print("heated imbalances within the limit pass, and repeats are counted")
+    log = "heated_imbalance = 1.2e-11\nheated_op_repeated = 1\nheated_imbalance = 3.0e-06\n"
+    assert blocks.checked_balance(log, 2, "main") == 1
+
+
+@pytest.mark.parametrize("values", [("2e-5", "1e-9"), ("1e-9", "2e-5"), ("nan", "1e-9"),
+                                    ("1e-9", "-1e-9")])
+def test_balance_check_refuses_an_unbalanced_op_in_either_place(values):
+    print(f"imbalances {values} must raise")
+    log = "".join(f"heated_imbalance = {value}\n" for value in values)
+    with pytest.raises(BenchError):
+        blocks.checked_balance(log, 2, "main")
+
+
+def test_balance_check_refuses_a_missing_print():
+    print("a deck that printed fewer imbalances than it solved must raise")
+    with pytest.raises(BenchError, match="printed 1"):
+        blocks.checked_balance("heated_imbalance = 1e-9\n", 3, "main")
+
+
+def project_netlist(tmp_path):
+    """Header and netlist as signoff writes them, from the committed cells."""
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 27\n.param vdd=2.5\n.param vddl=1.2\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join(path.read_text() for path in sorted((ROOT / "circuits").glob("*.spice"))))
+    return header, netlist, frontend.subckt_ports(netlist.read_text())
+
+
+def control_lines(deck):
+    lines = deck.split(".control", 1)[1].split(".endc", 1)[0].strip().splitlines()
+    return [line for line in lines if not line.startswith("*")]
+
+
+def test_main_pulse_deck_solves_each_analysis_heated(tmp_path):
+    print("the main deck: a balanced heated op before the pad op, the noise and the pulse")
+    header, netlist, ports = project_netlist(tmp_path)
+    blocks.write_transmitter(tmp_path, [0.1], "pulse")
+    deck = blocks.front_end_deck(header, netlist, ports, "pulse", ("main", (0, 0, 5)), 3e-9)
+    lines = control_lines(deck)
+    marks = [k for k, line in enumerate(lines) if line == "heated_op"]
+    assert len(marks) == 6
+    assert lines.count("echo heated_imbalance = $&imbalance") == 3
+    assert marks[0] < lines.index("echo pad_cm = $&padcm")
+    assert lines.index("alter vff4 dc = $level") < marks[2] < marks[3] < \
+        next(k for k, line in enumerate(lines) if line.startswith("noise "))
+    assert lines.index("alter vff4 dc = 0") < marks[4] < \
+        next(k for k, line in enumerate(lines) if line.startswith("tran "))
+    expanded = thermal.heated(deck, tmp_path, "/nonexistent-kit")
+    assert expanded.count("\nop\n") == 6 * (1 + thermal.ROUNDS)
+
+
+def test_transmitter_sources_sit_at_zero_differential_in_an_op(tmp_path):
+    print("each transmitter line's dc is 0 about its common mode, and the lines are opposite")
+    blocks.write_transmitter(tmp_path, [0.1], "pulse")
+    positive = (tmp_path / "pulsep.spice").read_text()
+    negative = (tmp_path / "pulsen.spice").read_text()
+    assert "vtxp txp_source txcm dc 0 " in positive and "vtxn txn_source txcm dc 0 " in negative
+    values = [float(line.split()[2]) for line in positive.splitlines() if line.startswith("+ ")
+              and len(line.split()) == 3]
+    assert values[0] == 0 and max(values) == pytest.approx(0.1)
+    assert min(float(line.split()[2]) for line in negative.splitlines()
+               if line.startswith("+ ") and len(line.split()) == 3) == pytest.approx(-0.1)
+
+
+def test_sampling_deck_solves_heated_with_balanced_clock_and_data(tmp_path):
+    print("the sampling deck: clock lines at dc 0 about the rail, data at dc 0, heated op first")
+    header, netlist, ports = project_netlist(tmp_path)
+    blocks.write_data_sources(tmp_path)
+    deck = blocks.sampling_deck(header, netlist, ports, 1.9)
+    assert "vckp ckp_source vcc dc 0 sin(0 0.25 " in deck
+    assert "vckn ckn_source vcc dc 0 sin(0 -0.25 " in deck
+    assert ".tran" not in deck
+    lines = control_lines(deck)
+    assert lines[0] == "heated_op"
+    assert lines.index("echo heated_imbalance = $&imbalance") < \
+        next(k for k, line in enumerate(lines) if line.startswith("tran "))
+    for phase in (0, 1):
+        assert f"vd{phase}p d{phase}p_source datacm dc 0 " in (tmp_path / f"data{phase}p.spice").read_text()
+    thermal.heated(deck, tmp_path, "/nonexistent-kit")
+
+
+def test_deck_seconds_can_be_read_while_a_script_runs(tmp_path):
+    print("the decks' count answers while a part is still running")
+    script = tmp_path / "slow.py"
+    script.write_text("import time\ntime.sleep(1.5)\nprint('done = 1')\n")
+    ledger = blocks.Ledger()
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        future = pool.submit(blocks.run_script, [sys.executable, str(script)], tmp_path / "slow",
+                             {}, "slow", ledger=ledger)
+        time.sleep(0.3)
+        started = time.monotonic()
+        ledger.decks()
+        assert time.monotonic() - started < 0.5
+        assert not future.done()
+        assert future.result().figures == {"done": 1}
