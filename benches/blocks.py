@@ -22,7 +22,6 @@ from benches.runner import (  # noqa: E402
     cpu_seconds,
     guarded,
     run_deck,
-    say as runner_say,
     write_spiceinit,
 )
 from benches.frontend import (  # noqa: E402
@@ -94,8 +93,18 @@ FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=(.*)$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
 
+OUTPUT = threading.Lock()
+
+
+def write_line(text):
+    """Write one whole line, so that the lines of the bench's threads never mix."""
+    with OUTPUT:
+        sys.stdout.write(text + "\n")
+        sys.stdout.flush()
+
+
 def say(text):
-    runner_say("blocks", text)
+    write_line(f"blocks: {text}")
 
 
 class Ledger:
@@ -890,7 +899,7 @@ def collect(future, name, failures):
     say(f"{name} part: {part.seconds:.0f} CPU s, {len(part.figures)} figures"
         + (", failed" if part.failure else ""))
     for line in relayed(name, part.figures):
-        print(line, flush=True)
+        write_line(line)
     if part.failure:
         failures.append(part.failure)
         return None
