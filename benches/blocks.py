@@ -895,7 +895,11 @@ def transistor_responses(arguments, folder, trim, pool=None, ledger=LEDGER):
 
 def collect(future, name, failures):
     """Print a finished part's figures under its prefix and return them, or None if it failed."""
-    part = future.result()
+    try:
+        part = future.result()
+    except Exception as error:  # a part that could not start fails like one that stopped
+        failures.append(f"{name} part: {error}")
+        return None
     say(f"{name} part: {part.seconds:.0f} CPU s, {len(part.figures)} figures"
         + (", failed" if part.failure else ""))
     for line in relayed(name, part.figures):
@@ -904,6 +908,14 @@ def collect(future, name, failures):
         failures.append(part.failure)
         return None
     return part.figures
+
+
+def read_part(reader, figures, blocks, failures):
+    """Add what a reader takes from a part's figures to blocks, or its failure to failures."""
+    try:
+        blocks.update(reader(figures))
+    except BenchError as error:
+        failures.append(str(error))
 
 
 def run_blocks(arguments, folder, ledger=LEDGER):
@@ -918,24 +930,22 @@ def run_blocks(arguments, folder, ledger=LEDGER):
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         parts = {name: pool.submit(run_part, arguments, folder, name, ledger)
                  for name in ("iir", "bias", "slicer")}
-        try:
-            iir = collect(parts["iir"], "iir", failures)
-            if iir is not None:
-                blocks.update(loop_figures(iir))
-                say(f"trim code {blocks['trim']}, peaking {blocks['peaking_db']:.2f} dB")
+        iir = collect(parts["iir"], "iir", failures)
+        if iir is not None:
+            read_part(loop_figures, iir, blocks, failures)
+        if "trim" in blocks:
+            say(f"trim code {blocks['trim']}, peaking {blocks['peaking_db']:.2f} dB")
+            try:
                 responses = transistor_responses(arguments, folder / "responses", blocks["trim"],
                                                  pool, ledger)
-        except Exception as error:  # the other parts still run, so that their figures print
-            failures.append(f"responses: {error}")
+            except Exception as error:  # the other parts still run, so that their figures print
+                failures.append(f"transistor responses: {error}")
         slicer = collect(parts["slicer"], "slicer", failures)
         bias = collect(parts["bias"], "bias", failures)
-    try:
-        if slicer is not None:
-            blocks.update(slicer_figures(slicer))
-        if bias is not None:
-            blocks.update(bias_figures(bias))
-    except BenchError as error:
-        failures.append(str(error))
+    if slicer is not None:
+        read_part(slicer_figures, slicer, blocks, failures)
+    if bias is not None:
+        read_part(bias_figures, bias, blocks, failures)
     if failures or responses is None:
         return blocks, responses, model, failures
 

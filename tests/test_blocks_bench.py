@@ -488,3 +488,33 @@ def test_deck_seconds_can_be_read_while_a_script_runs(tmp_path):
         assert time.monotonic() - started < 0.5
         assert not future.done()
         assert future.result().figures == {"done": 1}
+
+
+def test_a_part_that_cannot_start_fails_without_stopping_the_others(tmp_path, monkeypatch, capsys):
+    print("the bias part raises on start: the bench goes on and keeps its failure")
+    results = fake_part_results()
+
+    def start(arguments, folder, name, ledger):
+        if name == "bias":
+            raise OSError("no such interpreter")
+        return results[name]
+
+    monkeypatch.setattr(blocks, "run_part", start)
+    monkeypatch.setattr(blocks, "transistor_responses", lambda *values: {"noise_mv": 1.0})
+    found, responses, model, failures = blocks.run_blocks(
+        argparse.Namespace(header="h", netlist="n", corner="tt"), tmp_path)
+    assert failures == ["bias part: no such interpreter"]
+    assert "slicer_dac_gain_mv = 2" in capsys.readouterr().out.splitlines()
+    assert model is None and found["dac_full_scale_mv"] == 251.0
+
+
+def test_an_iir_part_without_its_loop_figures_fails_by_name(tmp_path, monkeypatch):
+    print("an iir part that printed no loop_gain_t3 fails the bench with that name, no responses")
+    results = fake_part_results()
+    del results["iir"].figures["loop_gain_t3"]
+    monkeypatch.setattr(blocks, "run_part", lambda arguments, folder, name, ledger: results[name])
+    monkeypatch.setattr(blocks, "transistor_responses", lambda *values: pytest.fail("ran"))
+    found, responses, model, failures = blocks.run_blocks(
+        argparse.Namespace(header="h", netlist="n", corner="tt"), tmp_path)
+    assert failures == ["iir part printed no loop_gain_t3"]
+    assert found["settle_ns"] == 90.0 and "trim" not in found
