@@ -68,7 +68,8 @@ WARMUP_PERIODS = 3
 DECISION_MARGIN = 0.02
 
 # Largest differential that a heated operating point at zero differential may leave on the
-# balanced nets. Three clean rounds leave about 1e-8 V; see balanced_heated_op.
+# balanced nets. Clean rounds leave under 1e-10 V, and a frozen stray solution left 1.3 mV
+# (see balanced_heated_op).
 BALANCE_LIMIT = 1e-5
 HEATED_REPEATS = 3
 FRONT_END_PAIRS = (("yp", "yn"), ("s0p", "s0n"), ("s1p", "s1n"))
@@ -92,7 +93,7 @@ MODEL_TRAINING_FAILED = 1
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=(.*)$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
-
+# One lock for every line the bench prints
 OUTPUT = threading.Lock()
 
 
