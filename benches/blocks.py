@@ -68,8 +68,8 @@ WARMUP_PERIODS = 3
 DECISION_MARGIN = 0.02
 
 # Largest differential that a heated operating point at zero differential may leave on the
-# balanced nets. Clean rounds leave under 1e-10 V, and a frozen stray solution left 1.3 mV
-# (see balanced_heated_op).
+# balanced nets. Clean rounds leave under 1e-10 V, and rounds that froze a stray solution
+# left 1.3 mV (see balanced_heated_op).
 BALANCE_LIMIT = 1e-5
 HEATED_REPEATS = 3
 FRONT_END_PAIRS = (("yp", "yn"), ("s0p", "s0n"), ("s1p", "s1n"))
@@ -306,10 +306,10 @@ def balanced_heated_op(pairs):
     """Control lines of a heated operating point whose balanced nets must stay balanced.
 
     Each op of the rounds starts afresh, and one can land on another solution after gmin
-    stepping (0.54 V across y was seen at tt); the next round then freezes that state's
-    imbalance into the device temperatures, and the last round leaves some of it. Further
-    sets of rounds from there clear it, so up to HEATED_REPEATS run while the pairs stay
-    unbalanced, and the deck prints what is left for the bench to check.
+    stepping (0.54 V across y was seen at tt). The rounds go on until the temperatures agree
+    with the last solution, but that solution may itself be the stray one, so up to
+    HEATED_REPEATS further heated operating points run while the pairs stay unbalanced, and
+    the deck prints what is left for the bench to check.
     """
     total = " + ".join(f"abs(v({positive}) - v({negative}))" for positive, negative in pairs)
     return ["heated_op", f"let imbalance = {total}",

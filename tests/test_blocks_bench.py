@@ -441,7 +441,8 @@ def test_main_pulse_deck_solves_each_analysis_heated(tmp_path):
     assert lines.index("alter vff4 dc = 0") < marks[4] < \
         next(k for k, line in enumerate(lines) if line.startswith("tran "))
     expanded = thermal.heated(deck, tmp_path, "/nonexistent-kit")
-    assert expanded.count("\nop\n") == 6 * (1 + thermal.ROUNDS)
+    # Each heated operating point holds its isothermal op and the op of its rounds' loop.
+    assert expanded.count("\nop\n") == 6 * 2
 
 
 def test_transmitter_sources_sit_at_zero_differential_in_an_op(tmp_path):
