@@ -1,16 +1,16 @@
 #!/usr/bin/env python3
 """Operating-point bench of every front-end block.
 
-Runs the whole front end (rx_afe: bias, decap, rx_term, iir, both sbuf, clk_buf and
-the seven slicers) on the package, with the pads and the next stages as loads,
-through a set of static cases: operation balanced and with a +3 run and the clock
-held, the taps at their preset and at full code, calibration, and idle.
-The cases follow each other in one transient and each is read once it has settled,
-because fresh operating points of the whole front end stall on the bias loops.
-Prints headroom_mv (smallest Vce less 0.3 V of a biased npn13G2 in operation),
-float_vce_v (largest Vce of an npn13G2 while its base floats, every case) and
-reverse_vbe_v (largest reverse base-emitter voltage, every case). The power-up
-orders are the powerseq bench's.
+Solves the whole front end (rx_afe: bias, decap, rx_term, iir, both sbuf, clk_buf
+and the seven slicers) on the package, with the neighbour's mean current on the die
+rail, the pads and the next stages as loads, in each mode: operation with the taps
+at preset and at full code, calibration and idle. Each mode gets its own heated
+operating point with the data at zero differential and the clock inputs at their
+common mode; a +3 run and the clock held at one level are then solved at those
+device temperatures. Prints headroom_mv (smallest Vce less 0.3 V of a biased
+npn13G2 in operation), float_vce_v (largest Vce of an npn13G2 while its base
+floats, every case) and reverse_vbe_v (largest reverse base-emitter voltage, every
+case). The power-up orders are the powerseq bench's.
 """
 
 import os
@@ -21,8 +21,9 @@ from pathlib import Path
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import limits  # noqa: E402
-from runner import (ROOT, bench_arguments, checked_arguments, cpu_seconds, guarded,  # noqa: E402
-                    run_deck, say)
+from runner import (ROOT, BenchError, bench_arguments, checked_arguments, cpu_seconds,  # noqa: E402
+                    guarded, run_deck, say)
+from benches.lane import NEIGHBOUR_MEAN  # noqa: E402
 
 BENCH = "oppoint"
 SLICERS = 7
@@ -38,26 +39,24 @@ INCLUDES = ["afe/rx_afe.spice", "lane/package.spice", "channel/pads.spice",
 CODE_PORT = re.compile(r"^(en|cal|ff\d|fb\d|trim\d|dac\d+_\d)$")
 SIGNAL_PORT = re.compile(r"^(padp|padn|ckinp|ckinn|q\d+[pn]|ckdp|ckdn|vcc|vddl|gnd)$")
 
-# Cases: name, kind, taps, cal, en, drive, end of the case in seconds
-# The first case is balanced, the others hold a +3 run and the clock at one level.
+# Modes: name, kind, taps, cal, en
+# Each mode is solved balanced and then held: a +3 run with the clock at one level.
 # The phase-1 slicers take the clock crossed and the DAC signs alternate, so one
 # data and one clock level put every slicer side in each state.
-CASES = [
-    ("balanced", "active", PRESET, 0, 1, 0, 700e-9),
-    ("preset", "active", PRESET, 0, 1, 1, 1000e-9),
-    ("full", "active", FULL, 0, 1, 1, 1300e-9),
-    ("calibrate", "active", PRESET, 1, 1, 1, 1600e-9),
-    ("idle", "idle", PRESET, 0, 0, 1, 2000e-9),
+MODES = [
+    ("preset", "active", PRESET, 0, 1),
+    ("full", "active", FULL, 0, 1),
+    ("calibrate", "active", PRESET, 1, 1),
+    ("idle", "idle", PRESET, 0, 0),
 ]
-# The run starts from zero and ramps both rails, because the bias core's
-# operating point does not converge from scratch in the whole front end.
-RAMP = 100e-9
-EDGE = 20e-9                # code and drive edges, slow so the rail does not ring
-READ = 20e-9                # each case is read over its last 20 ns
-SETTLED = 5e-3              # largest drift of any node over that time
-MAX_STEP = 2e-9
-FINE_STEP = 0.2e-9          # short steps while the bias starts, latches regenerate
-FINE_SPAN = 200e-9          # and codes change
+STATES = ("balanced", "held")
+LEVEL_TOLERANCE = 1e-3      # code lines and drive as set, in volts
+HELD_DIFFERENCE = 0.1       # least pad difference of a held +3 run, in volts
+# Lines of a log whose operating point came from a fallback, not from a DC solution
+NOT_SOLVED = ("source stepping failed", "transient op started")
+# Keep ngspice's own steps (plain Newton, gmin and source stepping) and skip its
+# pseudo-transient fallback (a final time of 0), whose end is no DC solution.
+SHORT_FALLBACK = "optran 0 1 1 0 0 0"
 
 
 def front_end_ports(text):
@@ -104,17 +103,31 @@ def code_levels(taps, cal, en, dac):
     return levels
 
 
+def mode_levels(mode, code_ports):
+    """Level of every code port in one mode; a port the mode does not name is low."""
+    name, kind, taps, cal, en = mode
+    levels = code_levels(taps, cal, en, DAC_FULL)
+    return {port: levels.get(port, 0) for port in code_ports}
+
+
+def case_names():
+    """Every case as (mode, state, case name)."""
+    return [(mode, state, f"{mode[0]}_{state}") for mode in MODES for state in STATES]
+
+
 def loads_and_supplies(ports):
     """Package, supplies, bench sources and next-stage loads around rx_afe."""
     code_ports = [port for port in ports if CODE_PORT.match(port)]
-    lines = ["* supplies: board rail through the package, vddl through its own path",
-             f"vboard board 0 pwl(0 0 {RAMP:.4g} {{vdd}})", "xpackage board vcc 0 package",
-             f"vlow low 0 pwl(0 0 {RAMP:.4g} {{vddl}})", "rlow low vddl 0.5", "",
+    first = mode_levels(MODES[0], code_ports)
+    lines = ["* supplies: board rail through the package with the neighbour's mean current,",
+             "* vddl through its own path",
+             "vboard board 0 dc {vdd}", "xpackage board vcc 0 package",
+             f"ineighbour vcc 0 dc {NEIGHBOUR_MEAN:g}",
+             "vlow low 0 dc {vddl}", "rlow low vddl 0.5", "",
              "* bench transmitter and clock, 50 ohm a line, around the levels that the",
-             "* pins take alone (vcm and vcc); drive from 0 to 1 takes both to their held",
-             "* levels. The channel is left out: its DC loss is in the swing, and its",
-             "* ladder stalls the solution.",
-             f"vdrive drive 0 {pwl(drive_points())}",
+             "* pins take alone (vcm and vcc); drive at 1 holds a +3 run and the clock",
+             "* at one level. The channel is left out, since its DC loss is in the swing.",
+             "vdrive drive 0 dc 0",
              f"btxp txp_source 0 v = v(xafe.vcm) + {TX_SWING:g} * v(drive)",
              f"btxn txn_source 0 v = v(xafe.vcm) - {TX_SWING:g} * v(drive)",
              f"rtxp txp_source padp {SOURCE_OHM}", f"rtxn txn_source padn {SOURCE_OHM}",
@@ -123,9 +136,7 @@ def loads_and_supplies(ports):
              f"bckn ckn_source 0 v = v(vcc) - {CLOCK_SWING:g} * v(drive)",
              f"rckp ckp_source ckinp {SOURCE_OHM}", f"rckn ckn_source ckinn {SOURCE_OHM}", "",
              "* code lines from the logic, at vddl or 0"]
-    lines += [f"v{port} {port} 0 {pwl(code_points(port))}" for port in code_ports]
-    lines += ["", "* step marks, no part of the circuit",
-              f"vmarks marks 0 {pwl(fine_points())}", "rmarks marks 0 1k"]
+    lines += [f"v{port} {port} 0 dc {'{vddl}' if first[port] else 0}" for port in code_ports]
     lines += ["", "* front end", instance_line("xafe", ports, "rx_afe"), "",
               "* next stages: input pairs of demux14 and div2"]
     outputs = sorted({port[:-1] for port in ports if re.match(r"^q\d+[pn]$", port)})
@@ -134,107 +145,108 @@ def loads_and_supplies(ports):
     return lines, code_ports
 
 
-def pwl(points):
-    return "pwl(" + " ".join(f"{t:.6g} {v}" for t, v in points) + ")"
+def control_lines(code_ports):
+    """Control block: a heated operating point for each mode, then its held state.
 
-
-def case_starts():
-    """Start time of every case."""
-    return [0.0] + [case[-1] for case in CASES[:-1]]
-
-
-def code_points(port):
-    """PWL of one code line through the cases, at vddl or 0, rising with vddl."""
-    points = [(0.0, 0)]
-    for start, case in zip(case_starts(), CASES):
-        name, kind, taps, cal, en, drive, end = case
-        level = "{vddl}" if code_levels(taps, cal, en, DAC_FULL).get(port, 0) else "0"
-        points += [(start + (EDGE if start else RAMP), level), (end, level)]
-    return points
-
-
-def drive_points():
-    points = []
-    for start, case in zip(case_starts(), CASES):
-        drive, end = case[5], case[6]
-        points += [(start + (EDGE if start else 0.0), drive), (end, drive)]
-    return points
-
-
-def fine_points():
-    """Breakpoints that hold the step short through the rail ramp and after each
-    case starts.
-
-    With 2 ns steps the bias start-up, the latches, which regenerate as the clock
-    comes off balance, and at 100 C the code changes stop the run on a time step
-    too small."""
-    count = int(round(FINE_SPAN / FINE_STEP))
-    points = []
-    for start in case_starts():
-        points += [(start + k * FINE_STEP, k % 2) for k in range(count + 1)]
-    return points
+    Each mode's rounds start from the last mode's device temperatures and converge
+    from there as they do from ambient. A held op takes the balanced temperatures,
+    because a +3 run or a held clock lasts far shorter than the thermal pole."""
+    lines = [".control", "set filetype=binary", SHORT_FALLBACK]
+    levels = mode_levels(MODES[0], code_ports)
+    for mode in MODES:
+        wanted = mode_levels(mode, code_ports)
+        changed = [port for port in code_ports if wanted[port] != levels[port]]
+        levels = wanted
+        lines.append(f"echo mode {mode[0]}: {len(changed)} code lines change")
+        # Set the codes, then solve the rounds balanced.
+        lines += [f"alter v{port} dc = {'vddl_level' if wanted[port] else 0}" for port in changed]
+        lines += ["alter vdrive dc = 0", "heated_op", f"write {mode[0]}_balanced.raw"]
+        # Hold the run and the clock at the frozen temperatures.
+        lines += ["alter vdrive dc = 1", "op", f"write {mode[0]}_held.raw", "rusage time"]
+    return lines + [".endc"]
 
 
 def deck_text(header, netlist, ports, npn, mos):
     """The whole operating-point deck."""
     body, code_ports = loads_and_supplies(ports)
     saves = [f".save v({node})" for node in limits.device_nodes(npn, [], mos)]
+    saves += [f".save v({node})" for node in sorted(set(code_ports) | {"drive", "padp", "padn"})
+              if node not in limits.device_nodes(npn, [], mos)]
     saves += [f".save {limits.current_vector(path)}" for path, *_ in npn]
     return "\n".join([
         "* Delquar operating point of every block",
         f".include {header}", f".include {netlist}",
-        *[f".include {ROOT}/{name}" for name in INCLUDES], "",
-        *body, "", *saves,
-        f".tran 1n {CASES[-1][-1]:.4g} 0 {MAX_STEP:.4g} uic",
-        ".control", "set filetype=binary", "run", "write oppoint.raw", ".endc", ".end", ""])
+        *[f".include {ROOT}/{name}" for name in INCLUDES],
+        ".csparam vddl_level={vddl}", "",
+        *body, "", *saves, "",
+        *control_lines(code_ports), ".end", ""])
 
 
-def window(vectors, start, end):
-    """The vectors between start and end."""
-    time = vectors["time"]
-    keep = (time >= start) & (time <= end)
-    if keep.sum() < 2:
-        raise limits.LimitsError(f"fewer than two points between {start * 1e9:.0f} and {end * 1e9:.0f} ns")
-    return {name: values[keep] for name, values in vectors.items()}
+def solved(log):
+    """Raise BenchError if any operating point of a log came from a fallback."""
+    low = log.lower()
+    fallback = [line for line in NOT_SOLVED if line in low]
+    if fallback:
+        raise BenchError("no DC solution: " + ", ".join(fallback))
 
 
-def drift(vectors):
-    """Largest change of a node voltage over a window: (volts, node)."""
-    rows = [(float(abs(values[-1] - values[0])), name) for name, values in vectors.items()
-            if name.startswith("v(")]
-    return limits.worst(rows, max)
+def check_case(vectors, mode, state, code_ports, vddl):
+    """Raise LimitsError unless one case's raw file holds the codes and drive it was set to."""
+    name = f"{mode[0]}_{state}"
+    for port, level in mode_levels(mode, code_ports).items():
+        value = float(limits.voltage(vectors, port)[0])
+        if abs(value - level * vddl) > LEVEL_TOLERANCE:
+            raise limits.LimitsError(f"case {name}: {port} sits at {value:.3f} V, not {level * vddl:g} V")
+    drive = float(limits.voltage(vectors, "drive")[0])
+    if abs(drive - (state == "held")) > LEVEL_TOLERANCE:
+        raise limits.LimitsError(f"case {name}: drive is {drive:g}")
+    difference = float(limits.voltage(vectors, "padp")[0] - limits.voltage(vectors, "padn")[0])
+    if state == "held" and difference < HELD_DIFFERENCE:
+        raise limits.LimitsError(f"case {name}: the pads differ by {difference * 1e3:.1f} mV, no +3 run")
+    if state == "balanced" and abs(difference) > LEVEL_TOLERANCE:
+        raise limits.LimitsError(f"case {name}: the pads differ by {difference * 1e3:.1f} mV, not balanced")
 
 
-def judge(folder, devices, npn, floating):
-    """Figures of every case and the worst over the cases."""
+def case_figures(vectors, devices, npn, floating):
+    """Headroom, floating-base Vce and reverse Vbe of one case, each as (volts, device)."""
+    held = limits.held_mask(devices, vectors, floating, limits.front_end_devices(devices))
+    return {"headroom": limits.headroom(vectors, npn),
+            "float_vce": limits.floating_vce(vectors, npn, held),
+            "reverse_vbe": limits.reverse_vbe(vectors, npn)}
+
+
+def worst_figures(cases):
+    """Figures over every case from {case: (kind, case_figures)}; headroom from active cases."""
     figures, notes = {}, []
-    headroom, reverse, float_vce = [], [], []
-    run = limits.read_raw(folder / "oppoint.raw")
-    if "time" not in run or run["time"][-1] < CASES[-1][-1] * 0.999:
-        raise limits.LimitsError("the transient stopped before the last case")
-    for name, kind, *_, end in CASES:
-        vectors = window(run, end - READ, end)
-        change, node = drift(vectors)
-        if change > SETTLED:
-            raise limits.LimitsError(f"case {name} has not settled: {node} moves {change * 1e3:.1f} mV")
-        value, device = limits.reverse_vbe(vectors, npn)
-        reverse.append((value, f"{device} ({name})"))
-        held = limits.held_mask(devices, vectors, floating,
-                                                                     limits.front_end_devices(devices))
-        value, device = limits.floating_vce(vectors, npn, held)
-        float_vce.append((value, f"{device} ({name})"))
+    rows = {"headroom": [], "float_vce": [], "reverse_vbe": []}
+    for name, (kind, found) in cases.items():
+        for figure, (value, device) in found.items():
+            if figure == "headroom" and kind != "active":
+                continue
+            rows[figure].append((value, f"{device} ({name})"))
         if kind == "active":
-            value, device = limits.headroom(vectors, npn)
-            headroom.append((value, f"{device} ({name})"))
-            figures[f"headroom_{name}_mv"] = value * 1e3
-    for figure, rows, pick, scale, label in (
-            ("headroom_mv", headroom, min, 1e3, "least headroom"),
-            ("float_vce_v", float_vce, max, 1, "largest floating-base Vce"),
-            ("reverse_vbe_v", reverse, max, 1, "largest reverse Vbe")):
-        value, device = limits.worst(rows, pick)
-        figures[figure] = value * scale
+            figures[f"headroom_{name}_mv"] = found["headroom"][0] * 1e3
+    for figure, pick, scale, name, label in (
+            ("headroom", min, 1e3, "headroom_mv", "least headroom"),
+            ("float_vce", max, 1, "float_vce_v", "largest floating-base Vce"),
+            ("reverse_vbe", max, 1, "reverse_vbe_v", "largest reverse Vbe")):
+        value, device = limits.worst(rows[figure], pick)
+        figures[name] = value * scale
         notes.append(f"{label} on {device}")
     return figures, notes
+
+
+def judge(folder, devices, npn, floating, code_ports, vddl):
+    """Figures of every case and the worst over the cases."""
+    cases = {}
+    for mode, state, name in case_names():
+        vectors = limits.read_raw(folder / f"{name}.raw")
+        check_case(vectors, mode, state, code_ports, vddl)
+        found = case_figures(vectors, devices, npn, floating)
+        cases[name] = (mode[1], found)
+        say(BENCH, f"{name}: " + ", ".join(
+            f"{figure} {value:.4f} V on {device}" for figure, (value, device) in found.items()))
+    return worst_figures(cases)
 
 
 def front_end(netlist):
@@ -252,20 +264,34 @@ def front_end(netlist):
     return ports, devices, npn, floating
 
 
+def header_vddl(header):
+    """The vddl parameter of a corner header."""
+    found = re.findall(r"^\s*\.param\s+vddl\s*=\s*([0-9.eE+-]+)\s*$", Path(header).read_text(),
+                       re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise limits.LimitsError(f"{header}: {len(found)} vddl parameters, expected one")
+    return float(found[0])
+
+
 def main():
     arguments = checked_arguments(bench_arguments(__doc__))
     folder = arguments.out
     started = time.time()
     header = Path(arguments.header).resolve()
     netlist = Path(arguments.netlist).resolve()
+    vddl = header_vddl(header)
     ports, devices, npn, floating = front_end(netlist)
+    code_ports = [port for port in ports if CODE_PORT.match(port)]
     lv = limits.lv_devices(limits.front_end_devices(devices))
-    say(BENCH, f"{len(npn)} npn13G2 and {len(lv)} sg13_lv devices, {len(CASES)} cases; "
-               f"bases with no resistive path: {' '.join(sorted(floating)) or 'none'}")
+    say(BENCH, f"{len(npn)} npn13G2 and {len(lv)} sg13_lv devices, {len(MODES)} modes, "
+               f"{len(case_names())} cases; bases with no resistive path: "
+               f"{' '.join(sorted(floating)) or 'none'}")
     mos = limits.mos_devices(limits.front_end_devices(devices))
     deck = deck_text(header, netlist, ports, npn, mos)
-    run_deck(folder, "oppoint.cir", deck, ["oppoint.raw"])
-    figures, notes = judge(folder, devices, npn, floating)
+    outputs = [f"{name}.raw" for *_, name in case_names()]
+    log = run_deck(folder, "oppoint.cir", deck, outputs)
+    solved(log)
+    figures, notes = judge(folder, devices, npn, floating, code_ports, vddl)
     for note in notes:
         say(BENCH, note)
     for name, value in figures.items():

@@ -145,6 +145,24 @@ def test_floating_vce_counts_bases_while_nothing_holds_them():
         limits.held_mask(found, table, candidates)
 
 
+def test_floating_vce_at_one_operating_point():
+    print("floating-base Vce from a single operating point, as the oppoint bench reads it")
+    found = devices()
+    npn = limits.npn_devices(found)
+    candidates = limits.floating_nodes(found, {device[2] for device in npn})
+    # xb's follower is off, so ck_b floats; xa's follower holds ck_a.
+    table = operating_point(0.7, 1.1)
+    table["@q.xb.xq_follow.qnpn13g2[ic]"] = np.array([1e-9])
+    held = limits.held_mask(found, table, candidates)
+    assert held["ck_a"].tolist() == [True] and held["ck_b"].tolist() == [False]
+    for order in (npn, npn[::-1]):
+        assert limits.floating_vce(table, order, held) == (pytest.approx(1.1), "xb.xq_clock")
+    # With the other follower off instead, xa's clock device counts.
+    table["@q.xb.xq_follow.qnpn13g2[ic]"] = np.array([1e-3])
+    table["@q.xa.xq_follow.qnpn13g2[ic]"] = np.array([1e-9])
+    held = limits.held_mask(found, table, candidates)
+    assert limits.floating_vce(table, npn[::-1], held) == (pytest.approx(0.7), "xa.xq_clock")
+
 def test_reverse_vbe_picks_the_largest_in_both_orders():
     print("reverse Vbe over time")
     npn = limits.npn_devices(devices())
@@ -229,20 +247,3 @@ def test_read_raw_refuses_truncated_and_missing(tmp_path, raw_files):
     with pytest.raises(limits.LimitsError):
         limits.read_raw(tmp_path / "garbled.raw")
 
-
-def test_oppoint_window_and_drift():
-    print("case window and settling drift of the oppoint bench")
-    import oppoint
-    run = {"time": np.array([0.0, 1e-9, 2e-9, 3e-9]),
-           "v(a)": np.array([1.0, 1.0, 1.002, 1.003]),
-           "v(b)": np.array([2.0, 2.0, 1.99, 1.98]),
-           "@q.x.qnpn13g2[ic]": np.array([1e-3, 1e-3, 1e-3, 1e-3])}
-    late = oppoint.window(run, 1.5e-9, 3e-9)
-    assert list(late["time"]) == [2e-9, 3e-9]
-    change, node = oppoint.drift(late)
-    assert change == pytest.approx(0.01)
-    assert node == "v(b)"
-    reordered = {name: late[name] for name in reversed(list(late))}
-    assert oppoint.drift(reordered) == (pytest.approx(0.01), "v(b)")
-    with pytest.raises(limits.LimitsError, match="fewer than two"):
-        oppoint.window(run, 2.5e-9, 3e-9)
