@@ -244,8 +244,9 @@ def judge(folder, devices, npn, floating, code_ports, vddl):
         check_case(vectors, mode, state, code_ports, vddl)
         found = case_figures(vectors, devices, npn, floating)
         cases[name] = (mode[1], found)
-        say(BENCH, f"{name}: " + ", ".join(
-            f"{figure} {value:.4f} V on {device}" for figure, (value, device) in found.items()))
+        shown = [f"{figure} {value:.4f} V on {device or 'no device'}"
+                 for figure, (value, device) in found.items()]
+        say(BENCH, f"{name}: " + ", ".join(shown))
     return worst_figures(cases)
 
 
