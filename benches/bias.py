@@ -2,7 +2,13 @@
 """Bias generator bench.
 
 Builds ngspice decks from a corner header and the block netlists, runs them
-one at a time on one thread and prints figures as `name = number`.
+one at a time on one thread and prints figures as `name = number`. The blocks
+bench runs it as a script and relays each figure as blocks.bias_NAME.
+
+Every deck reaches its heated operating point first (heated_op, design review
+R16): the operating point and the line impedance at the powered state, and each
+transient at the powered state too, so that it runs from zero rails at the
+device temperatures of the powered block.
 """
 
 import argparse
@@ -177,7 +183,7 @@ def main():
                 "Iprobe_data 0 ib dc 0 ac 1", "Iprobe_clock 0 ibclk dc 0 ac 0"]
     nodes = sorted({node for pair in BIAS_NPN for node in pair[:2]} - {"0"})
     prints = " ".join(f"v({node})" for node in nodes)
-    control = ["op",
+    control = ["heated_op",
                "print i(vsense_data) i(vsense_clock) i(vbias_supply) v(en) v(xbias.shunt) " + prints,
                "ac lin 1 2e9 2e9",
                "print mag(v(ib))",
@@ -208,7 +214,9 @@ def main():
             "Xbias en ibclk ib bias_vcc vddl 0 bias",
             "Vvddl vddl 0 {vddl}", "Ven en 0 {vddl}",
             f"Ineighbour vcc 0 {neighbour_pwl(NEIGHBOUR_STOP)}"]
-    control = ["tran 2p 50n 0 5p",
+    # The neighbour starts at its mean, so the rounds solve at its mean current.
+    control = ["heated_op",
+               "tran 2p 50n 0 5p",
                "meas tran ripple_vcc pp v(vcc) from=40n to=50n",
                "meas tran ripple_data pp i(vsense_data) from=40n to=50n",
                "meas tran ripple_clock pp i(vsense_clock) from=40n to=50n"]
@@ -221,13 +229,17 @@ def main():
     # vcc first, then vddl, then wake and idle
     # vcc ramps over 1 us with vddl and en at 0, vddl follows at 3 us,
     # en rises at 5 us and falls at 7.5 us
-    body = ["Vcc vcc 0 pwl(0 0 1u {vdd})",
-            "Vvddl vddl 0 pwl(0 0 3u 0 4u {vddl})",
-            "Ven en 0 pwl(0 0 5u 0 5.01u {vddl} 7.5u {vddl} 7.6u 0)",
+    # Each rail and en has a dc value at its powered level: the rounds of heated_op
+    # solve the powered, awake block, and the transient then starts from the PWL at
+    # time 0, from zero rails, at those frozen device temperatures.
+    body = ["Vcc vcc 0 dc {vdd} pwl(0 0 1u {vdd})",
+            "Vvddl vddl 0 dc {vddl} pwl(0 0 3u 0 4u {vddl})",
+            "Ven en 0 dc {vddl} pwl(0 0 5u 0 5.01u {vddl} 7.5u {vddl} 7.6u 0)",
             "Xbias en ibclk ib vcc vddl 0 bias"]
     columns = ["i(vsense_clock)", "i(vsense_data)", "v(ib)", "v(en)", "v(xbias.shunt)", "v(vcc)"]
     # Keep steps at 0.2 ns: with 2 ns the en edge at 100 C stops on a time-step failure.
-    control = ["tran 1n 9u 0 0.2n",
+    control = ["heated_op",
+               "tran 1n 9u 0 0.2n",
                "wrdata bias_vcc_first.txt " + " ".join(columns)]
     run_deck(out, "bias_vcc_first", deck("bias vcc first", header, netlists, body, control),
              outputs=["bias_vcc_first.txt"])
@@ -246,13 +258,14 @@ def main():
     figures["unit_wake_current_ua"] = data_final * 1e6
     lv_seen.append(lv_worst(table))
 
-    # vddl first with en high, then vcc
-    body = ["Vcc vcc 0 pwl(0 0 2u 0 3u {vdd})",
-            "Vvddl vddl 0 pwl(0 0 1u {vddl})",
-            "Ven en 0 pwl(0 0 1u {vddl})",
+    # vddl first with en high, then vcc; rounds at the powered state as above
+    body = ["Vcc vcc 0 dc {vdd} pwl(0 0 2u 0 3u {vdd})",
+            "Vvddl vddl 0 dc {vddl} pwl(0 0 1u {vddl})",
+            "Ven en 0 dc {vddl} pwl(0 0 1u {vddl})",
             "Xbias en ibclk ib vcc vddl 0 bias"]
     columns = ["v(en)", "v(xbias.shunt)", "i(vsense_data)"]
-    control = ["tran 1n 5u 0 0.2n",
+    control = ["heated_op",
+               "tran 1n 5u 0 0.2n",
                "wrdata bias_vddl_first.txt " + " ".join(columns)]
     run_deck(out, "bias_vddl_first", deck("bias vddl first", header, netlists, body, control),
              outputs=["bias_vddl_first.txt"])
@@ -263,6 +276,7 @@ def main():
     figures["lv_max_v"] = max(lv_seen)
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
+    print(f"cpu_seconds = {runner.cpu_seconds():.0f}", flush=True)
     # Report every limit missed; figures above are printed either way
     missed = []
     if abs(figures["unit_current_ua"] / UNIT_TARGET_UA - 1) > 0.1:
