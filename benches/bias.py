@@ -165,6 +165,101 @@ def settle_time(time, current, final, start, band=0.01):
     return last_out - start
 
 
+def first_at(time, values, at):
+    """First value at or after time at."""
+    for t, value in zip(time, values):
+        if t >= at:
+            return value
+    raise runner.BenchError(f"no sample at or after {at * 1e9:.0f} ns")
+
+
+def rise_time(time, values, final, start, end, low=0.1, high=0.9):
+    """Time from low to high of final, first crossings between start and end."""
+    window = [(t, value) for t, value in zip(time, values) if start <= t < end]
+
+    def crossing(fraction):
+        for t, value in window:
+            if value >= fraction * final:
+                return t
+        raise runner.BenchError(f"never reaches {fraction:.0%} of {final:.4g} "
+                                f"between {start * 1e9:.0f} and {end * 1e9:.0f} ns")
+
+    return crossing(high) - crossing(low)
+
+
+def operating_point_deck(header, netlists):
+    """Operating point, headroom and line impedance at 2 GHz; returns the deck and probed nodes."""
+    supplies = ["Vcc vcc_pin 0 {vdd}", "Vbias_supply vcc_pin vcc 0",
+                "Vvddl vddl 0 {vddl}", "Ven en 0 {vddl}",
+                "Xbias en ibclk ib vcc vddl 0 bias",
+                "Iprobe_data 0 ib dc 0 ac 1", "Iprobe_clock 0 ibclk dc 0 ac 0"]
+    nodes = sorted({node for pair in BIAS_NPN for node in pair[:2]} - {"0"})
+    prints = " ".join(f"v({node})" for node in nodes)
+    # Frozen temperatures leave no thermal pole, and 2 GHz is far above it.
+    control = ["heated_op",
+               "print i(vsense_data) i(vsense_clock) i(vbias_supply) v(en) v(xbias.shunt) " + prints,
+               "ac lin 1 2e9 2e9",
+               "print mag(v(ib))",
+               "alter iprobe_data ac = 0",
+               "alter iprobe_clock ac = 1",
+               "ac lin 1 2e9 2e9",
+               "print mag(v(ibclk))"]
+    return deck("bias operating point", header, netlists, supplies, control), nodes
+
+
+def ripple_deck(header, netlists):
+    """Neighbour ripple through the package onto the die rail."""
+    body = ["Vcc vcc_board 0 {vdd}", "Lpackage vcc_board package 0.5n",
+            "Rpackage package vcc 0.2", "Xdecap vcc 0 decap",
+            "Vbias_supply vcc bias_vcc 0",
+            "Xbias en ibclk ib bias_vcc vddl 0 bias",
+            "Vvddl vddl 0 {vddl}", "Ven en 0 {vddl}",
+            f"Ineighbour vcc 0 {neighbour_pwl(NEIGHBOUR_STOP)}"]
+    # The neighbour starts at its mean, so the rounds solve at its mean current.
+    control = ["heated_op",
+               "tran 2p 50n 0 5p",
+               "meas tran ripple_vcc pp v(vcc) from=40n to=50n",
+               "meas tran ripple_data pp i(vsense_data) from=40n to=50n",
+               "meas tran ripple_clock pp i(vsense_clock) from=40n to=50n"]
+    return deck("bias ripple", header, netlists, body, control)
+
+
+# Each rail and en of a power-up deck has a dc value at its powered level: the rounds of
+# heated_op solve the powered, awake block, and the transient then starts from the PWL
+# at time 0, from zero rails, at those frozen device temperatures.
+
+VCC_FIRST_COLUMNS = ["i(vsense_clock)", "i(vsense_data)", "v(ib)", "v(en)", "v(xbias.shunt)", "v(vcc)"]
+VDDL_FIRST_COLUMNS = ["v(en)", "v(xbias.shunt)", "i(vsense_data)"]
+
+
+def vcc_first_deck(header, netlists):
+    """vcc first, then vddl, then wake and idle.
+
+    vcc ramps over 1 us with vddl and en at 0, vddl follows at 3 us, en rises at 5 us
+    and falls at 7.5 us."""
+    body = ["Vcc vcc 0 dc {vdd} pwl(0 0 1u {vdd})",
+            "Vvddl vddl 0 dc {vddl} pwl(0 0 3u 0 4u {vddl})",
+            "Ven en 0 dc {vddl} pwl(0 0 5u 0 5.01u {vddl} 7.5u {vddl} 7.6u 0)",
+            "Xbias en ibclk ib vcc vddl 0 bias"]
+    # Keep steps at 0.2 ns: with 2 ns the en edge at 100 C stops on a time-step failure.
+    control = ["heated_op",
+               "tran 1n 9u 0 0.2n",
+               "wrdata bias_vcc_first.txt " + " ".join(VCC_FIRST_COLUMNS)]
+    return deck("bias vcc first", header, netlists, body, control)
+
+
+def vddl_first_deck(header, netlists):
+    """vddl first with en high, then vcc."""
+    body = ["Vcc vcc 0 dc {vdd} pwl(0 0 2u 0 3u {vdd})",
+            "Vvddl vddl 0 dc {vddl} pwl(0 0 1u {vddl})",
+            "Ven en 0 dc {vddl} pwl(0 0 1u {vddl})",
+            "Xbias en ibclk ib vcc vddl 0 bias"]
+    control = ["heated_op",
+               "tran 1n 5u 0 0.2n",
+               "wrdata bias_vddl_first.txt " + " ".join(VDDL_FIRST_COLUMNS)]
+    return deck("bias vddl first", header, netlists, body, control)
+
+
 def main():
     arguments = parse_arguments()
     out = os.path.abspath(arguments.out)
@@ -177,21 +272,8 @@ def main():
     print(f"corner {corner_label(header)}", flush=True)
 
     # Operating point, headroom and line impedance at 2 GHz
-    supplies = ["Vcc vcc_pin 0 {vdd}", "Vbias_supply vcc_pin vcc 0",
-                "Vvddl vddl 0 {vddl}", "Ven en 0 {vddl}",
-                "Xbias en ibclk ib vcc vddl 0 bias",
-                "Iprobe_data 0 ib dc 0 ac 1", "Iprobe_clock 0 ibclk dc 0 ac 0"]
-    nodes = sorted({node for pair in BIAS_NPN for node in pair[:2]} - {"0"})
-    prints = " ".join(f"v({node})" for node in nodes)
-    control = ["heated_op",
-               "print i(vsense_data) i(vsense_clock) i(vbias_supply) v(en) v(xbias.shunt) " + prints,
-               "ac lin 1 2e9 2e9",
-               "print mag(v(ib))",
-               "alter iprobe_data ac = 0",
-               "alter iprobe_clock ac = 1",
-               "ac lin 1 2e9 2e9",
-               "print mag(v(ibclk))"]
-    log = run_deck(out, "bias_op", deck("bias operating point", header, netlists, supplies, control))
+    text, nodes = operating_point_deck(header, netlists)
+    log = run_deck(out, "bias_op", text)
     names = ["i(vsense_data)", "i(vsense_clock)", "i(vbias_supply)", "v(en)", "v(xbias.shunt)"]
     names += [f"v({node})" for node in nodes]
     values = read_prints(log, names + ["mag(v(ib))", "mag(v(ibclk))"])
@@ -208,67 +290,32 @@ def main():
                        abs(voltage("en") - voltage("xbias.shunt"))))
 
     # Neighbour ripple through the package onto the die rail
-    body = ["Vcc vcc_board 0 {vdd}", "Lpackage vcc_board package 0.5n",
-            "Rpackage package vcc 0.2", "Xdecap vcc 0 decap",
-            "Vbias_supply vcc bias_vcc 0",
-            "Xbias en ibclk ib bias_vcc vddl 0 bias",
-            "Vvddl vddl 0 {vddl}", "Ven en 0 {vddl}",
-            f"Ineighbour vcc 0 {neighbour_pwl(NEIGHBOUR_STOP)}"]
-    # The neighbour starts at its mean, so the rounds solve at its mean current.
-    control = ["heated_op",
-               "tran 2p 50n 0 5p",
-               "meas tran ripple_vcc pp v(vcc) from=40n to=50n",
-               "meas tran ripple_data pp i(vsense_data) from=40n to=50n",
-               "meas tran ripple_clock pp i(vsense_clock) from=40n to=50n"]
-    log = run_deck(out, "bias_ripple", deck("bias ripple", header, netlists, body, control))
+    log = run_deck(out, "bias_ripple", ripple_deck(header, netlists))
     values = read_prints(log, ["ripple_vcc", "ripple_data", "ripple_clock"])
     figures["ripple_mv"] = values["ripple_vcc"] * 1e3
     figures["unit_ripple_ua"] = values["ripple_data"] * 1e6
     figures["unit_clock_ripple_ua"] = values["ripple_clock"] * 1e6
 
     # vcc first, then vddl, then wake and idle
-    # vcc ramps over 1 us with vddl and en at 0, vddl follows at 3 us,
-    # en rises at 5 us and falls at 7.5 us
-    # Each rail and en has a dc value at its powered level: the rounds of heated_op
-    # solve the powered, awake block, and the transient then starts from the PWL at
-    # time 0, from zero rails, at those frozen device temperatures.
-    body = ["Vcc vcc 0 dc {vdd} pwl(0 0 1u {vdd})",
-            "Vvddl vddl 0 dc {vddl} pwl(0 0 3u 0 4u {vddl})",
-            "Ven en 0 dc {vddl} pwl(0 0 5u 0 5.01u {vddl} 7.5u {vddl} 7.6u 0)",
-            "Xbias en ibclk ib vcc vddl 0 bias"]
-    columns = ["i(vsense_clock)", "i(vsense_data)", "v(ib)", "v(en)", "v(xbias.shunt)", "v(vcc)"]
-    # Keep steps at 0.2 ns: with 2 ns the en edge at 100 C stops on a time-step failure.
-    control = ["heated_op",
-               "tran 1n 9u 0 0.2n",
-               "wrdata bias_vcc_first.txt " + " ".join(columns)]
-    run_deck(out, "bias_vcc_first", deck("bias vcc first", header, netlists, body, control),
-             outputs=["bias_vcc_first.txt"])
+    run_deck(out, "bias_vcc_first", vcc_first_deck(header, netlists), outputs=["bias_vcc_first.txt"])
     table = read_table(out, "bias_vcc_first.txt", ["clock", "data", "ib", "lv_gate", "lv_drain", "vcc"])
     time = table["time"]
-    clock_final = next(c for t, c in zip(time, table["clock"]) if t >= 2.9e-6)
+    clock_final = first_at(time, table["clock"], 2.9e-6)
     figures["settled_ns"] = settle_time([t for t in time if t < 3e-6], table["clock"], clock_final, 0.0) * 1e9
     figures["ib_off_mv"] = max(v for t, v in zip(time, table["ib"]) if t < 5e-6) * 1e3
-    data_final = next(c for t, c in zip(time, table["data"]) if t >= 7.4e-6)
+    data_final = first_at(time, table["data"], 7.4e-6)
+    figures["ramp_ns"] = rise_time(time, table["data"], data_final, 5e-6, 7.5e-6) * 1e9
     wake = [(t, c) for t, c in zip(time, table["data"]) if 5e-6 <= t < 7.5e-6]
-    rise10 = next(t for t, c in wake if c >= 0.1 * data_final)
-    rise90 = next(t for t, c in wake if c >= 0.9 * data_final)
-    figures["ramp_ns"] = (rise90 - rise10) * 1e9
     figures["settle_ns"] = settle_time([t for t, _ in wake], [c for _, c in wake], data_final, 5e-6) * 1e9
-    figures["ib_idle_mv"] = max(v for t, v in zip(time, table["ib"]) if t >= 8.5e-6) * 1e3
+    idle = [v for t, v in zip(time, table["ib"]) if t >= 8.5e-6]
+    if not idle:
+        raise runner.BenchError("bias_vcc_first.txt ends before the idle reading at 8.5 us")
+    figures["ib_idle_mv"] = max(idle) * 1e3
     figures["unit_wake_current_ua"] = data_final * 1e6
     lv_seen.append(lv_worst(table))
 
-    # vddl first with en high, then vcc; rounds at the powered state as above
-    body = ["Vcc vcc 0 dc {vdd} pwl(0 0 2u 0 3u {vdd})",
-            "Vvddl vddl 0 dc {vddl} pwl(0 0 1u {vddl})",
-            "Ven en 0 dc {vddl} pwl(0 0 1u {vddl})",
-            "Xbias en ibclk ib vcc vddl 0 bias"]
-    columns = ["v(en)", "v(xbias.shunt)", "i(vsense_data)"]
-    control = ["heated_op",
-               "tran 1n 5u 0 0.2n",
-               "wrdata bias_vddl_first.txt " + " ".join(columns)]
-    run_deck(out, "bias_vddl_first", deck("bias vddl first", header, netlists, body, control),
-             outputs=["bias_vddl_first.txt"])
+    # vddl first with en high, then vcc
+    run_deck(out, "bias_vddl_first", vddl_first_deck(header, netlists), outputs=["bias_vddl_first.txt"])
     table = read_table(out, "bias_vddl_first.txt", ["lv_gate", "lv_drain", "data"])
     lv_seen.append(lv_worst(table))
     figures["unit_vddl_first_ua"] = table["data"][-1] * 1e6

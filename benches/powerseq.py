@@ -8,6 +8,12 @@ Each order then wakes, goes idle and wakes again. Prints lv_stress_v (largest
 voltage between two terminals of any sg13_lv device), float_vce_v (largest Vce of
 an npn13G2 while its base floats) and reverse_vbe_v (largest reverse base-emitter
 voltage of any npn13G2), each over both sequences.
+
+Each deck first solves its heated operating point (heated_op) at the powered, balanced
+state: every rail and en at its dc value, the codes at their levels, the data at zero
+differential and the clock inputs at their common mode, since the bench transmitter
+and clock are quiet and AC-coupled. The sequence transient then starts from the PWL
+at time 0, from zero rails, at those frozen device temperatures.
 """
 
 import os
@@ -28,8 +34,15 @@ BOARD_OHM = 0.1             # regulator output resistance, in series with the pa
 LOW_OHM = 0.5               # vddl source and its path
 COUPLING = 10e-12           # bench transmitter and clock are AC-coupled
 MAX_STEP = 2e-9
-FINE_STEP = 0.1e-9          # where the latches regenerate as their currents come up
-FINE_SPAN = 150e-9
+# Breakpoints every MARK_STEP after each en edge with both rails up. At a wake the clock
+# lines come up and the latch tails' bases go from floating to held between 36 (ff at
+# 100 C) and 59 ns (ss); float_vce_v reads the last point before a base is held, on an
+# edge of about 0.1 V/ns, so 2 ns steps there read it up to 35 mV low. At ss the en fall
+# stops on a time step too small without them. A breakpoint costs about four steps,
+# whatever its spacing, and leaves gaps of about 0.4 of it.
+MARK_STEP = 0.25e-9
+WAKE_MARKS = (25e-9, 75e-9)         # after each en rise
+IDLE_MARKS = (0.0, 20e-9)           # after each en fall
 
 # Times of one sequence: first rail, second rail, wake, idle, wake, end
 FIRST = 0.0
@@ -48,7 +61,7 @@ def ramp(start, level):
 
 
 def pwl(points):
-    return "pwl(" + " ".join(f"{t:.4g} {v}" for t, v in points) + ")"
+    return "pwl(" + " ".join(f"{t:.6g} {v}" for t, v in points) + ")"
 
 
 def en_points(sequence, level):
@@ -62,16 +75,15 @@ def en_points(sequence, level):
     return points
 
 
-def fine_windows(sequence):
-    """Breakpoints that hold the step at FINE_STEP after each current ramp starts.
-
-    With 2 ns steps the latches, which regenerate from a balanced clock as their
-    tails come up, stop the run on a time step too small."""
-    starts = [WAKE, AGAIN] + ([SECOND] if sequence == "vddl_first" else [])
-    points = []
-    for start in sorted(starts):
-        count = int(round(FINE_SPAN / FINE_STEP))
-        points += [(start + k * FINE_STEP, k % 2) for k in range(count + 1)]
+def mark_points(sequence):
+    """Breakpoints of the step marks, alternating 0 and 1 through each window."""
+    wakes = [WAKE, AGAIN] if sequence == "vcc_first" else [AGAIN]
+    windows = [(start + WAKE_MARKS[0], start + WAKE_MARKS[1]) for start in wakes]
+    windows.append((IDLE + IDLE_MARKS[0], IDLE + IDLE_MARKS[1]))
+    points = [(0.0, 0)]
+    for start, end in sorted(windows):
+        count = int(round((end - start) / MARK_STEP))
+        points += [(start + k * MARK_STEP, k % 2) for k in range(count + 1)]
     return points
 
 
@@ -89,14 +101,14 @@ def deck_text(sequence, header, netlist, ports, save_nodes, currents=()):
         f".include {header}", f".include {netlist}",
         *[f".include {ROOT}/{name}" for name in oppoint.INCLUDES], "",
         "* board rails with their source resistance, vcc through the package",
-        f"vboard board_source 0 {pwl(ramp(vcc_start, '{vdd}'))}",
+        f"vboard board_source 0 dc {{vdd}} {pwl(ramp(vcc_start, '{vdd}'))}",
         f"rboard board_source board {BOARD_OHM}",
         "xpackage board vcc 0 package",
-        f"vlow low 0 {pwl(ramp(vddl_start, '{vddl}'))}",
+        f"vlow low 0 dc {{vddl}} {pwl(ramp(vddl_start, '{vddl}'))}",
         f"rlow low vddl {LOW_OHM}",
-        f"ven en 0 {pwl(en_points(sequence, '{vddl}'))}", "",
+        f"ven en 0 dc {{vddl}} {pwl(en_points(sequence, '{vddl}'))}", "",
         "* step marks, no part of the circuit",
-        f"vmarks marks 0 {pwl([(0.0, 0)] + fine_windows(sequence))}",
+        f"vmarks marks 0 {pwl(mark_points(sequence))}",
         "rmarks marks 0 1k", "",
         "* bench transmitter and clock, AC-coupled and quiet",
         "vtxp txp_source 0 0", "vtxn txn_source 0 0",
@@ -114,7 +126,7 @@ def deck_text(sequence, header, netlist, ports, save_nodes, currents=()):
         *[f".save v({node})" for node in save_nodes],
         *[f".save {limits.current_vector(path)}" for path in currents],
         f".tran 1n {END:.4g} 0 {MAX_STEP:.4g}",
-        ".control", "set filetype=binary", "run", f"write {sequence}.raw", ".endc", ".end", ""]
+        ".control", "set filetype=binary", "heated_op", "run", f"write {sequence}.raw", ".endc", ".end", ""]
     return "\n".join(lines)
 
 

@@ -1,0 +1,169 @@
+"""Power sequencing bench: its decks and the worst over both orders."""
+
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import limits  # noqa: E402
+import powerseq  # noqa: E402
+import thermal  # noqa: E402
+
+CELLS = ["rx_term", "iir", "sbuf", "slicer", "clk_buf", "bias", "decap"]
+
+
+@pytest.fixture(scope="module")
+def netlist(tmp_path_factory):
+    """The cells as signoff hands them to the bench, one file."""
+    folder = tmp_path_factory.mktemp("cells")
+    path = folder / "cells.spice"
+    path.write_text("\n".join((ROOT / "circuits" / f"{cell}.spice").read_text() for cell in CELLS))
+    return path
+
+
+@pytest.fixture(scope="module")
+def front_end(netlist):
+    return powerseq.front_end(netlist)
+
+
+def source(text, name):
+    """The instance line of a source in a deck."""
+    return next(line for line in text.splitlines() if line.split() and line.split()[0] == name)
+
+
+def pwl_points(line):
+    words = line.split("pwl(", 1)[1].rstrip(")").split()
+    return [(float(t), value) for t, value in zip(words[0::2], words[1::2])]
+
+
+@pytest.mark.parametrize("sequence", powerseq.SEQUENCES)
+def test_rounds_solve_powered_and_the_sequence_starts_from_zero_rails(sequence, netlist, front_end):
+    print(f"{sequence}: rails and en at their powered dc levels, PWL from 0 V at time 0")
+    ports = front_end[0]
+    text = powerseq.deck_text(sequence, "header.spice", netlist, ports, [])
+    for name, level in (("vboard", "{vdd}"), ("vlow", "{vddl}"), ("ven", "{vddl}")):
+        line = source(text, name)
+        assert line.split()[3:5] == ["dc", level], line
+        points = pwl_points(line)
+        assert points[0] == (0.0, "0") or points[0] == (0.0, "0.0")
+        assert [t for t, _ in points] == sorted(t for t, _ in points), line
+        assert points[-1][1] == level
+    # Quiet, AC-coupled data and clock: zero differential, common mode from the front end.
+    for name in ("vtxp", "vtxn", "vckp", "vckn"):
+        assert source(text, name).split()[3] == "0"
+    control = text.split(".control", 1)[1].split(".endc", 1)[0].split()
+    assert control.index("heated_op") < control.index("run")
+
+
+@pytest.mark.parametrize("sequence", powerseq.SEQUENCES)
+def test_every_npn13g2_of_the_deck_takes_part_in_the_rounds(sequence, netlist, front_end, tmp_path):
+    print(f"{sequence}: the heated deck holds three rounds over every npn13G2")
+    ports, devices, npn, lv, floating = front_end
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n.temp 27\n.param vdd=2.5\n.param vddl=1.2\n")
+    text = powerseq.deck_text(sequence, header, netlist, ports, [])
+    heated = thermal.heated(text, tmp_path, Path("/opt/pdk"))
+    every = [device for device in limits.flatten(*limits.parse_netlist(
+        "\n".join([netlist.read_text()] + [(ROOT / name).read_text() for name in powerseq.oppoint.INCLUDES]
+                  + [text.split(".control")[0]]))) if device[1] == "npn13g2"]
+    rounds = re.findall(r"^alter @q\.(\S+)\.qnpn13g2\[dtemp\]", heated, re.MULTILINE)
+    assert len(rounds) == thermal.ROUNDS * len(every)
+    assert len(npn) < len(every)    # bench loads are heated too
+    assert heated.index("\nrun\n") > heated.rindex("\nop\n")
+
+
+def test_en_follows_the_order_of_the_rails():
+    print("vcc first: en low until the wake; vddl first: en rises with vddl")
+    vcc_first = powerseq.en_points("vcc_first", "1.2")
+    assert {v for t, v in vcc_first if t <= powerseq.WAKE} == {"0"}
+    vddl_first = powerseq.en_points("vddl_first", "1.2")
+    assert (powerseq.FIRST + powerseq.RAMP, "1.2") in vddl_first
+    for points in (vcc_first, vddl_first):
+        times = [t for t, _ in points]
+        assert times == sorted(times)
+        assert dict(points)[powerseq.IDLE + powerseq.EDGE] == "0"
+        assert points[-1] == (powerseq.AGAIN + powerseq.EDGE, "1.2")
+
+
+def test_pwl_keeps_nanosecond_fractions_above_one_microsecond():
+    print("times past 1 us keep their tenth of a nanosecond")
+    text = powerseq.pwl([(1.0501e-6, 0), (2.0002e-6, 1)])
+    assert [float(t) for t in text[4:-1].split()[0::2]] == [1.0501e-6, 2.0002e-6]
+
+
+@pytest.fixture
+def fake_runs(monkeypatch):
+    """Each sequence's raw file read as a few points, with its figures chosen by the test."""
+    chosen = {}
+
+    def read_raw(path):
+        sequence = Path(path).stem
+        if sequence not in chosen:
+            raise limits.LimitsError(f"missing raw file {path}")
+        end = chosen[sequence]["end"]
+        return {"time": np.array([0.0, end]), "sequence": sequence}
+
+    def pick(figure):
+        return lambda vectors, *rest: chosen[vectors["sequence"]][figure]
+
+    monkeypatch.setattr(limits, "read_raw", read_raw)
+    monkeypatch.setattr(limits, "held_mask", lambda *arguments: {})
+    monkeypatch.setattr(limits, "lv_stress", pick("lv"))
+    monkeypatch.setattr(limits, "floating_vce", pick("float"))
+    monkeypatch.setattr(limits, "reverse_vbe", pick("reverse"))
+    return chosen
+
+
+def test_judge_takes_the_worst_of_both_orders_each_way_round(fake_runs, tmp_path):
+    print("the larger of each figure wins whichever order it comes from")
+    fake_runs["vcc_first"] = {"end": powerseq.END, "lv": (1.25, "xa"), "float": (0.7, "xb"),
+                              "reverse": (0.4, "xc")}
+    fake_runs["vddl_first"] = {"end": powerseq.END, "lv": (1.2, "xd"), "float": (0.9, "xe"),
+                               "reverse": (0.45, "xf")}
+    figures, notes = powerseq.judge(tmp_path, [], [], [], set())
+    assert figures["lv_stress_v"] == 1.25
+    assert figures["float_vce_v"] == 0.9
+    assert figures["reverse_vbe_v"] == 0.45
+    assert figures["lv_stress_vcc_first_v"] == 1.25 and figures["lv_stress_vddl_first_v"] == 1.2
+    assert "float_vce_v on xe (vddl_first)" in notes
+    # Swap the orders: the same worst values, now from the other order.
+    fake_runs["vcc_first"], fake_runs["vddl_first"] = fake_runs["vddl_first"], fake_runs["vcc_first"]
+    figures, notes = powerseq.judge(tmp_path, [], [], [], set())
+    assert (figures["lv_stress_v"], figures["float_vce_v"], figures["reverse_vbe_v"]) == (1.25, 0.9, 0.45)
+    assert "float_vce_v on xe (vcc_first)" in notes
+
+
+def test_judge_fails_a_run_that_stopped_early_or_left_no_raw(fake_runs, tmp_path):
+    print("a sequence that stopped before its end, then one with no raw file")
+    fake_runs["vcc_first"] = {"end": powerseq.END, "lv": (1.2, "xa"), "float": (0.7, "xb"),
+                              "reverse": (0.4, "xc")}
+    fake_runs["vddl_first"] = dict(fake_runs["vcc_first"], end=powerseq.END / 2)
+    with pytest.raises(limits.LimitsError, match="vddl_first stopped"):
+        powerseq.judge(tmp_path, [], [], [], set())
+    del fake_runs["vddl_first"]
+    with pytest.raises(limits.LimitsError, match="missing raw"):
+        powerseq.judge(tmp_path, [], [], [], set())
+
+
+# Floating-to-held transitions seen at ff 100 C, tt and ss, and the en fall that stopped at ss
+@pytest.mark.parametrize("sequence, inside", [
+    ("vcc_first", [powerseq.WAKE + 36e-9, powerseq.WAKE + 59e-9, powerseq.AGAIN + 36e-9,
+                   powerseq.AGAIN + 59e-9, powerseq.IDLE + 1.4e-9, powerseq.IDLE + 5e-9]),
+    ("vddl_first", [powerseq.AGAIN + 36e-9, powerseq.AGAIN + 59e-9, powerseq.IDLE + 1.4e-9,
+                    powerseq.IDLE + 5e-9]),
+])
+def test_step_marks_cover_where_clock_line_bases_become_held(sequence, inside):
+    print(f"{sequence}: marks every {powerseq.MARK_STEP * 1e9:.2f} ns over the held transitions "
+          "and the en fall")
+    text = powerseq.pwl(powerseq.mark_points(sequence))
+    times = [float(t) for t in text[4:-1].split()[0::2]]
+    assert times == sorted(times) and len(set(times)) == len(times)
+    for moment in inside:
+        gaps = [b - a for a, b in zip(times, times[1:]) if a <= moment <= b]
+        assert gaps and gaps[0] == pytest.approx(powerseq.MARK_STEP), moment
+    # Nothing between the power-up and the first window
+    assert times[1] > powerseq.SECOND
