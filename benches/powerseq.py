@@ -36,10 +36,11 @@ COUPLING = 10e-12           # bench transmitter and clock are AC-coupled
 MAX_STEP = 2e-9
 # Breakpoints every MARK_STEP after each en edge with both rails up. At a wake the clock
 # lines come up and the latch tails' bases go from floating to held between 36 (ff at
-# 100 C) and 59 ns (ss); float_vce_v reads the last point before a base is held, on an
-# edge of about 0.1 V/ns, so 2 ns steps there read it up to 35 mV low. At ss the en fall
-# stops on a time step too small without them. A breakpoint costs about four steps,
-# whatever its spacing, and leaves gaps of about 0.4 of it.
+# 100 C) and 59 ns (ss), while Vce rises at about 0.1 V/ns or peaks for about 1.5 ns;
+# 2 ns steps read float_vce_v 35 mV low at tt and 65 mV low at ff at 100 C. At ss the
+# en fall stops on a time step too small without them. The vcc ramp of vddl first needs
+# none: its bases become held on the 200 ns ramp, read within 2.2 mV of 0.1 ns marks.
+# A breakpoint costs about four steps on average, whatever its spacing.
 MARK_STEP = 0.25e-9
 WAKE_MARKS = (25e-9, 75e-9)         # after each en rise
 IDLE_MARKS = (0.0, 20e-9)           # after each en fall
