@@ -41,7 +41,7 @@ def test_every_deck_solves_its_heated_operating_point_before_its_analyses(name, 
     assert lines[0] == "heated_op"
     assert any(line.split()[0] in ("ac", "tran") for line in lines)
     heated = thermal.heated(text, tmp_path, Path("/opt/pdk"))
-    assert heated.count("alter @q.") == thermal.ROUNDS * HBT_COUNT
+    assert heated.count("alter @q.") == HBT_COUNT
     assert ".param hbt_selft=0" in heated
     # The analyses follow the last round.
     body = heated.split(".control", 1)[1]

@@ -61,7 +61,7 @@ def test_rounds_solve_powered_and_the_sequence_starts_from_zero_rails(sequence, 
 
 @pytest.mark.parametrize("sequence", powerseq.SEQUENCES)
 def test_every_npn13g2_of_the_deck_takes_part_in_the_rounds(sequence, netlist, front_end, tmp_path):
-    print(f"{sequence}: the heated deck holds three rounds over every npn13G2")
+    print(f"{sequence}: the heated deck's rounds alter every npn13G2")
     ports, devices, npn, lv, floating = front_end
     header = tmp_path / "header.spice"
     header.write_text("* corner\n.temp 27\n.param vdd=2.5\n.param vddl=1.2\n")
@@ -71,7 +71,7 @@ def test_every_npn13g2_of_the_deck_takes_part_in_the_rounds(sequence, netlist, f
         "\n".join([netlist.read_text()] + [(ROOT / name).read_text() for name in powerseq.oppoint.INCLUDES]
                   + [text.split(".control")[0]]))) if device[1] == "npn13g2"]
     rounds = re.findall(r"^alter @q\.(\S+)\.qnpn13g2\[dtemp\]", heated, re.MULTILINE)
-    assert len(rounds) == thermal.ROUNDS * len(every)
+    assert len(rounds) == len(every)
     assert len(npn) < len(every)    # bench loads are heated too
     assert heated.index("\nrun\n") > heated.rindex("\nop\n")
 
