@@ -217,9 +217,11 @@ pending list of the sign-off configuration.
        front end and the 100 C oppoint and powerseq transients failed.
      - blocks benches
      - Every deck solves isothermally (selft off on every npn13G2) and sets
-       each device's temperature from its own power in three rounds of
-       dtemp and op; analyses run at those temperatures. The retry from a
-       second start and the thermal nodesets are gone.
+       each device's temperature from its own power in rounds of dtemp and
+       op until every temperature agrees with its power within 0.1 K (at most
+       eight rounds, else the deck fails); analyses run at those
+       temperatures. The retry from a second start and the thermal nodesets
+       are gone.
      - op_convergence on the operating-point bench (eight drawn code sets at
        every corner, no retry), and the blocks, oppoint and powerseq figures
        at every corner and at 100 C.

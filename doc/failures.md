@@ -66,6 +66,14 @@ Each failure met while building the lane, with its cause and the fix. Open ones 
 
 **Thresholds in the lane differ from the slicer bench's DAC scale.** Fitting each slicer's decisions to its input at the sampling instant shows effective thresholds 45 to 50 mV off at ss and up to 50 mV high on the upper slicers at ff, and a step that is not uniform across the large bits. The bench biases its DAC with an ideal unit source, while the lane uses the bias block (above). At ss and ff the codes were moved by hand from those fits, which the threshold loop of the training logic will do in place once it exists.
 
+## Heated operating points
+
+**The npn13G2 thermal node failed Newton in every kind of bench.** The cause of the lane's, the operating-point bench's, the blocks bench's and the 100 C transients' failures above is one: with selft=1 each device's thermal node sits in the matrix, and from a zero start Newton can drive it to a temperature where the VBIC model returns NaN. Every bench now solves with self-heating off (selft={hbt_selft} on every npn13G2 instance, hbt_selft=0 in the deck) and then sets each device's dtemp from its own power times its thermal resistance, in rounds each followed by op until every temperature agrees with its device's power within 0.1 K (benches/thermal.py writes them where a deck says heated_op). Analyses after that run at the solved temperatures. The retry from a second start and the thermal nodesets are gone, and a deck that fails stays as it failed. The operating-point bench then converged for all eight drawn code sets at tt with no retry, at 751 CPU s for the eight (one deck a set: the open heated operating point, then one op with the sources driven through 50 ohm).
+
+**The thermal resistance cannot be taken from the model's cth.** ngspice reports cth as 1e-12 J/K for Nx=1 and Nx=2, where the kit's expression gives 0.43e-12 and 0.83e-12, so a rise computed from cth came out at 5.1 K instead of 11.5 K for 1 mW at Nx=1. The rounds take the thermal resistance from rci instead, which is 12.9 (4/Nx) ohm in every model section: rth = 3.26e3 (rci / 12.9)^0.9 K/W. On a two-device pair the rounds then reached the live heated operating point within 0.09 mV at the collectors and 0.04 K.
+
+**Rounds solved at the first symbol froze an 8 mV offset into the lane.** The lane at tt was run twice on the same codes, with the rounds solved at zero differential (the transmitter sources carry their common mode as their dc value, which an op uses, while the transient starts from the waveform) and at the transmitter's first symbol (-3). Solved at -3, the outer levels at the phase-0 slicer input moved from +243.7 and -250.9 mV to +251.7 and -243.5 mV, the phase-1 levels by the same 7.3 to 8.0 mV, and each slicer's switching point, read from its decisions, by +7.2 to +8.4 mV. Both runs compared 138 symbols with no error, and the middle eye read 140.06 and 140.54 mV. The first-symbol figures match the last lane with live self-heating (+252 and -243 mV), whose devices also kept the temperatures of the first symbol over the 11.6 ns run. The lane solves its rounds balanced.
+
 ## Constant-gm front end
 
 **Open: the constant-gm and swing-reference bias met the tap reach, and the front end stopped converging.** The new bias (a Delta-Vbe core with a start-up injection, a Vbe/R cell, followers in closed loops and sg13_hv mirrors and pass switches) held code 31 of both taps between -0.503 and -0.646 at every corner and both temperature ends, and the swing lines within 2.2%. With it the lane front end's operating point failed for 7 of 8 drawn code sets at tt and all 8 at ss and ff, the slicer bench's at ss and ff, and the powerseq transient stopped on a time step in the swing follower. The lane could not run, so the front end went back to the first lane's and the new one stays in the history until its operating point converges.
