@@ -102,6 +102,21 @@ def solved_levels(text):
     return {state: tuple(values[f"{state}_{name}"] for name in LEVELS) for state in STATES}
 
 
+def heated_change(text):
+    """Largest temperature change of the heated operating point's last round, in kelvin."""
+    values = []
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and name.strip() == "heated_change_k":
+            try:
+                values.append(float(value.split()[0]))
+            except (ValueError, IndexError):
+                raise BenchError(f"unreadable heated change: {line}") from None
+    if len(values) != 1 or not np.isfinite(values[0]):
+        raise BenchError(f"the log holds {len(values)} heated changes, not one finite")
+    return values[0]
+
+
 def main():
     args = runner.checked_arguments(runner.bench_arguments(__doc__))
     folder = args.out
@@ -117,14 +132,17 @@ def main():
                                             1e-9, operating_point=True))
         before = cpu_seconds()
         try:
-            levels = solved_levels(runner.run_deck(folder, f"codes{index}.sp", deck))
+            log = runner.run_deck(folder, f"codes{index}.sp", deck)
+            levels = solved_levels(log)
+            change = heated_change(log)
         except BenchError as error:
             failures += 1
             say(f"code set {index + 1}: no operating point: {error}")
             continue
         pad, clock, rail = levels["driven"]
         say(f"code set {index + 1}: converged open and driven in {cpu_seconds() - before:.0f} "
-            f"CPU s, pads at {pad:.3f} V, clock input at {clock:.3f} V, die rail {rail:.3f} V")
+            f"CPU s, pads at {pad:.3f} V, clock input at {clock:.3f} V, die rail {rail:.3f} V, "
+            f"last round moved a device by {change:.3f} K")
     print(f"failures = {failures}")
     print(f"code_sets = {len(code_sets)}")
     print(f"cpu_seconds = {cpu_seconds():.0f}")

@@ -108,3 +108,19 @@ def test_empty_log_fails():
     print("empty log")
     with pytest.raises(BenchError):
         operating_point.solved_levels("")
+
+
+def test_heated_change_of_a_converged_log():
+    print("the last round of the heated operating point moved a device by 0.036 K")
+    text = (CASES / "op_converged.log").read_text()
+    assert operating_point.heated_change(text) == pytest.approx(0.0364394)
+
+
+@pytest.mark.parametrize("change", [("heated_change_k = 3.64394e-02\n", ""),
+                                    ("heated_change_k = 3.64394e-02", "heated_change_k = nan"),
+                                    ("heated_change_k = 3.64394e-02", "heated_change_k = warm")])
+def test_missing_or_garbled_heated_change_fails(change):
+    print(f"log with {change[1]!r} in place of the heated change")
+    text = (CASES / "op_converged.log").read_text()
+    with pytest.raises(BenchError):
+        operating_point.heated_change(text.replace(*change))

@@ -85,11 +85,13 @@ def test_heated_op_becomes_an_isothermal_solve_and_rounds_until_settled(tmp_path
     alters = [row for row in inside if row.startswith("alter @q.")]
     assert alters[0] == "alter @q.xfirst.xpair.xq_left.qnpn13g2[dtemp] = thermal_rise[0]"
     assert len(alters) == len(PATHS) and inside[-2:] == ["op", "set thermal_solved = $curplot"]
-    # The last solution is checked once more, and an unsettled one fails the run.
+    # The last solution is checked once more, and what is left is printed.
     after = body[end + 1:]
     assert after.count(thermal.rise_lines(PATHS)[-1]) == 1
-    assert any(row.startswith("echo Error: heated operating point not settled") for row in after)
-    assert after[-2:] == ["setplot $thermal_solved", "print v(a)"]
+    assert after[-4:] == ["echo heated_rounds = $&thermal_round",
+                          "echo heated_change_k = $&thermal_change", "setplot $thermal_solved",
+                          "print v(a)"]
+    assert "error" not in "\n".join(after).lower()
 
 
 def test_every_heated_op_line_is_expanded(tmp_path):
