@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 from measure.align import align  # noqa: E402
 from measure.decisions import decisions  # noqa: E402
 from measure.eye import middle_eye, outer_levels  # noqa: E402
-from measure.threshold import switching_threshold  # noqa: E402
+from measure.threshold import NotCrossed, switching_threshold  # noqa: E402
 from measure import pam4, pwl, waveform  # noqa: E402
 from benches import runner  # noqa: E402
 
@@ -310,8 +310,13 @@ def main():
     for k in range(SLICERS):
         phase1 = k in PHASE1_DATA
         edges, delay = (falling, delay1) if phase1 else (rising, delay0)
-        thresholds[k] = switching_threshold(t, wave["s1" if phase1 else "s0"],
-                                            edges[settled:count] + delay, decided[k][settled:], phases)
+        try:
+            thresholds[k] = switching_threshold(t, wave["s1" if phase1 else "s0"],
+                                                edges[settled:count] + delay,
+                                                decided[k][settled:], phases)
+        except NotCrossed:
+            say(f"slicer {k} never switched: it decided {decided[k][settled]} on every symbol")
+            continue
         say(f"slicer {k} switches at {thresholds[k].level * 1e3:+.1f} mV, "
             f"+-{thresholds[k].margin / 2 * 1e3:.1f} mV, {thresholds[k].phase * 1e12:+.1f} ps "
             f"from the clock at its pins")
@@ -352,6 +357,7 @@ def main():
     for name, (upper, lower) in zip(("s0", "s1"), levels):
         print(f"upper_level_{name}_mv = {upper * 1e3:.1f}")
         print(f"lower_level_{name}_mv = {lower * 1e3:.1f}")
+    print(f"slicers_switching = {len(thresholds)}")
     for k, found in thresholds.items():
         print(f"threshold{k}_mv = {found.level * 1e3:.2f}")
         print(f"threshold_margin{k}_mv = {found.margin * 1e3:.2f}")

@@ -7,6 +7,10 @@ import numpy as np
 from measure.waveform import sample
 
 
+class NotCrossed(ValueError):
+    """Decisions that never change, so the input never crossed the slicer's threshold."""
+
+
 class Threshold(NamedTuple):
     """Switching point of one slicer at the phase where its decisions separate best.
 
@@ -33,7 +37,7 @@ def separation(volts, bits):
     if not np.all((bits == 0) | (bits == 1)):
         raise ValueError("decisions must be 0 or 1")
     if np.all(bits == 1) or np.all(bits == 0):
-        raise ValueError("the decisions never change, so the slicer's threshold is not crossed")
+        raise NotCrossed("the decisions never change, so the slicer's threshold is not crossed")
     high = volts[bits == 1].min()
     low = volts[bits == 0].max()
     return (high + low) / 2, high - low

@@ -8,7 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from measure.threshold import separation, switching_threshold  # noqa: E402
+from measure.threshold import NotCrossed, separation, switching_threshold  # noqa: E402
 
 UI = 62.5e-12
 
@@ -95,3 +95,9 @@ def test_too_few_decisions_or_no_phase_fail():
         switching_threshold(times, times, times[10:14], [0, 1, 0, 1], [0.0])
     with pytest.raises(ValueError, match="phase"):
         switching_threshold(times, times, times[10:20], [0, 1] * 5, [])
+
+
+def test_a_slicer_above_every_input_is_not_crossed():
+    print("an error slicer above every level decides 0 throughout: a miss of its own kind")
+    with pytest.raises(NotCrossed):
+        separation([0.1, 0.2, 0.25], [0, 0, 0])
