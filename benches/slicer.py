@@ -1,5 +1,11 @@
 #!/usr/bin/env python3
-"""Slicer and clock buffer bench."""
+"""Slicer part of the blocks bench.
+
+The DAC transfer and the operating point come from heated operating points in small decks,
+the decisions and clock to output from an 8 GHz transient, and the sampling instant and
+aperture window from one more short transient. Every deck solves its device temperatures with
+the data at zero difference and the clock at its common mode (design review R16, R26).
+"""
 
 import argparse
 import math
@@ -11,7 +17,9 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from benches import runner  # noqa: E402
+from benches.frontend import front_end_wire_loads  # noqa: E402
 from benches.runner import ROOT  # noqa: E402
+from measure.waveform import read_wrdata  # noqa: E402
 
 BENCH = "slicer bench"
 PERIOD = runner.CLOCK_PERIOD
@@ -20,15 +28,43 @@ CLOCK_DELAY = 100e-12
 CLOCK_OPEN_SWING = 0.2       # each line, open circuit, so 400 mVppd at the pins
 DATA_EDGE = 15e-12
 DATA_CM_BELOW_VCC = 0.2
+# dc value of every data source: zero difference at the common mode, for the heated rounds
+BALANCED_DATA = f"dc {{vdd - {DATA_CM_BELOW_VCC}}}"
 STEP = 0.010
 CYCLES = 20
 WARMUP_EDGES = 3
-CLOCK_PATH_GUESS = 35e-12
+CLOCK_PATH_GUESS = 16e-12    # bench source to the slicer pins, 15 to 16 ps at tt
 SAMPLE_AFTER_EDGE = 100e-12
-NOMINAL_LSB = 0.002
+NOMINAL_LSB = 0.0021
 SECANT_STEP = 0.002
-SEARCH_RUNS = 2
+SECANT_TRUST = 0.0005        # largest move of the last secant step
+SEARCH_GROUP = 3             # codes a search deck
 IC_CONDUCTING = 2e-6
+
+# aperture run (see aperture, below)
+APERTURE_STEP = 0.020         # V differential, every test step
+APERTURE_EDGE = 3e-12         # source edge, short against the window
+APERTURE_READ = 100e-12       # output read this long after the clock crossing
+APERTURE_MARGIN = 0.05        # V differential; less is undecided
+# planned step times about each test's expected flip, one a cycle: 1 ps near it, wider
+# towards the ends; the flips at tt lie near -11 ps (instant), -16 and -6 ps
+APERTURE_OFFSETS = np.array([-20, -16, -12, -10, -8, -6, -5, -4, -3, -2, -1, 0,
+                             1, 2, 3, 4, 5, 6, 8, 10, 12, 16, 20]) * 1e-12
+APERTURE_CYCLES = len(APERTURE_OFFSETS)
+APERTURE_CENTRES = {"rise": -11e-12, "fall": -11e-12, "setup": -16e-12, "hold": -6e-12}
+CLOCK_TOLERANCE = 30e-12
+DATA_TOLERANCE = 15e-12
+CLOCK_PINS = ("ck0p", "ck0n", "ck1p", "ck1n", "ck2p", "ck2n", "ck3p", "ck3n")
+# aperture slicers at code 0, on the lane's branches: name, branch, phase, tests
+APERTURE_SLICERS = [
+    ("a0", 0, 0, ("rise",)),
+    ("a1", 0, 0, ("fall",)),
+    ("a2", 1, 0, ("setup",)),
+    ("a3", 1, 0, ("hold",)),
+    ("a4", 2, 1, ("rise",)),
+    ("a5", 2, 1, ("fall",)),
+    ("a6", 3, 1, ("setup", "hold")),
+]
 
 DAC_MAGNITUDES = [0, 1, 2, 4, 8, 16, 32, 64, 100, 125, 127]
 FULL_CODE = 127
@@ -145,12 +181,13 @@ def bias_groups(count):
     return [f"ib_{group}" for group in range((count + GROUP_SIZE - 1) // GROUP_SIZE)]
 
 
-def deck_head(title, header, netlists, slicers):
+def deck_head(title, header, netlists, slicers, absent=0.0):
     """Supplies, one bias block a group of seven slicers, clock tree and divider stand-in.
 
     Each bias block carries, besides its own slicers, unit loads for the equaliser and both
     slicer buffers that the lane puts on the same line; the clock tree sits on the first block,
-    and the other blocks carry its load as units too.
+    and the other blocks carry its load as units too. absent adds units to the first block for
+    slicers that the lane puts on it and the deck leaves out.
     """
     lines = [f"* {title}", f".include {header}"]
     lines += [f".include {path}" for path in netlists]
@@ -165,7 +202,7 @@ def deck_head(title, header, netlists, slicers):
     for group, line in enumerate(bias_groups(slicers)):
         lines += [f"* bias block {group}, with the line's other loads",
                   f"Xbias_{group} vddl ibclk_{group} {line} vcc vddl 0 bias"]
-        lines += line_load(line, others + (clock_units if group else 0), f"g{group}_")
+        lines += line_load(line, others + (clock_units if group else absent), f"g{group}_")
     lines += [
         "Vsup_clk vcc vcc_clk 0",
         "Rclock_p clock_source_p ckinp 50",
@@ -258,141 +295,191 @@ def dc_codes():
     return [(f"d{index}", code, negative_zero) for index, (code, negative_zero) in enumerate(codes)]
 
 
-def dc_deck(header, netlists, blocks, folder, names, estimates, tag, with_operating_point):
-    """Operating points at each slicer's estimated threshold and at estimate + SECANT_STEP."""
-    lines = deck_head(f"Slicer threshold search {tag}", header, netlists, len(names) + 1)
-    groups = bias_groups(len(names) + 1)
+def search_groups(names):
+    """The codes to simulate, a few a deck; -0 is the same circuit as +0 and is not repeated."""
+    distinct = [(name, code, negative_zero) for name, code, negative_zero in names
+                if not (code == 0 and negative_zero)]
+    return [distinct[start:start + SEARCH_GROUP] for start in range(0, len(distinct), SEARCH_GROUP)]
+
+
+def dc_deck(header, netlists, blocks, folder, tag, names, with_capacitance):
+    """Heated operating point, both clock states and the threshold search of a few slicers.
+
+    The rounds solve with every data pair at zero difference and both clock inputs at their
+    common mode (design review R26). Each clock state is then an operating point at those
+    frozen temperatures, and with the master latches transparent each slicer's data takes its
+    estimated threshold, that plus SECANT_STEP, and the secant's estimate from the two. A
+    small deck keeps Newton short: an operating point of 23 slicers costs about 80 CPU s, of
+    seven about 15 s. The bias line carries unit stand-ins for the lane's other slicers on it.
+    """
+    count = len(names) + (1 if with_capacitance else 0)
+    absent = (GROUP_SIZE - count) * line_units(netlists, "slicer")
+    lines = deck_head(f"Slicer threshold search {tag}", header, netlists, count, absent)
+    line = bias_groups(count)[0]
     lines += [
-        "Vdelta delta 0 0",
-        "Vscale scale 0 1",
-        "Vclock_state clock_state 0 -1",
+        "* balanced for the heated operating point: data at zero difference, clock at its common mode",
+        "Vscale scale 0 0",
+        "Vclock_state clock_state 0 0",
         f"Bclock_p clock_source_p 0 V = v(vcc) + {CLOCK_OPEN_SWING} * v(clock_state)",
         f"Bclock_n clock_source_n 0 V = v(vcc) - {CLOCK_OPEN_SWING} * v(clock_state)",
     ]
     devices = hierarchy_devices(blocks, "xclk", "clk_buf",
                                 ["ckinp", "ckinn", "ck0p", "ck0n", "ck1p", "ck1n", "ck2p", "ck2n",
                                  "ck3p", "ck3n", "ckdp", "ckdn", "ib_0", "ibclk_0", "vcc_clk", "0"])
-    for index, (name, code, negative_zero) in enumerate(names):
-        bias_line = groups[index // GROUP_SIZE]
-        estimate = estimates[name]
-        for line, sign in (("p", 1), ("n", -1)):
-            lines.append(f"Bdata_{name}_{line} data_{name}_{line} 0 V = v(vcc) - {DATA_CM_BELOW_VCC} "
-                         f"+ {sign / 2} * v(scale) * ({estimate:.9f} + v(delta))")
-            lines.append(f"Rin_{name}_{line} data_{name}_{line} d{line}_{name} 50")
-        lines += slicer_lines(name, f"dp_{name}", f"dn_{name}", "ck0p", "ck0n", code, bias_line)
+    for name, code, negative_zero in names:
+        estimate = code * NOMINAL_LSB
+        lines.append(f"Vestimate_{name} estimate_{name} 0 {estimate:.6f}")
+        for side, sign in (("p", 1), ("n", -1)):
+            lines.append(f"Bdata_{name}_{side} data_{name}_{side} 0 V = v(vcc) - {DATA_CM_BELOW_VCC} "
+                         f"+ {sign / 2} * v(scale) * v(estimate_{name})")
+            lines.append(f"Rin_{name}_{side} data_{name}_{side} d{side}_{name} 50")
+        lines += slicer_lines(name, f"dp_{name}", f"dn_{name}", "ck0p", "ck0n", code, line)
         devices += hierarchy_devices(blocks, f"x{name}", "slicer",
                                      [f"dp_{name}", f"dn_{name}", "ck0p", "ck0n", f"q_{name}_p", f"q_{name}_n"]
-                                     + code_nets(code) + [bias_line, f"vcc_{name}", "vddl", "0"])
-    probes = [f"@q.{device}.qnpn13g2[ic]" for device, c, b, e in devices]
-    differences = []
-    for name, code, negative_zero in names:
-        differences.append(f"v(x{name}.pre_p)-v(x{name}.pre_n)")
-        differences.append(f"v(x{name}.master_p)-v(x{name}.master_n)")
-
-    def print_block(vectors, file_name):
-        block = []
-        for start in range(0, len(vectors), 40):
-            redirect = ">" if start == 0 else ">>"
-            block.append(f"print {' '.join(vectors[start:start + 40])} {redirect} {file_name}")
-        return block
-
-    control = [".control"]
-    if with_operating_point:
+                                     + code_nets(code) + [line, f"vcc_{name}", "vddl", "0"])
+    if with_capacitance:
         lines += [
             f"Vcap_p cap_p 0 DC {{vdd - {DATA_CM_BELOW_VCC}}} AC 1",
             f"Vcap_n cap_n 0 {{vdd - {DATA_CM_BELOW_VCC}}}",
         ]
-        lines += slicer_lines("cap", "cap_p", "cap_n", "ck0p", "ck0n", 0, groups[-1])
-        control += ["alter Vscale dc = 0"]
-        for state, value in (("clock_low", -1), ("clock_high", 1)):
-            control += [f"alter Vclock_state dc = {value}", "op", f"print all > op_{state}.txt"]
-            control += print_block(probes, f"ic_{state}.txt")
-        control += ["alter Vclock_state dc = -1", "ac lin 8 1e9 8e9", "wrdata ac.txt vcap_p#branch",
-                    "alter Vscale dc = 1"]
-    # Sweep rather than alter, so the second point starts from the first; a fresh
-    # operating point at a balanced latch needs slow gmin stepping.
-    control += [f"dc Vdelta 0 {SECANT_STEP} {SECANT_STEP}"]
-    for start in range(0, len(differences), 20):
-        control.append(f"wrdata search_{tag}_{start // 20}.txt {' '.join(differences[start:start + 20])}")
+        lines += slicer_lines("cap", "cap_p", "cap_n", "ck0p", "ck0n", 0, line)
+    probes = [f"@q.{device}.qnpn13g2[ic]" for device, c, b, e in devices]
+
+    control = [".control", "heated_op"]
+    for state, value in (("clock_low", -1), ("clock_high", 1)):
+        control += [f"alter Vclock_state dc = {value}", "op", f"print all > op_{tag}_{state}.txt"]
+        control += [f"print {' '.join(probes[start:start + 40])} {'>' if start == 0 else '>>'} "
+                    f"ic_{tag}_{state}.txt" for start in range(0, len(probes), 40)]
+    control.append("alter Vclock_state dc = -1")
+    if with_capacitance:
+        control += ["ac lin 8 1e9 8e9", "wrdata ac.txt vcap_p#branch"]
+    # Secant search with the master latches transparent: points 0 and 1 a step apart, point 2
+    # where their line crosses zero. Python takes the last secant, from points 1 and 2. Control
+    # variables (set) carry the values from one operating point's plot to the next.
+    control += ["alter Vscale dc = 1", "op"]
+    for point in range(3):
+        if point:
+            control.append("op")
+        for name, code, negative_zero in names:
+            key = name.replace("_", "")
+            control += [f"let x = v(x{name}.pre_p) - v(x{name}.pre_n)", f"set p{point}{key} = $&x",
+                        f"let x = v(x{name}.master_p) - v(x{name}.master_n)", f"set m{point}{key} = $&x"]
+            if point == 0:
+                estimate = code * NOMINAL_LSB
+                control += [f"set e0{key} = {estimate:.6f}", f"set e1{key} = {estimate + SECANT_STEP:.6f}"]
+            elif point == 1:
+                control += [f"let x = $e1{key} - ($p1{key}) * ($e1{key} - $e0{key}) / ($p1{key} - $p0{key})",
+                            f"set e2{key} = $&x"]
+            if point < 2:
+                control.append(f"alter Vestimate_{name} dc = $e{point + 1}{key}")
+    echoes = [f"{kind}{point}{name.replace('_', '')} = ${kind}{point}{name.replace('_', '')}"
+              for name, code, negative_zero in names for point in range(3) for kind in ("e", "p", "m")]
+    control += [f"echo {text} {'>' if index == 0 else '>>'} search_{tag}.txt"
+                for index, text in enumerate(echoes)]
     control += [".endc", ".end"]
-    outputs = [f"search_{tag}_{start // 20}.txt" for start in range(0, len(differences), 20)]
-    if with_operating_point:
-        states = ("clock_low", "clock_high")
-        outputs += [f"{kind}_{state}.txt" for kind in ("op", "ic") for state in states]
+    outputs = [f"search_{tag}.txt"] + [f"{kind}_{tag}_{state}.txt" for kind in ("op", "ic")
+                                       for state in ("clock_low", "clock_high")]
+    if with_capacitance:
         outputs.append("ac.txt")
     run_ngspice(folder, f"search_{tag}.sp", "\n".join(lines + control) + "\n", outputs)
     return devices
 
 
-def search_results(folder, names, tag):
-    """Preamp and master differences at the two sweep points of one search run."""
-    columns = []
-    for start in range(0, 2 * len(names), 20):
-        count = min(20, 2 * len(names) - start)
-        sweep, block = read_columns(os.path.join(folder, f"search_{tag}_{start // 20}.txt"), count)
-        if len(sweep) != 2:
-            fail(f"search run {tag} returned {len(sweep)} points")
-        columns += [block[:, k] for k in range(count)]
-    points = []
-    for point in (0, 1):
-        row = {}
-        for index, (name, code, negative_zero) in enumerate(names):
-            row[name] = (columns[2 * index][point], columns[2 * index + 1][point])
-        points.append(row)
-    return points
+def secant_threshold(points):
+    """Threshold from three (estimate, preamp difference) points of the search.
+
+    The last two points give the secant's zero. The preamp difference must rise between each
+    pair of points, and the last point must lie within SECANT_TRUST of the zero it gives.
+    """
+    points = np.asarray(points, dtype=float)
+    if points.shape != (3, 2) or not np.all(np.isfinite(points)):
+        raise ValueError(f"three finite (estimate, difference) points are needed, got {points.tolist()}")
+    (e0, p0), (e1, p1), (e2, p2) = points
+    for (ea, pa), (eb, pb) in (((e0, p0), (e1, p1)), ((e1, p1), (e2, p2))):
+        if eb == ea or (pb - pa) / (eb - ea) <= 0:
+            raise ValueError(f"the preamp difference does not rise between {ea * 1e3:.3f} and "
+                             f"{eb * 1e3:.3f} mV")
+    threshold = e2 - p2 * (e2 - e1) / (p2 - p1)
+    if abs(threshold - e2) > SECANT_TRUST:
+        raise ValueError(f"the secant moved {abs(threshold - e2) * 1e3:.3f} mV on its last step")
+    return float(threshold)
 
 
 def threshold_search(header, netlists, blocks, folder):
+    """Threshold of every code, the decks' devices and the folder tags of their operating points."""
     names = dc_codes()
-    estimates = {name: code * NOMINAL_LSB for name, code, negative_zero in names}
-    devices = None
-    for iteration in range(SEARCH_RUNS):
-        log(f"threshold search run {iteration + 1} of {SEARCH_RUNS}")
-        tag = f"run{iteration}"
-        result = dc_deck(header, netlists, blocks, folder, names, estimates, tag, iteration == 0)
-        if iteration == 0:
-            devices = result
-        first, second = search_results(folder, names, tag)
-        for name, code, negative_zero in names:
-            slope = (second[name][0] - first[name][0]) / SECANT_STEP
-            if slope <= 0:
-                fail(f"preamp of code {code_label(code, negative_zero)} has no gain at {estimates[name]:.4f} V")
-            estimates[name] -= first[name][0] / slope
-    master_residual = max(abs(first[name][1]) for name, *_ in names)
-    preamp_residual = max(abs(first[name][0]) for name, *_ in names)
-    log(f"last run residual: preamp {preamp_residual * 1e3:.3f} mV, master {master_residual * 1e3:.3f} mV")
-    table = sorted(((code, negative_zero, estimates[name]) for name, code, negative_zero in names),
+    groups = search_groups(names)
+    decks = []
+    found = {}
+    for index, group in enumerate(groups):
+        tag = f"g{index}"
+        log(f"threshold search {index + 1} of {len(groups)}: codes "
+            + ", ".join(code_label(code, negative_zero) for name, code, negative_zero in group))
+        devices = dc_deck(header, netlists, blocks, folder, tag, group, index == 0)
+        decks.append((tag, devices, group))
+        values = read_print(os.path.join(folder, f"search_{tag}.txt"))
+        for name, code, negative_zero in group:
+            key = name.replace("_", "")
+            keys = [(f"e{point}{key}", f"p{point}{key}") for point in range(3)]
+            missing = [key for pair in keys for key in pair if key not in values]
+            if missing:
+                fail(f"search {tag} printed no {', '.join(missing)}")
+            try:
+                found[code] = secant_threshold([(values[e], values[p]) for e, p in keys])
+            except ValueError as error:
+                fail(f"code {code_label(code, negative_zero)}: {error}")
+    table = sorted(((code, negative_zero, found[code]) for name, code, negative_zero in names),
                    key=lambda row: (row[0], not row[1]))
-    return table, devices
+    return table, decks
 
 
-def operating_point_results(folder, devices):
+def lowest_vce(devices, voltages, currents):
+    """(Vce, device) of the conducting npn13G2 with the smallest Vce, from one operating point."""
+    lowest = None
+    for device, c, b, e in devices:
+        key = f"@q.{device}.qnpn13g2[ic]"
+        if key not in currents:
+            raise ValueError(f"no collector current for {device}")
+        if currents[key] < IC_CONDUCTING:
+            continue
+        for node in (c, e):
+            if node not in voltages:
+                raise ValueError(f"no voltage for node {node}")
+        vce = voltages[c] - voltages[e]
+        if lowest is None or vce < lowest[0]:
+            lowest = (vce, device)
+    if lowest is None:
+        raise ValueError("no npn13G2 conducts")
+    return lowest
+
+
+def operating_point_results(folder, decks):
+    """Smallest Vce over every deck and clock state, and the supply currents at clock low."""
     minimum = None
-    supply = None
-    for tag in ("clock_low", "clock_high"):
-        voltages = read_print(os.path.join(folder, f"op_{tag}.txt"))
-        voltages["0"] = 0.0
-        currents = read_print(os.path.join(folder, f"ic_{tag}.txt"))
-        for device, c, b, e in devices:
-            key = f"@q.{device}.qnpn13g2[ic]"
-            if key not in currents:
-                fail(f"no collector current for {device}")
-            if currents[key] < IC_CONDUCTING:
-                continue
-            for node in (c, e):
-                if node not in voltages:
-                    fail(f"no voltage for node {node}")
-            vce = voltages[c] - voltages[e]
+    slicer_currents = {}
+    clock_current = None
+    for tag, devices, group in decks:
+        for state in ("clock_low", "clock_high"):
+            voltages = read_print(os.path.join(folder, f"op_{tag}_{state}.txt"))
+            voltages["0"] = 0.0
+            currents = read_print(os.path.join(folder, f"ic_{tag}_{state}.txt"))
+            try:
+                vce, device = lowest_vce(devices, voltages, currents)
+            except ValueError as error:
+                fail(f"operating point {tag} {state}: {error}")
             if minimum is None or vce < minimum[0]:
-                minimum = (vce, device, tag)
-        if tag == "clock_low":
-            names = dc_codes()
-            lookup = {(code, negative_zero): voltages.get(f"vsup_{name}#branch")
-                      for name, code, negative_zero in names}
-            supply = (lookup, voltages.get("vsup_clk#branch"))
-            if supply[1] is None or None in lookup.values():
-                fail("supply current missing")
-    return minimum, supply
+                minimum = (vce, device, f"{tag} {state}")
+            if state != "clock_low":
+                continue
+            for name, code, negative_zero in group:
+                if f"vsup_{name}#branch" not in voltages:
+                    fail(f"no supply current of code {code_label(code, negative_zero)}")
+                slicer_currents[code] = voltages[f"vsup_{name}#branch"]
+            if clock_current is None:
+                if "vsup_clk#branch" not in voltages:
+                    fail("no supply current of the clock tree")
+                clock_current = voltages["vsup_clk#branch"]
+    return minimum, (slicer_currents, clock_current)
 
 
 def input_capacitance(folder):
@@ -434,22 +521,26 @@ def expected_bit(time, phase):
     return 1 if k % 2 == 0 else -1
 
 
-def transient_deck(header, netlists, folder, thresholds):
-    lines = deck_head("Slicer 8 GHz transient", header, netlists, len(TRANSIENT_SLICERS))
-    bias_line = bias_groups(len(TRANSIENT_SLICERS))[0]
+def bench_clock():
+    """8 GHz bench clock about vcc, at its common mode in an operating point, and the lane's
+    clock spur wire loads on the slicer pins."""
     high = f"{{vdd + {CLOCK_OPEN_SWING}}}"
     low = f"{{vdd - {CLOCK_OPEN_SWING}}}"
     width = PERIOD / 2 - CLOCK_EDGE
-    lines += [
-        f"Vclock_p clock_source_p 0 PULSE({low} {high} {CLOCK_DELAY * 1e12}p {CLOCK_EDGE * 1e12}p "
-        f"{CLOCK_EDGE * 1e12}p {width * 1e12}p {PERIOD * 1e12}p)",
-        f"Vclock_n clock_source_n 0 PULSE({high} {low} {CLOCK_DELAY * 1e12}p {CLOCK_EDGE * 1e12}p "
-        f"{CLOCK_EDGE * 1e12}p {width * 1e12}p {PERIOD * 1e12}p)",
-    ]
+    timing = f"{CLOCK_DELAY * 1e12}p {CLOCK_EDGE * 1e12}p {CLOCK_EDGE * 1e12}p {width * 1e12}p {PERIOD * 1e12}p"
+    return [f"Vclock_p clock_source_p 0 dc {{vdd}} PULSE({low} {high} {timing})",
+            f"Vclock_n clock_source_n 0 dc {{vdd}} PULSE({high} {low} {timing})",
+            front_end_wire_loads(CLOCK_PINS)]
+
+
+def transient_deck(header, netlists, folder, thresholds):
+    lines = deck_head("Slicer 8 GHz transient", header, netlists, len(TRANSIENT_SLICERS))
+    bias_line = bias_groups(len(TRANSIENT_SLICERS))[0]
+    lines += bench_clock()
     for name, branch, phase, code in TRANSIENT_SLICERS:
         threshold = thresholds[(code, code < 0)]
-        lines.append(f"Vdata_{name}_p data_{name}_p 0 {data_pwl(threshold, phase, 1)}")
-        lines.append(f"Vdata_{name}_n data_{name}_n 0 {data_pwl(threshold, phase, -1)}")
+        lines.append(f"Vdata_{name}_p data_{name}_p 0 {BALANCED_DATA} {data_pwl(threshold, phase, 1)}")
+        lines.append(f"Vdata_{name}_n data_{name}_n 0 {BALANCED_DATA} {data_pwl(threshold, phase, -1)}")
         lines.append(f"Rin_{name}_p data_{name}_p dp_{name} 50")
         lines.append(f"Rin_{name}_n data_{name}_n dn_{name} 50")
         ckp, ckn = f"ck{branch}p", f"ck{branch}n"
@@ -463,6 +554,7 @@ def transient_deck(header, netlists, folder, thresholds):
         vectors += [f"v(q_{name}_p)", f"v(q_{name}_n)", f"i(vsup_{name})"]
     control = [
         ".control",
+        "heated_op",
         f"tran 0.5p {stop * 1e12:.1f}p 0 0.5p",
         f"wrdata tran.txt {' '.join(vectors)}",
         ".endc",
@@ -480,6 +572,7 @@ def transient_results(folder, vectors):
 
     # clock at the slicers
     clocks = {}
+    delays = {}
     for branch in range(4):
         p, n = column[f"v(ck{branch}p)"], column[f"v(ck{branch}n)"]
         diff = p - n
@@ -495,7 +588,17 @@ def transient_results(folder, vectors):
         if rise <= 0:
             rise = np.mean(edges_80[1:count] - edges_20[:count - 1])
         clocks[branch] = (common, swing, rise)
+        delays[branch] = {}
+        for phase, crossings in ((0, rising_crossings(time, diff)), (1, falling_crossings(time, diff))):
+            sources = source_edges(phase, CYCLES - WARMUP_EDGES, WARMUP_EDGES)
+            try:
+                delays[branch][phase] = float(np.mean(
+                    [nearest(crossings, source + CLOCK_PATH_GUESS, CLOCK_TOLERANCE, f"ck{branch} crossing") - source
+                     for source in sources]))
+            except ValueError as error:
+                fail(str(error))
     results["clocks"] = clocks
+    results["clock_delays"] = delays
     ckd = column["v(ckdp)"] - column["v(ckdn)"]
     results["ckd_swing"] = ckd[settled].max() - ckd[settled].min()
 
@@ -533,6 +636,223 @@ def transient_results(folder, vectors):
     return results
 
 
+# aperture (design review R23)
+#
+# Every test step is 20 mV, small enough to keep the preamp and master in their linear range,
+# so the decision follows the integral of the slicer's sampling function over the data. The
+# sampling instant is the step time, from the crossing of the clock at the slicer's own pins,
+# at which a step from 10 mV below the threshold to 10 mV above stops reaching the decision:
+# the 50% point of that integral. It is the mean of a rising and a falling step, so that a
+# threshold error cancels. The aperture window is the 10-to-90% width of the integral, read
+# as setup plus hold time: the latest step from 18 mV below to 2 mV above the threshold that
+# still decides high (18 / 20 of the weight lies after it, 10% before), and the earliest step
+# from 2 mV above to 18 mV below that still decides high (90% before). A step's time is its
+# crossing, at the pins, of the middle of its two levels. The window needs the threshold to
+# about 0.2 mV, which code 0 holds by symmetry.
+
+def step_levels(kind):
+    """Levels before and after a step of one aperture test, in volts from the threshold."""
+    step = APERTURE_STEP
+    levels = {"rise": (-step / 2, step / 2), "fall": (step / 2, -step / 2),
+              "setup": (-0.9 * step, 0.1 * step), "hold": (0.1 * step, -0.9 * step)}
+    if kind not in levels:
+        raise ValueError(f"no aperture test {kind!r}")
+    return levels[kind]
+
+
+def aperture_schedule(kinds):
+    """(kind, planned step time from the crossing) of each cycle, for one slicer's kinds.
+
+    A slicer with one kind takes every offset of its grid; a slicer with two alternates
+    between them and takes every other offset of each grid.
+    """
+    return [(kinds[cycle % len(kinds)], float(APERTURE_CENTRES[kinds[cycle % len(kinds)]] + offset))
+            for cycle, offset in enumerate(APERTURE_OFFSETS)]
+
+
+def aperture_pwl(threshold, edges, schedule, sign):
+    """PWL of one data line: each cycle's step at edge + offset, and half a period after the
+    edge a step to the first level of the next cycle."""
+    if len(edges) != len(schedule) or not schedule:
+        raise ValueError("one edge is needed for each cycle")
+    points = [(0.0, step_levels(schedule[0][0])[0])]
+    for cycle, (edge, (kind, offset)) in enumerate(zip(edges, schedule)):
+        before, after = step_levels(kind)
+        following = step_levels(schedule[min(cycle + 1, len(schedule) - 1)][0])[0]
+        step = edge + offset
+        back = edge + PERIOD / 2
+        points += [(step - APERTURE_EDGE / 2, before), (step + APERTURE_EDGE / 2, after),
+                   (back - APERTURE_EDGE / 2, after), (back + APERTURE_EDGE / 2, following)]
+    points.append((edges[-1] + PERIOD, points[-1][1]))
+    times = [t for t, v in points]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise ValueError("aperture steps overlap")
+    offset = f"{{vdd}} - {DATA_CM_BELOW_VCC}"
+    text = " ".join(f"{t * 1e12:.3f}p {{{offset} + {sign * (threshold + v) / 2:.6f}}}" for t, v in points)
+    return f"PWL({text})"
+
+
+def source_edges(phase, cycles, first):
+    """Crossings of the bench clock source that a slicer of one phase decides on."""
+    start = CLOCK_DELAY + CLOCK_EDGE / 2 + phase * PERIOD / 2
+    return np.array([start + (first + n) * PERIOD for n in range(cycles)])
+
+
+def aperture_deck(header, netlists, folder, threshold, clock_delays):
+    """Seven slicers at code 0 on the lane's clock branches, each sweeping steps against its edge."""
+    lines = deck_head("Slicer aperture", header, netlists, len(APERTURE_SLICERS))
+    bias_line = bias_groups(len(APERTURE_SLICERS))[0]
+    lines += bench_clock()
+    schedules = {}
+    for name, branch, phase, kinds in APERTURE_SLICERS:
+        edges = source_edges(phase, APERTURE_CYCLES, WARMUP_EDGES) + clock_delays[branch]
+        schedules[name] = aperture_schedule(kinds)
+        for line, sign in (("p", 1), ("n", -1)):
+            lines.append(f"Vdata_{name}_{line} data_{name}_{line} 0 {BALANCED_DATA} "
+                         f"{aperture_pwl(threshold, edges, schedules[name], sign)}")
+            lines.append(f"Rin_{name}_{line} data_{name}_{line} d{line}_{name} 50")
+        ckp, ckn = clock_pins(branch, phase)
+        lines += slicer_lines(name, f"dp_{name}", f"dn_{name}", ckp, ckn, 0, bias_line)
+    stop = CLOCK_DELAY + (WARMUP_EDGES + APERTURE_CYCLES + 1) * PERIOD
+    vectors = []
+    for name, branch, phase, kinds in APERTURE_SLICERS:
+        ckp, ckn = clock_pins(branch, phase)
+        vectors += [f"v({ckp})-v({ckn})", f"v(dp_{name})-v(dn_{name})", f"v(q_{name}_p)-v(q_{name}_n)"]
+    control = [".control", "heated_op", f"tran 0.5p {stop * 1e12:.1f}p 0 0.5p",
+               f"wrdata aperture.txt {' '.join(vectors)}", ".endc", ".end"]
+    run_ngspice(folder, "aperture.sp", "\n".join(lines + control) + "\n", ["aperture.txt"])
+    return schedules
+
+
+def clock_pins(branch, phase):
+    """Nets on a slicer's ckp and ckn pins; a phase-1 slicer takes its branch swapped."""
+    positive, negative = f"ck{branch}p", f"ck{branch}n"
+    return (negative, positive) if phase else (positive, negative)
+
+
+def nearest(times, target, tolerance, what):
+    """The time in times nearest target, or an error when none lies within tolerance."""
+    times = np.asarray(times, dtype=float)
+    if times.size == 0 or np.min(np.abs(times - target)) > tolerance:
+        raise ValueError(f"no {what} within {tolerance * 1e12:.0f} ps of {target * 1e12:.1f} ps")
+    return float(times[np.argmin(np.abs(times - target))])
+
+
+def cycle_results(time, clock, data, q, threshold, edges, schedule):
+    """(kind, step time from the crossing at the pins, decision) of each cycle of one slicer.
+
+    clock is the difference at the slicer's own clock pins (ckp - ckn), data the difference
+    at its data pins and q its output difference. edges are the planned crossings. The
+    decision is the sign of q APERTURE_READ after the crossing, 0 within APERTURE_MARGIN.
+    """
+    time, clock, data, q = (np.asarray(a, dtype=float) for a in (time, clock, data, q))
+    if not (time.ndim == 1 and time.size > 1 and clock.shape == data.shape == q.shape == time.shape):
+        raise ValueError("time, clock, data and output must be equal vectors")
+    if not all(np.all(np.isfinite(a)) for a in (time, clock, data, q)):
+        raise ValueError("a waveform holds a value that is not finite")
+    if len(edges) != len(schedule):
+        raise ValueError("one planned edge is needed for each cycle")
+    crossings = rising_crossings(time, clock)
+    results = []
+    for edge, (kind, offset) in zip(edges, schedule):
+        before, after = step_levels(kind)
+        middle = threshold + (before + after) / 2
+        crossing = nearest(crossings, edge, CLOCK_TOLERANCE, "rising clock crossing at the pins")
+        steps = (rising_crossings if after > before else falling_crossings)(time, data - middle)
+        step = nearest(steps, edge + offset, DATA_TOLERANCE, f"{kind} step at the pins")
+        read = crossing + APERTURE_READ
+        if read > time[-1]:
+            raise ValueError(f"the run ends before the decision at {read * 1e12:.1f} ps")
+        value = float(np.interp(read, time, q))
+        decision = 0 if abs(value) < APERTURE_MARGIN else (1 if value > 0 else -1)
+        results.append((kind, step - crossing, decision))
+    return results
+
+
+def flip_time(offsets, decisions, early):
+    """Step time at which the decision turns from its value for an early step to the other.
+
+    Ordered by step time, the decisions must read early, then at most a run of undecided
+    (0), then late; the flip lies halfway between the last early and the first late step.
+    Returns the flip time and the width of that bracket.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    decisions = np.asarray(decisions)
+    if offsets.ndim != 1 or offsets.shape != decisions.shape or offsets.size < 2:
+        raise ValueError("offsets and decisions must be equal vectors of two or more")
+    if early not in (1, -1):
+        raise ValueError(f"the early decision must be 1 or -1, got {early}")
+    if not set(np.unique(decisions)) <= {-1, 0, 1}:
+        raise ValueError("decisions must be 1, -1 or 0")
+    order = np.argsort(offsets, kind="stable")
+    offsets, decisions = offsets[order], decisions[order]
+    is_early = np.flatnonzero(decisions == early)
+    is_late = np.flatnonzero(decisions == -early)
+    if is_early.size == 0 or is_late.size == 0:
+        raise ValueError(f"the sweep from {offsets[0] * 1e12:.1f} to {offsets[-1] * 1e12:.1f} ps "
+                         "does not bracket the flip")
+    last, first = is_early[-1], is_late[0]
+    if first < last or np.any(decisions[:last] != early) or np.any(decisions[first:] != -early):
+        raise ValueError(f"the decisions do not flip once over the sweep: {list(decisions)}")
+    return float((offsets[last] + offsets[first]) / 2), float(offsets[first] - offsets[last])
+
+
+def aperture_figures(results):
+    """Sampling instant and aperture window from the cycles of one phase's slicers (s).
+
+    results holds (kind, step time, decision) of every cycle, all four kinds present.
+    """
+    flips = {}
+    for kind in ("rise", "fall", "setup", "hold"):
+        cycles = [(offset, decision) for each, offset, decision in results if each == kind]
+        if not cycles:
+            raise ValueError(f"no {kind} steps")
+        before, after = step_levels(kind)
+        offsets, decisions = zip(*cycles)
+        try:
+            flips[kind] = flip_time(offsets, decisions, 1 if after > 0 else -1)
+        except ValueError as error:
+            raise ValueError(f"{kind} steps: {error}") from None
+    instant = (flips["rise"][0] + flips["fall"][0]) / 2
+    window = flips["hold"][0] - flips["setup"][0]
+    if not window > 0:
+        raise ValueError(f"the hold flip at {flips['hold'][0] * 1e12:.1f} ps does not follow the "
+                         f"setup flip at {flips['setup'][0] * 1e12:.1f} ps")
+    resolution = max(width for flip, width in flips.values())
+    return {"instant": instant, "window": window, "resolution": resolution, "flips": flips}
+
+
+def aperture_results(folder, schedules, threshold, clock_delays):
+    """Aperture figures of each phase from the aperture run."""
+    names = []
+    for name, branch, phase, kinds in APERTURE_SLICERS:
+        names += [f"clock_{name}", f"data_{name}", f"q_{name}"]
+    try:
+        wave = read_wrdata(os.path.join(folder, "aperture.txt"), names)
+    except (OSError, ValueError) as error:
+        fail(f"aperture run: {error}")
+    figures = {}
+    for phase in (0, 1):
+        results = []
+        for name, branch, each_phase, kinds in APERTURE_SLICERS:
+            if each_phase != phase:
+                continue
+            edges = source_edges(phase, APERTURE_CYCLES, WARMUP_EDGES) + clock_delays[branch]
+            try:
+                results += cycle_results(wave["time"], wave[f"clock_{name}"], wave[f"data_{name}"],
+                                         wave[f"q_{name}"], threshold, edges, schedules[name])
+            except ValueError as error:
+                fail(f"aperture slicer {name}: {error}")
+        try:
+            figures[phase] = aperture_figures(results)
+        except ValueError as error:
+            fail(f"aperture of phase {phase}: {error}")
+        flips = figures[phase]["flips"]
+        log(f"phase {phase} flips: " + ", ".join(f"{kind} {flip * 1e12:.2f} ps (bracket {width * 1e12:.1f})"
+                                                 for kind, (flip, width) in flips.items()))
+    return figures
+
+
 def dac_figures(thresholds):
     """Mean threshold a code over the range, switching point at code 0, and full scale (V).
 
@@ -567,8 +887,8 @@ def main():
 
     # threshold transfer
     log("DAC transfer and operating point")
-    table, devices = threshold_search(header, netlists, blocks, folder)
-    minimum, supply = operating_point_results(folder, devices)
+    table, decks = threshold_search(header, netlists, blocks, folder)
+    minimum, supply = operating_point_results(folder, decks)
     with open(os.path.join(folder, "dac_transfer.txt"), "w") as handle:
         handle.write("code threshold_mv\n")
         for code, negative_zero, threshold in table:
@@ -586,6 +906,15 @@ def main():
     log("transient at 8 GHz")
     vectors = transient_deck(header, netlists, folder, thresholds)
     result = transient_results(folder, vectors)
+
+    # aperture
+    log("aperture at 8 GHz")
+    delays = result["clock_delays"]
+    log("clock delay from the source to the pins: " + ", ".join(
+        f"ck{branch} {delays[branch][phase] * 1e12:.1f} ps" for branch, phase in ((0, 0), (1, 0), (2, 1), (3, 1))))
+    branch_delays = {branch: delays[branch][phase] for branch, phase in ((0, 0), (1, 0), (2, 1), (3, 1))}
+    schedules = aperture_deck(header, netlists, folder, thresholds[(0, False)], branch_delays)
+    aperture = aperture_results(folder, schedules, thresholds[(0, False)], branch_delays)
 
     # figures
     print(f"threshold_lsb_mv = {(lsb_positive + lsb_negative) / 2 * 1e3:.4f}")
@@ -614,12 +943,17 @@ def main():
     print(f"min_vce_mv = {minimum[0] * 1e3:.1f}")
     log(f"smallest Vce at {minimum[1]} with the clock {minimum[2].replace('clock_', '')}")
     slicer_currents, clk_current = supply
-    print(f"slicer_current_code0_ma = {slicer_currents[(0, False)] * 1e3:.3f}")
-    print(f"slicer_current_full_code_ma = {slicer_currents[(125, False)] * 1e3:.3f}")
+    print(f"slicer_current_code0_ma = {slicer_currents[0] * 1e3:.3f}")
+    print(f"slicer_current_full_code_ma = {slicer_currents[125] * 1e3:.3f}")
     print(f"slicer_current_tran_ma = {result['current_slicers']['s0'] * 1e3:.3f}")
     print(f"clk_buf_current_ma = {result['current_clk'] * 1e3:.3f}")
     for frequency, value in capacitance:
         print(f"input_cap_{frequency / 1e9:.0f}ghz_ff = {value * 1e15:.2f}")
+    print(f"aperture_instant_ps = {aperture[0]['instant'] * 1e12:.2f}")
+    print(f"aperture_window_ps = {aperture[0]['window'] * 1e12:.2f}")
+    print(f"aperture_instant_phase1_ps = {aperture[1]['instant'] * 1e12:.2f}")
+    print(f"aperture_window_phase1_ps = {aperture[1]['window'] * 1e12:.2f}")
+    print(f"aperture_resolution_ps = {max(aperture[0]['resolution'], aperture[1]['resolution']) * 1e12:.2f}")
     print(f"cpu_seconds = {runner.cpu_seconds():.1f}")
     if result["wrong"] != 0:
         log("wrong decisions in the transient")

@@ -1,0 +1,290 @@
+"""Slicer part of the blocks bench: threshold search, operating point and aperture."""
+
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import runner, slicer  # noqa: E402
+
+PERIOD = slicer.PERIOD
+
+
+def sampling_fraction(offset, instant, spread):
+    """Share of a Gaussian sampling function that lies before offset."""
+    return 0.5 * (1 + math.erf((offset - instant) / (spread * math.sqrt(2))))
+
+
+def model_decision(kind, offset, instant, spread, threshold_error=0.0):
+    """Decision of a linear slicer for a step at offset from its clock crossing."""
+    before, after = slicer.step_levels(kind)
+    share = sampling_fraction(offset, instant, spread)
+    value = (before - threshold_error) * share + (after - threshold_error) * (1 - share)
+    return 1 if value > 0 else -1
+
+
+def model_cycles(instant, spread, offsets, threshold_error=0.0):
+    return [(kind, offset, model_decision(kind, offset, instant, spread, threshold_error))
+            for kind in ("rise", "fall", "setup", "hold") for offset in offsets]
+
+
+# aperture
+
+def test_known_aperture():
+    print("aperture of a linear slicer with a Gaussian sampling function")
+    instant, spread = -6e-12, 3e-12
+    offsets = np.arange(-30e-12, 20e-12, 0.25e-12)
+    figures = slicer.aperture_figures(model_cycles(instant, spread, offsets))
+    # 10-to-90% width of a Gaussian's integral
+    window = 2 * 1.2816 * spread
+    assert figures["instant"] == pytest.approx(instant, abs=0.3e-12)
+    assert figures["window"] == pytest.approx(window, abs=0.3e-12)
+    assert figures["resolution"] == pytest.approx(0.25e-12)
+    # A threshold 1 mV off moves the rising and the falling flip apart, not their mean.
+    shifted = slicer.aperture_figures(model_cycles(instant, spread, offsets, threshold_error=0.001))
+    assert shifted["instant"] == pytest.approx(instant, abs=0.3e-12)
+    assert abs(shifted["flips"]["rise"][0] - shifted["flips"]["fall"][0]) > 0.5e-12
+
+
+def test_window_follows_spread():
+    print("a sampling function twice as wide reads a window twice as wide")
+    offsets = np.arange(-40e-12, 30e-12, 0.25e-12)
+    narrow = slicer.aperture_figures(model_cycles(0.0, 2e-12, offsets))["window"]
+    wide = slicer.aperture_figures(model_cycles(0.0, 4e-12, offsets))["window"]
+    assert wide / narrow == pytest.approx(2, rel=0.1)
+
+
+def test_swapped_step_direction_fails():
+    print("a rising step read as a falling one does not flip the expected way")
+    offsets = np.arange(-20e-12, 20e-12, 1e-12)
+    cycles = model_cycles(0.0, 3e-12, offsets)
+    swapped = [("fall" if kind == "rise" else "rise" if kind == "fall" else kind, offset, decision)
+               for kind, offset, decision in cycles]
+    with pytest.raises(ValueError):
+        slicer.aperture_figures(swapped)
+
+
+def test_flip_time_brackets_and_order():
+    print("flip halfway between the last early and the first late decision, in any input order")
+    offsets = [3e-12, -1e-12, 1e-12, 0.0, 2e-12, -2e-12]
+    decisions = [-1, 1, -1, 0, -1, 1]
+    flip, width = slicer.flip_time(offsets, decisions, 1)
+    assert flip == pytest.approx(0.0)
+    assert width == pytest.approx(2e-12)
+    flip, width = slicer.flip_time(offsets[::-1], decisions[::-1], 1)
+    assert flip == pytest.approx(0.0)
+    # A late early value and an early late value give different flips.
+    assert slicer.flip_time([0, 1, 2, 3], [1, 1, -1, -1], 1)[0] == pytest.approx(1.5)
+    assert slicer.flip_time([0, 1, 2, 3], [1, -1, -1, -1], 1)[0] == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("decisions", [[1, 1, 1, 1], [-1, -1, -1, -1], [1, -1, 1, -1], [1, 0, 1, -1],
+                                       [-1, -1, 1, 1]])
+def test_flip_time_refuses(decisions):
+    print(f"no single flip from 1 to -1 in {decisions}")
+    with pytest.raises(ValueError):
+        slicer.flip_time([0, 1, 2, 3], decisions, 1)
+
+
+def test_flip_time_refuses_garbled():
+    print("unequal lengths and foreign decision values fail")
+    with pytest.raises(ValueError):
+        slicer.flip_time([0, 1, 2], [1, -1], 1)
+    with pytest.raises(ValueError):
+        slicer.flip_time([0, 1, 2], [1, 2, -1], 1)
+    with pytest.raises(ValueError):
+        slicer.flip_time([0, 1], [1, -1], 0)
+
+
+def test_hold_before_setup_fails():
+    print("a hold flip ahead of the setup flip is refused")
+    offsets = np.arange(-20e-12, 20e-12, 1e-12)
+    cycles = model_cycles(0.0, 3e-12, offsets)
+    exchanged = [("hold" if kind == "setup" else "setup" if kind == "hold" else kind, offset,
+                  -decision if kind in ("setup", "hold") else decision)
+                 for kind, offset, decision in cycles]
+    with pytest.raises(ValueError):
+        slicer.aperture_figures(exchanged)
+
+
+def test_missing_kind_fails():
+    print("an aperture without its hold steps fails")
+    cycles = [cycle for cycle in model_cycles(0.0, 3e-12, np.arange(-20e-12, 20e-12, 1e-12))
+              if cycle[0] != "hold"]
+    with pytest.raises(ValueError):
+        slicer.aperture_figures(cycles)
+
+
+def synthetic_run(instant, spread, schedule, edges, step=0.1e-12, swing=0.3):
+    """Clock, data and output waveforms of a linear slicer that decides at each rising crossing."""
+    time = np.arange(0, edges[-1] + PERIOD, step)
+    clock = np.sin(2 * np.pi * (time - edges[0]) / PERIOD) * 0.25
+    data = np.zeros_like(time)
+    output = np.zeros_like(time)
+    previous = -swing
+    for n, (edge, (kind, offset)) in enumerate(zip(edges, schedule)):
+        before, after = slicer.step_levels(kind)
+        start = edges[n - 1] + PERIOD / 2 if n else 0.0
+        stop = edge + PERIOD / 2
+        span = (time >= start) & (time < stop)
+        data[span] = np.where(time[span] < edge + offset, before, after)
+        decision = model_decision(kind, offset, instant, spread)
+        # the output turns 10 ps after the crossing and holds until the next one turns
+        output[(time >= start + 10e-12 - PERIOD / 2 if n else time >= 0) & (time < edge + 10e-12)] = previous
+        output[time >= edge + 10e-12] = decision * swing
+        previous = decision * swing
+    return time, clock, data, output
+
+
+def test_cycle_results_from_waveforms():
+    print("step times and decisions read from clock, data and output waveforms")
+    edges = 200e-12 + PERIOD * np.arange(8)
+    schedule = [("rise", offset) for offset in (-9e-12, -7e-12, -5e-12, -3e-12, -1e-12, 1e-12, 3e-12, 5e-12)]
+    time, clock, data, output = synthetic_run(-2e-12, 2e-12, schedule, edges)
+    cycles = slicer.cycle_results(time, clock, data, output, 0.0, edges, schedule)
+    offsets = [offset for kind, offset, decision in cycles]
+    assert offsets == pytest.approx([offset for kind, offset in schedule], abs=0.15e-12)
+    assert [decision for kind, offset, decision in cycles] == [1, 1, 1, 1, -1, -1, -1, -1]
+    flip, width = slicer.flip_time(offsets, [d for k, o, d in cycles], 1)
+    assert flip == pytest.approx(-2e-12, abs=0.2e-12)
+
+
+def test_cycle_results_swapped_clock_reads_differently():
+    print("the same run read against the other clock edge does not give the same steps")
+    edges = 200e-12 + PERIOD * np.arange(8)
+    schedule = [("rise", offset) for offset in np.linspace(-9e-12, 5e-12, 8)]
+    time, clock, data, output = synthetic_run(-2e-12, 2e-12, schedule, edges)
+    right = slicer.cycle_results(time, clock, data, output, 0.0, edges, schedule)
+    try:
+        swapped = slicer.cycle_results(time, -clock, data, output, 0.0, edges, schedule)
+    except ValueError:
+        return
+    assert [o for k, o, d in swapped] != pytest.approx([o for k, o, d in right], abs=1e-12)
+
+
+def test_cycle_results_refuses_garbled():
+    print("a NaN, unequal vectors or a missing step fail")
+    edges = 200e-12 + PERIOD * np.arange(4)
+    schedule = [("rise", offset) for offset in (-4e-12, -2e-12, 0.0, 2e-12)]
+    time, clock, data, output = synthetic_run(0.0, 2e-12, schedule, edges)
+    broken = output.copy()
+    broken[100] = np.nan
+    with pytest.raises(ValueError):
+        slicer.cycle_results(time, clock, data, broken, 0.0, edges, schedule)
+    with pytest.raises(ValueError):
+        slicer.cycle_results(time[:-1], clock, data, output, 0.0, edges, schedule)
+    with pytest.raises(ValueError):
+        slicer.cycle_results(time, clock, np.zeros_like(data) - 0.05, output, 0.0, edges, schedule)
+    with pytest.raises(ValueError):
+        slicer.cycle_results(time, clock, data, output, 0.0, edges, schedule[:3])
+
+
+def test_aperture_results_missing_file(tmp_path):
+    print("a missing aperture run fails the bench")
+    with pytest.raises(runner.BenchError):
+        slicer.aperture_results(str(tmp_path), {}, 0.0, {0: 0, 1: 0, 2: 0, 3: 0})
+
+
+def test_aperture_pwl_levels_and_order():
+    print("aperture steps reach their levels about the threshold in order")
+    edges = slicer.source_edges(0, slicer.APERTURE_CYCLES, slicer.WARMUP_EDGES)
+    text = slicer.aperture_pwl(0.01, edges, slicer.aperture_schedule(("setup",)), 1)
+    values = sorted({float(value) for value in re.findall(r"\+ (-?[0-9.]+)\}", text)})
+    # -18 and +2 mV about a 10 mV threshold, half of each on the positive line
+    assert values == pytest.approx([(0.01 - 0.018) / 2, (0.01 + 0.002) / 2])
+    with pytest.raises(ValueError):
+        slicer.step_levels("sideways")
+
+
+def test_alternating_pwl_returns_to_the_next_level():
+    print("a slicer that alternates setup and hold steps returns to the next cycle's first level")
+    edges = slicer.source_edges(1, 4, slicer.WARMUP_EDGES)
+    schedule = [("setup", -16e-12), ("hold", -6e-12), ("setup", -15e-12), ("hold", -5e-12)]
+    text = slicer.aperture_pwl(0.0, edges, schedule, 2)
+    points = [(float(t) * 1e-12, float(v)) for t, v in re.findall(r"([0-9.]+)p \{\{vdd\} - 0.2 \+ (-?[0-9.]+)\}", text)]
+    times = np.array([t for t, v in points])
+    values = np.array([v for t, v in points])
+    for edge, (kind, offset) in zip(edges, schedule):
+        before, after = slicer.step_levels(kind)
+        # the level just ahead of each step is that step's first level
+        assert np.interp(edge + offset - 2e-12, times, values) == pytest.approx(before)
+        assert np.interp(edge + offset + 2e-12, times, values) == pytest.approx(after)
+    with pytest.raises(ValueError):
+        slicer.aperture_pwl(0.0, edges[:3], schedule, 1)
+
+
+# threshold search
+
+def test_secant_threshold_of_known_curve():
+    print("three search points of a curved preamp give its zero")
+    def curve(x):
+        return 1.1 * (x - 0.2634) + 2.0 * (x - 0.2634) ** 2
+    e0 = 0.2667
+    e1 = e0 + slicer.SECANT_STEP
+    e2 = e1 - curve(e1) * (e1 - e0) / (curve(e1) - curve(e0))
+    threshold = slicer.secant_threshold([(e, curve(e)) for e in (e0, e1, e2)])
+    assert threshold == pytest.approx(0.2634, abs=2e-6)
+
+
+@pytest.mark.parametrize("points", [
+    [(0.0, 0.004), (0.002, 0.003), (0.001, 0.0)],        # falling preamp
+    [(0.0, 0.004), (0.002, 0.004), (0.001, 0.0)],        # no gain
+    [(0.0, 0.004), (0.002, float("nan")), (0.001, 0.0)],
+    [(0.0, 0.004), (0.002, 0.006)],
+    [(0.0, -0.010), (0.002, -0.008), (0.012, -0.007)],   # last step far from its zero
+])
+def test_secant_threshold_refuses(points):
+    print(f"search points {points} give no threshold")
+    with pytest.raises(ValueError):
+        slicer.secant_threshold(points)
+
+
+def test_dac_figures_pick_the_smaller_end_in_both_orders():
+    print("full scale is the smaller end, whichever it is")
+    for top, bottom in ((0.270, -0.260), (0.260, -0.270)):
+        thresholds = {(127, False): top, (-127, True): bottom, (0, True): 0.001}
+        gain, offset, full = slicer.dac_figures(thresholds)
+        assert full == pytest.approx(0.260)
+        assert gain == pytest.approx(0.530 / 254)
+        assert offset == pytest.approx(0.001)
+    with pytest.raises(runner.BenchError):
+        slicer.dac_figures({(127, False): -0.26, (-127, True): 0.27, (0, True): 0.0})
+
+
+def test_search_groups_cover_every_code_once():
+    print("every code in one deck, -0 folded into +0")
+    names = slicer.dc_codes()
+    groups = slicer.search_groups(names)
+    codes = [code for group in groups for name, code, negative_zero in group]
+    assert sorted(codes) == sorted({code for name, code, negative_zero in names})
+    assert all(len(group) <= slicer.SEARCH_GROUP for group in groups)
+
+
+# operating point
+
+def test_lowest_vce_in_both_orders():
+    print("smallest Vce of a conducting device, whichever comes first")
+    devices = [("xa.q1", "c1", "b1", "e1"), ("xa.q2", "c2", "b2", "e2"), ("xa.q3", "c3", "b3", "e3")]
+    voltages = {"c1": 2.0, "e1": 1.2, "c2": 1.9, "e2": 1.5, "c3": 1.0, "e3": 0.9}
+    currents = {"@q.xa.q1.qnpn13g2[ic]": 1e-3, "@q.xa.q2.qnpn13g2[ic]": 1e-3,
+                "@q.xa.q3.qnpn13g2[ic]": 1e-9}
+    assert slicer.lowest_vce(devices, voltages, currents) == (pytest.approx(0.4), "xa.q2")
+    assert slicer.lowest_vce(devices[::-1], voltages, currents) == (pytest.approx(0.4), "xa.q2")
+    with pytest.raises(ValueError):
+        slicer.lowest_vce(devices, voltages, {"@q.xa.q1.qnpn13g2[ic]": 1e-3})
+    with pytest.raises(ValueError):
+        slicer.lowest_vce(devices, {"c1": 2.0}, currents)
+
+
+def test_read_print_missing_and_garbled(tmp_path):
+    print("a missing print file fails, a garbled value fails")
+    with pytest.raises(runner.BenchError):
+        slicer.read_print(str(tmp_path / "none.txt"))
+    path = tmp_path / "garbled.txt"
+    path.write_text("v(a) = 1.0\nv(b) = one\n")
+    with pytest.raises(ValueError):
+        slicer.read_print(str(path))
