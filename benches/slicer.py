@@ -42,16 +42,18 @@ SEARCH_GROUP = 3             # codes a search deck
 IC_CONDUCTING = 2e-6
 
 # aperture run (see aperture, below)
-APERTURE_STEP = 0.020         # V differential, every test step
+APERTURE_STEP = 0.020         # V differential, rising and falling steps
+APERTURE_OVERDRIVE = 0.010    # setup and hold steps, against nine times as much across
+APERTURE_RETURN = 25e-12      # after the crossing, past the window
 APERTURE_EDGE = 3e-12         # source edge, short against the window
 APERTURE_READ = 100e-12       # output read this long after the clock crossing
 APERTURE_MARGIN = 0.05        # V differential; less is undecided
 # planned step times about each test's expected flip, one a cycle: 1 ps near it, wider
-# towards the ends; the flips at tt lie near -11 ps (instant), -16 and -6 ps
+# towards the ends; at tt the instant lies near -10 ps, hold near 0 and setup ahead of -40 ps
 APERTURE_OFFSETS = np.array([-20, -16, -12, -10, -8, -6, -5, -4, -3, -2, -1, 0,
                              1, 2, 3, 4, 5, 6, 8, 10, 12, 16, 20]) * 1e-12
 APERTURE_CYCLES = len(APERTURE_OFFSETS)
-APERTURE_CENTRES = {"rise": -11e-12, "fall": -11e-12, "setup": -16e-12, "hold": -6e-12}
+APERTURE_CENTRES = {"rise": -10e-12, "fall": -10e-12, "setup": -50e-12, "hold": 0.0}
 CLOCK_TOLERANCE = 30e-12
 DATA_TOLERANCE = 15e-12
 CLOCK_PINS = ("ck0p", "ck0n", "ck1p", "ck1n", "ck2p", "ck2n", "ck3p", "ck3n")
@@ -134,8 +136,9 @@ def code_label(code, negative_zero=False):
 
 # deck pieces
 
-def line_units(netlists, cell):
-    """Unit loads (summed Nx) that one instance of a cell puts on the ib line."""
+def line_units(netlists, cell, excluded=()):
+    """Unit loads (summed Nx) that one instance of a cell puts on the ib line, leaving out the
+    instances whose names start with one of excluded."""
     blocks = read_subckt_devices(netlists)
     if cell not in blocks:
         fail(f"no subckt {cell} in the netlists")
@@ -156,7 +159,7 @@ def line_units(netlists, cell):
                 elif head == ".ends":
                     inside = False
                 elif inside and head.startswith("x") and "npn13g2" in [w.lower() for w in words]:
-                    if words[2].lower() == "ib":
+                    if words[2].lower() == "ib" and not head[1:].startswith(tuple(excluded)):
                         sizes = [w for w in words if w.lower().startswith("nx=")]
                         units += float(sizes[0].split("=")[1]) if sizes else 1.0
     return units
@@ -302,6 +305,17 @@ def search_groups(names):
     return [distinct[start:start + SEARCH_GROUP] for start in range(0, len(distinct), SEARCH_GROUP)]
 
 
+def stand_in_slicer_units(netlists):
+    """Units that one slicer of the lane puts on its bias line: its tails and one DAC bank at
+    code 64, about the lane's trained codes. A switched-off DAC cell draws no base current."""
+    # Leave out every DAC cell but the positive bank's bit 6.
+    units = line_units(netlists, "slicer", ("pos_b0", "pos_b1", "pos_b2", "pos_b3", "pos_b4",
+                                            "pos_b5", "neg_b"))
+    if not 0 < units < line_units(netlists, "slicer"):
+        fail("the slicer's DAC cells on ib were not found")
+    return units
+
+
 def dc_deck(header, netlists, blocks, folder, tag, names, with_capacitance):
     """Heated operating point, both clock states and the threshold search of a few slicers.
 
@@ -313,7 +327,7 @@ def dc_deck(header, netlists, blocks, folder, tag, names, with_capacitance):
     seven about 15 s. The bias line carries unit stand-ins for the lane's other slicers on it.
     """
     count = len(names) + (1 if with_capacitance else 0)
-    absent = (GROUP_SIZE - count) * line_units(netlists, "slicer")
+    absent = (GROUP_SIZE - count) * stand_in_slicer_units(netlists)
     lines = deck_head(f"Slicer threshold search {tag}", header, netlists, count, absent)
     line = bias_groups(count)[0]
     lines += [
@@ -638,23 +652,24 @@ def transient_results(folder, vectors):
 
 # aperture (design review R23)
 #
-# Every test step is 20 mV, small enough to keep the preamp and master in their linear range,
-# so the decision follows the integral of the slicer's sampling function over the data. The
-# sampling instant is the step time, from the crossing of the clock at the slicer's own pins,
-# at which a step from 10 mV below the threshold to 10 mV above stops reaching the decision:
-# the 50% point of that integral. It is the mean of a rising and a falling step, so that a
-# threshold error cancels. The aperture window is the 10-to-90% width of the integral, read
-# as setup plus hold time: the latest step from 18 mV below to 2 mV above the threshold that
-# still decides high (18 / 20 of the weight lies after it, 10% before), and the earliest step
-# from 2 mV above to 18 mV below that still decides high (90% before). A step's time is its
-# crossing, at the pins, of the middle of its two levels. The window needs the threshold to
-# about 0.2 mV, which code 0 holds by symmetry.
+# The sampling instant is the step time, from the crossing of the clock at the slicer's own
+# pins, at which a 20 mV step from 10 mV below the threshold to 10 mV above stops reaching the
+# decision: the 50% point of the integral of the slicer's sampling function. It is the mean of
+# a rising and a falling step, so that a threshold error cancels. The aperture window is the
+# 10-to-90% width of that integral, read as setup plus hold time at 10 mV of overdrive: the
+# latest step from 90 mV below the threshold to 10 mV above that still decides high (10% of
+# the weight before it), and the earliest step from 10 mV above to 90 mV below that still
+# decides high (90% before it). The preamp stays linear over 100 mV, and its pole makes the
+# long side of the window, ahead of the instant. A slicer's hysteresis of a few mV moves the
+# setup and hold points in a little (to about 6% and 94%). A step's time is its crossing, at
+# the pins, of the middle of its two levels; each cycle's data returns to the next cycle's
+# first level APERTURE_RETURN after the crossing, so that level stands well ahead of its step.
 
 def step_levels(kind):
     """Levels before and after a step of one aperture test, in volts from the threshold."""
-    step = APERTURE_STEP
-    levels = {"rise": (-step / 2, step / 2), "fall": (step / 2, -step / 2),
-              "setup": (-0.9 * step, 0.1 * step), "hold": (0.1 * step, -0.9 * step)}
+    half, over = APERTURE_STEP / 2, APERTURE_OVERDRIVE
+    levels = {"rise": (-half, half), "fall": (half, -half),
+              "setup": (-9 * over, over), "hold": (over, -9 * over)}
     if kind not in levels:
         raise ValueError(f"no aperture test {kind!r}")
     return levels[kind]
@@ -671,7 +686,7 @@ def aperture_schedule(kinds):
 
 
 def aperture_pwl(threshold, edges, schedule, sign):
-    """PWL of one data line: each cycle's step at edge + offset, and half a period after the
+    """PWL of one data line: each cycle's step at edge + offset, and APERTURE_RETURN after the
     edge a step to the first level of the next cycle."""
     if len(edges) != len(schedule) or not schedule:
         raise ValueError("one edge is needed for each cycle")
@@ -680,7 +695,7 @@ def aperture_pwl(threshold, edges, schedule, sign):
         before, after = step_levels(kind)
         following = step_levels(schedule[min(cycle + 1, len(schedule) - 1)][0])[0]
         step = edge + offset
-        back = edge + PERIOD / 2
+        back = edge + APERTURE_RETURN
         points += [(step - APERTURE_EDGE / 2, before), (step + APERTURE_EDGE / 2, after),
                    (back - APERTURE_EDGE / 2, after), (back + APERTURE_EDGE / 2, following)]
     points.append((edges[-1] + PERIOD, points[-1][1]))

@@ -194,8 +194,8 @@ def test_aperture_pwl_levels_and_order():
     edges = slicer.source_edges(0, slicer.APERTURE_CYCLES, slicer.WARMUP_EDGES)
     text = slicer.aperture_pwl(0.01, edges, slicer.aperture_schedule(("setup",)), 1)
     values = sorted({float(value) for value in re.findall(r"\+ (-?[0-9.]+)\}", text)})
-    # -18 and +2 mV about a 10 mV threshold, half of each on the positive line
-    assert values == pytest.approx([(0.01 - 0.018) / 2, (0.01 + 0.002) / 2])
+    # -90 and +10 mV about a 10 mV threshold, half of each on the positive line
+    assert values == pytest.approx([(0.01 - 0.09) / 2, (0.01 + 0.01) / 2])
     with pytest.raises(ValueError):
         slicer.step_levels("sideways")
 
