@@ -49,11 +49,11 @@ APERTURE_EDGE = 3e-12         # source edge, short against the window
 APERTURE_READ = 100e-12       # output read this long after the clock crossing
 APERTURE_MARGIN = 0.05        # V differential; less is undecided
 # planned step times about each test's expected flip, one a cycle: 1 ps near it, wider
-# towards the ends; at tt the instant lies near -10 ps, hold near 0 and setup ahead of -40 ps
+# towards the ends; at tt the instant lies near -10 ps, setup near -36 ps and hold near -2 ps
 APERTURE_OFFSETS = np.array([-20, -16, -12, -10, -8, -6, -5, -4, -3, -2, -1, 0,
                              1, 2, 3, 4, 5, 6, 8, 10, 12, 16, 20]) * 1e-12
 APERTURE_CYCLES = len(APERTURE_OFFSETS)
-APERTURE_CENTRES = {"rise": -10e-12, "fall": -10e-12, "setup": -50e-12, "hold": 0.0}
+APERTURE_CENTRES = {"rise": -10e-12, "fall": -10e-12, "setup": -36e-12, "hold": -2e-12}
 CLOCK_TOLERANCE = 30e-12
 DATA_TOLERANCE = 15e-12
 CLOCK_PINS = ("ck0p", "ck0n", "ck1p", "ck1n", "ck2p", "ck2n", "ck3p", "ck3n")

@@ -288,3 +288,14 @@ def test_read_print_missing_and_garbled(tmp_path):
     path.write_text("v(a) = 1.0\nv(b) = one\n")
     with pytest.raises(ValueError):
         slicer.read_print(str(path))
+
+
+def test_stand_in_slicer_load():
+    print("a stand-in slicer loads its bias line with its tails and one DAC bank at code 64")
+    netlists = [str(Path(__file__).resolve().parent.parent / "circuits" / "slicer.spice")]
+    every = slicer.line_units(netlists, "slicer")
+    tails = slicer.line_units(netlists, "slicer", ("pos_b", "neg_b"))
+    stand_in = slicer.stand_in_slicer_units(netlists)
+    assert tails < stand_in < every
+    # bit 6 of one bank is a quarter of both banks' cells
+    assert stand_in - tails == pytest.approx((every - tails) * 4 / 22)
