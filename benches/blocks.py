@@ -226,8 +226,13 @@ def run_part(arguments, folder, name, ledger=LEDGER):
 
 
 def relayed(part, figures):
-    """A part's figures as this bench prints them, each name behind the part's prefix."""
-    return [f"{part}_{name} = {value:.10g}" for name, value in figures.items()]
+    """A part's figures as this bench prints them, each name behind the part's prefix.
+
+    A part's own cpu_seconds goes out as PART_cpu_s, since this bench's cpu_seconds already
+    holds it and each bench's CPU is counted once.
+    """
+    return [f"{part}_{'cpu_s' if name == 'cpu_seconds' else name} = {value:.10g}"
+            for name, value in figures.items()]
 
 
 def loop_figures(iir):

@@ -519,3 +519,10 @@ def test_an_iir_part_without_its_loop_figures_fails_by_name(tmp_path, monkeypatc
         argparse.Namespace(header="h", netlist="n", corner="tt"), tmp_path)
     assert failures == ["iir part printed no loop_gain_t3"]
     assert found["settle_ns"] == 90.0 and "trim" not in found
+
+
+def test_a_part_cpu_time_is_relayed_under_a_name_of_its_own():
+    print("iir's cpu_seconds comes out as iir_cpu_s, its other figures as printed")
+    lines = blocks.relayed("iir", {"cpu_seconds": 114.4, "peaking_db": 30.54})
+    assert lines == ["iir_cpu_s = 114.4", "iir_peaking_db = 30.54"]
+    assert not any(line.split(" = ")[0].endswith("cpu_seconds") for line in lines)
