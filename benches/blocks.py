@@ -366,16 +366,17 @@ def front_end_deck(header, netlist, ports, prefix, case, tstop, pad_cm=None):
             "echo pad_cm = $&padcm", "echo summer_cm = $&summer",
             "set level = $&lowrail", "set padlevel = $&padcm",
             "alter rtxp = 50", "alter rtxn = 50", "alter vtxcm dc = $padlevel",
-            "* Read the noise at the slicer input at the preset feed-forward code.",
-            "alter vff4 dc = $level", *balanced_heated_op(FRONT_END_PAIRS),
+            *balanced_heated_op(FRONT_END_PAIRS),
+            "* Read the noise at the slicer input at the case's codes. At the preset",
+            "* feed-forward code the heated operating point lands on unbalanced states.",
             f"noise v(s0p,s0n) vtxp dec 20 1e7 {2 / UNIT_INTERVAL:.4g}",
             "* The integrated noise is the current plot after the analysis.",
             "let noise_total = onoise_total",
-            "echo noise_total = $&noise_total", "destroy all",
-            f"alter vff4 dc = {'$level' if feedforward >> 4 & 1 else '0'}"]
-    # Solve the device temperatures at the case's codes with the transmitter at zero
-    # differential (its sources' dc value), then run the pulse from its real waveform.
-    control += balanced_heated_op(FRONT_END_PAIRS)
+            "echo noise_total = $&noise_total", "destroy all"]
+    else:
+        # Solve the device temperatures at the case's codes with the transmitter at zero
+        # differential (its sources' dc value), then run the pulse from its real waveform.
+        control += balanced_heated_op(FRONT_END_PAIRS)
     control += ["save v(padp) v(padn) v(yp) v(yn) v(s0p) v(s0n) v(s1p) v(s1n)",
                 f"tran {MAX_STEP:.1e} {tstop:.4e} 0 {MAX_STEP:.1e}",
                 "let x = v(padp) - v(padn)", "let y = v(yp) - v(yn)",

@@ -427,22 +427,36 @@ def control_lines(deck):
 
 
 def test_main_pulse_deck_solves_each_analysis_heated(tmp_path):
-    print("the main deck: a balanced heated op before the pad op, the noise and the pulse")
+    print("the main deck: a balanced heated op before the pad op, then one for the noise and the pulse")
     header, netlist, ports = project_netlist(tmp_path)
     blocks.write_transmitter(tmp_path, [0.1], "pulse")
     deck = blocks.front_end_deck(header, netlist, ports, "pulse", ("main", (0, 0, 5)), 3e-9)
     lines = control_lines(deck)
     marks = [k for k, line in enumerate(lines) if line == "heated_op"]
-    assert len(marks) == 6
-    assert lines.count("echo heated_imbalance = $&imbalance") == 3
+    assert len(marks) == 4
+    assert lines.count("echo heated_imbalance = $&imbalance") == 2
     assert marks[0] < lines.index("echo pad_cm = $&padcm")
-    assert lines.index("alter vff4 dc = $level") < marks[2] < marks[3] < \
-        next(k for k, line in enumerate(lines) if line.startswith("noise "))
-    assert lines.index("alter vff4 dc = 0") < marks[4] < \
+    assert lines.index("alter vtxcm dc = $padlevel") < marks[2] < marks[3] < \
+        next(k for k, line in enumerate(lines) if line.startswith("noise ")) < \
         next(k for k, line in enumerate(lines) if line.startswith("tran "))
+    # The noise runs at the case's own codes.
+    assert not any(line.startswith("alter vff") for line in lines)
     expanded = thermal.heated(deck, tmp_path, "/nonexistent-kit")
     # Each heated operating point holds its isothermal op and the op of its rounds' loop.
-    assert expanded.count("\nop\n") == 6 * 2
+    assert expanded.count("\nop\n") == 4 * 2
+
+
+def test_other_pulse_decks_solve_once_before_their_transient(tmp_path):
+    print("a feed-forward bit deck: one balanced heated op, then the pulse")
+    header, netlist, ports = project_netlist(tmp_path)
+    blocks.write_transmitter(tmp_path, [0.1], "pulse")
+    deck = blocks.front_end_deck(header, netlist, ports, "pulse", ("ff_bit2", (4, 0, 5)), 3e-9,
+                                 pad_cm=1.73)
+    lines = control_lines(deck)
+    assert lines.count("echo heated_imbalance = $&imbalance") == 1
+    assert lines.index("heated_op") < next(k for k, line in enumerate(lines)
+                                           if line.startswith("tran "))
+    assert not any(line.startswith("noise ") for line in lines)
 
 
 def test_transmitter_sources_sit_at_zero_differential_in_an_op(tmp_path):
