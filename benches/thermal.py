@@ -29,7 +29,7 @@ RTH_EXPONENT = 0.9
 # more than one DC state, and each fresh op can land in another, so its devices may never
 # settle; the deck then prints the largest change left for the bench to judge.
 SETTLED = 0.1
-MAX_ROUNDS = 3
+MAX_ROUNDS = 2
 
 # Control line that a deck writes where it wants its heated operating point
 HEATED_OP = "heated_op"

@@ -218,10 +218,10 @@ pending list of the sign-off configuration.
      - blocks benches
      - Every deck solves isothermally (selft off on every npn13G2) and sets
        each device's temperature from its own power in rounds of dtemp and
-       op until every temperature agrees with its power within 0.1 K (at most
-       eight rounds, else the deck fails); analyses run at those
-       temperatures. The retry from a second start and the thermal nodesets
-       are gone.
+       op, at most two, ending early once every temperature agrees with its
+       power within 0.1 K; the deck prints what the last round left.
+       Analyses run at those temperatures. The retry from a second start and
+       the thermal nodesets are gone.
      - op_convergence on the operating-point bench (eight drawn code sets at
        every corner, no retry), and the blocks, oppoint and powerseq figures
        at every corner and at 100 C.

@@ -68,7 +68,7 @@ Each failure met while building the lane, with its cause and the fix. Open ones 
 
 ## Heated operating points
 
-**The npn13G2 thermal node failed Newton in every kind of bench.** The cause of the lane's, the operating-point bench's, the blocks bench's and the 100 C transients' failures above is one: with selft=1 each device's thermal node sits in the matrix, and from a zero start Newton can drive it to a temperature where the VBIC model returns NaN. Every bench now solves with self-heating off (selft={hbt_selft} on every npn13G2 instance, hbt_selft=0 in the deck) and then sets each device's dtemp from its own power times its thermal resistance, in rounds each followed by op until every temperature agrees with its device's power within 0.1 K (benches/thermal.py writes them where a deck says heated_op). Analyses after that run at the solved temperatures. The retry from a second start and the thermal nodesets are gone, and a deck that fails stays as it failed. The operating-point bench then converged for all eight drawn code sets at tt with no retry, at 751 CPU s for the eight (one deck a set: the open heated operating point, then one op with the sources driven through 50 ohm).
+**The npn13G2 thermal node failed Newton in every kind of bench.** The cause of the lane's, the operating-point bench's, the blocks bench's and the 100 C transients' failures above is one: with selft=1 each device's thermal node sits in the matrix, and from a zero start Newton can drive it to a temperature where the VBIC model returns NaN. Every bench now solves with self-heating off (selft={hbt_selft} on every npn13G2 instance, hbt_selft=0 in the deck) and then sets each device's dtemp from its own power times its thermal resistance, in rounds each followed by op, at most two and fewer once every temperature agrees with its device's power within 0.1 K (benches/thermal.py writes them where a deck says heated_op, and prints the change that the last round left). Analyses after that run at the solved temperatures. The retry from a second start and the thermal nodesets are gone, and a deck that fails stays as it failed. The operating-point bench then converged for all eight drawn code sets at tt with no retry, at 751 CPU s for the eight (one deck a set: the open heated operating point, then one op with the sources driven through 50 ohm).
 
 **The thermal resistance cannot be taken from the model's cth.** ngspice reports cth as 1e-12 J/K for Nx=1 and Nx=2, where the kit's expression gives 0.43e-12 and 0.83e-12, so a rise computed from cth came out at 5.1 K instead of 11.5 K for 1 mW at Nx=1. The rounds take the thermal resistance from rci instead, which is 12.9 (4/Nx) ohm in every model section: rth = 3.26e3 (rci / 12.9)^0.9 K/W. On a two-device pair the rounds then reached the live heated operating point within 0.09 mV at the collectors and 0.04 K.
 
