@@ -52,13 +52,13 @@ Each failure met while building the lane, with its cause and the fix. Open ones 
 
 **The lane's operating point fails to converge for some codes.** With the bench clock held at a rail, ss and ff stopped in the transient operating point, so the clock is now a sine that sits at its common mode until its first edge. Even so, a change of a few DAC codes or a 2% change in the DAC resistors can stop gmin and source stepping with a NaN in a VBIC thermal node. A run with ideal bias fails the same way, and one without slicers converges, so the latches are the cause. Open: the next step is to start the transient from node voltages of a converged run (uic), with the package current and the long time constants set.
 
-**Open: the lane's operating point fails for some code sets, from the latches with self-heating.** With the bench clock balanced, each latch's hold pair carries half its tail at a loop gain near 2.9, so every latch has up to three DC states and only the small preamp differential breaks the tie. Near them Newton drives an npn13G2 thermal node (11 K a milliwatt at Nx=1) to an impossible temperature, ngspice's limiter replaces a NaN only once a process, and every later NaN stops gmin and then source stepping. Reduced at tt, any one or two slicers converge and three fail; with self-heating off in every device (a model change, not a fix) all code sets converge. A clock held at a rail is worse, because one latch of each pair is then in full hold. A nodeset on the latch outputs, leakage on floating DAC nodes and the nodedamping option did not fix it at every corner. A hold pair that favours the track side has one DC state but costs a master-slave race of about 9 ps and 14% of regeneration time, so it was not applied. The operating-point bench over eight drawn code sets holds the case: on the first lane's front end 1 of 8 sets failed at tt and at ff and none at ss, and after the trim pull-downs moved to a divider on vcc 3 fail at tt and none at ss and ff. Minimum pmos clamps that tie every switched-off tail and DAC cell to its base line, so that no node floats in any code state, did not help: with them 2 of the first 4 sets failed at tt, and they were taken out. A reduction on the constant-gm branch's front end points at the self-heating model itself: with every npn13G2 isothermal all 16 decks of the 8 sets converge at tt and the NaN message never appears, while a single npn13G2 on ideal sources at a Vbe of 0.07 V or less raises that NaN alone. ngspice's temperature limiter (DEVlimitlog in its device support code, read here) replaces the NaN with 0 only on the first NaN of a process, so a second one in any of the 480 heated devices during gmin stepping stops the solve, and which code sets fail depends on the Newton path. Making single blocks isothermal (slicers, DAC cells, latches, off devices), bleeding floating nodes, gmin options and seeding the heated solve from the isothermal one each moved the failures to other sets without removing them; the seeded solves ran past 300 s.
+**The lane's operating point failed for some code sets, from the latches with self-heating.** Closed by the heated operating points (Heated operating points). With the bench clock balanced, each latch's hold pair carries half its tail at a loop gain near 2.9, so every latch has up to three DC states and only the small preamp differential breaks the tie. Near them Newton drives an npn13G2 thermal node (11 K a milliwatt at Nx=1) to an impossible temperature, ngspice's limiter replaces a NaN only once a process, and every later NaN stops gmin and then source stepping. Reduced at tt, any one or two slicers converge and three fail; with self-heating off in every device (a model change, not a fix) all code sets converge. A clock held at a rail is worse, because one latch of each pair is then in full hold. A nodeset on the latch outputs, leakage on floating DAC nodes and the nodedamping option did not fix it at every corner. A hold pair that favours the track side has one DC state but costs a master-slave race of about 9 ps and 14% of regeneration time, so it was not applied. The operating-point bench over eight drawn code sets holds the case: on the first lane's front end 1 of 8 sets failed at tt and at ff and none at ss, and after the trim pull-downs moved to a divider on vcc 3 fail at tt and none at ss and ff. Minimum pmos clamps that tie every switched-off tail and DAC cell to its base line, so that no node floats in any code state, did not help: with them 2 of the first 4 sets failed at tt, and they were taken out. A reduction on the constant-gm branch's front end points at the self-heating model itself: with every npn13G2 isothermal all 16 decks of the 8 sets converge at tt and the NaN message never appears, while a single npn13G2 on ideal sources at a Vbe of 0.07 V or less raises that NaN alone. ngspice's temperature limiter (DEVlimitlog in its device support code, read here) replaces the NaN with 0 only on the first NaN of a process, so a second one in any of the 480 heated devices during gmin stepping stops the solve, and which code sets fail depends on the Newton path. Making single blocks isothermal (slicers, DAC cells, latches, off devices), bleeding floating nodes, gmin options and seeding the heated solve from the isothermal one each moved the failures to other sets without removing them; the seeded solves ran past 300 s.
 
-**A failed operating point now runs once more from a second start.** A nodeset at zero rise on every npn13G2 thermal node holds it while ngspice's first solve converges (benches/thermal.py finds them by walking the netlist). On the operating-point bench the eight drawn code sets failed 0, 1 and 0 times at tt, ss and ff with the nodesets, against 3, 0 and 0 without, and the sets that failed one way converged the other. The nodesets also slow every matrix load of the first solve (ngspice walks every node for each nodeset): the slicer bench's threshold search went from 11 minutes past its 30-minute limit, and the lane from 532 to 896 CPU seconds at tt. So the shared runner starts every deck without them and, only when the operating point fails, runs it once more with them (or the other way round for the blocks bench's sampling deck), keeping the first log.
+**A failed operating point ran once more from a second start.** This retry and the nodesets have gone with the heated operating points. A nodeset at zero rise on every npn13G2 thermal node holds it while ngspice's first solve converges (benches/thermal.py finds them by walking the netlist). On the operating-point bench the eight drawn code sets failed 0, 1 and 0 times at tt, ss and ff with the nodesets, against 3, 0 and 0 without, and the sets that failed one way converged the other. The nodesets also slow every matrix load of the first solve (ngspice walks every node for each nodeset): the slicer bench's threshold search went from 11 minutes past its 30-minute limit, and the lane from 532 to 896 CPU seconds at tt. So the shared runner starts every deck without them and, only when the operating point fails, runs it once more with them (or the other way round for the blocks bench's sampling deck), keeping the first log.
 
-**Open: a response deck of the blocks bench reaches no operating point at tt.** The deck for feed-forward bit 2 failed every stepping method from the zero start; from the thermal-nodeset start gmin stepping reported success on a state with 2.7e11 A in the transmitter source, and the transient stopped at its first step. The bench stops there, so the blocks rows have no figure at tt.
+**A response deck of the blocks bench reached no operating point at tt.** With the heated operating points the deck converges at tt. The deck for feed-forward bit 2 failed every stepping method from the zero start; from the thermal-nodeset start gmin stepping reported success on a state with 2.7e11 A in the transmitter source, and the transient stopped at its first step. The bench stops there, so the blocks rows have no figure at tt.
 
-**Open: ngspice's Newton fails even when it starts from the converged solution.** With a nodeset on every one of the 5557 nodes at the values of a converged operating point (tt, drawn set 1, driven), the plain Newton still failed, and dynamic gmin stepping took 8 minutes to a solution 0.1 mV off the first at the pads. Holding every node at those values with .ic in a transient's operating point failed the plain Newton too, and so did 500 and 5000 iterations. The remaining failures therefore do not come from a poor starting point. In a private copy of the HBT model card, setting tnf (the temperature coefficient of NF) to 1e-5 or below, or to a negative value, removed the single device's NaN, which places it where the model is evaluated more than about 6000 K below ambient on some iteration.
+**ngspice's Newton failed even when it started from the converged solution.** The heated operating points have since taken the thermal node out of Newton. With a nodeset on every one of the 5557 nodes at the values of a converged operating point (tt, drawn set 1, driven), the plain Newton still failed, and dynamic gmin stepping took 8 minutes to a solution 0.1 mV off the first at the pads. Holding every node at those values with .ic in a transient's operating point failed the plain Newton too, and so did 500 and 5000 iterations. The remaining failures therefore do not come from a poor starting point. In a private copy of the HBT model card, setting tnf (the temperature coefficient of NF) to 1e-5 or below, or to a negative value, removed the single device's NaN, which places it where the model is evaluated more than about 6000 K below ambient on some iteration.
 
 **A power-up transient as the starting point was too slow.** A transient from zero rails ramped in 10 ns needs no operating point and raised no NaN, but after 60 ns the bias lines had only just come up (the data follower warms from about 20 ns on) and vcc sat 15 mV high; carried on to 1 us it ran at 50 ps steps past 220 ns. ngspice's own transient operating point (optran with ramped sources) ran past 10 minutes on one deck.
 
@@ -73,6 +73,22 @@ Each failure met while building the lane, with its cause and the fix. Open ones 
 **The thermal resistance cannot be taken from the model's cth.** ngspice reports cth as 1e-12 J/K for Nx=1 and Nx=2, where the kit's expression gives 0.43e-12 and 0.83e-12, so a rise computed from cth came out at 5.1 K instead of 11.5 K for 1 mW at Nx=1. The rounds take the thermal resistance from rci instead, which is 12.9 (4/Nx) ohm in every model section: rth = 3.26e3 (rci / 12.9)^0.9 K/W. On a two-device pair the rounds then reached the live heated operating point within 0.09 mV at the collectors and 0.04 K.
 
 **Rounds solved at the first symbol froze an 8 mV offset into the lane.** The lane at tt was run twice on the same codes, with the rounds solved at zero differential (the transmitter sources carry their common mode as their dc value, which an op uses, while the transient starts from the waveform) and at the transmitter's first symbol (-3). Solved at -3, the outer levels at the phase-0 slicer input moved from +243.7 and -250.9 mV to +251.7 and -243.5 mV, the phase-1 levels by the same 7.3 to 8.0 mV, and each slicer's switching point, read from its decisions, by +7.2 to +8.4 mV. Both runs compared 138 symbols with no error, and the middle eye read 140.06 and 140.54 mV. The first-symbol figures match the last lane with live self-heating (+252 and -243 mV), whose devices also kept the temperatures of the first symbol over the 11.6 ns run. The lane solves its rounds balanced.
+
+**A latch with its clock balanced lands in another DC state from one solve to the next.** Each op of the rounds starts afresh, and a latch's hold pair with the clock at its common mode has more than one DC state. On the operating-point bench at tt, code set 2 still moved a device by 4.8 K in its last round after eight rounds, while a deck without latches settles within 0.04 K in two. The rounds therefore stop after two, or earlier once every device is within 0.1 K of its own power, and every deck prints the change that the last round left (heated_change_k), for the bench to judge. Open: the latch devices keep the temperatures of whichever state the last round found, not the average of their two states.
+
+**At the preset feed-forward code the front end has unbalanced DC states.** In the blocks bench's main pulse deck at tt the heated operating point at the preset code (16, 0) settled twice on states with 10 mV across the summer and buffer outputs at zero input, and the live operating point there landed on one with 1.3 V across the pairs. The bench's balance check caught it. The noise is now read at the deck's own codes (0, 0), where the state is balanced; the cause of the unbalanced states at the preset code has not been traced.
+
+**The last round must be checked, not counted.** A round that lands on a stray solution moves the next round's temperatures; with a fixed count of three, the blocks bench's main deck froze 1.3 mV across the summer and 11.9 mV across the slicer inputs. The rounds now compare the temperatures from the last solution with those applied, and the blocks bench checks its balanced nets after every heated operating point and solves again, up to three times, where they are not balanced.
+
+**The lane at ff has one error with the rounds solved balanced.** The ff codes in tests/cases were fitted by hand on a lane whose live self-heating kept the temperatures of its first symbol. With the rounds solved balanced the lane at ff has 1 error in 138 symbols: the phase-1 upper slicer (xslicer5, the only data slicer on clock branch 3) separates its decisions by only 13.7 mV at its best phase, 17 ps earlier than the other slicers', while every other data slicer keeps about 130 mV. At ss it keeps its 3 errors. The lane trained on the logic's codes replaces the hand-picked ones.
+
+**The feed-forward and loop gains fall from DC to the data band.** Read as the difference of two heated operating points, the loop's gain at DC and full feedback code is -0.909 (tt), -0.493 (ss) and -1.348 (ff), against -0.766, -0.421 and -1.122 at 100 MHz, 1.17 to 1.20 times higher at DC. The band maximum of the loop is therefore at DC at every corner, and the project row feedback_loop_band (at most 0.7) misses at tt and ff. A frozen-temperature pair without rounds reads -0.776 at tt, the same as the 100 MHz AC, and a pair with live self-heating -0.909, so the difference is thermal. The fix is the bias of the next issue, which holds the taps over process.
+
+**A slicer preamp loses its headroom at full DAC code with a +3 run held.** Each mode of the oppoint bench now comes from its own heated operating point with the neighbour's mean current on the rail. The phase-1 upper slicer's preamp (xslicer5.xpre_dp) has -4.8 mV (tt) and -3.1 mV (ss) of headroom at 0 C and -72 to -100 mV at 100 C, where the preamp's Vbe falls about 85 mV while the slicer buffer's output common mode stays. Open: a DAC steered at constant total current, or a lower slicer input common mode.
+
+**The slicer's aperture window is about half a UI.** The slicer part reads the sampling instant 10.3 ps ahead of the clock crossing at the slicer's pins at every corner, and a 10 to 90% window of 33 (tt), 38 (ss) and 28 ps (ff) for phase 0. The setup point sits 24 to 27 ps ahead of the instant and the hold point about 9 ps after it, which points at the preamp's output pole (446 ohm loads, about 19 ps from an exponential fit, inferred and not traced). A few mV of hysteresis also show: with 2 mV of overdrive held for 70 ps a slicer repeated its previous decision, and 5 mV was enough. Both are open.
+
+**The powerseq bench stopped at the en fall at ss with 2 ns steps.** With the heated operating point every 100 C run goes through; the step marks around each en edge (0.25 ns from 25 to 75 ns after each rise and for 20 ns after the fall) keep the read of the wake's Vce peak within 0.1 mV of 0.1 ns steps, and the old windows' times had been rounded to 1 ns above 1 us, so they never took effect on the second wake.
 
 ## Constant-gm front end
 
@@ -116,6 +132,6 @@ A reduction on the slicer bench's decks points at the new bias lines. Each line 
 
 **lv_stress read 2.21 V with vcc up first.** The iir trim switches' pull-down gates sat on vddl, so their cap bottom plates floated toward vcc until vddl rose. The pull-downs now take their gate from a divider on vcc (1.0 V at 2.5 V, 1.05 V at 2.625 V), and the powerseq bench reads 1.205 V at tt in both orders.
 
-**Open: a slicer preamp loses its Vce at full DAC code with a +3 run held.** That side's load drops about 0.63 V. A lower slicer input common mode or a lower-drop DAC path is the fix; at the trained codes (about -70) it passes by about 160 mV.
+**A slicer preamp loses its Vce at full DAC code with a +3 run held.** That side's load drops about 0.63 V. Its figures on the heated oppoint bench are under Heated operating points.
 
-**Fresh operating points of the whole front end stall on the bias loops,** so the oppoint bench runs its cases in one transient from zero rails and reads each once it has settled.
+**Fresh operating points of the whole front end stalled on the bias loops,** so the oppoint bench ran its cases in one transient from zero rails. With the heated operating points each mode now has its own operating point.
