@@ -820,7 +820,7 @@ def transistor_responses(arguments, folder, trim, pool=None, ledger=LEDGER):
         say(f"running {name}")
         deck = front_end_deck(header, netlist, ports, prefix, (name, codes), stop, pad_cm)
         log = run_deck(folder, f"{name}.sp", deck, [f"{name}.txt"])
-        repeated = checked_balance(log, 1 if pad_cm is not None else 3, name)
+        repeated = checked_balance(log, 1 if pad_cm is not None else 2, name)
         if repeated:
             say(f"{name}: rounds run again {repeated} times to balance the heated op")
         return log

@@ -68,9 +68,9 @@ APERTURE_SLICERS = [
     ("a6", 3, 1, ("setup", "hold")),
 ]
 
-# DAC codes searched: zero, the small step, one point in each upper bit group and full
+# DAC codes searched: zero, the small step, points in the upper bit groups and full
 # scale, each of both signs, three codes a search deck
-DAC_MAGNITUDES = [0, 2, 16, 64, 125, 127]
+DAC_MAGNITUDES = [0, 2, 16, 64, 100, 125, 127]
 FULL_CODE = 127
 GROUP_SIZE = 7               # slicers on one bias block, as in the lane
 LOAD_UNIT_SIZE = 10          # Nx of each stand-in unit on a bias line
