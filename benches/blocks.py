@@ -71,6 +71,7 @@ DECISION_MARGIN = 0.02
 # balanced nets. Clean rounds leave under 1e-10 V, and rounds that froze a stray solution
 # left 1.3 mV (see balanced_heated_op).
 BALANCE_LIMIT = 1e-5
+BALANCE_ECHO = "echo heated_imbalance = $&imbalance"
 HEATED_REPEATS = 3
 FRONT_END_PAIRS = (("yp", "yn"), ("s0p", "s0n"), ("s1p", "s1n"))
 SAMPLING_PAIRS = (("s0p", "s0n"), ("s1p", "s1n"))
@@ -320,7 +321,12 @@ def balanced_heated_op(pairs):
     return ["heated_op", f"let imbalance = {total}",
             f"repeat {HEATED_REPEATS}", f"if imbalance < {BALANCE_LIMIT:g}", "break", "end",
             "echo heated_op_repeated = 1", "heated_op", f"let imbalance = {total}", "end",
-            "echo heated_imbalance = $&imbalance"]
+            BALANCE_ECHO]
+
+
+def balanced_checks(deck):
+    """How many balanced heated operating points a deck's control block holds."""
+    return deck.count(f"\n{BALANCE_ECHO}\n")
 
 
 def checked_balance(log, count, deck):
@@ -820,14 +826,14 @@ def transistor_responses(arguments, folder, trim, pool=None, ledger=LEDGER):
         say(f"running {name}")
         deck = front_end_deck(header, netlist, ports, prefix, (name, codes), stop, pad_cm)
         log = run_deck(folder, f"{name}.sp", deck, [f"{name}.txt"])
-        repeated = checked_balance(log, 1 if pad_cm is not None else 2, name)
+        repeated = checked_balance(log, balanced_checks(deck), name)
         if repeated:
             say(f"{name}: rounds run again {repeated} times to balance the heated op")
         return log
 
     def run_sampling(deck):
         log = run_deck(folder, "sampling.sp", deck, ["sampling.txt"])
-        repeated = checked_balance(log, 1, "sampling")
+        repeated = checked_balance(log, balanced_checks(deck), "sampling")
         if repeated:
             say(f"sampling: rounds run again {repeated} times to balance the heated op")
         return log

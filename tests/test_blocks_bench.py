@@ -540,3 +540,14 @@ def test_a_part_cpu_time_is_relayed_under_a_name_of_its_own():
     lines = blocks.relayed("iir", {"cpu_seconds": 114.4, "peaking_db": 30.54})
     assert lines == ["iir_cpu_s = 114.4", "iir_peaking_db = 30.54"]
     assert not any(line.split(" = ")[0].endswith("cpu_seconds") for line in lines)
+
+
+def test_the_bench_expects_as_many_imbalances_as_the_deck_prints(tmp_path):
+    print("main deck: two balanced heated operating points; a bit deck: one; sampling: one")
+    header, netlist, ports = project_netlist(tmp_path)
+    blocks.write_transmitter(tmp_path, [0.1], "pulse")
+    main = blocks.front_end_deck(header, netlist, ports, "pulse", ("main", (0, 0, 5)), 3e-9)
+    bit = blocks.front_end_deck(header, netlist, ports, "pulse", ("ff_bit1", (2, 0, 5)), 3e-9,
+                                pad_cm=1.73)
+    assert blocks.balanced_checks(main) == 2 and blocks.balanced_checks(bit) == 1
+    assert blocks.balanced_checks("* no control block\n") == 0
