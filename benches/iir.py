@@ -217,19 +217,24 @@ def run_deck(out, name, control):
 
 # Measurement
 
+def load_rows(out, name):
+    """The path and rows of a wrdata file of the bench; raise if missing or garbled."""
+    path = os.path.join(out, name)
+    if not os.path.isfile(path):
+        raise runner.BenchError(f'{path} is missing')
+    try:
+        return path, numpy.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise runner.BenchError(f'{path} is garbled: {error}') from None
+
+
 def read_ac(out, name):
     """Frequencies and the summer's and slicer buffer's responses over the pads.
 
     Every row must start at or above AC_START, so no point under the thermal pole
     enters a figure.
     """
-    path = os.path.join(out, f'ac_{name}.txt')
-    if not os.path.isfile(path):
-        raise runner.BenchError(f'{path} is missing')
-    try:
-        data = numpy.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise runner.BenchError(f'{path} is garbled: {error}') from None
+    path, data = load_rows(out, f'ac_{name}.txt')
     columns = 3 * len(PROBES)
     if data.shape[1] != columns or len(data) < 100 or not numpy.isfinite(data).all():
         raise runner.BenchError(f'{path} is garbled')
@@ -253,13 +258,7 @@ def read_ac(out, name):
 
 def read_point(out, name, label):
     """{output: value} of one operating point file of a DC pair."""
-    path = os.path.join(out, f'dc_{name}_{label}.txt')
-    if not os.path.isfile(path):
-        raise runner.BenchError(f'{path} is missing')
-    try:
-        data = numpy.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise runner.BenchError(f'{path} is garbled: {error}') from None
+    path, data = load_rows(out, f'dc_{name}_{label}.txt')
     # wrdata gives a scale and a value column for each vector of an operating point.
     if data.shape != (1, 2 * len(PROBES)) or not numpy.isfinite(data).all():
         raise runner.BenchError(f'{path} is garbled: {data.shape[0]} rows of {data.shape[1]}')

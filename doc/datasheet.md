@@ -2,7 +2,9 @@
 
 Delquar receives 16 GBd PAM4 (32 Gb/s) from a short board trace. The pads are terminated in 50 ohm to a common mode one Vbe below vcc, and the one-delay IIR equaliser follows. Two slicer buffers drive seven HBT slicers, three data slicers on each clock phase and one error slicer on phase 0. A bench clock at 8 GHz is terminated in 50 ohm to vcc and buffered to every slicer. Phase-0 slicers decide on its rising edge and phase-1 slicers on its falling edge, so each slicer decides once every 125 ps.
 
-The demultiplexer, the CML-to-CMOS converters, the 1:8 trees, the logic, the real-number model and the layout are not built yet. Every figure here comes from the schematic: ngspice on the hand-written transistor netlists with estimated wire loads and the kit's junction models.
+The demultiplexer, the CML-to-CMOS converters, the 1:8 trees and the layout are not built yet; the logic and its real-number model are. Every figure here comes from the schematic: ngspice on the hand-written transistor netlists with estimated wire loads and the kit's junction models.
+
+Every bench reaches its operating point the same way. It solves with self-heating off in every npn13G2, then sets each device's temperature from its own power (3.26e3 (4/Nx)^0.9 K/W) in up to two rounds of solves, ending early once every device agrees with its power within 0.1 K, with every data source at zero differential and every clock input at its common mode. Its analyses then run at those temperatures. A DC figure is the difference of two such operating points at input plus and minus 10 mV, because at frozen temperatures an AC run has no thermal pole (near 9 MHz), and AC figures are read from 100 MHz up.
 
 ## Ports of the front end
 
