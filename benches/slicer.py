@@ -571,7 +571,7 @@ def transient_deck(header, netlists, folder, thresholds):
     control = [
         ".control",
         "heated_op",
-        f"tran 0.5p {stop * 1e12:.1f}p 0 0.5p",
+        f"tran 1p {stop * 1e12:.1f}p 0 1p",
         f"wrdata tran.txt {' '.join(vectors)}",
         ".endc",
         ".end",
@@ -735,7 +735,7 @@ def aperture_deck(header, netlists, folder, threshold, clock_delays):
     for name, branch, phase, kinds in APERTURE_SLICERS:
         ckp, ckn = clock_pins(branch, phase)
         vectors += [f"v({ckp})-v({ckn})", f"v(dp_{name})-v(dn_{name})", f"v(q_{name}_p)-v(q_{name}_n)"]
-    control = [".control", "heated_op", f"tran 0.5p {stop * 1e12:.1f}p 0 0.5p",
+    control = [".control", "heated_op", f"tran 1p {stop * 1e12:.1f}p 0 1p",
                f"wrdata aperture.txt {' '.join(vectors)}", ".endc", ".end"]
     run_ngspice(folder, "aperture.sp", "\n".join(lines + control) + "\n", ["aperture.txt"])
     return schedules
