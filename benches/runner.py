@@ -61,7 +61,7 @@ def failure_lines(text):
 def run_deck(folder, name, text=None, outputs=(), self_heating="frozen"):
     """Run one deck in batch and return its log; raise BenchError on any failure.
 
-    Each heated_op line of the deck's control block becomes an isothermal solve and three
+    Each heated_op line of the deck's control block becomes an isothermal solve and up to two
     rounds of device temperatures (thermal.heated), and the analyses after it run at those
     temperatures. The deck is written once, as it runs, so a failed deck stays as it failed.
     """

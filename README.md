@@ -10,40 +10,53 @@ package 0.5 nH + 0.2 ohm, neighbour 30 mA at 2 GHz ── vcc ── decap 200 p
 real-number lane (model) ── 192 data lines + 8 error lines at 250 Mb/s ── logic: 2:1, decoder, aligner, PRBS7, registers, training
 ```
 
-The logic trains the taps, thresholds and offsets through its register port on the real-number model, and the lane on transistors then runs with the codes it found. The demultiplexer, converters and 1:8 trees between the slicers and the logic are not built yet, so the model stands in for them.
+The logic trains the taps, thresholds and offsets through its register port on the real-number model, whose responses come from the blocks bench's transistor runs at each corner. The lane on transistors still runs on hand-picked codes from tests/cases, one file a corner, and going on from the logic's codes is the next step. The demultiplexer, converters and 1:8 trees between the slicers and the logic are not built yet, so the model stands in for them.
 
 ## Results
 
-Every figure below comes from the schematic. The lane, iir, bias, oppoint and powerseq figures come from the last CI run that finished (`make test`, on 8b4b205), since this change renamed nets only in those blocks. The slicer and blocks figures come from this change's own blocks bench runs (the slicer bench runs inside it): at tt the blocks bench stops on one response deck, so those rows have no figure, and at ss it was stopped before its end outside CI. The operating-point row gives the figures before the runner retried a failed operating point from its second start; the CI run of this change has them with the retry. SIGNOFF OPEN is the verdict: the rows that are met pass, and every other row is on the pending list.
+Every figure below comes from the schematic, in the CI run of this change (`make test` on 837d88f, a clean clone with an empty HOME, 39 minutes on 8 cores). Each bench reaches its operating point with self-heating off in every npn13G2 and then sets each device's temperature from its own power in up to two rounds of solves, with the data at zero differential and the clocks at their common mode; its analyses run at those temperatures, and a DC figure is the difference of two such operating points. SIGNOFF OPEN is the verdict: the rows that are met pass, and every other row is on the pending list with its figure.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| PRBS7 symbol errors, Gray PAM4 at 16 GBd through the 9 dB channel with supply bounce | 0 | 0 | 3 | 0 | lane |
+| PRBS7 symbol errors, Gray PAM4 at 16 GBd through the 9 dB channel with supply bounce | 0 | 0 | 3 | 1 | lane |
 | Symbols compared after 20 of warm-up | at least 127 | 138 | 138 | 138 | lane |
-| Middle-eye height at the slicer input | at least 40 mV | 140.0 mV | 99.2 mV | 130.6 mV | lane |
-| Middle-eye width at the slicer input | at least 0.30 UI | 0.555 UI | 0.555 UI | 0.537 UI | lane |
-| Outer levels at the slicer input, phase 0 | | +252, -243 mV | +240, -241 mV | +247, -236 mV | lane |
-| vcc current of the lane, neighbour excluded | | 87.6 mA | 72.1 mA | 97.1 mA | lane |
-| Lane CPU time (a target, not a limit) | under 900 s | 532 s | 632 s | 518 s | lane |
-| Peaking at 8 GHz over DC, both taps at full code | at least 12 dB | 22.0 dB | 13.1 dB | 37.1 dB | iir |
-| Pad signal at the slicer buffers with cal high, DC | at most -60 dB | -95.9 dB | -86.3 dB | -88.3 dB | iir |
-| Trim span of the loop delay | at least 34 ps | 39.6 ps | 17.6 ps | 39.4 ps | iir |
-| Largest trim step | at most 2.3 ps | 3.35 ps | 3.70 ps | 3.05 ps | iir |
-| Smallest Vce of a biased npn13G2 in the front end | at least 300 mV | 602 mV | 570 mV | 618 mV | iir |
-| Data bias ramp after en, 10 to 90% | at least 50 ns | 92 ns | 109 ns | 74 ns | bias |
-| Data bias line with en low and vddl absent | at most 50 mV | 7.0 mV | 6.5 mV | 7.2 mV | bias |
-| Smallest Vce less 0.3 V of a biased npn13G2, 0 C | at least 0 | 10.1 mV | 1.2 mV | 45.7 mV | oppoint |
-| Smallest Vce less 0.3 V of a biased npn13G2, 100 C | at least 0 | no figure | no figure | no figure | oppoint |
-| Largest floating-base Vce, 0 C | at most 1.4 V | 0.56 V | 0.57 V | 0.55 V | oppoint |
-| Largest reverse Vbe, 0 C | at most 1.0 V | 0.45 V | 0.39 V | 0.49 V | oppoint |
-| Largest sg13_lv terminal voltage, either order | at most 1.32 V | 1.205 V | no figure | 1.265 V | powerseq |
-| Slicer DAC threshold at code 127, seven slicers a bias block (R14) | at least 250 mV | 268.4 mV | 255.8 mV | 263.5 mV | slicer |
-| Peaking at 8 GHz over DC, both taps at full code | at least 12 dB | no figure | not run here | 37.1 dB | blocks |
-| Middle-eye height on the model at the codes the logic trained | at least 40 mV | no figure | not run here | 19.4 mV | blocks |
-| Wake from idle with kept codes to error-free data, model with transistor bias settling | at most 1000 ns | no figure | not run here | 2269 ns | blocks |
-| Model pulses against transistors, largest difference over the peak (R7) | at most 5% | no figure | not run here | 3.72% | blocks |
-| Model PRBS7 burst against transistors, RMS over the swing (R7) | at most 3% | no figure | not run here | 10.0% | blocks |
-| Drawn code sets with no operating point | 0 of 8 | 3 | 0 | 0 | operating_point, before the retry |
+| Middle-eye height at the slicer input | at least 40 mV | 140.1 mV | 99.3 mV | 130.6 mV | lane |
+| Middle-eye width at the slicer input | at least 0.30 UI | 0.557 UI | 0.556 UI | 0.540 UI | lane |
+| Outer levels at the slicer input, phase 0 | | +243.7, -250.9 mV | +236.7, -242.8 mV | +237.9, -245.6 mV | lane |
+| vcc current of the lane, neighbour excluded | | 87.5 mA | 72.1 mA | 97.2 mA | lane |
+| Peaking at 8 GHz over DC at the summer, both taps at full code | at least 12 dB | 30.5 dB | 13.5 dB | 25.7 dB | blocks |
+| Loop gain at full feedback code, largest from DC to 1 GHz | at most 0.7 | 0.904 | 0.489 | 1.343 | blocks |
+| Pad signal at the slicer buffers with cal high, DC | at most -60 dB | -86.4 dB | -85.3 dB | -78.9 dB | blocks |
+| Trim span of the loop delay | at least 34 ps | 40.1 ps | 17.8 ps | 39.6 ps | blocks |
+| Largest trim step | at most 2.3 ps | 3.35 ps | 3.74 ps | 3.05 ps | blocks |
+| Smallest Vce of a biased npn13G2 in the equaliser | at least 300 mV | 602 mV | 570 mV | 618 mV | blocks |
+| Slicer DAC threshold at code 127, seven slicers a bias block (R14) | at least 250 mV | 270.2 mV | 256.6 mV | 266.5 mV | blocks |
+| Slicer sampling instant and aperture window, phase 0 | | -10.3, 33.0 ps | -10.3, 38.0 ps | -10.3, 28.0 ps | blocks |
+| Data bias ramp after en, 10 to 90% | at least 50 ns | 92 ns | 109 ns | 74 ns | blocks |
+| Data bias line with en low and vddl absent | at most 50 mV | 7.0 mV | 6.5 mV | 7.2 mV | blocks |
+| Middle-eye height on the model at the codes the logic trained | at least 40 mV | 72.2 mV | 116.5 mV | 21.0 mV | blocks |
+| Wake from idle with kept codes to error-free data, model with transistor bias settling | at most 1000 ns | 328 ns | 360 ns | 2270 ns | blocks |
+| Horizontal margin at 1e-12, model estimate (stretch) | at least 0.2 UI | 0.14 UI | 0.30 UI | 0 UI | blocks |
+| Model pulses against transistors, largest difference over the peak (R7) | at most 5% | 3.04% | 3.11% | 3.71% | blocks |
+| Model PRBS7 burst against transistors, RMS over the swing (R7) | at most 3% | 6.08% | 3.85% | 10.04% | blocks |
+| Drawn code sets with no operating point | 0 of 8 | 0 | 0 | 0 | operating_point |
+| Smallest Vce less 0.3 V of a biased npn13G2, 0 C | at least 0 | -4.8 mV | -3.1 mV | 24.0 mV | oppoint |
+| Smallest Vce less 0.3 V of a biased npn13G2, 100 C | at least 0 | -99.7 mV | -71.6 mV | -97.9 mV | oppoint |
+| Largest floating-base Vce, 0 and 100 C | at most 1.4 V | 0.43, 0.20 V | 0.44, 0.21 V | 0.43, 0.20 V | oppoint |
+| Largest reverse Vbe, 0 and 100 C | at most 1.0 V | 0.34, 0.16 V | 0.40, 0.16 V | 0.33, 0.15 V | oppoint |
+| Largest sg13_lv terminal voltage, either power-up order | at most 1.32 V | 1.205 V | 1.144 V | 1.265 V | powerseq |
+| Largest floating-base Vce and reverse Vbe through the sequences | 1.4 V, 1.0 V | | | 0.815, 0.512 V at 0 C; 0.654, 0.467 V at 100 C | powerseq |
+
+Each bench logs its CPU seconds. In the CI run their sum was 13,014, over the budget of 10,000 (an earlier CI run of this change on the same benches logged 12,092), so CI on a machine with 2 cores needs about 110 of its 120 minutes. Design failures, Heated operating points, says where the time goes.
+
+| Bench | Runs | CPU seconds |
+|---|---|---|
+| blocks | tt, ss, ff | 1,486, 1,960, 1,528 |
+| lane | tt, ss, ff | 804, 704, 789 |
+| operating_point | tt, ss, ff | 715, 805, 772 |
+| oppoint | tt, ss, ff, each at 0 and 100 C | 361 and 366, 300 and 225, 372 and 363 |
+| powerseq | tt, ss, ff at 0 and 100 C | 394, 329, 361 and 351 |
+| logic | once | 29 |
 
 The logic bench runs once, on the model with synthetic responses, and prints no corner.
 
@@ -52,10 +65,10 @@ The logic bench runs once, on the model with synthetic responses, and prints no 
 | Failed checks of the logic bench (R1 cursor sets from four corner codes, 15 mV offset, drift, idle and wake, four divider seeds) | 0 | 0 | logic |
 | Calibration that can't succeed ends in its failure code | flagged | flagged | logic |
 | Unknown output bits after reset, Icarus | 0 | 0 | logic |
-| Wake from idle with kept codes to error-free data | at most 1000 ns | 144 ns (synthetic responses, not a row yet) | make model |
-| Horizontal margin at 1e-12, estimate | at least 0.2 UI | 0.404 UI (synthetic responses, not a row yet) | make model |
 
-The lane's tap, trim, threshold and clock codes still come from files in tests/cases, one a corner, whose headers say how each code was found. The blocks bench now exports the equaliser's transistor responses, the slicers' DAC transfer and the bias settling at each corner and trains the logic on the model with them, but the lane does not go on from it yet: at tt one of its response decks (feed-forward bit 2) reaches no operating point, so that corner has no blocks figures, and at ff training ends on the feedback rail with a closed model eye. The constant-gm front end that met the tap-reach rows stays in the history (8688e59), and the landed front end is the first lane's. "No figure" means the bench stopped before it printed the figure, and the row stays on the pending list. At ss the lane leaves 3 errors, because the slicers' thresholds in the lane sit up to 50 mV off the DAC scale that the hand-picked codes assumed. The specification judges eye height, eye width and peaking on an extracted layout, and no block is drawn yet.
+At ss the lane leaves 3 errors and at ff 1, because the hand-picked thresholds sit off the slicers' switching points there; at ff the phase-1 upper slicer separates its decisions by only 14 mV. Training on the model at ff ends at feedback code 30, next to the rail, with a small model eye, because the landed bias lets the loop gain reach -1.34 at ff (the next issue's bias). The specification judges eye height, eye width and peaking on an extracted layout, and no block is drawn yet.
+
+The eye below is the phase-0 slicer input of a `make lane` run of this change at tt.
 
 ![Lane eye at tt](doc/img/lane_eye_tt.png)
 
@@ -75,9 +88,9 @@ You need the machine's ngspice, Icarus Verilog, Verilator and Yosys, the IHP SG1
 |---|---|
 | `make lane` | the whole lane on transistors at the typical corner (`CORNER=ss` or `ff` for the others) |
 | `make test` | unit tests, the channel netlist check, then `signoff run signoff/delquar.toml`, then the pending list |
-| `make iir`, `make slicer`, `make bias` | one block bench at `CORNER` |
-| `make blocks` | the blocks bench at `CORNER`: the block benches again, the transistor responses, the model's parameter file and training on the model |
-| `make crossed-corners` | each block bench once at the four crossed corners (slow and cold, fast and hot at 2.375 V, passives against transistors both ways), outside CI, into build/crossed |
+| `make blocks` | the blocks bench at `CORNER`: its equaliser, slicer and bias parts, the transistor responses, the model's parameter file and training on the model |
+| `make oppoint`, `make powerseq`, `make operating-point` | the device-limit benches and the operating-point bench over drawn code sets, at `CORNER` |
+| `make crossed-corners` | the blocks bench's equaliser, slicer and bias parts once at the four crossed corners (slow and cold, fast and hot at 2.375 V, passives against transistors both ways), outside CI, into build/crossed |
 | `make channel` | regenerate the channel netlist and its check and plot |
 | `make eye` | the typical lane's eye plot into doc/img |
 | `make model` | the logic trained on the real-number model, then the budget and bathtub, into build/model_run |
@@ -85,7 +98,7 @@ You need the machine's ngspice, Icarus Verilog, Verilator and Yosys, the IHP SG1
 | `make logic-check` | the logic's unit benches and reset test, then synthesis with no latch |
 | `make logic-bench` | the self-checking logic bench on the model |
 
-`make lane` first runs the blocks bench at that corner (the iir, slicer and bias benches, the transistor responses and training on the model), unless a blocks bench on the same corner, netlist and sources has already left its result under build/blocks, and then the lane on transistors with the codes that the logic found. It prints the bench's progress, then signoff's line for each row that the lane feeds, and last the lane's own comparison (for example `lane: aligned at lag 41, 138 symbols compared, 0 wrong`). It exits nonzero whenever one of those rows is missed or not measured. Today energy is never measured by the lane, so `make lane` exits nonzero even after an error-free lane; read its last line for the lane's result.
+`make lane` runs the lane on transistors with the corner's codes from tests/cases. It prints the bench's progress, including each slicer's switching point read from its own decisions, then signoff's line for each row that the lane feeds, and last the lane's own comparison (for example `lane: aligned at lag 42, 138 symbols compared, 0 wrong`). It exits nonzero whenever one of those rows is missed or not measured. Today energy and the model's agreement are never measured by the lane, so `make lane` exits nonzero even after an error-free lane; read its last line for the lane's result.
 
 `.ci/run` installs make and python3-venv where they are missing, checks for the tools above, and calls `make test`. The Makefile keeps the pinned Python packages in a venv under build/ and puts it first on PATH for every bench.
 
@@ -97,8 +110,8 @@ You need the machine's ngspice, Icarus Verilog, Verilator and Yosys, the IHP SG1
 | afe/ | rx_afe.spice, the front end that joins the leaves |
 | lane/ | the package model |
 | channel/ | the channel generator, its netlist and its check |
-| benches/ | the lane bench, the blocks bench, the block benches, the operating-point, oppoint and powerseq benches, and their shared runner (runner.py) |
-| measure/ | decoding, alignment, eye and waveform code used by the benches |
+| benches/ | the lane bench, the blocks bench and its equaliser, slicer and bias parts, the operating-point, oppoint and powerseq benches, their shared runner (runner.py) and the heated operating point (thermal.py) |
+| measure/ | decoding, alignment, eye, switching-point and waveform code used by the benches |
 | logic/ | the training logic in SystemVerilog, its register table and its unit benches |
 | model/ | the real-number lane under Verilator, its harness, the budget and the logic bench |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |

@@ -29,86 +29,117 @@ rx_afe.spice joins the leaf blocks. Its codes are 1.2 V CMOS levels and are stat
 
 ## Lane results
 
-The lane bench (`make lane`) runs the bench transmitter, the channel with its pads, the package with the neighbour's 30 mA steps at 2 GHz, and the whole front end on transistors, with each slicer output loaded by a stand-in for the next stage's input pair. It reads the decisions of all six data slicers just before each update, decodes the thermometer code, aligns it to the Gray-coded PRBS7 sent and compares the symbols after a 20-symbol warm-up. The middle eye is read from the slicer-input waveform at its own best phase, as the lowest sample of symbols +1 and +3 less the highest sample of symbols -1 and -3 over every symbol compared, and its width is the span of phases over which that height stays above zero. ngspice's devices are silent in transient, so the comparison proves no low error rate.
+The lane bench (`make lane`) runs the bench transmitter, the channel with its pads, the package with the neighbour's 30 mA steps at 2 GHz, and the whole front end on transistors, with each slicer output loaded by a stand-in for the next stage's input pair. It reads the decisions of all six data slicers just before each update, decodes the thermometer code, aligns it to the Gray-coded PRBS7 sent and compares the symbols after a 20-symbol warm-up. The middle eye is read from the slicer-input waveform at its own best phase, as the lowest sample of symbols +1 and +3 less the highest sample of symbols -1 and -3 over every symbol compared, and its width is the span of phases over which that height stays above zero. Each slicer's switching point is read from its own decisions: at the phase near its clock crossing where the inputs it decided 0 and those it decided 1 are furthest apart, the point lies midway, within half that margin. ngspice's devices are silent in transient, so the comparison proves no low error rate.
 
-All figures come from the run that `make test` makes (`signoff run signoff/delquar.toml`), on the schematic.
+All figures come from the CI run of this change on 837d88f (`signoff run signoff/delquar.toml`), on the schematic.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | symbols compared, after 20 of warm-up | 138 | 138 | 138 |
-| symbol errors | 0 | 3 | 0 |
-| middle-eye height | 140.0 mV | 99.2 mV | 130.6 mV |
-| middle-eye width | 0.555 UI | 0.555 UI | 0.537 UI |
-| eye centre from the clock at the slicer pins, phase 0 and 1 | -4.9, -6.8 ps | -3.9, -4.9 ps | -1.0, -2.0 ps |
-| outer levels, phase-0 slicer input | +252, -243 mV | +240, -241 mV | +247, -236 mV |
+| symbol errors | 0 | 3 | 1 |
+| middle-eye height | 140.1 mV | 99.3 mV | 130.6 mV |
+| middle-eye width | 0.557 UI | 0.556 UI | 0.540 UI |
+| eye centre from the clock at the slicer pins, phase 0 and 1 | -4.9, -6.8 ps | -3.9, -4.9 ps | 0.0, -2.0 ps |
+| outer levels, phase-0 slicer input | +243.7, -250.9 mV | +236.7, -242.8 mV | +237.9, -245.6 mV |
+| switching points of slicers 0 to 2 (phase 0), with half their margin | -170 ±66, -3 ±70, +164 ±69 mV | -170 ±59, -49 ±10, +212 ±2 mV | -165 ±64, -2 ±66, +159 ±66 mV |
+| switching points of slicers 3 to 5 (phase 1) | -166 ±70, +1 ±74, +165 ±68 mV | -166 ±60, -2 ±57, +163 ±64 mV | -160 ±65, +1 ±71, +151 ±7 mV |
+| error slicer's switching point | +258 ±10 mV | +194 ±6 mV | never switched |
 | vcc ripple on the die, peak to peak | 23.5 mV | 21.8 mV | 26.5 mV |
-| vcc current, neighbour excluded | 87.6 mA | 72.1 mA | 97.1 mA |
-| ngspice CPU time | 532 s | 632 s | 518 s |
+| vcc current, neighbour excluded | 87.5 mA | 72.1 mA | 97.2 mA |
+| CPU time of the bench | 804 s | 704 s | 789 s |
 | codes ff, fb, trim | 8, 8, 5 | 10, 6, 2 | 6, 6, 8 |
 
-Each corner's codes come from a file in tests/cases whose header says how each code was found: the trim from the iir bench, the taps from the largest middle eye of `benches/taps.py` (the front end without slicers, behind the channel), the thresholds from the outer levels, and the clock phase from the eye centre less the clock delay to the slicers. At ss and ff the thresholds were then moved by fitting each slicer's decisions to its input at the sampling instant. At ss the last run leaves 3 errors, after three recorded attempts of 4, no run and 13 errors, because the slicers' thresholds in the lane sit up to 50 mV off the slicer bench's DAC scale there. No energy figure is given until div2, demux14, c2c, deser_clk and deser18 are in the sum.
+Each corner's codes come from a file in tests/cases whose header says how each code was found: the trim from the iir bench, the taps from the largest middle eye of `benches/taps.py` (the front end without slicers, behind the channel), the thresholds from the outer levels, and the clock phase from the eye centre less the clock delay to the slicers. At ss and ff the thresholds were then moved by fitting each slicer's decisions to its input, on a lane whose live self-heating kept the temperatures of its first symbol. With the rounds solved balanced, the levels at the slicer input move by about 8 mV (Design failures, Heated operating points), and at ff the phase-1 upper slicer now separates its decisions by only 14 mV, which leaves 1 error there. No energy figure is given until div2, demux14, c2c, deser_clk and deser18 are in the sum.
 
 ## Equaliser
 
-`make iir` runs the iir bench: AC from the pads (50 ohm source and 180 fF a line) to the slicer-buffer output, biased from the bias block and loaded by both buffers and the lane's slicer-input stand-ins (four on phase 0, three on phase 1).
+`make blocks` runs the blocks bench, whose equaliser part drives the pads through a 50 ohm source and 180 fF a line into rx_term, iir and both slicer buffers, biased from the bias block, with rx_afe's wire loads on the summer and the slicer inputs and the lane's slicer-input stand-ins (four on phase 0, three on phase 1) as loads. Every DC figure is the difference of two heated operating points at plus and minus 10 mV at the pads, and the AC figures come from 100 MHz up. The peaking is read at the summer.
 
-All figures come from the run that `make test` makes, on the schematic.
+All figures come from the CI run of this change, on the schematic.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| peaking at 8 GHz over DC, both taps at full code | 22.0 dB | 13.1 dB | 37.1 dB |
-| DC gain at codes (0, 0), pads to slicer input | 0.21 dB | -0.51 dB | 0.58 dB |
+| peaking at 8 GHz over DC at the summer, both taps at full code | 30.5 dB | 13.5 dB | 25.7 dB |
+| the same after the slicer buffer | 30.0 dB | 13.5 dB | 25.5 dB |
+| DC gain at codes (0, 0), pads to slicer input | 0.81 dB | -0.01 dB | 1.29 dB |
+| feed-forward tap at code 31, DC | -0.880 | -0.496 | -1.297 |
+| loop gain at full feedback code, DC and 100 MHz | -0.904, -0.766 | -0.489, -0.421 | -1.343, -1.122 |
 | trim code nearest 62.5 ps of loop delay | 5 | 2 | 8 |
-| trim span, largest step | 39.6 ps, 3.35 ps | 17.6 ps, 3.70 ps | 39.4 ps, 3.05 ps |
-| level compression at 720 mVppd (RLM) | 0.992 | 0.991 | 0.991 |
-| pad signal at the slicer buffers with cal high, DC and 8 GHz | -96, -31 dB | -86, -30 dB | -88, -31 dB |
+| trim span, largest step | 40.1 ps, 3.35 ps | 17.8 ps, 3.74 ps | 39.6 ps, 3.05 ps |
+| level compression at 720 mVppd (RLM), summer and slicer input | 0.993, 0.980 | 0.990, 0.975 | 0.993, 0.978 |
+| pad signal at the slicer buffers with cal high, DC and 8 GHz | -86, -31 dB | -85, -30 dB | -79, -31 dB |
 | smallest Vce of a biased npn13G2 | 602 mV | 570 mV | 618 mV |
-| vcc current of iir, each sbuf, rx_term | 35.3, 4.1, 0.32 mA | 30.2, 3.5, 0.29 mA | 38.3, 4.4, 0.36 mA |
+| vcc current of iir, each sbuf, rx_term | 35.3, 4.1, 0.32 mA | 30.1, 3.5, 0.29 mA | 38.4, 4.4, 0.36 mA |
+| CPU time of the part | 121 s | 280 s | 167 s |
 
-The main Gm takes 4 mA a side with 125 ohm between its emitters into a 106 ohm summer load. The tap node drives eight CML delay stages, seven of them with 4-bit trim caps whose bottom plates have pull-downs, and the last stage feeds the summer. The pull-downs take their gate from a divider on vcc (1.0 V at 2.5 V), so an off plate stays at gnd while vcc is up before vddl; the powerseq bench reads 1.205 V (tt) and 1.265 V (ff) as the largest sg13_lv terminal voltage in either order. In calibration the main Gm and the feed-forward tap take twin pairs whose bases sit at vcm, while the feedback tap and the delay stages keep their codes.
+The main Gm takes 4 mA a side with 125 ohm between its emitters into a 106 ohm summer load. The tap node drives eight CML delay stages, seven of them with 4-bit trim caps whose bottom plates have pull-downs, and the last stage feeds the summer. The pull-downs take their gate from a divider on vcc (1.0 V at 2.5 V), so an off plate stays at gnd while vcc is up before vddl. In calibration the main Gm and the feed-forward tap take twin pairs whose bases sit at vcm, while the feedback tap and the delay stages keep their codes.
 
-The trim steps are binary-weighted caps on seven loop nodes, and the largest step is 3.1 to 3.7 ps against the 2.3 ps that the design review asks for. Full-code taps reach -0.69 at tt, -0.40 at ss and -0.97 at ff at DC on the bias block's current, against the -0.5 to -0.65 of design review R14; the tap node load was raised until ss kept 12 dB of peaking.
+At DC the full-code taps and the loop reach past the -0.5 to -0.65 of design review R14 at tt and ff and fall short of it at ss, and they read 1.17 to 1.20 times their 100 MHz values, so the loop's largest gain up to 1 GHz is at DC and the project row feedback_loop_band (at most 0.7) is missed at tt and ff. The trim steps are binary-weighted caps on seven loop nodes, and the largest step is 3.1 to 3.7 ps against the 2.3 ps that the design review asks for. The next issue's bias, tap DACs and trim take these up.
 
 ## Slicer and clock buffer
 
-`make slicer` runs the slicer bench: the threshold DAC by a search on the preamp difference, a transient of 119 decisions at 8 GHz with inputs 10 mV either side of the threshold, and the operating point. Each group of seven slicers takes its own bias block, whose line also carries unit stand-ins for the equaliser, both slicer buffers and, past the first group, the clock tree, as the lane loads it, and each slicer output drives the lane's next-stage stand-in.
+The blocks bench's slicer part finds the threshold DAC's transfer from heated operating points, by a secant search on the preamp difference at 13 codes with the clock held low and high, runs 119 decisions at 8 GHz with inputs 10 mV either side of the threshold, and measures the aperture. Each group of seven slicers takes its own bias block, whose line also carries stand-ins for the equaliser, both slicer buffers, the clock tree and the slicers that a deck leaves out, and each slicer output drives the lane's next-stage stand-in. The aperture is taken against the clock crossing at each slicer's own clock pins: the sampling instant is the mean of the step times at which the decision flips for a rising and a falling step of 10 mV, and the window is the 10 to 90% width of the sampling function, read as setup plus hold time at 10 mV of overdrive against 90 mV on the other side.
 
-The columns come from the slicer bench as the blocks bench ran it on this change's netlists, on the schematic; at ss that run was stopped after the DAC search, so only the DAC figures are given there.
+All figures come from the CI run of this change, on the schematic.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| threshold step at small codes | 2.11 mV | 2.10 mV | 2.05 mV |
-| threshold at code 125, and at code 127 | 264, 268 mV | 251, 256 mV | 259, 263 mV |
-| decisions wrong of 119 at 8 GHz, +-10 mV about the threshold | 0 | not run here | 0 |
-| clock to output | 13.1 ps | not run here | 9.7 ps |
-| output swing at the next-stage stand-in | 597 mVppd | not run here | 633 mVppd |
-| smallest Vce of a biased npn13G2 | 482 mV | not run here | 484 mV |
-| slicer current at code 0 and code 125 | 3.26, 3.93 mA | not run here | 3.71, 4.46 mA |
-| clk_buf current | 15.4 mA | not run here | 17.3 mA |
+| threshold step at small codes, smallest and largest step | 2.13, 2.09 to 2.13 mV | 2.12, 1.94 to 2.12 mV | 2.08, 2.06 to 2.10 mV |
+| threshold at code 125, and at code 127 | 266, 270 mV | 252, 257 mV | 262, 266 mV |
+| decisions wrong of 119 at 8 GHz, +-10 mV about the threshold | 0 | 0 | 0 |
+| clock to output | 12.2 ps | 20.3 ps | 9.2 ps |
+| sampling instant from the clock crossing at the pins | -10.3 ps | -10.3 ps | -10.3 ps |
+| aperture window, 10 to 90%, phase 0 and phase 1 | 33.0, 39.0 ps | 38.0, 45.0 ps | 28.0, 26.5 ps |
+| output swing at the next-stage stand-in | 595 mVppd | 454 mVppd | 632 mVppd |
+| smallest Vce of a biased npn13G2 | 488 mV | 396 mV | 484 mV |
+| slicer current at code 0 and code 125 | 3.25, 3.92 mA | 2.39, 2.91 mA | 3.71, 4.46 mA |
+| clk_buf current | 15.4 mA | 12.1 mA | 17.3 mA |
+| CPU time of the part | 609 s | 680 s | 571 s |
 
-The DAC's full scale at code 127 is the project row dac_full_scale (at least 250 mV), met at every corner. An ss_cold column from earlier runs on an ideal bias line is not repeated.
+The DAC's full scale at code 127 is the project row dac_full_scale (at least 250 mV), met at every corner.
 
 ## Bias
 
-`make bias` runs the bias bench with 120 units' worth of load on ib and 30 on ibclk.
+The blocks bench's bias part loads the bias block with 120 units' worth of load on ib and 30 on ibclk. Its power-up decks solve their heated operating point at the powered state and then run from zero rails at those temperatures.
 
-All figures come from the run that `make test` makes, on the schematic.
+All figures come from the CI run of this change, on the schematic.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| unit current on ib and ibclk (target 500 uA) | 506, 492 uA | 420, 435 uA | 554, 531 uA |
+| unit current on ib and ibclk (target 500 uA) | 506, 492 uA | 419, 434 uA | 555, 532 uA |
 | vcc ripple from the neighbour, with the decap | 17.9 mV | 16.2 mV | 20.0 mV |
 | ib ramp after en, 10 to 90% | 92 ns | 109 ns | 74 ns |
-| ib settled to 1% after en | 258 ns | 295 ns | 210 ns |
+| ib settled to 1% after en | 257 ns | 295 ns | 210 ns |
 | ib with en low, and with vddl absent | 7.0 mV | 6.5 mV | 7.2 mV |
 | largest sg13_lv terminal-pair voltage | 1.20 V | 1.14 V | 1.26 V |
 | bias vcc current | 2.29 mA | 2.13 mA | 2.71 mA |
 
 Each line comes from its own Vbe multiplier fed by a resistor from vcc and buffered by a follower. The multiplier has one operating state, so the block needs no start-up circuit, and a resistor from vcc into its base cancels the first-order supply slope. The data line's follower base charges through 20 kohm into 2 pF, which gives the ramp, and vcc-powered npn shunts hold it and the line at gnd unless en is high.
 
+## Device limits
+
+The oppoint bench solves each mode of the whole front end on the package, with the neighbour's 15 mA mean on the rail, from its own heated operating point at 0 and 100 C: the taps at their preset and at full code, calibration and idle, each balanced and then with a +3 run and the clock held at one level at the same temperatures. The powerseq bench ramps the rails in both orders from zero, wakes, idles and wakes again, at the temperatures of the powered, balanced state. Headroom is the smallest Vce less 0.3 V of an npn13G2 carrying bias current in an active mode.
+
+All figures come from the CI run of this change, on the schematic.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| headroom, 0 C (at least 0) | **-4.8 mV** | **-3.1 mV** | 24.0 mV |
+| headroom, 100 C (at least 0) | **-99.7 mV** | **-71.6 mV** | **-97.9 mV** |
+| headroom with the data and clock balanced, 0 C | 119.3 mV | 6.6 mV | 221.0 mV |
+| largest floating-base Vce, 0 and 100 C (at most 1.4 V) | 0.43, 0.20 V | 0.44, 0.21 V | 0.43, 0.20 V |
+| largest reverse Vbe, 0 and 100 C (at most 1.0 V) | 0.34, 0.16 V | 0.40, 0.16 V | 0.33, 0.15 V |
+| largest sg13_lv terminal-pair voltage, both power-up orders (at most 1.32 V) | 1.205 V | 1.144 V | 1.265 V |
+| largest floating-base Vce through both orders, idle and wake | 0.765 V | 0.675 V | 0.815 V at 0 C, 0.654 V at 100 C |
+| largest reverse Vbe through both orders, idle and wake | 0.475 V | 0.492 V | 0.512 V at 0 C, 0.467 V at 100 C |
+
+Figures in bold miss a limit. The sequence figures at ss and tt come from the lv_stress runs at each corner's own temperature.
+
+The headroom misses come from one place: the slicer preamp side that carries the DAC's current at full code drops about 0.63 V, and with a +3 run held the preamp has no Vce to spare, least of all at 100 C, where its Vbe falls while the slicer buffer's output common mode stays (Design failures, Heated operating points).
+
 ## Crossed corners
 
-`make crossed-corners` runs the iir, slicer and bias benches once at each crossing that the specification's ranges allow and the locked corners leave out. It is not part of CI. The figures below come from one such run on the schematic.
+`make crossed-corners` runs the blocks bench's equaliser, slicer and bias parts once at each crossing that the specification's ranges allow and the locked corners leave out. It is not part of CI. The figures below come from one such run on the schematic, made before the heated operating points, and were not run again on them.
 
 | Figure | slow and cold (ss, 2.375 V, 0 C) | fast and hot (ff, 2.375 V, 100 C) | slow passives, fast HBT (27 C) | fast passives, slow HBT (27 C) |
 |---|---|---|---|---|

@@ -90,6 +90,8 @@ Each failure met while building the lane, with its cause and the fix. Open ones 
 
 **The powerseq bench stopped at the en fall at ss with 2 ns steps.** With the heated operating point every 100 C run goes through; the step marks around each en edge (0.25 ns from 25 to 75 ns after each rise and for 20 ns after the fall) keep the read of the wake's Vce peak within 0.1 mV of 0.1 ns steps, and the old windows' times had been rounded to 1 ns above 1 us, so they never took effect on the second wake.
 
+**Open: CI takes about 13,000 CPU seconds against its budget of 10,000.** Every op of the whole front end needs dynamic gmin stepping from ngspice's junction initialisation, 10 to 25 CPU s each, because ngspice starts each op afresh whatever the last solution was, and a heated operating point is two or three of them. Options to start Newton from the last solution (itl1 up to 2000, noopiter, gminsteps, gminfactor, srcsteps) changed the iteration count by 20% at most, and KLU, four times faster, lost a 100 C operating point. The second CI run of this change spent 4,974 CPU s on the blocks bench (its slicer part 571 to 680 s a corner), 2,297 on the lane, 2,292 on the operating-point bench, 1,987 on oppoint, 1,435 on powerseq and 29 on the logic, 13,014 in all; the first, with one more powerseq run that repeated the fast corner at its own 0 C, logged 12,092 on a less loaded machine. The sequence rows now share lv_stress's run at the fast corner, and the slicer part's transients at 1 ps steps instead of 0.5 ps gave the same figures at tt for 411 instead of 585 CPU s. On a machine with 2 cores the sum needs about 110 of CI's 120 minutes.
+
 ## Constant-gm front end
 
 **Open: the constant-gm and swing-reference bias met the tap reach, and the front end stopped converging.** The new bias (a Delta-Vbe core with a start-up injection, a Vbe/R cell, followers in closed loops and sg13_hv mirrors and pass switches) held code 31 of both taps between -0.503 and -0.646 at every corner and both temperature ends, and the swing lines within 2.2%. With it the lane front end's operating point failed for 7 of 8 drawn code sets at tt and all 8 at ss and ff, the slicer bench's at ss and ff, and the powerseq transient stopped on a time step in the swing follower. The lane could not run, so the front end went back to the first lane's and the new one stays in the history until its operating point converges.
