@@ -79,6 +79,19 @@ def code_set_deck(deck):
     return deck.replace(LANE_CONTROL, "\n".join(control) + "\n")
 
 
+def printed(text, names):
+    """{name: [values]} of the named `name = number` lines of a log, in their order."""
+    values = {name: [] for name in names}
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and name.strip() in values:
+            try:
+                values[name.strip()].append(float(value.split()[0]))
+            except (ValueError, IndexError):
+                raise BenchError(f"unreadable line: {line}") from None
+    return values
+
+
 def solved_levels(text):
     """{state: (pad, clock input, rail)} of a log; raise BenchError if either has no DC solution."""
     low = text.lower()
@@ -86,14 +99,7 @@ def solved_levels(text):
     if fallback:
         raise BenchError("no DC solution: " + ", ".join(fallback))
     names = [f"{state}_{name}" for state in STATES for name in LEVELS]
-    values = {}
-    for line in text.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals and name.strip() in names:
-            try:
-                values[name.strip()] = float(value.split()[0])
-            except (ValueError, IndexError):
-                raise BenchError(f"unreadable level: {line}") from None
+    values = {name: found[-1] for name, found in printed(text, names).items() if found}
     missing = [name for name in names if name not in values]
     if missing:
         raise BenchError("the log lacks " + ", ".join(missing))
@@ -104,14 +110,7 @@ def solved_levels(text):
 
 def heated_change(text):
     """Largest temperature change of the heated operating point's last round, in kelvin."""
-    values = []
-    for line in text.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals and name.strip() == "heated_change_k":
-            try:
-                values.append(float(value.split()[0]))
-            except (ValueError, IndexError):
-                raise BenchError(f"unreadable heated change: {line}") from None
+    values = printed(text, ["heated_change_k"])["heated_change_k"]
     if len(values) != 1 or not np.isfinite(values[0]):
         raise BenchError(f"the log holds {len(values)} heated changes, not one finite")
     return values[0]

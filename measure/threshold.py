@@ -44,7 +44,7 @@ def separation(volts, bits):
 
 
 def switching_threshold(times, volts, instants, bits, phases):
-    """The slicer's threshold from its decisions at instants plus each phase, best phase first.
+    """The slicer's threshold at the phase, of those given, where its decisions separate best.
 
     bits[i] is the decision that the slicer took on its input near instants[i]; the phase
     with the widest margin between the inputs decided 0 and those decided 1 is kept.
