@@ -30,6 +30,7 @@ from benches.frontend import (  # noqa: E402
     front_end_wire_loads,
     subckt_ports,
 )
+from benches.lane import COUPLING_CAPACITANCE  # noqa: E402
 from measure import pam4  # noqa: E402
 from measure.decisions import decisions  # noqa: E402
 from measure.waveform import read_wrdata  # noqa: E402
@@ -63,7 +64,9 @@ CLOCK_AMPLITUDE = 0.25        # per line, open circuit, as the lane's bench cloc
 CLOCK_DELAY = 100e-12
 STEP_AMPLITUDE = 0.1          # V differential at the slicer buffer input
 # Keep each pulse's fall ahead of the next edge's instant, or the decisions overlap.
-STEP_OFFSETS = np.arange(-35e-12, 24e-12, 2.5e-12)
+# The phases sample 1 to 6 ps after the bench edge, so rises from 15 ps before it to
+# 20 ps after it, 15 ps after their source steps, bracket the instant at every corner.
+STEP_OFFSETS = np.arange(-30e-12, 7.5e-12, 2.5e-12)
 WARMUP_PERIODS = 3
 DECISION_MARGIN = 0.02
 
@@ -288,13 +291,13 @@ def write_source(path, name, positive, negative, points, ac=0):
 
 
 def write_transmitter(folder, levels, prefix):
-    """Open-circuit sources of both lines about the bench common mode, levels in volts."""
+    """Open-circuit sources of both lines about ground, levels in volts."""
     points = level_pwl(levels, LAUNCH)
     half = points.copy()
     half[:, 1] = TX_SOURCE_GAIN * points[:, 1] / 2
-    write_source(folder / f"{prefix}p.spice", "vtxp", "txp_source", "txcm", half, ac=0.5)
+    write_source(folder / f"{prefix}p.spice", "vtxp", "txp_source", "0", half, ac=0.5)
     half[:, 1] *= -1
-    write_source(folder / f"{prefix}n.spice", "vtxn", "txn_source", "txcm", half, ac=-0.5)
+    write_source(folder / f"{prefix}n.spice", "vtxn", "txn_source", "0", half, ac=-0.5)
 
 
 def code_sources(feedforward, feedback, trim):
@@ -345,12 +348,13 @@ def checked_balance(log, count, deck):
     return len(re.findall(r"^heated_op_repeated = 1", log, re.M))
 
 
-def front_end_deck(header, netlist, ports, prefix, case, tstop, pad_cm=None):
+def front_end_deck(header, netlist, ports, prefix, case, tstop):
     """Transmitter, channel, pads, rx_term, iir, both sbuf and the slicer input stand-ins.
 
-    With no pad common mode given, the deck first finds it with the transmitter open and
-    prints it with the summer's common mode and the noise at the slicer input. Each
-    analysis follows a heated operating point of its own codes.
+    The transmitter is coupled through the lane's board capacitors, so the pads find their
+    own level. The heated operating point solves at the case's codes with the transmitter at
+    zero differential, and the pulse runs from there. The main case also prints the pads'
+    and the summer's common mode and the noise at the slicer input.
     """
     name, (feedforward, feedback, trim) = case
     instances = afe_instances(ports)
@@ -362,27 +366,17 @@ def front_end_deck(header, netlist, ports, prefix, case, tstop, pad_cm=None):
     stand_ins = "".join(f"xslicer_input0_{k} s0p s0n vcc 0 slicer_input\n" for k in range(4))
     stand_ins += "".join(f"xslicer_input1_{k} s1p s1n vcc 0 slicer_input\n" for k in range(3))
 
-    control = []
-    if pad_cm is None:
-        pad_cm = 0.0
+    control = balanced_heated_op(FRONT_END_PAIRS)
+    if name == "main":
         control += [
-            "* Find the pads' own common mode with the transmitter open.",
-            "alter rtxp = 1e9", "alter rtxn = 1e9", *balanced_heated_op(FRONT_END_PAIRS),
-            "let padcm = v(padp)", "let lowrail = v(vddl)", "let summer = (v(yp) + v(yn)) / 2",
+            "let padcm = v(padp)", "let summer = (v(yp) + v(yn)) / 2",
             "echo pad_cm = $&padcm", "echo summer_cm = $&summer",
-            "set level = $&lowrail", "set padlevel = $&padcm",
-            "alter rtxp = 50", "alter rtxn = 50", "alter vtxcm dc = $padlevel",
-            *balanced_heated_op(FRONT_END_PAIRS),
             "* Read the noise at the slicer input at the case's codes. At the preset",
             "* feed-forward code the heated operating point lands on unbalanced states.",
             f"noise v(s0p,s0n) vtxp dec 20 1e7 {2 / UNIT_INTERVAL:.4g}",
             "* The integrated noise is the current plot after the analysis.",
             "let noise_total = onoise_total",
             "echo noise_total = $&noise_total", "destroy all"]
-    else:
-        # Solve the device temperatures at the case's codes with the transmitter at zero
-        # differential (its sources' dc value), then run the pulse from its real waveform.
-        control += balanced_heated_op(FRONT_END_PAIRS)
     control += ["save v(padp) v(padn) v(yp) v(yn) v(s0p) v(s0n) v(s1p) v(s1n)",
                 f"tran {MAX_STEP:.1e} {tstop:.4e} 0 {MAX_STEP:.1e}",
                 "let x = v(padp) - v(padn)", "let y = v(yp) - v(yn)",
@@ -402,12 +396,13 @@ xpackage board vcc 0 package
 vlow low 0 {{vddl}}
 rlow low vddl 0.5
 
-* bench transmitter, 50 ohm a line
-vtxcm txcm 0 dc {pad_cm:.6f}
+* bench transmitter, 50 ohm a line, coupled on the board as in the lane
 .include {prefix}p.spice
 .include {prefix}n.spice
-rtxp txp_source txp 50
-rtxn txn_source txn 50
+rtxp txp_source txp_coupled 50
+rtxn txn_source txn_coupled 50
+ctxp txp_coupled txp {COUPLING_CAPACITANCE}
+ctxn txn_coupled txn {COUPLING_CAPACITANCE}
 xpads_far txp txn 0 pads
 xchannel txp txn padp padn 0 channel
 xpads_near padp padn 0 pads
@@ -821,10 +816,10 @@ def transistor_responses(arguments, folder, trim, pool=None, ledger=LEDGER):
     cases = {name: ("pulse", pulse_stop, codes) for name, codes in pulses}
     cases.update({name: ("burst", burst_stop, codes) for name, codes in bursts})
 
-    def run(name, pad_cm=None):
+    def run(name):
         prefix, stop, codes = cases[name]
         say(f"running {name}")
-        deck = front_end_deck(header, netlist, ports, prefix, (name, codes), stop, pad_cm)
+        deck = front_end_deck(header, netlist, ports, prefix, (name, codes), stop)
         log = run_deck(folder, f"{name}.sp", deck, [f"{name}.txt"])
         repeated = checked_balance(log, balanced_checks(deck), name)
         if repeated:
@@ -838,21 +833,19 @@ def transistor_responses(arguments, folder, trim, pool=None, ledger=LEDGER):
             say(f"sampling: rounds run again {repeated} times to balance the heated op")
         return log
 
-    # Run the main pulse first, since it finds the common modes that the others start from.
+    # Run the main pulse first: the sampling deck's data sits at the summer level it prints.
     started = ledger.decks()
-    main_log = pool.submit(run, "main").result()
-    pad_cm = echoed(main_log, "pad_cm")
-    summer_cm = echoed(main_log, "summer_cm")
-    noise = echoed(main_log, "noise_total")
-    main_seconds = ledger.decks() - started
-    say(f"main pulse: pads at {pad_cm:.4f} V, summer at {summer_cm:.4f} V, "
-        f"{main_seconds:.0f} CPU s")
-    write_data_sources(folder)
-    sampling = sampling_deck(header, netlist, ports, summer_cm)
-    say("running sampling")
-    futures = [pool.submit(run_sampling, sampling)]
-    futures += [pool.submit(run, name, pad_cm) for name in cases if name != "main"]
+    main_job = pool.submit(run, "main")
+    futures = [pool.submit(run, name) for name in cases if name != "main"]
     try:
+        main_log = main_job.result()
+        pad_cm = echoed(main_log, "pad_cm")
+        summer_cm = echoed(main_log, "summer_cm")
+        noise = echoed(main_log, "noise_total")
+        say(f"main pulse: pads at {pad_cm:.4f} V, summer at {summer_cm:.4f} V")
+        write_data_sources(folder)
+        say("running sampling")
+        futures.append(pool.submit(run_sampling, sampling_deck(header, netlist, ports, summer_cm)))
         for future in futures:
             future.result()
     except BaseException:
@@ -860,7 +853,7 @@ def transistor_responses(arguments, folder, trim, pool=None, ledger=LEDGER):
         for future in futures:
             future.cancel()
         raise
-    say(f"{len(futures)} further decks: {ledger.decks() - started - main_seconds:.0f} CPU s")
+    say(f"{len(futures) + 1} response decks: {ledger.decks() - started:.0f} CPU s")
 
     # Sample every pulse at 16 a UI from the launch.
     count = RESPONSE_UI * SAMPLES_PER_UI

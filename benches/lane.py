@@ -27,6 +27,9 @@ MAX_STEP = 2e-12            # ten points on a 20 ps edge
 MAX_LAG = 48                # decisions from a symbol leaving to its decision, 40 to 42 seen
 READ_BEFORE = 5e-12         # read a slicer this long before it updates
 TX_SOURCE_GAIN = 2          # open circuit against a matched load
+# Board coupling capacitors on the data and clock lines: each pin finds its own level, and
+# 10 us against 100 ohm leaves no wander over a run of tens of nanoseconds.
+COUPLING_CAPACITANCE = "100n"
 DECISION_MARGIN = 0.02      # V of slicer output below which a decision is undecided
 THRESHOLD_PHASES = 41       # phases across one UI for the switching points
 NEIGHBOUR_MEAN = 15e-3
@@ -36,6 +39,9 @@ NEIGHBOUR_EDGE = 50e-12
 SLICERS = 7
 PHASE0_DATA = (0, 1, 2)
 PHASE1_DATA = (3, 4, 5)
+# Levels printed after the heated operating point: pads, clock input and die rail
+LEVEL_NODES = ("v(padp)", "v(ckinp)", "v(vcc)")
+LEVELS_PRINT = "print " + " ".join(LEVEL_NODES)
 
 BENCH = "lane"
 
@@ -104,31 +110,34 @@ def front_end_line(codes, tx_nets, clock_nets):
     return "\n".join(lines)
 
 
-def deck_text(header, netlist, codes, tx_files, clock_cm, tx_cm, tstop, operating_point):
-    """The whole lane as one ngspice deck."""
+def deck_text(header, netlist, codes, tx_files, tstop, operating_point):
+    """The whole lane as one ngspice deck, its transmitter and clock coupled through capacitors.
+
+    The operating point solves with the transmitter at zero differential and the clock at its
+    common mode (the sources' dc value), prints the levels of the pads, the clock input and
+    the die rail, and the transient starts there from the sources' waveforms.
+    """
     delay = codes["clock_delay_ps"] * 1e-12
     if not 0 <= delay < runner.CLOCK_PERIOD:
         raise ValueError(f"clock delay {delay * 1e12:.1f} ps is outside one clock period")
     # Hold the clock balanced until its first rising zero crossing at the clock delay,
     # because the latches' operating point fails to converge with the clock held at a rail.
-    clock_p = f"sin({clock_cm} {CLOCK_AMPLITUDE} {1 / runner.CLOCK_PERIOD:.6e} {delay:.4e} 0 0)"
-    clock_n = f"sin({clock_cm} {-CLOCK_AMPLITUDE} {1 / runner.CLOCK_PERIOD:.6e} {delay:.4e} 0 0)"
+    clock_p = f"dc 0 sin(0 {CLOCK_AMPLITUDE} {1 / runner.CLOCK_PERIOD:.6e} {delay:.4e} 0 0)"
+    clock_n = f"dc 0 sin(0 {-CLOCK_AMPLITUDE} {1 / runner.CLOCK_PERIOD:.6e} {delay:.4e} 0 0)"
     neighbour = neighbour_pwl(tstop)
+    levels = f"heated_op\n{LEVELS_PRINT}\n"
     if operating_point:
-        tx_sources = f"vtxp txp_source 0 dc {tx_cm}\nvtxn txn_source 0 dc {tx_cm}"
-        clock_p = clock_n = f"dc {clock_cm}"
+        tx_sources = "vtxp txp_source 0 dc 0\nvtxn txn_source 0 dc 0"
         analysis = ""
-        source = "1e9"
-        control = "heated_op\nprint v(padp) v(ckinp) v(vcc)\n"
+        control = levels
     else:
-        source = "50"
         tx_sources = f".include {tx_files[0]}\n.include {tx_files[1]}"
         analysis = f".tran {MAX_STEP:.1e} {tstop:.4e} 0 {MAX_STEP:.1e}"
         probes = " ".join(["v(xafe.s0p)", "v(xafe.s0n)", "v(xafe.s1p)", "v(xafe.s1n)"] +
                           [f"v(q{k}p) v(q{k}n)" for k in range(SLICERS)] +
-                          ["v(ckinp)", "v(ckinn)", "v(xafe.ck0p)", "v(xafe.ck0n)", "v(xafe.ck2p)",
-                           "v(xafe.ck2n)", "v(vcc)", "i(vboard)", "i(vlow)"])
-        control = (f"save {probes}\nheated_op\nrun\n"
+                          ["v(padp)", "v(ckinp)", "v(ckinn)", "v(xafe.ck0p)", "v(xafe.ck0n)",
+                           "v(xafe.ck2p)", "v(xafe.ck2n)", "v(vcc)", "i(vboard)", "i(vlow)"])
+        control = (f"save {probes}\n{levels}run\n"
                    "let s0 = v(xafe.s0p) - v(xafe.s0n)\n"
                    "let s1 = v(xafe.s1p) - v(xafe.s1n)\n"
                    + "".join(f"let q{k} = v(q{k}p) - v(q{k}n)\n" for k in range(SLICERS)) +
@@ -155,19 +164,23 @@ ineighbour vcc 0 {neighbour}
 vlow low 0 {{vddl}}
 rlow low vddl 0.5
 
-* bench transmitter, 50 ohm a line (open for the operating point)
+* bench transmitter, 50 ohm a line, coupled on the board
 {tx_sources}
-rtxp txp_source txp {source}
-rtxn txn_source txn {source}
+rtxp txp_source txp_coupled 50
+rtxn txn_source txn_coupled 50
+ctxp txp_coupled txp {COUPLING_CAPACITANCE}
+ctxn txn_coupled txn {COUPLING_CAPACITANCE}
 xpads_far txp txn 0 pads
 xchannel txp txn padp padn 0 channel
 xpads_near padp padn 0 pads
 
-* bench clock, 50 ohm a line (open for the operating point)
+* bench clock, 50 ohm a line, coupled on the board
 vckp ckp_source 0 {clock_p}
 vckn ckn_source 0 {clock_n}
-rckp ckp_source ckinp {source}
-rckn ckn_source ckinn {source}
+rckp ckp_source ckp_coupled 50
+rckn ckn_source ckn_coupled 50
+cckp ckp_coupled ckinp {COUPLING_CAPACITANCE}
+cckn ckn_coupled ckinn {COUPLING_CAPACITANCE}
 
 * receiver
 {front_end_line(codes, ("padp", "padn"), ("ckinp", "ckinn"))}
@@ -195,37 +208,45 @@ def neighbour_pwl(tstop):
     return "pwl(" + " ".join(f"{time:.4e} {value:.4e}" for time, value in points) + ")"
 
 
-def write_transmitter(folder, count, common_mode, balanced=True):
+def write_transmitter(folder, count, common_mode=0.0):
     """Gray PAM4 of a PRBS7 as two includable PWL sources; returns the symbols.
 
-    Balanced, the sources solve the heated operating point at their common mode, so that
-    no data level is frozen into the device temperatures; otherwise at the first symbol.
+    The lines idle at their common mode until the first symbol. Coupled through capacitors,
+    the transient's own operating point takes the sources at time 0, so an idle start is what
+    keeps the capacitors' charge, and with it the data, centred on zero differential.
     """
-    dc = common_mode if balanced else None
     symbols = np.asarray(pam4.gray_symbols(pam4.prbs7(2 * count)))
     points = pwl.pam4_pwl(symbols, runner.UNIT_INTERVAL, TX_EDGE, TX_AMPLITUDE, TX_START)
+    # Replace the first symbol's hold from time 0 by an idle line and an edge into it.
+    idle = [(0.0, 0.0), (TX_START - TX_EDGE / 2, 0.0), (TX_START + TX_EDGE / 2, points[0, 1])]
+    points = np.vstack([idle, points[1:]])
     # Each source is open-circuit, so it carries twice the swing that reaches a matched load.
     times, values = points[:, 0], points[:, 1]
     pwl.write_pwl_source(folder / "txp.spice", "vtxp", "txp_source", "0",
-                         np.column_stack([times, common_mode + TX_SOURCE_GAIN * values / 2]), dc)
+                         np.column_stack([times, common_mode + TX_SOURCE_GAIN * values / 2]),
+                         common_mode)
     pwl.write_pwl_source(folder / "txn.spice", "vtxn", "txn_source", "0",
-                         np.column_stack([times, common_mode - TX_SOURCE_GAIN * values / 2]), dc)
+                         np.column_stack([times, common_mode - TX_SOURCE_GAIN * values / 2]),
+                         common_mode)
     return symbols
 
 
-def operating_point(folder, header, netlist, codes):
-    """Levels that the pads and the clock input settle to on their own."""
-    deck = deck_text(header, netlist, codes, None, 0.0, 0.0, 1e-9, operating_point=True)
-    text = runner.run_deck(folder, "lane_op.sp", deck)
+def operating_levels(text):
+    """Pad, clock input and die rail levels that a lane deck printed at its operating point."""
     values = {}
     for line in text.splitlines():
         name, equals, value = line.partition(" = ")
-        if equals:
-            values[name.strip()] = float(value.split()[0])
-    for needed in ("v(padp)", "v(ckinp)", "v(vcc)"):
-        if needed not in values:
-            raise runner.BenchError(f"operating point lacks {needed}")
-    return values["v(padp)"], values["v(ckinp)"], values["v(vcc)"]
+        if equals and name.strip() in LEVEL_NODES:
+            try:
+                values.setdefault(name.strip(), []).append(float(value.split()[0]))
+            except (ValueError, IndexError):
+                raise runner.BenchError(f"unreadable level line: {line}") from None
+    for node in LEVEL_NODES:
+        found = values.get(node, [])
+        if len(found) != 1 or not np.isfinite(found[0]):
+            raise runner.BenchError(f"the deck printed {len(found)} levels of {node}, not one "
+                                    "finite")
+    return tuple(values[node][0] for node in LEVEL_NODES)
 
 
 def main():
@@ -234,8 +255,6 @@ def main():
     parser.add_argument("--reread", action="store_true",
                         help="measure the waveform that an earlier run left in the out folder")
     parser.add_argument("--plot", help="phase-0 eye plot (default eye.png in the out folder)")
-    parser.add_argument("--rounds-at", choices=("balanced", "first-symbol"), default="balanced",
-                        help="transmitter state of the heated operating point's rounds")
     args = runner.checked_arguments(parser)
     folder = args.out
     runner.write_spiceinit(folder)
@@ -244,25 +263,24 @@ def main():
     say(f"corner {args.corner}, codes from {codes_path.name}")
     started = time.time()
 
-    # Find the levels that the bench sources must sit at.
-    tx_cm, clock_cm, vcc_op = operating_point(folder, args.header, args.netlist, codes)
-    say(f"pads at {tx_cm:.3f} V, clock input at {clock_cm:.3f} V, die rail {vcc_op:.3f} V")
-
-    symbols = write_transmitter(folder, SENT_SYMBOLS, tx_cm, args.rounds_at == "balanced")
+    symbols = write_transmitter(folder, SENT_SYMBOLS)
     tstop = TX_START + (SENT_SYMBOLS + 2) * runner.UNIT_INTERVAL
 
     # Run the lane.
-    deck = deck_text(args.header, args.netlist, codes, ("txp.spice", "txn.spice"), clock_cm, tx_cm,
-                     tstop, operating_point=False)
+    deck = deck_text(args.header, args.netlist, codes, ("txp.spice", "txn.spice"), tstop,
+                     operating_point=False)
     (folder / "lane.sp").write_text(deck)
     say(f"transient of {SENT_SYMBOLS} symbols, {tstop * 1e9:.2f} ns")
     before = runner.cpu_seconds()
     if args.reread:
         say("reading the earlier run's waveform")
+        log = (folder / "lane.log").read_text()
     else:
-        runner.run_deck(folder, "lane.sp", outputs=("lane.txt",))
+        log = runner.run_deck(folder, "lane.sp", outputs=("lane.txt",))
     cpu = runner.cpu_seconds() - before
-    say(f"the transient took {cpu:.0f} CPU s")
+    pad, clock_input, rail = operating_levels(log)
+    say(f"the deck took {cpu:.0f} CPU s; at its operating point the pads sat at {pad:.3f} V, "
+        f"the clock input at {clock_input:.3f} V and the die rail at {rail:.3f} V")
 
     names = (["s0", "s1"] + [f"q{k}" for k in range(SLICERS)] +
              ["clock", "slicer_clock0", "slicer_clock1", "v(vcc)", "supply", "low_supply"])

@@ -31,7 +31,7 @@ DATA_CM_BELOW_VCC = 0.2
 # dc value of every data source: zero difference at the common mode, for the heated rounds
 BALANCED_DATA = f"dc {{vdd - {DATA_CM_BELOW_VCC}}}"
 STEP = 0.010
-CYCLES = 20
+CYCLES = 12                  # nine decided cycles a slicer after the warm-up
 WARMUP_EDGES = 3
 CLOCK_PATH_GUESS = 16e-12    # bench source to the slicer pins, 15 to 16 ps at tt
 SAMPLE_AFTER_EDGE = 100e-12
@@ -49,9 +49,9 @@ APERTURE_EDGE = 3e-12         # source edge, short against the window
 APERTURE_READ = 100e-12       # output read this long after the clock crossing
 APERTURE_MARGIN = 0.05        # V differential; less is undecided
 # planned step times about each test's expected flip, one a cycle: 1 ps near it, wider
-# towards the ends; at tt the instant lies near -10 ps, setup near -36 ps and hold near -2 ps
-APERTURE_OFFSETS = np.array([-20, -16, -12, -10, -8, -6, -5, -4, -3, -2, -1, 0,
-                             1, 2, 3, 4, 5, 6, 8, 10, 12, 16, 20]) * 1e-12
+# towards the ends; the instant lies near -10 ps at every corner, setup between -30 and
+# -46 ps and hold between -3 and +1 ps
+APERTURE_OFFSETS = np.array([-16, -12, -8, -6, -4, -2, -1, 0, 1, 2, 4, 6, 8, 12, 16]) * 1e-12
 APERTURE_CYCLES = len(APERTURE_OFFSETS)
 APERTURE_CENTRES = {"rise": -10e-12, "fall": -10e-12, "setup": -36e-12, "hold": -2e-12}
 CLOCK_TOLERANCE = 30e-12

@@ -157,14 +157,15 @@ def check_lines():
 def heating_rounds(paths, rounds=MAX_ROUNDS, settled=SETTLED):
     """Control lines: an isothermal solve, then rounds of device temperatures until settled.
 
-    Each op makes a plot of its own, so the rises are kept in the first solve's plot and
-    the last solve's plot is made current at the end, after the rounds used and the largest
+    Each op makes a plot of its own, so the rises are kept in an empty plot of their own,
+    where a let costs a fraction of what it costs beside a solution's vectors, and the last
+    solve's plot is made current at the end, after the rounds used and the largest
     change of the last one are printed as heated_rounds and heated_change_k.
     """
     if not paths:
         return ["op"]
     lines = ["* heated operating point: isothermal solve, then each npn13G2 at its own power",
-             "op", "set thermal_store = $curplot", "set thermal_solved = $curplot",
+             "op", "set thermal_solved = $curplot", "setplot new", "set thermal_store = $curplot",
              f"let thermal_rise = vector({len(paths)}) * 0", "let thermal_applied = thermal_rise",
              "let thermal_round = 0", f"repeat {rounds}", "setplot $thermal_store"]
     lines += rise_lines(paths) + check_lines()

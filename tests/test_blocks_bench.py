@@ -12,7 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import blocks, frontend, thermal  # noqa: E402
+from benches import blocks, frontend, lane, thermal  # noqa: E402
 from benches.runner import BenchError  # noqa: E402
 
 UI = blocks.UNIT_INTERVAL
@@ -427,31 +427,41 @@ def control_lines(deck):
 
 
 def test_main_pulse_deck_solves_each_analysis_heated(tmp_path):
-    print("the main deck: a balanced heated op before the pad op, then one for the noise and the pulse")
+    print("the main deck: one balanced heated op, its levels, then the noise and the pulse")
     header, netlist, ports = project_netlist(tmp_path)
     blocks.write_transmitter(tmp_path, [0.1], "pulse")
     deck = blocks.front_end_deck(header, netlist, ports, "pulse", ("main", (0, 0, 5)), 3e-9)
     lines = control_lines(deck)
     marks = [k for k, line in enumerate(lines) if line == "heated_op"]
-    assert len(marks) == 4
-    assert lines.count("echo heated_imbalance = $&imbalance") == 2
-    assert marks[0] < lines.index("echo pad_cm = $&padcm")
-    assert lines.index("alter vtxcm dc = $padlevel") < marks[2] < marks[3] < \
+    assert len(marks) == 2
+    assert lines.count("echo heated_imbalance = $&imbalance") == 1
+    assert marks[0] < marks[1] < lines.index("echo pad_cm = $&padcm") < \
         next(k for k, line in enumerate(lines) if line.startswith("noise ")) < \
         next(k for k, line in enumerate(lines) if line.startswith("tran "))
     # The noise runs at the case's own codes.
-    assert not any(line.startswith("alter vff") for line in lines)
+    assert not any(line.startswith("alter") for line in lines)
     expanded = thermal.heated(deck, tmp_path, "/nonexistent-kit")
     # Each heated operating point holds its isothermal op and the op of its rounds' loop.
-    assert expanded.count("\nop\n") == 4 * 2
+    assert expanded.count("\nop\n") == 2 * 2
+
+
+def test_pulse_decks_couple_the_transmitter_through_the_lane_capacitors(tmp_path):
+    print("50 ohm and the lane's coupling capacitor on each line, sources about ground")
+    header, netlist, ports = project_netlist(tmp_path)
+    deck = blocks.front_end_deck(header, netlist, ports, "pulse", ("ff_bit2", (4, 0, 5)), 3e-9)
+    lines = deck.splitlines()
+    for line in ("rtxp txp_source txp_coupled 50", "rtxn txn_source txn_coupled 50",
+                 f"ctxp txp_coupled txp {lane.COUPLING_CAPACITANCE}",
+                 f"ctxn txn_coupled txn {lane.COUPLING_CAPACITANCE}"):
+        assert line in lines, line
+    assert not any(line.startswith("vtxcm") for line in lines)
 
 
 def test_other_pulse_decks_solve_once_before_their_transient(tmp_path):
     print("a feed-forward bit deck: one balanced heated op, then the pulse")
     header, netlist, ports = project_netlist(tmp_path)
     blocks.write_transmitter(tmp_path, [0.1], "pulse")
-    deck = blocks.front_end_deck(header, netlist, ports, "pulse", ("ff_bit2", (4, 0, 5)), 3e-9,
-                                 pad_cm=1.73)
+    deck = blocks.front_end_deck(header, netlist, ports, "pulse", ("ff_bit2", (4, 0, 5)), 3e-9)
     lines = control_lines(deck)
     assert lines.count("echo heated_imbalance = $&imbalance") == 1
     assert lines.index("heated_op") < next(k for k, line in enumerate(lines)
@@ -464,7 +474,7 @@ def test_transmitter_sources_sit_at_zero_differential_in_an_op(tmp_path):
     blocks.write_transmitter(tmp_path, [0.1], "pulse")
     positive = (tmp_path / "pulsep.spice").read_text()
     negative = (tmp_path / "pulsen.spice").read_text()
-    assert "vtxp txp_source txcm dc 0 " in positive and "vtxn txn_source txcm dc 0 " in negative
+    assert "vtxp txp_source 0 dc 0 " in positive and "vtxn txn_source 0 dc 0 " in negative
     values = [float(line.split()[2]) for line in positive.splitlines() if line.startswith("+ ")
               and len(line.split()) == 3]
     assert values[0] == 0 and max(values) == pytest.approx(0.1)
@@ -543,11 +553,10 @@ def test_a_part_cpu_time_is_relayed_under_a_name_of_its_own():
 
 
 def test_the_bench_expects_as_many_imbalances_as_the_deck_prints(tmp_path):
-    print("main deck: two balanced heated operating points; a bit deck: one; sampling: one")
+    print("main deck: one balanced heated operating point; a bit deck: one; sampling: one")
     header, netlist, ports = project_netlist(tmp_path)
     blocks.write_transmitter(tmp_path, [0.1], "pulse")
     main = blocks.front_end_deck(header, netlist, ports, "pulse", ("main", (0, 0, 5)), 3e-9)
-    bit = blocks.front_end_deck(header, netlist, ports, "pulse", ("ff_bit1", (2, 0, 5)), 3e-9,
-                                pad_cm=1.73)
-    assert blocks.balanced_checks(main) == 2 and blocks.balanced_checks(bit) == 1
+    bit = blocks.front_end_deck(header, netlist, ports, "pulse", ("ff_bit1", (2, 0, 5)), 3e-9)
+    assert blocks.balanced_checks(main) == 1 and blocks.balanced_checks(bit) == 1
     assert blocks.balanced_checks("* no control block\n") == 0

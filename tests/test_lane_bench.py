@@ -133,3 +133,35 @@ def test_neighbour_starts_at_mean_and_steps_full():
     values = [float(x) for x in text[4:-1].split()][1::2]
     assert values[0] == pytest.approx(15e-3)
     assert max(values) == pytest.approx(30e-3) and min(values) == pytest.approx(0.0)
+
+
+def source_points(path):
+    lines = path.read_text().splitlines()
+    head = lines[1].split()
+    points = [tuple(map(float, line.split()[1:])) for line in lines[2:] if len(line.split()) == 3]
+    return head, np.array(points)
+
+
+def test_transmitter_idles_balanced_then_sends_the_first_symbol(tmp_path):
+    print("both lines at 0 V differential from time 0 to the first edge, then opposite symbols")
+    symbols = lane.write_transmitter(tmp_path, 40)
+    head, positive = source_points(tmp_path / "txp.spice")
+    _, negative = source_points(tmp_path / "txn.spice")
+    assert head[:5] == ["vtxp", "txp_source", "0", "dc", "0.000000e+00"]
+    assert positive[0].tolist() == [0.0, 0.0] and positive[1][1] == 0.0
+    assert positive[1][0] == pytest.approx(lane.TX_START - lane.TX_EDGE / 2)
+    # The first symbol at the +-3 level is the open-circuit +-0.4 V a line.
+    first = symbols[0] / 3 * lane.TX_AMPLITUDE * lane.TX_SOURCE_GAIN / 2
+    assert positive[2].tolist() == pytest.approx([lane.TX_START + lane.TX_EDGE / 2, first])
+    assert np.allclose(positive[:, 1], -negative[:, 1])
+    assert np.all(np.diff(positive[:, 0]) > 0)
+
+
+def test_transmitter_idles_at_its_common_mode_when_given(tmp_path):
+    print("a common mode of 1.7 V: the dc value and the idle level, with the data about it")
+    lane.write_transmitter(tmp_path, 40, 1.7)
+    head, positive = source_points(tmp_path / "txp.spice")
+    _, negative = source_points(tmp_path / "txn.spice")
+    assert float(head[4]) == pytest.approx(1.7)
+    assert positive[0][1] == pytest.approx(1.7)
+    assert np.allclose(positive[:, 1] + negative[:, 1], 3.4)

@@ -34,54 +34,35 @@ def test_code_sets_cover_the_whole_code_space():
         assert any(value < 0 for value in values) and any(value > 0 for value in values)
 
 
-def open_deck(codes=None):
+def operating_deck(codes=None):
     codes = codes or operating_point.draw_code_sets()[0]
-    return lane.deck_text("header.spice", "cells.spice", codes, None, 0.0, 0.0, 1e-9,
-                          operating_point=True)
+    return lane.deck_text("header.spice", "cells.spice", codes, None, 1e-9, operating_point=True)
 
 
 def test_code_sets_make_a_lane_deck():
-    print("every drawn set gives a lane deck with its threshold bits and a heated operating point")
+    print("every drawn set gives a lane deck with its threshold bits and one heated operating point")
     for codes in operating_point.draw_code_sets():
-        deck = open_deck(codes)
-        assert "xafe" in deck and "heated_op\n" in deck
-        assert operating_point.code_set_deck(deck).count("heated_op") == 1
+        deck = operating_deck(codes)
+        assert "xafe" in deck and deck.count("heated_op\n") == 1
 
 
-def test_code_set_deck_solves_open_then_drives_the_sources_through_50_ohm():
-    print("open heated operating point, then the four sources at the pins' levels through 50 ohm")
-    deck = operating_point.code_set_deck(open_deck())
+def test_operating_deck_is_the_lane_start_with_its_sources_coupled():
+    print("sources at dc 0 through 50 ohm and a coupling capacitor, levels printed after the rounds")
+    deck = operating_deck()
+    for line in ("vtxp txp_source 0 dc 0", "rtxp txp_source txp_coupled 50",
+                 f"ctxn txn_coupled txn {lane.COUPLING_CAPACITANCE}",
+                 f"cckp ckp_coupled ckinp {lane.COUPLING_CAPACITANCE}"):
+        assert line in deck.splitlines(), line
+    assert "vckn ckn_source 0 dc 0 sin(0 -0.25" in deck
     control = deck[deck.index(".control"):].splitlines()
-    heated = control.index("heated_op")
-    # The lane's own solver settings, with no optran line.
-    assert control[heated - 1] == ".control" and "optran" not in deck
-    for name in operating_point.DRIVEN_SOURCES:
-        assert control.index(f"alter {name} = 50") > heated
-    assert control.index("alter vtxp dc = $pad_level") > control.index("print open_pad open_clock open_rail")
-    assert control.index("alter vckn dc = $clock_level") > heated
-    driven = control.index("print driven_pad driven_clock driven_rail")
-    # The driven solve is a plain op at the temperatures of the open one.
-    assert control[driven - 4] == "op"
-    assert "rtxp txp_source txp 1e9" in deck
-
-
-def test_code_set_deck_refuses_a_deck_without_its_sources_or_its_operating_point():
-    print("a driven resistor where an open one should be, a missing one, and no heated_op")
-    deck = open_deck()
-    with pytest.raises(BenchError, match="rckn"):
-        operating_point.code_set_deck(deck.replace("rckn ckn_source ckinn 1e9", "rckn ckn_source ckinn 50"))
-    with pytest.raises(BenchError, match="rtxp"):
-        operating_point.code_set_deck(deck.replace("rtxp txp_source txp 1e9\n", ""))
-    with pytest.raises(BenchError, match="heated operating point"):
-        operating_point.code_set_deck(deck.replace("heated_op\n", "op\n"))
+    assert control[1:3] == ["heated_op", "print v(padp) v(ckinp) v(vcc)"]
+    assert "optran" not in deck and ".tran" not in deck
 
 
 def test_levels_of_a_converged_log():
-    print("converged log: pads, clock input and rail, open and driven")
+    print("converged log: pads, clock input and rail in that order")
     levels = operating_point.solved_levels((CASES / "op_converged.log").read_text())
-    assert levels["open"] == pytest.approx((1.721359, 2.479256, 2.479340), abs=1e-6)
-    assert levels["driven"] == pytest.approx((1.721373, 2.479258, 2.479340), abs=1e-6)
-    assert levels["open"] != levels["driven"]
+    assert levels == pytest.approx((1.721359, 2.479256, 2.479340), abs=1e-6)
 
 
 def test_fallback_log_is_no_solution():
@@ -91,10 +72,11 @@ def test_fallback_log_is_no_solution():
 
 
 @pytest.mark.parametrize("change", [
-    ("driven_rail = 2.479340e+00\n", ""),
-    ("open_pad = 1.721359e+00", "open_pad = nan"),
-    ("driven_clock = 2.479258e+00", "driven_clock = garbled"),
-    ("open_pad = 1.721359e+00", "open_pad ="),
+    ("v(vcc) = 2.479340e+00\n", ""),
+    ("v(padp) = 1.721359e+00", "v(padp) = nan"),
+    ("v(ckinp) = 2.479256e+00", "v(ckinp) = garbled"),
+    ("v(padp) = 1.721359e+00", "v(padp) ="),
+    ("v(vcc) = 2.479340e+00\n", "v(vcc) = 2.479340e+00\nv(vcc) = 2.4e+00\n"),
 ])
 def test_missing_or_garbled_level_fails(change):
     print(f"log with {change[1]!r} in place of {change[0].strip()!r}")

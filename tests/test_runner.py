@@ -174,7 +174,9 @@ def run_bias(folder):
 def run_lane(folder):
     (folder / "header.spice").write_text("* header\n")
     (folder / "cells.spice").write_text("* cells\n")
-    lane.operating_point(folder, folder / "header.spice", folder / "cells.spice", lane_codes())
+    deck = lane.deck_text(folder / "header.spice", folder / "cells.spice", lane_codes(), None,
+                          1e-9, operating_point=True)
+    runner.run_deck(folder, "lane_op.sp", deck)
 
 
 def run_taps(folder):
