@@ -75,6 +75,7 @@ logic-check:
 
 test: unit logic-check channel-rebuilt channel-check
 	signoff run $(CONFIG)
+	$(PYTHON) benches/cpu_tally.py build/signoff/delquar
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 

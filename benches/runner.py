@@ -22,6 +22,11 @@ osdi {osdi}/psp103.osdi
 osdi {osdi}/r3_cmc.osdi
 """
 
+# Skip the plain Newton solve that starts every operating point and go straight to gmin
+# stepping, which is where the front end's operating points end up anyway. On a blocks-bench
+# pulse deck at ss the plain solve cost 170 of 196 CPU s, and the pulse moved by 0.016 mV.
+SOLVER_OPTIONS = ".option noopiter"
+
 # One rule for a failed run: any of these lines, a nonzero exit or a missing output.
 FAILURE_LINES = re.compile(r"\berror\b|no convergence|timestep too small|time step too small",
                            re.IGNORECASE)
@@ -40,11 +45,14 @@ def kit_root():
 
 
 def heated_deck(deck, folder, self_heating):
-    """The deck with its heated operating points written out (thermal.heated)."""
+    """The deck with its heated operating points written out (thermal.heated) and the
+    project's solver options after its title line."""
     try:
-        return thermal.heated(deck, folder, kit_root(), self_heating)
+        text = thermal.heated(deck, folder, kit_root(), self_heating)
     except thermal.NetlistError as error:
         raise BenchError(f"heated operating point: {error}") from None
+    title, _, body = text.partition("\n")
+    return f"{title}\n{SOLVER_OPTIONS}\n{body}"
 
 
 def write_spiceinit(folder):

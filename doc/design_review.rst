@@ -311,7 +311,11 @@ pending list of the sign-off configuration.
      - offsets frozen into every run
      - Every data and clock source carries a dc value at zero differential
        and its common mode, so the rounds solve balanced while the transient
-       starts from its waveform.
+       starts from its waveform. The lane's transmitter and clock, and the
+       blocks bench's pulses, now reach the pins through the board's coupling
+       capacitors, so their operating points are balanced whatever the
+       sources hold, and the transmitter idles at zero differential until
+       its first symbol.
      - The lane at tt run both ways, with the difference in switching points
        and eye in Design failures, Heated operating points.
    * - R27

@@ -92,6 +92,9 @@ def test_clean_run_returns_its_log_with_one_thread_and_the_heated_op(tmp_path, n
     deck = (folder / "deck.cir").read_text()
     assert ".param hbt_selft=0" in deck and "heated_op" not in deck
     assert deck.count("alter @q.xq.qnpn13g2[dtemp]") == 1 and ".nodeset" not in deck
+    # The title stays first, and the solver options follow it.
+    lines = deck.splitlines()
+    assert lines[0] == DECK.splitlines()[0] and lines[1] == ".option noopiter"
 
 
 def test_live_self_heating_is_asked_for_by_name(tmp_path, ngspice):

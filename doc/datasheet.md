@@ -29,7 +29,7 @@ rx_afe.spice joins the leaf blocks. Its codes are 1.2 V CMOS levels and are stat
 
 ## Lane results
 
-The lane bench (`make lane`) runs the bench transmitter, the channel with its pads, the package with the neighbour's 30 mA steps at 2 GHz, and the whole front end on transistors, with each slicer output loaded by a stand-in for the next stage's input pair. It reads the decisions of all six data slicers just before each update, decodes the thermometer code, aligns it to the Gray-coded PRBS7 sent and compares the symbols after a 20-symbol warm-up. The middle eye is read from the slicer-input waveform at its own best phase, as the lowest sample of symbols +1 and +3 less the highest sample of symbols -1 and -3 over every symbol compared, and its width is the span of phases over which that height stays above zero. Each slicer's switching point is read from its own decisions: at the phase near its clock crossing where the inputs it decided 0 and those it decided 1 are furthest apart, the point lies midway, within half that margin. ngspice's devices are silent in transient, so the comparison proves no low error rate.
+The lane bench (`make lane`) runs the bench transmitter and the bench clock, each line through 50 ohm and a 100 nF coupling capacitor as on a board, the channel with its pads, the package with the neighbour's 30 mA steps at 2 GHz, and the whole front end on transistors, with each slicer output loaded by a stand-in for the next stage's input pair. It reads the decisions of all six data slicers just before each update, decodes the thermometer code, aligns it to the Gray-coded PRBS7 sent and compares the symbols after a 20-symbol warm-up. The middle eye is read from the slicer-input waveform at its own best phase, as the lowest sample of symbols +1 and +3 less the highest sample of symbols -1 and -3 over every symbol compared, and its width is the span of phases over which that height stays above zero. Each slicer's switching point is read from its own decisions: at the phase near its clock crossing where the inputs it decided 0 and those it decided 1 are furthest apart, the point lies midway, within half that margin. ngspice's devices are silent in transient, so the comparison proves no low error rate.
 
 All figures come from the CI run of this change on 837d88f (`signoff run signoff/delquar.toml`), on the schematic.
 

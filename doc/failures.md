@@ -72,7 +72,7 @@ Each failure met while building the lane, with its cause and the fix. Open ones 
 
 **The thermal resistance cannot be taken from the model's cth.** ngspice reports cth as 1e-12 J/K for Nx=1 and Nx=2, where the kit's expression gives 0.43e-12 and 0.83e-12, so a rise computed from cth came out at 5.1 K instead of 11.5 K for 1 mW at Nx=1. The rounds take the thermal resistance from rci instead, which is 12.9 (4/Nx) ohm in every model section: rth = 3.26e3 (rci / 12.9)^0.9 K/W. On a two-device pair the rounds then reached the live heated operating point within 0.09 mV at the collectors and 0.04 K.
 
-**Rounds solved at the first symbol froze an 8 mV offset into the lane.** The lane at tt was run twice on the same codes, with the rounds solved at zero differential (the transmitter sources carry their common mode as their dc value, which an op uses, while the transient starts from the waveform) and at the transmitter's first symbol (-3). Solved at -3, the outer levels at the phase-0 slicer input moved from +243.7 and -250.9 mV to +251.7 and -243.5 mV, the phase-1 levels by the same 7.3 to 8.0 mV, and each slicer's switching point, read from its decisions, by +7.2 to +8.4 mV. Both runs compared 138 symbols with no error, and the middle eye read 140.06 and 140.54 mV. The first-symbol figures match the last lane with live self-heating (+252 and -243 mV), whose devices also kept the temperatures of the first symbol over the 11.6 ns run. The lane solves its rounds balanced.
+**Rounds solved at the first symbol froze an 8 mV offset into the lane.** The lane at tt was run twice on the same codes, with the rounds solved at zero differential (the transmitter sources carry their common mode as their dc value, which an op uses, while the transient starts from the waveform) and at the transmitter's first symbol (-3). Solved at -3, the outer levels at the phase-0 slicer input moved from +243.7 and -250.9 mV to +251.7 and -243.5 mV, the phase-1 levels by the same 7.3 to 8.0 mV, and each slicer's switching point, read from its decisions, by +7.2 to +8.4 mV. Both runs compared 138 symbols with no error, and the middle eye read 140.06 and 140.54 mV. The first-symbol figures match the last lane with live self-heating (+252 and -243 mV), whose devices also kept the temperatures of the first symbol over the 11.6 ns run. The lane solves its rounds balanced. Both runs were made on the bench transmitter driven through 50 ohm at the pads' level. With the transmitter now coupled through the board's capacitors (below), an operating point sees zero differential whatever the sources hold, so the lane has no first-symbol option any more.
 
 **A latch with its clock balanced lands in another DC state from one solve to the next.** Each op of the rounds starts afresh, and a latch's hold pair with the clock at its common mode has more than one DC state. On the operating-point bench at tt, code set 2 still moved a device by 4.8 K in its last round after eight rounds, while a deck without latches settles within 0.04 K in two. The rounds therefore stop after two, or earlier once every device is within 0.1 K of its own power, and every deck prints the change that the last round left (heated_change_k), for the bench to judge. Open: the latch devices keep the temperatures of whichever state the last round found, not the average of their two states.
 
@@ -89,6 +89,10 @@ Each failure met while building the lane, with its cause and the fix. Open ones 
 **The slicer's aperture window is about half a UI.** The slicer part reads the sampling instant 10.3 ps ahead of the clock crossing at the slicer's pins at every corner, and a 10 to 90% window of 33 (tt), 38 (ss) and 28 ps (ff) for phase 0. The setup point sits 24 to 27 ps ahead of the instant and the hold point about 9 ps after it, which points at the preamp's output pole (446 ohm loads, about 19 ps from an exponential fit, inferred and not traced). A few mV of hysteresis also show: with 2 mV of overdrive held for 70 ps a slicer repeated its previous decision, and 5 mV was enough. Both are open.
 
 **The powerseq bench stopped at the en fall at ss with 2 ns steps.** With the heated operating point every 100 C run goes through; the step marks around each en edge (0.25 ns from 25 to 75 ns after each rise and for 20 ns after the fall) keep the read of the wake's Vce peak within 0.1 mV of 0.1 ns steps, and the old windows' times had been rounded to 1 ns above 1 us, so they never took effect on the second wake.
+
+**A let beside a solution's vectors cost about 6 ms.** The rounds kept their vectors in the first op's plot, which on the operating-point bench's deck holds the vectors of about 5000 nodes. There, 1407 lets of constants (three rounds of 469 devices) took 9 CPU s, against 2 s in an empty plot, and the device lookups themselves well under that. The rounds now keep their vectors in an empty plot of their own. Run side by side on one code set of that bench, the deck took 75 to 77 CPU s instead of 105 to 107, with the same levels and the same last change (0.036 K). The blocks bench at tt went from 1486 to 1130 CPU s with the same figures.
+
+**The lane's bench transmitter now sits behind the board's coupling capacitors, and at first the data sat 0.8 V off.** The lane, the operating-point bench and the blocks bench's pulses solved the pads' own level with the transmitter open and then drove the sources at that level through 50 ohm, two heated operating points a deck. The transmitter and the bench clock now reach the pins through 50 ohm and 100 nF each, as on a board, so the pins find their own level in the one heated operating point, and the operating-point bench solves exactly the state that the lane's transient starts from. The first lane run at tt then had 83 errors in 135 symbols with the outer levels at +284 and +243 mV: a transient solves its own operating point with the sources at their time-0 values, and the PRBS began at its first symbol (-3), so the capacitors stored 0.8 V and the data rode on it. The transmitter now idles at zero differential until its first edge, and the lane at tt compared 138 symbols with no error, middle eye 139.0 mV and 0.552 UI, in 644 CPU s for its one deck.
 
 **Open: CI takes about 13,000 CPU seconds against its budget of 10,000.** Every op of the whole front end needs dynamic gmin stepping from ngspice's junction initialisation, 10 to 25 CPU s each, because ngspice starts each op afresh whatever the last solution was, and a heated operating point is two or three of them. Options to start Newton from the last solution (itl1 up to 2000, noopiter, gminsteps, gminfactor, srcsteps) changed the iteration count by 20% at most, and KLU, four times faster, lost a 100 C operating point. The second CI run of this change spent 4,974 CPU s on the blocks bench (its slicer part 571 to 680 s a corner), 2,297 on the lane, 2,292 on the operating-point bench, 1,987 on oppoint, 1,435 on powerseq and 29 on the logic, 13,014 in all; the first, with one more powerseq run that repeated the fast corner at its own 0 C, logged 12,092 on a less loaded machine. The sequence rows now share lv_stress's run at the fast corner, and the slicer part's transients at 1 ps steps instead of 0.5 ps gave the same figures at tt for 411 instead of 585 CPU s. On a machine with 2 cores the sum needs about 110 of CI's 120 minutes.
 
