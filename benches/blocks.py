@@ -820,14 +820,14 @@ def transistor_responses(arguments, folder, trim, pool=None, ledger=LEDGER):
         prefix, stop, codes = cases[name]
         say(f"running {name}")
         deck = front_end_deck(header, netlist, ports, prefix, (name, codes), stop)
-        log = run_deck(folder, f"{name}.sp", deck, [f"{name}.txt"])
+        log = run_deck(folder, f"{name}.sp", deck, [f"{name}.txt"], newton_first=True)
         repeated = checked_balance(log, balanced_checks(deck), name)
         if repeated:
             say(f"{name}: rounds run again {repeated} times to balance the heated op")
         return log
 
     def run_sampling(deck):
-        log = run_deck(folder, "sampling.sp", deck, ["sampling.txt"])
+        log = run_deck(folder, "sampling.sp", deck, ["sampling.txt"], newton_first=True)
         repeated = checked_balance(log, balanced_checks(deck), "sampling")
         if repeated:
             say(f"sampling: rounds run again {repeated} times to balance the heated op")

@@ -209,9 +209,13 @@ def output_files(control):
 
 
 def run_deck(out, name, control):
-    """Run one deck through the shared runner; return its log and CPU seconds."""
+    """Run one deck through the shared runner; return its log and CPU seconds.
+
+    Plain Newton first: these small decks converge that way, and gmin stepping first cost
+    them about a third more at tt and ss with the same figures.
+    """
     started = runner.cpu_seconds()
-    text = runner.run_deck(out, f'{name}.cir', outputs=output_files(control))
+    text = runner.run_deck(out, f'{name}.cir', outputs=output_files(control), newton_first=True)
     return text, runner.cpu_seconds() - started
 
 

@@ -25,7 +25,10 @@ osdi {osdi}/r3_cmc.osdi
 # Skip the plain Newton solve that starts every operating point and go straight to gmin
 # stepping, which is where the front end's operating points end up anyway. On a blocks-bench
 # pulse deck at ss the plain solve cost 170 of 196 CPU s, and the pulse moved by 0.016 mV.
-SOLVER_OPTIONS = ".option noopiter"
+# Gmin stepping ends within the solver's tolerance, though, which left 72 uV across a
+# balanced pair, where plain Newton from a symmetric start keeps it within 1e-10 V; a deck
+# that checks its balance asks for the plain solve first.
+GMIN_FIRST = ".option noopiter"
 
 # One rule for a failed run: any of these lines, a nonzero exit or a missing output.
 FAILURE_LINES = re.compile(r"\berror\b|no convergence|timestep too small|time step too small",
@@ -44,15 +47,18 @@ def kit_root():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 
-def heated_deck(deck, folder, self_heating):
-    """The deck with its heated operating points written out (thermal.heated) and the
-    project's solver options after its title line."""
+def heated_deck(deck, folder, self_heating, newton_first=False):
+    """The deck with its heated operating points written out (thermal.heated), and unless
+    newton_first, the option that starts each operating point with gmin stepping after its
+    title line."""
     try:
         text = thermal.heated(deck, folder, kit_root(), self_heating)
     except thermal.NetlistError as error:
         raise BenchError(f"heated operating point: {error}") from None
+    if newton_first:
+        return text
     title, _, body = text.partition("\n")
-    return f"{title}\n{SOLVER_OPTIONS}\n{body}"
+    return f"{title}\n{GMIN_FIRST}\n{body}"
 
 
 def write_spiceinit(folder):
@@ -66,12 +72,13 @@ def failure_lines(text):
     return [line for line in text.splitlines() if FAILURE_LINES.search(line)]
 
 
-def run_deck(folder, name, text=None, outputs=(), self_heating="frozen"):
+def run_deck(folder, name, text=None, outputs=(), self_heating="frozen", newton_first=False):
     """Run one deck in batch and return its log; raise BenchError on any failure.
 
     Each heated_op line of the deck's control block becomes an isothermal solve and up to two
     rounds of device temperatures (thermal.heated), and the analyses after it run at those
-    temperatures. The deck is written once, as it runs, so a failed deck stays as it failed.
+    temperatures. Operating points start with gmin stepping unless newton_first. The deck is
+    written once, as it runs, so a failed deck stays as it failed.
     """
     folder = Path(folder)
     if not (folder / ".spiceinit").exists():
@@ -79,7 +86,7 @@ def run_deck(folder, name, text=None, outputs=(), self_heating="frozen"):
     if text is None:
         text = (folder / name).read_text()
     deck = folder / name
-    deck.write_text(heated_deck(text, folder, self_heating))
+    deck.write_text(heated_deck(text, folder, self_heating, newton_first))
     log = folder / (Path(name).stem + ".log")
     for output in outputs:
         (folder / output).unlink(missing_ok=True)

@@ -50,12 +50,13 @@ APERTURE_READ = 100e-12       # output read this long after the clock crossing
 APERTURE_MARGIN = 0.05        # V differential; less is undecided
 # planned step times about each test's expected flip, one a cycle: 1 ps near it, wider
 # towards the ends; the instant lies near -10 ps at every corner, setup between -29 and
-# -48 ps and hold between -3 and +2 ps. The slicer that takes both setup and hold takes
-# every other offset of each, so the offsets stay 4 ps apart out to 10 ps for it.
-APERTURE_OFFSETS = np.array([-16, -12, -10, -8, -6, -4, -2, -1, 0, 1, 2, 4, 6, 8, 10, 12,
-                             16]) * 1e-12
+# -48 ps and hold between -3 and +2 ps. A coarser grid of 17 steps about a setup centre of
+# -38 ps failed at tt: with its steps in another order, the slicer that alternates setup
+# and hold decided 1, 1, 1, 0, 0, 1, 0, 0, 0 over its setup steps (its hysteresis).
+APERTURE_OFFSETS = np.array([-20, -16, -12, -10, -8, -6, -5, -4, -3, -2, -1, 0,
+                             1, 2, 3, 4, 5, 6, 8, 10, 12, 16, 20]) * 1e-12
 APERTURE_CYCLES = len(APERTURE_OFFSETS)
-APERTURE_CENTRES = {"rise": -10e-12, "fall": -10e-12, "setup": -38e-12, "hold": -2e-12}
+APERTURE_CENTRES = {"rise": -10e-12, "fall": -10e-12, "setup": -36e-12, "hold": -2e-12}
 CLOCK_TOLERANCE = 30e-12
 DATA_TOLERANCE = 15e-12
 CLOCK_PINS = ("ck0p", "ck0n", "ck1p", "ck1n", "ck2p", "ck2n", "ck3p", "ck3n")

@@ -97,6 +97,17 @@ def test_clean_run_returns_its_log_with_one_thread_and_the_heated_op(tmp_path, n
     assert lines[0] == DECK.splitlines()[0] and lines[1] == ".option noopiter"
 
 
+def test_a_deck_may_ask_for_plain_newton_first(tmp_path, ngspice):
+    print("newton_first: the deck as it ran has no noopiter option; by default it has")
+    ngspice(CLEAN_LOG, writes=["out.txt"])
+    folder = tmp_path / "run"
+    folder.mkdir()
+    runner.run_deck(folder, "plain.cir", DECK, outputs=["out.txt"], newton_first=True)
+    runner.run_deck(folder, "gmin.cir", DECK, outputs=["out.txt"])
+    assert "noopiter" not in (folder / "plain.cir").read_text()
+    assert (folder / "gmin.cir").read_text().count(".option noopiter\n") == 1
+
+
 def test_live_self_heating_is_asked_for_by_name(tmp_path, ngspice):
     print("live: selft=1 and a plain op; an unknown mode fails before ngspice runs")
     ngspice(CLEAN_LOG, writes=["out.txt"])
