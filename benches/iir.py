@@ -212,7 +212,8 @@ def run_deck(out, name, control):
     """Run one deck through the shared runner; return its log and CPU seconds.
 
     Plain Newton first: these small decks converge that way, and gmin stepping first cost
-    them about a third more at tt and ss with the same figures.
+    them about a third more at tt and ss with the same figures. A transient still starts
+    with gmin stepping.
     """
     started = runner.cpu_seconds()
     text = runner.run_deck(out, f'{name}.cir', outputs=output_files(control), newton_first=True)

@@ -24,11 +24,14 @@ osdi {osdi}/r3_cmc.osdi
 
 # Skip the plain Newton solve that starts every operating point and go straight to gmin
 # stepping, which is where the front end's operating points end up anyway. On a blocks-bench
-# pulse deck at ss the plain solve cost 170 of 196 CPU s, and the pulse moved by 0.016 mV.
-# Gmin stepping ends within the solver's tolerance, though, which left 72 uV across a
-# balanced pair, where plain Newton from a symmetric start keeps it within 1e-10 V; a deck
-# that checks its balance asks for the plain solve first.
+# pulse deck at ss, the transient after a plain Newton start took 172 CPU s and after gmin
+# stepping 20 s, and the pulse moved by 0.02 mV. Gmin stepping ends within the solver's
+# tolerance, though, which left 72 uV across a balanced pair, where plain Newton from a
+# symmetric start keeps it within 1e-10 V. A deck that checks its balance therefore solves
+# its own operating points by plain Newton first and only its transients by gmin stepping.
 GMIN_FIRST = ".option noopiter"
+GMIN_FIRST_CONTROL = "option noopiter"
+TRANSIENT_LINE = re.compile(r"^\s*(tran|run)\b", re.IGNORECASE)
 
 # One rule for a failed run: any of these lines, a nonzero exit or a missing output.
 FAILURE_LINES = re.compile(r"\berror\b|no convergence|timestep too small|time step too small",
@@ -48,17 +51,20 @@ def kit_root():
 
 
 def heated_deck(deck, folder, self_heating, newton_first=False):
-    """The deck with its heated operating points written out (thermal.heated), and unless
-    newton_first, the option that starts each operating point with gmin stepping after its
-    title line."""
+    """The deck with its heated operating points written out (thermal.heated) and the option
+    that starts operating points with gmin stepping: after the title line, or with
+    newton_first just ahead of the control block's first transient."""
     try:
         text = thermal.heated(deck, folder, kit_root(), self_heating)
     except thermal.NetlistError as error:
         raise BenchError(f"heated operating point: {error}") from None
-    if newton_first:
-        return text
-    title, _, body = text.partition("\n")
-    return f"{title}\n{GMIN_FIRST}\n{body}"
+    lines = text.split("\n")
+    if not newton_first:
+        return "\n".join(lines[:1] + [GMIN_FIRST] + lines[1:])
+    for index, line in enumerate(lines):
+        if TRANSIENT_LINE.match(line):
+            return "\n".join(lines[:index] + [GMIN_FIRST_CONTROL] + lines[index:])
+    return text
 
 
 def write_spiceinit(folder):

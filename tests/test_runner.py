@@ -98,14 +98,22 @@ def test_clean_run_returns_its_log_with_one_thread_and_the_heated_op(tmp_path, n
 
 
 def test_a_deck_may_ask_for_plain_newton_first(tmp_path, ngspice):
-    print("newton_first: the deck as it ran has no noopiter option; by default it has")
+    print("newton_first: the heated op by plain Newton, the option just ahead of the transient;"
+          " without a transient no option; by default the option after the title")
     ngspice(CLEAN_LOG, writes=["out.txt"])
     folder = tmp_path / "run"
     folder.mkdir()
-    runner.run_deck(folder, "plain.cir", DECK, outputs=["out.txt"], newton_first=True)
-    runner.run_deck(folder, "gmin.cir", DECK, outputs=["out.txt"])
-    assert "noopiter" not in (folder / "plain.cir").read_text()
-    assert (folder / "gmin.cir").read_text().count(".option noopiter\n") == 1
+    transient = DECK.replace("heated_op\n", "heated_op\ntran 1p 1n\nop\n")
+    runner.run_deck(folder, "plain.cir", transient, outputs=["out.txt"], newton_first=True)
+    runner.run_deck(folder, "still.cir", DECK, outputs=["out.txt"], newton_first=True)
+    runner.run_deck(folder, "gmin.cir", transient, outputs=["out.txt"])
+    lines = (folder / "plain.cir").read_text().splitlines()
+    assert lines.count("option noopiter") == 1 and ".option noopiter" not in lines
+    at = lines.index("option noopiter")
+    assert lines[at + 1] == "tran 1p 1n" and lines.index("setplot $thermal_solved") < at
+    assert "noopiter" not in (folder / "still.cir").read_text()
+    plain = (folder / "gmin.cir").read_text().splitlines()
+    assert plain[1] == ".option noopiter" and "option noopiter" not in plain
 
 
 def test_live_self_heating_is_asked_for_by_name(tmp_path, ngspice):
