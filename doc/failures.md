@@ -94,6 +94,10 @@ Each failure met while building the lane, with its cause and the fix. Open ones 
 
 **The lane's bench transmitter now sits behind the board's coupling capacitors, and at first the data sat 0.8 V off.** The lane, the operating-point bench and the blocks bench's pulses solved the pads' own level with the transmitter open and then drove the sources at that level through 50 ohm, two heated operating points a deck. The transmitter and the bench clock now reach the pins through 50 ohm and 100 nF each, as on a board, so the pins find their own level in the one heated operating point, and the operating-point bench solves exactly the state that the lane's transient starts from. The first lane run at tt then had 83 errors in 135 symbols with the outer levels at +284 and +243 mV: a transient solves its own operating point with the sources at their time-0 values, and the PRBS began at its first symbol (-3), so the capacitors stored 0.8 V and the data rode on it. The transmitter now idles at zero differential until its first edge, and the lane at tt compared 138 symbols with no error, middle eye 139.0 mV and 0.552 UI, in 644 CPU s for its one deck.
 
+**Transients after a plain Newton start took up to eight times as long.** ngspice starts each operating point with a plain Newton solve and falls back to gmin stepping where that fails. On a blocks-bench pulse deck at ss (fb_bit2) the heated operating point took 13 CPU s and the transient 172 s, 22,000 iterations for 1290 time points; with the transient's own operating point started by gmin stepping (option noopiter) the transient took 20 s for 750 time points, and the pulse moved by 0.02 mV. On one code set of the operating-point bench the option saved 12%, and the lane at tt took 449 instead of 644 CPU s with the same result. Gmin stepping ends within the solver's tolerance, though, and at tt it left 72 uV across the balanced nets of a pulse deck, which failed the blocks bench's balance check (1e-5 V), where plain Newton from the symmetric start keeps them within 1e-10 V. So every deck now starts its operating points with gmin stepping, except that the blocks bench's pulse and sampling decks and the equaliser part (whose small decks converge by plain Newton, and ran about a third slower without it) solve their own operating points by plain Newton and only their transients by gmin stepping. The slicer part's search decks, whose latch states differ between the two starts, gave thresholds within 3 uV.
+
+**A coarser aperture grid failed at tt.** To save time the slicer part's aperture steps were cut from 23 to 17 with the setup centre moved from -36 to -38 ps. The slicer that alternates setup and hold tests then decided 1, 1, 1, 0, 0, 1, 0, 0, 0 over its setup steps, since with its steps in another order its hysteresis (above) met different previous decisions. The grid is back at 23 steps. The slicer transient keeps 12 clock cycles instead of 20 (nine decided a slicer), and the blocks bench's sampling sweep 15 offsets instead of 24, about the instants measured at every corner.
+
 **Open: CI takes about 13,000 CPU seconds against its budget of 10,000.** Every op of the whole front end needs dynamic gmin stepping from ngspice's junction initialisation, 10 to 25 CPU s each, because ngspice starts each op afresh whatever the last solution was, and a heated operating point is two or three of them. Options to start Newton from the last solution (itl1 up to 2000, noopiter, gminsteps, gminfactor, srcsteps) changed the iteration count by 20% at most, and KLU, four times faster, lost a 100 C operating point. The second CI run of this change spent 4,974 CPU s on the blocks bench (its slicer part 571 to 680 s a corner), 2,297 on the lane, 2,292 on the operating-point bench, 1,987 on oppoint, 1,435 on powerseq and 29 on the logic, 13,014 in all; the first, with one more powerseq run that repeated the fast corner at its own 0 C, logged 12,092 on a less loaded machine. The sequence rows now share lv_stress's run at the fast corner, and the slicer part's transients at 1 ps steps instead of 0.5 ps gave the same figures at tt for 411 instead of 585 CPU s. On a machine with 2 cores the sum needs about 110 of CI's 120 minutes.
 
 ## Constant-gm front end
