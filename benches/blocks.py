@@ -82,8 +82,10 @@ SAMPLING_PAIRS = (("s0p", "s0n"), ("s1p", "s1n"))
 # Block benches that run as parts of this one, each figure printed again under its prefix
 PARTS = ("iir", "slicer", "bias")
 PART_COMMANDS = {name: ["benches/" + name + ".py"] for name in PARTS}
-# Every part and deck runs one ngspice at a time, so two jobs hold two ngspice processes.
-JOBS = 2
+# Every part and deck runs one ngspice at a time, so one job holds one ngspice process.
+# signoff already runs a bench a core; with two jobs, CI's eight cores held eleven ngspice
+# processes at its start, and each bench logged about a fifth more CPU than alone.
+JOBS = 1
 
 MODEL_FIGURES = ("feedforward_code", "feedback_code", "trim_code", "clock_phase_ps",
                  "eye_height_mv", "eye_centre_ps", "outer_level_upper_mv", "outer_level_lower_mv",
@@ -820,14 +822,14 @@ def transistor_responses(arguments, folder, trim, pool=None, ledger=LEDGER):
         prefix, stop, codes = cases[name]
         say(f"running {name}")
         deck = front_end_deck(header, netlist, ports, prefix, (name, codes), stop)
-        log = run_deck(folder, f"{name}.sp", deck, [f"{name}.txt"], newton_first=True)
+        log = run_deck(folder, f"{name}.sp", deck, [f"{name}.txt"])
         repeated = checked_balance(log, balanced_checks(deck), name)
         if repeated:
             say(f"{name}: rounds run again {repeated} times to balance the heated op")
         return log
 
     def run_sampling(deck):
-        log = run_deck(folder, "sampling.sp", deck, ["sampling.txt"], newton_first=True)
+        log = run_deck(folder, "sampling.sp", deck, ["sampling.txt"])
         repeated = checked_balance(log, balanced_checks(deck), "sampling")
         if repeated:
             say(f"sampling: rounds run again {repeated} times to balance the heated op")

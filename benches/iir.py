@@ -209,14 +209,9 @@ def output_files(control):
 
 
 def run_deck(out, name, control):
-    """Run one deck through the shared runner; return its log and CPU seconds.
-
-    Plain Newton first: these small decks converge that way, and gmin stepping first cost
-    them about a third more at tt and ss with the same figures. A transient still starts
-    with gmin stepping.
-    """
+    """Run one deck through the shared runner; return its log and CPU seconds."""
     started = runner.cpu_seconds()
-    text = runner.run_deck(out, f'{name}.cir', outputs=output_files(control), newton_first=True)
+    text = runner.run_deck(out, f'{name}.cir', outputs=output_files(control))
     return text, runner.cpu_seconds() - started
 
 

@@ -22,15 +22,13 @@ osdi {osdi}/psp103.osdi
 osdi {osdi}/r3_cmc.osdi
 """
 
-# Skip the plain Newton solve that starts every operating point and go straight to gmin
-# stepping, which is where the front end's operating points end up anyway. On a blocks-bench
-# pulse deck at ss, the transient after a plain Newton start took 172 CPU s and after gmin
-# stepping 20 s, and the pulse moved by 0.02 mV. Gmin stepping ends within the solver's
-# tolerance, though, which left 72 uV across a balanced pair, where plain Newton from a
-# symmetric start keeps it within 1e-10 V. A deck that checks its balance therefore solves
-# its own operating points by plain Newton first and only its transients by gmin stepping.
-GMIN_FIRST = ".option noopiter"
-GMIN_FIRST_CONTROL = "option noopiter"
+# Start each transient's own operating point with gmin stepping, skipping the plain Newton
+# solve. On a blocks-bench pulse deck at ss, the transient after a plain Newton start took
+# 172 CPU s and after gmin stepping 20 s, and the pulse moved by 0.02 mV. Operating points
+# of their own keep the plain solve first: gmin stepping ends within the solver's tolerance,
+# which left 72 uV across a balanced pair against 1e-10 V, and one code set of the
+# operating-point bench at tt spent over 9 CPU minutes in it without converging.
+GMIN_FIRST = "option noopiter"
 TRANSIENT_LINE = re.compile(r"^\s*(tran|run)\b", re.IGNORECASE)
 
 # One rule for a failed run: any of these lines, a nonzero exit or a missing output.
@@ -50,20 +48,19 @@ def kit_root():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 
-def heated_deck(deck, folder, self_heating, newton_first=False):
+def heated_deck(deck, folder, self_heating):
     """The deck with its heated operating points written out (thermal.heated) and the option
-    that starts operating points with gmin stepping: after the title line, or with
-    newton_first just ahead of the control block's first transient."""
+    that starts operating points with gmin stepping just ahead of its first transient."""
     try:
         text = thermal.heated(deck, folder, kit_root(), self_heating)
     except thermal.NetlistError as error:
         raise BenchError(f"heated operating point: {error}") from None
     lines = text.split("\n")
-    if not newton_first:
-        return "\n".join(lines[:1] + [GMIN_FIRST] + lines[1:])
-    for index, line in enumerate(lines):
-        if TRANSIENT_LINE.match(line):
-            return "\n".join(lines[:index] + [GMIN_FIRST_CONTROL] + lines[index:])
+    control = next((k for k, line in enumerate(lines) if line.strip().lower() == ".control"),
+                   len(lines))
+    for index in range(control + 1, len(lines)):
+        if TRANSIENT_LINE.match(lines[index]):
+            return "\n".join(lines[:index] + [GMIN_FIRST] + lines[index:])
     return text
 
 
@@ -78,13 +75,13 @@ def failure_lines(text):
     return [line for line in text.splitlines() if FAILURE_LINES.search(line)]
 
 
-def run_deck(folder, name, text=None, outputs=(), self_heating="frozen", newton_first=False):
+def run_deck(folder, name, text=None, outputs=(), self_heating="frozen"):
     """Run one deck in batch and return its log; raise BenchError on any failure.
 
     Each heated_op line of the deck's control block becomes an isothermal solve and up to two
     rounds of device temperatures (thermal.heated), and the analyses after it run at those
-    temperatures. Operating points start with gmin stepping unless newton_first. The deck is
-    written once, as it runs, so a failed deck stays as it failed.
+    temperatures, and the first transient's own operating point starts with gmin stepping.
+    The deck is written once, as it runs, so a failed deck stays as it failed.
     """
     folder = Path(folder)
     if not (folder / ".spiceinit").exists():
@@ -92,7 +89,7 @@ def run_deck(folder, name, text=None, outputs=(), self_heating="frozen", newton_
     if text is None:
         text = (folder / name).read_text()
     deck = folder / name
-    deck.write_text(heated_deck(text, folder, self_heating, newton_first))
+    deck.write_text(heated_deck(text, folder, self_heating))
     log = folder / (Path(name).stem + ".log")
     for output in outputs:
         (folder / output).unlink(missing_ok=True)

@@ -92,28 +92,27 @@ def test_clean_run_returns_its_log_with_one_thread_and_the_heated_op(tmp_path, n
     deck = (folder / "deck.cir").read_text()
     assert ".param hbt_selft=0" in deck and "heated_op" not in deck
     assert deck.count("alter @q.xq.qnpn13g2[dtemp]") == 1 and ".nodeset" not in deck
-    # The title stays first, and the solver options follow it.
-    lines = deck.splitlines()
-    assert lines[0] == DECK.splitlines()[0] and lines[1] == ".option noopiter"
+    # A deck without a transient keeps ngspice's plain Newton start everywhere.
+    assert "noopiter" not in deck
 
 
-def test_a_deck_may_ask_for_plain_newton_first(tmp_path, ngspice):
-    print("newton_first: the heated op by plain Newton, the option just ahead of the transient;"
-          " without a transient no option; by default the option after the title")
+def test_the_first_transient_starts_with_gmin_stepping(tmp_path, ngspice):
+    print("the heated op by plain Newton, noopiter just ahead of the first tran or run line of"
+          " the control block, not on a netlist element named run")
     ngspice(CLEAN_LOG, writes=["out.txt"])
     folder = tmp_path / "run"
     folder.mkdir()
-    transient = DECK.replace("heated_op\n", "heated_op\ntran 1p 1n\nop\n")
-    runner.run_deck(folder, "plain.cir", transient, outputs=["out.txt"], newton_first=True)
-    runner.run_deck(folder, "still.cir", DECK, outputs=["out.txt"], newton_first=True)
-    runner.run_deck(folder, "gmin.cir", transient, outputs=["out.txt"])
-    lines = (folder / "plain.cir").read_text().splitlines()
-    assert lines.count("option noopiter") == 1 and ".option noopiter" not in lines
-    at = lines.index("option noopiter")
-    assert lines[at + 1] == "tran 1p 1n" and lines.index("setplot $thermal_solved") < at
-    assert "noopiter" not in (folder / "still.cir").read_text()
-    plain = (folder / "gmin.cir").read_text().splitlines()
-    assert plain[1] == ".option noopiter" and "option noopiter" not in plain
+    for name, deck, first in (
+            ("tran.cir", DECK.replace("heated_op\n", "heated_op\ntran 1p 1n\nop\ntran 1p 2n\n"),
+             "tran 1p 1n"),
+            ("run.cir", DECK.replace("r1 c 0 1k", "run c 0 1k\n.tran 1p 1n").replace(
+                "heated_op\n", "heated_op\nRUN\n"), "RUN")):
+        runner.run_deck(folder, name, deck, outputs=["out.txt"])
+        lines = (folder / name).read_text().splitlines()
+        assert lines.count("option noopiter") == 1 and ".option noopiter" not in lines
+        at = lines.index("option noopiter")
+        assert lines[at + 1] == first and lines.index("setplot $thermal_solved") < at
+        assert lines.index(".control") < at
 
 
 def test_live_self_heating_is_asked_for_by_name(tmp_path, ngspice):
