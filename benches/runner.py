@@ -28,8 +28,11 @@ osdi {osdi}/r3_cmc.osdi
 # of their own keep the plain solve first: gmin stepping ends within the solver's tolerance,
 # which left 72 uV across a balanced pair against 1e-10 V, and one code set of the
 # operating-point bench at tt spent over 9 CPU minutes in it without converging.
+# The option holds for the rest of the deck, so it goes ahead of the first transient after
+# which no analysis solves an operating point of its own.
 GMIN_FIRST = "option noopiter"
 TRANSIENT_LINE = re.compile(r"^\s*(tran|run)\b", re.IGNORECASE)
+SOLVING_LINE = re.compile(r"^\s*(op|ac|dc|noise|tf|sens|pz|disto)\b", re.IGNORECASE)
 
 # One rule for a failed run: any of these lines, a nonzero exit or a missing output.
 FAILURE_LINES = re.compile(r"\berror\b|no convergence|timestep too small|time step too small",
@@ -50,7 +53,7 @@ def kit_root():
 
 def heated_deck(deck, folder, self_heating):
     """The deck with its heated operating points written out (thermal.heated) and the option
-    that starts operating points with gmin stepping just ahead of its first transient."""
+    that starts operating points with gmin stepping ahead of its closing transient."""
     try:
         text = thermal.heated(deck, folder, kit_root(), self_heating)
     except thermal.NetlistError as error:
@@ -58,7 +61,9 @@ def heated_deck(deck, folder, self_heating):
     lines = text.split("\n")
     control = next((k for k, line in enumerate(lines) if line.strip().lower() == ".control"),
                    len(lines))
-    for index in range(control + 1, len(lines)):
+    solving = [k for k in range(control + 1, len(lines)) if SOLVING_LINE.match(lines[k])]
+    after = max(solving, default=control)
+    for index in range(after + 1, len(lines)):
         if TRANSIENT_LINE.match(lines[index]):
             return "\n".join(lines[:index] + [GMIN_FIRST] + lines[index:])
     return text
@@ -80,7 +85,8 @@ def run_deck(folder, name, text=None, outputs=(), self_heating="frozen"):
 
     Each heated_op line of the deck's control block becomes an isothermal solve and up to two
     rounds of device temperatures (thermal.heated), and the analyses after it run at those
-    temperatures, and the first transient's own operating point starts with gmin stepping.
+    temperatures, and a transient after the last of its other analyses starts its own
+    operating point with gmin stepping.
     The deck is written once, as it runs, so a failed deck stays as it failed.
     """
     folder = Path(folder)

@@ -96,19 +96,26 @@ def test_clean_run_returns_its_log_with_one_thread_and_the_heated_op(tmp_path, n
     assert "noopiter" not in deck
 
 
-def test_the_first_transient_starts_with_gmin_stepping(tmp_path, ngspice):
-    print("the heated op by plain Newton, noopiter just ahead of the first tran or run line of"
-          " the control block, not on a netlist element named run")
+def test_a_closing_transient_starts_with_gmin_stepping(tmp_path, ngspice):
+    print("noopiter just ahead of the first transient after the last op, ac or noise of the"
+          " control block, none where an operating point follows every transient, and none"
+          " on a netlist element named run")
     ngspice(CLEAN_LOG, writes=["out.txt"])
     folder = tmp_path / "run"
     folder.mkdir()
-    for name, deck, first in (
-            ("tran.cir", DECK.replace("heated_op\n", "heated_op\ntran 1p 1n\nop\ntran 1p 2n\n"),
-             "tran 1p 1n"),
-            ("run.cir", DECK.replace("r1 c 0 1k", "run c 0 1k\n.tran 1p 1n").replace(
-                "heated_op\n", "heated_op\nRUN\n"), "RUN")):
+    cases = (
+        ("last.cir", DECK.replace("heated_op\n", "heated_op\ntran 1p 1n\nop\ntran 1p 2n\n"
+                                                  "tran 1p 3n\n"), "tran 1p 2n"),
+        ("run.cir", DECK.replace("r1 c 0 1k", "run c 0 1k\n.tran 1p 1n").replace(
+            "heated_op\n", "noise v(c) vin dec 10 1 1e9\nheated_op\nRUN\n"), "RUN"),
+        ("none.cir", DECK.replace("heated_op\n", "heated_op\ntran 1p 1n\nac dec 10 1 1e9\n"),
+         None))
+    for name, deck, first in cases:
         runner.run_deck(folder, name, deck, outputs=["out.txt"])
         lines = (folder / name).read_text().splitlines()
+        if first is None:
+            assert not any("noopiter" in line for line in lines)
+            continue
         assert lines.count("option noopiter") == 1 and ".option noopiter" not in lines
         at = lines.index("option noopiter")
         assert lines[at + 1] == first and lines.index("setplot $thermal_solved") < at

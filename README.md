@@ -14,15 +14,15 @@ The logic trains the taps, thresholds and offsets through its register port on t
 
 ## Results
 
-Every figure below comes from the schematic, in the CI run of this change (`make test` on 837d88f, a clean clone with an empty HOME, 39 minutes on 8 cores). Each bench reaches its operating point with self-heating off in every npn13G2 and then sets each device's temperature from its own power in up to two rounds of solves, with the data at zero differential and the clocks at their common mode; its analyses run at those temperatures, and a DC figure is the difference of two such operating points. SIGNOFF OPEN is the verdict: the rows that are met pass, and every other row is on the pending list with its figure.
+Every figure below comes from the schematic, in the CI run of this change (`make test` on 7d15a63, a clean clone with an empty HOME, 26 minutes on 8 cores). The bench transmitter and clock reach the pins through the board's coupling capacitors. Each bench reaches its operating point with self-heating off in every npn13G2 and then sets each device's temperature from its own power in up to two rounds of solves, with the data at zero differential and the clocks at their common mode; its analyses run at those temperatures, and a DC figure is the difference of two such operating points. SIGNOFF OPEN is the verdict: the rows that are met pass, and every other row is on the pending list with its figure.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| PRBS7 symbol errors, Gray PAM4 at 16 GBd through the 9 dB channel with supply bounce | 0 | 0 | 3 | 1 | lane |
+| PRBS7 symbol errors, Gray PAM4 at 16 GBd through the 9 dB channel with supply bounce | 0 | 0 | 2 | 0 | lane |
 | Symbols compared after 20 of warm-up | at least 127 | 138 | 138 | 138 | lane |
-| Middle-eye height at the slicer input | at least 40 mV | 140.1 mV | 99.3 mV | 130.6 mV | lane |
-| Middle-eye width at the slicer input | at least 0.30 UI | 0.557 UI | 0.556 UI | 0.540 UI | lane |
-| Outer levels at the slicer input, phase 0 | | +243.7, -250.9 mV | +236.7, -242.8 mV | +237.9, -245.6 mV | lane |
+| Middle-eye height at the slicer input | at least 40 mV | 139.0 mV | 98.9 mV | 129.2 mV | lane |
+| Middle-eye width at the slicer input | at least 0.30 UI | 0.552 UI | 0.555 UI | 0.534 UI | lane |
+| Outer levels at the slicer input, phase 0 | | +246.3, -248.5 mV | +239.3, -240.4 mV | +240.1, -242.5 mV | lane |
 | vcc current of the lane, neighbour excluded | | 87.5 mA | 72.1 mA | 97.2 mA | lane |
 | Peaking at 8 GHz over DC at the summer, both taps at full code | at least 12 dB | 30.5 dB | 13.5 dB | 25.7 dB | blocks |
 | Loop gain at full feedback code, largest from DC to 1 GHz | at most 0.7 | 0.904 | 0.489 | 1.343 | blocks |
@@ -34,11 +34,11 @@ Every figure below comes from the schematic, in the CI run of this change (`make
 | Slicer sampling instant and aperture window, phase 0 | | -10.3, 33.0 ps | -10.3, 38.0 ps | -10.3, 28.0 ps | blocks |
 | Data bias ramp after en, 10 to 90% | at least 50 ns | 92 ns | 109 ns | 74 ns | blocks |
 | Data bias line with en low and vddl absent | at most 50 mV | 7.0 mV | 6.5 mV | 7.2 mV | blocks |
-| Middle-eye height on the model at the codes the logic trained | at least 40 mV | 72.2 mV | 116.5 mV | 21.0 mV | blocks |
+| Middle-eye height on the model at the codes the logic trained | at least 40 mV | 71.3 mV | 123.2 mV | 19.4 mV | blocks |
 | Wake from idle with kept codes to error-free data, model with transistor bias settling | at most 1000 ns | 328 ns | 360 ns | 2270 ns | blocks |
 | Horizontal margin at 1e-12, model estimate (stretch) | at least 0.2 UI | 0.14 UI | 0.30 UI | 0 UI | blocks |
-| Model pulses against transistors, largest difference over the peak (R7) | at most 5% | 3.04% | 3.11% | 3.71% | blocks |
-| Model PRBS7 burst against transistors, RMS over the swing (R7) | at most 3% | 6.08% | 3.85% | 10.04% | blocks |
+| Model pulses against transistors, largest difference over the peak (R7) | at most 5% | 3.04% | 3.13% | 3.70% | blocks |
+| Model PRBS7 burst against transistors, RMS over the swing (R7) | at most 3% | 6.08% | 3.86% | 10.04% | blocks |
 | Drawn code sets with no operating point | 0 of 8 | 0 | 0 | 0 | operating_point |
 | Smallest Vce less 0.3 V of a biased npn13G2, 0 C | at least 0 | -4.8 mV | -3.1 mV | 24.0 mV | oppoint |
 | Smallest Vce less 0.3 V of a biased npn13G2, 100 C | at least 0 | -99.7 mV | -71.6 mV | -97.9 mV | oppoint |
@@ -47,16 +47,16 @@ Every figure below comes from the schematic, in the CI run of this change (`make
 | Largest sg13_lv terminal voltage, either power-up order | at most 1.32 V | 1.205 V | 1.144 V | 1.265 V | powerseq |
 | Largest floating-base Vce and reverse Vbe through the sequences | 1.4 V, 1.0 V | | | 0.815, 0.512 V at 0 C; 0.654, 0.467 V at 100 C | powerseq |
 
-Each bench logs its CPU seconds. In the CI run their sum was 13,014, over the budget of 10,000 (an earlier CI run of this change on the same benches logged 12,092), so CI on a machine with 2 cores needs about 110 of its 120 minutes. Design failures, Heated operating points, says where the time goes.
+Each bench logs its CPU seconds, and `make test` prints their tally before the pending list. In the CI run their sum was 8,628 against the budget of 10,000, so CI on a machine with 2 cores needs about 75 of its 120 minutes (an estimate from the sum; CI was not run on 2 cores). Design failures, Heated operating points, says where the time went.
 
 | Bench | Runs | CPU seconds |
 |---|---|---|
-| blocks | tt, ss, ff | 1,486, 1,960, 1,528 |
-| lane | tt, ss, ff | 804, 704, 789 |
-| operating_point | tt, ss, ff | 715, 805, 772 |
-| oppoint | tt, ss, ff, each at 0 and 100 C | 361 and 366, 300 and 225, 372 and 363 |
-| powerseq | tt, ss, ff at 0 and 100 C | 394, 329, 361 and 351 |
-| logic | once | 29 |
+| blocks | tt, ss, ff | 932, 1,286, 887 |
+| lane | tt, ss, ff | 552, 554, 465 |
+| operating_point | tt, ss, ff | 320, 395, 348 |
+| oppoint | tt, ss, ff, each at 0 and 100 C | 233 and 237, 224 and 185, 332 and 316 |
+| powerseq | tt, ss, ff at 0 and 100 C | 302, 294, 360 and 271 |
+| logic | once, and once more for its fault | 58, 77 |
 
 The logic bench runs once, on the model with synthetic responses, and prints no corner.
 
@@ -66,7 +66,7 @@ The logic bench runs once, on the model with synthetic responses, and prints no 
 | Calibration that can't succeed ends in its failure code | flagged | flagged | logic |
 | Unknown output bits after reset, Icarus | 0 | 0 | logic |
 
-At ss the lane leaves 3 errors and at ff 1, because the hand-picked thresholds sit off the slicers' switching points there; at ff the phase-1 upper slicer separates its decisions by only 14 mV. Training on the model at ff ends at feedback code 30, next to the rail, with a small model eye, because the landed bias lets the loop gain reach -1.34 at ff (the next issue's bias). The specification judges eye height, eye width and peaking on an extracted layout, and no block is drawn yet.
+At ss the lane leaves 2 errors, because the hand-picked thresholds of the phase-0 middle and upper slicers sit off their switching points there, which separate their decisions by only 16 and 5 mV. At ff the lane is now error-free: the phase-1 upper slicer separates its decisions by 129 mV, against 14 mV on the last CI run, most likely because its latch devices now keep the temperatures of another DC state (Design failures, Heated operating points; not traced). Training on the model at ff ends at feedback code 31, on the rail, with a small model eye, because the landed bias lets the loop gain reach -1.34 at ff (the next issue's bias). The specification judges eye height, eye width and peaking on an extracted layout, and no block is drawn yet.
 
 The eye below is the phase-0 slicer input of a `make lane` run of this change at tt.
 

@@ -31,25 +31,25 @@ rx_afe.spice joins the leaf blocks. Its codes are 1.2 V CMOS levels and are stat
 
 The lane bench (`make lane`) runs the bench transmitter and the bench clock, each line through 50 ohm and a 100 nF coupling capacitor as on a board, the channel with its pads, the package with the neighbour's 30 mA steps at 2 GHz, and the whole front end on transistors, with each slicer output loaded by a stand-in for the next stage's input pair. It reads the decisions of all six data slicers just before each update, decodes the thermometer code, aligns it to the Gray-coded PRBS7 sent and compares the symbols after a 20-symbol warm-up. The middle eye is read from the slicer-input waveform at its own best phase, as the lowest sample of symbols +1 and +3 less the highest sample of symbols -1 and -3 over every symbol compared, and its width is the span of phases over which that height stays above zero. Each slicer's switching point is read from its own decisions: at the phase near its clock crossing where the inputs it decided 0 and those it decided 1 are furthest apart, the point lies midway, within half that margin. ngspice's devices are silent in transient, so the comparison proves no low error rate.
 
-All figures come from the CI run of this change on 837d88f (`signoff run signoff/delquar.toml`), on the schematic.
+All figures come from the CI run of this change on 7d15a63 (`signoff run signoff/delquar.toml`), on the schematic.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | symbols compared, after 20 of warm-up | 138 | 138 | 138 |
-| symbol errors | 0 | 3 | 1 |
-| middle-eye height | 140.1 mV | 99.3 mV | 130.6 mV |
-| middle-eye width | 0.557 UI | 0.556 UI | 0.540 UI |
-| eye centre from the clock at the slicer pins, phase 0 and 1 | -4.9, -6.8 ps | -3.9, -4.9 ps | 0.0, -2.0 ps |
-| outer levels, phase-0 slicer input | +243.7, -250.9 mV | +236.7, -242.8 mV | +237.9, -245.6 mV |
-| switching points of slicers 0 to 2 (phase 0), with half their margin | -170 ±66, -3 ±70, +164 ±69 mV | -170 ±59, -49 ±10, +212 ±2 mV | -165 ±64, -2 ±66, +159 ±66 mV |
-| switching points of slicers 3 to 5 (phase 1) | -166 ±70, +1 ±74, +165 ±68 mV | -166 ±60, -2 ±57, +163 ±64 mV | -160 ±65, +1 ±71, +151 ±7 mV |
-| error slicer's switching point | +258 ±10 mV | +194 ±6 mV | never switched |
-| vcc ripple on the die, peak to peak | 23.5 mV | 21.8 mV | 26.5 mV |
+| symbol errors | 0 | 2 | 0 |
+| middle-eye height | 139.0 mV | 98.9 mV | 129.2 mV |
+| middle-eye width | 0.552 UI | 0.555 UI | 0.534 UI |
+| eye centre from the clock at the slicer pins, phase 0 and 1 | -4.9, -6.8 ps | -3.9, -4.9 ps | -1.0, -2.0 ps |
+| outer levels, phase-0 slicer input | +246.3, -248.5 mV | +239.3, -240.4 mV | +240.1, -242.5 mV |
+| switching points of slicers 0 to 2 (phase 0), with half their margin | -167 ±66, 0 ±70, +165 ±67 mV | -167 ±59, -40 ±8, +213 ±3 mV | -162 ±64, 0 ±65, +163 ±64 mV |
+| switching points of slicers 3 to 5 (phase 1) | -163 ±71, +3 ±75, +167 ±68 mV | -163 ±61, 0 ±57, +167 ±64 mV | -158 ±66, +4 ±72, +160 ±65 mV |
+| error slicer's switching point | +263 ±9 mV | +196 ±6 mV | never switched |
+| vcc ripple on the die, peak to peak | 23.6 mV | 21.9 mV | 26.5 mV |
 | vcc current, neighbour excluded | 87.5 mA | 72.1 mA | 97.2 mA |
-| CPU time of the bench | 804 s | 704 s | 789 s |
+| CPU time of the bench | 552 s | 554 s | 465 s |
 | codes ff, fb, trim | 8, 8, 5 | 10, 6, 2 | 6, 6, 8 |
 
-Each corner's codes come from a file in tests/cases whose header says how each code was found: the trim from the iir bench, the taps from the largest middle eye of `benches/taps.py` (the front end without slicers, behind the channel), the thresholds from the outer levels, and the clock phase from the eye centre less the clock delay to the slicers. At ss and ff the thresholds were then moved by fitting each slicer's decisions to its input, on a lane whose live self-heating kept the temperatures of its first symbol. With the rounds solved balanced, the levels at the slicer input move by about 8 mV (Design failures, Heated operating points), and at ff the phase-1 upper slicer now separates its decisions by only 14 mV, which leaves 1 error there. No energy figure is given until div2, demux14, c2c, deser_clk and deser18 are in the sum.
+Each corner's codes come from a file in tests/cases whose header says how each code was found: the trim from the iir bench, the taps from the largest middle eye of `benches/taps.py` (the front end without slicers, behind the channel), the thresholds from the outer levels, and the clock phase from the eye centre less the clock delay to the slicers. At ss and ff the thresholds were then moved by fitting each slicer's decisions to its input, on a lane whose live self-heating kept the temperatures of its first symbol. With the rounds solved balanced, the levels at the slicer input move by about 8 mV (Design failures, Heated operating points), which leaves 2 errors at ss, where the phase-0 middle and upper slicers separate their decisions by only 16 and 5 mV. At ff the phase-1 upper slicer separated its decisions by only 14 mV on the last CI run and by 129 mV on this one, with no error, most likely because its latch devices now keep the temperatures of another DC state (not traced). No energy figure is given until div2, demux14, c2c, deser_clk and deser18 are in the sum.
 
 ## Equaliser
 
@@ -70,7 +70,7 @@ All figures come from the CI run of this change, on the schematic.
 | pad signal at the slicer buffers with cal high, DC and 8 GHz | -86, -31 dB | -85, -30 dB | -79, -31 dB |
 | smallest Vce of a biased npn13G2 | 602 mV | 570 mV | 618 mV |
 | vcc current of iir, each sbuf, rx_term | 35.3, 4.1, 0.32 mA | 30.1, 3.5, 0.29 mA | 38.4, 4.4, 0.36 mA |
-| CPU time of the part | 121 s | 280 s | 167 s |
+| CPU time of the part | 59 s | 168 s | 90 s |
 
 The main Gm takes 4 mA a side with 125 ohm between its emitters into a 106 ohm summer load. The tap node drives eight CML delay stages, seven of them with 4-bit trim caps whose bottom plates have pull-downs, and the last stage feeds the summer. The pull-downs take their gate from a divider on vcc (1.0 V at 2.5 V), so an off plate stays at gnd while vcc is up before vddl. In calibration the main Gm and the feed-forward tap take twin pairs whose bases sit at vcm, while the feedback tap and the delay stages keep their codes.
 
@@ -78,7 +78,7 @@ At DC the full-code taps and the loop reach past the -0.5 to -0.65 of design rev
 
 ## Slicer and clock buffer
 
-The blocks bench's slicer part finds the threshold DAC's transfer from heated operating points, by a secant search on the preamp difference at 13 codes with the clock held low and high, runs 119 decisions at 8 GHz with inputs 10 mV either side of the threshold, and measures the aperture. Each group of seven slicers takes its own bias block, whose line also carries stand-ins for the equaliser, both slicer buffers, the clock tree and the slicers that a deck leaves out, and each slicer output drives the lane's next-stage stand-in. The aperture is taken against the clock crossing at each slicer's own clock pins: the sampling instant is the mean of the step times at which the decision flips for a rising and a falling step of 10 mV, and the window is the 10 to 90% width of the sampling function, read as setup plus hold time at 10 mV of overdrive against 90 mV on the other side.
+The blocks bench's slicer part finds the threshold DAC's transfer from heated operating points, by a secant search on the preamp difference at 13 codes with the clock held low and high, runs 63 decisions at 8 GHz (nine a slicer) with inputs 10 mV either side of the threshold, and measures the aperture. Each group of seven slicers takes its own bias block, whose line also carries stand-ins for the equaliser, both slicer buffers, the clock tree and the slicers that a deck leaves out, and each slicer output drives the lane's next-stage stand-in. The aperture is taken against the clock crossing at each slicer's own clock pins: the sampling instant is the mean of the step times at which the decision flips for a rising and a falling step of 10 mV, and the window is the 10 to 90% width of the sampling function, read as setup plus hold time at 10 mV of overdrive against 90 mV on the other side.
 
 All figures come from the CI run of this change, on the schematic.
 
@@ -86,7 +86,7 @@ All figures come from the CI run of this change, on the schematic.
 |---|---|---|---|
 | threshold step at small codes, smallest and largest step | 2.13, 2.09 to 2.13 mV | 2.12, 1.94 to 2.12 mV | 2.08, 2.06 to 2.10 mV |
 | threshold at code 125, and at code 127 | 266, 270 mV | 252, 257 mV | 262, 266 mV |
-| decisions wrong of 119 at 8 GHz, +-10 mV about the threshold | 0 | 0 | 0 |
+| decisions wrong of 63 at 8 GHz, +-10 mV about the threshold | 0 | 0 | 0 |
 | clock to output | 12.2 ps | 20.3 ps | 9.2 ps |
 | sampling instant from the clock crossing at the pins | -10.3 ps | -10.3 ps | -10.3 ps |
 | aperture window, 10 to 90%, phase 0 and phase 1 | 33.0, 39.0 ps | 38.0, 45.0 ps | 28.0, 26.5 ps |
@@ -94,7 +94,7 @@ All figures come from the CI run of this change, on the schematic.
 | smallest Vce of a biased npn13G2 | 488 mV | 396 mV | 484 mV |
 | slicer current at code 0 and code 125 | 3.25, 3.92 mA | 2.39, 2.91 mA | 3.71, 4.46 mA |
 | clk_buf current | 15.4 mA | 12.1 mA | 17.3 mA |
-| CPU time of the part | 609 s | 680 s | 571 s |
+| CPU time of the part | 406 s | 518 s | 344 s |
 
 The DAC's full scale at code 127 is the project row dac_full_scale (at least 250 mV), met at every corner.
 

@@ -80,7 +80,7 @@ Each failure met while building the lane, with its cause and the fix. Open ones 
 
 **The last round must be checked, not counted.** A round that lands on a stray solution moves the next round's temperatures; with a fixed count of three, the blocks bench's main deck froze 1.3 mV across the summer and 11.9 mV across the slicer inputs. The rounds now compare the temperatures from the last solution with those applied, and the blocks bench checks its balanced nets after every heated operating point and solves again, up to three times, where they are not balanced.
 
-**The lane at ff has one error with the rounds solved balanced.** The ff codes in tests/cases were fitted by hand on a lane whose live self-heating kept the temperatures of its first symbol. With the rounds solved balanced the lane at ff has 1 error in 138 symbols: the phase-1 upper slicer (xslicer5, the only data slicer on clock branch 3) separates its decisions by only 13.7 mV at its best phase, 17 ps earlier than the other slicers', while every other data slicer keeps about 130 mV. At ss it keeps its 3 errors. The lane trained on the logic's codes replaces the hand-picked ones.
+**The lane at ff has one error with the rounds solved balanced.** The ff codes in tests/cases were fitted by hand on a lane whose live self-heating kept the temperatures of its first symbol. With the rounds solved balanced the lane at ff has 1 error in 138 symbols: the phase-1 upper slicer (xslicer5, the only data slicer on clock branch 3) separates its decisions by only 13.7 mV at its best phase, 17 ps earlier than the other slicers', while every other data slicer keeps about 130 mV. At ss it keeps its 3 errors. The lane trained on the logic's codes replaces the hand-picked ones. With the transmitter and clock coupled through the board's capacitors the same codes gave no error at ff, the phase-1 upper slicer separating its decisions by 129 mV, and 2 errors at ss. The rounds are solved in the same balanced state, so the likely cause is the latches' DC states, which the new deck's Newton path finds differently and whose temperatures the rounds freeze (the open note above on latches); it was not traced.
 
 **The feed-forward and loop gains fall from DC to the data band.** Read as the difference of two heated operating points, the loop's gain at DC and full feedback code is -0.909 (tt), -0.493 (ss) and -1.348 (ff), against -0.766, -0.421 and -1.122 at 100 MHz, 1.17 to 1.20 times higher at DC. The band maximum of the loop is therefore at DC at every corner, and the project row feedback_loop_band (at most 0.7) misses at tt and ff. A frozen-temperature pair without rounds reads -0.776 at tt, the same as the 100 MHz AC, and a pair with live self-heating -0.909, so the difference is thermal. The fix is the bias of the next issue, which holds the taps over process.
 
@@ -94,11 +94,13 @@ Each failure met while building the lane, with its cause and the fix. Open ones 
 
 **The lane's bench transmitter now sits behind the board's coupling capacitors, and at first the data sat 0.8 V off.** The lane, the operating-point bench and the blocks bench's pulses solved the pads' own level with the transmitter open and then drove the sources at that level through 50 ohm, two heated operating points a deck. The transmitter and the bench clock now reach the pins through 50 ohm and 100 nF each, as on a board, so the pins find their own level in the one heated operating point, and the operating-point bench solves exactly the state that the lane's transient starts from. The first lane run at tt then had 83 errors in 135 symbols with the outer levels at +284 and +243 mV: a transient solves its own operating point with the sources at their time-0 values, and the PRBS began at its first symbol (-3), so the capacitors stored 0.8 V and the data rode on it. The transmitter now idles at zero differential until its first edge, and the lane at tt compared 138 symbols with no error, middle eye 139.0 mV and 0.552 UI, in 644 CPU s for its one deck.
 
-**Transients after a plain Newton start took up to eight times as long.** ngspice starts each operating point with a plain Newton solve and falls back to gmin stepping where that fails. On a blocks-bench pulse deck at ss (fb_bit2) the heated operating point took 13 CPU s and the transient 172 s, 22,000 iterations for 1290 time points; with the transient's own operating point started by gmin stepping (option noopiter) the transient took 20 s for 750 time points, and the pulse moved by 0.02 mV. On one code set of the operating-point bench the option saved 12%, and the lane at tt took 449 instead of 644 CPU s with the same result. Gmin stepping ends within the solver's tolerance, though, and at tt it left 72 uV across the balanced nets of a pulse deck, which failed the blocks bench's balance check (1e-5 V), where plain Newton from the symmetric start keeps them within 1e-10 V. So every deck now starts its operating points with gmin stepping, except that the blocks bench's pulse and sampling decks and the equaliser part (whose small decks converge by plain Newton, and ran about a third slower without it) solve their own operating points by plain Newton and only their transients by gmin stepping. The slicer part's search decks, whose latch states differ between the two starts, gave thresholds within 3 uV.
+**Transients after a plain Newton start took up to eight times as long.** ngspice starts each operating point with a plain Newton solve and falls back to gmin stepping where that fails. On a blocks-bench pulse deck at ss (fb_bit2) the heated operating point took 13 CPU s and the transient 172 s, 22,000 iterations for 1290 time points; with the transient's own operating point started by gmin stepping (option noopiter) the transient took 20 s for 750 time points, and the pulse moved by 0.02 mV. With the option on every operating point, though, gmin stepping ended within the solver's tolerance and left 72 uV across the balanced nets of a pulse deck at tt, which failed the blocks bench's balance check (1e-5 V), where plain Newton from the symmetric start keeps them within 1e-10 V; and in CI one code set of the operating-point bench at tt spent over 9 CPU minutes in its second round without converging, where plain Newton had solved it in 49 s. So every operating point of its own keeps the plain solve first, and the runner puts the option just ahead of each deck's first transient.
+
+**Two ngspice processes a blocks run oversubscribed CI's cores.** signoff runs a bench on each of the eight cores, and the blocks bench ran two decks at once, so CI started with eleven ngspice processes on eight cores. Each bench then logged about a fifth more CPU than the same code had logged in development runs with seven or eight ngspice processes on the machine (the lane at tt 546 against 449 CPU s, oppoint at tt and 0 C 328 against 272). The blocks bench now runs one deck at a time.
 
 **A coarser aperture grid failed at tt.** To save time the slicer part's aperture steps were cut from 23 to 17 with the setup centre moved from -36 to -38 ps. The slicer that alternates setup and hold tests then decided 1, 1, 1, 0, 0, 1, 0, 0, 0 over its setup steps, since with its steps in another order its hysteresis (above) met different previous decisions. The grid is back at 23 steps. The slicer transient keeps 12 clock cycles instead of 20 (nine decided a slicer), and the blocks bench's sampling sweep 15 offsets instead of 24, about the instants measured at every corner.
 
-**Open: CI takes about 13,000 CPU seconds against its budget of 10,000.** Every op of the whole front end needs dynamic gmin stepping from ngspice's junction initialisation, 10 to 25 CPU s each, because ngspice starts each op afresh whatever the last solution was, and a heated operating point is two or three of them. Options to start Newton from the last solution (itl1 up to 2000, noopiter, gminsteps, gminfactor, srcsteps) changed the iteration count by 20% at most, and KLU, four times faster, lost a 100 C operating point. The second CI run of this change spent 4,974 CPU s on the blocks bench (its slicer part 571 to 680 s a corner), 2,297 on the lane, 2,292 on the operating-point bench, 1,987 on oppoint, 1,435 on powerseq and 29 on the logic, 13,014 in all; the first, with one more powerseq run that repeated the fast corner at its own 0 C, logged 12,092 on a less loaded machine. The sequence rows now share lv_stress's run at the fast corner, and the slicer part's transients at 1 ps steps instead of 0.5 ps gave the same figures at tt for 411 instead of 585 CPU s. On a machine with 2 cores the sum needs about 110 of CI's 120 minutes.
+**CI took about 13,000 CPU seconds against its budget of 10,000.** Every op of the whole front end needs dynamic gmin stepping from ngspice's junction initialisation, 10 to 25 CPU s each, because ngspice starts each op afresh whatever the last solution was, and a heated operating point is three of them. Options to start Newton from the last solution (itl1 up to 2000, gminsteps, gminfactor, srcsteps) changed the iteration count by 20% at most, and KLU lost a 100 C operating point (on one operating-point deck it took 10 ms an iteration against Sparse's 15 ms, but twice the iterations). The second CI run of the heated benches spent 4,974 CPU s on the blocks bench, 2,297 on the lane, 2,292 on the operating-point bench, 1,987 on oppoint, 1,435 on powerseq and 29 on the logic, 13,014 in all. Five changes above brought it down: the thermal vectors in a plot of their own, the board's coupling capacitors (one heated operating point a deck instead of two), gmin stepping for each transient's own operating point, one ngspice at a time in the blocks bench, and shorter slicer transient and sampling sweeps. The CI run on 7d15a63 logged 8,628 CPU s in 26 minutes on 8 cores: blocks 3,105, lane 1,571, operating_point 1,063, oppoint 1,527, powerseq 1,227 and the logic 135 with its fault. CI was not run on 2 cores; at that sum it needs about 75 of its 120 minutes.
 
 ## Constant-gm front end
 
