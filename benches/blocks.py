@@ -84,7 +84,8 @@ PARTS = ("iir", "slicer", "bias")
 PART_COMMANDS = {name: ["benches/" + name + ".py"] for name in PARTS}
 # Every part and deck runs one ngspice at a time, so one job holds one ngspice process.
 # signoff already runs a bench a core; with two jobs, CI's eight cores held eleven ngspice
-# processes at its start, and each bench logged about a fifth more CPU than alone.
+# processes at its start, and each bench logged about a fifth more CPU than the same code
+# had logged with seven or eight processes on the machine.
 JOBS = 1
 
 MODEL_FIGURES = ("feedforward_code", "feedback_code", "trim_code", "clock_phase_ps",

@@ -47,7 +47,7 @@ Every figure below comes from the schematic, in the CI run of this change (`make
 | Largest sg13_lv terminal voltage, either power-up order | at most 1.32 V | 1.205 V | 1.144 V | 1.265 V | powerseq |
 | Largest floating-base Vce and reverse Vbe through the sequences | 1.4 V, 1.0 V | | | 0.815, 0.512 V at 0 C; 0.654, 0.467 V at 100 C | powerseq |
 
-Each bench logs its CPU seconds, and `make test` prints their tally before the pending list. In the CI run their sum was 8,628 against the budget of 10,000, so CI on a machine with 2 cores needs about 75 of its 120 minutes (an estimate from the sum; CI was not run on 2 cores). Design failures, Heated operating points, says where the time went.
+Each bench logs its CPU seconds, and `make test` prints their tally before the pending list. In the CI run their sum was 8,628 against the budget of 10,000. CI of the next commit, 92e6589, run on a clean clone held to 2 of the machine's cores (taskset), took 79 minutes of its 120 and logged 8,821 CPU s, with the same verdict. Design failures, Heated operating points, says where the time went.
 
 | Bench | Runs | CPU seconds |
 |---|---|---|

@@ -100,7 +100,7 @@ Each failure met while building the lane, with its cause and the fix. Open ones 
 
 **A coarser aperture grid failed at tt.** To save time the slicer part's aperture steps were cut from 23 to 17 with the setup centre moved from -36 to -38 ps. The slicer that alternates setup and hold tests then decided 1, 1, 1, 0, 0, 1, 0, 0, 0 over its setup steps, since with its steps in another order its hysteresis (above) met different previous decisions. The grid is back at 23 steps. The slicer transient keeps 12 clock cycles instead of 20 (nine decided a slicer), and the blocks bench's sampling sweep 15 offsets instead of 24, about the instants measured at every corner.
 
-**CI took about 13,000 CPU seconds against its budget of 10,000.** Every op of the whole front end needs dynamic gmin stepping from ngspice's junction initialisation, 10 to 25 CPU s each, because ngspice starts each op afresh whatever the last solution was, and a heated operating point is three of them. Options to start Newton from the last solution (itl1 up to 2000, gminsteps, gminfactor, srcsteps) changed the iteration count by 20% at most, and KLU lost a 100 C operating point (on one operating-point deck it took 10 ms an iteration against Sparse's 15 ms, but twice the iterations). The second CI run of the heated benches spent 4,974 CPU s on the blocks bench, 2,297 on the lane, 2,292 on the operating-point bench, 1,987 on oppoint, 1,435 on powerseq and 29 on the logic, 13,014 in all. Five changes above brought it down: the thermal vectors in a plot of their own, the board's coupling capacitors (one heated operating point a deck instead of two), gmin stepping for each transient's own operating point, one ngspice at a time in the blocks bench, and shorter slicer transient and sampling sweeps. The CI run on 7d15a63 logged 8,628 CPU s in 26 minutes on 8 cores: blocks 3,105, lane 1,571, operating_point 1,063, oppoint 1,527, powerseq 1,227 and the logic 135 with its fault. CI was not run on 2 cores; at that sum it needs about 75 of its 120 minutes.
+**CI took about 13,000 CPU seconds against its budget of 10,000.** Every op of the whole front end needs dynamic gmin stepping from ngspice's junction initialisation, 10 to 25 CPU s each, because ngspice starts each op afresh whatever the last solution was, and a heated operating point is three of them. Options to start Newton from the last solution (itl1 up to 2000, gminsteps, gminfactor, srcsteps) changed the iteration count by 20% at most, and KLU lost a 100 C operating point (on one operating-point deck it took 10 ms an iteration against Sparse's 15 ms, but twice the iterations). The second CI run of the heated benches spent 4,974 CPU s on the blocks bench, 2,297 on the lane, 2,292 on the operating-point bench, 1,987 on oppoint, 1,435 on powerseq and 29 on the logic, 13,014 in all. Five changes above brought it down: the thermal vectors in a plot of their own, the board's coupling capacitors (one heated operating point a deck instead of two), gmin stepping for each transient's own operating point, one ngspice at a time in the blocks bench, and shorter slicer transient and sampling sweeps. The CI run on 7d15a63 logged 8,628 CPU s in 26 minutes on 8 cores: blocks 3,105, lane 1,571, operating_point 1,063, oppoint 1,527, powerseq 1,227 and the logic 135 with its fault. CI of 92e6589, whose only change to the benches keeps the equaliser part's loop deck on plain Newton, ran on a clean clone held to 2 cores in 79 minutes and logged 8,821 CPU s, SIGNOFF OPEN.
 
 ## Constant-gm front end
 
