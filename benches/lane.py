@@ -231,18 +231,24 @@ def write_transmitter(folder, count, common_mode=0.0):
     return symbols
 
 
-def operating_levels(text):
-    """Pad, clock input and die rail levels that a lane deck printed at its operating point."""
-    values = {}
+def printed(text, names):
+    """{name: [values]} of the named `name = number` lines of a log, in their order."""
+    values = {name: [] for name in names}
     for line in text.splitlines():
         name, equals, value = line.partition(" = ")
-        if equals and name.strip() in LEVEL_NODES:
+        if equals and name.strip() in values:
             try:
-                values.setdefault(name.strip(), []).append(float(value.split()[0]))
+                values[name.strip()].append(float(value.split()[0]))
             except (ValueError, IndexError):
-                raise runner.BenchError(f"unreadable level line: {line}") from None
+                raise runner.BenchError(f"unreadable line: {line}") from None
+    return values
+
+
+def operating_levels(text):
+    """Pad, clock input and die rail levels that a lane deck printed at its operating point."""
+    values = printed(text, LEVEL_NODES)
     for node in LEVEL_NODES:
-        found = values.get(node, [])
+        found = values[node]
         if len(found) != 1 or not np.isfinite(found[0]):
             raise runner.BenchError(f"the deck printed {len(found)} levels of {node}, not one "
                                     "finite")

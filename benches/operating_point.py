@@ -41,19 +41,6 @@ def draw_code_sets(seed=CODE_SEED, count=CODE_SETS):
     return sets
 
 
-def printed(text, names):
-    """{name: [values]} of the named `name = number` lines of a log, in their order."""
-    values = {name: [] for name in names}
-    for line in text.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals and name.strip() in values:
-            try:
-                values[name.strip()].append(float(value.split()[0]))
-            except (ValueError, IndexError):
-                raise BenchError(f"unreadable line: {line}") from None
-    return values
-
-
 def solved_levels(text):
     """(pad, clock input, rail) of a log; raise BenchError if it holds no DC solution."""
     low = text.lower()
@@ -65,7 +52,7 @@ def solved_levels(text):
 
 def heated_change(text):
     """Largest temperature change of the heated operating point's last round, in kelvin."""
-    values = printed(text, ["heated_change_k"])["heated_change_k"]
+    values = lane.printed(text, ["heated_change_k"])["heated_change_k"]
     if len(values) != 1 or not np.isfinite(values[0]):
         raise BenchError(f"the log holds {len(values)} heated changes, not one finite")
     return values[0]
