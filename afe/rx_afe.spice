@@ -17,7 +17,8 @@ xdecap vcc gnd decap
 
 * termination and equaliser
 xterm padp padn vcm en vcc gnd rx_term
-xiir padp padn vcm yp yn ff4 ff3 ff2 ff1 ff0 fb4 fb3 fb2 fb1 fb0 trim3 trim2 trim1 trim0 cal ib vcc vddl gnd iir
+xiir padp padn vcm yp yn tapp tapn ff4 ff3 ff2 ff1 ff0 fb4 fb3 fb2 fb1 fb0 cal ib vcc vddl gnd iir
+xdelay tapp tapn yp yn trim3 trim2 trim1 trim0 ib vcc vddl gnd iir_delay
 
 * slicer buffers, one a phase
 xsbuf0 yp yn s0p s0n ib vcc gnd sbuf

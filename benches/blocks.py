@@ -352,7 +352,7 @@ def checked_balance(log, count, deck):
 
 
 def front_end_deck(header, netlist, ports, prefix, case, tstop):
-    """Transmitter, channel, pads, rx_term, iir, both sbuf and the slicer input stand-ins.
+    """Transmitter, channel, pads, rx_term, iir, iir_delay, both sbuf and the slicer input stand-ins.
 
     The transmitter is coupled through the lane's board capacitors, so the pads find their
     own level. The heated operating point solves at the case's codes with the transmitter at
@@ -365,6 +365,7 @@ def front_end_deck(header, netlist, ports, prefix, case, tstop):
     decap = afe_instance("xdecap", instances, ports)
     term = afe_instance("xterm", instances, ports)
     iir = afe_instance("xiir", instances, ports)
+    delay = afe_instance("xdelay", instances, ports)
     buffers = "\n".join(afe_instance(f"xsbuf{phase}", instances, ports) for phase in (0, 1))
     stand_ins = "".join(f"xslicer_input0_{k} s0p s0n vcc 0 slicer_input\n" for k in range(4))
     stand_ins += "".join(f"xslicer_input1_{k} s1p s1n vcc 0 slicer_input\n" for k in range(3))
@@ -418,6 +419,7 @@ xpads_near padp padn 0 pads
 {decap}
 {term}
 {iir}
+{delay}
 {buffers}
 {stand_ins}{front_end_wire_loads()}
 

@@ -22,12 +22,12 @@ TAP_CODES = [(0, 0), (16, 16), (31, 31), (0, 31), (31, 0)]
 TRIM_CODES = range(16)
 PAM4_LEVELS = (-0.36, -0.12, 0.12, 0.36)
 BIAS_CURRENT = 10e-6
-BLOCKS = ('rx_term', 'iir', 'sbuf')
+BLOCKS = ('rx_term', 'iir', 'iir_delay', 'sbuf')
 # The blocks under test and the bias block that feeds them
 CELLS = BLOCKS + ('bias',)
 
 # Instances of the blocks under test in the frame; the bias block is left out
-MEASURED = ('xterm', 'xiir', 'xsbuf0')
+MEASURED = ('xterm', 'xiir', 'xdelay', 'xsbuf0')
 
 # The lane's slicer-input stand-in, four slicers on phase 0 and three on phase 1
 LOADS = os.path.join(HERE, 'lane', 'loads.spice')

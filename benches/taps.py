@@ -24,8 +24,8 @@ def say(text):
 
 def deck_text(header, netlist, ff, fb, trim, tx_cm, tstop):
     """Termination, equaliser and slicer buffers behind the channel."""
-    codes = " ".join(lane.rail(b) for b in lane.code_bits(ff, 5) + lane.code_bits(fb, 5) +
-                      lane.code_bits(trim, 4))
+    tap_codes = " ".join(lane.rail(b) for b in lane.code_bits(ff, 5) + lane.code_bits(fb, 5))
+    trim_codes = " ".join(lane.rail(b) for b in lane.code_bits(trim, 4))
     return f"""* Front-end eye, ff {ff} fb {fb} trim {trim}
 .include {header}
 .include {netlist}
@@ -54,7 +54,8 @@ xpads_near padp padn 0 pads
 xbias vddl ibclk ib vcc vddl 0 bias
 xdecap vcc 0 decap
 xterm padp padn vcm vddl vcc 0 rx_term
-xiir padp padn vcm yp yn {codes} 0 ib vcc vddl 0 iir
+xiir padp padn vcm yp yn tapp tapn {tap_codes} 0 ib vcc vddl 0 iir
+xdelay tapp tapn yp yn {trim_codes} ib vcc vddl 0 iir_delay
 xsbuf0 yp yn s0p s0n ib vcc 0 sbuf
 xsbuf1 yp yn s1p s1n ib vcc 0 sbuf
 """ + "".join(f"xslicer_input0_{k} s0p s0n vcc 0 slicer_input\n" for k in range(4)) + \

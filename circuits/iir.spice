@@ -1,48 +1,6 @@
-* One-delay IIR equaliser
+* One-delay IIR equaliser, main path and taps
 
-* delay stage, seven in a chain from the tap node
-.subckt delay_stage inp inn outp outn trim3 trim2 trim1 trim0 hold ib vcc gnd
-Xpair_p outn inp emitter_p gnd npn13G2 Nx=1 selft={hbt_selft}  ; 1.0 mA a side
-Xpair_n outp inn emitter_n gnd npn13G2 Nx=1 selft={hbt_selft}
-Xdegen emitter_p emitter_n gnd rppd w=1.0u l=1.1u  ; 350 ohm, linear to 0.35 V peak
-Xtail_p emitter_p ib tail_p gnd npn13G2 Nx=2 selft={hbt_selft}  ; 2 units
-Xrtail_p tail_p gnd gnd rppd w=2u l=1u
-Xtail_n emitter_n ib tail_n gnd npn13G2 Nx=2 selft={hbt_selft}
-Xrtail_n tail_n gnd gnd rppd w=2u l=1u
-Xload_p vcc outp gnd rppd w=1.0u l=0.72u  ; 251 ohm, gain 1 and 7 ps at trim 0
-Xload_n vcc outn gnd rppd w=1.0u l=0.72u
-
-* trim plates, switched to gnd by the trim bits
-Xtrim_cap_p0 outp plate_p0 cap_cmim w=1.65u l=1.65u  ; 4.1 fF, trim bit 0
-Xtrim_switch_p0 plate_p0 trim0 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-Xtrim_pulldown_p0 plate_p0 hold gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
-Xtrim_cap_n0 outn plate_n0 cap_cmim w=1.65u l=1.65u
-Xtrim_switch_n0 plate_n0 trim0 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-Xtrim_pulldown_n0 plate_n0 hold gnd gnd sg13_lv_nmos w=0.15u l=2u
-Xtrim_cap_p1 outp plate_p1 cap_cmim w=2.20u l=2.20u  ; 7.3 fF, trim bit 1
-Xtrim_switch_p1 plate_p1 trim1 gnd gnd sg13_lv_nmos w=1u l=0.13u
-Xtrim_pulldown_p1 plate_p1 hold gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
-Xtrim_cap_n1 outn plate_n1 cap_cmim w=2.20u l=2.20u
-Xtrim_switch_n1 plate_n1 trim1 gnd gnd sg13_lv_nmos w=1u l=0.13u
-Xtrim_pulldown_n1 plate_n1 hold gnd gnd sg13_lv_nmos w=0.15u l=2u
-Xtrim_cap_p2 outp plate_p2 cap_cmim w=2.94u l=2.94u  ; 13.0 fF, trim bit 2
-Xtrim_switch_p2 plate_p2 trim2 gnd gnd sg13_lv_nmos w=2u l=0.13u
-Xtrim_pulldown_p2 plate_p2 hold gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
-Xtrim_cap_n2 outn plate_n2 cap_cmim w=2.94u l=2.94u
-Xtrim_switch_n2 plate_n2 trim2 gnd gnd sg13_lv_nmos w=2u l=0.13u
-Xtrim_pulldown_n2 plate_n2 hold gnd gnd sg13_lv_nmos w=0.15u l=2u
-Xtrim_cap_p3 outp plate_p3 cap_cmim w=4.04u l=4.04u  ; 24.5 fF, trim bit 3
-Xtrim_switch_p3 plate_p3 trim3 gnd gnd sg13_lv_nmos w=4u l=0.13u
-Xtrim_pulldown_p3 plate_p3 hold gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
-Xtrim_cap_n3 outn plate_n3 cap_cmim w=4.04u l=4.04u
-Xtrim_switch_n3 plate_n3 trim3 gnd gnd sg13_lv_nmos w=4u l=0.13u
-Xtrim_pulldown_n3 plate_n3 hold gnd gnd sg13_lv_nmos w=0.15u l=2u
-
-Cw_outp outp gnd 5f  ; wire load estimate, 20 um stage pitch
-Cw_outn outn gnd 5f
-.ends delay_stage
-
-.subckt iir inp inn vcm outp outn ff4 ff3 ff2 ff1 ff0 fb4 fb3 fb2 fb1 fb0 trim3 trim2 trim1 trim0 cal ib vcc vddl gnd
+.subckt iir inp inn vcm outp outn tapp tapn ff4 ff3 ff2 ff1 ff0 fb4 fb3 fb2 fb1 fb0 cal ib vcc vddl gnd
 
 * code logic on vddl
 * A feed-forward bit runs its signal slice when cal is low and its twin slice when cal is high.
@@ -126,72 +84,72 @@ Xrtail_twin_n tail_twin_n twin_switch gnd rppd w=8u l=1u
 Xtwin_switch twin_switch cal gnd gnd sg13_lv_nmos w=320u l=0.13u ng=32  ; 20 um a unit, 15 mV drop
 
 * feed-forward tap, negative sign
-Xff0_signal_p tap_p inp ff0_signal_ep gnd npn13G2 Nx=1 selft={hbt_selft}  ; slice 1, collectors crossed
-Xff0_signal_n tap_n inn ff0_signal_en gnd npn13G2 Nx=1 selft={hbt_selft}
+Xff0_signal_p tapp inp ff0_signal_ep gnd npn13G2 Nx=1 selft={hbt_selft}  ; slice 1, collectors crossed
+Xff0_signal_n tapn inn ff0_signal_en gnd npn13G2 Nx=1 selft={hbt_selft}
 Xff0_signal_degen ff0_signal_ep ff0_signal_en gnd rppd w=1u l=19.5u  ; 5134 ohm
 Xtail_ff0_signal_p ff0_signal_ep ib tail_ff0_signal_p gnd npn13G2 Nx=1 selft={hbt_selft}  ; 90 uA an emitter
 Xrtail_ff0_signal_p tail_ff0_signal_p ff0_signal_switch gnd rppd w=1u l=7.7u
 Xtail_ff0_signal_n ff0_signal_en ib tail_ff0_signal_n gnd npn13G2 Nx=1 selft={hbt_selft}
 Xrtail_ff0_signal_n tail_ff0_signal_n ff0_signal_switch gnd rppd w=1u l=7.7u
 Xff0_signal_switch ff0_signal_switch ff0_signal_enable gnd gnd sg13_lv_nmos w=4u l=0.13u ng=1
-Xff0_twin_p tap_p vcm ff0_twin_ep gnd npn13G2 Nx=1 selft={hbt_selft}  ; twin slice, collectors crossed
-Xff0_twin_n tap_n vcm ff0_twin_en gnd npn13G2 Nx=1 selft={hbt_selft}
+Xff0_twin_p tapp vcm ff0_twin_ep gnd npn13G2 Nx=1 selft={hbt_selft}  ; twin slice, collectors crossed
+Xff0_twin_n tapn vcm ff0_twin_en gnd npn13G2 Nx=1 selft={hbt_selft}
 Xff0_twin_degen ff0_twin_ep ff0_twin_en gnd rppd w=1u l=19.5u  ; 5134 ohm
 Xtail_ff0_twin_p ff0_twin_ep ib tail_ff0_twin_p gnd npn13G2 Nx=1 selft={hbt_selft}  ; 90 uA an emitter
 Xrtail_ff0_twin_p tail_ff0_twin_p ff0_twin_switch gnd rppd w=1u l=7.7u
 Xtail_ff0_twin_n ff0_twin_en ib tail_ff0_twin_n gnd npn13G2 Nx=1 selft={hbt_selft}
 Xrtail_ff0_twin_n tail_ff0_twin_n ff0_twin_switch gnd rppd w=1u l=7.7u
 Xff0_twin_switch ff0_twin_switch ff0_twin_enable gnd gnd sg13_lv_nmos w=4u l=0.13u ng=1
-Xff1_signal_p tap_p inp ff1_signal_ep gnd npn13G2 Nx=1 selft={hbt_selft}  ; slice 2, collectors crossed
-Xff1_signal_n tap_n inn ff1_signal_en gnd npn13G2 Nx=1 selft={hbt_selft}
+Xff1_signal_p tapp inp ff1_signal_ep gnd npn13G2 Nx=1 selft={hbt_selft}  ; slice 2, collectors crossed
+Xff1_signal_n tapn inn ff1_signal_en gnd npn13G2 Nx=1 selft={hbt_selft}
 Xff1_signal_degen ff1_signal_ep ff1_signal_en gnd rppd w=2u l=19.5u  ; 2567 ohm
 Xtail_ff1_signal_p ff1_signal_ep ib tail_ff1_signal_p gnd npn13G2 Nx=2 selft={hbt_selft}
 Xrtail_ff1_signal_p tail_ff1_signal_p ff1_signal_switch gnd rppd w=2u l=7.7u
 Xtail_ff1_signal_n ff1_signal_en ib tail_ff1_signal_n gnd npn13G2 Nx=2 selft={hbt_selft}
 Xrtail_ff1_signal_n tail_ff1_signal_n ff1_signal_switch gnd rppd w=2u l=7.7u
 Xff1_signal_switch ff1_signal_switch ff1_signal_enable gnd gnd sg13_lv_nmos w=8u l=0.13u ng=2
-Xff1_twin_p tap_p vcm ff1_twin_ep gnd npn13G2 Nx=1 selft={hbt_selft}  ; twin slice, collectors crossed
-Xff1_twin_n tap_n vcm ff1_twin_en gnd npn13G2 Nx=1 selft={hbt_selft}
+Xff1_twin_p tapp vcm ff1_twin_ep gnd npn13G2 Nx=1 selft={hbt_selft}  ; twin slice, collectors crossed
+Xff1_twin_n tapn vcm ff1_twin_en gnd npn13G2 Nx=1 selft={hbt_selft}
 Xff1_twin_degen ff1_twin_ep ff1_twin_en gnd rppd w=2u l=19.5u  ; 2567 ohm
 Xtail_ff1_twin_p ff1_twin_ep ib tail_ff1_twin_p gnd npn13G2 Nx=2 selft={hbt_selft}
 Xrtail_ff1_twin_p tail_ff1_twin_p ff1_twin_switch gnd rppd w=2u l=7.7u
 Xtail_ff1_twin_n ff1_twin_en ib tail_ff1_twin_n gnd npn13G2 Nx=2 selft={hbt_selft}
 Xrtail_ff1_twin_n tail_ff1_twin_n ff1_twin_switch gnd rppd w=2u l=7.7u
 Xff1_twin_switch ff1_twin_switch ff1_twin_enable gnd gnd sg13_lv_nmos w=8u l=0.13u ng=2
-Xff2_signal_p tap_p inp ff2_signal_ep gnd npn13G2 Nx=1 selft={hbt_selft}  ; slice 4, collectors crossed
-Xff2_signal_n tap_n inn ff2_signal_en gnd npn13G2 Nx=1 selft={hbt_selft}
+Xff2_signal_p tapp inp ff2_signal_ep gnd npn13G2 Nx=1 selft={hbt_selft}  ; slice 4, collectors crossed
+Xff2_signal_n tapn inn ff2_signal_en gnd npn13G2 Nx=1 selft={hbt_selft}
 Xff2_signal_degen ff2_signal_ep ff2_signal_en gnd rppd w=4u l=19.5u  ; 1284 ohm
 Xtail_ff2_signal_p ff2_signal_ep ib tail_ff2_signal_p gnd npn13G2 Nx=4 selft={hbt_selft}
 Xrtail_ff2_signal_p tail_ff2_signal_p ff2_signal_switch gnd rppd w=4u l=7.7u
 Xtail_ff2_signal_n ff2_signal_en ib tail_ff2_signal_n gnd npn13G2 Nx=4 selft={hbt_selft}
 Xrtail_ff2_signal_n tail_ff2_signal_n ff2_signal_switch gnd rppd w=4u l=7.7u
 Xff2_signal_switch ff2_signal_switch ff2_signal_enable gnd gnd sg13_lv_nmos w=16u l=0.13u ng=3
-Xff2_twin_p tap_p vcm ff2_twin_ep gnd npn13G2 Nx=1 selft={hbt_selft}  ; twin slice, collectors crossed
-Xff2_twin_n tap_n vcm ff2_twin_en gnd npn13G2 Nx=1 selft={hbt_selft}
+Xff2_twin_p tapp vcm ff2_twin_ep gnd npn13G2 Nx=1 selft={hbt_selft}  ; twin slice, collectors crossed
+Xff2_twin_n tapn vcm ff2_twin_en gnd npn13G2 Nx=1 selft={hbt_selft}
 Xff2_twin_degen ff2_twin_ep ff2_twin_en gnd rppd w=4u l=19.5u  ; 1284 ohm
 Xtail_ff2_twin_p ff2_twin_ep ib tail_ff2_twin_p gnd npn13G2 Nx=4 selft={hbt_selft}
 Xrtail_ff2_twin_p tail_ff2_twin_p ff2_twin_switch gnd rppd w=4u l=7.7u
 Xtail_ff2_twin_n ff2_twin_en ib tail_ff2_twin_n gnd npn13G2 Nx=4 selft={hbt_selft}
 Xrtail_ff2_twin_n tail_ff2_twin_n ff2_twin_switch gnd rppd w=4u l=7.7u
 Xff2_twin_switch ff2_twin_switch ff2_twin_enable gnd gnd sg13_lv_nmos w=16u l=0.13u ng=3
-Xff3_signal_p tap_p inp ff3_signal_ep gnd npn13G2 Nx=1 selft={hbt_selft}  ; slice 8, collectors crossed
-Xff3_signal_n tap_n inn ff3_signal_en gnd npn13G2 Nx=1 selft={hbt_selft}
+Xff3_signal_p tapp inp ff3_signal_ep gnd npn13G2 Nx=1 selft={hbt_selft}  ; slice 8, collectors crossed
+Xff3_signal_n tapn inn ff3_signal_en gnd npn13G2 Nx=1 selft={hbt_selft}
 Xff3_signal_degen ff3_signal_ep ff3_signal_en gnd rppd w=8u l=19.5u  ; 642 ohm
 Xtail_ff3_signal_p ff3_signal_ep ib tail_ff3_signal_p gnd npn13G2 Nx=8 selft={hbt_selft}
 Xrtail_ff3_signal_p tail_ff3_signal_p ff3_signal_switch gnd rppd w=8u l=7.7u
 Xtail_ff3_signal_n ff3_signal_en ib tail_ff3_signal_n gnd npn13G2 Nx=8 selft={hbt_selft}
 Xrtail_ff3_signal_n tail_ff3_signal_n ff3_signal_switch gnd rppd w=8u l=7.7u
 Xff3_signal_switch ff3_signal_switch ff3_signal_enable gnd gnd sg13_lv_nmos w=32u l=0.13u ng=6
-Xff3_twin_p tap_p vcm ff3_twin_ep gnd npn13G2 Nx=1 selft={hbt_selft}  ; twin slice, collectors crossed
-Xff3_twin_n tap_n vcm ff3_twin_en gnd npn13G2 Nx=1 selft={hbt_selft}
+Xff3_twin_p tapp vcm ff3_twin_ep gnd npn13G2 Nx=1 selft={hbt_selft}  ; twin slice, collectors crossed
+Xff3_twin_n tapn vcm ff3_twin_en gnd npn13G2 Nx=1 selft={hbt_selft}
 Xff3_twin_degen ff3_twin_ep ff3_twin_en gnd rppd w=8u l=19.5u  ; 642 ohm
 Xtail_ff3_twin_p ff3_twin_ep ib tail_ff3_twin_p gnd npn13G2 Nx=8 selft={hbt_selft}
 Xrtail_ff3_twin_p tail_ff3_twin_p ff3_twin_switch gnd rppd w=8u l=7.7u
 Xtail_ff3_twin_n ff3_twin_en ib tail_ff3_twin_n gnd npn13G2 Nx=8 selft={hbt_selft}
 Xrtail_ff3_twin_n tail_ff3_twin_n ff3_twin_switch gnd rppd w=8u l=7.7u
 Xff3_twin_switch ff3_twin_switch ff3_twin_enable gnd gnd sg13_lv_nmos w=32u l=0.13u ng=6
-Xff4_signal_p tap_p inp ff4_signal_ep gnd npn13G2 Nx=1 selft={hbt_selft}  ; slice 16, collectors crossed
-Xff4_signal_n tap_n inn ff4_signal_en gnd npn13G2 Nx=1 selft={hbt_selft}
+Xff4_signal_p tapp inp ff4_signal_ep gnd npn13G2 Nx=1 selft={hbt_selft}  ; slice 16, collectors crossed
+Xff4_signal_n tapn inn ff4_signal_en gnd npn13G2 Nx=1 selft={hbt_selft}
 Xff4_signal_degen ff4_signal_ep ff4_signal_en gnd rppd w=16u l=19.5u  ; 321 ohm
 Xtail_ff4_signal_p0 ff4_signal_ep ib tail_ff4_signal_p0 gnd npn13G2 Nx=8 selft={hbt_selft}
 Xrtail_ff4_signal_p0 tail_ff4_signal_p0 ff4_signal_switch gnd rppd w=8u l=7.7u
@@ -202,8 +160,8 @@ Xrtail_ff4_signal_n0 tail_ff4_signal_n0 ff4_signal_switch gnd rppd w=8u l=7.7u
 Xtail_ff4_signal_n1 ff4_signal_en ib tail_ff4_signal_n1 gnd npn13G2 Nx=8 selft={hbt_selft}
 Xrtail_ff4_signal_n1 tail_ff4_signal_n1 ff4_signal_switch gnd rppd w=8u l=7.7u
 Xff4_signal_switch ff4_signal_switch ff4_signal_enable gnd gnd sg13_lv_nmos w=64u l=0.13u ng=13
-Xff4_twin_p tap_p vcm ff4_twin_ep gnd npn13G2 Nx=1 selft={hbt_selft}  ; twin slice, collectors crossed
-Xff4_twin_n tap_n vcm ff4_twin_en gnd npn13G2 Nx=1 selft={hbt_selft}
+Xff4_twin_p tapp vcm ff4_twin_ep gnd npn13G2 Nx=1 selft={hbt_selft}  ; twin slice, collectors crossed
+Xff4_twin_n tapn vcm ff4_twin_en gnd npn13G2 Nx=1 selft={hbt_selft}
 Xff4_twin_degen ff4_twin_ep ff4_twin_en gnd rppd w=16u l=19.5u  ; 321 ohm
 Xtail_ff4_twin_p0 ff4_twin_ep ib tail_ff4_twin_p0 gnd npn13G2 Nx=8 selft={hbt_selft}
 Xrtail_ff4_twin_p0 tail_ff4_twin_p0 ff4_twin_switch gnd rppd w=8u l=7.7u
@@ -216,40 +174,40 @@ Xrtail_ff4_twin_n1 tail_ff4_twin_n1 ff4_twin_switch gnd rppd w=8u l=7.7u
 Xff4_twin_switch ff4_twin_switch ff4_twin_enable gnd gnd sg13_lv_nmos w=64u l=0.13u ng=13
 
 * feedback tap, negative sign
-Xfb0_p tap_p outp fb0_ep gnd npn13G2 Nx=1 selft={hbt_selft}  ; slice 1, collectors crossed
-Xfb0_n tap_n outn fb0_en gnd npn13G2 Nx=1 selft={hbt_selft}
+Xfb0_p tapp outp fb0_ep gnd npn13G2 Nx=1 selft={hbt_selft}  ; slice 1, collectors crossed
+Xfb0_n tapn outn fb0_en gnd npn13G2 Nx=1 selft={hbt_selft}
 Xfb0_degen fb0_ep fb0_en gnd rppd w=1u l=27.0u  ; 7084 ohm
 Xtail_fb0_p fb0_ep ib tail_fb0_p gnd npn13G2 Nx=1 selft={hbt_selft}  ; 70 uA an emitter
 Xrtail_fb0_p tail_fb0_p fb0_switch gnd rppd w=1u l=10.5u
 Xtail_fb0_n fb0_en ib tail_fb0_n gnd npn13G2 Nx=1 selft={hbt_selft}
 Xrtail_fb0_n tail_fb0_n fb0_switch gnd rppd w=1u l=10.5u
 Xfb0_switch fb0_switch fb0 gnd gnd sg13_lv_nmos w=3u l=0.13u ng=1
-Xfb1_p tap_p outp fb1_ep gnd npn13G2 Nx=1 selft={hbt_selft}  ; slice 2, collectors crossed
-Xfb1_n tap_n outn fb1_en gnd npn13G2 Nx=1 selft={hbt_selft}
+Xfb1_p tapp outp fb1_ep gnd npn13G2 Nx=1 selft={hbt_selft}  ; slice 2, collectors crossed
+Xfb1_n tapn outn fb1_en gnd npn13G2 Nx=1 selft={hbt_selft}
 Xfb1_degen fb1_ep fb1_en gnd rppd w=2u l=27.0u  ; 3542 ohm
 Xtail_fb1_p fb1_ep ib tail_fb1_p gnd npn13G2 Nx=2 selft={hbt_selft}
 Xrtail_fb1_p tail_fb1_p fb1_switch gnd rppd w=2u l=10.5u
 Xtail_fb1_n fb1_en ib tail_fb1_n gnd npn13G2 Nx=2 selft={hbt_selft}
 Xrtail_fb1_n tail_fb1_n fb1_switch gnd rppd w=2u l=10.5u
 Xfb1_switch fb1_switch fb1 gnd gnd sg13_lv_nmos w=6u l=0.13u ng=1
-Xfb2_p tap_p outp fb2_ep gnd npn13G2 Nx=1 selft={hbt_selft}  ; slice 4, collectors crossed
-Xfb2_n tap_n outn fb2_en gnd npn13G2 Nx=1 selft={hbt_selft}
+Xfb2_p tapp outp fb2_ep gnd npn13G2 Nx=1 selft={hbt_selft}  ; slice 4, collectors crossed
+Xfb2_n tapn outn fb2_en gnd npn13G2 Nx=1 selft={hbt_selft}
 Xfb2_degen fb2_ep fb2_en gnd rppd w=4u l=27.0u  ; 1771 ohm
 Xtail_fb2_p fb2_ep ib tail_fb2_p gnd npn13G2 Nx=4 selft={hbt_selft}
 Xrtail_fb2_p tail_fb2_p fb2_switch gnd rppd w=4u l=10.5u
 Xtail_fb2_n fb2_en ib tail_fb2_n gnd npn13G2 Nx=4 selft={hbt_selft}
 Xrtail_fb2_n tail_fb2_n fb2_switch gnd rppd w=4u l=10.5u
 Xfb2_switch fb2_switch fb2 gnd gnd sg13_lv_nmos w=12u l=0.13u ng=2
-Xfb3_p tap_p outp fb3_ep gnd npn13G2 Nx=1 selft={hbt_selft}  ; slice 8, collectors crossed
-Xfb3_n tap_n outn fb3_en gnd npn13G2 Nx=1 selft={hbt_selft}
+Xfb3_p tapp outp fb3_ep gnd npn13G2 Nx=1 selft={hbt_selft}  ; slice 8, collectors crossed
+Xfb3_n tapn outn fb3_en gnd npn13G2 Nx=1 selft={hbt_selft}
 Xfb3_degen fb3_ep fb3_en gnd rppd w=8u l=27.0u  ; 886 ohm
 Xtail_fb3_p fb3_ep ib tail_fb3_p gnd npn13G2 Nx=8 selft={hbt_selft}
 Xrtail_fb3_p tail_fb3_p fb3_switch gnd rppd w=8u l=10.5u
 Xtail_fb3_n fb3_en ib tail_fb3_n gnd npn13G2 Nx=8 selft={hbt_selft}
 Xrtail_fb3_n tail_fb3_n fb3_switch gnd rppd w=8u l=10.5u
 Xfb3_switch fb3_switch fb3 gnd gnd sg13_lv_nmos w=24u l=0.13u ng=5
-Xfb4_p tap_p outp fb4_ep gnd npn13G2 Nx=1 selft={hbt_selft}  ; slice 16, collectors crossed
-Xfb4_n tap_n outn fb4_en gnd npn13G2 Nx=1 selft={hbt_selft}
+Xfb4_p tapp outp fb4_ep gnd npn13G2 Nx=1 selft={hbt_selft}  ; slice 16, collectors crossed
+Xfb4_n tapn outn fb4_en gnd npn13G2 Nx=1 selft={hbt_selft}
 Xfb4_degen fb4_ep fb4_en gnd rppd w=16u l=27.0u  ; 443 ohm
 Xtail_fb4_p0 fb4_ep ib tail_fb4_p0 gnd npn13G2 Nx=8 selft={hbt_selft}
 Xrtail_fb4_p0 tail_fb4_p0 fb4_switch gnd rppd w=8u l=10.5u
@@ -263,43 +221,12 @@ Xfb4_switch fb4_switch fb4 gnd gnd sg13_lv_nmos w=48u l=0.13u ng=10
 
 * tap node load
 * The tap currents change the common mode here by up to 0.5 V with code, which the first stage tolerates.
-Xload_tap_p vcc tap_p gnd rppd w=8.0u l=2.8u  ; 99 ohm, full-code taps reach -0.45 at ss
-Xload_tap_n vcc tap_n gnd rppd w=8.0u l=2.8u
-
-* trim pull-down gate, from vcc
-* Gate the plates' pull-downs from vcc, not vddl: with vcc up first an off
-* plate would otherwise follow its stage's output towards vcc.
-Xhold_top vcc hold gnd rppd w=0.5u l=288u   ; 150 kohm
-Xhold_bottom hold gnd gnd rppd w=0.5u l=190u   ; 100 kohm, 1.0 V at 2.5 V, 1.05 V at 2.625 V
-
-* delay stages 1 to 7
-Xdelay1 tap_p tap_n delay1_p delay1_n trim3 trim2 trim1 trim0 hold ib vcc gnd delay_stage
-Xdelay2 delay1_p delay1_n delay2_p delay2_n trim3 trim2 trim1 trim0 hold ib vcc gnd delay_stage
-Xdelay3 delay2_p delay2_n delay3_p delay3_n trim3 trim2 trim1 trim0 hold ib vcc gnd delay_stage
-Xdelay4 delay3_p delay3_n delay4_p delay4_n trim3 trim2 trim1 trim0 hold ib vcc gnd delay_stage
-Xdelay5 delay4_p delay4_n delay5_p delay5_n trim3 trim2 trim1 trim0 hold ib vcc gnd delay_stage
-Xdelay6 delay5_p delay5_n delay6_p delay6_n trim3 trim2 trim1 trim0 hold ib vcc gnd delay_stage
-Xdelay7 delay6_p delay6_n delay7_p delay7_n trim3 trim2 trim1 trim0 hold ib vcc gnd delay_stage
-
-* delay stage 8, into the summer
-Xdelay8_p outn delay7_p delay8_ep gnd npn13G2 Nx=1 selft={hbt_selft}  ; 1.5 mA a side
-Xdelay8_n outp delay7_n delay8_en gnd npn13G2 Nx=1 selft={hbt_selft}
-Xdelay8_degen delay8_ep delay8_en gnd rppd w=1.0u l=0.5u  ; 194 ohm, linear to 0.3 V peak
-Xdelay8_degen_cap delay8_ep delay8_en cap_cmim w=5.0u l=5.0u  ; 38 fF, zero near 22 GHz
-Xtail_delay8_p delay8_ep ib tail_delay8_p gnd npn13G2 Nx=3 selft={hbt_selft}  ; 3 units
-Xrtail_delay8_p tail_delay8_p gnd gnd rppd w=3u l=1u
-Xtail_delay8_n delay8_en ib tail_delay8_n gnd npn13G2 Nx=3 selft={hbt_selft}
-Xrtail_delay8_n tail_delay8_n gnd gnd rppd w=3u l=1u
-
-* summer load
-Xload_summer_p vcc outp gnd rppd w=6.0u l=2.2u  ; 106 ohm, main gain 1.3
-Xload_summer_n vcc outn gnd rppd w=6.0u l=2.2u
+Xload_tap_p vcc tapp gnd rppd w=8.0u l=2.8u  ; 99 ohm, full-code taps reach -0.45 at ss
+Xload_tap_n vcc tapn gnd rppd w=8.0u l=2.8u
 
 * wire loads
 Cw_inp inp gnd 15f  ; wire load estimate, pad to three input pairs
 Cw_inn inn gnd 15f
-Cw_tap_p tap_p gnd 15f  ; wire load estimate, 31 slices on the tap node
-Cw_tap_n tap_n gnd 15f
-Cw_outp outp gnd 20f  ; wire load estimate, summer to both buffers
-Cw_outn outn gnd 20f
+Cw_tap_p tapp gnd 15f  ; wire load estimate, 31 slices on the tap node
+Cw_tap_n tapn gnd 15f
 .ends iir

@@ -47,7 +47,8 @@ ven en 0 'vddl'
 
 * front end under test
 xterm inp inn vcm en vcc_term 0 rx_term
-xiir inp inn vcm yp yn ff4 ff3 ff2 ff1 ff0 fb4 fb3 fb2 fb1 fb0 trim3 trim2 trim1 trim0 cal ib vcc_iir vddl_iir 0 iir
+xiir inp inn vcm yp yn tapp tapn ff4 ff3 ff2 ff1 ff0 fb4 fb3 fb2 fb1 fb0 cal ib vcc_iir vddl_iir 0 iir
+xdelay tapp tapn yp yn trim3 trim2 trim1 trim0 ib vcc_iir vddl_iir 0 iir_delay
 xsbuf0 yp yn s0p s0n ib vcc_sbuf0 0 sbuf
 xsbuf1 yp yn s1p s1n ib vcc_sbuf1 0 sbuf
 

@@ -11,7 +11,7 @@ evcm vcm gnd vcc gnd 0.72
 cvcm vcm gnd 10p
 .ends rx_term
 
-.subckt iir inp inn vcm outp outn ff4 ff3 ff2 ff1 ff0 fb4 fb3 fb2 fb1 fb0 trim3 trim2 trim1 trim0 cal ib vcc vddl gnd
+.subckt iir inp inn vcm outp outn tapp tapn ff4 ff3 ff2 ff1 ff0 fb4 fb3 fb2 fb1 fb0 cal ib vcc vddl gnd
 .param g=1.3
 ba a gnd v = -0.5/31*(16*(v(ff4)>0.6)+8*(v(ff3)>0.6)+4*(v(ff2)>0.6)+2*(v(ff1)>0.6)+(v(ff0)>0.6))
 bb b gnd v = -0.5/31*(16*(v(fb4)>0.6)+8*(v(fb3)>0.6)+4*(v(fb2)>0.6)+2*(v(fb1)>0.6)+(v(fb0)>0.6))
@@ -28,6 +28,12 @@ cy yf gnd 0.07p
 bp outp gnd v = v(vcc) - 0.25 + {g}*v(yf)/2
 bn outn gnd v = v(vcc) - 0.25 - {g}*v(yf)/2
 .ends iir
+
+* The iir stand-in holds the whole loop, so the delay element's stand-in only ends the tap node.
+.subckt iir_delay tapp tapn outp outn trim3 trim2 trim1 trim0 ib vcc vddl gnd
+rtapp tapp vcc 100
+rtapn tapn vcc 100
+.ends iir_delay
 
 .subckt sbuf inp inn outp outn ib vcc gnd
 bp op gnd v = v(vcc) - 0.2 + (v(inp)-v(inn))/2
