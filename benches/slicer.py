@@ -164,7 +164,8 @@ def line_units(netlists, cell, excluded=()):
                 elif head == ".ends":
                     inside = False
                 elif inside and head.startswith("x") and "npn13g2" in [w.lower() for w in words]:
-                    if words[2].lower() == "ib" and not head[1:].startswith(tuple(excluded)):
+                    # The block's local reference drives its tails' bases on line.
+                    if words[2].lower() in ("ib", "line") and not head[1:].startswith(tuple(excluded)):
                         sizes = [w for w in words if w.lower().startswith("nx=")]
                         units += float(sizes[0].split("=")[1]) if sizes else 1.0
     return units

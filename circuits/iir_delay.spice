@@ -44,6 +44,9 @@ Cw_outn outn gnd 5f
 
 .subckt iir_delay tapp tapn outp outn trim3 trim2 trim1 trim0 ib vcc vddl gnd
 
+* local bias reference
+Xreference ib line vcc gnd bias_local
+
 * trim pull-down gate, from vcc
 * Gate the plates' pull-downs from vcc, not vddl: with vcc up first an off
 * plate would otherwise follow its stage's output towards vcc.
@@ -51,22 +54,22 @@ Xhold_top vcc hold gnd rppd w=0.5u l=288u   ; 150 kohm
 Xhold_bottom hold gnd gnd rppd w=0.5u l=190u   ; 100 kohm, 1.0 V at 2.5 V, 1.05 V at 2.625 V
 
 * delay stages 1 to 7
-Xdelay1 tapp tapn delay1_p delay1_n trim3 trim2 trim1 trim0 hold ib vcc gnd delay_stage
-Xdelay2 delay1_p delay1_n delay2_p delay2_n trim3 trim2 trim1 trim0 hold ib vcc gnd delay_stage
-Xdelay3 delay2_p delay2_n delay3_p delay3_n trim3 trim2 trim1 trim0 hold ib vcc gnd delay_stage
-Xdelay4 delay3_p delay3_n delay4_p delay4_n trim3 trim2 trim1 trim0 hold ib vcc gnd delay_stage
-Xdelay5 delay4_p delay4_n delay5_p delay5_n trim3 trim2 trim1 trim0 hold ib vcc gnd delay_stage
-Xdelay6 delay5_p delay5_n delay6_p delay6_n trim3 trim2 trim1 trim0 hold ib vcc gnd delay_stage
-Xdelay7 delay6_p delay6_n delay7_p delay7_n trim3 trim2 trim1 trim0 hold ib vcc gnd delay_stage
+Xdelay1 tapp tapn delay1_p delay1_n trim3 trim2 trim1 trim0 hold line vcc gnd delay_stage
+Xdelay2 delay1_p delay1_n delay2_p delay2_n trim3 trim2 trim1 trim0 hold line vcc gnd delay_stage
+Xdelay3 delay2_p delay2_n delay3_p delay3_n trim3 trim2 trim1 trim0 hold line vcc gnd delay_stage
+Xdelay4 delay3_p delay3_n delay4_p delay4_n trim3 trim2 trim1 trim0 hold line vcc gnd delay_stage
+Xdelay5 delay4_p delay4_n delay5_p delay5_n trim3 trim2 trim1 trim0 hold line vcc gnd delay_stage
+Xdelay6 delay5_p delay5_n delay6_p delay6_n trim3 trim2 trim1 trim0 hold line vcc gnd delay_stage
+Xdelay7 delay6_p delay6_n delay7_p delay7_n trim3 trim2 trim1 trim0 hold line vcc gnd delay_stage
 
 * delay stage 8, into the summer
 Xdelay8_p outn delay7_p delay8_ep gnd npn13G2 Nx=1 selft={hbt_selft}  ; 1.5 mA a side
 Xdelay8_n outp delay7_n delay8_en gnd npn13G2 Nx=1 selft={hbt_selft}
 Xdelay8_degen delay8_ep delay8_en gnd rppd w=1.0u l=0.5u  ; 194 ohm, linear to 0.3 V peak
 Xdelay8_degen_cap delay8_ep delay8_en cap_cmim w=5.0u l=5.0u  ; 38 fF, zero near 22 GHz
-Xtail_delay8_p delay8_ep ib tail_delay8_p gnd npn13G2 Nx=3 selft={hbt_selft}  ; 3 units
+Xtail_delay8_p delay8_ep line tail_delay8_p gnd npn13G2 Nx=3 selft={hbt_selft}  ; 3 units
 Xrtail_delay8_p tail_delay8_p gnd gnd rppd w=3u l=1u
-Xtail_delay8_n delay8_en ib tail_delay8_n gnd npn13G2 Nx=3 selft={hbt_selft}
+Xtail_delay8_n delay8_en line tail_delay8_n gnd npn13G2 Nx=3 selft={hbt_selft}
 Xrtail_delay8_n tail_delay8_n gnd gnd rppd w=3u l=1u
 
 * summer load

@@ -1,6 +1,9 @@
 * Slicer buffer
 .subckt sbuf inp inn outp outn ib vcc gnd
 
+* local bias reference
+Xreference ib line vcc gnd bias_local
+
 * degenerated pair
 Xpair_p outn inp emitter_p gnd npn13G2 Nx=2 selft={hbt_selft}  ; 2 mA a side, 1 mA per emitter
 Xpair_n outp inn emitter_n gnd npn13G2 Nx=2 selft={hbt_selft}
@@ -8,9 +11,9 @@ Xdegen emitter_p emitter_n gnd rppd w=2u l=1.6u  ; 240 ohm, linear to 0.48 V pea
 Xdegen_cap emitter_p emitter_n cap_cmim w=6u l=6u  ; 54 fF, zero near 12 GHz
 
 * tail sources
-Xtail_p emitter_p ib tail_p gnd npn13G2 Nx=4 selft={hbt_selft}  ; 4 units
+Xtail_p emitter_p line tail_p gnd npn13G2 Nx=4 selft={hbt_selft}  ; 4 units
 Xrtail_p tail_p gnd gnd rppd w=4u l=1u
-Xtail_n emitter_n ib tail_n gnd npn13G2 Nx=4 selft={hbt_selft}
+Xtail_n emitter_n line tail_n gnd npn13G2 Nx=4 selft={hbt_selft}
 Xrtail_n tail_n gnd gnd rppd w=4u l=1u
 
 * loads
