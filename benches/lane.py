@@ -39,6 +39,9 @@ NEIGHBOUR_EDGE = 50e-12
 SLICERS = 7
 PHASE0_DATA = (0, 1, 2)
 PHASE1_DATA = (3, 4, 5)
+# Slicer clock branches of clk_buf, and whether their slicers sample on the bench clock's
+# rising edge (phase 0) or on its falling edge (phase 1, which takes the branch inverted)
+CLOCK_BRANCHES = (("ck0", True), ("ck1", True), ("ck2", False), ("ck3", False))
 # Levels printed after the heated operating point: pads, clock input and die rail
 LEVEL_NODES = ("v(padp)", "v(ckinp)", "v(vcc)")
 LEVELS_PRINT = "print " + " ".join(LEVEL_NODES)
@@ -135,19 +138,21 @@ def deck_text(header, netlist, codes, tx_files, tstop, operating_point):
         analysis = f".tran {MAX_STEP:.1e} {tstop:.4e} 0 {MAX_STEP:.1e}"
         probes = " ".join(["v(xafe.s0p)", "v(xafe.s0n)", "v(xafe.s1p)", "v(xafe.s1n)"] +
                           [f"v(q{k}p) v(q{k}n)" for k in range(SLICERS)] +
-                          ["v(padp)", "v(ckinp)", "v(ckinn)", "v(xafe.ck0p)", "v(xafe.ck0n)",
-                           "v(xafe.ck2p)", "v(xafe.ck2n)", "v(vcc)", "i(vboard)", "i(vlow)"])
+                          ["v(padp)", "v(ckinp)", "v(ckinn)"] +
+                          [f"v(xafe.{net}p) v(xafe.{net}n)" for net, _ in CLOCK_BRANCHES] +
+                          ["v(vcc)", "i(vboard)", "i(vlow)"])
         control = (f"save {probes}\n{levels}run\n"
                    "let s0 = v(xafe.s0p) - v(xafe.s0n)\n"
                    "let s1 = v(xafe.s1p) - v(xafe.s1n)\n"
                    + "".join(f"let q{k} = v(q{k}p) - v(q{k}n)\n" for k in range(SLICERS)) +
                    "let clock = v(ckinp) - v(ckinn)\n"
-                   "let slicer_clock0 = v(xafe.ck0p) - v(xafe.ck0n)\n"
-                   "let slicer_clock1 = v(xafe.ck2p) - v(xafe.ck2n)\n"
+                   + "".join(f"let clock_{net} = v(xafe.{net}p) - v(xafe.{net}n)\n"
+                             for net, _ in CLOCK_BRANCHES) +
                    "let supply = -i(vboard)\n"
                    "let low_supply = -i(vlow)\n"
                    "wrdata lane.txt s0 s1 " + " ".join(f"q{k}" for k in range(SLICERS)) +
-                   " clock slicer_clock0 slicer_clock1 v(vcc) supply low_supply\n")
+                   " clock " + " ".join(f"clock_{net}" for net, _ in CLOCK_BRANCHES) +
+                   " v(vcc) supply low_supply\n")
     return f"""* Delquar lane
 .include {header}
 .include {netlist}
@@ -289,7 +294,8 @@ def main():
         f"the clock input at {clock_input:.3f} V and the die rail at {rail:.3f} V")
 
     names = (["s0", "s1"] + [f"q{k}" for k in range(SLICERS)] +
-             ["clock", "slicer_clock0", "slicer_clock1", "v(vcc)", "supply", "low_supply"])
+             ["clock"] + [f"clock_{net}" for net, _ in CLOCK_BRANCHES] +
+             ["v(vcc)", "supply", "low_supply"])
     wave = waveform.read_wrdata(folder / "lane.txt", names)
     t = wave["time"]
 
@@ -320,10 +326,19 @@ def main():
     say(f"aligned at lag {lag}, {compared} symbols compared, {errors} wrong")
 
     # Estimate where the slicers sample from the clock at their pins.
-    delay0 = clock_delay(t, wave["slicer_clock0"], rising[:count], rising=True)
-    delay1 = clock_delay(t, wave["slicer_clock1"], falling[:count], rising=False)
+    delay0 = clock_delay(t, wave["clock_ck0"], rising[:count], rising=True)
+    delay1 = clock_delay(t, wave["clock_ck2"], falling[:count], rising=False)
     say(f"clock reaches the slicers {delay0 * 1e12:.1f} ps (phase 0) and {delay1 * 1e12:.1f} ps "
         f"(phase 1) after the bench edge")
+
+    # Time every clock branch against the bench clock at the pins.
+    branch_delays = clock_branch_delays(
+        t, [(wave[f"clock_{net}"], phase0) for net, phase0 in CLOCK_BRANCHES],
+        rising[:count], falling[:count])
+    skew = clock_skew(branch_delays)
+    say("clock branches " + ", ".join(f"{net} {delay * 1e12:.1f} ps" for (net, _), delay
+                                      in zip(CLOCK_BRANCHES, branch_delays)) +
+        f" after the bench edge that their slicers sample on, {skew * 1e12:.1f} ps apart")
 
     # Find each slicer's switching point from its decisions, which it took at the edges read.
     # Leave out the decisions ahead of the first compared symbol, since the latches start
@@ -381,6 +396,9 @@ def main():
     for name, (upper, lower) in zip(("s0", "s1"), levels):
         print(f"upper_level_{name}_mv = {upper * 1e3:.1f}")
         print(f"lower_level_{name}_mv = {lower * 1e3:.1f}")
+    for (net, _), delay in zip(CLOCK_BRANCHES, branch_delays):
+        print(f"clock_delay_{net}_ps = {delay * 1e12:.2f}")
+    print(f"clock_skew_ps = {skew * 1e12:.2f}")
     print(f"slicers_switching = {len(thresholds)}")
     for k, found in thresholds.items():
         print(f"threshold{k}_mv = {found.level * 1e3:.2f}")
@@ -402,6 +420,26 @@ def clock_delay(t, slicer_clock, bench_edges, rising):
     if len(delays) < 10 or np.ptp(delays) > runner.UNIT_INTERVAL / 2:
         raise runner.BenchError("the clock at the slicers does not follow the bench clock")
     return float(np.mean(delays))
+
+
+def clock_branch_delays(t, branches, rising_edges, falling_edges):
+    """Delay of each clock branch from the bench edge that its slicers sample on.
+
+    branches holds (differential waveform, phase 0) pairs. A phase-0 branch is read at its
+    rising crossing against the bench's rising edges; a phase-1 branch, which its slicers
+    take inverted, at its falling crossing against the bench's falling edges.
+    """
+    if not branches:
+        raise runner.BenchError("no clock branches to time")
+    return [clock_delay(t, wave, rising_edges if phase0 else falling_edges, rising=phase0)
+            for wave, phase0 in branches]
+
+
+def clock_skew(delays):
+    """Largest difference between the branches' delays."""
+    if len(delays) < 2:
+        raise runner.BenchError("skew needs at least two clock branches")
+    return float(max(delays) - min(delays))
 
 
 def plot_eye(path, t, volts, symbols, centre, corner):
