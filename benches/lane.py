@@ -325,12 +325,6 @@ def main():
     lag, compared, errors = align(sent, received, max_lag=MAX_LAG, min_compared=127)
     say(f"aligned at lag {lag}, {compared} symbols compared, {errors} wrong")
 
-    # Estimate where the slicers sample from the clock at their pins.
-    delay0 = clock_delay(t, wave["clock_ck0"], rising[:count], rising=True)
-    delay1 = clock_delay(t, wave["clock_ck2"], falling[:count], rising=False)
-    say(f"clock reaches the slicers {delay0 * 1e12:.1f} ps (phase 0) and {delay1 * 1e12:.1f} ps "
-        f"(phase 1) after the bench edge")
-
     # Time every clock branch against the bench clock at the pins.
     branch_delays = clock_branch_delays(
         t, [(wave[f"clock_{net}"], phase0) for net, phase0 in CLOCK_BRANCHES],
@@ -339,6 +333,12 @@ def main():
     say("clock branches " + ", ".join(f"{net} {delay * 1e12:.1f} ps" for (net, _), delay
                                       in zip(CLOCK_BRANCHES, branch_delays)) +
         f" after the bench edge that their slicers sample on, {skew * 1e12:.1f} ps apart")
+
+    # Estimate where the slicers sample from the clock at their pins, ck0 for phase 0 and
+    # ck2 for phase 1.
+    delay0, delay1 = branch_delays[0], branch_delays[2]
+    say(f"clock reaches the slicers {delay0 * 1e12:.1f} ps (phase 0) and {delay1 * 1e12:.1f} ps "
+        f"(phase 1) after the bench edge")
 
     # Find each slicer's switching point from its decisions, which it took at the edges read.
     # Leave out the decisions ahead of the first compared symbol, since the latches start

@@ -1,9 +1,9 @@
 * Rail decoupling
 * 200 pF of cap_cmim on vcc. The package's 0.5 nH against 200 pF rings at 503 MHz with a Q
-* near 8, so six of the 25 cells (48 pF) sit behind 1.6 ohm in all, which takes the rail's
-* impedance peak from 12.4 to 8.7 ohm (benches/rail.py at tt). A larger damped share
-* lowers the peak further but raises the neighbour's 2 GHz ripple, since only the direct
-* cells hold the rail at 2 GHz and above.
+* near 8, so six of the 25 cells (48 pF) sit behind 1.6 ohm in all. At tt this takes the
+* rail's impedance peak from 12.4 to 8.7 ohm and raises the neighbour's steady ripple from
+* 17.9 to 20.4 mV (benches/rail.py). A larger damped share lowers the peak further and
+* raises the ripple more, since only the direct cells hold the rail at 2 GHz and above.
 
 * Damped decap cell: one cap_cmim behind its own rppd, so each damping path stays short.
 .subckt decap_damped vcc gnd

@@ -165,3 +165,64 @@ def test_transmitter_idles_at_its_common_mode_when_given(tmp_path):
     assert float(head[4]) == pytest.approx(1.7)
     assert positive[0][1] == pytest.approx(1.7)
     assert np.allclose(positive[:, 1] + negative[:, 1], 3.4)
+
+
+def branch_set(delays, phases, bench_delay=20e-12):
+    """Bench clock and sine branches whose sampling crossings lag the bench by delays."""
+    t, bench = clock_wave(bench_delay)
+    branches = [(clock_wave(bench_delay + delay)[1], phase0) for delay, phase0 in zip(delays, phases)]
+    rising = lane.clock_crossings(t, bench, rising=True)[:-1]
+    falling = lane.clock_crossings(t, bench, rising=False)[:-1]
+    return t, branches, rising, falling
+
+
+def test_clock_branch_delays_known():
+    print("four branches at 17, 21, 14 and 25 ps, the last two read at their falling crossing")
+    t, branches, rising, falling = branch_set([17e-12, 21e-12, 14e-12, 25e-12],
+                                              [True, True, False, False])
+    delays = lane.clock_branch_delays(t, branches, rising, falling)
+    assert delays == pytest.approx([17e-12, 21e-12, 14e-12, 25e-12], abs=0.1e-12)
+    assert lane.clock_skew(delays) == pytest.approx(11e-12, abs=0.1e-12)
+
+
+def test_clock_branch_delays_phase1_reads_the_falling_crossing():
+    print("a phase-1 branch whose falling crossing alone is late by 6 ps reads 6 ps late")
+    t, bench = clock_wave(20e-12)
+    rising = lane.clock_crossings(t, bench, rising=True)[:-1]
+    falling = lane.clock_crossings(t, bench, rising=False)[:-1]
+    # Shift only the negative half cycles, so the rising crossing stays at the bench's.
+    late = np.where(bench < 0, np.interp(t - 6e-12, t, bench), bench)
+    phase1, phase0 = lane.clock_branch_delays(t, [(late, False), (late, True)], rising, falling)
+    assert phase1 == pytest.approx(6e-12, abs=0.3e-12)
+    assert phase0 == pytest.approx(0.0, abs=0.3e-12)
+
+
+def test_clock_branch_delays_swapped_branch_reads_half_a_period():
+    print("a phase-1 branch with p and n swapped reads 62.5 ps late")
+    t, branches, rising, falling = branch_set([14e-12], [False])
+    swapped = [(-branches[0][0], False)]
+    delay, = lane.clock_branch_delays(t, swapped, rising, falling)
+    assert delay == pytest.approx(14e-12 + UNIT_INTERVAL, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("delays", [[17e-12, 21e-12, 14e-12, 25e-12], [25e-12, 14e-12, 21e-12, 17e-12]])
+def test_clock_skew_is_the_largest_difference_in_either_order(delays):
+    print(f"skew of {[round(d * 1e12) for d in delays]} ps is 11 ps")
+    assert lane.clock_skew(delays) == pytest.approx(11e-12)
+
+
+def test_clock_branch_delays_dead_branch_raises():
+    print("a branch that never crosses must raise")
+    t, branches, rising, falling = branch_set([17e-12], [True])
+    dead = branches + [(np.full(t.size, 0.2), False)]
+    with pytest.raises(RuntimeError):
+        lane.clock_branch_delays(t, dead, rising, falling)
+
+
+def test_clock_branch_delays_and_skew_need_branches():
+    print("no branches, or one delay, must raise")
+    t, _, rising, falling = branch_set([], [])
+    with pytest.raises(RuntimeError):
+        lane.clock_branch_delays(t, [], rising, falling)
+    with pytest.raises(RuntimeError):
+        lane.clock_skew([17e-12])
