@@ -18,7 +18,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ("iir", "slicer", "bias")
-CELLS = ("rx_term", "iir", "iir_delay", "sbuf", "slicer", "clk_buf", "bias", "decap")
+CELLS = ("rx_term", "iir", "iir_delay", "sbuf", "slicer", "clk_buf", "bias", "bias_local", "decap")
 PARALLEL = 4
 
 # Crossing: MOS, resistor, capacitor, HBT and diode sections, vdd, vddl, temperature

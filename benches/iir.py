@@ -24,7 +24,7 @@ PAM4_LEVELS = (-0.36, -0.12, 0.12, 0.36)
 BIAS_CURRENT = 10e-6
 BLOCKS = ('rx_term', 'iir', 'iir_delay', 'sbuf')
 # The blocks under test and the bias block that feeds them
-CELLS = BLOCKS + ('bias',)
+CELLS = BLOCKS + ('bias', 'bias_local')
 
 # Instances of the blocks under test in the frame; the bias block is left out
 MEASURED = ('xterm', 'xiir', 'xdelay', 'xsbuf0')

@@ -49,10 +49,3 @@ Xshunt_line_series ib shunt_collector gnd rppd w=2u l=1.3u   $ 200 ohm, limits t
 Cw_clock_top clock_top gnd 10f
 Cw_data_top data_top gnd 10f
 .ends bias
-
-* local bias reference of one block
-* Until the current-mode bias lands, each block's line is the bias block's own
-* line through this link.
-.subckt bias_local in line vcc gnd
-Xlink in line gnd rppd w=20u l=0.5u                          $ a few ohm
-.ends bias_local

@@ -237,7 +237,7 @@ def test_iir_wrdata_files_are_outputs():
 def test_iir_finds_every_npn_through_the_delay_stages():
     print("npn13G2 paths and nodes of the measured blocks, the delay stages included")
     text = "".join((ROOT / "circuits" / f"{cell}.spice").read_text().lower()
-                   for cell in ("rx_term", "iir", "iir_delay", "sbuf", "bias"))
+                   for cell in ("rx_term", "iir", "iir_delay", "sbuf", "bias", "bias_local"))
     devices = {path: (collector, emitter) for path, collector, emitter in iir.npn_devices(text)}
     # rx_term 1, sbuf 4, iir 74, iir_delay 32 of which 28 in the seven delay stages
     assert len(devices) == 111
