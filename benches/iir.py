@@ -60,6 +60,12 @@ TRIM_CHECKED = (0, 15)
 CODE_SETS = [('ff31_fb31', 31, 31, 0), ('ff16_fb16', 16, 16, 0), ('ff31_fb0', 31, 0, 0),
              ('calibration', 16, 8, 1), ('preset', 16, 8, 0)]
 
+# Tap reach is read at 100 MHz, above the thermal pole, where the data sees it (design
+# review R25): the feed-forward tap as H(a) / H(0) - 1 and the feedback tap as its loop.
+REACH_FREQUENCY = 1e8
+TAPS = ('feedforward', 'feedback')
+FULL_CODE = 31
+
 
 def parse_arguments():
     parser = argparse.ArgumentParser(description=__doc__)
@@ -164,6 +170,78 @@ def dc_pair_commands(name):
 def ac_commands(name):
     return [f'ac dec {AC_POINTS_PER_DECADE} {AC_START:g} {AC_STOP:g}',
             f'wrdata ac_{name}.txt {" ".join(PROBES)}', 'destroy all']
+
+
+def tap_code_pair(tap, code):
+    """(ff, fb) with the named tap at code and the other at 0."""
+    if tap not in TAPS or not 0 <= code <= FULL_CODE:
+        raise runner.BenchError(f'no code {code} of a tap {tap}')
+    return (code, 0) if tap == 'feedforward' else (0, code)
+
+
+def reach_name(ff, fb):
+    return f'reach_ff{ff}_fb{fb}'
+
+
+def reach_commands(ff, fb, trim):
+    """One code pair from its own heated operating point, then AC at 100 MHz alone."""
+    return code_commands(ff, fb, trim) + balanced_commands() + [
+        f'ac lin 1 {REACH_FREQUENCY:g} {REACH_FREQUENCY:g}',
+        f'wrdata {reach_name(ff, fb)}.txt {" ".join(PROBES)}', 'destroy all']
+
+
+def read_reach_point(out, ff, fb):
+    """The summer's response over the pads at 100 MHz for one code pair."""
+    path, data = load_rows(out, f'{reach_name(ff, fb)}.txt')
+    if data.shape != (1, 3 * len(PROBES)) or not numpy.isfinite(data).all():
+        raise runner.BenchError(f'{path} is garbled: {data.shape[0]} rows of {data.shape[1]}')
+    frequency = data[0, 0::3]
+    if numpy.any(numpy.abs(frequency / REACH_FREQUENCY - 1) > FREQUENCY_TOLERANCE):
+        raise runner.BenchError(f'{path} is not at {REACH_FREQUENCY:.3g} Hz')
+    x = complex(data[0, 1], data[0, 2])
+    if x == 0:
+        raise runner.BenchError(f'{path} has no input signal')
+    return complex(data[0, 4], data[0, 5]) / x
+
+
+def tap_reach(tap, reference, response):
+    """A tap's value from the summer's response with the tap at its code and at 0.
+
+    The feed-forward tap adds a D to the main path, so it reads H(a) / H(0) - 1; the
+    feedback tap reads as the loop b D, 1 - H(0) / H(b).
+    """
+    if tap == 'feedforward':
+        return signed_magnitude(response / reference - 1)
+    if tap == 'feedback':
+        return signed_magnitude(1 - reference / response)
+    raise runner.BenchError(f'no tap {tap}')
+
+
+def tap_reaches(out, tap, codes=range(FULL_CODE + 1)):
+    """{code: reach} of one tap over its codes, code 0 being the reference itself."""
+    reference = read_reach_point(out, 0, 0)
+    reaches = {}
+    for code in codes:
+        reaches[code] = 0.0 if code == 0 else tap_reach(
+            tap, reference, read_reach_point(out, *tap_code_pair(tap, code)))
+    return reaches
+
+
+def backward_step(reaches):
+    """Largest step against the code's direction, and the code it starts from.
+
+    Both taps are negative, so a positive step means code k + 1 reaches less than code k.
+    Every code from 0 to full code must be present.
+    """
+    missing = [code for code in range(FULL_CODE + 1) if code not in reaches]
+    if missing:
+        raise runner.BenchError(f'the tap sweep lacks code {missing[0]}')
+    values = [reaches[code] for code in range(FULL_CODE + 1)]
+    if not numpy.isfinite(values).all():
+        raise runner.BenchError('the tap sweep has a reach that is not finite')
+    steps = numpy.diff(values)
+    worst = int(numpy.argmax(steps))
+    return float(steps[worst]), worst
 
 
 def power_commands(paths, tag):
@@ -426,6 +504,19 @@ def codes_control(trim_code, devices):
     return control
 
 
+def taps_control(trim_code):
+    """Every code of each tap, the other tap at 0, each from its own heated operating point.
+
+    Each operating point starts with gmin stepping, where plain Newton fails on these
+    decks anyway: at tt that halves the deck's CPU and moves no reach in its fifth digit.
+    """
+    control = ['option noopiter'] + reach_commands(0, 0, trim_code)
+    for tap in TAPS:
+        for code in range(1, FULL_CODE + 1):
+            control += reach_commands(*tap_code_pair(tap, code), trim_code)
+    return control
+
+
 def main():
     arguments = parse_arguments()
     out = os.path.abspath(arguments.out)
@@ -552,6 +643,23 @@ def main():
     figure('supply_iir_vddl_ma', supplies['iir_low'] * 1e3)
     for name in ('vcm', 'summer', 'sbuf'):
         figure(f'{name}_below_vcc_v', levels['vcc'] - levels[name])
+
+    # Sweep each tap's codes at 100 MHz
+    print(f'iir bench: every code of both taps at trim {trim_code}', flush=True)
+    control = taps_control(trim_code)
+    write_deck(os.path.join(out, 'taps.cir'), 'tap codes at 100 MHz', arguments.header, files,
+               control, level)
+    log, seconds = run_deck(out, 'taps', control)
+    print(f'iir bench: taps deck took {seconds:.1f} CPU seconds', flush=True)
+    worst = []
+    for tap in TAPS:
+        reaches = tap_reaches(out, tap)
+        step, code = backward_step(reaches)
+        figure(f'{tap}_tap_reach', reaches[FULL_CODE])
+        figure(f'{tap}_backward_step', step)
+        print(f'iir bench: {tap} tap steps worst from code {code}', flush=True)
+        worst.append(step)
+    figure('tap_backward_step', max(worst))
     figure('cpu_seconds', runner.cpu_seconds())
 
 

@@ -258,7 +258,7 @@ def test_every_dc_point_takes_its_own_heated_operating_point():
 def test_every_analysis_follows_a_heated_operating_point_at_its_codes():
     print("no ac or tran runs on codes that changed since the last balanced heated_op")
     paths = ["xiir.xmain_p"]
-    for control in (iir.loop_control(paths), iir.codes_control(5, [])):
+    for control in (iir.loop_control(paths), iir.codes_control(5, []), iir.taps_control(5)):
         stale, balanced = True, False
         for line in control:
             if line.startswith(("alter vff", "alter vfb", "alter vcal")):
@@ -291,3 +291,144 @@ def test_frame_carries_the_front_end_wire_loads(tmp_path):
     for net in ("yp", "yn", "s0p", "s0n", "s1p", "s1n"):
         assert f"Cw_{net} {net} 0 " in text
     assert "$" not in text.replace("$level", "")
+
+
+# Tap sweep at 100 MHz
+
+def write_reach(folder, ff, fb, summer, x=0.4 - 0.02j, frequency=iir.REACH_FREQUENCY):
+    """One wrdata row of a 100 MHz point: the input, the summer and both buffers."""
+    values = [x, summer * x, 0.5 * summer * x, 0.5 * summer * x]
+    row = " ".join(f"{frequency:.9e} {v.real:.9e} {v.imag:.9e}" for v in values)
+    (folder / f"{iir.reach_name(ff, fb)}.txt").write_text(row + "\n")
+
+
+def test_reach_point_is_the_summer_over_the_pads(tmp_path):
+    print("a summer at 1.3 - 0.1j times the pads reads back as 1.3 - 0.1j")
+    write_reach(tmp_path, 0, 0, 1.3 - 0.1j)
+    assert iir.read_reach_point(tmp_path, 0, 0) == pytest.approx(1.3 - 0.1j, rel=1e-6)
+
+
+@pytest.mark.parametrize("case", ["missing", "text", "two rows", "nan", "no input",
+                                  "wrong frequency", "few columns"])
+def test_reach_point_refuses_bad_files(tmp_path, case):
+    print(f"a 100 MHz point that is {case} must fail")
+    write_reach(tmp_path, 31, 0, 0.56)
+    path = tmp_path / f"{iir.reach_name(31, 0)}.txt"
+    row = path.read_text()
+    if case == "missing":
+        path.unlink()
+    elif case == "text":
+        path.write_text(row.replace("e+08", "x+08", 1))
+    elif case == "two rows":
+        path.write_text(row * 2)
+    elif case == "nan":
+        write_reach(tmp_path, 31, 0, complex("nan"))
+    elif case == "no input":
+        write_reach(tmp_path, 31, 0, 0.56, x=0j)
+    elif case == "wrong frequency":
+        write_reach(tmp_path, 31, 0, 0.56, frequency=1e7)
+    else:
+        path.write_text(" ".join(row.split()[:9]) + "\n")
+    with pytest.raises(BenchError):
+        iir.read_reach_point(tmp_path, 31, 0)
+
+
+def test_feedforward_reach_of_a_known_tap():
+    print("M = 1.3 and M (1 + aD) with aD = -0.57 read -0.57")
+    assert iir.tap_reach("feedforward", 1.3, 1.3 * (1 - 0.57)) == pytest.approx(-0.57)
+    print("and a tap of the wrong polarity reads +0.57")
+    assert iir.tap_reach("feedforward", 1.3, 1.3 * (1 + 0.57)) == pytest.approx(0.57)
+
+
+def test_feedback_reach_of_a_known_loop():
+    print("M = 1.3 and M / (1 - L) with L = -0.57 read -0.57")
+    assert iir.tap_reach("feedback", 1.3, 1.3 / 1.57) == pytest.approx(-0.57)
+    print("and the feed-forward reading of the same response differs")
+    assert iir.tap_reach("feedforward", 1.3, 1.3 / 1.57) == pytest.approx(-0.363, abs=1e-3)
+
+
+def test_reach_refuses_an_unknown_tap():
+    print("a tap that is neither feedforward nor feedback must fail")
+    with pytest.raises(BenchError):
+        iir.tap_reach("forward", 1.3, 1.0)
+    with pytest.raises(BenchError):
+        iir.tap_code_pair("forward", 3)
+    with pytest.raises(BenchError):
+        iir.tap_code_pair("feedback", 32)
+
+
+def ideal_reaches(unit=-0.0184, backward=None):
+    """Reach of every code, a binary tap of equal steps with one step changed."""
+    reaches = {code: unit * code for code in range(iir.FULL_CODE + 1)}
+    for code, step in (backward or {}).items():
+        for later in range(code + 1, iir.FULL_CODE + 1):
+            reaches[later] += step - unit
+    return reaches
+
+
+def test_backward_step_of_a_monotonic_tap_is_its_smallest_step():
+    print("equal steps of -0.0184 give a backward step of -0.0184")
+    step, code = iir.backward_step(ideal_reaches())
+    assert step == pytest.approx(-0.0184)
+
+
+def test_backward_step_finds_the_top_bit():
+    print("code 16 reaching 0.02 less than code 15 gives +0.02 from code 15")
+    step, code = iir.backward_step(ideal_reaches(backward={15: 0.02}))
+    assert step == pytest.approx(0.02)
+    assert code == 15
+
+
+@pytest.mark.parametrize("order", ["first", "second"])
+def test_backward_step_picks_the_larger_in_either_order(order):
+    print(f"backward steps of 0.02 and 0.005, the larger {order}, give 0.02")
+    steps = {7: 0.02, 23: 0.005} if order == "first" else {7: 0.005, 23: 0.02}
+    step, code = iir.backward_step(ideal_reaches(backward=steps))
+    assert step == pytest.approx(0.02)
+    assert code == (7 if order == "first" else 23)
+
+
+@pytest.mark.parametrize("case", ["missing code", "nan"])
+def test_backward_step_refuses_a_broken_sweep(case):
+    print(f"a sweep with a {case} must fail")
+    reaches = ideal_reaches()
+    if case == "missing code":
+        del reaches[16]
+    else:
+        reaches[9] = float("nan")
+    with pytest.raises(BenchError):
+        iir.backward_step(reaches)
+
+
+def test_tap_reaches_from_files(tmp_path):
+    print("files of a feedback tap of -0.018 a code read back code by code")
+    write_reach(tmp_path, 0, 0, 1.3)
+    for code in range(1, iir.FULL_CODE + 1):
+        write_reach(tmp_path, 0, code, 1.3 / (1 + 0.018 * code))
+    reaches = iir.tap_reaches(tmp_path, "feedback")
+    assert reaches[0] == 0
+    assert reaches[31] == pytest.approx(-0.558)
+    assert iir.backward_step(reaches)[0] == pytest.approx(-0.018)
+    print("and a sweep with one file missing fails")
+    (tmp_path / f"{iir.reach_name(0, 12)}.txt").unlink()
+    with pytest.raises(BenchError):
+        iir.tap_reaches(tmp_path, "feedback")
+
+
+def test_reach_of_a_real_run():
+    print("the ngspice points at tt read -0.569 for both taps at full code")
+    folder = CASES / "iir_reach"
+    for tap in iir.TAPS:
+        reach = iir.tap_reaches(folder, tap, codes=(iir.FULL_CODE,))[iir.FULL_CODE]
+        assert reach == pytest.approx(-0.569, abs=0.002)
+
+
+def test_taps_control_runs_every_code_once():
+    print("the tap sweep holds 63 heated operating points, each written to its own file")
+    control = iir.taps_control(5)
+    assert control[0] == "option noopiter"
+    assert control.count("heated_op") == 63
+    files = iir.output_files(control)
+    assert len(set(files)) == 63
+    assert "reach_ff0_fb0.txt" in files and "reach_ff31_fb0.txt" in files
+    assert "reach_ff0_fb31.txt" in files and "reach_ff1_fb1.txt" not in files
