@@ -64,7 +64,8 @@ CODE_SETS = [('ff31_fb31', 31, 31, 0), ('ff16_fb16', 16, 16, 0), ('ff31_fb0', 31
 # review R25): the feed-forward tap as H(a) / H(0) - 1 and the feedback tap as its loop.
 REACH_FREQUENCY = 1e8
 TAPS = ('feedforward', 'feedback')
-FULL_CODE = 31
+BITS = 5
+FULL_CODE = (1 << BITS) - 1
 
 
 def parse_arguments():
@@ -504,16 +505,61 @@ def codes_control(trim_code, devices):
     return control
 
 
-def taps_control(trim_code):
-    """Every code of each tap, the other tap at 0, each from its own heated operating point.
+def swept_reach_commands(ff, fb, trim, paths):
+    """One code pair of the tap sweep, heated in rounds whose solves are its ACs.
+
+    These are the runner's rounds (thermal.heating_rounds) with the AC in place of each op,
+    since the AC solves its own operating point anyway: the pair solves once at the last
+    pair's device temperatures and then at its own until every device is within SETTLED
+    kelvin of its own power. That is two solves a pair where heated_op and an AC take
+    three, with the same figures. The AC of the last round is written, and the change
+    left is echoed for the bench to judge.
+    """
+    ac = f'ac lin 1 {REACH_FREQUENCY:g} {REACH_FREQUENCY:g}'
+    alters = [f'alter @q.{path}.qnpn13g2[dtemp] = thermal_rise[{index}]'
+              for index, path in enumerate(paths)]
+    # Drop the last solution's plot, keep the new one, and read every device's rise from it.
+    solved = ['destroy $thermal_solved', 'set thermal_solved = $curplot',
+              'setplot $thermal_store'] + thermal.rise_lines(paths) + thermal.check_lines()
+    lines = code_commands(ff, fb, trim) + ['alter vdiff dc = 0', ac] + solved
+    lines += [f'repeat {thermal.MAX_ROUNDS}', f'if thermal_change < {thermal.SETTLED:g}', 'break',
+              'end']
+    lines += alters + ['let thermal_applied = thermal_rise', ac] + solved + ['end']
+    lines += [f'echo sweep_change {reach_name(ff, fb)} $&thermal_change', 'setplot $thermal_solved',
+              f'wrdata {reach_name(ff, fb)}.txt {" ".join(PROBES)}']
+    return lines
+
+
+def sweep_changes(log, names):
+    """Largest temperature change left in any code pair of the sweep, and that pair's name."""
+    found = dict(re.findall(r'^sweep_change (\S+) (\S+)\s*$', log, re.M))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise runner.BenchError(f'the tap sweep echoed no temperature change for {missing[0]}')
+    try:
+        changes = [(float(found[name]), name) for name in names]
+    except ValueError:
+        raise runner.BenchError('a temperature change of the tap sweep is not a number') from None
+    if not all(numpy.isfinite(change) for change, _ in changes):
+        raise runner.BenchError('a temperature change of the tap sweep is not finite')
+    return max(changes)
+
+
+def swept_pairs():
+    """Code pairs of the tap sweep after both taps off: each tap from 1 to full code."""
+    return [tap_code_pair(tap, code) for tap in TAPS for code in range(1, FULL_CODE + 1)]
+
+
+def taps_control(trim_code, paths):
+    """Both taps off from a heated operating point, then every code of each tap in turn.
 
     Each operating point starts with gmin stepping, where plain Newton fails on these
     decks anyway: at tt that halves the deck's CPU and moves no reach in its fifth digit.
     """
-    control = ['option noopiter'] + reach_commands(0, 0, trim_code)
-    for tap in TAPS:
-        for code in range(1, FULL_CODE + 1):
-            control += reach_commands(*tap_code_pair(tap, code), trim_code)
+    control = ['option noopiter'] + reach_commands(0, 0, trim_code)[:-1]
+    control += ['set thermal_solved = $curplot']
+    for ff, fb in swept_pairs():
+        control += swept_reach_commands(ff, fb, trim_code, paths)
     return control
 
 
@@ -646,11 +692,16 @@ def main():
 
     # Sweep each tap's codes at 100 MHz
     print(f'iir bench: every code of both taps at trim {trim_code}', flush=True)
-    control = taps_control(trim_code)
+    control = taps_control(trim_code, paths)
     write_deck(os.path.join(out, 'taps.cir'), 'tap codes at 100 MHz', arguments.header, files,
                control, level)
     log, seconds = run_deck(out, 'taps', control)
     print(f'iir bench: taps deck took {seconds:.1f} CPU seconds', flush=True)
+    change, changed = sweep_changes(log, [reach_name(ff, fb) for ff, fb in swept_pairs()])
+    figure('tap_sweep_change_k', change)
+    if change >= thermal.SETTLED:
+        raise runner.BenchError(f'{changed} left {change:.3g} K between a device\'s temperature '
+                                'and its own power after the rounds')
     worst = []
     for tap in TAPS:
         reaches = tap_reaches(out, tap)

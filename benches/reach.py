@@ -10,8 +10,8 @@ from benches import iir, runner  # noqa: E402
 
 BENCH = 'reach bench'
 
-# The trim caps hang on the delay stages' outputs and act above 1 GHz, so any trim code
-# serves at 100 MHz.
+# The trim caps hang on the delay stages' outputs; between trim codes 0 and 7 the reach
+# at 100 MHz moved by 0.004 at tt.
 TRIM_CODE = 0
 
 
@@ -29,12 +29,18 @@ def parse_arguments():
     return arguments
 
 
-def reach_control(trim_code):
-    """Both taps off, then each tap alone at full code, each from its own heated op."""
+def full_code_pairs():
+    return [iir.tap_code_pair(tap, iir.FULL_CODE) for tap in iir.TAPS]
+
+
+def reach_control(trim_code, paths):
+    """Both taps off from a heated op, then each tap alone at full code in the iir bench's
+    rounds, each at its own device temperatures."""
     # Start each operating point with gmin stepping, as the iir bench's tap sweep does.
-    control = ['option noopiter'] + iir.reach_commands(0, 0, trim_code)
-    for tap in iir.TAPS:
-        control += iir.reach_commands(*iir.tap_code_pair(tap, iir.FULL_CODE), trim_code)
+    control = ['option noopiter'] + iir.reach_commands(0, 0, trim_code)[:-1]
+    control += ['set thermal_solved = $curplot']
+    for ff, fb in full_code_pairs():
+        control += iir.swept_reach_commands(ff, fb, trim_code, paths)
     return control
 
 
@@ -45,14 +51,20 @@ def main():
     runner.write_spiceinit(out)
     files, _ = iir.netlist_files(arguments.netlist)
     level = iir.low_rail(arguments.header)
+    paths = iir.hbt_paths(files, iir.deck_text('paths', arguments.header, files, [], level))
 
     # Run the three code pairs in one deck
     print(f'reach bench: both taps at full code, trim {arguments.trim}', flush=True)
-    control = reach_control(arguments.trim)
+    control = reach_control(arguments.trim, paths)
     iir.write_deck(os.path.join(out, 'reach.cir'), 'tap reach at 100 MHz', arguments.header,
                    files, control, level)
-    _, seconds = iir.run_deck(out, 'reach', control)
+    log, seconds = iir.run_deck(out, 'reach', control)
     print(f'reach bench: deck took {seconds:.1f} CPU seconds', flush=True)
+    change, changed = iir.sweep_changes(log, [iir.reach_name(*pair) for pair in full_code_pairs()])
+    iir.figure('reach_change_k', change)
+    if change >= iir.thermal.SETTLED:
+        raise runner.BenchError(f'{changed} left {change:.3g} K between a device\'s temperature '
+                                'and its own power after the rounds')
 
     # Read each tap at full code against both taps off
     for tap in iir.TAPS:

@@ -258,7 +258,7 @@ def test_every_dc_point_takes_its_own_heated_operating_point():
 def test_every_analysis_follows_a_heated_operating_point_at_its_codes():
     print("no ac or tran runs on codes that changed since the last balanced heated_op")
     paths = ["xiir.xmain_p"]
-    for control in (iir.loop_control(paths), iir.codes_control(5, []), iir.taps_control(5)):
+    for control in (iir.loop_control(paths), iir.codes_control(5, [])):
         stale, balanced = True, False
         for line in control:
             if line.startswith(("alter vff", "alter vfb", "alter vcal")):
@@ -424,11 +424,52 @@ def test_reach_of_a_real_run():
 
 
 def test_taps_control_runs_every_code_once():
-    print("the tap sweep holds 63 heated operating points, each written to its own file")
-    control = iir.taps_control(5)
+    print("the tap sweep holds both taps off and 62 swept pairs, each written to its own file")
+    control = iir.taps_control(5, ["xiir.xa", "xiir.xb"])
     assert control[0] == "option noopiter"
-    assert control.count("heated_op") == 63
+    assert control.count("heated_op") == 1
     files = iir.output_files(control)
-    assert len(set(files)) == 63
-    assert "reach_ff0_fb0.txt" in files and "reach_ff31_fb0.txt" in files
-    assert "reach_ff0_fb31.txt" in files and "reach_ff1_fb1.txt" not in files
+    assert len(set(files)) == len(files) == 63
+    assert files[0] == "reach_ff0_fb0.txt"
+    assert "reach_ff31_fb0.txt" in files and "reach_ff0_fb31.txt" in files
+    assert "reach_ff1_fb1.txt" not in files
+
+
+def test_every_swept_pair_is_written_after_a_round_at_its_codes():
+    print("each pair solves at the old temperatures, then rounds of its own, then writes")
+    paths = ["xiir.xa", "xiir.xb"]
+    lines = iir.swept_reach_commands(0, 7, 3, paths)
+    last_code = max(k for k, line in enumerate(lines) if line.startswith("alter vfb"))
+    solves = [k for k, line in enumerate(lines) if line.split()[0] == "ac"]
+    assert len(solves) == 2 and solves[0] > last_code
+    assert all(lines[k] == "ac lin 1 1e+08 1e+08" for k in solves)
+    # The second solve follows the temperatures of every device, inside the rounds.
+    rounds = lines.index(f"repeat {iir.thermal.MAX_ROUNDS}")
+    for index, path in enumerate(paths):
+        alter = lines.index(f"alter @q.{path}.qnpn13g2[dtemp] = thermal_rise[{index}]")
+        assert rounds < alter < solves[1]
+    assert "alter vdiff dc = 0" in lines[:solves[0]]
+    assert lines[-3].startswith("echo sweep_change reach_ff0_fb7 ")
+    assert lines[-2:] == ["setplot $thermal_solved",
+                          "wrdata reach_ff0_fb7.txt " + " ".join(iir.PROBES)]
+
+
+@pytest.mark.parametrize("order", ["first", "second"])
+def test_sweep_changes_finds_the_largest_in_either_order(order):
+    print(f"changes of 0.02 and 0.07 K, the larger {order}, give 0.07 K")
+    values = (0.07, 0.02) if order == "first" else (0.02, 0.07)
+    log = f"sweep_change reach_ff1_fb0 {values[0]}\nsweep_change reach_ff2_fb0 {values[1]}\n"
+    change, name = iir.sweep_changes(log, ["reach_ff1_fb0", "reach_ff2_fb0"])
+    assert change == pytest.approx(0.07)
+    assert name == ("reach_ff1_fb0" if order == "first" else "reach_ff2_fb0")
+
+
+@pytest.mark.parametrize("case", ["missing", "garbled", "nan"])
+def test_sweep_changes_refuses_bad_logs(case):
+    print(f"a sweep log with a {case} change must fail")
+    second = {"missing": "", "garbled": "sweep_change reach_ff2_fb0 0.0x1\n",
+              "nan": "sweep_change reach_ff2_fb0 nan\n"}[case]
+    log = "sweep_change reach_ff1_fb0 0.02\n" + second
+    with pytest.raises(BenchError):
+        iir.sweep_changes(log, ["reach_ff1_fb0", "reach_ff2_fb0"])
+
