@@ -553,10 +553,10 @@ def swept_pairs():
 def taps_control(trim_code, paths):
     """Both taps off from a heated operating point, then every code of each tap in turn.
 
-    Each operating point starts with gmin stepping, where plain Newton fails on these
-    decks anyway: at tt that halves the deck's CPU and moves no reach in its fifth digit.
+    Solves keep plain Newton first: run side by side at tt, the sweep took 104 CPU s, and
+    217 s with gmin stepping first (option noopiter), with the same reach.
     """
-    control = ['option noopiter'] + reach_commands(0, 0, trim_code)[:-1]
+    control = reach_commands(0, 0, trim_code)[:-1]
     control += ['set thermal_solved = $curplot']
     for ff, fb in swept_pairs():
         control += swept_reach_commands(ff, fb, trim_code, paths)

@@ -36,8 +36,7 @@ def full_code_pairs():
 def reach_control(trim_code, paths):
     """Both taps off from a heated op, then each tap alone at full code in the iir bench's
     rounds, each at its own device temperatures."""
-    # Start each operating point with gmin stepping, as the iir bench's tap sweep does.
-    control = ['option noopiter'] + iir.reach_commands(0, 0, trim_code)[:-1]
+    control = iir.reach_commands(0, 0, trim_code)[:-1]
     control += ['set thermal_solved = $curplot']
     for ff, fb in full_code_pairs():
         control += iir.swept_reach_commands(ff, fb, trim_code, paths)

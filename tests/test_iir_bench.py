@@ -426,7 +426,7 @@ def test_reach_of_a_real_run():
 def test_taps_control_runs_every_code_once():
     print("the tap sweep holds both taps off and 62 swept pairs, each written to its own file")
     control = iir.taps_control(5, ["xiir.xa", "xiir.xb"])
-    assert control[0] == "option noopiter"
+    assert "option noopiter" not in control
     assert control.count("heated_op") == 1
     files = iir.output_files(control)
     assert len(set(files)) == len(files) == 63

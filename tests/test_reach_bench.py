@@ -12,7 +12,7 @@ from benches import iir, reach  # noqa: E402
 def test_reach_deck_runs_three_code_pairs_each_heated():
     print("both taps off from heated_op, then feed-forward at 31 and feedback at 31 in rounds")
     control = reach.reach_control(3, ["xiir.xa"])
-    assert control[0] == "option noopiter"
+    assert "option noopiter" not in control
     assert control.count("heated_op") == 1
     assert iir.output_files(control) == ["reach_ff0_fb0.txt", "reach_ff31_fb0.txt",
                                          "reach_ff0_fb31.txt"]
