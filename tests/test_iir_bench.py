@@ -157,6 +157,125 @@ def test_loop_of_open_and_closed_responses():
     assert iir.loop_of(np.array([1.3]), np.array([1.3 / 1.8]))[0] == pytest.approx(-0.8)
 
 
+# Delay element and trim figures
+
+def write_delay_ac(folder, name, frequency, x, y, tap):
+    rows = []
+    for f, *values in zip(frequency, x, y, tap):
+        rows.append(" ".join(f"{f:.9e} {v.real:.9e} {v.imag:.9e}" for v in values))
+    (folder / f"ac_{name}.txt").write_text("\n".join(rows) + "\n")
+
+
+def element_case(delay_ps, gain, main=1.3, tap_weight=-0.6):
+    """Pads, y with the feed-forward tap on, the tap node and M for a delay element of
+    the given phase delay and gain, on the bench's delay sweep."""
+    frequency = iir.DELAY_START * np.arange(1, iir.DELAY_POINTS + 1)
+    x = 0.4 * np.exp(-1j * frequency / 3e10)
+    element = gain * np.exp(-2j * np.pi * frequency * delay_ps * 1e-12)
+    tap = tap_weight * x * np.exp(-1j * frequency / 2e10)
+    return frequency, x, main * x + element * tap, tap, np.full(len(frequency), main, dtype=complex)
+
+
+@pytest.mark.parametrize("delay_ps", [40.0, 64.0, 80.0])
+def test_delay_element_from_a_known_response(tmp_path, delay_ps):
+    print(f"a delay element of {delay_ps} ps and gain 0.62 reads back from its files")
+    frequency, x, y, tap, main = element_case(delay_ps, 0.62)
+    write_delay_ac(tmp_path, "case", frequency, x, y, tap)
+    read_frequency, h_tap, tap_over_x = iir.read_delay_ac(tmp_path, "case")
+    element = iir.delay_element(main, h_tap, tap_over_x)
+    delay, gain = iir.delay_response(read_frequency, element)
+    # Past 62.5 ps the phase at 8 GHz is beyond half a turn, so this needs the unwrap.
+    assert delay == pytest.approx(delay_ps, abs=0.05)
+    assert gain == pytest.approx(0.62, rel=1e-3)
+
+
+def test_delay_element_refuses_an_inverted_element():
+    print("an element that reads -0.62 at 100 MHz must fail")
+    frequency, x, y, tap, main = element_case(64.0, -0.62)
+    element = iir.delay_element(main, y / x, tap / x)
+    with pytest.raises(BenchError, match="quarter turn"):
+        iir.delay_response(frequency, element)
+
+
+def test_delay_element_refuses_a_silent_tap_node():
+    print("a tap node with no signal must fail")
+    frequency, x, y, tap, main = element_case(64.0, 0.62)
+    tap[10] = 0
+    with pytest.raises(BenchError, match="no signal"):
+        iir.delay_element(main, y / x, tap / x)
+
+
+@pytest.mark.parametrize("case", ["few columns", "missing", "text", "columns out of step",
+                                  "short of 8 GHz", "below 100 MHz"])
+def test_read_delay_ac_refuses_bad_files(tmp_path, case):
+    print(f"a delay element file {case} must fail")
+    frequency, x, y, tap, _ = element_case(64.0, 0.62)
+    write_delay_ac(tmp_path, "case", frequency, x, y, tap)
+    path = tmp_path / "ac_case.txt"
+    rows = path.read_text().splitlines()
+    if case == "few columns":
+        path.write_text("\n".join(" ".join(row.split()[:6]) for row in rows) + "\n")
+    elif case == "missing":
+        path.unlink()
+    elif case == "text":
+        path.write_text(path.read_text().replace("e-01", "ee-01", 1))
+    elif case == "columns out of step":
+        words = rows[5].split()
+        words[6] = "1.0e+09"
+        rows[5] = " ".join(words)
+        path.write_text("\n".join(rows) + "\n")
+    elif case == "short of 8 GHz":
+        path.write_text("\n".join(rows[:-1]) + "\n")
+    elif case == "below 100 MHz":
+        write_delay_ac(tmp_path, "case", np.linspace(5e7, 8e9, len(frequency)), x, y, tap)
+    with pytest.raises(BenchError):
+        iir.read_delay_ac(tmp_path, "case")
+
+
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_trim_steps_find_the_largest_step_in_either_order(order):
+    print(f"steps of 1.5 ps with one of 2.9 ps, that step {order} along the code")
+    steps = [1.5] * 15
+    steps[3 if order == "rising" else 11] = 2.9
+    delays = 50 + np.concatenate([[0], np.cumsum(steps)])
+    span, largest, smallest = iir.trim_steps(delays)
+    assert span == pytest.approx(sum(steps))
+    assert largest == pytest.approx(2.9)
+    assert smallest == pytest.approx(1.5)
+
+
+def test_trim_steps_show_a_backward_step():
+    print("a delay that falls by 0.4 ps between two codes reads a smallest step of -0.4")
+    delays = 50 + 1.5 * np.arange(16)
+    delays[8:] -= 1.9
+    assert iir.trim_steps(delays)[2] == pytest.approx(-0.4)
+
+
+@pytest.mark.parametrize("case", ["short", "nan"])
+def test_trim_steps_refuse_bad_tables(case):
+    print(f"a trim table that is {case} must fail")
+    delays = list(50 + 1.5 * np.arange(16))
+    if case == "short":
+        delays = delays[:15]
+    else:
+        delays[4] = float("nan")
+    with pytest.raises(BenchError):
+        iir.trim_steps(delays)
+
+
+@pytest.mark.parametrize("gains", [[0.6, 0.3, 0.45], [0.3, 0.45, 0.6]])
+def test_gain_spread_of_a_known_ratio(gains):
+    print(f"gains {gains} spread by a factor of 2, 6.02 dB")
+    assert iir.gain_spread_db(gains) == pytest.approx(6.0206, abs=1e-3)
+
+
+@pytest.mark.parametrize("gains", [[0.5, 0.0, 0.4], [0.5, -0.2], [0.5, float("nan")], []])
+def test_gain_spread_refuses_bad_gains(gains):
+    print(f"gains {gains} must fail")
+    with pytest.raises(BenchError):
+        iir.gain_spread_db(gains)
+
+
 def test_signed_magnitude():
     print("a gain keeps the sign of its real part")
     assert iir.signed_magnitude(-0.6 + 0.08j) == pytest.approx(-abs(-0.6 + 0.08j))
@@ -270,7 +389,7 @@ def test_every_analysis_follows_a_heated_operating_point_at_its_codes():
             elif line.split()[0] in ("ac", "tran"):
                 assert not stale, line
         # An AC never starts under 100 MHz.
-        assert all(line.split()[3] == "1e+08" for line in control if line.startswith("ac "))
+        assert all(float(line.split()[3]) >= 1e8 for line in control if line.startswith("ac "))
 
 
 def test_low_rail_from_the_header(tmp_path):
