@@ -89,21 +89,21 @@ Xpulldown plate hold gnd gnd sg13_lv_nmos w=0.15u l=2u  ; holds an off plate at 
 * The all-pass phase flattens as its time constant grows, so each unit is larger
 * than the one before.
 .subckt trim_bank node t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 hold gnd
-Xunit1 node t1 hold gnd trim_unit size=2.46u switch=1.36u  ; 9.1 fF core
-Xunit2 node t2 hold gnd trim_unit size=2.54u switch=1.45u  ; 9.7 fF core
-Xunit3 node t3 hold gnd trim_unit size=2.64u switch=1.57u  ; 10.5 fF core
-Xunit4 node t4 hold gnd trim_unit size=2.74u switch=1.69u  ; 11.3 fF core
-Xunit5 node t5 hold gnd trim_unit size=2.86u switch=1.84u  ; 12.3 fF core
-Xunit6 node t6 hold gnd trim_unit size=3.00u switch=2.02u  ; 13.5 fF core
-Xunit7 node t7 hold gnd trim_unit size=3.17u switch=2.26u  ; 15.1 fF core
-Xunit8 node t8 hold gnd trim_unit size=3.36u switch=2.54u  ; 16.9 fF core
-Xunit9 node t9 hold gnd trim_unit size=3.59u switch=2.90u  ; 19.3 fF core
-Xunit10 node t10 hold gnd trim_unit size=3.87u switch=3.37u  ; 22.5 fF core
-Xunit11 node t11 hold gnd trim_unit size=4.21u switch=3.99u  ; 26.6 fF core
+Xunit1 node t1 hold gnd trim_unit size=2.49u switch=1.40u  ; 9.3 fF core
+Xunit2 node t2 hold gnd trim_unit size=2.58u switch=1.50u  ; 10.0 fF core
+Xunit3 node t3 hold gnd trim_unit size=2.67u switch=1.60u  ; 10.7 fF core
+Xunit4 node t4 hold gnd trim_unit size=2.77u switch=1.73u  ; 11.5 fF core
+Xunit5 node t5 hold gnd trim_unit size=2.89u switch=1.88u  ; 12.5 fF core
+Xunit6 node t6 hold gnd trim_unit size=3.03u switch=2.07u  ; 13.8 fF core
+Xunit7 node t7 hold gnd trim_unit size=3.20u switch=2.30u  ; 15.4 fF core
+Xunit8 node t8 hold gnd trim_unit size=3.39u switch=2.59u  ; 17.2 fF core
+Xunit9 node t9 hold gnd trim_unit size=3.61u switch=2.93u  ; 19.5 fF core
+Xunit10 node t10 hold gnd trim_unit size=3.88u switch=3.39u  ; 22.6 fF core
+Xunit11 node t11 hold gnd trim_unit size=4.22u switch=4.01u  ; 26.7 fF core
 Xunit12 node t12 hold gnd trim_unit size=4.63u switch=4.82u  ; 32.2 fF core
-Xunit13 node t13 hold gnd trim_unit size=5.16u switch=5.99u  ; 39.9 fF core
-Xunit14 node t14 hold gnd trim_unit size=5.87u switch=7.75u  ; 51.7 fF core
-Xunit15 node t15 hold gnd trim_unit size=6.81u switch=10.43u  ; 69.6 fF core
+Xunit13 node t13 hold gnd trim_unit size=5.15u switch=5.97u  ; 39.8 fF core
+Xunit14 node t14 hold gnd trim_unit size=5.82u switch=7.62u  ; 50.8 fF core
+Xunit15 node t15 hold gnd trim_unit size=6.73u switch=10.19u  ; 67.9 fF core
 .ends trim_bank
 
 * degenerated pair, 1 mA a side
@@ -123,8 +123,8 @@ Cw_emitter_n emitter_n gnd 2f
 .subckt driver_stage inp inn outp outn line vcc gnd
 Xpair1 outp outn inp inn line gnd delay_pair
 Xpair2 outp outn inp inn line gnd delay_pair
-Xload_p vcc outp gnd rppd w=2u l=0.72u  ; 126 ohm, gain 1.0
-Xload_n vcc outn gnd rppd w=2u l=0.72u
+Xload_p vcc outp gnd rppd w=2.4u l=0.72u  ; 105 ohm, gain 0.95, linear ahead of the all-pass
+Xload_n vcc outn gnd rppd w=2.4u l=0.72u
 Cw_outp outp gnd 5f  ; wire load estimate, 20 um stage pitch
 Cw_outn outn gnd 5f
 .ends driver_stage
@@ -132,8 +132,8 @@ Cw_outn outn gnd 5f
 * gain stage, 1 mA a side
 .subckt gain_stage inp inn outp outn line vcc gnd
 Xpair outp outn inp inn line gnd delay_pair
-Xload_p vcc outp gnd rppd w=0.655u l=0.72u  ; 383 ohm, gain 1.75, the element's DC gain as before
-Xload_n vcc outn gnd rppd w=0.655u l=0.72u
+Xload_p vcc outp gnd rppd w=0.54u l=0.72u  ; 465 ohm, gain 2.1, the element's DC gain as before
+Xload_n vcc outn gnd rppd w=0.54u l=0.72u
 Cw_outp outp gnd 5f  ; wire load estimate, 20 um stage pitch
 Cw_outn outn gnd 5f
 .ends gain_stage
@@ -147,8 +147,8 @@ Xdirect outn outp inp inn line gnd delay_pair emitters=1  ; collectors crossed
 Xlowpass1 outp outn filter_p filter_n line gnd delay_pair emitters=1  ; copies for the weight of 2
 Xlowpass2 outp outn filter_p filter_n line gnd delay_pair emitters=1
 * Single-emitter pairs here: the filter node's own capacitance sets the shortest delay.
-Xfilter_p inp filter_p gnd rppd w=0.8u l=0.4u  ; 210 ohm, with the bank's capacitance the time constant
-Xfilter_n inn filter_n gnd rppd w=0.8u l=0.4u
+Xfilter_p inp filter_p gnd rppd w=0.85u l=0.4u  ; 197 ohm, with the bank's capacitance the time constant
+Xfilter_n inn filter_n gnd rppd w=0.85u l=0.4u
 Xbank_p filter_p t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 hold gnd trim_bank
 Xbank_n filter_n t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 hold gnd trim_bank
 Xload_p vcc outp gnd rppd w=1.33u l=0.72u  ; 189 ohm, gain 0.8, 0.57 V drop
