@@ -51,12 +51,6 @@ SIGNS = (('plus', 1), ('minus', -1))
 PROBES = ('v(inp,inn)', 'v(yp,yn)', 'v(s0p,s0n)', 'v(s1p,s1n)')
 OUTPUTS = ('input', 'summer', 'sbuf', 'sbuf1')
 
-# The delay element's files hold the pads, the summer and the tap node, on a linear
-# sweep that ends on 8 GHz and steps its phase by under 0.1 rad.
-DELAY_PROBES = ('v(inp,inn)', 'v(yp,yn)', 'v(tapp,tapn)')
-DELAY_POINTS = 40
-DELAY_START = F_PEAK / DELAY_POINTS
-
 # Largest power change of any npn13G2 between trim codes 0 and 15 that lets one
 # heated operating point serve the whole trim sweep: 0.011 K at Nx=1.
 TRIM_POWER_LIMIT = 1e-6
@@ -65,15 +59,6 @@ TRIM_CHECKED = (0, 15)
 # Code sets of the second deck, at the corner's trim code: (name, ff, fb, cal)
 CODE_SETS = [('ff31_fb31', 31, 31, 0), ('ff16_fb16', 16, 16, 0), ('ff31_fb0', 31, 0, 0),
              ('calibration', 16, 8, 1), ('preset', 16, 8, 0)]
-# The code set whose operating point also serves the delay element's trim sweep
-DELAY_CODE_SET = 'ff31_fb0'
-
-# Tap reach is read at 100 MHz, above the thermal pole, where the data sees it (design
-# review R25): the feed-forward tap as H(a) / H(0) - 1 and the feedback tap as its loop.
-REACH_FREQUENCY = 1e8
-TAPS = ('feedforward', 'feedback')
-BITS = 5
-FULL_CODE = (1 << BITS) - 1
 
 
 def parse_arguments():
@@ -181,78 +166,6 @@ def ac_commands(name):
             f'wrdata ac_{name}.txt {" ".join(PROBES)}', 'destroy all']
 
 
-def tap_code_pair(tap, code):
-    """(ff, fb) with the named tap at code and the other at 0."""
-    if tap not in TAPS or not 0 <= code <= FULL_CODE:
-        raise runner.BenchError(f'no code {code} of a tap {tap}')
-    return (code, 0) if tap == 'feedforward' else (0, code)
-
-
-def reach_name(ff, fb):
-    return f'reach_ff{ff}_fb{fb}'
-
-
-def reach_commands(ff, fb, trim):
-    """One code pair from its own heated operating point, then AC at 100 MHz alone."""
-    return code_commands(ff, fb, trim) + balanced_commands() + [
-        f'ac lin 1 {REACH_FREQUENCY:g} {REACH_FREQUENCY:g}',
-        f'wrdata {reach_name(ff, fb)}.txt {" ".join(PROBES)}', 'destroy all']
-
-
-def read_reach_point(out, ff, fb):
-    """The summer's response over the pads at 100 MHz for one code pair."""
-    path, data = load_rows(out, f'{reach_name(ff, fb)}.txt')
-    if data.shape != (1, 3 * len(PROBES)) or not numpy.isfinite(data).all():
-        raise runner.BenchError(f'{path} is garbled: {data.shape[0]} rows of {data.shape[1]}')
-    frequency = data[0, 0::3]
-    if numpy.any(numpy.abs(frequency / REACH_FREQUENCY - 1) > FREQUENCY_TOLERANCE):
-        raise runner.BenchError(f'{path} is not at {REACH_FREQUENCY:.3g} Hz')
-    x = complex(data[0, 1], data[0, 2])
-    if x == 0:
-        raise runner.BenchError(f'{path} has no input signal')
-    return complex(data[0, 4], data[0, 5]) / x
-
-
-def tap_reach(tap, reference, response):
-    """A tap's value from the summer's response with the tap at its code and at 0.
-
-    The feed-forward tap adds a D to the main path, so it reads H(a) / H(0) - 1; the
-    feedback tap reads as the loop b D, 1 - H(0) / H(b).
-    """
-    if tap == 'feedforward':
-        return signed_magnitude(response / reference - 1)
-    if tap == 'feedback':
-        return signed_magnitude(1 - reference / response)
-    raise runner.BenchError(f'no tap {tap}')
-
-
-def tap_reaches(out, tap, codes=range(FULL_CODE + 1)):
-    """{code: reach} of one tap over its codes, code 0 being the reference itself."""
-    reference = read_reach_point(out, 0, 0)
-    reaches = {}
-    for code in codes:
-        reaches[code] = 0.0 if code == 0 else tap_reach(
-            tap, reference, read_reach_point(out, *tap_code_pair(tap, code)))
-    return reaches
-
-
-def backward_step(reaches):
-    """Largest step against the code's direction, and the code it starts from.
-
-    Both taps are negative, so a positive step means code k + 1 reaches less than code k.
-    Every code from 0 to full code must be present.
-    """
-    missing = [code for code in range(FULL_CODE + 1) if code not in reaches]
-    if missing:
-        raise runner.BenchError(f'the tap sweep lacks code {missing[0]}')
-    values = [reaches[code] for code in range(FULL_CODE + 1)]
-    if not numpy.isfinite(values).all():
-        raise runner.BenchError('the tap sweep has a reach that is not finite')
-    steps = numpy.diff(values)
-    worst = int(numpy.argmax(steps))
-    return float(steps[worst]), worst
-
-
 def power_commands(paths, tag):
     """Echo every npn13G2's dissipation in the last operating point."""
     lines = []
@@ -343,29 +256,6 @@ def read_ac(out, name):
     return frequency, y / x, s0 / x
 
 
-def read_delay_ac(out, name):
-    """Frequencies, the summer over the pads and the tap node over the pads."""
-    path, data = load_rows(out, f'ac_{name}.txt')
-    columns = 3 * len(DELAY_PROBES)
-    if data.shape != (DELAY_POINTS, columns) or not numpy.isfinite(data).all():
-        raise runner.BenchError(f'{path} is garbled')
-    frequency = data[:, 0]
-    if any(not numpy.array_equal(data[:, 3 * k], frequency) for k in range(len(DELAY_PROBES))):
-        raise runner.BenchError(f'{path} is garbled: its frequency columns differ')
-    if numpy.any(numpy.diff(frequency) <= 0):
-        raise runner.BenchError(f'{path} is garbled: its frequencies do not rise')
-    if frequency[0] < AC_START * (1 - FREQUENCY_TOLERANCE):
-        raise runner.BenchError(f'{path} starts at {frequency[0]:.3g} Hz, under {AC_START:.3g} Hz')
-    if abs(frequency[-1] - F_PEAK) > F_PEAK * FREQUENCY_TOLERANCE:
-        raise runner.BenchError(f'{path} ends at {frequency[-1]:.3g} Hz, not {F_PEAK:.3g} Hz')
-    x = data[:, 1] + 1j * data[:, 2]
-    if numpy.any(x == 0):
-        raise runner.BenchError(f'{path} has no input signal at some frequency')
-    y = data[:, 4] + 1j * data[:, 5]
-    tap = data[:, 7] + 1j * data[:, 8]
-    return frequency, y / x, tap / x
-
-
 def read_point(out, name, label):
     """{output: value} of one operating point file of a DC pair."""
     path, data = load_rows(out, f'dc_{name}_{label}.txt')
@@ -432,48 +322,6 @@ def loop_response(frequency, loop, loop_dc):
                                 f'of its DC gain {loop_dc:.4g}')
     value, phase = at(frequency, relative, F_PEAK)
     return abs(value), numpy.degrees(phase), -phase / (2 * numpy.pi * F_PEAK) * 1e12
-
-
-def delay_element(h_open, h_tap, tap):
-    """The delay element's response D from the tap node to the summer.
-
-    With the feed-forward tap on and the feedback tap off, y = M x + D t, so
-    D = (y / x - M) / (t / x), where M is the main path's y / x with both taps off.
-    """
-    if numpy.any(numpy.abs(tap) == 0) or not numpy.isfinite(tap).all():
-        raise runner.BenchError('the tap node carries no signal at some frequency')
-    return (h_tap - h_open) / tap
-
-
-def delay_response(frequency, element):
-    """Phase delay in ps and gain of the delay element at 8 GHz.
-
-    The phase is unwrapped from the first AC point, where the element, a chain of
-    non-inverting stages, must lie within a quarter turn of a positive gain.
-    """
-    if abs(numpy.angle(element[0])) > numpy.pi / 2:
-        raise runner.BenchError(f'the delay element at {frequency[0]:.3g} Hz is not '
-                                'within a quarter turn of a positive gain')
-    value, phase = at(frequency, element, F_PEAK)
-    return -phase / (2 * numpy.pi * F_PEAK) * 1e12, abs(value)
-
-
-def trim_steps(delays):
-    """Span, largest and smallest step of the delays of every trim code in code order."""
-    delays = numpy.asarray(delays, dtype=float)
-    if len(delays) != len(TRIM_CODES) or not numpy.isfinite(delays).all():
-        raise runner.BenchError(f'trim steps need {len(TRIM_CODES)} finite delays, '
-                                f'not {len(delays)}')
-    steps = numpy.diff(delays)
-    return delays[-1] - delays[0], steps.max(), steps.min()
-
-
-def gain_spread_db(gains):
-    """20 log of the largest over the smallest of positive gains."""
-    gains = numpy.asarray(gains, dtype=float)
-    if len(gains) == 0 or not numpy.isfinite(gains).all() or gains.min() <= 0:
-        raise runner.BenchError(f'gain spread needs positive finite gains: {gains}')
-    return 20 * numpy.log10(gains.max() / gains.min())
 
 
 def signed_magnitude(value):
@@ -545,21 +393,16 @@ def decibels(value):
 
 # Decks
 
-def delay_ac_commands(name):
-    return [f'ac lin {DELAY_POINTS} {DELAY_START:g} {F_PEAK:g}',
-            f'wrdata ac_{name}.txt {" ".join(DELAY_PROBES)}', 'destroy all']
-
-
 def loop_control(paths):
     """Feedback off and at full code at trim 0, then every trim code at full feedback.
 
-    Trim codes move only the switched caps of the all-pass filter, whose plates carry no
-    DC current, so one heated operating point serves a whole trim sweep. The deck
+    Trim codes move only the switched caps of the delay stages, whose plates carry no
+    DC current, so one heated operating point at trim 0 serves the whole sweep. The deck
     shows it: it prints every npn13G2's power at trim 0 and again from an operating point
     at trim 15 at the same frozen temperatures, and the bench fails if one moves.
     """
     control = code_commands(0, 0, 0) + dc_pair_commands('ff0_fb0') + balanced_commands()
-    control += ac_commands('open') + delay_ac_commands('delay_open')
+    control += ac_commands('open')
     control += ['tran 20p 6n 1n', 'wrdata ramp_main.txt v(inp,inn) v(yp,yn) v(s0p,s0n)',
                 'destroy all']
     control += code_commands(0, 31, 0) + dc_pair_commands('ff0_fb31') + balanced_commands()
@@ -572,11 +415,7 @@ def loop_control(paths):
 
 
 def codes_control(trim_code, devices):
-    """Each code set at the corner's trim code: its DC pair, then AC at zero differential.
-
-    With the feed-forward tap alone, every trim code reads the delay element from the
-    same heated operating point, as the loop deck's trim sweep does.
-    """
+    """Each code set at the corner's trim code: its DC pair, then AC at zero differential."""
     control = []
     for name, ff, fb, cal in CODE_SETS:
         control += code_commands(ff, fb, trim_code, cal) + dc_pair_commands(name)
@@ -584,67 +423,6 @@ def codes_control(trim_code, devices):
         if name == 'ff31_fb31':
             control += operating_point_commands(devices) + ['destroy all']
         control += ac_commands(name)
-        if name == DELAY_CODE_SET:
-            for trim in TRIM_CODES:
-                control += trim_commands(trim) + delay_ac_commands(f'delay_t{trim}')
-    return control
-
-
-def swept_reach_commands(ff, fb, trim, paths):
-    """One code pair of the tap sweep, heated in rounds whose solves are its ACs.
-
-    These are the runner's rounds (thermal.heating_rounds) with the AC in place of each op,
-    since the AC solves its own operating point anyway: the pair solves once at the last
-    pair's device temperatures and then at its own until every device is within SETTLED
-    kelvin of its own power. That is two solves a pair where heated_op and an AC take
-    three, with the same figures. The AC of the last round is written, and the change
-    left is echoed for the bench to judge.
-    """
-    ac = f'ac lin 1 {REACH_FREQUENCY:g} {REACH_FREQUENCY:g}'
-    alters = [f'alter @q.{path}.qnpn13g2[dtemp] = thermal_rise[{index}]'
-              for index, path in enumerate(paths)]
-    # Drop the last solution's plot, keep the new one, and read every device's rise from it.
-    solved = ['destroy $thermal_solved', 'set thermal_solved = $curplot',
-              'setplot $thermal_store'] + thermal.rise_lines(paths) + thermal.check_lines()
-    lines = code_commands(ff, fb, trim) + ['alter vdiff dc = 0', ac] + solved
-    lines += [f'repeat {thermal.MAX_ROUNDS}', f'if thermal_change < {thermal.SETTLED:g}', 'break',
-              'end']
-    lines += alters + ['let thermal_applied = thermal_rise', ac] + solved + ['end']
-    lines += [f'echo sweep_change {reach_name(ff, fb)} $&thermal_change', 'setplot $thermal_solved',
-              f'wrdata {reach_name(ff, fb)}.txt {" ".join(PROBES)}']
-    return lines
-
-
-def sweep_changes(log, names):
-    """Largest temperature change left in any code pair of the sweep, and that pair's name."""
-    found = dict(re.findall(r'^sweep_change (\S+) (\S+)\s*$', log, re.M))
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise runner.BenchError(f'the tap sweep echoed no temperature change for {missing[0]}')
-    try:
-        changes = [(float(found[name]), name) for name in names]
-    except ValueError:
-        raise runner.BenchError('a temperature change of the tap sweep is not a number') from None
-    if not all(numpy.isfinite(change) for change, _ in changes):
-        raise runner.BenchError('a temperature change of the tap sweep is not finite')
-    return max(changes)
-
-
-def swept_pairs():
-    """Code pairs of the tap sweep after both taps off: each tap from 1 to full code."""
-    return [tap_code_pair(tap, code) for tap in TAPS for code in range(1, FULL_CODE + 1)]
-
-
-def taps_control(trim_code, paths):
-    """Both taps off from a heated operating point, then every code of each tap in turn.
-
-    Solves keep plain Newton first: run side by side at tt, the sweep took 104 CPU s, and
-    217 s with gmin stepping first (option noopiter), with the same reach.
-    """
-    control = reach_commands(0, 0, trim_code)[:-1]
-    control += ['set thermal_solved = $curplot']
-    for ff, fb in swept_pairs():
-        control += swept_reach_commands(ff, fb, trim_code, paths)
     return control
 
 
@@ -689,6 +467,10 @@ def main():
         gain, phase, delay = loop_response(frequency, loops[trim], loop_dc)
         table.append((trim, delay, gain, phase))
     trim_code = min(table, key=lambda row: abs(row[1] - UNIT_INTERVAL_PS))[0]
+    with open(os.path.join(out, 'loop_trim.txt'), 'w') as handle:
+        handle.write('trim_code loop_delay_ps loop_gain_8ghz loop_phase_8ghz_deg\n')
+        for row in table:
+            handle.write('%d %.2f %.4f %.1f\n' % row)
 
     # Run the tap codes at that trim
     print(f'iir bench: tap codes at trim {trim_code}', flush=True)
@@ -697,20 +479,6 @@ def main():
                level)
     log, seconds = run_deck(out, 'codes', control)
     print(f'iir bench: codes deck took {seconds:.1f} CPU seconds', flush=True)
-
-    # Read the delay element alone, from the tap node to the summer
-    delay_frequency, delay_open, _ = read_delay_ac(out, 'delay_open')
-    elements = []
-    for trim in TRIM_CODES:
-        trim_frequency, h_tap, tap = read_delay_ac(out, f'delay_t{trim}')
-        if not numpy.array_equal(trim_frequency, delay_frequency):
-            raise runner.BenchError(f'the delay sweep of trim code {trim} differs from the open one')
-        elements.append(delay_response(delay_frequency, delay_element(delay_open, h_tap, tap)))
-    with open(os.path.join(out, 'loop_trim.txt'), 'w') as handle:
-        handle.write('trim_code loop_delay_ps loop_gain_8ghz loop_phase_8ghz_deg '
-                     'delay_ps delay_gain_8ghz\n')
-        for row, element in zip(table, elements):
-            handle.write('%d %.2f %.4f %.1f %.2f %.4f\n' % (row + element))
 
     # Read the operating point
     points = re.findall(r'^device (\S+) (\S+) (\S+)', log, re.M)
@@ -768,18 +536,8 @@ def main():
     figure('loop_gain_band_max', largest)
     figure('loop_gain_band_max_hz', where)
     figure('trim_code', trim_code)
-    figure('loop_delay_ps', table[trim_code][1])
-    figure('loop_gain_8ghz', table[trim_code][2])
-    figure('loop_gain_spread_db', gain_spread_db([row[2] for row in table]))
-    figure('loop_span_ps', table[-1][1] - table[0][1])
-    for trim, (delay, gain) in enumerate(elements):
-        figure(f'delay_ps_t{trim}', delay)
-        figure(f'delay_gain_t{trim}', gain)
-    span, step_max, step_min = trim_steps([delay for delay, _ in elements])
-    figure('trim_span_ps', span)
-    figure('trim_step_max_ps', step_max)
-    figure('trim_step_min_ps', step_min)
-    figure('delay_gain_spread_db', gain_spread_db([gain for _, gain in elements]))
+    figure('trim_span_ps', table[-1][1] - table[0][1])
+    figure('trim_step_max_ps', max(b[1] - a[1] for a, b in zip(table, table[1:])))
 
     sweep = numpy.loadtxt(os.path.join(out, 'ramp_main.txt'))
     if sweep.ndim != 2 or sweep.shape[1] != 6 or sweep[:, 1].min() > -0.4 or sweep[:, 1].max() < 0.4:
@@ -794,28 +552,6 @@ def main():
     figure('supply_iir_vddl_ma', supplies['iir_low'] * 1e3)
     for name in ('vcm', 'summer', 'sbuf'):
         figure(f'{name}_below_vcc_v', levels['vcc'] - levels[name])
-
-    # Sweep each tap's codes at 100 MHz
-    print(f'iir bench: every code of both taps at trim {trim_code}', flush=True)
-    control = taps_control(trim_code, paths)
-    write_deck(os.path.join(out, 'taps.cir'), 'tap codes at 100 MHz', arguments.header, files,
-               control, level)
-    log, seconds = run_deck(out, 'taps', control)
-    print(f'iir bench: taps deck took {seconds:.1f} CPU seconds', flush=True)
-    change, changed = sweep_changes(log, [reach_name(ff, fb) for ff, fb in swept_pairs()])
-    figure('tap_sweep_change_k', change)
-    if change >= thermal.SETTLED:
-        raise runner.BenchError(f'{changed} left {change:.3g} K between a device\'s temperature '
-                                'and its own power after the rounds')
-    worst = []
-    for tap in TAPS:
-        reaches = tap_reaches(out, tap)
-        step, code = backward_step(reaches)
-        figure(f'{tap}_tap_reach', reaches[FULL_CODE])
-        figure(f'{tap}_backward_step', step)
-        print(f'iir bench: {tap} tap steps worst from code {code}', flush=True)
-        worst.append(step)
-    figure('tap_backward_step', max(worst))
     figure('cpu_seconds', runner.cpu_seconds())
 
 

@@ -239,19 +239,13 @@ def test_iir_finds_every_npn_through_the_delay_stages():
     text = "".join((ROOT / "circuits" / f"{cell}.spice").read_text().lower()
                    for cell in ("rx_term", "iir", "iir_delay", "sbuf", "bias", "bias_local"))
     devices = {path: (collector, emitter) for path, collector, emitter in iir.npn_devices(text)}
-    # rx_term 1, sbuf 4, iir 80, iir_delay 28: driver 8, all-pass 12, gain stage 4, last 4
-    assert len(devices) == 113
-    assert sum(path.startswith("xdelay.xallpass.") for path in devices) == 12
-    assert devices["xdelay.xallpass.xdirect.xpair_p"] == ("xdelay.allpass_p",
-                                                         "xdelay.xallpass.xdirect.emitter_p")
-    assert devices["xdelay.xallpass.xlowpass2.xpair_n"] == ("xdelay.allpass_p",
-                                                           "xdelay.xallpass.xlowpass2.emitter_n")
-    assert devices["xdelay.xdriver.xpair1.xpair_n"] == ("xdelay.driver_p",
-                                                      "xdelay.xdriver.xpair1.emitter_n")
-    assert devices["xdelay.xlast_n"] == ("yp", "xdelay.last_en")
-    assert devices["xiir.xfb0.xslice.xpair_p"] == ("tapp", "xiir.xfb0.xslice.emitter_p")
-    assert devices["xiir.xff4_twin_b.xslice.xtail_n"] == ("xiir.xff4_twin_b.xslice.emitter_n",
-                                                          "xiir.xff4_twin_b.xslice.tail_n")
+    # rx_term 1, sbuf 4, iir 74, iir_delay 32 of which 28 in the seven delay stages
+    assert len(devices) == 111
+    assert sum(path.startswith("xdelay.xdelay") and path.count(".") == 2 for path in devices) == 28
+    assert devices["xdelay.xdelay3.xpair_p"] == ("xdelay.delay3_n", "xdelay.xdelay3.emitter_p")
+    assert devices["xdelay.xdelay1.xpair_n"] == ("xdelay.delay1_p", "xdelay.xdelay1.emitter_n")
+    assert devices["xdelay.xdelay8_n"] == ("yp", "xdelay.delay8_en")
+    assert devices["xiir.xfb0_p"] == ("tapp", "xiir.fb0_ep")
     assert devices["xsbuf0.xpair_p"] == ("s0n", "xsbuf0.emitter_p")
     assert devices["xterm.xfollower"] == ("vcc_term", "vcm")
     assert not any(path.startswith(("xsbuf1.", "xbias.")) for path in devices)
