@@ -257,8 +257,14 @@ pending list of the sign-off configuration.
      - tap range and training
      - A PTAT core from unit arrays in common centroid sending currents to
        local references in each block.
-     - Both tap-reach rows at every corner and both temperature ends, with
-       op_convergence on the same front end. Not built yet.
+     - Both tap-reach rows (code 31 at 100 MHz at every corner at 0 and
+       100 C, on a short reach bench), with op_convergence on the same front
+       end. The current-mode bias, its local references and the bench are
+       built on branches and meet the reach at tt, ss and ff with the new
+       taps and delay element, but are not landed: the powerseq bench stops
+       in the bias core and every operating point costs two to three times
+       the CPU (Design failures, Constant-gm front end). The landed blocks
+       already hang on the local reference cell.
    * - R21
      - The iir bench took its DC at 10 MHz, on the HBT thermal pole, read the
        peaking after the slicer buffer, and lacked rx_afe's loads on the
@@ -275,8 +281,12 @@ pending list of the sign-off configuration.
        to 17% of the top slice's weight and code 16 reads less than code 15.
      - training starts on a backward step
      - Slices at one current density, or one steered quad a tap.
-     - A project row for the largest backward step of each tap. Not built
-       yet.
+     - tap_backward_step, the largest step against the code's direction of
+       either tap over all 32 codes at 100 MHz, each code from its own heated
+       operating point, on the blocks bench's equaliser part, and the slicer
+       DAC's 15 to 16 step on its slicer part. Both are built on branches
+       with the monotonic DACs and not landed yet (Design failures,
+       Equaliser and Slicer).
    * - R23
      - The lane reads its middle eye at its best phase near the clock
        crossing, never at the latch's sampling instant, and shows 99 mV at ss
@@ -293,8 +303,11 @@ pending list of the sign-off configuration.
      - trim_span counts delay with no loop
      - Trim that holds the stage bandwidth, with graded thermometer units or
        interpolation.
-     - trim_span, trim_step, and a row for the loop gain across the trim
-       codes. Not built yet.
+     - trim_span and trim_step read on the delay element itself, and
+       loop_gain_spread (the loop's gain at 8 GHz across the 16 trim codes,
+       at most 3 dB). The all-pass element on its branch meets the steps and
+       the spread, and its span is short of 34 ps after three recorded
+       attempts; it is not landed yet (Design failures, Equaliser).
    * - R25
      - At frozen temperatures an AC run has no thermal pole, so its 100 Hz
        point is the gain above it and reads the taps 10 to 19% high.
@@ -330,4 +343,8 @@ pending list of the sign-off configuration.
      - peaking and trim range
      - Count the slices' capacitance in the loop budget, or steer one quad a
        tap from a DAC outside the signal path.
-     - The loop-gain table at ss and 0 C with the chosen tap. Not built yet.
+     - The loop-gain table at ss and 0 C: equal-density slices held the loop
+       at 63.3 ps at trim code 0 with 10.5 dB of peaking, and slices with
+       their degeneration shortened by the emitter resistance gave 0.252 at
+       8 GHz and 15.5 dB at the same reach, so the branch uses them (Design
+       failures, Equaliser).

@@ -6,7 +6,7 @@ Delquar is a 16 GBd PAM4 receiver slice (32 Gb/s) for accelerator chips linked o
 bench TX ── pad ── channel ── pad ── rx_term ── iir ──┬── sbuf0 ── 3 data slicers + error slicer, phase 0
 800 mVppd        9 dB at 8 GHz                         └── sbuf1 ── 3 data slicers, phase 1
 bench 8 GHz clock ── clk_buf ── 7 slicer clocks, div2 stand-in
-package 0.5 nH + 0.2 ohm, neighbour 30 mA at 2 GHz ── vcc ── decap 200 pF ── bias (clock and data groups)
+package 0.5 nH + 0.2 ohm, neighbour 30 mA at 2 GHz ── vcc ── decap 200 pF, 48 pF of it behind 1.6 ohm ── bias (clock and data groups)
 real-number lane (model) ── 192 data lines + 8 error lines at 250 Mb/s ── logic: 2:1, decoder, aligner, PRBS7, registers, training
 ```
 
@@ -14,31 +14,33 @@ The logic trains the taps, thresholds and offsets through its register port on t
 
 ## Results
 
-Every figure below comes from the schematic, in the CI run of this change (`make test` on 7d15a63, a clean clone with an empty HOME, 26 minutes on 8 cores). The bench transmitter and clock reach the pins through the board's coupling capacitors. Each bench reaches its operating point with self-heating off in every npn13G2 and then sets each device's temperature from its own power in up to two rounds of solves, with the data at zero differential and the clocks at their common mode; its analyses run at those temperatures, and a DC figure is the difference of two such operating points. SIGNOFF OPEN is the verdict: the rows that are met pass, and every other row is on the pending list with its figure.
+Every figure below comes from the schematic, in the CI run of this change (`make test` on 4cace1a, a clean clone with an empty HOME, 28 minutes on 8 cores). The bench transmitter and clock reach the pins through the board's coupling capacitors. Each bench reaches its operating point with self-heating off in every npn13G2 and then sets each device's temperature from its own power in up to two rounds of solves, with the data at zero differential and the clocks at their common mode; its analyses run at those temperatures, and a DC figure is the difference of two such operating points. SIGNOFF OPEN is the verdict: the rows that are met pass, and every other row is on the pending list with its figure.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | PRBS7 symbol errors, Gray PAM4 at 16 GBd through the 9 dB channel with supply bounce | 0 | 0 | 2 | 0 | lane |
 | Symbols compared after 20 of warm-up | at least 127 | 138 | 138 | 138 | lane |
-| Middle-eye height at the slicer input | at least 40 mV | 139.0 mV | 98.9 mV | 129.2 mV | lane |
-| Middle-eye width at the slicer input | at least 0.30 UI | 0.552 UI | 0.555 UI | 0.534 UI | lane |
+| Middle-eye height at the slicer input | at least 40 mV | 139.2 mV | 98.6 mV | 129.4 mV | lane |
+| Middle-eye width at the slicer input | at least 0.30 UI | 0.552 UI | 0.554 UI | 0.534 UI | lane |
 | Outer levels at the slicer input, phase 0 | | +246.3, -248.5 mV | +239.3, -240.4 mV | +240.1, -242.5 mV | lane |
-| vcc current of the lane, neighbour excluded | | 87.5 mA | 72.1 mA | 97.2 mA | lane |
+| vcc current of the lane, neighbour excluded | 78.8 to 96.4 mA at tt | 87.5 mA | 72.0 mA | 97.2 mA | lane |
+| vcc ripple on the die, peak to peak | | 24.6 mV | 22.8 mV | 27.0 mV | lane |
+| Skew of the four slicer clock branches | | 1.47 ps | 1.87 ps | 1.15 ps | lane |
 | Peaking at 8 GHz over DC at the summer, both taps at full code | at least 12 dB | 30.5 dB | 13.5 dB | 25.7 dB | blocks |
-| Loop gain at full feedback code, largest from DC to 1 GHz | at most 0.7 | 0.904 | 0.489 | 1.343 | blocks |
+| Loop gain at full feedback code, largest from DC to 1 GHz | at most 0.7 | 0.903 | 0.487 | 1.343 | blocks |
 | Pad signal at the slicer buffers with cal high, DC | at most -60 dB | -86.4 dB | -85.3 dB | -78.9 dB | blocks |
 | Trim span of the loop delay | at least 34 ps | 40.1 ps | 17.8 ps | 39.6 ps | blocks |
 | Largest trim step | at most 2.3 ps | 3.35 ps | 3.74 ps | 3.05 ps | blocks |
 | Smallest Vce of a biased npn13G2 in the equaliser | at least 300 mV | 602 mV | 570 mV | 618 mV | blocks |
-| Slicer DAC threshold at code 127, seven slicers a bias block (R14) | at least 250 mV | 270.2 mV | 256.6 mV | 266.5 mV | blocks |
+| Slicer DAC threshold at code 127, seven slicers a bias block (R14) | at least 250 mV | 270.4 mV | 257.1 mV | 266.5 mV | blocks |
 | Slicer sampling instant and aperture window, phase 0 | | -10.3, 33.0 ps | -10.3, 38.0 ps | -10.3, 28.0 ps | blocks |
 | Data bias ramp after en, 10 to 90% | at least 50 ns | 92 ns | 109 ns | 74 ns | blocks |
 | Data bias line with en low and vddl absent | at most 50 mV | 7.0 mV | 6.5 mV | 7.2 mV | blocks |
-| Middle-eye height on the model at the codes the logic trained | at least 40 mV | 71.3 mV | 123.2 mV | 19.4 mV | blocks |
+| Middle-eye height on the model at the codes the logic trained | at least 40 mV | 72.4 mV | 119.3 mV | 18.7 mV | blocks |
 | Wake from idle with kept codes to error-free data, model with transistor bias settling | at most 1000 ns | 328 ns | 360 ns | 2270 ns | blocks |
-| Horizontal margin at 1e-12, model estimate (stretch) | at least 0.2 UI | 0.14 UI | 0.30 UI | 0 UI | blocks |
-| Model pulses against transistors, largest difference over the peak (R7) | at most 5% | 3.04% | 3.13% | 3.70% | blocks |
-| Model PRBS7 burst against transistors, RMS over the swing (R7) | at most 3% | 6.08% | 3.86% | 10.04% | blocks |
+| Horizontal margin at 1e-12, model estimate (stretch) | at least 0.2 UI | 0.14 UI | 0.31 UI | 0 UI | blocks |
+| Model pulses against transistors, largest difference over the peak (R7) | at most 5% | 3.04% | 3.10% | 3.71% | blocks |
+| Model PRBS7 burst against transistors, RMS over the swing (R7) | at most 3% | 6.07% | 3.85% | 10.03% | blocks |
 | Drawn code sets with no operating point | 0 of 8 | 0 | 0 | 0 | operating_point |
 | Smallest Vce less 0.3 V of a biased npn13G2, 0 C | at least 0 | -4.8 mV | -3.1 mV | 24.0 mV | oppoint |
 | Smallest Vce less 0.3 V of a biased npn13G2, 100 C | at least 0 | -99.7 mV | -71.6 mV | -97.9 mV | oppoint |
@@ -47,16 +49,16 @@ Every figure below comes from the schematic, in the CI run of this change (`make
 | Largest sg13_lv terminal voltage, either power-up order | at most 1.32 V | 1.205 V | 1.144 V | 1.265 V | powerseq |
 | Largest floating-base Vce and reverse Vbe through the sequences | 1.4 V, 1.0 V | | | 0.815, 0.512 V at 0 C; 0.654, 0.467 V at 100 C | powerseq |
 
-Each bench logs its CPU seconds, and `make test` prints their tally before the pending list. In the CI run their sum was 8,628 against the budget of 10,000. CI of the next commit, 92e6589, run on a clean clone held to 2 of the machine's cores (taskset), took 79 minutes of its 120 and logged 8,821 CPU s, with the same verdict. Design failures, Heated operating points, says where the time went.
+Each bench logs its CPU seconds, and `make test` prints their tally before the pending list. In the CI run their sum was 9,557 against the budget of 10,000. An earlier CI run, of 92e6589, on a clean clone held to 2 of the machine's cores (taskset), took 79 minutes of its 120 and logged 8,821 CPU s, with the same verdict. Design failures, Heated operating points, says where the time went.
 
 | Bench | Runs | CPU seconds |
 |---|---|---|
-| blocks | tt, ss, ff | 932, 1,286, 887 |
-| lane | tt, ss, ff | 552, 554, 465 |
-| operating_point | tt, ss, ff | 320, 395, 348 |
-| oppoint | tt, ss, ff, each at 0 and 100 C | 233 and 237, 224 and 185, 332 and 316 |
-| powerseq | tt, ss, ff at 0 and 100 C | 302, 294, 360 and 271 |
-| logic | once, and once more for its fault | 58, 77 |
+| blocks | tt, ss, ff | 1,065, 1,406, 1,039 |
+| lane | tt, ss, ff | 467, 537, 535 |
+| operating_point | tt, ss, ff | 375, 475, 557 |
+| oppoint | tt, ss, ff, each at 0 and 100 C | 291 and 313, 228 and 236, 279 and 296 |
+| powerseq | tt, ss, ff at 0 and 100 C | 290, 317, 361 and 353 |
+| logic | once, and once more for its fault | 73, 64 |
 
 The logic bench runs once, on the model with synthetic responses, and prints no corner.
 
@@ -66,9 +68,9 @@ The logic bench runs once, on the model with synthetic responses, and prints no 
 | Calibration that can't succeed ends in its failure code | flagged | flagged | logic |
 | Unknown output bits after reset, Icarus | 0 | 0 | logic |
 
-At ss the lane leaves 2 errors, because the hand-picked thresholds of the phase-0 middle and upper slicers sit off their switching points there, which separate their decisions by only 16 and 5 mV. At ff the lane is now error-free: the phase-1 upper slicer separates its decisions by 129 mV, against 14 mV on the last CI run, most likely because its latch devices now keep the temperatures of another DC state (Design failures, Heated operating points; not traced). Training on the model at ff ends at feedback code 31, on the rail, with a small model eye, because the landed bias lets the loop gain reach -1.34 at ff (the next issue's bias). The specification judges eye height, eye width and peaking on an extracted layout, and no block is drawn yet.
+At ss the lane leaves 2 errors, because the hand-picked thresholds of the phase-0 middle and upper slicers sit off their switching points there, which separate their decisions by only 16 and 5 mV. At ff the lane is error-free: the phase-1 upper slicer separates its decisions by 129 mV, against 14 mV in an earlier CI run, most likely because its latch devices keep the temperatures of another DC state (Design failures, Heated operating points; not traced). Training on the model at ff ends at feedback code 31, on the rail, with a small model eye, because the landed bias lets the loop gain reach -1.34 at ff. A current-mode bias with a local reference in each block, monotonic tap DACs, an all-pass delay element and a steered threshold DAC are built and measured but not yet in the lane; signoff/pending and Design failures give their figures and what still stops each. The specification judges eye height, eye width and peaking on an extracted layout, and no block is drawn yet.
 
-The eye below is the phase-0 slicer input of a `make lane` run of this change at tt.
+The eye below is the phase-0 slicer input of a `make lane` run at tt on an earlier change (b74bfc6); the lane of this change at tt reads a middle eye of 139.2 mV and 0.552 UI.
 
 ![Lane eye at tt](doc/img/lane_eye_tt.png)
 
@@ -110,7 +112,7 @@ You need the machine's ngspice, Icarus Verilog, Verilator and Yosys, the IHP SG1
 | afe/ | rx_afe.spice, the front end that joins the leaves |
 | lane/ | the package model |
 | channel/ | the channel generator, its netlist and its check |
-| benches/ | the lane bench, the blocks bench and its equaliser, slicer and bias parts, the operating-point, oppoint and powerseq benches, their shared runner (runner.py) and the heated operating point (thermal.py) |
+| benches/ | the lane bench, the blocks bench and its equaliser, slicer and bias parts, the operating-point, oppoint and powerseq benches, the rail bench that chose the decap's damped share, their shared runner (runner.py) and the heated operating point (thermal.py) |
 | measure/ | decoding, alignment, eye, switching-point and waveform code used by the benches |
 | logic/ | the training logic in SystemVerilog, its register table and its unit benches |
 | model/ | the real-number lane under Verilator, its harness, the budget and the logic bench |

@@ -31,31 +31,35 @@ rx_afe.spice joins the leaf blocks. Its codes are 1.2 V CMOS levels and are stat
 
 The lane bench (`make lane`) runs the bench transmitter and the bench clock, each line through 50 ohm and a 100 nF coupling capacitor as on a board, the channel with its pads, the package with the neighbour's 30 mA steps at 2 GHz, and the whole front end on transistors, with each slicer output loaded by a stand-in for the next stage's input pair. It reads the decisions of all six data slicers just before each update, decodes the thermometer code, aligns it to the Gray-coded PRBS7 sent and compares the symbols after a 20-symbol warm-up. The middle eye is read from the slicer-input waveform at its own best phase, as the lowest sample of symbols +1 and +3 less the highest sample of symbols -1 and -3 over every symbol compared, and its width is the span of phases over which that height stays above zero. Each slicer's switching point is read from its own decisions: at the phase near its clock crossing where the inputs it decided 0 and those it decided 1 are furthest apart, the point lies midway, within half that margin. ngspice's devices are silent in transient, so the comparison proves no low error rate.
 
-All figures come from the CI run of this change on 7d15a63 (`signoff run signoff/delquar.toml`), on the schematic.
+All figures come from the CI run of this change on 4cace1a (`signoff run signoff/delquar.toml`), on the schematic.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | symbols compared, after 20 of warm-up | 138 | 138 | 138 |
 | symbol errors | 0 | 2 | 0 |
-| middle-eye height | 139.0 mV | 98.9 mV | 129.2 mV |
-| middle-eye width | 0.552 UI | 0.555 UI | 0.534 UI |
+| middle-eye height | 139.2 mV | 98.6 mV | 129.4 mV |
+| middle-eye width | 0.552 UI | 0.554 UI | 0.534 UI |
 | eye centre from the clock at the slicer pins, phase 0 and 1 | -4.9, -6.8 ps | -3.9, -4.9 ps | -1.0, -2.0 ps |
 | outer levels, phase-0 slicer input | +246.3, -248.5 mV | +239.3, -240.4 mV | +240.1, -242.5 mV |
 | switching points of slicers 0 to 2 (phase 0), with half their margin | -167 ±66, 0 ±70, +165 ±67 mV | -167 ±59, -40 ±8, +213 ±3 mV | -162 ±64, 0 ±65, +163 ±64 mV |
 | switching points of slicers 3 to 5 (phase 1) | -163 ±71, +3 ±75, +167 ±68 mV | -163 ±61, 0 ±57, +167 ±64 mV | -158 ±66, +4 ±72, +160 ±65 mV |
 | error slicer's switching point | +263 ±9 mV | +196 ±6 mV | never switched |
-| vcc ripple on the die, peak to peak | 23.6 mV | 21.9 mV | 26.5 mV |
-| vcc current, neighbour excluded | 87.5 mA | 72.1 mA | 97.2 mA |
-| CPU time of the bench | 552 s | 554 s | 465 s |
+| vcc ripple on the die, peak to peak | 24.6 mV | 22.8 mV | 27.0 mV |
+| clock delay to the slicer pins, branches ck0 to ck3 | 16.2, 16.2, 16.2, 14.7 ps | 20.0, 20.0, 20.0, 18.2 ps | 13.5, 13.5, 13.5, 12.4 ps |
+| skew of the four clock branches | 1.47 ps | 1.87 ps | 1.15 ps |
+| vcc current, neighbour excluded | 87.5 mA | 72.0 mA | 97.2 mA |
+| CPU time of the bench | 467 s | 537 s | 535 s |
 | codes ff, fb, trim | 8, 8, 5 | 10, 6, 2 | 6, 6, 8 |
 
 Each corner's codes come from a file in tests/cases whose header says how each code was found: the trim from the iir bench, the taps from the largest middle eye of `benches/taps.py` (the front end without slicers, behind the channel), the thresholds from the outer levels, and the clock phase from the eye centre less the clock delay to the slicers. At ss and ff the thresholds were then moved by fitting each slicer's decisions to its input, on a lane whose live self-heating kept the temperatures of its first symbol. With the rounds solved balanced, the levels at the slicer input move by about 8 mV (Design failures, Heated operating points), which leaves 2 errors at ss, where the phase-0 middle and upper slicers separate their decisions by only 16 and 5 mV. At ff the phase-1 upper slicer separated its decisions by only 14 mV on the last CI run and by 129 mV on this one, with no error, most likely because its latch devices now keep the temperatures of another DC state (not traced). No energy figure is given until div2, demux14, c2c, deser_clk and deser18 are in the sum.
+
+Each clock branch of clk_buf is timed at the slicer pins against the bench clock at the front end's pins: ck0 and ck1 at their rising crossing, ck2 and ck3, which the phase-1 slicers take inverted, at their falling crossing against the bench clock's falling edge. ck3 drives one slicer and has the lighter pull-down, so it is the early one.
 
 ## Equaliser
 
 `make blocks` runs the blocks bench, whose equaliser part drives the pads through a 50 ohm source and 180 fF a line into rx_term, iir and both slicer buffers, biased from the bias block, with rx_afe's wire loads on the summer and the slicer inputs and the lane's slicer-input stand-ins (four on phase 0, three on phase 1) as loads. Every DC figure is the difference of two heated operating points at plus and minus 10 mV at the pads, and the AC figures come from 100 MHz up. The peaking is read at the summer.
 
-All figures come from the CI run of this change, on the schematic.
+All figures come from the CI run on 7d15a63, on the schematic.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -72,15 +76,15 @@ All figures come from the CI run of this change, on the schematic.
 | vcc current of iir, each sbuf, rx_term | 35.3, 4.1, 0.32 mA | 30.1, 3.5, 0.29 mA | 38.4, 4.4, 0.36 mA |
 | CPU time of the part | 59 s | 168 s | 90 s |
 
-The main Gm takes 4 mA a side with 125 ohm between its emitters into a 106 ohm summer load. The tap node drives eight CML delay stages, seven of them with 4-bit trim caps whose bottom plates have pull-downs, and the last stage feeds the summer. The pull-downs take their gate from a divider on vcc (1.0 V at 2.5 V), so an off plate stays at gnd while vcc is up before vddl. In calibration the main Gm and the feed-forward tap take twin pairs whose bases sit at vcm, while the feedback tap and the delay stages keep their codes.
+The main Gm takes 4 mA a side with 125 ohm between its emitters into a 106 ohm summer load. The delay element and the summer's loads form their own cell, iir_delay, which is the block to be drawn. The tap node drives eight CML delay stages, seven of them with 4-bit trim caps whose bottom plates have pull-downs, and the last stage feeds the summer. The pull-downs take their gate from a divider on vcc (1.0 V at 2.5 V), so an off plate stays at gnd while vcc is up before vddl. In calibration the main Gm and the feed-forward tap take twin pairs whose bases sit at vcm, while the feedback tap and the delay stages keep their codes.
 
-At DC the full-code taps and the loop reach past the -0.5 to -0.65 of design review R14 at tt and ff and fall short of it at ss, and they read 1.17 to 1.20 times their 100 MHz values, so the loop's largest gain up to 1 GHz is at DC and the project row feedback_loop_band (at most 0.7) is missed at tt and ff. The trim steps are binary-weighted caps on seven loop nodes, and the largest step is 3.1 to 3.7 ps against the 2.3 ps that the design review asks for. The next issue's bias, tap DACs and trim take these up.
+At DC the full-code taps and the loop reach past the -0.5 to -0.65 of design review R14 at tt and ff and fall short of it at ss, and they read 1.17 to 1.20 times their 100 MHz values, so the loop's largest gain up to 1 GHz is at DC and the project row feedback_loop_band (at most 0.7) is missed at tt and ff. The trim steps are binary-weighted caps on seven loop nodes, and the largest step is 3.1 to 3.7 ps against the 2.3 ps that the design review asks for. A current-mode bias, monotonic tap DACs and an all-pass trim are built and measured but not yet in the lane; signoff/pending gives their figures.
 
 ## Slicer and clock buffer
 
 The blocks bench's slicer part finds the threshold DAC's transfer from heated operating points, by a secant search on the preamp difference at 13 codes with the clock held low and high, runs 63 decisions at 8 GHz (nine a slicer) with inputs 10 mV either side of the threshold, and measures the aperture. Each group of seven slicers takes its own bias block, whose line also carries stand-ins for the equaliser, both slicer buffers, the clock tree and the slicers that a deck leaves out, and each slicer output drives the lane's next-stage stand-in. The aperture is taken against the clock crossing at each slicer's own clock pins: the sampling instant is the mean of the step times at which the decision flips for a rising and a falling step of 10 mV, and the window is the 10 to 90% width of the sampling function, read as setup plus hold time at 10 mV of overdrive against 90 mV on the other side.
 
-All figures come from the CI run of this change, on the schematic.
+All figures come from the CI run on 7d15a63, on the schematic.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -102,7 +106,7 @@ The DAC's full scale at code 127 is the project row dac_full_scale (at least 250
 
 The blocks bench's bias part loads the bias block with 120 units' worth of load on ib and 30 on ibclk. Its power-up decks solve their heated operating point at the powered state and then run from zero rails at those temperatures.
 
-All figures come from the CI run of this change, on the schematic.
+All figures come from the CI run on 7d15a63, on the schematic.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -114,13 +118,26 @@ All figures come from the CI run of this change, on the schematic.
 | largest sg13_lv terminal-pair voltage | 1.20 V | 1.14 V | 1.26 V |
 | bias vcc current | 2.29 mA | 2.13 mA | 2.71 mA |
 
-Each line comes from its own Vbe multiplier fed by a resistor from vcc and buffered by a follower. The multiplier has one operating state, so the block needs no start-up circuit, and a resistor from vcc into its base cancels the first-order supply slope. The data line's follower base charges through 20 kohm into 2 pF, which gives the ramp, and vcc-powered npn shunts hold it and the line at gnd unless en is high.
+Each line comes from its own Vbe multiplier fed by a resistor from vcc and buffered by a follower. The multiplier has one operating state, so the block needs no start-up circuit, and a resistor from vcc into its base cancels the first-order supply slope. The data line's follower base charges through 20 kohm into 2 pF, which gives the ramp, and vcc-powered npn shunts hold it and the line at gnd unless en is high. Each block's tails hang on its own local reference cell, bias_local, which for now links the block to the data or clock line of the bias block.
+
+## Rail
+
+The decap holds 200 pF of cap_cmim on vcc. Six of its 25 cells of 8 pF each sit behind their own 9.7 ohm of rppd, 1.6 ohm in all, which damps the package's 0.5 nH against the decap at 503 MHz. The rail bench (`python3 benches/rail.py --header HEADER --netlist DECAP --out FOLDER`, outside CI) holds the board supply, the package, the decap and the front end's 87.6 mA as a DC sink, and reads the rail's impedance and the neighbour's steady ripple from 40 to 50 ns. Its figures below come from runs of this change's decap and of the all-direct decap before it, at each corner's header, on the schematic.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| impedance peak, all-direct decap | 12.45 ohm at 504 MHz | 11.32 ohm at 479 MHz | 13.82 ohm at 531 MHz |
+| impedance peak, damped decap | 8.72 ohm at 507 MHz | 7.80 ohm at 484 MHz | 9.86 ohm at 534 MHz |
+| impedance at 2 GHz, all-direct and damped | 0.425, 0.480 ohm | 0.384, 0.444 ohm | 0.475, 0.524 ohm |
+| neighbour's steady ripple, all-direct and damped | 17.9, 20.4 mV | 16.2, 18.8 mV | 20.0, 22.3 mV |
+
+Damping lowers the ring that a current step starts and raises the neighbour's 2 GHz ripple, because only the direct cells hold the rail there. The lane's die ripple at tt reads 24.6 mV with the damped decap (CI run of this change) against 23.6 mV with the all-direct one (CI run on 7d15a63).
 
 ## Device limits
 
 The oppoint bench solves each mode of the whole front end on the package, with the neighbour's 15 mA mean on the rail, from its own heated operating point at 0 and 100 C: the taps at their preset and at full code, calibration and idle, each balanced and then with a +3 run and the clock held at one level at the same temperatures. The powerseq bench ramps the rails in both orders from zero, wakes, idles and wakes again, at the temperatures of the powered, balanced state. Headroom is the smallest Vce less 0.3 V of an npn13G2 carrying bias current in an active mode.
 
-All figures come from the CI run of this change, on the schematic.
+All figures come from the CI run on 7d15a63, on the schematic.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|

@@ -24,15 +24,33 @@ Each failure met while building the lane, with its cause and the fix. Open ones 
 
 **Open: the unit current spreads from -16% (ss) to +11% (ff).** The Vbe multiplier's drop follows Vbe, so the current falls when hot, and the wcs resistors lower it further. The slicers' DAC steps follow the same lines, which is one reason the lane's thresholds differ from the slicer bench's (below). A PTAT share in the multiplier is the next step.
 
+## Rail
+
+**Damping the decap raises the neighbour's ripple.** Six of the 25 cells (48 pF) sit behind 1.6 ohm in all, which takes the rail's impedance peak at tt from 12.4 ohm at 504 MHz to 8.7 ohm (benches/rail.py, 11.3 to 7.8 ohm at ss and 13.8 to 9.9 ohm at ff). The neighbour's ripple sits at 2 GHz and above, where only the direct cells hold the rail, so its steady ripple at tt rises from 17.9 to 20.4 mV, and the lane's die ripple at tt from 23.5 to 24.6 mV. Every split of a fixed 200 pF trades a lower peak for more ripple (three cells: 11.2 ohm and 18.4 mV; twelve: 5.0 ohm and 28.1 mV); lowering both needs more direct capacitance.
+
 ## Equaliser
 
 **Emitter caps in the delay stages removed the delay.** The zero cancels a stage's phase faster than its loss. The delay stages have no caps, and the loop holds eight stages instead of five.
 
 **Peaking at ss was first 10.1 dB.** Eight cascaded degenerated stages each lose gain at ss. The tap node load was raised, so full-code taps reach -0.46 at ss, and -0.68 at tt and -0.89 at ff at DC, past the nominal -0.5.
 
-**Open: trim steps of 3.1 to 3.7 ps against 2.3 ps.** Binary cap weights and a delay that flattens as capacitance grows give uneven steps. A fifth trim bit or thermometer-coded upper bits would close it. The project row trim_step stays pending.
+**Open: the tap DACs step backwards at their top bit.** Every slice is one Nx=1 pair from 90 uA to 1.44 mA, so its emitter resistance takes about 17% of the 16-unit slice's degeneration and about 1% of the unit slice's, and code 16 reads less than code 15 at every corner (+0.012 to +0.021 in tap units at 100 MHz). On the branch taps, bit 4 is two weight-8 slices, every slice is one subcircuit, every degeneration of a tap has one length with its width setting the weight, and the widths of weights 2, 4 and 8 are shortened by the series resistance fitted at tt (57 to 78 ohm); the largest backward step over all 32 codes is then -0.019, -0.014 and -0.022 at tt, ss and ff. It is not landed yet (below).
 
-**Open: the loop measurement loses trim codes 9 to 15 at ss.** There the loop gain is under 0.1, and the summer's loading by the tap code swamps 1 - H(0,0)/H(0,31), so trim_span reads 17 ps at ss. Codes 0 to 8 are monotonic and cover 62.5 ps.
+**Equal-density slices put the loop past one UI.** Slices with their pair's Nx equal to their weight held the loop at 63.3 ps already at trim code 0 at ss and 0 C, with 10.5 dB of peaking, so the trim could not reach 62.5 ps. Slices with their degeneration shortened by the emitter resistance gave 0.252 of loop gain at 8 GHz and 15.5 dB of peaking at the same reach there, 2.6 and 5 dB more, so the branch uses them. A fixed-current quad a tap was weighed and not built: stacked over the feedback pair with the summer 0.54 V under vcc, it leaves that pair 0.3 to 0.45 V of Vce against y's swing.
+
+**Open: the delay trim trims the loop gain too.** Switched caps on every stage's output take the loop's gain at 8 GHz from 0.58 at code 0 to 0.05 at code 15 at tt, and the steps from 3.35 to 1.95 ps. On the branch delay the element is a driver, one all-pass stage, a gain stage and the last stage into the summer. The all-pass stage adds two lowpassed copies of its input and subtracts one direct copy, so its gain holds while its phase follows the filter's time constant, which 15 graded cmim units decoded thermometer-wise set. The loop's gain at 8 GHz then moves by at most 2.3 dB across the 16 codes, and the largest step is 1.9 ps. It is not landed yet (below).
+
+**The loop reading of the trim span disagrees with the element.** 1 - H(0,0)/H(0,31) carries the feedback tap's loading of the summer, which changes with code, so the span reads 1.4 to 1.8 ps off and loses codes where the loop gain is small. The branch delay reads trim_span and trim_step on the delay element itself, from the tap node to the summer.
+
+**Open: the all-pass trim spans 22 to 24 ps against 34 ps.** Three attempts are recorded, each run with the iir bench at tt, ss and ff.
+1. One all-pass stage (the branch delay): span 23.3, 22.1 and 23.8 ps, steps at most 1.87 ps, loop gain spread at most 2.3 dB. The all-pass phase 2 atan(wt) flattens as the time constant grows, and the switched-off units add about a fifth of each unit's capacitance, so the codes cover a time-constant ratio of only about 5.
+2. Two all-pass sections on the same thermometer lines: span 37 to 41 ps, but steps of 2.7 to 2.9 ps, a loop gain spread of 3.2 to 4.0 dB, 9.9 mA more, and 67.8 ps of loop at code 0 at ss, so no code reaches 62.5 ps there.
+3. One section whose lowpass is the driver's own load pole, with units graded against their off capacitance: span 36.3 to 39.1 ps and a spread of at most 2.0 dB, but steps of 2.6 to 3.0 ps.
+Span and steps together leave almost no room: 34 ps in 15 steps of at most 2.3 ps puts every step between 2.27 and 2.3 ps, within 1.5% of each other, at every corner, while the steps of any resistor-capacitor trim move with the corner's RC product (25% from ss to ff in the first attempt). The first attempt keeps the steps and the loop gain and reaches 62.5 ps within 0.8 ps at every corner and at 0 and 100 C, which the measured spread of the loop needs.
+
+**Open: with the branches' taps and delay element the front end loses its operating point at ss.** Merged onto the landed front end, the branches taps and delay met their rows at the blocks bench's equaliser part (peaking 20.7, 15.5 and 24.8 dB at tt, ss and ff), but the oppoint bench at ss found no operating point: at 0 C the preset mode's second heated round went to NaN and every later solve of the deck failed, and at 100 C the preset and full modes with a +3 run held found none. The front end needs gmin stepping for every solve at ss, and once one solve fails all three fallbacks the rest of the deck fails too, while the same solve from a fresh start converges (26 s). The cause inside the new blocks has not been traced. The lane at tt on them, with codes picked quickly from the tap bench's eyes (ff 8, fb 10, trim 11, thresholds from the outer levels of +273 and -271 mV), compared 138 symbols with 12 errors. Both were taken out of the landed tree again, and wait on the operating point and on codes from the logic.
+
+**The equaliser part's CPU rises with the tap sweep.** Reading all 32 codes of both taps, each from its own heated operating point, took 95, 253 and 151 CPU s at tt, ss and ff on the branch taps, about 500 CPU s over the three corners. Each code's rounds solve inside its own AC (two solves a code), and plain Newton first ran the sweep in half the CPU of gmin stepping side by side. A comparison made while other runs loaded the machine had pointed the other way.
 
 **Open: with cal high, 58.3 dB of the pad signal reaches the slicer buffers at the fast and hot crossing.** At ff with vcc at 2.375 V and 100 C the iir bench reads -58.3 dB against the -60 dB project row, which holds at every locked corner (-86 to -96 dB). The crossed-corner run found it; its cause has not been traced.
 
@@ -47,6 +65,8 @@ Each failure met while building the lane, with its cause and the fix. Open ones 
 **Full scale was 270 mV at tt, then 227 mV at ff.** Switch resistance and the small sources' Vbe were left out of the first sums, and the threshold follows the 600 ohm degeneration, 10% low at bcs. The DAC current was raised 10%, which gives 246 mV at ff. Open: ff stays 1.8% short of 250 mV, because a further 2.3% made the lane's operating point fail to converge at tt and was taken back (below).
 
 **Seven binary DAC sources would not be monotonic at 100 C.** Densities 64 times apart move the 63 to 64 step by about -2 steps. Bits 4 to 6 are copies of one 102 uA cell.
+
+**Open: the steered threshold DAC loses the operating point at ss.** On the branch threshold each bit's cell steers the preamp's own tail current between the pair's emitters (a set bit to the sign's side, a clear bit split through a matched pair), so the slicer draws 3.301 to 3.304 mA at every code, the preamp loads carry only the pair's current, and the threshold becomes an rppd ratio times the line's drop. Full scale reads 293.8, 259.4 and 300.1 mV at tt, ss and ff, the 15 to 16 step is forward at every corner, and the oppoint bench's headroom rises to +40.1 mV at ss and 100 C and +74.4 mV at ff and 100 C. At ss and 0 C the oppoint deck found no operating point for three of its modes, and at tt the slicer part's phase-1 aperture check failed (its setup steps decided 1, 1, 1, 1, 1, -1, -1, 1, -1), so it is not landed. A pmos from every switched-off emitter to the line changed nothing, and switching the bases instead failed worse.
 
 ## Lane
 
@@ -119,6 +139,12 @@ A reduction on the slicer bench's decks points at the new bias lines. Each line 
 **The taps read 1.5% off at 10 MHz** because of the HBTs' self-heating corners, so the tap bench reads them at 100 Hz.
 
 **ngspice splits long echoed lines in its log,** and one device went missing from an operating-point read. Values now go through print to a file.
+
+**Open: the current-mode bias meets the tap reach and the loop, and is not landed.** A constant-gm core of 4 unit npn13G2 against 32 in common centroid and a swing reference (a Vbe current plus a PTAT share) send each block its own 0.5 mA from hv pmos mirrors, the data group through hv nmos mirrors whose gates ramp over 60 ns, and a local reference in each block (one unit at a tail's density and degeneration, and a follower fed through 750 ohm) drives that block's tails. The bias bench holds a unit's gm times rppd within 1.5% and each swing unit's drop over rppd within 2.3% at every corner and at 0 and 100 C. With the monotonic taps and the all-pass delay element, code 31 reaches -0.58, -0.52 and -0.64 (feed-forward) and -0.58, -0.51 and -0.65 (feedback) at 100 MHz at tt, ss and ff, the loop's largest gain from DC to 1 GHz is 0.62, 0.54 and 0.69, the peaking 20.5, 18.0 and 23.2 dB, and op_convergence holds 0 of 8 at every corner. Three things keep it on its branch. The powerseq bench stops on a time step at 1.1 us of the vcc-first sequence in the core's narrow array, as the blocks' lines come up, so the sequence rows, met today, would go unmeasured. Every operating point costs two to three times as much: the operating-point bench took 778, 1,566 and 1,058 CPU s at tt, ss and ff on the branch against 390 to 496 in the last CI run, and the equaliser part 693 against 242 CPU s at tt in two runs side by side here, and 1,011 at ss, which takes CI far past its budget. And the bias draws 9.9 mA against 2.3 mA, which the lane's vcc current at tt still holds within 10% of 87.6 mA (94.7 mA, lane run on the branch). The first version, with a switched start-up and followers fed straight from vcc, failed code set 2 of the operating-point bench by every stepping method; the local loops in iir, iir_delay, sbuf and clk_buf were the cause, and a standing start-up current with the 750 ohm follower feed cleared it.
+
+**Constant gm alone did not hold the taps on the first delay chain.** On the seven-stage delay element the same bias left code 31 at -0.56 (ss) and -0.99 (ff): each degenerated stage spread about 3.7% from the emitter resistance (36, 44 and 29 ohm at tt, ss and ff with base effects) and from load and degeneration resistors of unequal length. The four-stage all-pass element of the branch delay, with equal-length resistors and two-emitter pairs in its driver and gain stage, brings the spread inside the row.
+
+**Every cell's schematic must hold the subcircuits it uses.** signoff reads each cell from its own file, so a local reference defined in bias.spice left iir, iir_delay, sbuf, slicer and clk_buf without it, and every bench that holds them stopped before simulating. The local reference is its own leaf cell, bias_local, which in the landed tree still only links each block to the first lane's bias lines.
 
 ## Model and logic
 
