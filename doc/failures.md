@@ -48,7 +48,7 @@ Each failure met while building the lane, with its cause and the fix. Open ones 
 3. One section whose lowpass is the driver's own load pole, with units graded against their off capacitance: span 36.3 to 39.1 ps and a spread of at most 2.0 dB, but steps of 2.6 to 3.0 ps.
 Span and steps together leave almost no room: 34 ps in 15 steps of at most 2.3 ps puts every step between 2.27 and 2.3 ps, within 1.5% of each other, at every corner, while the steps of any resistor-capacitor trim move with the corner's RC product (25% from ss to ff in the first attempt). The first attempt keeps the steps and the loop gain and reaches 62.5 ps within 0.8 ps at every corner and at 0 and 100 C, which the measured spread of the loop needs.
 
-**Open: with the branches' taps and delay element the front end loses its operating point at ss.** Merged onto the landed front end, the branches taps and delay met their rows at the blocks bench's equaliser part (peaking 20.7, 15.5 and 24.8 dB at tt, ss and ff), but the oppoint bench at ss found no operating point: at 0 C the preset mode's second heated round went to NaN and every later solve of the deck failed, and at 100 C the preset and full modes with a +3 run held found none. The front end needs gmin stepping for every solve at ss, and once one solve fails all three fallbacks the rest of the deck fails too, while the same solve from a fresh start converges (26 s). The cause inside the new blocks has not been traced. The lane at tt on them, with codes picked quickly from the tap bench's eyes (ff 8, fb 10, trim 11, thresholds from the outer levels of +273 and -271 mV), compared 138 symbols with 12 errors. Both were taken out of the landed tree again, and wait on the operating point and on codes from the logic.
+**Open: with the branches' taps and delay element the front end loses its operating point at ss.** Merged onto the landed front end, the taps and delay branches met their rows at the blocks bench's equaliser part (peaking 20.7, 15.5 and 24.8 dB at tt, ss and ff), but the oppoint bench at ss found no operating point: at 0 C the preset mode's second heated round went to NaN and every later solve of the deck failed, and at 100 C the preset and full modes with a +3 run held found none. The front end needs gmin stepping for every solve at ss, and once one solve fails all three fallbacks the rest of the deck fails too, while the same solve from a fresh start converges (26 s). The cause inside the new blocks has not been traced. The lane at tt on them, with codes picked quickly from the tap bench's eyes (ff 8, fb 10, trim 11, thresholds from the outer levels of +273 and -271 mV), compared 138 symbols with 12 errors. Both were taken out of the landed tree again, and wait on the operating point and on codes from the logic.
 
 **The equaliser part's CPU rises with the tap sweep.** Reading all 32 codes of both taps, each from its own heated operating point, took 95, 253 and 151 CPU s at tt, ss and ff on the branch taps, about 500 CPU s over the three corners. Each code's rounds solve inside its own AC (two solves a code), and plain Newton first ran the sweep in half the CPU of gmin stepping side by side. A comparison made while other runs loaded the machine had pointed the other way.
 
