@@ -13,7 +13,7 @@ import limits  # noqa: E402
 import powerseq  # noqa: E402
 import thermal  # noqa: E402
 
-CELLS = ["rx_term", "iir", "sbuf", "slicer", "clk_buf", "bias", "bias_local", "decap"]
+CELLS = ["rx_term", "iir", "iir_delay", "sbuf", "slicer", "clk_buf", "bias", "bias_local", "decap"]
 
 
 @pytest.fixture(scope="module")
