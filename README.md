@@ -68,7 +68,7 @@ The logic bench runs once, on the model with synthetic responses, and prints no 
 | Calibration that can't succeed ends in its failure code | flagged | flagged | logic |
 | Unknown output bits after reset, Icarus | 0 | 0 | logic |
 
-At ss the lane leaves 2 errors, because the hand-picked thresholds of the phase-0 middle and upper slicers sit off their switching points there, which separate their decisions by only 16 and 5 mV. At ff the lane is error-free: the phase-1 upper slicer separates its decisions by 129 mV, against 14 mV in an earlier CI run, most likely because its latch devices keep the temperatures of another DC state (Design failures, Heated operating points; not traced). Training on the model at ff ends at feedback code 31, on the rail, with a small model eye, because the landed bias lets the loop gain reach -1.34 at ff. A current-mode bias with a local reference in each block, monotonic tap DACs, an all-pass delay element and a steered threshold DAC are built and measured but not yet in the lane; signoff/pending and Design failures give their figures and what still stops each. The specification judges eye height, eye width and peaking on an extracted layout, and no block is drawn yet.
+At ss the lane leaves 2 errors, because the hand-picked thresholds of the phase-0 middle and upper slicers sit off their switching points there, which separate their decisions by only 16 and 5 mV. At ff the lane is error-free: the phase-1 upper slicer separates its decisions by 129 mV, against 14 mV in an earlier CI run, most likely because its latch devices keep the temperatures of another DC state (Design failures, Heated operating points; not traced). Training on the model at ff ends at feedback code 31, on the rail, with a small model eye, because the landed bias lets the loop gain reach -1.34 at ff. A current-mode bias with a local reference in each block and a steered threshold DAC were built and measured on branches that never landed, so no file of the repository holds them. The monotonic tap DACs and the all-pass delay element sit in the history (be486c3, 90ec3d6 and 1546851) and were backed out in d7eb05a. signoff/pending and Design failures give their figures and what stopped each. The specification judges eye height, eye width and peaking on an extracted layout, and no block is drawn yet.
 
 The eye below is the phase-0 slicer input of a `make lane` run at tt on an earlier change (b74bfc6); the lane of this change at tt reads a middle eye of 139.2 mV and 0.552 UI.
 
