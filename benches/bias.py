@@ -79,7 +79,8 @@ def deck(title, header, netlists, body, control):
     text += unit_loads("ib", DATA_LOAD, DATA_WIRE_PF, "data")
     text += unit_loads("ibclk", CLOCK_LOAD, CLOCK_WIRE_PF, "clock")
     text += body
-    text += [".control", *control, ".endc", ".end", ""]
+    # Skip the plain Newton solve, which fails on every op of these decks at tt.
+    text += [".control", runner.GMIN_FIRST, *control, ".endc", ".end", ""]
     return "\n".join(text)
 
 

@@ -14,6 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches.runner import (  # noqa: E402
+    GMIN_FIRST,
     ROOT,
     UNIT_INTERVAL,
     BenchError,
@@ -76,6 +77,11 @@ DECISION_MARGIN = 0.02
 BALANCE_LIMIT = 1e-5
 BALANCE_ECHO = "echo heated_imbalance = $&imbalance"
 HEATED_REPEATS = 3
+# Every op of these decks fails its plain Newton solve and falls to gmin stepping, which
+# starts again from zero (each op's log notes it, at tt). Skipping the plain solve saved
+# 4.1 of 5.8 CPU s on the heated op of a pulse deck at tt and left every node within
+# 1e-16 V of where it was. A repeat for balance solves plain first, as before.
+PLAIN_FIRST = GMIN_FIRST + "=0"
 FRONT_END_PAIRS = (("yp", "yn"), ("s0p", "s0n"), ("s1p", "s1n"))
 SAMPLING_PAIRS = (("s0p", "s0n"), ("s1p", "s1n"))
 
@@ -321,13 +327,14 @@ def balanced_heated_op(pairs):
     stepping (0.54 V across y was seen at tt). The rounds go on until the temperatures agree
     with the last solution, but that solution may itself be the stray one, so up to
     HEATED_REPEATS further heated operating points run while the pairs stay unbalanced, and
-    the deck prints what is left for the bench to check.
+    the deck prints what is left for the bench to check. The first solves gmin stepping
+    first and the repeats plain Newton first (see PLAIN_FIRST).
     """
     total = " + ".join(f"abs(v({positive}) - v({negative}))" for positive, negative in pairs)
-    return ["heated_op", f"let imbalance = {total}",
+    return [GMIN_FIRST, "heated_op", f"let imbalance = {total}",
             f"repeat {HEATED_REPEATS}", f"if imbalance < {BALANCE_LIMIT:g}", "break", "end",
-            "echo heated_op_repeated = 1", "heated_op", f"let imbalance = {total}", "end",
-            BALANCE_ECHO]
+            "echo heated_op_repeated = 1", PLAIN_FIRST, "heated_op", f"let imbalance = {total}",
+            "end", BALANCE_ECHO]
 
 
 def balanced_checks(deck):
@@ -821,22 +828,23 @@ def transistor_responses(arguments, folder, trim, pool=None, ledger=LEDGER):
     cases = {name: ("pulse", pulse_stop, codes) for name, codes in pulses}
     cases.update({name: ("burst", burst_stop, codes) for name, codes in bursts})
 
-    def run(name):
-        prefix, stop, codes = cases[name]
-        say(f"running {name}")
-        deck = front_end_deck(header, netlist, ports, prefix, (name, codes), stop)
+    def run_checked(name, deck):
+        # One job holds one ngspice, so the children's seconds over a deck are its own.
+        before = ledger.decks()
         log = run_deck(folder, f"{name}.sp", deck, [f"{name}.txt"])
         repeated = checked_balance(log, balanced_checks(deck), name)
         if repeated:
             say(f"{name}: rounds run again {repeated} times to balance the heated op")
+        say(f"{name}: {ledger.decks() - before:.1f} CPU s")
         return log
 
+    def run(name):
+        prefix, stop, codes = cases[name]
+        say(f"running {name}")
+        return run_checked(name, front_end_deck(header, netlist, ports, prefix, (name, codes), stop))
+
     def run_sampling(deck):
-        log = run_deck(folder, "sampling.sp", deck, ["sampling.txt"])
-        repeated = checked_balance(log, balanced_checks(deck), "sampling")
-        if repeated:
-            say(f"sampling: rounds run again {repeated} times to balance the heated op")
-        return log
+        return run_checked("sampling", deck)
 
     # Run the main pulse first: the sampling deck's data sits at the summer level it prints.
     started = ledger.decks()

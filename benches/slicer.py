@@ -40,6 +40,9 @@ SECANT_STEP = 0.002
 SECANT_TRUST = 0.0005        # largest move of the last secant step
 SEARCH_GROUP = 3             # codes a search deck
 IC_CONDUCTING = 2e-6
+# Every op of these decks fails its plain Newton solve and falls to gmin stepping, which
+# starts again from zero (each op's log notes it, at tt), so the decks skip the plain solve.
+GMIN_FIRST = runner.GMIN_FIRST
 
 # aperture run (see aperture, below)
 APERTURE_STEP = 0.020         # V differential, rising and falling steps
@@ -247,7 +250,9 @@ def hierarchy_devices(blocks, instance, subckt, port_nets):
 
 def run_ngspice(folder, deck_name, text, outputs):
     log(f"running ngspice on {deck_name}")
+    before = runner.cpu_seconds()
     runner.run_deck(folder, deck_name, text, outputs=outputs)
+    log(f"{deck_name}: {runner.cpu_seconds() - before:.1f} CPU s")
 
 
 def read_print(path):
@@ -365,7 +370,7 @@ def dc_deck(header, netlists, blocks, folder, tag, names, with_capacitance):
         lines += slicer_lines("cap", "cap_p", "cap_n", "ck0p", "ck0n", 0, line)
     probes = [f"@q.{device}.qnpn13g2[ic]" for device, c, b, e in devices]
 
-    control = [".control", "heated_op"]
+    control = [".control", GMIN_FIRST, "heated_op"]
     for state, value in (("clock_low", -1), ("clock_high", 1)):
         control += [f"alter Vclock_state dc = {value}", "op", f"print all > op_{tag}_{state}.txt"]
         control += [f"print {' '.join(probes[start:start + 40])} {'>' if start == 0 else '>>'} "
@@ -574,6 +579,7 @@ def transient_deck(header, netlists, folder, thresholds):
         vectors += [f"v(q_{name}_p)", f"v(q_{name}_n)", f"i(vsup_{name})"]
     control = [
         ".control",
+        GMIN_FIRST,
         "heated_op",
         f"tran 1p {stop * 1e12:.1f}p 0 1p",
         f"wrdata tran.txt {' '.join(vectors)}",
@@ -739,7 +745,7 @@ def aperture_deck(header, netlists, folder, threshold, clock_delays):
     for name, branch, phase, kinds in APERTURE_SLICERS:
         ckp, ckn = clock_pins(branch, phase)
         vectors += [f"v({ckp})-v({ckn})", f"v(dp_{name})-v(dn_{name})", f"v(q_{name}_p)-v(q_{name}_n)"]
-    control = [".control", "heated_op", f"tran 1p {stop * 1e12:.1f}p 0 1p",
+    control = [".control", GMIN_FIRST, "heated_op", f"tran 1p {stop * 1e12:.1f}p 0 1p",
                f"wrdata aperture.txt {' '.join(vectors)}", ".endc", ".end"]
     run_ngspice(folder, "aperture.sp", "\n".join(lines + control) + "\n", ["aperture.txt"])
     return schedules

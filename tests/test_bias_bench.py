@@ -7,7 +7,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from benches import bias, thermal  # noqa: E402
+from benches import bias, runner, thermal  # noqa: E402
 from benches.runner import BenchError  # noqa: E402
 
 NETLISTS = [str(ROOT / "circuits" / "bias.spice"), str(ROOT / "circuits" / "decap.spice")]
@@ -38,7 +38,8 @@ def test_every_deck_solves_its_heated_operating_point_before_its_analyses(name, 
     print(f"{name}: heated_op ahead of every analysis, every npn13G2 in the rounds")
     text = DECKS[name](header)
     lines = [line.strip() for line in control_lines(text) if line.strip()]
-    assert lines[0] == "heated_op"
+    # The rounds skip the plain Newton solve, which fails on these decks.
+    assert lines[:2] == [runner.GMIN_FIRST, "heated_op"]
     assert any(line.split()[0] in ("ac", "tran") for line in lines)
     heated = thermal.heated(text, tmp_path, Path("/opt/pdk"))
     assert heated.count("alter @q.") == HBT_COUNT

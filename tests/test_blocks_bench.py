@@ -491,7 +491,7 @@ def test_sampling_deck_solves_heated_with_balanced_clock_and_data(tmp_path):
     assert "vckn ckn_source vcc dc 0 sin(0 -0.25 " in deck
     assert ".tran" not in deck
     lines = control_lines(deck)
-    assert lines[0] == "heated_op"
+    assert lines[:2] == [blocks.GMIN_FIRST, "heated_op"]
     assert lines.index("echo heated_imbalance = $&imbalance") < \
         next(k for k, line in enumerate(lines) if line.startswith("tran "))
     for phase in (0, 1):
@@ -560,3 +560,13 @@ def test_the_bench_expects_as_many_imbalances_as_the_deck_prints(tmp_path):
     bit = blocks.front_end_deck(header, netlist, ports, "pulse", ("ff_bit1", (2, 0, 5)), 3e-9)
     assert blocks.balanced_checks(main) == 1 and blocks.balanced_checks(bit) == 1
     assert blocks.balanced_checks("* no control block\n") == 0
+
+
+def test_a_balance_repeat_solves_plain_newton_first():
+    print("the first heated op skips the plain solve, each repeat takes it first again")
+    lines = blocks.balanced_heated_op(blocks.FRONT_END_PAIRS)
+    marks = [k for k, line in enumerate(lines) if line == "heated_op"]
+    assert len(marks) == 2
+    assert lines[marks[0] - 1] == "option noopiter"
+    assert lines[marks[1] - 1] == "option noopiter=0"
+    assert lines.index("echo heated_op_repeated = 1") < marks[1] < lines.index(blocks.BALANCE_ECHO)
