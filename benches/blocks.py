@@ -99,7 +99,10 @@ MODEL_FIGURES = ("feedforward_code", "feedback_code", "trim_code", "clock_phase_
                  "prbs_errors", "symbols_compared", "training_words", "training_ready") + \
     tuple(f"dac_code{k}" for k in range(SLICERS))
 
-MODEL_COMMANDS = {"model": ["model/run.py"], "budget": ["model/budget.py"]}
+MODEL_COMMANDS = {"model": ["model/run.py"], "budget": ["model/budget.py"],
+                  "grid": ["model/training_grid.py"]}
+GRID_FIGURES = ("best_feedforward_code", "best_feedback_code", "best_eye_mv", "trained_eye_mv",
+                "training_shortfall_pct")
 MODEL_SEED = 1
 MODEL_TRAINING_FAILED = 1
 
@@ -769,7 +772,8 @@ def write_parameters(path, corner, trim, responses, blocks):
 
 
 def run_model(folder, parameters, seed=MODEL_SEED, ledger=LEDGER):
-    """Train on the model and read its figures, then the budget's horizontal margin.
+    """Train on the model and read its figures, then the budget's horizontal margin and the
+    training grid's shortfall at the trained codes.
 
     Returns the figures and the list of failures, so that the bench can print what it has
     before it fails.
@@ -785,13 +789,22 @@ def run_model(folder, parameters, seed=MODEL_SEED, ledger=LEDGER):
     if figures["training_ready"]:
         figures.update(needed(model.figures, ["wake_ns"], "model"))
     failures = []
+    codes = [str(int(figures["feedforward_code"])), str(int(figures["feedback_code"]))]
     try:
-        codes = [str(int(figures["feedforward_code"])), str(int(figures["feedback_code"]))]
         budget = run_script([sys.executable] + MODEL_COMMANDS["budget"] +
                             ["--parameters", str(parameters), "--codes"] + codes,
                             folder / "budget", environment, "budget", ledger=ledger)
         say(f"budget: {budget.seconds:.0f} CPU s")
         figures.update(needed(budget.checked(), ["hmargin_ui"], "budget"))
+    except (BenchError, OSError) as error:
+        failures.append(str(error))
+    try:
+        grid = run_script([sys.executable] + MODEL_COMMANDS["grid"] +
+                          ["--parameters", str(parameters), "--out", str(folder / "grid"),
+                           "--codes"] + codes, folder / "grid", environment, "training grid",
+                          ledger=ledger)
+        say(f"training grid: {grid.seconds:.0f} CPU s")
+        figures.update(needed(grid.checked(), GRID_FIGURES, "training grid"))
     except (BenchError, OSError) as error:
         failures.append(str(error))
     return figures, failures
@@ -994,6 +1007,12 @@ def print_blocks(blocks, responses, model):
             print(f"wake_ns = {model['wake_ns']:.1f}")
         if "hmargin_ui" in model:
             print(f"hmargin_ui = {model['hmargin_ui']:.4f}")
+        if "training_shortfall_pct" in model:
+            print(f"training_shortfall_pct = {model['training_shortfall_pct']:.2f}")
+            print(f"best_feedforward_code = {int(model['best_feedforward_code'])}")
+            print(f"best_feedback_code = {int(model['best_feedback_code'])}")
+            print(f"best_eye_mv = {model['best_eye_mv']:.2f}")
+            print(f"trained_eye_mv = {model['trained_eye_mv']:.2f}")
     if "trim" in blocks:
         for k in range(TRIM_CODES):
             print(f"loop_gain{k} = {blocks['loop_gain'][k]:.4f}")

@@ -570,3 +570,64 @@ def test_a_balance_repeat_solves_plain_newton_first():
     assert lines[marks[0] - 1] == "option noopiter"
     assert lines[marks[1] - 1] == "option noopiter=0"
     assert lines.index("echo heated_op_repeated = 1") < marks[1] < lines.index(blocks.BALANCE_ECHO)
+
+
+# Model scripts
+
+FAKE_SCRIPT = """import sys
+sys.stdout.write(open(sys.argv[1]).read())
+sys.exit(int(sys.argv[2]))
+"""
+GRID_OUTPUT = ("best_feedforward_code = 2\nbest_feedback_code = 15\nbest_eye_mv = 126.5\n"
+               "trained_eye_mv = 78.0\ntraining_shortfall_pct = 38.36\n")
+
+
+def fake_model_scripts(tmp_path, monkeypatch, outputs):
+    """Point each model script at a fake printing its given text and exiting as given."""
+    script = tmp_path / "fake_script.py"
+    script.write_text(FAKE_SCRIPT)
+    for name, (text, code) in outputs.items():
+        printed = tmp_path / f"{name}_output.txt"
+        printed.write_text(text)
+        monkeypatch.setitem(blocks.MODEL_COMMANDS, name, [str(script), str(printed), str(code)])
+
+
+def model_text(feedforward=3, feedback=17):
+    figures = {name: "1" for name in blocks.MODEL_FIGURES}
+    figures.update(feedforward_code=str(feedforward), feedback_code=str(feedback), wake_ns="300")
+    return "".join(f"{name} = {value}\n" for name, value in figures.items())
+
+
+def test_the_grid_takes_the_trained_codes_and_its_figures_come_through(tmp_path, monkeypatch):
+    print("the training grid runs at the codes that the model trained to")
+    fake_model_scripts(tmp_path, monkeypatch, {"model": (model_text(), 0),
+                                               "budget": ("hmargin_ui = 0.2\n", 0),
+                                               "grid": (GRID_OUTPUT, 0)})
+    seen = []
+    original = blocks.run_script
+
+    def spy(command, *arguments, **options):
+        seen.append(command)
+        return original(command, *arguments, **options)
+
+    monkeypatch.setattr(blocks, "run_script", spy)
+    figures, failures = blocks.run_model(tmp_path, tmp_path / "parameters.txt", ledger=blocks.Ledger())
+    assert failures == []
+    grid = next(command for command in seen if "grid_output.txt" in " ".join(command))
+    assert grid[grid.index("--codes") + 1:grid.index("--codes") + 3] == ["3", "17"]
+    assert figures["training_shortfall_pct"] == 38.36 and figures["best_feedback_code"] == 15
+
+
+@pytest.mark.parametrize("grid", [(GRID_OUTPUT.replace("training_shortfall_pct = 38.36\n", ""), 0),
+                                  (GRID_OUTPUT, 3), ("training_shortfall_pct = 38.36 %\n", 0)])
+def test_a_grid_without_its_shortfall_fails_the_bench(tmp_path, monkeypatch, grid, capsys):
+    print("a grid that prints no shortfall, fails, or prints a garbled line fails the bench")
+    fake_model_scripts(tmp_path, monkeypatch, {"model": (model_text(), 0),
+                                               "budget": ("hmargin_ui = 0.2\n", 0),
+                                               "grid": grid})
+    figures, failures = blocks.run_model(tmp_path, tmp_path / "parameters.txt", ledger=blocks.Ledger())
+    assert len(failures) == 1 and "training grid" in failures[0]
+    assert "training_shortfall_pct" not in figures
+    assert figures["hmargin_ui"] == 0.2
+    blocks.print_blocks({}, None, figures)
+    assert "training_shortfall_pct" not in capsys.readouterr().out
