@@ -84,6 +84,23 @@ model/budget.py sizes swing, noise and ripple at one corner and estimates the ho
 
     python3 model/budget.py --parameters FILE [--codes FEEDFORWARD FEEDBACK] [--out DIR]
 
+## Training grid
+
+model/training_grid.py scores every one of the 32 x 32 tap code pairs on one corner's responses and tells you how far training ended from the best of them:
+
+    python3 model/training_grid.py --parameters FILE --codes FEEDFORWARD FEEDBACK [--out DIR]
+
+For each pair it sends 512 symbols of Gray-coded PRBS7 through the phase-0 slicer response (the superposed feed-forward bits, the loop by recursion, then sbuf0), after enough symbols for every earlier response to be inside the waveform, and reads the noiseless middle eye at its best phase near the pulse peak with the model's own eye reader (eye.py). The trained pair's eye comes from the same grid, so a training that ends on the best pair reads 0. The blocks bench runs it at the codes that training reached and relays its figures. It runs no simulator and takes about 7 CPU seconds.
+
+| Figure | Meaning |
+|---|---|
+| best_feedforward_code, best_feedback_code | pair with the largest middle eye; a tie keeps the lower codes |
+| best_eye_mv | that eye |
+| trained_feedforward_code, trained_feedback_code, trained_eye_mv | the pair given and its eye on the grid |
+| training_shortfall_pct | best eye less the trained eye, over the best |
+
+The script exits with 2 on a parameter file it can't read and 3 on trained codes outside 0 to 31, an eye that is not finite, or a grid whose best eye does not open. DIR receives grid_eyes.txt, one feed-forward code a row.
+
 ## Assumptions
 
 | Quantity | Model run | Budget |
