@@ -43,6 +43,11 @@ IC_CONDUCTING = 2e-6
 # Every op of these decks fails its plain Newton solve and falls to gmin stepping, which
 # starts again from zero (each op's log notes it, at tt), so the decks skip the plain solve.
 GMIN_FIRST = runner.GMIN_FIRST
+# Largest time step of both transients. Against 1 ps at tt, 2 ps moved clock to q by
+# +0.02 ps, the clock's 20 to 80% rise by up to +0.14 ps and its swing by +0.8 mV, the
+# aperture instants by -0.03 ps and windows by at most +0.05 ps, and took about a quarter
+# off the transient deck's CPU.
+MAX_STEP = 2e-12
 
 # aperture run (see aperture, below)
 APERTURE_STEP = 0.020         # V differential, rising and falling steps
@@ -581,7 +586,7 @@ def transient_deck(header, netlists, folder, thresholds):
         ".control",
         GMIN_FIRST,
         "heated_op",
-        f"tran 1p {stop * 1e12:.1f}p 0 1p",
+        f"tran 1p {stop * 1e12:.1f}p 0 {MAX_STEP * 1e12:.0f}p",
         f"wrdata tran.txt {' '.join(vectors)}",
         ".endc",
         ".end",
@@ -745,7 +750,8 @@ def aperture_deck(header, netlists, folder, threshold, clock_delays):
     for name, branch, phase, kinds in APERTURE_SLICERS:
         ckp, ckn = clock_pins(branch, phase)
         vectors += [f"v({ckp})-v({ckn})", f"v(dp_{name})-v(dn_{name})", f"v(q_{name}_p)-v(q_{name}_n)"]
-    control = [".control", GMIN_FIRST, "heated_op", f"tran 1p {stop * 1e12:.1f}p 0 1p",
+    control = [".control", GMIN_FIRST, "heated_op",
+               f"tran 1p {stop * 1e12:.1f}p 0 {MAX_STEP * 1e12:.0f}p",
                f"wrdata aperture.txt {' '.join(vectors)}", ".endc", ".end"]
     run_ngspice(folder, "aperture.sp", "\n".join(lines + control) + "\n", ["aperture.txt"])
     return schedules
