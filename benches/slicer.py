@@ -40,9 +40,10 @@ SECANT_STEP = 0.002
 SECANT_TRUST = 0.0005        # largest move of the last secant step
 SEARCH_GROUP = 3             # codes a search deck
 IC_CONDUCTING = 2e-6
-# Every op of these decks fails its plain Newton solve and falls to gmin stepping, which
-# starts again from zero (each op's log notes it, at tt), so the decks skip the plain solve.
-GMIN_FIRST = runner.GMIN_FIRST
+# Each op keeps its plain Newton solve first. At tt every op of these decks fails it and
+# falls to gmin stepping, but at ss with the plain solve skipped the third secant op of the
+# second search deck found no operating point by gmin stepping, source stepping or the
+# pseudo-transient.
 # Largest time step of both transients. Against 1 ps at tt, 2 ps moved clock to q by
 # +0.02 ps, the clock's 20 to 80% rise by up to +0.14 ps and its swing by +0.8 mV, the
 # aperture instants by -0.03 ps and windows by at most +0.05 ps, and took about a quarter
@@ -375,7 +376,7 @@ def dc_deck(header, netlists, blocks, folder, tag, names, with_capacitance):
         lines += slicer_lines("cap", "cap_p", "cap_n", "ck0p", "ck0n", 0, line)
     probes = [f"@q.{device}.qnpn13g2[ic]" for device, c, b, e in devices]
 
-    control = [".control", GMIN_FIRST, "heated_op"]
+    control = [".control", "heated_op"]
     for state, value in (("clock_low", -1), ("clock_high", 1)):
         control += [f"alter Vclock_state dc = {value}", "op", f"print all > op_{tag}_{state}.txt"]
         control += [f"print {' '.join(probes[start:start + 40])} {'>' if start == 0 else '>>'} "
@@ -584,7 +585,6 @@ def transient_deck(header, netlists, folder, thresholds):
         vectors += [f"v(q_{name}_p)", f"v(q_{name}_n)", f"i(vsup_{name})"]
     control = [
         ".control",
-        GMIN_FIRST,
         "heated_op",
         f"tran 1p {stop * 1e12:.1f}p 0 {MAX_STEP * 1e12:.0f}p",
         f"wrdata tran.txt {' '.join(vectors)}",
@@ -750,7 +750,7 @@ def aperture_deck(header, netlists, folder, threshold, clock_delays):
     for name, branch, phase, kinds in APERTURE_SLICERS:
         ckp, ckn = clock_pins(branch, phase)
         vectors += [f"v({ckp})-v({ckn})", f"v(dp_{name})-v(dn_{name})", f"v(q_{name}_p)-v(q_{name}_n)"]
-    control = [".control", GMIN_FIRST, "heated_op",
+    control = [".control", "heated_op",
                f"tran 1p {stop * 1e12:.1f}p 0 {MAX_STEP * 1e12:.0f}p",
                f"wrdata aperture.txt {' '.join(vectors)}", ".endc", ".end"]
     run_ngspice(folder, "aperture.sp", "\n".join(lines + control) + "\n", ["aperture.txt"])
