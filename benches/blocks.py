@@ -80,10 +80,11 @@ SAMPLING_STEP = 2e-12
 BALANCE_LIMIT = 1e-5
 BALANCE_ECHO = "echo heated_imbalance = $&imbalance"
 HEATED_REPEATS = 3
-# Every op of these decks fails its plain Newton solve and falls to gmin stepping, which
-# starts again from zero (each op's log notes it, at tt). Skipping the plain solve saved
-# 4.1 of 5.8 CPU s on the heated op of a pulse deck at tt and left every node within
-# 1e-16 V of where it was. A repeat for balance solves plain first, as before.
+# Every op of these decks fails its plain Newton solve and falls to gmin stepping (each
+# op's log notes it, at tt). Skipping the plain solve saved 4.1 of 5.8 CPU s on the heated
+# op of a pulse deck at tt and left every circuit node within 1e-16 V of where it was. A
+# repeat for balance solves plain first, as before. The slicer part keeps the plain solve,
+# since without it gmin stepping failed on one of its ops at ss.
 PLAIN_FIRST = GMIN_FIRST + "=0"
 FRONT_END_PAIRS = (("yp", "yn"), ("s0p", "s0n"), ("s1p", "s1n"))
 SAMPLING_PAIRS = (("s0p", "s0n"), ("s1p", "s1n"))
