@@ -14,6 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches.runner import (  # noqa: E402
+    GMIN_FIRST,
     ROOT,
     UNIT_INTERVAL,
     BenchError,
@@ -69,6 +70,9 @@ STEP_AMPLITUDE = 0.1          # V differential at the slicer buffer input
 STEP_OFFSETS = np.arange(-30e-12, 7.5e-12, 2.5e-12)
 WARMUP_PERIODS = 3
 DECISION_MARGIN = 0.02
+# A 2 ps step against 1 ps moved the sampling instants at tt by +0.017 and +0.023 ps and
+# cut the deck's transient by about 5 of 30 CPU s.
+SAMPLING_STEP = 2e-12
 
 # Largest differential that a heated operating point at zero differential may leave on the
 # balanced nets. Clean rounds leave under 1e-10 V, and rounds that froze a stray solution
@@ -76,6 +80,12 @@ DECISION_MARGIN = 0.02
 BALANCE_LIMIT = 1e-5
 BALANCE_ECHO = "echo heated_imbalance = $&imbalance"
 HEATED_REPEATS = 3
+# Every op of these decks fails its plain Newton solve and falls to gmin stepping (each
+# op's log notes it, at tt). Skipping the plain solve saved 4.1 of 5.8 CPU s on the heated
+# op of a pulse deck at tt and left every circuit node within 1e-16 V of where it was. A
+# repeat for balance solves plain first, as before. The slicer part keeps the plain solve,
+# since without it gmin stepping failed on one of its ops at ss.
+PLAIN_FIRST = GMIN_FIRST + "=0"
 FRONT_END_PAIRS = (("yp", "yn"), ("s0p", "s0n"), ("s1p", "s1n"))
 SAMPLING_PAIRS = (("s0p", "s0n"), ("s1p", "s1n"))
 
@@ -93,7 +103,10 @@ MODEL_FIGURES = ("feedforward_code", "feedback_code", "trim_code", "clock_phase_
                  "prbs_errors", "symbols_compared", "training_words", "training_ready") + \
     tuple(f"dac_code{k}" for k in range(SLICERS))
 
-MODEL_COMMANDS = {"model": ["model/run.py"], "budget": ["model/budget.py"]}
+MODEL_COMMANDS = {"model": ["model/run.py"], "budget": ["model/budget.py"],
+                  "grid": ["model/training_grid.py"]}
+GRID_FIGURES = ("best_feedforward_code", "best_feedback_code", "best_eye_mv", "trained_eye_mv",
+                "training_shortfall_pct")
 MODEL_SEED = 1
 MODEL_TRAINING_FAILED = 1
 
@@ -321,13 +334,14 @@ def balanced_heated_op(pairs):
     stepping (0.54 V across y was seen at tt). The rounds go on until the temperatures agree
     with the last solution, but that solution may itself be the stray one, so up to
     HEATED_REPEATS further heated operating points run while the pairs stay unbalanced, and
-    the deck prints what is left for the bench to check.
+    the deck prints what is left for the bench to check. The first solves gmin stepping
+    first and the repeats plain Newton first (see PLAIN_FIRST).
     """
     total = " + ".join(f"abs(v({positive}) - v({negative}))" for positive, negative in pairs)
-    return ["heated_op", f"let imbalance = {total}",
+    return [GMIN_FIRST, "heated_op", f"let imbalance = {total}",
             f"repeat {HEATED_REPEATS}", f"if imbalance < {BALANCE_LIMIT:g}", "break", "end",
-            "echo heated_op_repeated = 1", "heated_op", f"let imbalance = {total}", "end",
-            BALANCE_ECHO]
+            "echo heated_op_repeated = 1", PLAIN_FIRST, "heated_op", f"let imbalance = {total}",
+            "end", BALANCE_ECHO]
 
 
 def balanced_checks(deck):
@@ -647,7 +661,7 @@ xnextd ckdp ckdn vcc 0 next_input wire=20f
 * differential, then run from the sources' waveforms.
 {chr(10).join(balanced_heated_op(SAMPLING_PAIRS))}
 save {probes}
-tran 2e-12 {tstop:.4e} 0 1e-12
+tran {SAMPLING_STEP:.0e} {tstop:.4e} 0 {SAMPLING_STEP:.0e}
 let clock = v(ckinp) - v(ckinn)
 let s0 = v(s0p) - v(s0n)
 let s1 = v(s1p) - v(s1n)
@@ -762,7 +776,8 @@ def write_parameters(path, corner, trim, responses, blocks):
 
 
 def run_model(folder, parameters, seed=MODEL_SEED, ledger=LEDGER):
-    """Train on the model and read its figures, then the budget's horizontal margin.
+    """Train on the model and read its figures, then the budget's horizontal margin and the
+    training grid's shortfall at the trained codes.
 
     Returns the figures and the list of failures, so that the bench can print what it has
     before it fails.
@@ -778,13 +793,22 @@ def run_model(folder, parameters, seed=MODEL_SEED, ledger=LEDGER):
     if figures["training_ready"]:
         figures.update(needed(model.figures, ["wake_ns"], "model"))
     failures = []
+    codes = [str(int(figures["feedforward_code"])), str(int(figures["feedback_code"]))]
     try:
-        codes = [str(int(figures["feedforward_code"])), str(int(figures["feedback_code"]))]
         budget = run_script([sys.executable] + MODEL_COMMANDS["budget"] +
                             ["--parameters", str(parameters), "--codes"] + codes,
                             folder / "budget", environment, "budget", ledger=ledger)
         say(f"budget: {budget.seconds:.0f} CPU s")
         figures.update(needed(budget.checked(), ["hmargin_ui"], "budget"))
+    except (BenchError, OSError) as error:
+        failures.append(str(error))
+    try:
+        grid = run_script([sys.executable] + MODEL_COMMANDS["grid"] +
+                          ["--parameters", str(parameters), "--out", str(folder / "grid"),
+                           "--codes"] + codes, folder / "grid", environment, "training grid",
+                          ledger=ledger)
+        say(f"training grid: {grid.seconds:.0f} CPU s")
+        figures.update(needed(grid.checked(), GRID_FIGURES, "training grid"))
     except (BenchError, OSError) as error:
         failures.append(str(error))
     return figures, failures
@@ -821,22 +845,23 @@ def transistor_responses(arguments, folder, trim, pool=None, ledger=LEDGER):
     cases = {name: ("pulse", pulse_stop, codes) for name, codes in pulses}
     cases.update({name: ("burst", burst_stop, codes) for name, codes in bursts})
 
-    def run(name):
-        prefix, stop, codes = cases[name]
-        say(f"running {name}")
-        deck = front_end_deck(header, netlist, ports, prefix, (name, codes), stop)
+    def run_checked(name, deck):
+        # One job holds one ngspice, so the children's seconds over a deck are its own.
+        before = ledger.decks()
         log = run_deck(folder, f"{name}.sp", deck, [f"{name}.txt"])
         repeated = checked_balance(log, balanced_checks(deck), name)
         if repeated:
             say(f"{name}: rounds run again {repeated} times to balance the heated op")
+        say(f"{name}: {ledger.decks() - before:.1f} CPU s")
         return log
 
+    def run(name):
+        prefix, stop, codes = cases[name]
+        say(f"running {name}")
+        return run_checked(name, front_end_deck(header, netlist, ports, prefix, (name, codes), stop))
+
     def run_sampling(deck):
-        log = run_deck(folder, "sampling.sp", deck, ["sampling.txt"])
-        repeated = checked_balance(log, balanced_checks(deck), "sampling")
-        if repeated:
-            say(f"sampling: rounds run again {repeated} times to balance the heated op")
-        return log
+        return run_checked("sampling", deck)
 
     # Run the main pulse first: the sampling deck's data sits at the summer level it prints.
     started = ledger.decks()
@@ -986,6 +1011,12 @@ def print_blocks(blocks, responses, model):
             print(f"wake_ns = {model['wake_ns']:.1f}")
         if "hmargin_ui" in model:
             print(f"hmargin_ui = {model['hmargin_ui']:.4f}")
+        if "training_shortfall_pct" in model:
+            print(f"training_shortfall_pct = {model['training_shortfall_pct']:.2f}")
+            print(f"best_feedforward_code = {int(model['best_feedforward_code'])}")
+            print(f"best_feedback_code = {int(model['best_feedback_code'])}")
+            print(f"best_eye_mv = {model['best_eye_mv']:.2f}")
+            print(f"trained_eye_mv = {model['trained_eye_mv']:.2f}")
     if "trim" in blocks:
         for k in range(TRIM_CODES):
             print(f"loop_gain{k} = {blocks['loop_gain'][k]:.4f}")

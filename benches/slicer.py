@@ -40,6 +40,15 @@ SECANT_STEP = 0.002
 SECANT_TRUST = 0.0005        # largest move of the last secant step
 SEARCH_GROUP = 3             # codes a search deck
 IC_CONDUCTING = 2e-6
+# Each op keeps its plain Newton solve first. At tt every op of these decks fails it and
+# falls to gmin stepping, but at ss with the plain solve skipped the third secant op of the
+# second search deck found no operating point by gmin stepping, source stepping or the
+# pseudo-transient.
+# Largest time step of both transients. Against 1 ps at tt, 2 ps moved clock to q by
+# +0.02 ps, the clock's 20 to 80% rise by up to +0.14 ps and its swing by +0.8 mV, the
+# aperture instants by -0.03 ps and windows by at most +0.05 ps, and took about a quarter
+# off the transient deck's CPU.
+MAX_STEP = 2e-12
 
 # aperture run (see aperture, below)
 APERTURE_STEP = 0.020         # V differential, rising and falling steps
@@ -247,7 +256,9 @@ def hierarchy_devices(blocks, instance, subckt, port_nets):
 
 def run_ngspice(folder, deck_name, text, outputs):
     log(f"running ngspice on {deck_name}")
+    before = runner.cpu_seconds()
     runner.run_deck(folder, deck_name, text, outputs=outputs)
+    log(f"{deck_name}: {runner.cpu_seconds() - before:.1f} CPU s")
 
 
 def read_print(path):
@@ -575,7 +586,7 @@ def transient_deck(header, netlists, folder, thresholds):
     control = [
         ".control",
         "heated_op",
-        f"tran 1p {stop * 1e12:.1f}p 0 1p",
+        f"tran 1p {stop * 1e12:.1f}p 0 {MAX_STEP * 1e12:.0f}p",
         f"wrdata tran.txt {' '.join(vectors)}",
         ".endc",
         ".end",
@@ -739,7 +750,8 @@ def aperture_deck(header, netlists, folder, threshold, clock_delays):
     for name, branch, phase, kinds in APERTURE_SLICERS:
         ckp, ckn = clock_pins(branch, phase)
         vectors += [f"v({ckp})-v({ckn})", f"v(dp_{name})-v(dn_{name})", f"v(q_{name}_p)-v(q_{name}_n)"]
-    control = [".control", "heated_op", f"tran 1p {stop * 1e12:.1f}p 0 1p",
+    control = [".control", "heated_op",
+               f"tran 1p {stop * 1e12:.1f}p 0 {MAX_STEP * 1e12:.0f}p",
                f"wrdata aperture.txt {' '.join(vectors)}", ".endc", ".end"]
     run_ngspice(folder, "aperture.sp", "\n".join(lines + control) + "\n", ["aperture.txt"])
     return schedules
