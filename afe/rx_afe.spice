@@ -43,19 +43,25 @@ xslicer5 s1p s1n ck3n ck3p q5p q5n dac5_7 dac5_6 dac5_5 dac5_4 dac5_3 dac5_2 dac
 * error, phase 0
 xslicer6 s0p s0n ck1p ck1n q6p q6n dac6_7 dac6_6 dac6_5 dac6_4 dac6_3 dac6_2 dac6_1 dac6_0 ib vcc vddl gnd slicer
 
-* wire loads between blocks
-Cw_yp yp gnd 15f $ summer to both slicer buffers
-Cw_yn yn gnd 15f $ summer to both slicer buffers
-Cw_s0p s0p gnd 25f $ slicer row, 150 um
-Cw_s0n s0n gnd 25f $ slicer row, 150 um
-Cw_s1p s1p gnd 20f $ slicer row, 120 um
-Cw_s1n s1n gnd 20f $ slicer row, 120 um
-Cw_ck0p ck0p gnd 15f $ clock spur
-Cw_ck0n ck0n gnd 15f $ clock spur
-Cw_ck1p ck1p gnd 15f $ clock spur
-Cw_ck1n ck1n gnd 15f $ clock spur
-Cw_ck2p ck2p gnd 15f $ clock spur
-Cw_ck2n ck2n gnd 15f $ clock spur
-Cw_ck3p ck3p gnd 10f $ clock spur
-Cw_ck3n ck3n gnd 10f $ clock spur
+* wire loads between cells
+* One estimate a route, at 0.2 fF/um a line, so that extracting a drawn cell
+* replaces only its own wires (design review R33).
+Cw_y_buffers_p yp gnd 20f $ summer to both slicer buffers, 100 um
+Cw_y_buffers_n yn gnd 20f $ summer to both slicer buffers, 100 um
+Cw_y_feedback_p yp gnd 10f $ summer back to the main pair and feedback slices, 50 um
+Cw_y_feedback_n yn gnd 10f $ summer back to the main pair and feedback slices, 50 um
+Cw_tap_p tapp gnd 8f $ tap node, iir slices to the first delay stage, 40 um
+Cw_tap_n tapn gnd 8f $ tap node, iir slices to the first delay stage, 40 um
+Cw_s0p s0p gnd 30f $ phase-0 slicer row, four slicers, 150 um
+Cw_s0n s0n gnd 30f $ phase-0 slicer row, four slicers, 150 um
+Cw_s1p s1p gnd 24f $ phase-1 slicer row, three slicers, 120 um
+Cw_s1n s1n gnd 24f $ phase-1 slicer row, three slicers, 120 um
+Cw_ck0p ck0p gnd 24f $ clock spur along the slicer row, 120 um
+Cw_ck0n ck0n gnd 24f $ clock spur along the slicer row, 120 um
+Cw_ck1p ck1p gnd 24f $ clock spur along the slicer row, 120 um
+Cw_ck1n ck1n gnd 24f $ clock spur along the slicer row, 120 um
+Cw_ck2p ck2p gnd 24f $ clock spur along the slicer row, 120 um
+Cw_ck2n ck2n gnd 24f $ clock spur along the slicer row, 120 um
+Cw_ck3p ck3p gnd 12f $ clock spur to one slicer, 60 um
+Cw_ck3n ck3n gnd 12f $ clock spur to one slicer, 60 um
 .ends rx_afe

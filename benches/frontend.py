@@ -68,13 +68,35 @@ def afe_instance(name, instances, ports, overrides=None):
     return instance(name, cell, nets, ports)
 
 
-def front_end_wire_loads(nets=("yp", "yn", "s0p", "s0n", "s1p", "s1n")):
-    """Wire-load estimates on the named nets, as the front end holds them."""
-    text = (ROOT / "afe" / "rx_afe.spice").read_text()
-    lines = []
-    for match in re.finditer(r"^(Cw_\w+)\s+(\w+)\s+gnd\s+(\S+)", text, re.M):
-        if match.group(2) in nets:
-            lines.append(f"{match.group(1)} {match.group(2)} 0 {match.group(3)}")
-    if len(lines) != len(nets):
-        raise BenchError(f"the front end's wire loads on {', '.join(nets)} were not found")
-    return "\n".join(lines)
+# Nets between the equaliser's cells and the slicer buffers, whose routes rx_afe estimates
+EQUALISER_NETS = ("yp", "yn", "tapp", "tapn", "s0p", "s0n", "s1p", "s1n")
+WIRE_LINE = re.compile(r"^(Cw_\w+)\s+(\w+)\s+gnd\s+(\d+(?:\.\d+)?f)\s*(\$.*)?$")
+
+
+def wire_loads(text):
+    """[(name, net, value)] of the Cw_ lines of the front end; a line that can't be read fails."""
+    loads = []
+    for line in text.splitlines():
+        if not line.lower().startswith("cw_"):
+            continue
+        match = WIRE_LINE.match(line.strip())
+        if not match:
+            raise BenchError(f"the front end's wire load line is garbled: {line.strip()}")
+        loads.append(match.group(1, 2, 3))
+    return loads
+
+
+def front_end_wire_loads(nets=EQUALISER_NETS, text=None):
+    """Every wire-load estimate of the front end on the named nets, a line each.
+
+    A route between cells has one estimate, in rx_afe, and a net may carry several routes
+    (the summer's run to the slicer buffers and its run back to the taps). Every named net
+    must carry at least one.
+    """
+    if text is None:
+        text = (ROOT / "afe" / "rx_afe.spice").read_text()
+    loads = [(name, net, value) for name, net, value in wire_loads(text) if net in nets]
+    bare = [net for net in nets if net not in {net for _, net, _ in loads}]
+    if bare:
+        raise BenchError(f"the front end has no wire load on {', '.join(bare)}")
+    return "\n".join(f"{name} {net} 0 {value}" for name, net, value in loads)

@@ -35,8 +35,6 @@ Xbranch0_pull_p ck0p line branch0_pull_ep gnd npn13G2 Nx=2 selft={hbt_selft}    
 Xrbranch0_pull_p branch0_pull_ep gnd gnd rppd w=2u l=1u
 Xbranch0_pull_n ck0n line branch0_pull_en gnd npn13G2 Nx=2 selft={hbt_selft}
 Xrbranch0_pull_n branch0_pull_en gnd gnd rppd w=2u l=1u
-Cw_ck0p ck0p gnd 25f    $ wire load estimate, 120 um along the slicer row
-Cw_ck0n ck0n gnd 25f    $ wire load estimate
 
 * branch 1, phase-0 slicer and error slicer
 Xload_branch1_p vcc branch1_p gnd rppd w=1u l=0.73u     $ 250 ohm, 250 mV swing at 1 mA
@@ -53,8 +51,6 @@ Xbranch1_pull_p ck1p line branch1_pull_ep gnd npn13G2 Nx=2 selft={hbt_selft}    
 Xrbranch1_pull_p branch1_pull_ep gnd gnd rppd w=2u l=1u
 Xbranch1_pull_n ck1n line branch1_pull_en gnd npn13G2 Nx=2 selft={hbt_selft}
 Xrbranch1_pull_n branch1_pull_en gnd gnd rppd w=2u l=1u
-Cw_ck1p ck1p gnd 25f    $ wire load estimate, 120 um along the slicer row
-Cw_ck1n ck1n gnd 25f    $ wire load estimate
 
 * branch 2, two phase-1 slicers
 Xload_branch2_p vcc branch2_p gnd rppd w=1u l=0.73u     $ 250 ohm, 250 mV swing at 1 mA
@@ -71,8 +67,6 @@ Xbranch2_pull_p ck2p line branch2_pull_ep gnd npn13G2 Nx=2 selft={hbt_selft}    
 Xrbranch2_pull_p branch2_pull_ep gnd gnd rppd w=2u l=1u
 Xbranch2_pull_n ck2n line branch2_pull_en gnd npn13G2 Nx=2 selft={hbt_selft}
 Xrbranch2_pull_n branch2_pull_en gnd gnd rppd w=2u l=1u
-Cw_ck2p ck2p gnd 25f    $ wire load estimate, 120 um along the slicer row
-Cw_ck2n ck2n gnd 25f    $ wire load estimate
 
 * branch 3, one phase-1 slicer
 Xload_branch3_p vcc branch3_p gnd rppd w=1u l=0.73u     $ 250 ohm, 250 mV swing at 1 mA
@@ -89,8 +83,6 @@ Xbranch3_pull_p ck3p line branch3_pull_ep gnd npn13G2 Nx=1 selft={hbt_selft}    
 Xrbranch3_pull_p branch3_pull_ep gnd gnd rppd w=1.5u l=1u
 Xbranch3_pull_n ck3n line branch3_pull_en gnd npn13G2 Nx=1 selft={hbt_selft}
 Xrbranch3_pull_n branch3_pull_en gnd gnd rppd w=1.5u l=1u
-Cw_ck3p ck3p gnd 15f    $ wire load estimate, 60 um to one slicer
-Cw_ck3n ck3n gnd 15f    $ wire load estimate
 
 * divider branch on line_clock
 Xload_divider_p vcc divider_p gnd rppd w=1u l=0.73u     $ 250 ohm, 250 mV swing at 1 mA
@@ -109,5 +101,5 @@ Xdivider_pull_n ckdn line_clock divider_pull_en gnd npn13G2 Nx=1 selft={hbt_self
 Xrdivider_pull_n divider_pull_en gnd gnd rppd w=1.5u l=1u
 Cw_ckdp ckdp gnd 10f    $ wire load estimate, 50 um to the divider
 Cw_ckdn ckdn gnd 10f    $ wire load estimate
-
+* The spurs' routes to the slicers are estimated in rx_afe.
 .ends clk_buf

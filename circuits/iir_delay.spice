@@ -76,7 +76,5 @@ Xrtail_delay8_n tail_delay8_n gnd gnd rppd w=3u l=1u
 Xload_summer_p vcc outp gnd rppd w=6.0u l=2.2u  ; 106 ohm, main gain 1.3
 Xload_summer_n vcc outn gnd rppd w=6.0u l=2.2u
 
-* wire loads
-Cw_outp outp gnd 20f  ; wire load estimate, summer to both buffers
-Cw_outn outn gnd 20f
+* The summer's routes to other cells are estimated in rx_afe.
 .ends iir_delay

@@ -20,8 +20,7 @@ Xrtail_n tail_n gnd gnd rppd w=4u l=1u
 Xload_p vcc outp gnd rppd w=4u l=1.6u  ; 120 ohm, 0.24 V common-mode drop, keeps the outer levels inside the 250 mV DAC
 Xload_n vcc outn gnd rppd w=4u l=1.6u
 
-Cw_outp outp gnd 20f  ; wire load estimate, 100 um run to four slicers
-Cw_outn outn gnd 20f
+* The slicer row's wire is estimated in rx_afe.
 Cw_emitter_p emitter_p gnd 3f  ; wire load estimate, emitter strap
 Cw_emitter_n emitter_n gnd 3f
 .ends sbuf

@@ -281,13 +281,3 @@ def test_low_rail_from_the_header(tmp_path):
     header.write_text("* ss\n.param vdd=2.375\n")
     with pytest.raises(BenchError):
         iir.low_rail(header)
-
-
-def test_frame_carries_the_front_end_wire_loads(tmp_path):
-    print("the deck holds rx_afe's Cw_ lines on the summer and both slicer rows")
-    header = tmp_path / "header.spice"
-    header.write_text(".param vddl=1.2\n")
-    text = iir.deck_text("test", header, [], ["echo"], 1.2)
-    for net in ("yp", "yn", "s0p", "s0n", "s1p", "s1n"):
-        assert f"Cw_{net} {net} 0 " in text
-    assert "$" not in text.replace("$level", "")

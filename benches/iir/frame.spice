@@ -54,7 +54,7 @@ xsbuf1 yp yn s1p s1n ib vcc_sbuf1 0 sbuf
 
 $loads
 
-* wire loads of rx_afe on the summer and the slicer rows
+* wire loads of rx_afe on the summer, the tap node and the slicer rows
 $wires
 $control
 .end

@@ -27,7 +27,5 @@ xtail2 e2 gnd gnd rppd w=1u l=6u
 * 450 ohm loads
 xload1 vcc c1 gnd rppd w=1u l=1.5u
 xload2 vcc c2 gnd rppd w=1u l=1.5u
-* wiring along the slicer row
-Cw_inp inp gnd 10f
-Cw_inn inn gnd 10f
+* The slicer row's wire is rx_afe's estimate, which the benches add.
 .ends slicer_input
