@@ -20,6 +20,9 @@ UNIT_INTERVAL_PS = runner.UNIT_INTERVAL * 1e12
 F_PEAK = 8e9
 TAP_CODES = [(0, 0), (16, 16), (31, 31), (0, 31), (31, 0)]
 TRIM_CODES = range(16)
+# A part keeps its trim code across temperature, so the bench prints that code's drift here.
+DRIFT_TEMPERATURES = (0, 100)
+TEMPERATURE_TOLERANCE = 0.01
 PAM4_LEVELS = (-0.36, -0.12, 0.12, 0.36)
 BIAS_CURRENT = 10e-6
 BLOCKS = ('rx_term', 'iir', 'iir_delay', 'sbuf')
@@ -99,6 +102,27 @@ def low_rail(header):
     if not 0.9 < value < 1.4:
         raise runner.BenchError(f'{header} gives vddl = {value}, outside 0.9 to 1.4 V')
     return value
+
+
+def corner_temperature(header):
+    """The corner's temperature in C, from the header's one .temp line."""
+    found = re.findall(r'^\s*\.temp\s+([-+0-9.eE]+)\s*$', open(header).read(), re.M | re.I)
+    if len(found) != 1:
+        raise runner.BenchError(f'{header} gives no single numeric .temp')
+    value = float(found[0])
+    if not -60 <= value <= 150:
+        raise runner.BenchError(f'{header} gives .temp {value}, outside -60 to 150 C')
+    return value
+
+
+def header_at(header, temperature, folder):
+    """A copy of the corner's header at another temperature, written into the run folder."""
+    corner_temperature(header)
+    text = re.sub(r'^(\s*\.temp\s+)\S+', rf'\g<1>{temperature:g}', open(header).read(),
+                  flags=re.M | re.I)
+    path = os.path.join(folder, f'header_{temperature:g}c.spice')
+    open(path, 'w').write(text)
+    return path
 
 
 def npn_devices(text):
@@ -393,16 +417,25 @@ def decibels(value):
 
 # Decks
 
+def open_name(trim):
+    """Name of the sweep with the feedback off at one trim code."""
+    return 'open' if trim == 0 else f'open_t{trim}'
+
+
 def loop_control(paths):
-    """Feedback off and at full code at trim 0, then every trim code at full feedback.
+    """Feedback off and at full code, each at every trim code.
 
     Trim codes move only the switched caps of the delay stages, whose plates carry no
     DC current, so one heated operating point at trim 0 serves the whole sweep. The deck
     shows it: it prints every npn13G2's power at trim 0 and again from an operating point
     at trim 15 at the same frozen temperatures, and the bench fails if one moves.
+    The feedback-off sweep is taken at every trim code too, because the off slices and
+    the tap node still carry a little of y through the delay element.
     """
     control = code_commands(0, 0, 0) + dc_pair_commands('ff0_fb0') + balanced_commands()
-    control += ac_commands('open')
+    for trim in TRIM_CODES:
+        control += trim_commands(trim) + ac_commands(open_name(trim))
+    control += trim_commands(0)
     control += ['tran 20p 6n 1n', 'wrdata ramp_main.txt v(inp,inn) v(yp,yn) v(s0p,s0n)',
                 'destroy all']
     control += code_commands(0, 31, 0) + dc_pair_commands('ff0_fb31') + balanced_commands()
@@ -412,6 +445,36 @@ def loop_control(paths):
     control += trim_commands(TRIM_CHECKED[1]) + ['op']
     control += power_commands(paths, f'trim{TRIM_CHECKED[1]}') + ['destroy all']
     return control
+
+
+def drift_control(trim_code, tag):
+    """The open loop and full feedback at one trim code, each from its own balanced rounds."""
+    control = code_commands(0, 0, trim_code) + balanced_commands()
+    control += ac_commands(f'open_{tag}')
+    control += code_commands(0, 31, trim_code) + balanced_commands()
+    return control + ac_commands(f'loop_{tag}')
+
+
+def drift_loop(out, tag, frequency, loop_dc):
+    """Loop gain and delay at 8 GHz from a drift deck's two sweeps."""
+    drift_frequency, h_open, _ = read_ac(out, f'open_{tag}')
+    loop_frequency, h_loop, _ = read_ac(out, f'loop_{tag}')
+    for other in (drift_frequency, loop_frequency):
+        if not numpy.array_equal(other, frequency):
+            raise runner.BenchError(f'the drift sweep at {tag} differs from the open one')
+    gain, _, delay = loop_response(frequency, loop_of(h_open, h_loop), loop_dc)
+    return gain, delay
+
+
+def reach(table, target=UNIT_INTERVAL_PS):
+    """The trim code whose loop delay is nearest one UI, and its distance from it in ps."""
+    if not table:
+        raise runner.BenchError('the trim table is empty')
+    broken = [row[0] for row in table if not numpy.isfinite(row[1])]
+    if broken:
+        raise runner.BenchError(f'the loop delay of trim code {broken[0]} is not finite')
+    code, delay = min(((row[0], row[1]) for row in table), key=lambda row: abs(row[1] - target))
+    return code, abs(delay - target)
 
 
 def codes_control(trim_code, devices):
@@ -463,14 +526,33 @@ def main():
         trim_frequency, h_loop, slicers[trim] = read_ac(out, f'loop_t{trim}')
         if not numpy.array_equal(trim_frequency, frequency):
             raise runner.BenchError(f'the sweep of trim code {trim} differs from the open one')
-        loops[trim] = loop_of(h_open, h_loop)
+        open_frequency, h_trim_open, _ = read_ac(out, open_name(trim))
+        if not numpy.array_equal(open_frequency, frequency):
+            raise runner.BenchError(f'the open sweep of trim code {trim} differs from trim 0')
+        loops[trim] = loop_of(h_trim_open, h_loop)
         gain, phase, delay = loop_response(frequency, loops[trim], loop_dc)
         table.append((trim, delay, gain, phase))
-    trim_code = min(table, key=lambda row: abs(row[1] - UNIT_INTERVAL_PS))[0]
+    trim_code, error = reach(table)
+    chosen = next(row for row in table if row[0] == trim_code)
     with open(os.path.join(out, 'loop_trim.txt'), 'w') as handle:
         handle.write('trim_code loop_delay_ps loop_gain_8ghz loop_phase_8ghz_deg\n')
         for row in table:
             handle.write('%d %.2f %.4f %.1f\n' % row)
+
+    # Run that trim code at the other ends of the temperature range
+    temperature = corner_temperature(arguments.header)
+    drift = {}
+    for other in DRIFT_TEMPERATURES:
+        if abs(other - temperature) < TEMPERATURE_TOLERANCE:
+            continue
+        tag = f'{other:g}c'
+        print(f'iir bench: trim {trim_code} at {other:g} C', flush=True)
+        control = drift_control(trim_code, tag)
+        write_deck(os.path.join(out, f'drift_{tag}.cir'), f'trim drift at {other:g} C',
+                   header_at(arguments.header, other, out), files, control, level)
+        _, seconds = run_deck(out, f'drift_{tag}', control)
+        print(f'iir bench: drift deck at {other:g} C took {seconds:.1f} CPU seconds', flush=True)
+        drift[other] = drift_loop(out, tag, frequency, loop_dc)
 
     # Run the tap codes at that trim
     print(f'iir bench: tap codes at trim {trim_code}', flush=True)
@@ -536,6 +618,14 @@ def main():
     figure('loop_gain_band_max', largest)
     figure('loop_gain_band_max_hz', where)
     figure('trim_code', trim_code)
+    figure('loop_delay_ps', chosen[1])
+    figure('loop_delay_error_ps', error)
+    # Print the chosen code's drift, the corner's own temperature included
+    for other in DRIFT_TEMPERATURES:
+        gain, delay = drift.get(other, (chosen[2], chosen[1]))
+        figure(f'loop_delay_ps_{other:g}c', delay)
+        figure(f'loop_delay_drift_ps_{other:g}c', delay - chosen[1])
+        figure(f'loop_gain_{other:g}c', gain)
     figure('trim_span_ps', table[-1][1] - table[0][1])
     figure('trim_step_max_ps', max(b[1] - a[1] for a, b in zip(table, table[1:])))
 

@@ -258,7 +258,8 @@ def test_every_dc_point_takes_its_own_heated_operating_point():
 def test_every_analysis_follows_a_heated_operating_point_at_its_codes():
     print("no ac or tran runs on codes that changed since the last balanced heated_op")
     paths = ["xiir.xmain_p"]
-    for control in (iir.loop_control(paths), iir.codes_control(5, [])):
+    for control in (iir.loop_control(paths), iir.codes_control(5, []),
+                    iir.drift_control(5, "0c")):
         stale, balanced = True, False
         for line in control:
             if line.startswith(("alter vff", "alter vfb", "alter vcal")):
@@ -281,3 +282,81 @@ def test_low_rail_from_the_header(tmp_path):
     header.write_text("* ss\n.param vdd=2.375\n")
     with pytest.raises(BenchError):
         iir.low_rail(header)
+
+
+def test_the_open_loop_is_swept_at_every_trim_code():
+    print("the loop deck writes a feedback-off and a full-feedback sweep at each trim code")
+    control = iir.loop_control(["xiir.xmain_p"])
+    files = iir.output_files(control)
+    for trim in iir.TRIM_CODES:
+        assert f"ac_{iir.open_name(trim)}.txt" in files
+        assert f"ac_loop_t{trim}.txt" in files
+    assert len(set(files)) == len(files)
+
+
+# Trim reach and drift
+
+def test_corner_temperature_from_the_header(tmp_path):
+    print("the corner's .temp is read, and a header without one or with two fails")
+    header = tmp_path / "header.spice"
+    header.write_text("* ss\n.temp 100\n.param vddl=1.14\n")
+    assert iir.corner_temperature(header) == pytest.approx(100)
+    for text in ("* ss\n.param vddl=1.14\n", "* ss\n.temp 0\n.temp 100\n", "* ss\n.temp hot\n"):
+        header.write_text(text)
+        with pytest.raises(BenchError):
+            iir.corner_temperature(header)
+
+
+def test_header_at_another_temperature(tmp_path):
+    print("the drift header is the corner's with only its .temp changed")
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.lib models hbt_typ\n.temp 27\n.param vddl=1.2\n")
+    path = iir.header_at(header, 100, tmp_path)
+    assert Path(path).read_text() == "* tt\n.lib models hbt_typ\n.temp 100\n.param vddl=1.2\n"
+    assert iir.corner_temperature(path) == pytest.approx(100)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_reach_picks_the_code_nearest_one_ui_in_either_order(order):
+    print("of delays 58.1, 61.0, 63.2 and 66.0 ps, code 2 is nearest 62.5 ps, 0.7 ps off")
+    table = [(0, 58.1, 0.4, -170), (1, 61.0, 0.35, -175), (2, 63.2, 0.3, -182),
+             (3, 66.0, 0.25, -190)][::order]
+    code, error = iir.reach(table)
+    assert code == 2
+    assert error == pytest.approx(0.7)
+
+
+@pytest.mark.parametrize("case", ["empty", "nan"])
+def test_reach_refuses_an_empty_or_broken_table(case):
+    print(f"a {case} trim table fails")
+    table = [] if case == "empty" else [(0, float("nan"), 0.3, -180)]
+    with pytest.raises(BenchError):
+        iir.reach(table)
+
+
+def test_drift_loop_of_a_known_delay(tmp_path):
+    print("M = 1.3 and M / (1 - L) with L = -0.4 exp(-j w 60 ps) read 0.4 and 60 ps")
+    frequency = sweep()
+    x = np.ones(len(frequency), dtype=complex)
+    loop = -0.4 * np.exp(-2j * np.pi * frequency * 60e-12)
+    write_ac(tmp_path, "open_0c", frequency, x, 1.3 * x, 0.9 * x)
+    write_ac(tmp_path, "loop_0c", frequency, x, 1.3 / (1 - loop), 0.9 * x)
+    frequency = iir.read_ac(tmp_path, "open_0c")[0]
+    gain, delay = iir.drift_loop(tmp_path, "0c", frequency, -0.5)
+    assert gain == pytest.approx(0.4, rel=1e-3)
+    assert delay == pytest.approx(60.0, abs=0.1)
+
+
+@pytest.mark.parametrize("case", ["missing", "other_sweep"])
+def test_drift_loop_refuses_a_missing_or_mismatched_sweep(tmp_path, case):
+    print(f"a {case} drift sweep fails")
+    frequency = sweep()
+    x = np.ones(len(frequency), dtype=complex)
+    write_ac(tmp_path, "open_100c", frequency, x, 1.3 * x, 0.9 * x)
+    if case == "other_sweep":
+        other = sweep(stop=iir.AC_STOP / 2)
+        ones = np.ones(len(other), dtype=complex)
+        write_ac(tmp_path, "loop_100c", other, ones, 2 * ones, ones)
+    frequency = iir.read_ac(tmp_path, "open_100c")[0]
+    with pytest.raises(BenchError):
+        iir.drift_loop(tmp_path, "100c", frequency, -0.5)
