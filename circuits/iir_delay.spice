@@ -12,30 +12,38 @@ Xrtail_n tail_n gnd gnd rppd w=2u l=1u
 Xload_p vcc outp gnd rppd w=1.0u l=0.72u  ; 251 ohm, gain 1 and 7 ps at trim 0
 Xload_n vcc outn gnd rppd w=1.0u l=0.72u
 
+* fixed delay
+* Centre the trim range on one UI: code 0 sits near 60 ps at ss and code 15 near 65 ps at ff.
+Xfixed_cap_p outp gnd cap_cmim w=1.53u l=1.53u  ; 3.5 fF
+Xfixed_cap_n outn gnd cap_cmim w=1.53u l=1.53u
+
 * trim plates, switched to gnd by the trim bits
-Xtrim_cap_p0 outp plate_p0 cap_cmim w=1.65u l=1.65u  ; 4.1 fF, trim bit 0
-Xtrim_switch_p0 plate_p0 trim0 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+* Each bit is 1.62 fF a unit of weight plus 1.04 fF, about what an off plate still
+* couples through its switch, so the loop delay steps evenly. Switch width follows
+* the cap, 0.163 um a fF, so every plate has one time constant.
+Xtrim_cap_p0 outp plate_p0 cap_cmim w=1.33u l=1.33u  ; 2.7 fF, trim bit 0
+Xtrim_switch_p0 plate_p0 trim0 gnd gnd sg13_lv_nmos w=0.43u l=0.13u
 Xtrim_pulldown_p0 plate_p0 hold gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
-Xtrim_cap_n0 outn plate_n0 cap_cmim w=1.65u l=1.65u
-Xtrim_switch_n0 plate_n0 trim0 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+Xtrim_cap_n0 outn plate_n0 cap_cmim w=1.33u l=1.33u
+Xtrim_switch_n0 plate_n0 trim0 gnd gnd sg13_lv_nmos w=0.43u l=0.13u
 Xtrim_pulldown_n0 plate_n0 hold gnd gnd sg13_lv_nmos w=0.15u l=2u
-Xtrim_cap_p1 outp plate_p1 cap_cmim w=2.20u l=2.20u  ; 7.3 fF, trim bit 1
-Xtrim_switch_p1 plate_p1 trim1 gnd gnd sg13_lv_nmos w=1u l=0.13u
+Xtrim_cap_p1 outp plate_p1 cap_cmim w=1.69u l=1.69u  ; 4.3 fF, trim bit 1
+Xtrim_switch_p1 plate_p1 trim1 gnd gnd sg13_lv_nmos w=0.70u l=0.13u
 Xtrim_pulldown_p1 plate_p1 hold gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
-Xtrim_cap_n1 outn plate_n1 cap_cmim w=2.20u l=2.20u
-Xtrim_switch_n1 plate_n1 trim1 gnd gnd sg13_lv_nmos w=1u l=0.13u
+Xtrim_cap_n1 outn plate_n1 cap_cmim w=1.69u l=1.69u
+Xtrim_switch_n1 plate_n1 trim1 gnd gnd sg13_lv_nmos w=0.70u l=0.13u
 Xtrim_pulldown_n1 plate_n1 hold gnd gnd sg13_lv_nmos w=0.15u l=2u
-Xtrim_cap_p2 outp plate_p2 cap_cmim w=2.94u l=2.94u  ; 13.0 fF, trim bit 2
-Xtrim_switch_p2 plate_p2 trim2 gnd gnd sg13_lv_nmos w=2u l=0.13u
+Xtrim_cap_p2 outp plate_p2 cap_cmim w=2.24u l=2.24u  ; 7.5 fF, trim bit 2
+Xtrim_switch_p2 plate_p2 trim2 gnd gnd sg13_lv_nmos w=1.22u l=0.13u
 Xtrim_pulldown_p2 plate_p2 hold gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
-Xtrim_cap_n2 outn plate_n2 cap_cmim w=2.94u l=2.94u
-Xtrim_switch_n2 plate_n2 trim2 gnd gnd sg13_lv_nmos w=2u l=0.13u
+Xtrim_cap_n2 outn plate_n2 cap_cmim w=2.24u l=2.24u
+Xtrim_switch_n2 plate_n2 trim2 gnd gnd sg13_lv_nmos w=1.22u l=0.13u
 Xtrim_pulldown_n2 plate_n2 hold gnd gnd sg13_lv_nmos w=0.15u l=2u
-Xtrim_cap_p3 outp plate_p3 cap_cmim w=4.04u l=4.04u  ; 24.5 fF, trim bit 3
-Xtrim_switch_p3 plate_p3 trim3 gnd gnd sg13_lv_nmos w=4u l=0.13u
+Xtrim_cap_p3 outp plate_p3 cap_cmim w=3.05u l=3.05u  ; 14.0 fF, trim bit 3
+Xtrim_switch_p3 plate_p3 trim3 gnd gnd sg13_lv_nmos w=2.28u l=0.13u
 Xtrim_pulldown_p3 plate_p3 hold gnd gnd sg13_lv_nmos w=0.15u l=2u  ; bottom plate pull-down
-Xtrim_cap_n3 outn plate_n3 cap_cmim w=4.04u l=4.04u
-Xtrim_switch_n3 plate_n3 trim3 gnd gnd sg13_lv_nmos w=4u l=0.13u
+Xtrim_cap_n3 outn plate_n3 cap_cmim w=3.05u l=3.05u
+Xtrim_switch_n3 plate_n3 trim3 gnd gnd sg13_lv_nmos w=2.28u l=0.13u
 Xtrim_pulldown_n3 plate_n3 hold gnd gnd sg13_lv_nmos w=0.15u l=2u
 
 Cw_outp outp gnd 5f  ; wire load estimate, 20 um stage pitch
