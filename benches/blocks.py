@@ -54,6 +54,9 @@ TRIM_CODES = 16
 SLICERS = 7
 PHASE0_SLICERS = (0, 1, 2, 6)
 PHASE1_SLICERS = (3, 4, 5)
+# Routes of the sampling deck: the slicer rows and the clock spurs, as rx_afe estimates them
+SAMPLING_WIRES = ("s0p", "s0n", "s1p", "s1n", "ck0p", "ck0n", "ck1p", "ck1n",
+                  "ck2p", "ck2n", "ck3p", "ck3n")
 
 # R7 checks
 PULSE_CODES = ((0, 0), (16, 16), (31, 31))
@@ -654,7 +657,7 @@ rd1n d1n_source y1n 50
 {tree}
 xnextd ckdp ckdn vcc 0 next_input wire=20f
 {chr(10).join(slicers)}
-{front_end_wire_loads(("s0p", "s0n", "s1p", "s1n"))}
+{front_end_wire_loads(SAMPLING_WIRES)}
 
 .control
 * Solve the device temperatures with the clock at its common mode and the data at zero

@@ -8,6 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import lane, runner  # noqa: E402
+from benches.frontend import front_end_wire_loads  # noqa: E402
 from measure import waveform  # noqa: E402
 from measure.eye import middle_eye, outer_levels  # noqa: E402
 
@@ -60,6 +61,9 @@ xsbuf0 yp yn s0p s0n ib vcc 0 sbuf
 xsbuf1 yp yn s1p s1n ib vcc 0 sbuf
 """ + "".join(f"xslicer_input0_{k} s0p s0n vcc 0 slicer_input\n" for k in range(4)) + \
         "".join(f"xslicer_input1_{k} s1p s1n vcc 0 slicer_input\n" for k in range(3)) + f"""
+* routes between cells, as rx_afe estimates them
+{front_end_wire_loads()}
+
 .tran 1p {tstop:.4e} 0 1p
 .control
 save v(s0p) v(s0n)
