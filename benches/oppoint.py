@@ -22,7 +22,7 @@ from pathlib import Path
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import limits  # noqa: E402
 from runner import (ROOT, BenchError, bench_arguments, checked_arguments, cpu_seconds,  # noqa: E402
-                    guarded, run_deck, say)
+                    guarded, run_modes, say)
 from benches.lane import NEIGHBOUR_MEAN  # noqa: E402
 
 BENCH = "oppoint"
@@ -148,8 +148,8 @@ def loads_and_supplies(ports):
 def control_lines(code_ports):
     """Control block: a heated operating point for each mode, then its held state.
 
-    Each mode's rounds start from the last mode's device temperatures and converge
-    from there as they do from ambient. A held op takes the balanced temperatures,
+    Each mode's rounds start from ambient (design review R31), so a mode whose solve
+    fails leaves no temperature to the next. A held op takes the balanced temperatures,
     because a +3 run or a held clock lasts far shorter than the thermal pole."""
     lines = [".control", "set filetype=binary", SHORT_FALLBACK]
     levels = mode_levels(MODES[0], code_ports)
@@ -160,7 +160,7 @@ def control_lines(code_ports):
         lines.append(f"echo mode {mode[0]}: {len(changed)} code lines change")
         # Set the codes, then solve the rounds balanced.
         lines += [f"alter v{port} dc = {'vddl_level' if wanted[port] else 0}" for port in changed]
-        lines += ["alter vdrive dc = 0", "heated_op", f"write {mode[0]}_balanced.raw"]
+        lines += ["alter vdrive dc = 0", f"heated_op {mode[0]}", f"write {mode[0]}_balanced.raw"]
         # Hold the run and the clock at the frozen temperatures.
         lines += ["alter vdrive dc = 1", "op", f"write {mode[0]}_held.raw", "rusage time"]
     return lines + [".endc"]
@@ -236,10 +236,12 @@ def worst_figures(cases):
     return figures, notes
 
 
-def judge(folder, devices, npn, floating, code_ports, vddl):
-    """Figures of every case and the worst over the cases."""
+def judge_mode(folder, mode, lines, devices, npn, floating, code_ports, vddl):
+    """{case: (kind, case_figures)} of one mode's two cases, each printed as it is judged."""
+    solved("\n".join(lines))
     cases = {}
-    for mode, state, name in case_names():
+    for state in STATES:
+        name = f"{mode[0]}_{state}"
         vectors = limits.read_raw(folder / f"{name}.raw")
         check_case(vectors, mode, state, code_ports, vddl)
         found = case_figures(vectors, devices, npn, floating)
@@ -247,7 +249,7 @@ def judge(folder, devices, npn, floating, code_ports, vddl):
         shown = [f"{figure} {value:.4f} V on {device or 'no device'}"
                  for figure, (value, device) in found.items()]
         say(BENCH, f"{name}: " + ", ".join(shown))
-    return worst_figures(cases)
+    return cases
 
 
 def front_end(netlist):
@@ -290,9 +292,13 @@ def main():
     mos = limits.mos_devices(limits.front_end_devices(devices))
     deck = deck_text(header, netlist, ports, npn, mos)
     outputs = [f"{name}.raw" for *_, name in case_names()]
-    log = run_deck(folder, "oppoint.cir", deck, outputs)
-    solved(log)
-    figures, notes = judge(folder, devices, npn, floating, code_ports, vddl)
+    # Judge each mode that ran, and fail after them for any mode that did not.
+    modes = {mode[0]: mode for mode in MODES}
+    found = run_modes(folder, "oppoint.cir", deck, list(modes),
+                      lambda label, lines: judge_mode(folder, modes[label], lines, devices, npn,
+                                                      floating, code_ports, vddl), outputs)
+    cases = {name: case for mode_cases in found.values() for name, case in mode_cases.items()}
+    figures, notes = worst_figures(cases)
     for note in notes:
         say(BENCH, note)
     for name, value in figures.items():

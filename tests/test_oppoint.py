@@ -39,12 +39,13 @@ def test_mode_levels_set_the_codes_of_each_mode():
 def test_every_mode_has_its_heated_point_before_its_cases():
     print("control block: codes, balanced heated_op, then the held op")
     lines = oppoint.control_lines(CODE_PORTS)
-    assert lines.count("heated_op") == len(oppoint.MODES)
+    assert sum(line.startswith("heated_op ") for line in lines) == len(oppoint.MODES)
     levels = oppoint.mode_levels(oppoint.MODES[0], CODE_PORTS)
     for mode in oppoint.MODES:
         balanced = lines.index(f"write {mode[0]}_balanced.raw")
         held = lines.index(f"write {mode[0]}_held.raw")
-        assert lines[balanced - 2:balanced] == ["alter vdrive dc = 0", "heated_op"]
+        # Each mode's rounds carry its name, for the log to name a mode that fails.
+        assert lines[balanced - 2:balanced] == ["alter vdrive dc = 0", f"heated_op {mode[0]}"]
         assert lines[balanced + 1:held] == ["alter vdrive dc = 1", "op"]
         assert lines[held + 1] == "rusage time"
         # Every code line that the mode changes is altered after the mode before.
@@ -164,3 +165,16 @@ def test_a_fallback_operating_point_fails():
     oppoint.solved((CASES / "op_converged.log").read_text())
     with pytest.raises(BenchError, match="no DC solution"):
         oppoint.solved((CASES / "op_fallback.log").read_text())
+
+
+def test_a_fallback_fails_its_own_mode_alone(tmp_path):
+    print("source stepping failed in the preset mode's stderr: preset fails, full does not")
+    from runner import STDERR_LINE, mode_sections
+    log = "\n".join(["heated_mode = preset", "heated_rounds = 2", "heated_mode = full",
+                     "heated_rounds = 2", STDERR_LINE, "heated_mode = preset",
+                     "Warning: source stepping failed", "heated_mode = full", "Note: done"])
+    sections = mode_sections(log)
+    oppoint.solved("\n".join(sections["full"]))
+    with pytest.raises(BenchError, match="no DC solution: source stepping failed"):
+        oppoint.judge_mode(tmp_path, MODES["preset"], sections["preset"], [], [], set(),
+                           CODE_PORTS, VDDL)

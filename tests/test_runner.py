@@ -11,10 +11,15 @@ sys.path.insert(0, str(ROOT))
 from benches import bias, iir, lane, runner, slicer, taps  # noqa: E402
 from benches.runner import BenchError  # noqa: E402
 
+REPORT = """heated_mode = op1
+heated_rounds = 2
+heated_change_k = 0.0352744
+heated_device = 0
+"""
 CLEAN_LOG = """Note: Starting dynamic gmin stepping
 Note: Dynamic gmin stepping completed
 Warning: Model issue on line 233 :
-v(a) = 1.0
+""" + REPORT + """v(a) = 1.0
 """
 TIMESTEP_LOG = "doAnalyses: TRAN:  Timestep too small; time = 1.5e-06, timestep = 1e-21\n"
 OP_FAILED_LOG = """Warning: source stepping failed
@@ -91,7 +96,7 @@ def test_clean_run_returns_its_log_with_one_thread_and_the_heated_op(tmp_path, n
     assert "set num_threads=1" in (folder / ".spiceinit").read_text()
     deck = (folder / "deck.cir").read_text()
     assert ".param hbt_selft=0" in deck and "heated_op" not in deck
-    assert deck.count("alter @q.xq.qnpn13g2[dtemp]") == 1 and ".nodeset" not in deck
+    assert deck.count("alter @q.xq.qnpn13g2[dtemp] = thermal_rise[0]") == 1 and ".nodeset" not in deck
     # A deck without a transient keeps ngspice's plain Newton start everywhere.
     assert "noopiter" not in deck
 
@@ -289,3 +294,137 @@ def test_every_bench_script_starts(script):
     result = subprocess.run([sys.executable, f"benches/{script}.py", "--help"], cwd=ROOT,
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr[-500:]
+
+
+# Heated modes (design review R31)
+
+PATHS = ["xleft", "xright"]
+
+
+@pytest.mark.parametrize("lines, reason", [
+    (["heated_failed = 0"], "the isothermal solve of its heated rounds failed"),
+    (["heated_rounds = 1", "heated_failed = 2"], "the solve after round 2 of its heated rounds failed"),
+    (["heated_rounds = 2", "heated_change_k = 0.03"], "0 heated_device lines"),
+    (REPORT.splitlines()[1:] + ["heated_rounds = 2"], "2 heated_rounds lines"),
+    (["heated_rounds = 2", "heated_change_k = warm", "heated_device = 0"], "unreadable heated_change_k"),
+    (["heated_rounds = 2", "heated_change_k = nan", "heated_device = 0"], "not a number of kelvin"),
+    (["heated_rounds = 2", "heated_change_k = 0.03", "heated_device = 2"], "not one of its 2"),
+    (["heated_rounds = 2", "heated_change_k = 0.2", "heated_device = 1"], "moved xright by 0.2 K"),
+    (["heated_rounds = 2", "heated_change_k = 0.2", "heated_device = 0"], "moved xleft by 0.2 K"),
+])
+def test_a_failed_or_unsettled_mode_is_named(lines, reason):
+    print(f"heated report: {reason}")
+    assert reason in runner.heated_report(lines, PATHS)
+
+
+def test_a_settled_mode_passes_at_the_bound_and_fails_above_it():
+    print("0.1 K passes, 0.1001 K fails, a factor of 2 below passes")
+    bound = runner.HEATED_CHANGE_BOUND
+    for change, passes in ((bound, True), (bound * 1.001, False), (bound / 2, True), (bound * 2, False)):
+        lines = ["heated_rounds = 2", f"heated_change_k = {change:g}", "heated_device = 1"]
+        assert (runner.heated_report(lines, PATHS) is None) == passes
+
+
+def test_failure_lines_belong_to_the_mode_that_printed_them():
+    print("stdout and stderr sections: a mode's error is its own, one before every mode the deck's")
+    stdout = ("Circuit: * modes\nheated_mode = first\n" + REPORT.split("\n", 1)[1] +
+              "heated_mode = second\nheated_failed = 0\n")
+    stderr = ("Error: unknown parameter\nheated_mode = first\nNote: gmin stepping\n"
+              "heated_mode = second\nError: The operating point could not be simulated\n")
+    sections = runner.mode_sections(stdout + runner.STDERR_LINE + "\n" + stderr)
+    assert sections[""] == ["Circuit: * modes", "Error: unknown parameter"]
+    assert sections["first"][-1] == "Note: gmin stepping"
+    expansion = thermal_expansion(["first", "second"])
+    failed, problems = runner.judged(stdout, stderr, expansion)
+    assert list(failed) == ["second"] and problems == ["Error: unknown parameter"]
+    assert failed["second"] == ["the isothermal solve of its heated rounds failed",
+                                "Error: The operating point could not be simulated"]
+    # A mode that the log never reached fails too, unless it sits in an if or a loop.
+    failed, _ = runner.judged(stdout, stderr, thermal_expansion(["first", "second", "third"]))
+    assert failed["third"] == ["the log never reached it"]
+    failed, _ = runner.judged(stdout, stderr, thermal_expansion(["first", "second", "third"],
+                                                                {"third"}))
+    assert "third" not in failed
+
+
+def test_a_mode_in_a_loop_is_judged_on_every_run():
+    print("a heated_op that ran twice: its second report is unsettled")
+    stdout = ("heated_mode = again\n" + REPORT.split("\n", 1)[1] + "heated_mode = again\n" +
+              REPORT.split("\n", 1)[1].replace("0.0352744", "0.25"))
+    failed, _ = runner.judged(stdout, "", thermal_expansion(["again"], {"again"}))
+    assert failed == {"again": ["its last round moved xleft by 0.25 K, above the bound of 0.1 K"]}
+    failed, _ = runner.judged(stdout.replace("0.25", "0.05"), "", thermal_expansion(["again"]))
+    assert failed == {}
+
+
+def thermal_expansion(labels, optional=frozenset()):
+    from benches import thermal
+    return thermal.Expansion("", PATHS, labels, set(optional))
+
+
+def modes_deck(*replacements):
+    """The three-mode case deck with the kit's HBT models, after the given replacements."""
+    title, body = (ROOT / "tests" / "cases" / "heated_modes.cir").read_text().split("\n", 1)
+    models = runner.kit_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models" / "cornerHBT.lib"
+    for old, new in replacements:
+        assert old in body, old
+        body = body.replace(old, new)
+    return f"{title}\n.lib {models} hbt_typ\n{body}"
+
+
+def printed_outputs(lines):
+    """Output difference of the case deck, from its print line."""
+    values = {}
+    for line in lines:
+        name, equals, value = line.partition(" = ")
+        if equals and name.strip() in ("v(out_p)", "v(out_n)"):
+            values[name.strip()] = float(value)
+    if len(values) != 2:
+        raise BenchError(f"the mode printed {len(values)} outputs, not two")
+    return values["v(out_p)"] - values["v(out_n)"]
+
+
+def test_a_failed_solve_ends_its_mode_and_the_others_print(tmp_path, capsys):
+    print("ngspice: the impossible mode is named and fails the bench; the balanced and apart"
+          " modes print their figures, apart as it solves alone")
+    folder = tmp_path / "run"
+    folder.mkdir()
+
+    def judge(mode, lines):
+        figure = printed_outputs(lines)
+        print(f"{mode}: output {figure * 1e3:.3f} mV", flush=True)
+        return figure
+
+    with pytest.raises(BenchError) as failure:
+        runner.run_modes(folder, "modes.cir", modes_deck(), ["balanced", "impossible", "apart"],
+                         judge)
+    message = str(failure.value)
+    assert "mode impossible: the isothermal solve of its heated rounds failed" in message
+    assert "mode balanced" not in message and "mode apart" not in message
+    shown = capsys.readouterr().out
+    assert "balanced: output 0.000 mV" in shown and "impossible:" not in shown
+    apart = float(shown.split("apart: output ")[1].split()[0])
+    # The apart mode alone, in a fresh deck: the same figure, so no NaN or stale temperature
+    # reached it.
+    alone = tmp_path / "alone"
+    alone.mkdir()
+    deck = modes_deck(("heated_op balanced\nprint v(out_p) v(out_n)\n", ""),
+                      ("alter vimpossible dc = 1\nheated_op impossible\nprint v(out_p) v(out_n)\n", ""))
+    results = runner.run_modes(alone, "alone.cir", deck, ["apart"], judge)
+    assert apart > 100 and results["apart"] * 1e3 == pytest.approx(apart, abs=0.01)
+
+
+@pytest.mark.parametrize("hot, source", [("xleft", "vin"), ("xright", "vref")])
+def test_an_unsettled_mode_names_its_hottest_device(tmp_path, monkeypatch, hot, source):
+    print(f"ngspice: no rounds, so the isothermal rises are left; {hot} is hot")
+    from benches import thermal
+    monkeypatch.setattr(thermal, "MAX_ROUNDS", 0)
+    folder = tmp_path / "run"
+    folder.mkdir()
+    deck = modes_deck(("alter vimpossible dc = 1\nheated_op impossible\nprint v(out_p) v(out_n)\n", ""),
+                      ("alter vin dc = 0.95", f"alter {source} dc = 0.95"))
+    with pytest.raises(runner.HeatedModeError) as failure:
+        runner.run_deck(folder, "unsettled.cir", deck)
+    assert list(failure.value.failed) == ["balanced", "apart"]
+    assert f"moved {hot} by" in failure.value.failed["apart"][0]
+    assert failure.value.problems == []
