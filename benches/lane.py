@@ -39,6 +39,9 @@ NEIGHBOUR_EDGE = 50e-12
 SLICERS = 7
 PHASE0_DATA = (0, 1, 2)
 PHASE1_DATA = (3, 4, 5)
+# Each slicer's threshold in PAM4 levels (-3, -1, +1, +3): lower, middle and upper on each
+# phase, and the error slicer at the upper level
+SLICER_LEVELS = (-2, 0, 2, -2, 0, 2, 3)
 # Slicer clock branches of clk_buf, and whether their slicers sample on the bench clock's
 # rising edge (phase 0) or on its falling edge (phase 1, which takes the branch inverted)
 CLOCK_BRANCHES = (("ck0", True), ("ck1", True), ("ck2", False), ("ck3", False))
@@ -51,6 +54,43 @@ BENCH = "lane"
 
 def say(text):
     runner.say(BENCH, text)
+
+
+def decision_duties(symbols):
+    """{latch or next-stage instance: share of symbols decided one} for the heated rounds.
+
+    A slicer decides one on the symbols above its level, and on half of those at it
+    (design review R30): under Gray PRBS7 about 75%, 50% and 25% for the lower, middle
+    and upper slicers and 12.5% for the error slicer. Each slicer's next stage follows it.
+    """
+    symbols = np.asarray(symbols)
+    if symbols.size == 0 or not np.all(np.isin(symbols, (-3, -1, 1, 3))):
+        raise ValueError("duties need PAM4 symbols of -3, -1, +1 and +3")
+    duties = {}
+    for k, level in enumerate(SLICER_LEVELS):
+        duty = float(np.mean(symbols > level) + np.mean(symbols == level) / 2)
+        duties[f"xafe.xslicer{k}"] = duty
+        duties[f"xnext{k}"] = duty
+    return duties
+
+
+def phase_split(thresholds, codes):
+    """(largest difference between the phases' slicers at one code, in volts, the pair).
+
+    Compares each phase-0 data slicer with its phase-1 partner wherever their threshold
+    codes agree; raises where a slicer of such a pair never switched or no pair shares a code.
+    """
+    pairs = [(first, second) for first, second in zip(PHASE0_DATA, PHASE1_DATA)
+             if codes[f"threshold{first}"] == codes[f"threshold{second}"]]
+    if not pairs:
+        raise runner.BenchError("no phase-0 and phase-1 slicers share a threshold code")
+    missing = [k for pair in pairs for k in pair if k not in thresholds]
+    if missing:
+        raise runner.BenchError(f"no phase split: slicer {', '.join(map(str, missing))} never "
+                                "switched")
+    split = {pair: abs(thresholds[pair[0]] - thresholds[pair[1]]) for pair in pairs}
+    pair = max(split, key=split.get)
+    return split[pair], pair
 
 
 def read_codes(path):
@@ -276,6 +316,9 @@ def main():
 
     symbols = write_transmitter(folder, SENT_SYMBOLS)
     tstop = TX_START + (SENT_SYMBOLS + 2) * runner.UNIT_INTERVAL
+    duties = decision_duties(symbols)
+    say("latch duties in the heated rounds: " + ", ".join(
+        f"slicer {k} {duties[f'xafe.xslicer{k}']:.3f}" for k in range(SLICERS)))
 
     # Run the lane.
     deck = deck_text(args.header, args.netlist, codes, ("txp.spice", "txn.spice"), tstop,
@@ -287,7 +330,7 @@ def main():
         say("reading the earlier run's waveform")
         log = (folder / "lane.log").read_text()
     else:
-        log = runner.run_deck(folder, "lane.sp", outputs=("lane.txt",))
+        log = runner.run_deck(folder, "lane.sp", outputs=("lane.txt",), duties=duties)
     cpu = runner.cpu_seconds() - before
     pad, clock_input, rail = operating_levels(log)
     say(f"the deck took {cpu:.0f} CPU s; at its operating point the pads sat at {pad:.3f} V, "
@@ -407,6 +450,12 @@ def main():
     print(f"vcc_current_ma = {supply * 1e3:.2f}")
     print(f"vddl_current_ma = {low_supply * 1e3:.3f}")
     print(f"cpu_seconds = {runner.cpu_seconds():.0f}")
+    # Compare the phases last, so a slicer that never switched fails the bench after the
+    # other figures.
+    split, (first, second) = phase_split({k: found.level for k, found in thresholds.items()}, codes)
+    print(f"phase_split_mv = {split * 1e3:.2f}")
+    say(f"largest split between the phases at one code: slicers {first} and {second}, "
+        f"{split * 1e3:.1f} mV")
     say(f"done in {time.time() - started:.0f} s")
 
 

@@ -168,7 +168,8 @@ def heated_report(lines, paths, bound=HEATED_CHANGE_BOUND):
     change, device = numbers["heated_change_k"], numbers["heated_device"]
     if not isfinite(change):
         return f"its last heated change is {change}, not a number of kelvin"
-    if device != int(device) or not 0 <= device < len(paths):
+    # With no change at all, every device ties, the spare element of the vectors too.
+    if device != int(device) or not 0 <= device < len(paths) + (change == 0):
         return f"heated_device {device:g} is not one of its {len(paths)} npn13G2"
     if change > bound:
         return (f"its last round moved {paths[int(device)]} by {change:.3g} K, above the "

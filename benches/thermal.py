@@ -27,7 +27,9 @@ RCI_AT_NX4 = 12.9
 RTH_EXPONENT = 0.9
 # Rounds after the isothermal solve; each ends early once every device's temperature
 # agrees with its own power within the bound that the runner gives (design review R31).
-MAX_ROUNDS = 2
+# A deck without latches settles in two; the third serves a latch that first solved at
+# its balanced point.
+MAX_ROUNDS = 3
 # Largest temperature in kelvin that a readable power can give; NaN fails this test too
 LARGEST_RISE = 1000
 
@@ -197,14 +199,25 @@ def power_lines(paths, pairs=()):
     With the pair frozen in one state, the partner's power is the other state's, so the
     device hot in the one state takes duty * hot + (1 - duty) * cold, whichever side the
     solve found, and the pair's rises no longer depend on the state that the latch took.
+    A latch with no input can also solve at its balanced point, which no state of
+    operation has and whose powers differ by up to 0.6 K of rise from a settled latch's
+    (the lane at ss), so each pair keeps the powers of the most switched solve of its
+    rounds (thermal_pair_mean and thermal_pair_spread, reset at each heated_op).
     """
     lines = [f"let thermal_power[{index}] = @q.{path}.qnpn13g2[p]" for index, path in enumerate(paths)]
-    for one, other, duty in pairs:
+    for number, (one, other, duty) in enumerate(pairs):
         lines += [f"let thermal_mean = (thermal_power[{one}] + thermal_power[{other}]) / 2",
-                  f"let thermal_spread = abs(thermal_power[{one}] - thermal_power[{other}]) * "
-                  f"{duty - 0.5:.6g}",
-                  f"let thermal_power[{one}] = thermal_mean + thermal_spread",
-                  f"let thermal_power[{other}] = thermal_mean - thermal_spread"]
+                  f"let thermal_spread = abs(thermal_power[{one}] - thermal_power[{other}])",
+                  f"let thermal_take = thermal_spread ge thermal_pair_spread[{number}]",
+                  f"let thermal_pair_spread[{number}] = thermal_take * thermal_spread + "
+                  f"(1 - thermal_take) * thermal_pair_spread[{number}]",
+                  f"let thermal_pair_mean[{number}] = thermal_take * thermal_mean + "
+                  f"(1 - thermal_take) * thermal_pair_mean[{number}]",
+                  # Carry a NaN of this solve, which the comparison above would drop.
+                  f"let thermal_shift = thermal_pair_spread[{number}] * {duty - 0.5:.6g} + "
+                  f"0 * thermal_mean",
+                  f"let thermal_power[{one}] = thermal_pair_mean[{number}] + thermal_shift",
+                  f"let thermal_power[{other}] = thermal_pair_mean[{number}] - thermal_shift"]
     return lines
 
 
@@ -225,7 +238,7 @@ def check_lines():
 def device_lines(count):
     """Index of the device with the largest change, into thermal_device."""
     return [f"let thermal_device = vecmax((abs(thermal_rise - thermal_applied) ge thermal_change)"
-            f" * vector({count}))"]
+            f" * vector({count + 1}))"]
 
 
 def solve_lines():
@@ -253,8 +266,12 @@ def heating_rounds(paths, settled, label="op1", rounds=None, pairs=(), reset=Fal
              f"echo heated_mode = {label}", f"echo heated_mode = {label} >> /dev/stderr"]
     lines += [f"alter @q.{path}.qnpn13g2[dtemp] = 0" for path in paths] if reset else []
     lines += solve_lines()
+    # Give each vector a spare element, since ngspice cannot index a vector of one.
     lines += ["setplot new", "set thermal_store = $curplot",
-              f"let thermal_power = vector({len(paths)}) * 0", "let thermal_rth = thermal_power"]
+              f"let thermal_power = vector({len(paths) + 1}) * 0", "let thermal_rth = thermal_power"]
+    if pairs:
+        lines += [f"let thermal_pair_spread = vector({len(pairs) + 1}) * 0 - 1",
+                  f"let thermal_pair_mean = vector({len(pairs) + 1}) * 0"]
     lines += rth_lines(paths)
     lines += ["let thermal_rise = thermal_power", "let thermal_applied = thermal_power",
               "let thermal_round = 0", "let thermal_change = 0", "set thermal_failed = -1",

@@ -226,3 +226,55 @@ def test_clock_branch_delays_and_skew_need_branches():
         lane.clock_branch_delays(t, [], rising, falling)
     with pytest.raises(RuntimeError):
         lane.clock_skew([17e-12])
+
+
+def test_decision_duties_of_gray_prbs7():
+    print("lower 0.75, middle 0.5, upper 0.25, error slicer 0.125, each next stage as its slicer")
+    from measure import pam4
+    duties = lane.decision_duties(pam4.gray_symbols(pam4.prbs7(2 * 127)))
+    expected = (0.75, 0.5, 0.25, 0.75, 0.5, 0.25, 0.125)
+    for k, duty in enumerate(expected):
+        assert duties[f"xafe.xslicer{k}"] == pytest.approx(duty, abs=0.01), k
+        assert duties[f"xnext{k}"] == duties[f"xafe.xslicer{k}"]
+
+
+def test_decision_duties_follow_the_symbols():
+    print("all +3: every slicer decides one, the error slicer half the time; all -1: only lower")
+    duties = lane.decision_duties([3, 3, 3, 3])
+    assert [duties[f"xafe.xslicer{k}"] for k in range(7)] == [1, 1, 1, 1, 1, 1, 0.5]
+    duties = lane.decision_duties([-1, -1])
+    assert [duties[f"xafe.xslicer{k}"] for k in range(7)] == [1, 0, 0, 1, 0, 0, 0]
+
+
+@pytest.mark.parametrize("symbols", [[], [0, 1, 3], [2, -3]])
+def test_decision_duties_refuse_what_is_not_pam4(symbols):
+    print(f"symbols {symbols} must raise")
+    with pytest.raises(ValueError):
+        lane.decision_duties(symbols)
+
+
+def split_codes(upper_phase1=66):
+    codes = {f"threshold{k}": code for k, code in enumerate((-65, 0, 66, -65, 0, upper_phase1, 98))}
+    return codes
+
+
+def test_phase_split_is_the_largest_difference_at_one_code():
+    print("ss's CI switching points: slicers 2 and 5 apart by 46.3 mV, in either order")
+    levels = {0: -0.1400, 1: -0.0402, 2: 0.2130, 3: -0.1380, 4: -0.0003, 5: 0.1667, 6: 0.25}
+    split, pair = lane.phase_split(levels, split_codes())
+    assert split == pytest.approx(0.0463) and pair == (2, 5)
+    levels[2], levels[5] = levels[5], levels[2]
+    assert lane.phase_split(levels, split_codes()) == (pytest.approx(0.0463), (2, 5))
+    # Slicers at different codes are not compared.
+    split, pair = lane.phase_split(levels, split_codes(upper_phase1=70))
+    assert split == pytest.approx(0.0399) and pair == (1, 4)
+
+
+def test_phase_split_without_a_switching_point_or_shared_code_raises():
+    print("a compared slicer that never switched, and no pair at one code")
+    levels = {0: -0.14, 1: 0.0, 2: 0.2, 3: -0.14, 5: 0.2}
+    with pytest.raises(runner.BenchError, match="slicer 4 never switched"):
+        lane.phase_split(levels, split_codes())
+    codes = {f"threshold{k}": k for k in range(7)}
+    with pytest.raises(runner.BenchError, match="share a threshold code"):
+        lane.phase_split({k: 0.0 for k in range(7)}, codes)

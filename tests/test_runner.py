@@ -320,7 +320,8 @@ def test_a_failed_or_unsettled_mode_is_named(lines, reason):
 def test_a_settled_mode_passes_at_the_bound_and_fails_above_it():
     print("0.1 K passes, 0.1001 K fails, a factor of 2 below passes")
     bound = runner.HEATED_CHANGE_BOUND
-    for change, passes in ((bound, True), (bound * 1.001, False), (bound / 2, True), (bound * 2, False)):
+    for change, passes in ((bound, True), (bound * 1.001, False), (bound / 2, True), (bound * 2, False),
+                           (0, True)):
         lines = ["heated_rounds = 2", f"heated_change_k = {change:g}", "heated_device = 1"]
         assert (runner.heated_report(lines, PATHS) is None) == passes
 

@@ -189,9 +189,9 @@ def test_switched_pairs_take_their_duty_or_half():
     assert len(pairs) == 5 and not any("xpre" in name for row in names for name in row[:2])
     # The hot-in-one device takes duty * hot + (1 - duty) * cold, whichever side is hot.
     lines = thermal.power_lines(paths, [(0, 1, 0.25)])
-    assert lines[-3] == "let thermal_spread = abs(thermal_power[0] - thermal_power[1]) * -0.25"
-    assert lines[-2:] == ["let thermal_power[0] = thermal_mean + thermal_spread",
-                          "let thermal_power[1] = thermal_mean - thermal_spread"]
+    assert lines[-3] == "let thermal_shift = thermal_pair_spread[0] * -0.25 + 0 * thermal_mean"
+    assert lines[-2:] == ["let thermal_power[0] = thermal_pair_mean[0] + thermal_shift",
+                          "let thermal_power[1] = thermal_pair_mean[0] - thermal_shift"]
 
 
 @pytest.mark.parametrize("duties, reason", [
