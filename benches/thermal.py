@@ -40,9 +40,10 @@ HEATED_OP_LINE = re.compile(r"^heated_op(?:\s+([a-z0-9_]+))?$", re.IGNORECASE)
 MODES = ("frozen", "live")
 
 # Latch and next-stage pairs that swap states with the decision (design review R30).
-# A latch settles to one side even with its clock at its common mode, so each pair's
-# devices take the mean of the two states' powers, weighted by the decision duty.
-# The first device of each pair conducts while the slicer decides one (qp above qn).
+# With its clock at its common mode a latch solves in one state, one device of each pair
+# hot, so each pair's devices take the mean of the two states' powers, weighted by the
+# decision duty. The first device of each pair conducts while the slicer decides one
+# (qp above qn).
 SWITCHED_PAIRS = {
     "slicer": (("xmaster_track_p", "xmaster_track_n"), ("xmaster_hold_p", "xmaster_hold_n"),
                ("xslave_track_p", "xslave_track_n"), ("xslave_hold_p", "xslave_hold_n")),
