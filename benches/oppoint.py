@@ -2,15 +2,20 @@
 """Operating-point bench of every front-end block.
 
 Solves the whole front end (rx_afe: bias, decap, rx_term, iir, both sbuf, clk_buf
-and the seven slicers) on the package, with the neighbour's mean current on the die
-rail, the pads and the next stages as loads, in each mode: operation with the taps
-at preset and at full code, calibration and idle. Each mode gets its own heated
+and the seven slicers) with the pads and the next stages as loads, in each mode:
+operation with the taps at preset and at full code, calibration and idle. Each mode gets its own heated
 operating point with the data at zero differential and the clock inputs at their
 common mode; a +3 run and the clock held at one level are then solved at those
 device temperatures. Prints headroom_mv (smallest Vce less 0.3 V of a biased
 npn13G2 in operation), float_vce_v (largest Vce of an npn13G2 while its base
 floats, every case) and reverse_vbe_v (largest reverse base-emitter voltage, every
 case). The power-up orders are the powerseq bench's.
+
+The die rail is held by an ideal source at the corner's supply less the mean IR drop
+(30 mV) and the ripple trough (8 mV), the plan's headroom supply (Delquar
+architecture, Budgets, Headroom): 2.462 V at tt, 2.337 V at ss and 2.587 V at ff. The
+package and the neighbour's current are left out, since that source stands for
+them at their worst.
 """
 
 import os
@@ -23,7 +28,6 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import limits  # noqa: E402
 from runner import (ROOT, BenchError, bench_arguments, checked_arguments, cpu_seconds,  # noqa: E402
                     guarded, run_deck, say)
-from benches.lane import NEIGHBOUR_MEAN  # noqa: E402
 
 BENCH = "oppoint"
 SLICERS = 7
@@ -33,6 +37,11 @@ SOURCE_OHM = 50
 PRESET = {"ff": 16, "fb": 0, "trim": 8}        # register reset values (preset a = -0.25, b = 0)
 FULL = {"ff": 31, "fb": 31, "trim": 8}
 DAC_FULL = 127
+# Die rail below the corner's board supply: the mean IR drop of the whole slice
+# (about 30 mV at 155 mA) and the ripple trough (about 8 mV), Delquar architecture, Budgets.
+IR_DROP = 0.030
+RIPPLE_TROUGH = 0.008
+DIE_DROP = IR_DROP + RIPPLE_TROUGH
 
 INCLUDES = ["afe/rx_afe.spice", "lane/package.spice", "channel/pads.spice",
             "benches/lane/loads.spice"]
@@ -119,10 +128,8 @@ def loads_and_supplies(ports):
     """Package, supplies, bench sources and next-stage loads around rx_afe."""
     code_ports = [port for port in ports if CODE_PORT.match(port)]
     first = mode_levels(MODES[0], code_ports)
-    lines = ["* supplies: board rail through the package with the neighbour's mean current,",
-             "* vddl through its own path",
-             "vboard board 0 dc {vdd}", "xpackage board vcc 0 package",
-             f"ineighbour vcc 0 dc {NEIGHBOUR_MEAN:g}",
+    lines = ["* supplies: the die rail held at the plan's headroom supply, vddl through its own path",
+             f"vdie vcc 0 dc {{vdd - {DIE_DROP:g}}}",
              "vlow low 0 dc {vddl}", "rlow low vddl 0.5", "",
              "* bench transmitter and clock, 50 ohm a line, around the levels that the",
              "* pins take alone (vcm and vcc); drive at 1 holds a +3 run and the clock",

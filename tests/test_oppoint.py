@@ -57,13 +57,13 @@ def test_every_mode_has_its_heated_point_before_its_cases():
     assert lines[0] == ".control" and lines[-1] == ".endc"
 
 
-def test_deck_holds_the_neighbour_and_balanced_sources():
-    print("deck: neighbour's mean current on the die rail, sources at zero differential")
+def test_deck_holds_the_die_supply_and_balanced_sources():
+    print("deck: die rail 38 mV under the corner's supply, sources at zero differential")
     deck = oppoint.deck_text(Path("header.spice"), Path("cells.spice"), PORTS,
                              [("xafe.xq", "xafe.c", "xafe.b", "xafe.e")], [])
     lines = deck.splitlines()
-    assert "ineighbour vcc 0 dc 0.015" in lines
-    assert "xpackage board vcc 0 package" in lines
+    assert "vdie vcc 0 dc {vdd - 0.038}" in lines
+    assert not any(line.startswith(("xpackage", "ineighbour", "vboard")) for line in lines)
     assert "vdrive drive 0 dc 0" in lines
     assert ".csparam vddl_level={vddl}" in lines
     assert "ven en 0 dc {vddl}" in lines and "vcal cal 0 dc 0" in lines
