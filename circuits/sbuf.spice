@@ -20,7 +20,8 @@ Xrtail_n tail_n gnd gnd rppd w=4u l=1u
 Xload_p top outp gnd rppd w=4u l=1.6u  ; 120 ohm, 0.24 V common-mode drop, keeps the outer levels inside the 250 mV DAC
 Xload_n top outn gnd rppd w=4u l=1.6u
 * Lower the slicer input's common mode so the preamp keeps its Vce at 100 C
-* with the DAC at full code (design review R32); no signal current flows here.
+* with the DAC at full code (design review R32). It carries the two tails' sum,
+* so the signal does not reach it.
 Xshift vcc top gnd rppd w=8u l=0.96u  ; 40 ohm, 0.16 V at 4 mA
 
 Cw_outp outp gnd 20f  ; wire load estimate, 100 um run to four slicers
