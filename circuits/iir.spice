@@ -138,7 +138,7 @@ Xff2_twin_switch ff2_twin_switch ff2_twin_enable gnd gnd sg13_lv_nmos w=16u l=0.
 Xff3_signal_p tapp inp ff3_signal_ep gnd npn13G2 Nx=1 selft={hbt_selft}  ; slice 8, collectors crossed
 Xff3_signal_n tapn inn ff3_signal_en gnd npn13G2 Nx=1 selft={hbt_selft}
 Xff3_signal_degen ff3_signal_ep ff3_signal_en gnd rppd w=8u l=19.5u  ; 642 ohm
-Xtail_ff3_signal_p ff3_signal_ep line tail_ff3_signal_p gnd npn13G2 Nx=4 selft={hbt_selft}  ; 0.63 mA on 4 units, Vbe 16 mV up for headroom at ss and 0 C
+Xtail_ff3_signal_p ff3_signal_ep line tail_ff3_signal_p gnd npn13G2 Nx=4 selft={hbt_selft}  ; 0.63 mA on 4 units: Vbe 20 mV above 8 units' at ss and 0 C, for headroom on a long -3 run
 Xrtail_ff3_signal_p tail_ff3_signal_p ff3_signal_switch gnd rppd w=8u l=6.87u  ; 232 ohm, the slice's current less the extra Vbe at tt
 Xtail_ff3_signal_n ff3_signal_en line tail_ff3_signal_n gnd npn13G2 Nx=4 selft={hbt_selft}
 Xrtail_ff3_signal_n tail_ff3_signal_n ff3_signal_switch gnd rppd w=8u l=6.87u
@@ -146,7 +146,7 @@ Xff3_signal_switch ff3_signal_switch ff3_signal_enable gnd gnd sg13_lv_nmos w=32
 Xff3_twin_p tapp vcm ff3_twin_ep gnd npn13G2 Nx=1 selft={hbt_selft}  ; twin slice, collectors crossed
 Xff3_twin_n tapn vcm ff3_twin_en gnd npn13G2 Nx=1 selft={hbt_selft}
 Xff3_twin_degen ff3_twin_ep ff3_twin_en gnd rppd w=8u l=19.5u  ; 642 ohm
-Xtail_ff3_twin_p ff3_twin_ep line tail_ff3_twin_p gnd npn13G2 Nx=4 selft={hbt_selft}  ; 0.63 mA on 4 units, Vbe 16 mV up for headroom at ss and 0 C
+Xtail_ff3_twin_p ff3_twin_ep line tail_ff3_twin_p gnd npn13G2 Nx=4 selft={hbt_selft}  ; 0.63 mA on 4 units: Vbe 20 mV above 8 units' at ss and 0 C, for headroom on a long -3 run
 Xrtail_ff3_twin_p tail_ff3_twin_p ff3_twin_switch gnd rppd w=8u l=6.87u  ; 232 ohm, the slice's current less the extra Vbe at tt
 Xtail_ff3_twin_n ff3_twin_en line tail_ff3_twin_n gnd npn13G2 Nx=4 selft={hbt_selft}
 Xrtail_ff3_twin_n tail_ff3_twin_n ff3_twin_switch gnd rppd w=8u l=6.87u
@@ -154,7 +154,7 @@ Xff3_twin_switch ff3_twin_switch ff3_twin_enable gnd gnd sg13_lv_nmos w=32u l=0.
 Xff4_signal_p tapp inp ff4_signal_ep gnd npn13G2 Nx=1 selft={hbt_selft}  ; slice 16, collectors crossed
 Xff4_signal_n tapn inn ff4_signal_en gnd npn13G2 Nx=1 selft={hbt_selft}
 Xff4_signal_degen ff4_signal_ep ff4_signal_en gnd rppd w=16u l=19.5u  ; 321 ohm
-Xtail_ff4_signal_p0 ff4_signal_ep line tail_ff4_signal_p0 gnd npn13G2 Nx=2 selft={hbt_selft}  ; 0.63 mA on 2 units, Vbe 33 mV up for headroom at ss and 0 C
+Xtail_ff4_signal_p0 ff4_signal_ep line tail_ff4_signal_p0 gnd npn13G2 Nx=2 selft={hbt_selft}  ; 0.63 mA on 2 units: Vbe 43 mV above 8 units' at ss and 0 C, for headroom on a long -3 run
 Xrtail_ff4_signal_p0 tail_ff4_signal_p0 ff4_signal_switch gnd rppd w=8u l=5.9u  ; 200 ohm, the slice's current less the extra Vbe at tt
 Xtail_ff4_signal_p1 ff4_signal_ep line tail_ff4_signal_p1 gnd npn13G2 Nx=2 selft={hbt_selft}
 Xrtail_ff4_signal_p1 tail_ff4_signal_p1 ff4_signal_switch gnd rppd w=8u l=5.9u
@@ -166,7 +166,7 @@ Xff4_signal_switch ff4_signal_switch ff4_signal_enable gnd gnd sg13_lv_nmos w=64
 Xff4_twin_p tapp vcm ff4_twin_ep gnd npn13G2 Nx=1 selft={hbt_selft}  ; twin slice, collectors crossed
 Xff4_twin_n tapn vcm ff4_twin_en gnd npn13G2 Nx=1 selft={hbt_selft}
 Xff4_twin_degen ff4_twin_ep ff4_twin_en gnd rppd w=16u l=19.5u  ; 321 ohm
-Xtail_ff4_twin_p0 ff4_twin_ep line tail_ff4_twin_p0 gnd npn13G2 Nx=2 selft={hbt_selft}  ; 0.63 mA on 2 units, Vbe 33 mV up for headroom at ss and 0 C
+Xtail_ff4_twin_p0 ff4_twin_ep line tail_ff4_twin_p0 gnd npn13G2 Nx=2 selft={hbt_selft}  ; 0.63 mA on 2 units: Vbe 43 mV above 8 units' at ss and 0 C, for headroom on a long -3 run
 Xrtail_ff4_twin_p0 tail_ff4_twin_p0 ff4_twin_switch gnd rppd w=8u l=5.9u  ; 200 ohm, the slice's current less the extra Vbe at tt
 Xtail_ff4_twin_p1 ff4_twin_ep line tail_ff4_twin_p1 gnd npn13G2 Nx=2 selft={hbt_selft}
 Xrtail_ff4_twin_p1 tail_ff4_twin_p1 ff4_twin_switch gnd rppd w=8u l=5.9u

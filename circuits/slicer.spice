@@ -126,7 +126,7 @@ Xmaster_hold_p master_n master_p master_he gnd npn13G2 Nx=1 selft={hbt_selft}
 Xmaster_hold_n master_p master_n master_he gnd npn13G2 Nx=1 selft={hbt_selft}
 Xmaster_clock_t master_te ckn master_ce gnd npn13G2 Nx=2 selft={hbt_selft}   $ two units, see below
 Xmaster_clock_h master_he ckp master_ce gnd npn13G2 Nx=2 selft={hbt_selft}
-Xmaster_tail master_ce line master_tail_e gnd npn13G2 Nx=1 selft={hbt_selft}    $ 1 mA on one unit, its Vbe 16 mV up for headroom at ss and 0 C
+Xmaster_tail master_ce line master_tail_e gnd npn13G2 Nx=1 selft={hbt_selft}    $ 1 mA on one unit: Vbe 34 mV above two units' at ss and 0 C, which the tail's Vce keeps
 Xrmaster_tail master_tail_e gnd gnd rppd w=2u l=0.715u    $ 128 ohm, two units' current less the extra Vbe
 Cw_master_p master_p gnd 5f    $ wire load estimate, 20 um to the slave
 Cw_master_n master_n gnd 5f    $ wire load estimate
@@ -140,7 +140,7 @@ Xslave_hold_p qn qp slave_he gnd npn13G2 Nx=1 selft={hbt_selft}
 Xslave_hold_n qp qn slave_he gnd npn13G2 Nx=1 selft={hbt_selft}
 Xslave_clock_t slave_te ckp slave_ce gnd npn13G2 Nx=2 selft={hbt_selft}    $ two units, as the master's
 Xslave_clock_h slave_he ckn slave_ce gnd npn13G2 Nx=2 selft={hbt_selft}
-Xslave_tail slave_ce line slave_tail_e gnd npn13G2 Nx=1 selft={hbt_selft}     $ 1.25 mA on one unit, its Vbe 16 mV up for headroom at ss and 0 C
+Xslave_tail slave_ce line slave_tail_e gnd npn13G2 Nx=1 selft={hbt_selft}     $ 1.25 mA on one unit, for the same headroom
 Xrslave_tail slave_tail_e gnd gnd rppd w=2.5u l=0.68u    $ 99 ohm, 2.5 units' current less the extra Vbe
 
 .ends slicer
