@@ -3,15 +3,15 @@
 
 One sbuf drives the preamps of four slicers, as on one phase, with the bias block
 feeding their lines. The line also carries unit sources for the front end's other
-tails on it (iir, iir_delay, the other sbuf, three slicers and clk_buf), summed Nx
-as the slicer bench counts them, so that it sits where it does in the front end.
-The die rail is held as in the oppoint bench, at the corner's
-supply less the mean IR drop and the ripple trough (Delquar architecture, Budgets,
-Headroom). The summer is a stand-in: two sources under vcc that hold sbuf's input at
-zero difference or at a long +3 or -3 run, with the corner's common mode and +3
-difference from the oppoint bench (SUMMER). Every DAC is at full code with alternate signs, so each preamp
-side carries the whole DAC in one of the runs. The clocks hold one level, so every
-latch has one state; no latch device is judged.
+tails on it (iir, iir_delay, the other sbuf, three slicers and clk_buf), their summed
+Nx through each block's stages, as the slicer bench stands them in. The die rail is
+held as in the oppoint bench, at the corner's supply less the mean IR drop and the
+ripple trough (Delquar architecture, Budgets, Headroom). The summer is a stand-in:
+two sources under vcc that hold sbuf's input at zero difference or at a long +3 or
+-3 run, with the corner's common mode and +3 difference from the oppoint bench
+(SUMMER). Every DAC is at full code with alternate signs, so each preamp side
+carries the whole DAC in one of the runs. The clocks hold one level, so every latch
+has one state; no latch device is judged.
 
 The deck reaches one heated operating point balanced and solves both runs at those
 device temperatures. Prints headroom_mv, the smallest Vce less 0.3 V of a biased
