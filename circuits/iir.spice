@@ -87,6 +87,10 @@ Xrtail_twin_n tail_twin_n twin_switch gnd rppd w=8u l=1u
 Xtwin_switch twin_switch cal gnd gnd sg13_lv_nmos w=320u l=0.13u ng=32  ; 20 um a unit, 15 mV drop
 
 * feed-forward tap, negative sign
+* Bits 2 to 4 run their tails at four times the density of bits 0 and 1. Their Vbe
+* rises about 40 mV, which these tails need on a long -3 run at ss and 0 C (design
+* review R32). The density step moves with temperature: the carries into bits 2 to 4
+* step 0.80 to 1.06 codes from 0 to 100 C over the corners (isothermal estimate).
 Xff0_signal_p tapp inp ff0_signal_ep gnd npn13G2 Nx=1 selft={hbt_selft}  ; slice 1, collectors crossed
 Xff0_signal_n tapn inn ff0_signal_en gnd npn13G2 Nx=1 selft={hbt_selft}
 Xff0_signal_degen ff0_signal_ep ff0_signal_en gnd rppd w=1u l=19.5u  ; 5134 ohm
@@ -122,39 +126,39 @@ Xff1_twin_switch ff1_twin_switch ff1_twin_enable gnd gnd sg13_lv_nmos w=8u l=0.1
 Xff2_signal_p tapp inp ff2_signal_ep gnd npn13G2 Nx=1 selft={hbt_selft}  ; slice 4, collectors crossed
 Xff2_signal_n tapn inn ff2_signal_en gnd npn13G2 Nx=1 selft={hbt_selft}
 Xff2_signal_degen ff2_signal_ep ff2_signal_en gnd rppd w=4u l=19.5u  ; 1284 ohm
-Xtail_ff2_signal_p ff2_signal_ep line tail_ff2_signal_p gnd npn13G2 Nx=4 selft={hbt_selft}
-Xrtail_ff2_signal_p tail_ff2_signal_p ff2_signal_switch gnd rppd w=4u l=7.7u
-Xtail_ff2_signal_n ff2_signal_en line tail_ff2_signal_n gnd npn13G2 Nx=4 selft={hbt_selft}
-Xrtail_ff2_signal_n tail_ff2_signal_n ff2_signal_switch gnd rppd w=4u l=7.7u
+Xtail_ff2_signal_p ff2_signal_ep line tail_ff2_signal_p gnd npn13G2 Nx=1 selft={hbt_selft}  ; 0.32 mA on 1 unit, four times bit 0's density
+Xrtail_ff2_signal_p tail_ff2_signal_p ff2_signal_switch gnd rppd w=4u l=5.9u  ; 400 ohm, the slice's current less the extra Vbe at tt
+Xtail_ff2_signal_n ff2_signal_en line tail_ff2_signal_n gnd npn13G2 Nx=1 selft={hbt_selft}
+Xrtail_ff2_signal_n tail_ff2_signal_n ff2_signal_switch gnd rppd w=4u l=5.9u
 Xff2_signal_switch ff2_signal_switch ff2_signal_enable gnd gnd sg13_lv_nmos w=16u l=0.13u ng=3
 Xff2_twin_p tapp vcm ff2_twin_ep gnd npn13G2 Nx=1 selft={hbt_selft}  ; twin slice, collectors crossed
 Xff2_twin_n tapn vcm ff2_twin_en gnd npn13G2 Nx=1 selft={hbt_selft}
 Xff2_twin_degen ff2_twin_ep ff2_twin_en gnd rppd w=4u l=19.5u  ; 1284 ohm
-Xtail_ff2_twin_p ff2_twin_ep line tail_ff2_twin_p gnd npn13G2 Nx=4 selft={hbt_selft}
-Xrtail_ff2_twin_p tail_ff2_twin_p ff2_twin_switch gnd rppd w=4u l=7.7u
-Xtail_ff2_twin_n ff2_twin_en line tail_ff2_twin_n gnd npn13G2 Nx=4 selft={hbt_selft}
-Xrtail_ff2_twin_n tail_ff2_twin_n ff2_twin_switch gnd rppd w=4u l=7.7u
+Xtail_ff2_twin_p ff2_twin_ep line tail_ff2_twin_p gnd npn13G2 Nx=1 selft={hbt_selft}  ; 0.32 mA on 1 unit, four times bit 0's density
+Xrtail_ff2_twin_p tail_ff2_twin_p ff2_twin_switch gnd rppd w=4u l=5.9u  ; 400 ohm, the slice's current less the extra Vbe at tt
+Xtail_ff2_twin_n ff2_twin_en line tail_ff2_twin_n gnd npn13G2 Nx=1 selft={hbt_selft}
+Xrtail_ff2_twin_n tail_ff2_twin_n ff2_twin_switch gnd rppd w=4u l=5.9u
 Xff2_twin_switch ff2_twin_switch ff2_twin_enable gnd gnd sg13_lv_nmos w=16u l=0.13u ng=3
 Xff3_signal_p tapp inp ff3_signal_ep gnd npn13G2 Nx=1 selft={hbt_selft}  ; slice 8, collectors crossed
 Xff3_signal_n tapn inn ff3_signal_en gnd npn13G2 Nx=1 selft={hbt_selft}
 Xff3_signal_degen ff3_signal_ep ff3_signal_en gnd rppd w=8u l=19.5u  ; 642 ohm
-Xtail_ff3_signal_p ff3_signal_ep line tail_ff3_signal_p gnd npn13G2 Nx=4 selft={hbt_selft}  ; 0.63 mA on 4 units: Vbe 20 mV above 8 units' at ss and 0 C, for headroom on a long -3 run
-Xrtail_ff3_signal_p tail_ff3_signal_p ff3_signal_switch gnd rppd w=8u l=6.87u  ; 232 ohm, the slice's current less the extra Vbe at tt
-Xtail_ff3_signal_n ff3_signal_en line tail_ff3_signal_n gnd npn13G2 Nx=4 selft={hbt_selft}
-Xrtail_ff3_signal_n tail_ff3_signal_n ff3_signal_switch gnd rppd w=8u l=6.87u
+Xtail_ff3_signal_p ff3_signal_ep line tail_ff3_signal_p gnd npn13G2 Nx=2 selft={hbt_selft}  ; 0.63 mA on 2 units, four times bit 0's density
+Xrtail_ff3_signal_p tail_ff3_signal_p ff3_signal_switch gnd rppd w=8u l=5.9u  ; 200 ohm, the slice's current less the extra Vbe at tt
+Xtail_ff3_signal_n ff3_signal_en line tail_ff3_signal_n gnd npn13G2 Nx=2 selft={hbt_selft}
+Xrtail_ff3_signal_n tail_ff3_signal_n ff3_signal_switch gnd rppd w=8u l=5.9u
 Xff3_signal_switch ff3_signal_switch ff3_signal_enable gnd gnd sg13_lv_nmos w=32u l=0.13u ng=6
 Xff3_twin_p tapp vcm ff3_twin_ep gnd npn13G2 Nx=1 selft={hbt_selft}  ; twin slice, collectors crossed
 Xff3_twin_n tapn vcm ff3_twin_en gnd npn13G2 Nx=1 selft={hbt_selft}
 Xff3_twin_degen ff3_twin_ep ff3_twin_en gnd rppd w=8u l=19.5u  ; 642 ohm
-Xtail_ff3_twin_p ff3_twin_ep line tail_ff3_twin_p gnd npn13G2 Nx=4 selft={hbt_selft}  ; 0.63 mA on 4 units: Vbe 20 mV above 8 units' at ss and 0 C, for headroom on a long -3 run
-Xrtail_ff3_twin_p tail_ff3_twin_p ff3_twin_switch gnd rppd w=8u l=6.87u  ; 232 ohm, the slice's current less the extra Vbe at tt
-Xtail_ff3_twin_n ff3_twin_en line tail_ff3_twin_n gnd npn13G2 Nx=4 selft={hbt_selft}
-Xrtail_ff3_twin_n tail_ff3_twin_n ff3_twin_switch gnd rppd w=8u l=6.87u
+Xtail_ff3_twin_p ff3_twin_ep line tail_ff3_twin_p gnd npn13G2 Nx=2 selft={hbt_selft}  ; 0.63 mA on 2 units, four times bit 0's density
+Xrtail_ff3_twin_p tail_ff3_twin_p ff3_twin_switch gnd rppd w=8u l=5.9u  ; 200 ohm, the slice's current less the extra Vbe at tt
+Xtail_ff3_twin_n ff3_twin_en line tail_ff3_twin_n gnd npn13G2 Nx=2 selft={hbt_selft}
+Xrtail_ff3_twin_n tail_ff3_twin_n ff3_twin_switch gnd rppd w=8u l=5.9u
 Xff3_twin_switch ff3_twin_switch ff3_twin_enable gnd gnd sg13_lv_nmos w=32u l=0.13u ng=6
 Xff4_signal_p tapp inp ff4_signal_ep gnd npn13G2 Nx=1 selft={hbt_selft}  ; slice 16, collectors crossed
 Xff4_signal_n tapn inn ff4_signal_en gnd npn13G2 Nx=1 selft={hbt_selft}
 Xff4_signal_degen ff4_signal_ep ff4_signal_en gnd rppd w=16u l=19.5u  ; 321 ohm
-Xtail_ff4_signal_p0 ff4_signal_ep line tail_ff4_signal_p0 gnd npn13G2 Nx=2 selft={hbt_selft}  ; 0.63 mA on 2 units: Vbe 43 mV above 8 units' at ss and 0 C, for headroom on a long -3 run
+Xtail_ff4_signal_p0 ff4_signal_ep line tail_ff4_signal_p0 gnd npn13G2 Nx=2 selft={hbt_selft}  ; 0.63 mA on 2 units, four times bit 0's density
 Xrtail_ff4_signal_p0 tail_ff4_signal_p0 ff4_signal_switch gnd rppd w=8u l=5.9u  ; 200 ohm, the slice's current less the extra Vbe at tt
 Xtail_ff4_signal_p1 ff4_signal_ep line tail_ff4_signal_p1 gnd npn13G2 Nx=2 selft={hbt_selft}
 Xrtail_ff4_signal_p1 tail_ff4_signal_p1 ff4_signal_switch gnd rppd w=8u l=5.9u
@@ -166,7 +170,7 @@ Xff4_signal_switch ff4_signal_switch ff4_signal_enable gnd gnd sg13_lv_nmos w=64
 Xff4_twin_p tapp vcm ff4_twin_ep gnd npn13G2 Nx=1 selft={hbt_selft}  ; twin slice, collectors crossed
 Xff4_twin_n tapn vcm ff4_twin_en gnd npn13G2 Nx=1 selft={hbt_selft}
 Xff4_twin_degen ff4_twin_ep ff4_twin_en gnd rppd w=16u l=19.5u  ; 321 ohm
-Xtail_ff4_twin_p0 ff4_twin_ep line tail_ff4_twin_p0 gnd npn13G2 Nx=2 selft={hbt_selft}  ; 0.63 mA on 2 units: Vbe 43 mV above 8 units' at ss and 0 C, for headroom on a long -3 run
+Xtail_ff4_twin_p0 ff4_twin_ep line tail_ff4_twin_p0 gnd npn13G2 Nx=2 selft={hbt_selft}  ; 0.63 mA on 2 units, four times bit 0's density
 Xrtail_ff4_twin_p0 tail_ff4_twin_p0 ff4_twin_switch gnd rppd w=8u l=5.9u  ; 200 ohm, the slice's current less the extra Vbe at tt
 Xtail_ff4_twin_p1 ff4_twin_ep line tail_ff4_twin_p1 gnd npn13G2 Nx=2 selft={hbt_selft}
 Xrtail_ff4_twin_p1 tail_ff4_twin_p1 ff4_twin_switch gnd rppd w=8u l=5.9u
