@@ -115,30 +115,31 @@ Xneg_m6 neg_s6 dac6 neg_t6 gnd sg13_lv_nmos w=19.2u l=0.13u ng=4
 Xneg_g6 neg_t6 sign_n gnd gnd sg13_lv_nmos w=19.2u l=0.13u ng=4
 
 * master latch, transparent while ckn is high
-* Clock pairs take two units. On one unit at 1 mA the on side's ohmic drop ate
-* 50 mV of the clock swing, so at 100 C the off side leaked over 2 uA and the
-* off hold or track device sat under 0.3 V of Vce; the lower Vbe also lifts the tail.
 Xload_master_p vcc master_p gnd rppd w=1u l=0.93u   $ 300 ohm, 300 mV swing
 Xload_master_n vcc master_n gnd rppd w=1u l=0.93u
 Xmaster_track_p master_n pre_p master_te gnd npn13G2 Nx=1 selft={hbt_selft}   $ 1 mA switched
 Xmaster_track_n master_p pre_n master_te gnd npn13G2 Nx=1 selft={hbt_selft}
 Xmaster_hold_p master_n master_p master_he gnd npn13G2 Nx=1 selft={hbt_selft}
 Xmaster_hold_n master_p master_n master_he gnd npn13G2 Nx=1 selft={hbt_selft}
-Xmaster_clock_t master_te ckn master_ce gnd npn13G2 Nx=2 selft={hbt_selft}   $ two units, see below
-Xmaster_clock_h master_he ckp master_ce gnd npn13G2 Nx=2 selft={hbt_selft}
+Xmaster_clock_t master_te ckn master_ce gnd npn13G2 Nx=1 selft={hbt_selft}
+Xmaster_clock_h master_he ckp master_ce gnd npn13G2 Nx=1 selft={hbt_selft}
 Xmaster_tail master_ce line master_tail_e gnd npn13G2 Nx=1 selft={hbt_selft}    $ 1 mA on one unit: Vbe 34 mV above two units' at ss and 0 C, which the tail's Vce keeps
 Xrmaster_tail master_tail_e gnd gnd rppd w=2u l=0.715u    $ 128 ohm, two units' current less the extra Vbe
 Cw_master_p master_p gnd 5f    $ wire load estimate, 20 um to the slave
 Cw_master_n master_n gnd 5f    $ wire load estimate
 
 * slave latch, transparent while ckp is high
+* Its clock pair takes two units. On one unit at 1.25 mA the on side's ohmic drop
+* ate 50 mV of the clock swing, so at 100 C the off side leaked over 2 uA and the
+* off hold or track device sat under 0.3 V of Vce. The master's pair stays on one
+* unit, since two units there sample about 2 ps later.
 Xload_slave_p vcc qp gnd rppd w=1u l=0.73u    $ 250 ohm, 310 mV swing at 1.25 mA
 Xload_slave_n vcc qn gnd rppd w=1u l=0.73u
 Xslave_track_p qn master_p slave_te gnd npn13G2 Nx=1 selft={hbt_selft}      $ 1.25 mA switched
 Xslave_track_n qp master_n slave_te gnd npn13G2 Nx=1 selft={hbt_selft}
 Xslave_hold_p qn qp slave_he gnd npn13G2 Nx=1 selft={hbt_selft}
 Xslave_hold_n qp qn slave_he gnd npn13G2 Nx=1 selft={hbt_selft}
-Xslave_clock_t slave_te ckp slave_ce gnd npn13G2 Nx=2 selft={hbt_selft}    $ two units, as the master's
+Xslave_clock_t slave_te ckp slave_ce gnd npn13G2 Nx=2 selft={hbt_selft}
 Xslave_clock_h slave_he ckn slave_ce gnd npn13G2 Nx=2 selft={hbt_selft}
 Xslave_tail slave_ce line slave_tail_e gnd npn13G2 Nx=1 selft={hbt_selft}     $ 1.25 mA on one unit, for the same headroom
 Xrslave_tail slave_tail_e gnd gnd rppd w=2.5u l=0.68u    $ 99 ohm, 2.5 units' current less the extra Vbe
