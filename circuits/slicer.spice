@@ -132,7 +132,7 @@ Cw_master_n master_n gnd 5f    $ wire load estimate
 * Its clock pair takes two units. On one unit at 1.25 mA the on side's ohmic drop
 * ate 50 mV of the clock swing, so at 100 C the off side leaked over 2 uA and the
 * off hold or track device sat under 0.3 V of Vce. The master's pair stays on one
-* unit, since two units there sample about 2 ps later.
+* unit: at tt, two units in both pairs sampled 2 ps later, and in this pair alone 1 ps.
 Xload_slave_p vcc qp gnd rppd w=1u l=0.73u    $ 250 ohm, 310 mV swing at 1.25 mA
 Xload_slave_n vcc qn gnd rppd w=1u l=0.73u
 Xslave_track_p qn master_p slave_te gnd npn13G2 Nx=1 selft={hbt_selft}      $ 1.25 mA switched
