@@ -68,9 +68,10 @@ CLOCK_AMPLITUDE = 0.25        # per line, open circuit, as the lane's bench cloc
 CLOCK_DELAY = 100e-12
 STEP_AMPLITUDE = 0.1          # V differential at the slicer buffer input
 # Keep each pulse's fall ahead of the next edge's instant, or the decisions overlap.
-# The phases sample 1 to 6 ps after the bench edge, so rises from 15 ps before it to
-# 20 ps after it, 15 ps after their source steps, bracket the instant at every corner.
-STEP_OFFSETS = np.arange(-30e-12, 7.5e-12, 2.5e-12)
+# The phases sample 1 to 6 ps after the bench edge, later with the slave's clock pair on
+# two units and the clock spurs' wire, so rises from 15 ps before it to 30 ps after it,
+# 15 ps after their source steps, bracket the instant at every corner with room.
+STEP_OFFSETS = np.arange(-30e-12, 17.5e-12, 2.5e-12)
 WARMUP_PERIODS = 3
 DECISION_MARGIN = 0.02
 # A 2 ps step against 1 ps moved the sampling instants at tt by +0.017 and +0.023 ps and
