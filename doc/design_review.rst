@@ -7,7 +7,10 @@ failing case. A second reading of the plan added the cases S1 to S6. After
 the first lane its netlists were read for faults with short operating-point
 and mismatch decks, and the revised plan was reviewed once more, which added
 R11 to R15. A third round, after the training logic and the model, read
-the landed netlists, benches, logic and model and added R16 to R28. The
+the landed netlists, benches, logic and model and added R16 to R28. A fourth
+round, after the heated benches, ran the oppoint bench on the landed tree
+and on the backed-out taps and delay element, read the CI run's logs, and
+added R29 to R34. The
 trim rule of the lesser notes (at least 34 ps in steps of at most 2.3 ps) is
 held by the project rows trim_span and trim_step on the iir bench. The table
 gives the fix and the test or run that covers each one. "Not built yet" means
@@ -305,9 +308,10 @@ pending list of the sign-off configuration.
        interpolation.
      - trim_span and trim_step read on the delay element itself, and
        loop_gain_spread (the loop's gain at 8 GHz across the 16 trim codes,
-       at most 3 dB). The all-pass element on its branch meets the steps and
-       the spread, and its span is short of 34 ps after three recorded
-       attempts; it is not landed yet (Design failures, Equaliser).
+       at most 3 dB). The all-pass element, which sits in the history at
+       90ec3d6 and 1546851, met the steps and the spread, and its span is
+       short of 34 ps after three recorded attempts (Design failures,
+       Equaliser). The landed switched-cap trim is graded (R29).
    * - R25
      - At frozen temperatures an AC run has no thermal pole, so its 100 Hz
        point is the gain above it and reads the taps 10 to 19% high.
@@ -348,3 +352,65 @@ pending list of the sign-off configuration.
        their degeneration shortened by the emitter resistance gave 0.252 at
        8 GHz and 15.5 dB at the same reach, so the branch uses them (Design
        failures, Equaliser).
+   * - R29
+     - A 4-bit passive trim cannot hold a 34 ps span and 2.3 ps steps at
+       every corner, since every RC product moves about -19% to +21% from
+       ff to ss.
+     - trim rows that cannot both hold
+     - trim_step keeps its limit and is met by a graded switched-cap trim
+       (each bit's cap 1.62 fF a unit of weight plus 1.04 fF, a fixed
+       3.5 fF a side). trim_span keeps its limit, stands unmet and carries
+       out_of_reach with three records. The project row loop_delay_reach
+       holds the function that the span served.
+     - trim_step, trim_span and loop_delay_reach on the blocks bench's
+       equaliser part, which also prints the chosen code's drift at 0 and
+       100 C; tests/test_iir_bench.py covers the reading.
+   * - R30
+     - Latches freeze one side hot, and identical slicers then switch up to
+       46 mV apart at ss.
+     - thresholds off by tens of mV
+     - Each latch and clock pair, and each next-stage pair, takes its two
+       states' powers weighted by its decision duty, which the lane derives
+       from the symbols it sends (0.739, 0.511, 0.261 and 0.131 for the
+       lower, middle, upper and error slicers).
+     - The lane prints each slicer's switching point and
+       lane.phase_split_mv at every corner; tests/test_lane_bench.py covers
+       the duties and the split.
+   * - R31
+     - A failed solve's NaN is applied as every device's temperature and
+       fails every later mode of the deck.
+     - one failure hides every later figure
+     - Each solve is checked before its powers are read, a failed solve ends
+       its mode by name, every mode starts from ambient, and the runner
+       judges every mode's last change against one bound of 0.1 K, naming
+       the device.
+     - tests/test_runner.py runs a two-HBT deck whose middle mode cannot
+       solve: that mode is named, the others print, and the bench fails.
+   * - R32
+     - The slicer preamp saturates at 100 C, and the headroom bench's die sat
+       19 mV above the plan's supply.
+     - headroom lost at 100 C
+     - The oppoint bench holds the die at the corner's supply less 38 mV. A
+       shared 40 ohm rppd above sbuf's loads lowers the slicer input by about
+       160 mV; the latch and tap tails are resized for 0 C.
+     - headroom at every corner at 0 and 100 C on the oppoint bench, and the
+       project row preamp_headroom on a short deck, which the sbuf load slip
+       fault fails at every corner.
+   * - R33
+     - The equaliser's split counted the summer's wire twice and the tap
+       node's and y's return routes not at all.
+     - loop moved by extraction
+     - Each route between cells has one estimate, in rx_afe, and every bench
+       that joins cells without rx_afe takes the same estimates from it.
+     - tests/test_wire_loads.py, and the loop table at tt before and after:
+       the loop delay moved +0.31 to +0.39 ps over the 16 codes and the loop
+       gain at 8 GHz by at most 0.0011.
+   * - R34
+     - A fault reruns its whole row at every corner, and the CPU table had
+       booked faults at a fraction of that.
+     - CI past its time on 2 cores
+     - Each fault aims at a short bench, and each bench holds its line of the
+       plan's CPU table.
+     - The CPU tally that every CI run prints, and the sbuf load slip on the
+       preamp_headroom deck. The responses bench for the model fault is not
+       built yet.

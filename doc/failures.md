@@ -34,11 +34,17 @@ Each failure met while building the lane, with its cause and the fix. Open ones 
 
 **Peaking at ss was first 10.1 dB.** Eight cascaded degenerated stages each lose gain at ss. The tap node load was raised, so full-code taps reach -0.46 at ss, and -0.68 at tt and -0.89 at ff at DC, past the nominal -0.5.
 
-**Open: the tap DACs step backwards at their top bit.** Every slice is one Nx=1 pair from 90 uA to 1.44 mA, so its emitter resistance takes about 17% of the 16-unit slice's degeneration and about 1% of the unit slice's, and code 16 reads less than code 15 at every corner (+0.012 to +0.021 in tap units at 100 MHz). On the branch taps, bit 4 is two weight-8 slices, every slice is one subcircuit, every degeneration of a tap has one length with its width setting the weight, and the widths of weights 2, 4 and 8 are shortened by the series resistance fitted at tt (57 to 78 ohm); the largest backward step over all 32 codes is then -0.019, -0.014 and -0.022 at tt, ss and ff. It is not landed yet (below).
+**Open: the tap DACs step backwards at their top bit.** Every slice is one Nx=1 pair from 90 uA to 1.44 mA, so its emitter resistance takes about 17% of the 16-unit slice's degeneration and about 1% of the unit slice's, and code 16 reads less than code 15 at every corner (+0.012 to +0.021 in tap units at 100 MHz). On the branch taps, bit 4 is two weight-8 slices, every slice is one subcircuit, every degeneration of a tap has one length with its width setting the weight, and the widths of weights 2, 4 and 8 are shortened by the series resistance fitted at tt (57 to 78 ohm); the largest backward step over all 32 codes is then -0.019, -0.014 and -0.022 at tt, ss and ff. That element sits in the history at 90ec3d6 and 1546851 and was backed out with the taps (below). The landed switched-cap trim still spreads the loop's gain at 8 GHz by 8.0, 9.4 and 6.3 dB over the 16 codes at tt, ss and ff; loop_gain_spread stays open.
+
+**The loop reading took one open sweep for every code.** The loop was read against the feedback-off sweep at trim code 0, but the off slices still pass a little of y through the delay element, so code 0's delay went into every code and ss read 17.9 ps of span. The equaliser part now takes the feedback-off sweep at each code, and ss reads monotonic.
+
+**Binary cap weights gave uneven steps.** Caps in the ratio 1 : 1.78 : 3.17 : 5.98 acted as 1 : 2.20 : 4.41 : 8.85 at tt and 1 : 2.39 : 5.05 : 10.43 at ss, since each switched-off plate keeps about 1 fF, more at ss, so trim_step read 3.57, 3.71 and 3.23 ps. Each bit's cap is now 1.62 fF a unit of weight plus 1.04 fF (2.7, 4.3, 7.5 and 14.0 fF), with a fixed 3.5 fF a side that centres the range on one UI: steps of 1.95, 1.93 and 1.79 ps, and loop_delay_reach 0.77, 0.83 and 0.20 ps (equaliser part alone, schematic). Four gradings before it missed by a step of 2.06 to 3.12 ps or left code 0 near the upper end at ss.
+
+**One wire was counted twice and two not at all (design review R33).** The summer's run to the slicer buffers carried 35 fF (20 in iir_delay, 15 in rx_afe), the slicer rows and clock spurs were counted in their cells and again in rx_afe, and the tap node's route and y's return to the main pair and feedback slices had none. Each route between cells now has one estimate in rx_afe at 0.2 fF a micrometre, and benches that join cells without rx_afe read the same lines. At tt the loop delay moved +0.31 to +0.39 ps over the 16 codes and the loop gain at 8 GHz by at most 0.0011.
 
 **Equal-density slices put the loop past one UI.** Slices with their pair's Nx equal to their weight held the loop at 63.3 ps already at trim code 0 at ss and 0 C, with 10.5 dB of peaking, so the trim could not reach 62.5 ps. Slices with their degeneration shortened by the emitter resistance gave 0.252 of loop gain at 8 GHz and 15.5 dB of peaking at the same reach there, 2.6 and 5 dB more, so the branch uses them. A fixed-current quad a tap was weighed and not built: stacked over the feedback pair with the summer 0.54 V under vcc, it leaves that pair 0.3 to 0.45 V of Vce against y's swing.
 
-**Open: the delay trim trims the loop gain too.** Switched caps on every stage's output take the loop's gain at 8 GHz from 0.58 at code 0 to 0.05 at code 15 at tt, and the steps from 3.35 to 1.95 ps. On the branch delay the element is a driver, one all-pass stage, a gain stage and the last stage into the summer. The all-pass stage adds two lowpassed copies of its input and subtracts one direct copy, so its gain holds while its phase follows the filter's time constant, which 15 graded cmim units decoded thermometer-wise set. The loop's gain at 8 GHz then moves by at most 2.3 dB across the 16 codes, and the largest step is 1.9 ps. It is not landed yet (below).
+**The delay trim trims the loop gain too.** Switched caps on every stage's output take the loop's gain at 8 GHz from 0.58 at code 0 to 0.05 at code 15 at tt, and the steps from 3.35 to 1.95 ps. On the branch delay the element is a driver, one all-pass stage, a gain stage and the last stage into the summer. The all-pass stage adds two lowpassed copies of its input and subtracts one direct copy, so its gain holds while its phase follows the filter's time constant, which 15 graded cmim units decoded thermometer-wise set. The loop's gain at 8 GHz then moves by at most 2.3 dB across the 16 codes, and the largest step is 1.9 ps. It is not landed yet (below).
 
 **The loop reading of the trim span disagrees with the element.** 1 - H(0,0)/H(0,31) carries the feedback tap's loading of the summer, which changes with code, so the span reads 1.4 to 1.8 ps off and loses codes where the loop gain is small. The branch delay reads trim_span and trim_step on the delay element itself, from the tap node to the summer.
 
@@ -104,7 +110,7 @@ Span and steps together leave almost no room: 34 ps in 15 steps of at most 2.3 p
 
 **The feed-forward and loop gains fall from DC to the data band.** Read as the difference of two heated operating points, the loop's gain at DC and full feedback code is -0.909 (tt), -0.493 (ss) and -1.348 (ff), against -0.766, -0.421 and -1.122 at 100 MHz, 1.17 to 1.20 times higher at DC. The band maximum of the loop is therefore at DC at every corner, and the project row feedback_loop_band (at most 0.7) misses at tt and ff. A frozen-temperature pair without rounds reads -0.776 at tt, the same as the 100 MHz AC, and a pair with live self-heating -0.909, so the difference is thermal. The fix is the bias of the next issue, which holds the taps over process.
 
-**A slicer preamp loses its headroom at full DAC code with a +3 run held.** Each mode of the oppoint bench now comes from its own heated operating point with the neighbour's mean current on the rail. The phase-1 upper slicer's preamp (xslicer5.xpre_dp) has -4.8 mV (tt) and -3.1 mV (ss) of headroom at 0 C and -72 to -100 mV at 100 C, where the preamp's Vbe falls about 85 mV while the slicer buffer's output common mode stays. Open: a DAC steered at constant total current, or a lower slicer input common mode.
+**A slicer preamp loses its headroom at full DAC code with a +3 run held.** Each mode of the oppoint bench now comes from its own heated operating point with the neighbour's mean current on the rail. The phase-1 upper slicer's preamp (xslicer5.xpre_dp) has -4.8 mV (tt) and -3.1 mV (ss) of headroom at 0 C and -72 to -100 mV at 100 C, where the preamp's Vbe falls about 85 mV while the slicer buffer's output common mode stays. Fixed by a lower slicer input common mode (Slicer, below).
 
 **The slicer's aperture window is about half a UI.** The slicer part reads the sampling instant 10.3 ps ahead of the clock crossing at the slicer's pins at every corner, and a 10 to 90% window of 33 (tt), 38 (ss) and 28 ps (ff) for phase 0. The setup point sits 24 to 27 ps ahead of the instant and the hold point about 9 ps after it, which points at the preamp's output pole (446 ohm loads, about 19 ps from an exponential fit, inferred and not traced). A few mV of hysteresis also show: with 2 mV of overdrive held for 70 ps a slicer repeated its previous decision, and 5 mV was enough. Both are open.
 
@@ -121,6 +127,13 @@ Span and steps together leave almost no room: 34 ps in 15 steps of at most 2.3 p
 **A coarser aperture grid failed at tt.** To save time the slicer part's aperture steps were cut from 23 to 17 with the setup centre moved from -36 to -38 ps. The slicer that alternates setup and hold tests then decided 1, 1, 1, 0, 0, 1, 0, 0, 0 over its setup steps, since with its steps in another order its hysteresis (above) met different previous decisions. The grid is back at 23 steps. The slicer transient keeps 12 clock cycles instead of 20 (nine decided a slicer), and the blocks bench's sampling sweep 15 offsets instead of 24, about the instants measured at every corner.
 
 **CI took about 13,000 CPU seconds against its budget of 10,000.** Every op of the whole front end needs dynamic gmin stepping from ngspice's junction initialisation, 10 to 25 CPU s each, because ngspice starts each op afresh whatever the last solution was, and a heated operating point is three of them. Options to start Newton from the last solution (itl1 up to 2000, gminsteps, gminfactor, srcsteps) changed the iteration count by 20% at most, and KLU lost a 100 C operating point (on one operating-point deck it took 10 ms an iteration against Sparse's 15 ms, but twice the iterations). The second CI run of the heated benches spent 4,974 CPU s on the blocks bench, 2,297 on the lane, 2,292 on the operating-point bench, 1,987 on oppoint, 1,435 on powerseq and 29 on the logic, 13,014 in all. Five changes above brought it down: the thermal vectors in a plot of their own, the board's coupling capacitors (one heated operating point a deck instead of two), gmin stepping for each transient's own operating point, one ngspice at a time in the blocks bench, and shorter slicer transient and sampling sweeps. The CI run on 7d15a63 logged 8,628 CPU s in 26 minutes on 8 cores: blocks 3,105, lane 1,571, operating_point 1,063, oppoint 1,527, powerseq 1,227 and the logic 135 with its fault. CI of 92e6589, whose only change to the benches keeps the equaliser part's loop deck on plain Newton, ran on a clean clone held to 2 cores in 79 minutes and logged 8,821 CPU s, SIGNOFF OPEN.
+**The rounds fed a failed solve's NaN to every later mode (design review R31).** A test such as change < 0.1 K is false for NaN, so the alter lines set every dtemp to NaN. Each solve is now checked (sim_status, and the powers for NaN), a failed solve ends its mode by name, every mode starts from ambient, and the runner judges each mode's last change against 0.1 K, naming the device.
+
+**Latch pairs froze one side hot (design review R30).** With the clock at its common mode a latch settles to one side, and that device ran hot for the whole transient. Each latch, clock and next-stage pair now takes its two states' powers weighted by its decision duty, which the lane derives from the symbols it sends. The phase-0 upper slicer's decision margin at ss went from 5 to 100 mV.
+
+**A latch with no input solved at its balanced point in one round and settled in the next,** which moved hold pairs 0.59 K in the lane's last round at ss. Each pair keeps the powers of its most switched solve, and the rounds may take a third solve.
+
+**Skipping the plain Newton solve in the slicer part's search decks lost an operating point at ss.** Gmin stepping, source stepping and the pseudo-transient all failed on a secant op. The slicer decks keep the plain solve first; the response and bias decks skip it, which saves 4.1 s a deck with node voltages unchanged at tt.
 
 ## Constant-gm front end
 
@@ -170,6 +183,12 @@ A reduction on the slicer bench's decks points at the new bias lines. Each line 
 
 **lv_stress read 2.21 V with vcc up first.** The iir trim switches' pull-down gates sat on vddl, so their cap bottom plates floated toward vcc until vddl rose. The pull-downs now take their gate from a divider on vcc (1.0 V at 2.5 V, 1.05 V at 2.625 V), and the powerseq bench reads 1.205 V at tt in both orders.
 
-**A slicer preamp loses its Vce at full DAC code with a +3 run held.** That side's load drops about 0.63 V. Its figures on the heated oppoint bench are under Heated operating points.
+**A slicer preamp lost its Vce at full DAC code with a +3 run held.** That side's load drops about 0.63 V, and at 100 C the preamp's Vbe falls while sbuf's output stays. A shared 40 ohm rppd above sbuf's loads now lowers the slicer input by about 160 mV, and the oppoint bench holds the die at the plan's supply (2.337 V at ss). Headroom is met at every corner at 0 and 100 C; the smallest is 25.6 mV on the master latch tail at ss and 0 C (oppoint bench, schematic).
+
+**With the preamp lowered, the slave latch's off side held -10 mV at tt and 100 C.** On one unit at 1.25 mA the on clock device's ohmic drop took 50 mV of the clock swing, so the off side leaked over 2 uA. The slave's clock pair is on two units. Two units on the master's pair too delayed sampling by 2 ps and pushed phase 1 past the blocks bench's sampling sweep, so the master stays on one; its off side leaks 1.6 uA at tt and 100 C, under the 2 uA that counts a device as biased.
+
+**Denser tails on bits 3 and 4 alone cut the 15 to 16 carry to 0.45 of a step at ff and 100 C.** Bits 2 to 4 of the feed-forward tap now share one tail density, four times bit 0's, which keeps 0.8 of a step.
+
+**The first preamp headroom deck held its summer at 0.40 V at every corner** and read -7.4 mV at ff and 100 C on the clean design, where the summer's +3 level is 0.29 V. The deck takes the summer's levels by corner from the oppoint bench.
 
 **Fresh operating points of the whole front end stalled on the bias loops,** so the oppoint bench ran its cases in one transient from zero rails. With the heated operating points each mode now has its own operating point.
