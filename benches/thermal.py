@@ -49,6 +49,14 @@ SWITCHED_PAIRS = {
                ("xslave_track_p", "xslave_track_n"), ("xslave_hold_p", "xslave_hold_n")),
     "next_input": (("xq1", "xq2"),),
 }
+# Clock pairs of the latches, which the clock switches half the time whatever the decision.
+# With the clock at its common mode their split follows the latch's state, which a search
+# deck near the switching point changes from round to round (0.28 K on the master clock
+# pair at tt), so each device takes the pair's mean power.
+CLOCK_PAIRS = {
+    "slicer": (("xmaster_clock_t", "xmaster_clock_h"), ("xslave_clock_t", "xslave_clock_h")),
+}
+CLOCK_DUTY = 0.5
 # Duty of the one state where the bench gives none, as under balanced data
 DEFAULT_DUTY = 0.5
 
@@ -151,12 +159,14 @@ def switched_pairs(paths, switched, duties=None):
         duty = duties.get(instance, DEFAULT_DUTY)
         if not 0 <= duty <= 1:
             raise NetlistError(f"duty {duty} of {instance} is not between 0 and 1")
-        for one, other in SWITCHED_PAIRS[cell]:
+        cell_pairs = [(one, other, duty) for one, other in SWITCHED_PAIRS[cell]]
+        cell_pairs += [(one, other, CLOCK_DUTY) for one, other in CLOCK_PAIRS.get(cell, ())]
+        for one, other, pair_duty in cell_pairs:
             names = (f"{instance}.{one}", f"{instance}.{other}")
             missing = [name for name in names if name not in index]
             if missing:
                 raise NetlistError(f"{cell} {instance} lacks the npn13G2 {', '.join(missing)}")
-            pairs.append((index[names[0]], index[names[1]], duty))
+            pairs.append((index[names[0]], index[names[1]], pair_duty))
     return pairs
 
 

@@ -166,6 +166,10 @@ xslave_track_p a d e 0 npn13G2 Nx=1 selft={hbt_selft}
 xslave_track_n b d e 0 npn13G2 Nx=1 selft={hbt_selft}
 xslave_hold_p a d e 0 npn13G2 Nx=1 selft={hbt_selft}
 xslave_hold_n b d e 0 npn13G2 Nx=1 selft={hbt_selft}
+xmaster_clock_t e d f 0 npn13G2 Nx=1 selft={hbt_selft}
+xmaster_clock_h e d f 0 npn13G2 Nx=1 selft={hbt_selft}
+xslave_clock_t e d f 0 npn13G2 Nx=2 selft={hbt_selft}
+xslave_clock_h e d f 0 npn13G2 Nx=2 selft={hbt_selft}
 xpre a d e 0 npn13G2 Nx=1 selft={hbt_selft}
 .ends slicer
 .subckt next_input inp inn vcc gnd
@@ -178,15 +182,18 @@ xnext0 q qb vcc 0 next_input
 
 
 def test_switched_pairs_take_their_duty_or_half():
-    print("four latch pairs of a slicer and the next stage's pair, hot-in-one device first")
+    print("four latch pairs and two clock pairs of a slicer and the next stage's pair")
     paths, switched = thermal.walk_instances(*thermal.read_cells([SWITCHED]))
     assert switched == {"xafe.xslicer0": "slicer", "xnext0": "next_input"}
     pairs = thermal.switched_pairs(paths, switched, {"xafe.xslicer0": 0.25})
     names = [(paths[one], paths[other], duty) for one, other, duty in pairs]
     assert names[0] == ("xafe.xslicer0.xmaster_track_p", "xafe.xslicer0.xmaster_track_n", 0.25)
     assert names[3] == ("xafe.xslicer0.xslave_hold_p", "xafe.xslicer0.xslave_hold_n", 0.25)
-    assert names[4] == ("xnext0.xq1", "xnext0.xq2", 0.5)
-    assert len(pairs) == 5 and not any("xpre" in name for row in names for name in row[:2])
+    # The clock pairs take half whatever the decision duty.
+    assert names[4] == ("xafe.xslicer0.xmaster_clock_t", "xafe.xslicer0.xmaster_clock_h", 0.5)
+    assert names[5] == ("xafe.xslicer0.xslave_clock_t", "xafe.xslicer0.xslave_clock_h", 0.5)
+    assert names[6] == ("xnext0.xq1", "xnext0.xq2", 0.5)
+    assert len(pairs) == 7 and not any("xpre" in name for row in names for name in row[:2])
     # The hot-in-one device takes duty * hot + (1 - duty) * cold, whichever side is hot.
     lines = thermal.power_lines(paths, [(0, 1, 0.25)])
     assert lines[-3] == "let thermal_shift = thermal_pair_spread[0] * -0.25 + 0 * thermal_mean"
