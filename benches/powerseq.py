@@ -9,11 +9,13 @@ voltage between two terminals of any sg13_lv device), float_vce_v (largest Vce o
 an npn13G2 while its base floats) and reverse_vbe_v (largest reverse base-emitter
 voltage of any npn13G2), each over both sequences.
 
-Each deck first solves its heated operating point (heated_op) at the powered, balanced
-state: every rail and en at its dc value, the codes at their levels, the data at zero
-differential and the clock inputs at their common mode, since the bench transmitter
-and clock are quiet and AC-coupled. The sequence transient then starts from the PWL
-at time 0, from zero rails, at those frozen device temperatures.
+One deck runs both orders. It first solves its heated operating point (heated_op) at
+the powered, balanced state: every rail and en at its dc value, the codes at their
+levels, the data at zero differential and the clock inputs at their common mode, since
+the bench transmitter and clock are quiet and AC-coupled. That state is the same for
+both orders, so both transients run at those frozen device temperatures. Each starts
+from its PWL at time 0, from zero rails, and the second takes its own rails, en and
+step marks by alter.
 """
 
 import os
@@ -56,23 +58,32 @@ END = 2600e-9
 SEQUENCES = ("vcc_first", "vddl_first")
 
 
-def ramp(start, level):
-    """PWL points of one rail ramp from 0 to level."""
-    return [(0.0, 0.0), (start, 0.0), (start + RAMP, level)]
+def ramp(start):
+    """PWL points of one rail ramp from 0 to full scale."""
+    points = [(0.0, 0), (start + RAMP, 1)]
+    if start > 0:
+        points.insert(1, (start, 0))
+    return points
 
 
 def pwl(points):
     return "pwl(" + " ".join(f"{t:.6g} {v}" for t, v in points) + ")"
 
 
-def en_points(sequence, level):
-    """en from the logic: low until the wake in vcc first, with vddl from the start in vddl first."""
+def vector(points):
+    """The same points as an alter vector."""
+    return "[ " + " ".join(f"{t:.6g} {v}" for t, v in points) + " ]"
+
+
+def en_points(sequence):
+    """en from the logic, as a fraction of vddl: low until the wake in vcc first, with vddl
+    from the start in vddl first."""
     if sequence == "vcc_first":
-        points = [(0.0, "0"), (WAKE, "0"), (WAKE + EDGE, level)]
+        points = [(0.0, 0), (WAKE, 0), (WAKE + EDGE, 1)]
     else:
-        points = [(0.0, "0"), (FIRST + RAMP, level)]
-        points += [(WAKE, level)]
-    points += [(IDLE, level), (IDLE + EDGE, "0"), (AGAIN, "0"), (AGAIN + EDGE, level)]
+        points = [(0.0, 0), (FIRST + RAMP, 1)]
+        points += [(WAKE, 1)]
+    points += [(IDLE, 1), (IDLE + EDGE, 0), (AGAIN, 0), (AGAIN + EDGE, 1)]
     return points
 
 
@@ -88,28 +99,52 @@ def mark_points(sequence):
     return points
 
 
-def deck_text(sequence, header, netlist, ports, save_nodes, currents=()):
-    """One sequence as a transient deck."""
+def waveforms(sequence):
+    """{source: PWL points} of one order: rail ramps, en and step marks."""
+    vcc_start, vddl_start = (FIRST, SECOND) if sequence == "vcc_first" else (SECOND, FIRST)
+    return {"vboard_ramp": ramp(vcc_start), "vlow_ramp": ramp(vddl_start),
+            "ven_ramp": en_points(sequence), "vmarks": mark_points(sequence)}
+
+
+def control_lines():
+    """Heated operating point, then each order's transient and raw file."""
+    lines = ["set filetype=binary", "heated_op"]
+    for index, sequence in enumerate(SEQUENCES):
+        lines.append(f"* {sequence.replace('_', ' ')}")
+        if index:
+            # Alter vectors need spaces inside their brackets.
+            lines += [f"alter @{source}[pwl] = {vector(points)}"
+                      for source, points in waveforms(sequence).items()]
+        lines += [f"tran 1n {END:.4g} 0 {MAX_STEP:.4g}", f"write {sequence}.raw"]
+    return lines
+
+
+def deck_text(header, netlist, ports, save_nodes, currents=()):
+    """Both orders as one transient deck, the first order's waveforms in its sources."""
     code_ports = [port for port in ports if oppoint.CODE_PORT.match(port)]
     levels = oppoint.code_levels(oppoint.PRESET, 0, 1, oppoint.DAC_FULL)
     # Tie each code line to the rail it sits on, so it follows vddl up.
     nets = {port: ("vddl" if levels.get(port, 0) else "0") for port in code_ports if port != "en"}
     nets["en"] = "en"
-    vcc_start, vddl_start = (FIRST, SECOND) if sequence == "vcc_first" else (SECOND, FIRST)
+    first = waveforms(SEQUENCES[0])
     outputs = sorted({port[:-1] for port in ports if port[0] == "q" and port[-1] in "pn"})
     lines = [
-        f"* Delquar power sequence, {sequence.replace('_', ' ')}",
+        "* Delquar power sequences, both orders",
         f".include {header}", f".include {netlist}",
         *[f".include {ROOT}/{name}" for name in oppoint.INCLUDES], "",
         "* board rails with their source resistance, vcc through the package",
-        f"vboard board_source 0 dc {{vdd}} {pwl(ramp(vcc_start, '{vdd}'))}",
+        "* ramps from 0 to 1, scaled to the corner's rails",
+        f"vboard_ramp board_ramp 0 dc 1 {pwl(first['vboard_ramp'])}",
+        "eboard board_source 0 board_ramp 0 {vdd}",
         f"rboard board_source board {BOARD_OHM}",
         "xpackage board vcc 0 package",
-        f"vlow low 0 dc {{vddl}} {pwl(ramp(vddl_start, '{vddl}'))}",
+        f"vlow_ramp low_ramp 0 dc 1 {pwl(first['vlow_ramp'])}",
+        "elow low 0 low_ramp 0 {vddl}",
         f"rlow low vddl {LOW_OHM}",
-        f"ven en 0 dc {{vddl}} {pwl(en_points(sequence, '{vddl}'))}", "",
+        f"ven_ramp en_ramp 0 dc 1 {pwl(first['ven_ramp'])}",
+        "een en 0 en_ramp 0 {vddl}", "",
         "* step marks, no part of the circuit",
-        f"vmarks marks 0 {pwl(mark_points(sequence))}",
+        f"vmarks marks 0 {pwl(first['vmarks'])}",
         "rmarks marks 0 1k", "",
         "* bench transmitter and clock, AC-coupled and quiet",
         "vtxp txp_source 0 0", "vtxn txn_source 0 0",
@@ -126,15 +161,14 @@ def deck_text(sequence, header, netlist, ports, save_nodes, currents=()):
         "xnext_ckd ckdp ckdn vcc 0 next_input wire=20f", "",
         *[f".save v({node})" for node in save_nodes],
         *[f".save {limits.current_vector(path)}" for path in currents],
-        f".tran 1n {END:.4g} 0 {MAX_STEP:.4g}",
-        ".control", "set filetype=binary", "heated_op", "run", f"write {sequence}.raw", ".endc", ".end", ""]
+        ".control", *control_lines(), ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def front_end(netlist):
     """Ports, npn13G2, sg13_lv devices and floating bases, from the netlist text."""
     ports = oppoint.front_end_ports((ROOT / "afe" / "rx_afe.spice").read_text())
-    deck = deck_text("vcc_first", "header", "netlist", ports, [])
+    deck = deck_text("header", "netlist", ports, [])
     texts = [netlist.read_text()] + [(ROOT / name).read_text() for name in oppoint.INCLUDES]
     texts.append(deck.split(".control")[0])
     subckts, top = limits.parse_netlist("\n".join(texts))
@@ -180,10 +214,12 @@ def main():
     save_nodes = limits.device_nodes(npn, lv, limits.mos_devices(limits.front_end_devices(devices)))
     say(BENCH, f"{len(npn)} npn13G2, {len(lv)} sg13_lv devices, {len(save_nodes)} nodes saved; "
                f"bases with no resistive path: {' '.join(sorted(floating)) or 'none'}")
-    for sequence in SEQUENCES:
-        say(BENCH, f"{sequence.replace('_', ' ')}: {END * 1e6:.1f} us")
-        deck = deck_text(sequence, header, netlist, ports, save_nodes, [device[0] for device in npn])
-        run_deck(folder, f"{sequence}.cir", deck, [f"{sequence}.raw"])
+    orders = " and ".join(sequence.replace("_", " ") for sequence in SEQUENCES)
+    say(BENCH, f"one heated operating point, then {orders}, {END * 1e6:.1f} us each")
+    deck = deck_text(header, netlist, ports, save_nodes, [device[0] for device in npn])
+    before = cpu_seconds()
+    run_deck(folder, "sequences.cir", deck, [f"{sequence}.raw" for sequence in SEQUENCES])
+    say(BENCH, f"the deck took {cpu_seconds() - before:.0f} CPU s")
     figures, notes = judge(folder, devices, npn, lv, floating)
     for note in notes:
         say(BENCH, note)

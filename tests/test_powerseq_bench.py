@@ -37,35 +37,67 @@ def source(text, name):
 
 def pwl_points(line):
     words = line.split("pwl(", 1)[1].rstrip(")").split()
-    return [(float(t), value) for t, value in zip(words[0::2], words[1::2])]
+    return [(float(t), float(value)) for t, value in zip(words[0::2], words[1::2])]
 
 
-@pytest.mark.parametrize("sequence", powerseq.SEQUENCES)
-def test_rounds_solve_powered_and_the_sequence_starts_from_zero_rails(sequence, netlist, front_end):
-    print(f"{sequence}: rails and en at their powered dc levels, PWL from 0 V at time 0")
+def alter_points(text, name):
+    """The points that a deck's alter line gives one source."""
+    line = next(line for line in text.splitlines() if line.startswith(f"alter @{name}[pwl] = "))
+    inside = line.split("=", 1)[1].strip()
+    assert inside.startswith("[ ") and inside.endswith(" ]"), line
+    words = inside[1:-1].split()
+    return [(float(t), float(value)) for t, value in zip(words[0::2], words[1::2])]
+
+
+def as_numbers(points):
+    return [(float(f"{t:.6g}"), float(value)) for t, value in points]
+
+
+def test_rounds_solve_powered_and_each_order_starts_from_zero_rails(netlist, front_end):
+    print("rails and en at their powered dc levels, each order's PWL from 0 V at time 0")
     ports = front_end[0]
-    text = powerseq.deck_text(sequence, "header.spice", netlist, ports, [])
-    for name, level in (("vboard", "{vdd}"), ("vlow", "{vddl}"), ("ven", "{vddl}")):
+    text = powerseq.deck_text("header.spice", netlist, ports, [])
+    for name, scaled, level in (("vboard_ramp", "eboard", "{vdd}"), ("vlow_ramp", "elow", "{vddl}"),
+                                ("ven_ramp", "een", "{vddl}")):
         line = source(text, name)
-        assert line.split()[3:5] == ["dc", level], line
-        points = pwl_points(line)
-        assert points[0] == (0.0, "0") or points[0] == (0.0, "0.0")
-        assert [t for t, _ in points] == sorted(t for t, _ in points), line
-        assert points[-1][1] == level
+        assert line.split()[3:5] == ["dc", "1"], line
+        assert source(text, scaled).split()[3:6] == [line.split()[1], "0", level]
+        for points in (pwl_points(line), alter_points(text, name)):
+            assert points[0] == (0.0, 0.0)
+            assert [t for t, _ in points] == sorted({t for t, _ in points}), line
+            assert points[-1][1] == 1.0
     # Quiet, AC-coupled data and clock: zero differential, common mode from the front end.
     for name in ("vtxp", "vtxn", "vckp", "vckn"):
         assert source(text, name).split()[3] == "0"
-    control = text.split(".control", 1)[1].split(".endc", 1)[0].split()
-    assert control.index("heated_op") < control.index("run")
+    control = text.split(".control", 1)[1].split(".endc", 1)[0].splitlines()
+    assert control.count("heated_op") == 1
+    transients = [k for k, line in enumerate(control) if line.startswith("tran ")]
+    writes = [control.index(f"write {sequence}.raw") for sequence in powerseq.SEQUENCES]
+    alters = [k for k, line in enumerate(control) if line.startswith("alter ")]
+    assert control.index("heated_op") < transients[0] < writes[0] < min(alters)
+    assert max(alters) < transients[1] < writes[1]
 
 
-@pytest.mark.parametrize("sequence", powerseq.SEQUENCES)
-def test_every_npn13g2_of_the_deck_takes_part_in_the_rounds(sequence, netlist, front_end, tmp_path):
-    print(f"{sequence}: the heated deck's rounds alter every npn13G2")
+def test_each_order_runs_its_own_waveforms(netlist, front_end):
+    print("vcc first in the sources, vddl first by alter, each equal to its order's points")
+    text = powerseq.deck_text("header.spice", netlist, front_end[0], [])
+    first = powerseq.waveforms("vcc_first")
+    second = powerseq.waveforms("vddl_first")
+    assert set(first) == set(second) == {"vboard_ramp", "vlow_ramp", "ven_ramp", "vmarks"}
+    for name in first:
+        assert pwl_points(source(text, name)) == as_numbers(first[name]), name
+        assert alter_points(text, name) == as_numbers(second[name]), name
+    # vcc leads in the first order and follows in the second; vddl the other way round.
+    assert first["vboard_ramp"][-1][0] < first["vlow_ramp"][-1][0]
+    assert second["vlow_ramp"][-1][0] < second["vboard_ramp"][-1][0]
+
+
+def test_every_npn13g2_of_the_deck_takes_part_in_the_rounds(netlist, front_end, tmp_path):
+    print("the heated deck's rounds alter every npn13G2, before both transients")
     ports, devices, npn, lv, floating = front_end
     header = tmp_path / "header.spice"
     header.write_text("* corner\n.temp 27\n.param vdd=2.5\n.param vddl=1.2\n")
-    text = powerseq.deck_text(sequence, header, netlist, ports, [])
+    text = powerseq.deck_text(header, netlist, ports, [])
     heated = thermal.heated(text, tmp_path, Path("/opt/pdk"))
     every = [device for device in limits.flatten(*limits.parse_netlist(
         "\n".join([netlist.read_text()] + [(ROOT / name).read_text() for name in powerseq.oppoint.INCLUDES]
@@ -73,20 +105,20 @@ def test_every_npn13g2_of_the_deck_takes_part_in_the_rounds(sequence, netlist, f
     rounds = re.findall(r"^alter @q\.(\S+)\.qnpn13g2\[dtemp\]", heated, re.MULTILINE)
     assert len(rounds) == len(every)
     assert len(npn) < len(every)    # bench loads are heated too
-    assert heated.index("\nrun\n") > heated.rindex("\nop\n")
+    assert heated.index("\ntran ") > heated.rindex("\nop\n")
 
 
 def test_en_follows_the_order_of_the_rails():
     print("vcc first: en low until the wake; vddl first: en rises with vddl")
-    vcc_first = powerseq.en_points("vcc_first", "1.2")
-    assert {v for t, v in vcc_first if t <= powerseq.WAKE} == {"0"}
-    vddl_first = powerseq.en_points("vddl_first", "1.2")
-    assert (powerseq.FIRST + powerseq.RAMP, "1.2") in vddl_first
+    vcc_first = powerseq.en_points("vcc_first")
+    assert {v for t, v in vcc_first if t <= powerseq.WAKE} == {0}
+    vddl_first = powerseq.en_points("vddl_first")
+    assert (powerseq.FIRST + powerseq.RAMP, 1) in vddl_first
     for points in (vcc_first, vddl_first):
         times = [t for t, _ in points]
         assert times == sorted(times)
-        assert dict(points)[powerseq.IDLE + powerseq.EDGE] == "0"
-        assert points[-1] == (powerseq.AGAIN + powerseq.EDGE, "1.2")
+        assert dict(points)[powerseq.IDLE + powerseq.EDGE] == 0
+        assert points[-1] == (powerseq.AGAIN + powerseq.EDGE, 1)
 
 
 def test_pwl_keeps_nanosecond_fractions_above_one_microsecond():
