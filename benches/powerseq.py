@@ -35,17 +35,18 @@ EDGE = 2e-9                 # en edge from the logic
 BOARD_OHM = 0.1             # regulator output resistance, in series with the package
 LOW_OHM = 0.5               # vddl source and its path
 COUPLING = 10e-12           # bench transmitter and clock are AC-coupled
+# Largest step, set by the rail ramps: the vcc ramp of vddl first holds the clock lines'
+# bases on its way up, and 3 ns steps read float_vce_v 8.4 mV low there at ff at 0 C.
 MAX_STEP = 2e-9
-# Breakpoints every MARK_STEP after each en edge with both rails up. At a wake the clock
-# lines come up and the latch tails' bases go from floating to held between 36 (ff at
-# 100 C) and 59 ns (ss), while Vce rises at about 0.1 V/ns or peaks for about 1.5 ns;
-# 2 ns steps read float_vce_v 35 mV low at tt and 65 mV low at ff at 100 C. At ss the
-# en fall stops on a time step too small without them. The vcc ramp of vddl first needs
-# none: its bases become held on the 200 ns ramp, read within 2.2 mV of 0.1 ns marks.
+# Breakpoints after each en edge with both rails up. At a wake the clock lines come up and
+# the latch tails' bases go from floating to held between 34 (ff at 100 C) and 59 ns (ss),
+# while Vce rises at about 0.1 V/ns or peaks for about 1.5 ns; 2 ns steps read float_vce_v
+# 35 mV low at tt and 65 mV low at ff at 100 C, and marks every 1 ns within 1.7 mV of marks
+# every 0.25 ns. The en fall stops on a time step too small without fine marks (at ss with
+# none, at ff at 100 C with 1 ns marks and 3 ns steps), so its first 5 ns keep 0.25 ns.
 # A breakpoint costs about four steps on average, whatever its spacing.
-MARK_STEP = 0.25e-9
-WAKE_MARKS = (25e-9, 75e-9)         # after each en rise
-IDLE_MARKS = (0.0, 20e-9)           # after each en fall
+WAKE_MARKS = ((25e-9, 75e-9, 1e-9),)                            # after each en rise
+IDLE_MARKS = ((0.0, 5e-9, 0.25e-9), (5e-9, 20e-9, 1e-9))        # after each en fall
 
 # Times of one sequence: first rail, second rail, wake, idle, wake, end
 FIRST = 0.0
@@ -90,12 +91,16 @@ def en_points(sequence):
 def mark_points(sequence):
     """Breakpoints of the step marks, alternating 0 and 1 through each window."""
     wakes = [WAKE, AGAIN] if sequence == "vcc_first" else [AGAIN]
-    windows = [(start + WAKE_MARKS[0], start + WAKE_MARKS[1]) for start in wakes]
-    windows.append((IDLE + IDLE_MARKS[0], IDLE + IDLE_MARKS[1]))
+    windows = [(start + first, start + last, step) for start in wakes
+               for first, last, step in WAKE_MARKS]
+    windows += [(IDLE + first, IDLE + last, step) for first, last, step in IDLE_MARKS]
     points = [(0.0, 0)]
-    for start, end in sorted(windows):
-        count = int(round((end - start) / MARK_STEP))
-        points += [(start + k * MARK_STEP, k % 2) for k in range(count + 1)]
+    for start, end, step in sorted(windows):
+        count = int(round((end - start) / step))
+        for k in range(count + 1):
+            # Skip a mark that a window before this one already holds.
+            if start + k * step > points[-1][0] + step / 2:
+                points.append((start + k * step, 1 - points[-1][1]))
     return points
 
 

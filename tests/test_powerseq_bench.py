@@ -181,21 +181,34 @@ def test_judge_fails_a_run_that_stopped_early_or_left_no_raw(fake_runs, tmp_path
         powerseq.judge(tmp_path, [], [], [], set())
 
 
-# Floating-to-held transitions seen at ff 100 C, tt and ss, and the en fall that stopped at ss
+# Floating-to-held transitions seen at ff 100 C, tt and ss, the en edge itself, where a
+# coarse step stopped the run, and the rest of the en fall
 @pytest.mark.parametrize("sequence, inside", [
-    ("vcc_first", [powerseq.WAKE + 36e-9, powerseq.WAKE + 59e-9, powerseq.AGAIN + 36e-9,
-                   powerseq.AGAIN + 59e-9, powerseq.IDLE + 1.4e-9, powerseq.IDLE + 5e-9]),
-    ("vddl_first", [powerseq.AGAIN + 36e-9, powerseq.AGAIN + 59e-9, powerseq.IDLE + 1.4e-9,
-                    powerseq.IDLE + 5e-9]),
+    ("vcc_first", [(powerseq.WAKE + 34e-9, 1e-9), (powerseq.WAKE + 59e-9, 1e-9),
+                   (powerseq.AGAIN + 34e-9, 1e-9), (powerseq.AGAIN + 59e-9, 1e-9),
+                   (powerseq.IDLE + 1.4e-9, 0.25e-9), (powerseq.IDLE + 4.6e-9, 0.25e-9),
+                   (powerseq.IDLE + 12.5e-9, 1e-9)]),
+    ("vddl_first", [(powerseq.AGAIN + 34e-9, 1e-9), (powerseq.AGAIN + 59e-9, 1e-9),
+                    (powerseq.IDLE + 1.4e-9, 0.25e-9), (powerseq.IDLE + 4.6e-9, 0.25e-9),
+                    (powerseq.IDLE + 12.5e-9, 1e-9)]),
 ])
 def test_step_marks_cover_where_clock_line_bases_become_held(sequence, inside):
-    print(f"{sequence}: marks every {powerseq.MARK_STEP * 1e9:.2f} ns over the held transitions "
-          "and the en fall")
+    print(f"{sequence}: 1 ns marks over the held transitions, 0.25 ns over the en edge")
     text = powerseq.pwl(powerseq.mark_points(sequence))
     times = [float(t) for t in text[4:-1].split()[0::2]]
+    values = [float(v) for v in text[4:-1].split()[1::2]]
     assert times == sorted(times) and len(set(times)) == len(times)
-    for moment in inside:
+    assert all(a != b for a, b in zip(values, values[1:]))
+    for moment, step in inside:
         gaps = [b - a for a, b in zip(times, times[1:]) if a <= moment <= b]
-        assert gaps and gaps[0] == pytest.approx(powerseq.MARK_STEP), moment
+        assert gaps and gaps[0] == pytest.approx(step), moment
     # Nothing between the power-up and the first window
     assert times[1] > powerseq.SECOND
+
+
+def test_step_marks_join_windows_without_a_repeated_time():
+    print("two windows that meet at one time give one mark there")
+    windows = powerseq.IDLE_MARKS
+    assert windows[0][1] == windows[1][0]
+    times = [t for t, _ in powerseq.mark_points("vddl_first")]
+    assert times.count(pytest.approx(powerseq.IDLE + windows[0][1], abs=1e-15)) == 1
