@@ -93,6 +93,25 @@ def phase_split(thresholds, codes):
     return split[pair], pair
 
 
+def split_resolution(margins, pair):
+    """Smallest split, in volts, that the pair's decisions tell from none.
+
+    Each switching point is only known within half its margin, the gap between the highest
+    input decided 0 and the lowest decided 1. At a middle code that gap is the middle eye,
+    so two slicers that both agree with the code's threshold can still read up to the sum of
+    their half margins apart (design review R30). A margin that is missing, not finite or
+    negative leaves its switching point unbounded, and raises.
+    """
+    for k in pair:
+        margin = margins.get(k)
+        if margin is None or not np.isfinite(margin):
+            raise runner.BenchError(f"no split resolution: slicer {k} has no margin")
+        if margin < 0:
+            raise runner.BenchError(f"no split resolution: slicer {k}'s decisions overlap by "
+                                    f"{-margin * 1e3:.1f} mV at every phase")
+    return (margins[pair[0]] + margins[pair[1]]) / 2
+
+
 def read_codes(path):
     """Codes file of `name = integer` lines."""
     codes = {}
@@ -454,8 +473,12 @@ def main():
     # other figures.
     split, (first, second) = phase_split({k: found.level for k, found in thresholds.items()}, codes)
     print(f"phase_split_mv = {split * 1e3:.2f}")
+    resolution = split_resolution({k: found.margin for k, found in thresholds.items()},
+                                  (first, second))
+    print(f"phase_split_resolution_mv = {resolution * 1e3:.2f}")
     say(f"largest split between the phases at one code: slicers {first} and {second}, "
-        f"{split * 1e3:.1f} mV")
+        f"{split * 1e3:.1f} mV, " + ("beyond" if split > resolution else "within") +
+        f" the {resolution * 1e3:.1f} mV that their decisions resolve")
     say(f"done in {time.time() - started:.0f} s")
 
 

@@ -278,3 +278,19 @@ def test_phase_split_without_a_switching_point_or_shared_code_raises():
     codes = {f"threshold{k}": k for k in range(7)}
     with pytest.raises(runner.BenchError, match="share a threshold code"):
         lane.phase_split({k: 0.0 for k in range(7)}, codes)
+
+
+def test_split_resolution_is_the_sum_of_half_margins():
+    print("ss's middle slicers: margins 128.6 and 126.6 mV resolve 127.6 mV, in either order")
+    margins = {1: 0.1286, 4: 0.1266, 2: 0.0100}
+    assert lane.split_resolution(margins, (1, 4)) == pytest.approx(0.1276)
+    assert lane.split_resolution(margins, (4, 1)) == pytest.approx(0.1276)
+    # Unequal margins, so a doubled or a dropped half shows.
+    assert lane.split_resolution(margins, (2, 4)) == pytest.approx(0.0683)
+
+
+@pytest.mark.parametrize("margins", [{1: 0.13}, {1: 0.13, 4: float("nan")}, {1: 0.13, 4: -0.002}])
+def test_split_resolution_without_a_bounded_reading_raises(margins):
+    print(f"margins {margins} must raise")
+    with pytest.raises(runner.BenchError, match="slicer 4"):
+        lane.split_resolution(margins, (1, 4))
