@@ -123,21 +123,25 @@ Xmaster_hold_p master_n master_p master_he gnd npn13G2 Nx=1 selft={hbt_selft}
 Xmaster_hold_n master_p master_n master_he gnd npn13G2 Nx=1 selft={hbt_selft}
 Xmaster_clock_t master_te ckn master_ce gnd npn13G2 Nx=1 selft={hbt_selft}
 Xmaster_clock_h master_he ckp master_ce gnd npn13G2 Nx=1 selft={hbt_selft}
-Xmaster_tail master_ce line master_tail_e gnd npn13G2 Nx=2 selft={hbt_selft}    $ 1 mA, two units
-Xrmaster_tail master_tail_e gnd gnd rppd w=2u l=1u
+Xmaster_tail master_ce line master_tail_e gnd npn13G2 Nx=1 selft={hbt_selft}    $ 1 mA on one unit: Vbe 34 mV above two units' at ss and 0 C, which the tail's Vce keeps
+Xrmaster_tail master_tail_e gnd gnd rppd w=2u l=0.715u    $ 128 ohm, two units' current less the extra Vbe
 Cw_master_p master_p gnd 5f    $ wire load estimate, 20 um to the slave
 Cw_master_n master_n gnd 5f    $ wire load estimate
 
 * slave latch, transparent while ckp is high
+* Its clock pair takes two units. On one unit at 1.25 mA the on side's ohmic drop
+* ate 50 mV of the clock swing, so at 100 C the off side leaked over 2 uA and the
+* off hold or track device sat under 0.3 V of Vce. The master's pair stays on one
+* unit: at tt, two units in both pairs sampled 2 ps later, and in this pair alone 1 ps.
 Xload_slave_p vcc qp gnd rppd w=1u l=0.73u    $ 250 ohm, 310 mV swing at 1.25 mA
 Xload_slave_n vcc qn gnd rppd w=1u l=0.73u
 Xslave_track_p qn master_p slave_te gnd npn13G2 Nx=1 selft={hbt_selft}      $ 1.25 mA switched
 Xslave_track_n qp master_n slave_te gnd npn13G2 Nx=1 selft={hbt_selft}
 Xslave_hold_p qn qp slave_he gnd npn13G2 Nx=1 selft={hbt_selft}
 Xslave_hold_n qp qn slave_he gnd npn13G2 Nx=1 selft={hbt_selft}
-Xslave_clock_t slave_te ckp slave_ce gnd npn13G2 Nx=1 selft={hbt_selft}
-Xslave_clock_h slave_he ckn slave_ce gnd npn13G2 Nx=1 selft={hbt_selft}
-Xslave_tail slave_ce line slave_tail_e gnd npn13G2 Nx=2 selft={hbt_selft}     $ 1.25 mA, 2.5 units
-Xrslave_tail slave_tail_e gnd gnd rppd w=2.5u l=1u
+Xslave_clock_t slave_te ckp slave_ce gnd npn13G2 Nx=2 selft={hbt_selft}
+Xslave_clock_h slave_he ckn slave_ce gnd npn13G2 Nx=2 selft={hbt_selft}
+Xslave_tail slave_ce line slave_tail_e gnd npn13G2 Nx=1 selft={hbt_selft}     $ 1.25 mA on one unit, for the same headroom
+Xrslave_tail slave_tail_e gnd gnd rppd w=2.5u l=0.68u    $ 99 ohm, 2.5 units' current less the extra Vbe
 
 .ends slicer
