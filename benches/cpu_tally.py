@@ -12,8 +12,9 @@ import re
 import sys
 from pathlib import Path
 
-# Summed CPU seconds of CI's benches (Delquar issue on heated operating points, part 6)
-BUDGET = 10000
+# Summed CPU seconds of CI's landed benches, which leaves the plan's room for the lane's
+# training, deser, offset, psrr and the flow (Delquar architecture, Benches and sign-off)
+BUDGET = 7500
 CPU_LINE = re.compile(r"^cpu_seconds = (.*)$", re.MULTILINE)
 
 
