@@ -92,6 +92,8 @@ Span and steps together leave almost no room: 34 ps in 15 steps of at most 2.3 p
 
 **Thresholds in the lane differ from the slicer bench's DAC scale.** Fitting each slicer's decisions to its input at the sampling instant shows effective thresholds 45 to 50 mV off at ss and up to 50 mV high on the upper slicers at ff, and a step that is not uniform across the large bits. The bench biases its DAC with an ideal unit source, while the lane uses the bias block (above). At ss and ff the codes were moved by hand from those fits, which the threshold loop of the training logic will do in place once it exists.
 
+**The phase-0 and phase-1 middle slicers read 59.5 mV apart at ss, with 2 symbol errors in 138.** That was before the wire estimates and the graded trim; after them the lane at ss makes no error and the split reads about 10 mV. The lane reads a switching point as the midpoint of the gap between the inputs decided 0 and 1, and for a middle slicer that gap is the whole middle eye, about 64 mV each way, so what is left is the difference between the eye centres of the even and odd symbols. On the recorded waveforms both slicers decide as a 0 mV threshold would at every phase from -20 to +10 ps, and clock timing (ck0 and ck2 both 18.7 ps after the bench edge, duty within 0.04 ps) and kickback onto s0 were ruled out. The lane now prints phase_split_resolution_mv, the split that the decisions can resolve, beside lane.phase_split_mv.
+
 ## Heated operating points
 
 **The npn13G2 thermal node failed Newton in every kind of bench.** The cause of the lane's, the operating-point bench's, the blocks bench's and the 100 C transients' failures above is one: with selft=1 each device's thermal node sits in the matrix, and from a zero start Newton can drive it to a temperature where the VBIC model returns NaN. Every bench now solves with self-heating off (selft={hbt_selft} on every npn13G2 instance, hbt_selft=0 in the deck) and then sets each device's dtemp from its own power times its thermal resistance, in rounds each followed by op, at most two and fewer once every temperature agrees with its device's power within 0.1 K (benches/thermal.py writes them where a deck says heated_op, and prints the change that the last round left). Analyses after that run at the solved temperatures. The retry from a second start and the thermal nodesets are gone, and a deck that fails stays as it failed. The operating-point bench then converged for all eight drawn code sets at tt with no retry, at 751 CPU s for the eight (one deck a set: the open heated operating point, then one op with the sources driven through 50 ohm).
@@ -134,6 +136,8 @@ Span and steps together leave almost no room: 34 ps in 15 steps of at most 2.3 p
 **A latch with no input solved at its balanced point in one round and settled in the next,** which moved hold pairs 0.59 K in the lane's last round at ss. Each pair keeps the powers of its most switched solve, and the rounds may take a third solve.
 
 **Skipping the plain Newton solve in the slicer part's search decks lost an operating point at ss.** Gmin stepping, source stepping and the pseudo-transient all failed on a secant op. The slicer decks keep the plain solve first; the response and bias decks skip it, which saves 4.1 s a deck with node voltages unchanged at tt.
+**The latches' clock pairs moved 0.2 to 0.4 K in the last round.** With the clock at its common mode a clock pair's split follows the latch's state, which changes from round to round where the latch sits near its switching point (a slicer search deck, and the lane's slave clock pairs at tt and ss). Each clock pair now takes the pair's mean power, since the clock switches it half the time whatever the decision.
+
 
 ## Constant-gm front end
 
@@ -192,3 +196,9 @@ A reduction on the slicer bench's decks points at the new bias lines. Each line 
 **The first preamp headroom deck held its summer at 0.40 V at every corner** and read -7.4 mV at ff and 100 C on the clean design, where the summer's +3 level is 0.29 V. The deck takes the summer's levels by corner from the oppoint bench.
 
 **Fresh operating points of the whole front end stalled on the bias loops,** so the oppoint bench ran its cases in one transient from zero rails. With the heated operating points each mode now has its own operating point.
+
+**Powerseq with 1 ns marks after the en fall and 3 ns steps stopped on a time step** at 1.50124 us at ff and 100 C. The en edge's first 5 ns keep 0.25 ns marks and the largest step stays 2 ns; the wakes take 1 ns marks, and both orders run in one deck from one heated operating point, which took the bench from 505 to 286 CPU s over its four runs (one at a time, schematic) with every figure within 1.7 mV.
+
+**A shorter power sequence lost reverse_vbe's slow peak** on iir's fb4 pair about 300 ns after a wake, 21 mV low at ss. The sequence times stay.
+
+**Open: the operating-point bench cannot reach its line of 200 CPU s a corner with heated rounds.** Each code set is three solves of the whole front end, each ending in dynamic gmin stepping from scratch (about 900 iterations, 7 to 9 CPU s). Three attempts are recorded: a .nodeset of the last code set's 5,599 node voltages made one solve take 297 CPU s; solver options (itl1, itl2, gminfactor, gminsteps, noopiter) moved the iterations by -24% to +38% or failed, and noopiter leaves 5.4 uV across a balanced pair; itl2=100 on the whole bench saved under 2% and would solve this deck differently from the lane's. It read 182, 238 and 254 CPU s at tt, ss and ff, run one at a time.
