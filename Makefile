@@ -8,13 +8,13 @@ CONFIG := signoff/delquar.toml
 RUNS := build/signoff/delquar.sim
 PACKAGES := build/.python-packages
 
-.PHONY: packages logic-check lane blocks oppoint powerseq operating-point crossed-corners channel channel-rebuilt channel-check eye unit signoff test help
+.PHONY: packages logic-check lane blocks oppoint powerseq operating-point preamp-headroom crossed-corners channel channel-rebuilt channel-check eye unit signoff test help
 
 help:
 	@echo "make lane [CORNER=tt|ss|ff]   the whole lane on transistors"
 	@echo "make test                     unit tests, then signoff run and the pending list"
 	@echo "make blocks                   equaliser, slicer and bias parts, responses and training on the model at CORNER"
-	@echo "make oppoint | powerseq | operating-point   one device-limit or convergence bench at CORNER"
+	@echo "make oppoint | powerseq | operating-point | preamp-headroom   one device-limit or convergence bench at CORNER"
 	@echo "make crossed-corners          each block bench once at the four crossed corners (not in CI)"
 	@echo "make channel                  regenerate and check the channel model"
 	@echo "make eye                      lane eye plot at tt into doc/img"
@@ -41,6 +41,9 @@ blocks oppoint powerseq: $(PACKAGES)
 
 operating-point: $(PACKAGES)
 	signoff sim $(CONFIG) operating_point --corner $(CORNER)
+
+preamp-headroom: $(PACKAGES)
+	signoff sim $(CONFIG) preamp_headroom --corner $(CORNER)
 
 crossed-corners: $(PACKAGES)
 	$(PYTHON) benches/crossed_corners.py --out build/crossed

@@ -14,51 +14,60 @@ The logic trains the taps, thresholds and offsets through its register port on t
 
 ## Results
 
-Every figure below comes from the schematic, in the CI run of this change (`make test` on 4cace1a, a clean clone with an empty HOME, 28 minutes on 8 cores). The bench transmitter and clock reach the pins through the board's coupling capacitors. Each bench reaches its operating point with self-heating off in every npn13G2 and then sets each device's temperature from its own power in up to two rounds of solves, with the data at zero differential and the clocks at their common mode; its analyses run at those temperatures, and a DC figure is the difference of two such operating points. SIGNOFF OPEN is the verdict: the rows that are met pass, and every other row is on the pending list with its figure.
+Every figure below comes from the schematic, in the CI run of this change (`make test` on 7a62651, a clean clone with an empty HOME, 10 minutes on 8 cores). The bench transmitter and clock reach the pins through the board's coupling capacitors. Each bench reaches its operating point with self-heating off in every npn13G2 and then sets each device's temperature from its own power in up to three rounds of solves, with the data at zero differential and the clocks at their common mode. Each latch, clock and next-stage pair takes its two states' powers weighted by its decision duty, every mode starts from ambient, and a bench fails if a solve fails or its last round moves a device by more than 0.1 K. Its analyses run at those temperatures, and a DC figure is the difference of two such operating points. SIGNOFF OPEN is the verdict: the rows that are met pass, and every other row is on the pending list with its figure.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| PRBS7 symbol errors, Gray PAM4 at 16 GBd through the 9 dB channel with supply bounce | 0 | 0 | 2 | 0 | lane |
+| PRBS7 symbol errors, Gray PAM4 at 16 GBd through the 9 dB channel with supply bounce | 0 | 0 | 0 | 0 | lane |
 | Symbols compared after 20 of warm-up | at least 127 | 138 | 138 | 138 | lane |
-| Middle-eye height at the slicer input | at least 40 mV | 139.2 mV | 98.6 mV | 129.4 mV | lane |
-| Middle-eye width at the slicer input | at least 0.30 UI | 0.552 UI | 0.554 UI | 0.534 UI | lane |
-| Outer levels at the slicer input, phase 0 | | +246.3, -248.5 mV | +239.3, -240.4 mV | +240.1, -242.5 mV | lane |
-| vcc current of the lane, neighbour excluded | 78.8 to 96.4 mA at tt | 87.5 mA | 72.0 mA | 97.2 mA | lane |
-| vcc ripple on the die, peak to peak | | 24.6 mV | 22.8 mV | 27.0 mV | lane |
-| Skew of the four slicer clock branches | | 1.47 ps | 1.87 ps | 1.15 ps | lane |
-| Peaking at 8 GHz over DC at the summer, both taps at full code | at least 12 dB | 30.5 dB | 13.5 dB | 25.7 dB | blocks |
-| Loop gain at full feedback code, largest from DC to 1 GHz | at most 0.7 | 0.903 | 0.487 | 1.343 | blocks |
-| Pad signal at the slicer buffers with cal high, DC | at most -60 dB | -86.4 dB | -85.3 dB | -78.9 dB | blocks |
-| Trim span of the loop delay | at least 34 ps | 40.1 ps | 17.8 ps | 39.6 ps | blocks |
-| Largest trim step | at most 2.3 ps | 3.35 ps | 3.74 ps | 3.05 ps | blocks |
-| Smallest Vce of a biased npn13G2 in the equaliser | at least 300 mV | 602 mV | 570 mV | 618 mV | blocks |
-| Slicer DAC threshold at code 127, seven slicers a bias block (R14) | at least 250 mV | 270.4 mV | 257.1 mV | 266.5 mV | blocks |
-| Slicer sampling instant and aperture window, phase 0 | | -10.3, 33.0 ps | -10.3, 38.0 ps | -10.3, 28.0 ps | blocks |
+| Middle-eye height at the slicer input | at least 40 mV | 136.4 mV | 113.4 mV | 122.3 mV | lane |
+| Middle-eye width at the slicer input | at least 0.30 UI | 0.569 UI | 0.590 UI | 0.545 UI | lane |
+| Outer levels at the slicer input, phase 0 | | +247.9, -250.6 mV | +243.9, -245.3 mV | +241.3, -244.1 mV | lane |
+| Largest split between the phases' slicers at one code, and the split their decisions resolve | | 5.3, 140.2 mV | 9.9, 126.9 mV | 5.4, 128.1 mV | lane |
+| vcc current of the lane, neighbour excluded | 78.8 to 96.4 mA at tt | 87.5 mA | 71.3 mA | 97.7 mA | lane |
+| vcc ripple on the die, peak to peak | | 24.6 mV | 22.9 mV | 27.0 mV | lane |
+| Skew of the four slicer clock branches | | 1.73 ps | 2.28 ps | 1.36 ps | lane |
+| Peaking at 8 GHz over DC at the summer, both taps at full code | at least 12 dB | 31.7 dB | 14.0 dB | 26.0 dB | blocks |
+| Loop gain at full feedback code, largest from DC to 1 GHz | at most 0.7 | 0.908 | 0.492 | 1.347 | blocks |
+| Pad signal at the slicer buffers with cal high, DC | at most -60 dB | -94.4 dB | -87.1 dB | -88.7 dB | blocks |
+| Trim span of the loop delay (out of reach, R29) | at least 34 ps | 24.0 ps | 21.9 ps | 22.6 ps | blocks |
+| Largest trim step | at most 2.3 ps | 1.95 ps | 1.93 ps | 1.79 ps | blocks |
+| Loop delay at the corner's chosen trim code, distance from 62.5 ps | at most 1.2 ps | 0.75 ps (code 7) | 0.87 ps (code 2) | 0.18 ps (code 13) | blocks |
+| The same code's drift at 0 and 100 C | | -0.59, +1.82 ps | -4.00, 0 ps | 0, +1.34 ps | blocks |
+| Smallest Vce of a biased npn13G2 in the equaliser | at least 300 mV | 602 mV | 571 mV | 618 mV | blocks |
+| Slicer DAC threshold at code 127, seven slicers a bias block (R14) | at least 250 mV | 274.4 mV | 266.5 mV | 268.1 mV | blocks |
 | Data bias ramp after en, 10 to 90% | at least 50 ns | 92 ns | 109 ns | 74 ns | blocks |
 | Data bias line with en low and vddl absent | at most 50 mV | 7.0 mV | 6.5 mV | 7.2 mV | blocks |
-| Middle-eye height on the model at the codes the logic trained | at least 40 mV | 72.4 mV | 119.3 mV | 18.7 mV | blocks |
-| Wake from idle with kept codes to error-free data, model with transistor bias settling | at most 1000 ns | 328 ns | 360 ns | 2270 ns | blocks |
-| Horizontal margin at 1e-12, model estimate (stretch) | at least 0.2 UI | 0.14 UI | 0.31 UI | 0 UI | blocks |
-| Model pulses against transistors, largest difference over the peak (R7) | at most 5% | 3.04% | 3.10% | 3.71% | blocks |
-| Model PRBS7 burst against transistors, RMS over the swing (R7) | at most 3% | 6.07% | 3.85% | 10.03% | blocks |
+| Middle-eye height on the model at the codes the logic trained | at least 40 mV | 131.9 mV | 140.2 mV | 131.5 mV | blocks |
+| Trained eye short of the best over all 32 x 32 code pairs, on the model | at most 10% | 3.02% | 1.27% | 2.81% | blocks |
+| Codes the logic trained (a, b), and the best pair | | (4, 11), (2, 11) | (10, 10), (13, 7) | (0, 10), (3, 7) | blocks |
+| Wake from idle with kept codes to error-free data, model with transistor bias settling | at most 1000 ns | 328 ns | 360 ns | 280 ns | blocks |
+| Horizontal margin at 1e-12, model estimate (stretch) | at least 0.2 UI | 0.39 UI | 0.40 UI | 0.36 UI | blocks |
+| Model pulses against transistors, largest difference over the peak (R7) | at most 5% | 3.22% | 3.17% | 3.78% | blocks |
+| Model PRBS7 burst against transistors, RMS over the swing (R7) | at most 3% | 6.15% | 3.83% | 10.38% | blocks |
 | Drawn code sets with no operating point | 0 of 8 | 0 | 0 | 0 | operating_point |
-| Smallest Vce less 0.3 V of a biased npn13G2, 0 C | at least 0 | -4.8 mV | -3.1 mV | 24.0 mV | oppoint |
-| Smallest Vce less 0.3 V of a biased npn13G2, 100 C | at least 0 | -99.7 mV | -71.6 mV | -97.9 mV | oppoint |
-| Largest floating-base Vce, 0 and 100 C | at most 1.4 V | 0.43, 0.20 V | 0.44, 0.21 V | 0.43, 0.20 V | oppoint |
+| Smallest Vce less 0.3 V of a biased npn13G2, on the plan's die supply, 0 C | at least 0 | 138.1 mV | 25.7 mV | 129.7 mV | oppoint |
+| The same at 100 C | at least 0 | 51.6 mV | 55.9 mV | 65.2 mV | oppoint |
+| Smallest Vce less 0.3 V in sbuf and the preamps it drives, 0 and 100 C | at least 0 | 122.7, 55.9 mV | 128.9, 79.8 mV | 141.2, 62.9 mV | preamp_headroom |
+| The same with the sbuf load slip planted (must fail) | | -231.9, -233.2 mV | -226.7, -226.2 mV | -239.6, -240.2 mV | preamp_headroom, run outside CI on 19fd16a |
+| Largest floating-base Vce, 0 and 100 C | at most 1.4 V | 0.43, 0.20 V | 0.44, 0.21 V | 0.43, 0.19 V | oppoint |
 | Largest reverse Vbe, 0 and 100 C | at most 1.0 V | 0.34, 0.16 V | 0.40, 0.16 V | 0.33, 0.15 V | oppoint |
-| Largest sg13_lv terminal voltage, either power-up order | at most 1.32 V | 1.205 V | 1.144 V | 1.265 V | powerseq |
-| Largest floating-base Vce and reverse Vbe through the sequences | 1.4 V, 1.0 V | | | 0.815, 0.512 V at 0 C; 0.654, 0.467 V at 100 C | powerseq |
+| Largest sg13_lv terminal voltage, either power-up order | at most 1.32 V | 1.202 V | 1.142 V | 1.262 V | powerseq |
+| Largest floating-base Vce and reverse Vbe through the sequences | 1.4 V, 1.0 V | | | 0.810, 0.512 V at 0 C; 0.701, 0.467 V at 100 C | powerseq |
 
-Each bench logs its CPU seconds, and `make test` prints their tally before the pending list. In the CI run their sum was 9,557 against the budget of 10,000. An earlier CI run, of 92e6589, on a clean clone held to 2 of the machine's cores (taskset), took 79 minutes of its 120 and logged 8,821 CPU s, with the same verdict. Design failures, Heated operating points, says where the time went.
+The oppoint bench holds the die at the corner's supply less 30 mV of mean IR drop and 8 mV of ripple trough (2.337 V at ss). Its smallest headroom is set by the master latch tail at 0 C at tt and ss, a delay stage at ff and 0 C, and a phase-1 preamp or master hold device at 100 C. CI's fault run plants the sbuf load slip (a load drawn ten times too long) in a copy and reruns the preamp_headroom deck, which then fails at every corner; the slipped figures in the table come from runs of that deck on a patched copy outside CI, on 19fd16a.
 
-| Bench | Runs | CPU seconds |
-|---|---|---|
-| blocks | tt, ss, ff | 1,065, 1,406, 1,039 |
-| lane | tt, ss, ff | 467, 537, 535 |
-| operating_point | tt, ss, ff | 375, 475, 557 |
-| oppoint | tt, ss, ff, each at 0 and 100 C | 291 and 313, 228 and 236, 279 and 296 |
-| powerseq | tt, ss, ff at 0 and 100 C | 290, 317, 361 and 353 |
-| logic | once, and once more for its fault | 73, 64 |
+Each bench logs its CPU seconds, and `make test` prints their tally before the pending list. In the CI run their sum was 3,088 against the landed benches' share of 7,500, each bench within its line of the plan's CPU table. The CI run of 4cace1a logged 9,557. Part of the fall comes from this change's cuts (Design failures, Heated operating points and Device limits) and part from the machine's load, which moves every bench's logged CPU, so only a run's own tally counts.
+
+| Bench | Runs | CPU seconds | Line of the plan |
+|---|---|---|---|
+| blocks | tt, ss, ff | 405, 464, 345 | 500 each |
+| lane | tt, ss, ff | 191, 220, 178 | 800 each |
+| operating_point | tt, ss, ff | 158, 184, 152 | 200 each |
+| oppoint | tt, ss, ff, each at 0 and 100 C | 73 and 71, 60 and 61, 63 and 71 | 150 each |
+| preamp_headroom, and the sbuf load slip on it | tt, ss, ff at 0 and 100 C | 40 in all, and 52 | 50 a corner |
+| powerseq | tt, ss, ff at 0 and 100 C | 57, 62, 62 and 63 | 150 each |
+| logic | once, and once more for its fault | 28, 28 | |
 
 The logic bench runs once, on the model with synthetic responses, and prints no corner.
 
@@ -68,9 +77,9 @@ The logic bench runs once, on the model with synthetic responses, and prints no 
 | Calibration that can't succeed ends in its failure code | flagged | flagged | logic |
 | Unknown output bits after reset, Icarus | 0 | 0 | logic |
 
-At ss the lane leaves 2 errors, because the hand-picked thresholds of the phase-0 middle and upper slicers sit off their switching points there, which separate their decisions by only 16 and 5 mV. At ff the lane is error-free: the phase-1 upper slicer separates its decisions by 129 mV, against 14 mV in an earlier CI run, most likely because its latch devices keep the temperatures of another DC state (Design failures, Heated operating points; not traced). Training on the model at ff ends at feedback code 31, on the rail, with a small model eye, because the landed bias lets the loop gain reach -1.34 at ff. A current-mode bias with a local reference in each block and a steered threshold DAC were built and measured on branches that never landed, so no file of the repository holds them. The monotonic tap DACs and the all-pass delay element sit in the history (be486c3, 90ec3d6 and 1546851) and were backed out in d7eb05a. signoff/pending and Design failures give their figures and what stopped each. The specification judges eye height, eye width and peaking on an extracted layout, and no block is drawn yet.
+The lane is error-free at every corner on its hand-picked codes, with the delay trim code that loop_delay_reach chose at each corner. The phases' slicers at one code agree within 10 mV, and that much lies inside what their decisions can resolve: the lane reads a switching point as the middle of the gap between inputs decided 0 and 1, which for a middle slicer spans the whole middle eye (Design failures, Lane). The loop's gain at full feedback code still passes 0.7 at tt and ff, because the landed bias lets the loop and tap gains follow process, and the model's burst misses its agreement where the loop gain nears 1. A current-mode bias with a local reference in each block and a steered threshold DAC were built and measured on branches that never landed, so no file of the repository holds them. The monotonic tap DACs and the all-pass delay element sit in the history (be486c3, 90ec3d6 and 1546851) and were backed out in d7eb05a. signoff/pending and Design failures give their figures and what stopped each. The specification judges eye height, eye width and peaking on an extracted layout, and no block is drawn yet.
 
-The eye below is the phase-0 slicer input of a `make lane` run at tt on an earlier change (b74bfc6); the lane of this change at tt reads a middle eye of 139.2 mV and 0.552 UI.
+The eye below is the phase-0 slicer input of a `make lane` run at tt on an earlier change (b74bfc6); the lane of this change at tt reads a middle eye of 136.4 mV and 0.569 UI.
 
 ![Lane eye at tt](doc/img/lane_eye_tt.png)
 
@@ -91,7 +100,7 @@ You need the machine's ngspice, Icarus Verilog, Verilator and Yosys, the IHP SG1
 | `make lane` | the whole lane on transistors at the typical corner (`CORNER=ss` or `ff` for the others) |
 | `make test` | unit tests, the channel netlist check, then `signoff run signoff/delquar.toml`, then the pending list |
 | `make blocks` | the blocks bench at `CORNER`: its equaliser, slicer and bias parts, the transistor responses, the model's parameter file and training on the model |
-| `make oppoint`, `make powerseq`, `make operating-point` | the device-limit benches and the operating-point bench over drawn code sets, at `CORNER` |
+| `make oppoint`, `make powerseq`, `make operating-point`, `make preamp-headroom` | the device-limit benches, the operating-point bench over drawn code sets and the short sbuf and preamp headroom deck, at `CORNER` |
 | `make crossed-corners` | the blocks bench's equaliser, slicer and bias parts once at the four crossed corners (slow and cold, fast and hot at 2.375 V, passives against transistors both ways), outside CI, into build/crossed |
 | `make channel` | regenerate the channel netlist and its check and plot |
 | `make eye` | the typical lane's eye plot into doc/img |
@@ -112,7 +121,7 @@ You need the machine's ngspice, Icarus Verilog, Verilator and Yosys, the IHP SG1
 | afe/ | rx_afe.spice, the front end that joins the leaves |
 | lane/ | the package model |
 | channel/ | the channel generator, its netlist and its check |
-| benches/ | the lane bench, the blocks bench and its equaliser, slicer and bias parts, the operating-point, oppoint and powerseq benches, the rail bench that chose the decap's damped share, their shared runner (runner.py) and the heated operating point (thermal.py) |
+| benches/ | the lane bench, the blocks bench and its equaliser, slicer and bias parts, the operating-point, oppoint, preamp_headroom and powerseq benches, the rail bench that chose the decap's damped share, their shared runner (runner.py) and the heated operating point (thermal.py) |
 | measure/ | decoding, alignment, eye, switching-point and waveform code used by the benches |
 | logic/ | the training logic in SystemVerilog, its register table and its unit benches |
 | model/ | the real-number lane under Verilator, its harness, the budget and the logic bench |

@@ -31,27 +31,28 @@ rx_afe.spice joins the leaf blocks. Its codes are 1.2 V CMOS levels and are stat
 
 The lane bench (`make lane`) runs the bench transmitter and the bench clock, each line through 50 ohm and a 100 nF coupling capacitor as on a board, the channel with its pads, the package with the neighbour's 30 mA steps at 2 GHz, and the whole front end on transistors, with each slicer output loaded by a stand-in for the next stage's input pair. It reads the decisions of all six data slicers just before each update, decodes the thermometer code, aligns it to the Gray-coded PRBS7 sent and compares the symbols after a 20-symbol warm-up. The middle eye is read from the slicer-input waveform at its own best phase, as the lowest sample of symbols +1 and +3 less the highest sample of symbols -1 and -3 over every symbol compared, and its width is the span of phases over which that height stays above zero. Each slicer's switching point is read from its own decisions: at the phase near its clock crossing where the inputs it decided 0 and those it decided 1 are furthest apart, the point lies midway, within half that margin. ngspice's devices are silent in transient, so the comparison proves no low error rate.
 
-All figures come from the CI run of this change on 4cace1a (`signoff run signoff/delquar.toml`), on the schematic.
+All figures come from the CI run of this change on 7a62651 (`make test`), on the schematic.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | symbols compared, after 20 of warm-up | 138 | 138 | 138 |
-| symbol errors | 0 | 2 | 0 |
-| middle-eye height | 139.2 mV | 98.6 mV | 129.4 mV |
-| middle-eye width | 0.552 UI | 0.554 UI | 0.534 UI |
-| eye centre from the clock at the slicer pins, phase 0 and 1 | -4.9, -6.8 ps | -3.9, -4.9 ps | -1.0, -2.0 ps |
-| outer levels, phase-0 slicer input | +246.3, -248.5 mV | +239.3, -240.4 mV | +240.1, -242.5 mV |
-| switching points of slicers 0 to 2 (phase 0), with half their margin | -167 ±66, 0 ±70, +165 ±67 mV | -167 ±59, -40 ±8, +213 ±3 mV | -162 ±64, 0 ±65, +163 ±64 mV |
-| switching points of slicers 3 to 5 (phase 1) | -163 ±71, +3 ±75, +167 ±68 mV | -163 ±61, 0 ±57, +167 ±64 mV | -158 ±66, +4 ±72, +160 ±65 mV |
-| error slicer's switching point | +263 ±9 mV | +196 ±6 mV | never switched |
-| vcc ripple on the die, peak to peak | 24.6 mV | 22.8 mV | 27.0 mV |
-| clock delay to the slicer pins, branches ck0 to ck3 | 16.2, 16.2, 16.2, 14.7 ps | 20.0, 20.0, 20.0, 18.2 ps | 13.5, 13.5, 13.5, 12.4 ps |
-| skew of the four clock branches | 1.47 ps | 1.87 ps | 1.15 ps |
-| vcc current, neighbour excluded | 87.5 mA | 72.0 mA | 97.2 mA |
-| CPU time of the bench | 467 s | 537 s | 535 s |
-| codes ff, fb, trim | 8, 8, 5 | 10, 6, 2 | 6, 6, 8 |
+| symbol errors | 0 | 0 | 0 |
+| middle-eye height | 136.4 mV | 113.4 mV | 122.3 mV |
+| middle-eye width | 0.569 UI | 0.590 UI | 0.545 UI |
+| eye centre from the clock at the slicer pins, phase 0 and 1 | -9.8, -11.7 ps | -5.9, -6.8 ps | -3.9, -5.9 ps |
+| outer levels, phase-0 slicer input | +247.9, -250.6 mV | +243.9, -245.3 mV | +241.3, -244.1 mV |
+| switching points of slicers 0 to 2 (phase 0), with half their margin | -169 ±69, +2 ±68, +167 ±68 mV | -169 ±64, +10 ±64, +165 ±55 mV | -165 ±64, +2 ±61, +164 ±62 mV |
+| switching points of slicers 3 to 5 (phase 1) | -164 ±71, +3 ±76, +168 ±68 mV | -167 ±66, 0 ±63, +169 ±66 mV | -159 ±65, +5 ±72, +161 ±62 mV |
+| error slicer's switching point | +260 ±9 mV | +178 ±19 mV | +272 ±7 mV |
+| largest split between the phases at one code, and the split the decisions resolve | 5.3, 140.2 mV | 9.9, 126.9 mV | 5.4, 128.1 mV |
+| vcc ripple on the die, peak to peak | 24.6 mV | 22.9 mV | 27.0 mV |
+| clock delay to the slicer pins, branches ck0 to ck3 | 15.7, 15.7, 15.7, 14.0 ps | 19.6, 19.6, 19.6, 17.3 ps | 13.0, 13.0, 13.0, 11.7 ps |
+| skew of the four clock branches | 1.73 ps | 2.28 ps | 1.36 ps |
+| vcc current, neighbour excluded | 87.5 mA | 71.3 mA | 97.7 mA |
+| CPU time of the bench | 191 s | 220 s | 178 s |
+| codes ff, fb, trim | 8, 8, 7 | 10, 6, 2 | 6, 6, 13 |
 
-Each corner's codes come from a file in tests/cases whose header says how each code was found: the trim from the iir bench, the taps from the largest middle eye of `benches/taps.py` (the front end without slicers, behind the channel), the thresholds from the outer levels, and the clock phase from the eye centre less the clock delay to the slicers. At ss and ff the thresholds were then moved by fitting each slicer's decisions to its input, on a lane whose live self-heating kept the temperatures of its first symbol. With the rounds solved balanced, the levels at the slicer input move by about 8 mV (Design failures, Heated operating points), which leaves 2 errors at ss, where the phase-0 middle and upper slicers separate their decisions by only 16 and 5 mV. At ff the phase-1 upper slicer separated its decisions by only 14 mV on the last CI run and by 129 mV on this one, with no error, most likely because its latch devices now keep the temperatures of another DC state (not traced). No energy figure is given until div2, demux14, c2c, deser_clk and deser18 are in the sum.
+Each corner's codes come from a file in tests/cases whose header says how each code was found: the trim from the code that loop_delay_reach chooses on the equaliser part, the taps from the largest middle eye of `benches/taps.py` (the front end without slicers, behind the channel), the thresholds from the outer levels, and the clock phase from the eye centre less the clock delay to the slicers. The heating rounds weight each latch, clock and next-stage pair by its decision duty (0.739, 0.511, 0.261 and 0.131 of the time deciding one for the lower, middle, upper and error slicers, from the symbols sent). The split between the phases is read from switching points whose resolution is half the gap between the inputs decided 0 and 1; for a middle slicer that gap is the whole middle eye, so a split well inside that resolution says only that the even and odd symbols' eyes are centred a few mV apart (Design failures, Lane). No energy figure is given until div2, demux14, c2c, deser_clk and deser18 are in the sum.
 
 Each clock branch of clk_buf is timed at the slicer pins against the bench clock at the front end's pins: ck0 and ck1 at their rising crossing, ck2 and ck3, which the phase-1 slicers take inverted, at their falling crossing against the bench clock's falling edge. ck3 drives one slicer and has the lighter pull-down, so it is the early one.
 
@@ -59,7 +60,7 @@ Each clock branch of clk_buf is timed at the slicer pins against the bench clock
 
 `make blocks` runs the blocks bench, whose equaliser part drives the pads through a 50 ohm source and 180 fF a line into rx_term, iir and both slicer buffers, biased from the bias block, with rx_afe's wire loads on the summer and the slicer inputs and the lane's slicer-input stand-ins (four on phase 0, three on phase 1) as loads. Every DC figure is the difference of two heated operating points at plus and minus 10 mV at the pads, and the AC figures come from 100 MHz up. The peaking is read at the summer.
 
-All figures come from the CI run on 7d15a63, on the schematic.
+The figures in the table below come from the CI run on 7d15a63, on the schematic; the trim figures of this change are in the README's results (CI run of 7a62651).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -76,9 +77,9 @@ All figures come from the CI run on 7d15a63, on the schematic.
 | vcc current of iir, each sbuf, rx_term | 35.3, 4.1, 0.32 mA | 30.1, 3.5, 0.29 mA | 38.4, 4.4, 0.36 mA |
 | CPU time of the part | 59 s | 168 s | 90 s |
 
-The main Gm takes 4 mA a side with 125 ohm between its emitters into a 106 ohm summer load. The delay element and the summer's loads form their own cell, iir_delay, which is the block to be drawn. The tap node drives eight CML delay stages, seven of them with 4-bit trim caps whose bottom plates have pull-downs, and the last stage feeds the summer. The pull-downs take their gate from a divider on vcc (1.0 V at 2.5 V), so an off plate stays at gnd while vcc is up before vddl. In calibration the main Gm and the feed-forward tap take twin pairs whose bases sit at vcm, while the feedback tap and the delay stages keep their codes.
+The main Gm takes 4 mA a side with 125 ohm between its emitters into a 106 ohm summer load. The delay element and the summer's loads form their own cell, iir_delay, which is the block to be drawn. The tap node drives eight CML delay stages, seven of them with 4-bit trim caps whose bottom plates have pull-downs, and the last stage feeds the summer. Each trim bit's cap is 1.62 fF a unit of weight plus 1.04 fF (2.7, 4.3, 7.5 and 14.0 fF), since a switched-off plate keeps about 1 fF, and a fixed 3.5 fF a side centres the range on one UI. Each route between cells has one wire estimate, in rx_afe, at 0.2 fF a micrometre. The pull-downs take their gate from a divider on vcc (1.0 V at 2.5 V), so an off plate stays at gnd while vcc is up before vddl. In calibration the main Gm and the feed-forward tap take twin pairs whose bases sit at vcm, while the feedback tap and the delay stages keep their codes.
 
-At DC the full-code taps and the loop reach past the -0.5 to -0.65 of design review R14 at tt and ff and fall short of it at ss, and they read 1.17 to 1.20 times their 100 MHz values, so the loop's largest gain up to 1 GHz is at DC and the project row feedback_loop_band (at most 0.7) is missed at tt and ff. The trim steps are binary-weighted caps on seven loop nodes, and the largest step is 3.1 to 3.7 ps against the 2.3 ps that the design review asks for. A current-mode bias, monotonic tap DACs and an all-pass trim are built and measured but not yet in the lane; signoff/pending gives their figures.
+At DC the full-code taps and the loop reach past the -0.5 to -0.65 of design review R14 at tt and ff and fall short of it at ss, and they read 1.17 to 1.20 times their 100 MHz values, so the loop's largest gain up to 1 GHz is at DC and the project row feedback_loop_band (at most 0.7) is missed at tt and ff. The graded trim's largest step is 1.95, 1.93 and 1.79 ps at tt, ss and ff, and its span 24.0, 21.9 and 22.6 ps against 34 ps, which no passive trim reaches together with the steps (design review R29). The code chosen at each corner puts the loop within 0.75, 0.87 and 0.18 ps of one UI (CI run of 7a62651). A current-mode bias and a steered threshold DAC were built on branches that never landed, and the monotonic tap DACs and the all-pass trim sit in the history at be486c3, 90ec3d6 and 1546851; signoff/pending gives their figures.
 
 ## Slicer and clock buffer
 
@@ -135,24 +136,23 @@ Damping lowers the ring that a current step starts and raises the neighbour's 2 
 
 ## Device limits
 
-The oppoint bench solves each mode of the whole front end on the package, with the neighbour's 15 mA mean on the rail, from its own heated operating point at 0 and 100 C: the taps at their preset and at full code, calibration and idle, each balanced and then with a +3 run and the clock held at one level at the same temperatures. The powerseq bench ramps the rails in both orders from zero, wakes, idles and wakes again, at the temperatures of the powered, balanced state. Headroom is the smallest Vce less 0.3 V of an npn13G2 carrying bias current in an active mode.
+The oppoint bench solves each mode of the whole front end with its die rail held by an ideal source at the corner's supply less the plan's 30 mV of mean IR drop and 8 mV of ripple trough (2.462, 2.337 and 2.587 V at tt, ss and ff), each mode from its own heated operating point started from ambient, at 0 and 100 C: the taps at their preset and at full code, calibration and idle, each balanced and then with a +3 run and the clock held at one level at the same temperatures. A mode whose solve fails is named and fails the bench after the others print. The preamp_headroom deck solves sbuf and the slicer preamps it drives at one heated operating point, balanced and on long +3 and -3 runs with the DAC at full code. The powerseq bench ramps the rails in both orders from zero in one deck, wakes, idles and wakes again, at the temperatures of the powered, balanced state. Headroom is the smallest Vce less 0.3 V of an npn13G2 carrying bias current in an active mode.
 
-All figures come from the CI run on 7d15a63, on the schematic.
+All figures come from the CI run on 7a62651, on the schematic.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| headroom, 0 C (at least 0) | **-4.8 mV** | **-3.1 mV** | 24.0 mV |
-| headroom, 100 C (at least 0) | **-99.7 mV** | **-71.6 mV** | **-97.9 mV** |
-| headroom with the data and clock balanced, 0 C | 119.3 mV | 6.6 mV | 221.0 mV |
-| largest floating-base Vce, 0 and 100 C (at most 1.4 V) | 0.43, 0.20 V | 0.44, 0.21 V | 0.43, 0.20 V |
+| headroom, 0 C (at least 0) | 138.1 mV | 25.7 mV | 129.7 mV |
+| headroom, 100 C (at least 0) | 51.6 mV | 55.9 mV | 65.2 mV |
+| device that sets it, 0 and 100 C | master latch tail, phase-1 lower preamp | master latch tail, phase-1 upper master hold | delay stage 7, phase-1 lower preamp |
+| sbuf and preamp headroom, 0 and 100 C (at least 0) | 122.7, 55.9 mV | 128.9, 79.8 mV | 141.2, 62.9 mV |
+| largest floating-base Vce, 0 and 100 C (at most 1.4 V) | 0.43, 0.20 V | 0.44, 0.21 V | 0.43, 0.19 V |
 | largest reverse Vbe, 0 and 100 C (at most 1.0 V) | 0.34, 0.16 V | 0.40, 0.16 V | 0.33, 0.15 V |
-| largest sg13_lv terminal-pair voltage, both power-up orders (at most 1.32 V) | 1.205 V | 1.144 V | 1.265 V |
-| largest floating-base Vce through both orders, idle and wake | 0.765 V | 0.675 V | 0.815 V at 0 C, 0.654 V at 100 C |
-| largest reverse Vbe through both orders, idle and wake | 0.475 V | 0.492 V | 0.512 V at 0 C, 0.467 V at 100 C |
+| largest sg13_lv terminal-pair voltage, both power-up orders (at most 1.32 V) | 1.202 V | 1.142 V | 1.262 V |
+| largest floating-base Vce through both orders, idle and wake | 0.784 V | 0.724 V | 0.810 V at 0 C, 0.701 V at 100 C |
+| largest reverse Vbe through both orders, idle and wake | 0.474 V | 0.490 V | 0.512 V at 0 C, 0.467 V at 100 C |
 
-Figures in bold miss a limit. The sequence figures at ss and tt come from the lv_stress runs at each corner's own temperature.
-
-The headroom misses come from one place: the slicer preamp side that carries the DAC's current at full code drops about 0.63 V, and with a +3 run held the preamp has no Vce to spare, least of all at 100 C, where its Vbe falls while the slicer buffer's output common mode stays (Design failures, Heated operating points).
+The sequence figures at ss and tt come from the lv_stress runs at each corner's own temperature. A shared 40 ohm rppd above sbuf's loads lowers the slicer input by about 160 mV, so the preamp side that carries the DAC's current at full code keeps its Vce at 100 C; the latch tails and the feed-forward tap's upper bits were resized for 0 C on the plan's supply (Design failures, Device limits).
 
 ## Crossed corners
 
