@@ -26,8 +26,8 @@ from pathlib import Path
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import limits  # noqa: E402
-from runner import (ROOT, BenchError, bench_arguments, checked_arguments, cpu_seconds,  # noqa: E402
-                    guarded, run_modes, say)
+from runner import (ROOT, BenchError, bench_arguments, checked_arguments,  # noqa: E402
+                    guarded, report, run_modes, say)
 
 BENCH = "oppoint"
 SLICERS = 7
@@ -306,12 +306,7 @@ def main():
                                                       floating, code_ports, vddl), outputs)
     cases = {name: case for mode_cases in found.values() for name, case in mode_cases.items()}
     figures, notes = worst_figures(cases)
-    for note in notes:
-        say(BENCH, note)
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}", flush=True)
-    print(f"cpu_seconds = {cpu_seconds():.0f}", flush=True)
-    say(BENCH, f"done in {time.time() - started:.0f} s")
+    report(BENCH, figures, notes, started)
 
 
 if __name__ == "__main__":

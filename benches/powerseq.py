@@ -27,7 +27,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import limits  # noqa: E402
 import oppoint  # noqa: E402
 from runner import (ROOT, bench_arguments, checked_arguments, cpu_seconds, guarded,  # noqa: E402
-                    run_deck, say)
+                    report, run_deck, say)
 
 BENCH = "powerseq"
 RAMP = 200e-9               # rail ramp, slow against the package's 2 ns ring
@@ -226,12 +226,7 @@ def main():
     run_deck(folder, "sequences.cir", deck, [f"{sequence}.raw" for sequence in SEQUENCES])
     say(BENCH, f"the deck took {cpu_seconds() - before:.0f} CPU s")
     figures, notes = judge(folder, devices, npn, lv, floating)
-    for note in notes:
-        say(BENCH, note)
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}", flush=True)
-    print(f"cpu_seconds = {cpu_seconds():.0f}", flush=True)
-    say(BENCH, f"done in {time.time() - started:.0f} s")
+    report(BENCH, figures, notes, started)
 
 
 if __name__ == "__main__":

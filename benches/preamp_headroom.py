@@ -30,8 +30,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import limits  # noqa: E402
 import oppoint  # noqa: E402
 import slicer  # noqa: E402
-from runner import (BenchError, bench_arguments, checked_arguments, cpu_seconds,  # noqa: E402
-                    guarded, run_deck, say)
+from runner import (BenchError, bench_arguments, checked_arguments,  # noqa: E402
+                    guarded, report, run_deck, say)
 
 BENCH = "preamp_headroom"
 SLICERS = 4                 # one phase: lower, middle and upper data slicers and the error slicer
@@ -241,11 +241,7 @@ def main():
     say(BENCH, f"heated operating point: {rounds} rounds, last change {change:.3g} K")
     results = {name: limits.read_raw(folder / f"{name}.raw") for name, _ in CASES}
     figures, note = judge(results, judged, vcc, summer[1])
-    say(BENCH, note)
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}", flush=True)
-    print(f"cpu_seconds = {cpu_seconds():.0f}", flush=True)
-    say(BENCH, f"done in {time.time() - started:.0f} s")
+    report(BENCH, figures, [note], started)
 
 
 if __name__ == "__main__":

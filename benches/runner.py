@@ -6,6 +6,7 @@ import re
 import resource
 import subprocess
 import sys
+import time
 from math import isfinite
 from pathlib import Path
 
@@ -201,8 +202,8 @@ def judged(stdout, stderr, expansion):
 def run_deck(folder, name, text=None, outputs=(), self_heating="frozen", duties=None):
     """Run one deck in batch and return its log; raise BenchError on any failure.
 
-    Each heated_op line of the deck's control block becomes an isothermal solve and up to two
-    rounds of device temperatures (thermal.expanded), and the analyses after it run at those
+    Each heated_op line of the deck's control block becomes an isothermal solve and up to
+    thermal.MAX_ROUNDS rounds of device temperatures (thermal.expanded), and the analyses after it run at those
     temperatures, and a transient after the last of its other analyses starts its own
     operating point with gmin stepping. duties gives switched pairs their decision duty.
     Every heated operating point's report is judged: a failed solve, a missing report or a
@@ -275,6 +276,16 @@ def run_modes(folder, name, text, modes, judge, outputs=(), duties=None):
         named = [f"mode {mode}: " + "; ".join(reasons[:3]) for mode, reasons in failed.items()]
         raise BenchError(f"{name}: " + "; ".join(named + problems[:5]))
     return results
+
+
+def report(bench, figures, notes, started):
+    """Print a bench's notes, its figures as "name = value", its CPU seconds and its time."""
+    for note in notes:
+        say(bench, note)
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}", flush=True)
+    print(f"cpu_seconds = {cpu_seconds():.0f}", flush=True)
+    say(bench, f"done in {time.time() - started:.0f} s")
 
 
 def cpu_seconds():
