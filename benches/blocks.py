@@ -260,14 +260,16 @@ def relayed(part, figures):
 
 
 def loop_figures(iir):
-    """Trim code, peaking and the loop's gain and phase at 8 GHz for every trim code."""
+    """Trim code, peaking, the loop band at full code and the loop's gain and phase at 8 GHz
+    for every trim code."""
     trim = int(needed(iir, ["trim_code"], "iir part")["trim_code"])
     loop_names = [f"loop_gain_t{k}" for k in range(TRIM_CODES)]
     loop_names += [f"loop_phase_deg_t{k}" for k in range(TRIM_CODES)]
-    loop = needed(iir, loop_names + ["peaking_db"], "iir part")
+    loop = needed(iir, loop_names + ["peaking_db", "loop_gain_band_max"], "iir part")
     return {
         "trim": trim,
         "peaking_db": loop["peaking_db"],
+        "loop_band_max": loop["loop_gain_band_max"],
         "loop_gain": [loop[f"loop_gain_t{k}"] for k in range(TRIM_CODES)],
         "loop_phase_deg": [loop[f"loop_phase_deg_t{k}"] for k in range(TRIM_CODES)],
     }
@@ -779,25 +781,15 @@ def write_parameters(path, corner, trim, responses, blocks):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def run_model(folder, parameters, seed=MODEL_SEED, ledger=LEDGER):
-    """Train on the model and read its figures, then the budget's horizontal margin and the
-    training grid's shortfall at the trained codes.
+def model_checks(folder, parameters, model, ledger=LEDGER):
+    """The budget's horizontal margin and the training grid's shortfall at the trained codes.
 
-    Returns the figures and the list of failures, so that the bench can print what it has
+    Returns their figures and the list of failures, so that the bench can print what it has
     before it fails.
     """
     environment = dict(os.environ)
-    # A training that ends without ready (exit 1) still prints the eye at the codes held.
-    model = run_script([sys.executable] + MODEL_COMMANDS["model"] +
-                       ["--parameters", str(parameters), "--out", str(folder / "model"),
-                        "--seed", str(seed)], folder / "model", environment, "model",
-                       allowed=(0, MODEL_TRAINING_FAILED), ledger=ledger)
-    say(f"model: {model.seconds:.0f} CPU s with its build")
-    figures = needed(model.checked(), MODEL_FIGURES, "model")
-    if figures["training_ready"]:
-        figures.update(needed(model.figures, ["wake_ns"], "model"))
-    failures = []
-    codes = [str(int(figures["feedforward_code"])), str(int(figures["feedback_code"]))]
+    figures, failures = {}, []
+    codes = [str(int(model["feedforward_code"])), str(int(model["feedback_code"]))]
     try:
         budget = run_script([sys.executable] + MODEL_COMMANDS["budget"] +
                             ["--parameters", str(parameters), "--codes"] + codes,
@@ -993,12 +985,15 @@ def run_blocks(arguments, folder, ledger=LEDGER):
         f"{blocks['settle_ns']:.1f} ns")
     blocks["sample_delay"] = responses["sample_delay"]
     blocks["noise_mv"] = responses["noise_mv"]
-    parameters = folder / "model_parameters.txt"
-    write_parameters(parameters, arguments.corner, blocks["trim"], responses, blocks)
-    say(f"model parameters in {parameters}")
+    # Train through the chain's own model step, so that the step exists once. The import
+    # sits here because the responses bench imports this module.
+    from benches.responses import model_step
     try:
-        model, model_failures = run_model(folder, parameters, ledger=ledger)
-        failures += model_failures
+        model, parameters, blocks["feedback_limit"] = model_step(
+            folder, arguments.corner, blocks, responses, case="full", ledger=ledger)
+        checks, check_failures = model_checks(folder, parameters, model, ledger=ledger)
+        model.update(checks)
+        failures += check_failures
     except (BenchError, OSError) as error:
         failures.append(str(error))
     return blocks, responses, model, failures
@@ -1026,6 +1021,8 @@ def print_blocks(blocks, responses, model):
             print(f"loop_gain{k} = {blocks['loop_gain'][k]:.4f}")
             print(f"loop_phase_deg{k} = {blocks['loop_phase_deg'][k]:.2f}")
         print(f"trim_code = {blocks['trim']}")
+    if "feedback_limit" in blocks:
+        print(f"feedback_limit = {blocks['feedback_limit']}")
     if model:
         print(f"feedforward_code = {int(model['feedforward_code'])}")
         print(f"feedback_code = {int(model['feedback_code'])}")

@@ -12,9 +12,8 @@ sys.path.insert(0, str(ROOT))
 
 from measure.align import align  # noqa: E402
 from measure.decisions import decisions  # noqa: E402
-from measure.eye import middle_eye, outer_levels  # noqa: E402
 from measure.threshold import NotCrossed, switching_threshold  # noqa: E402
-from measure import pam4, pwl, waveform  # noqa: E402
+from measure import pam4, pwl, slicer_eyes, waveform  # noqa: E402
 from benches import runner  # noqa: E402
 
 TX_AMPLITUDE = 0.4          # +3 level into a matched load, 800 mVppd differential
@@ -112,22 +111,55 @@ def split_resolution(margins, pair):
     return (margins[pair[0]] + margins[pair[1]]) / 2
 
 
-def read_codes(path):
-    """Codes file of `name = integer` lines."""
-    codes = {}
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        line = line.split("#", 1)[0].strip()
-        if not line:
-            continue
-        name, equals, value = line.partition("=")
-        if not equals:
-            raise ValueError(f"{path}:{number}: expected name = value")
-        codes[name.strip()] = float(value)
-    needed = ["ff", "fb", "trim", "clock_delay_ps"] + [f"threshold{k}" for k in range(SLICERS)]
-    missing = [name for name in needed if name not in codes]
+def clock_delay_for(phase_ps, pin_delay):
+    """Delay of the bench clock source that puts its crossing at the pins on the model's phase.
+
+    The model's clock phase is the rising crossing at the clock pins after the launch of an
+    even symbol, and the lane launches symbol 0 at TX_START. pin_delay is the source to pins
+    delay that the chain's sampling deck reads on the same source and termination.
+    """
+    if not (np.isfinite(phase_ps) and np.isfinite(pin_delay)):
+        raise ValueError("the clock phase and the pin delay must be finite")
+    return float((TX_START + phase_ps * 1e-12 - pin_delay) % runner.CLOCK_PERIOD)
+
+
+def trained_codes(model, pin_delay):
+    """The lane's codes from the model's trained figures: both taps, trim, the seven DAC codes
+    and the clock delay."""
+    names = ["feedforward_code", "feedback_code", "trim_code", "clock_phase_ps"]
+    names += [f"dac_code{k}" for k in range(SLICERS)]
+    missing = [name for name in names if name not in model]
     if missing:
-        raise ValueError(f"{path}: missing {', '.join(missing)}")
+        raise runner.BenchError(f"the model printed no {', '.join(missing)}")
+    codes = {"ff": int(model["feedforward_code"]), "fb": int(model["feedback_code"]),
+             "trim": int(model["trim_code"]),
+             "clock_delay_ps": clock_delay_for(model["clock_phase_ps"], pin_delay) * 1e12}
+    codes.update({f"threshold{k}": int(model[f"dac_code{k}"]) for k in range(SLICERS)})
     return codes
+
+
+def set_thresholds(codes, gain_mv, offset_mv):
+    """Each slicer's threshold in volts at its input, from its code and DAC transfer."""
+    if len(gain_mv) != SLICERS or len(offset_mv) != SLICERS:
+        raise ValueError(f"need the DAC gain and offset of all {SLICERS} slicers")
+    return [(gain_mv[k] * codes[f"threshold{k}"] + offset_mv[k]) * 1e-3 for k in range(SLICERS)]
+
+
+def phase_instants(edges, delay, phase, lag, compared):
+    """(instants, indices of the compared symbols) that one phase's slicers sample.
+
+    Received decision r was taken on the r // 2-th edge of phase r % 2 and belongs to the
+    compared symbol r - lag; each is sampled delay after its edge.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if phase not in (0, 1) or lag < 0 or compared < 1:
+        raise ValueError(f"phase {phase}, lag {lag} and {compared} compared are not a reading")
+    received = 2 * np.arange(edges.size) + phase
+    symbol = received - lag
+    kept = (symbol >= 0) & (symbol < compared)
+    if not np.any(kept):
+        raise ValueError(f"no phase-{phase} edge samples a compared symbol")
+    return edges[kept] + delay, symbol[kept]
 
 
 def code_bits(value, width):
@@ -321,17 +353,31 @@ def operating_levels(text):
 
 def main():
     parser = runner.bench_arguments(__doc__)
-    parser.add_argument("--codes", help="codes file (default tests/cases/lane_codes_CORNER.txt)")
-    parser.add_argument("--reread", action="store_true",
-                        help="measure the waveform that an earlier run left in the out folder")
     parser.add_argument("--plot", help="phase-0 eye plot (default eye.png in the out folder)")
     args = runner.checked_arguments(parser)
     folder = args.out
     runner.write_spiceinit(folder)
-    codes_path = Path(args.codes or ROOT / "tests" / "cases" / f"lane_codes_{args.corner}.txt")
-    codes = read_codes(codes_path)
-    say(f"corner {args.corner}, codes from {codes_path.name}")
+    say(f"corner {args.corner}: training on the model from this corner's transistor runs")
     started = time.time()
+
+    # Train at this corner. The import sits here because the chain's module imports the
+    # blocks bench, which imports this one.
+    from benches.responses import print_training, train
+    training = train(args, folder / "chain")
+    chain_cpu = runner.cpu_seconds()
+    print_training(training)
+    codes = trained_codes(training.model, training.responses["pin_delay"])
+    if codes["trim"] != training.blocks["trim"]:
+        raise runner.BenchError(f"the model trained at trim code {codes['trim']}, the chain "
+                                f"chose {training.blocks['trim']}")
+    thresholds_set = set_thresholds(codes, training.blocks["dac_gain_mv"],
+                                    training.blocks["dac_offset_mv"])
+    delay0, delay1 = training.blocks["sample_delay"][0], training.blocks["sample_delay"][1]
+    say(f"trained codes: taps {codes['ff']}/{codes['fb']}, trim {codes['trim']}, DAC "
+        + " ".join(str(codes[f"threshold{k}"]) for k in range(SLICERS))
+        + f", clock source delay {codes['clock_delay_ps']:.2f} ps for the model's phase "
+        f"{training.model['clock_phase_ps']:.2f} ps")
+    say(f"the chain took {chain_cpu:.0f} CPU s")
 
     symbols = write_transmitter(folder, SENT_SYMBOLS)
     tstop = TX_START + (SENT_SYMBOLS + 2) * runner.UNIT_INTERVAL
@@ -344,15 +390,10 @@ def main():
                      operating_point=False)
     (folder / "lane.sp").write_text(deck)
     say(f"transient of {SENT_SYMBOLS} symbols, {tstop * 1e9:.2f} ns")
-    before = runner.cpu_seconds()
-    if args.reread:
-        say("reading the earlier run's waveform")
-        log = (folder / "lane.log").read_text()
-    else:
-        log = runner.run_deck(folder, "lane.sp", outputs=("lane.txt",), duties=duties)
-    cpu = runner.cpu_seconds() - before
+    log = runner.run_deck(folder, "lane.sp", outputs=("lane.txt",), duties=duties)
+    lane_cpu = runner.cpu_seconds() - chain_cpu
     pad, clock_input, rail = operating_levels(log)
-    say(f"the deck took {cpu:.0f} CPU s; at its operating point the pads sat at {pad:.3f} V, "
+    say(f"the deck took {lane_cpu:.0f} CPU s; at its operating point the pads sat at {pad:.3f} V, "
         f"the clock input at {clock_input:.3f} V and the die rail at {rail:.3f} V")
 
     names = (["s0", "s1"] + [f"q{k}" for k in range(SLICERS)] +
@@ -367,13 +408,15 @@ def main():
     falling = clock_crossings(t, wave["clock"], rising=False)
     falling = falling[falling > rising[0]]
     count = min(len(rising), len(falling)) - 1
+    phase_error = clock_phase_error(rising[0], training.model["clock_phase_ps"])
+    say(f"the clock crosses at its pins {phase_error * 1e12:+.2f} ps from the model's phase")
 
     # Read every slicer just before its next update.
     decided, undecided = {}, 0
     for k in range(SLICERS):
         edges = falling if k in PHASE1_DATA else rising
         bits_k, missed = decisions(t, wave[f"q{k}"], edges[1:count + 1] - READ_BEFORE,
-                                                    DECISION_MARGIN)
+                                   DECISION_MARGIN)
         decided[k] = np.asarray(bits_k)
         undecided += missed
     phase0, bubbles0 = pam4.thermometer_symbols(*(decided[k] for k in PHASE0_DATA))
@@ -396,21 +439,15 @@ def main():
                                       in zip(CLOCK_BRANCHES, branch_delays)) +
         f" after the bench edge that their slicers sample on, {skew * 1e12:.1f} ps apart")
 
-    # Estimate where the slicers sample from the clock at their pins, ck0 for phase 0 and
-    # ck2 for phase 1.
-    delay0, delay1 = branch_delays[0], branch_delays[2]
-    say(f"clock reaches the slicers {delay0 * 1e12:.1f} ps (phase 0) and {delay1 * 1e12:.1f} ps "
-        f"(phase 1) after the bench edge")
-
-    # Find each slicer's switching point from its decisions, which it took at the edges read.
-    # Leave out the decisions ahead of the first compared symbol, since the latches start
-    # from the operating point's state before data arrives.
+    # Find each slicer's switching point from its decisions, over phases about the clock at
+    # its pins. Leave out the decisions ahead of the first compared symbol, since the latches
+    # start from the operating point's state before data arrives.
     phases = np.linspace(-runner.UNIT_INTERVAL / 2, runner.UNIT_INTERVAL / 2, THRESHOLD_PHASES)
     settled = (lag + 1) // 2
     thresholds = {}
     for k in range(SLICERS):
         phase1 = k in PHASE1_DATA
-        edges, delay = (falling, delay1) if phase1 else (rising, delay0)
+        edges, delay = (falling, branch_delays[2]) if phase1 else (rising, branch_delays[0])
         try:
             thresholds[k] = switching_threshold(t, wave["s1" if phase1 else "s0"],
                                                 edges[settled:count] + delay,
@@ -418,30 +455,34 @@ def main():
         except NotCrossed:
             say(f"slicer {k} never switched: it decided {decided[k][settled]} on every symbol")
             continue
-        say(f"slicer {k} switches at {thresholds[k].level * 1e3:+.1f} mV, "
-            f"+-{thresholds[k].margin / 2 * 1e3:.1f} mV, {thresholds[k].phase * 1e12:+.1f} ps "
-            f"from the clock at its pins")
+        say(f"slicer {k} switches at {thresholds[k].level * 1e3:+.1f} mV against "
+            f"{thresholds_set[k] * 1e3:+.1f} mV set, +-{thresholds[k].margin / 2 * 1e3:.1f} mV")
 
-    # Decision i samples near rising[0] + i UI and belongs to sent[i - lag].
-    eye_symbols = sent[:compared]
-    heights, widths, offsets, levels = [], [], [], []
-    for name, delay in (("s0", delay0), ("s1", delay1)):
-        nominal = rising[0] + lag * runner.UNIT_INTERVAL + delay
-        first = middle_eye(t, wave[name], eye_symbols, runner.UNIT_INTERVAL, nominal)
-        # Centre the phase window on the eye once, so its width is not cut by the window.
-        centred = nominal + first.phase
-        eye = middle_eye(t, wave[name], eye_symbols, runner.UNIT_INTERVAL, centred)
-        offset = first.phase + eye.phase
-        heights.append(eye.height)
-        widths.append(eye.width)
-        offsets.append(offset)
-        levels.append(outer_levels(t, wave[name], eye_symbols, runner.UNIT_INTERVAL, centred, eye.phase))
-        say(f"{name}: middle eye {eye.height * 1e3:.1f} mV, {eye.width:.3f} UI, centre "
-            f"{offset * 1e12:+.1f} ps from the clock at the slicer")
-        if name == "s0":
-            plot_eye(args.plot or folder / "eye.png", t, wave[name], eye_symbols, nominal + offset,
-                     args.corner)
-    first_sample = rising[0] + lag * runner.UNIT_INTERVAL
+    # Read all three eyes of each phase at the slicers' sampling instant, against the
+    # thresholds set (design review R23).
+    eyes, levels = {}, []
+    for phase, (name, edges, delay) in enumerate((("s0", rising, delay0),
+                                                  ("s1", falling, delay1))):
+        instants, index = phase_instants(edges[:count], delay, phase, lag, compared)
+        eyes[phase] = slicer_eyes.eyes_on_thresholds(
+            t, wave[name], sent[index], instants, thresholds_set[3 * phase:3 * phase + 3],
+            runner.UNIT_INTERVAL)
+        levels.append(slicer_eyes.outer_levels(t, wave[name], sent[index], instants))
+        for eye_name, eye in zip(slicer_eyes.EYE_NAMES, eyes[phase]):
+            say(f"phase {phase} {eye_name} eye at the sampling instant: {eye.height * 1e3:.1f} mV "
+                f"({eye.above * 1e3:+.1f} above and {eye.below * 1e3:+.1f} below its "
+                f"threshold), {eye.width:.3f} UI")
+    height, width = slicer_eyes.worst(eyes[0] + eyes[1])
+    margin = slicer_eyes.level_margin(training.blocks["dac_full_scale_mv"] * 1e-3, levels)
+
+    # Compare the middle eye with the model's, read as the model reads it: the phase-0 slicer
+    # input at its sampling instant, every compared symbol.
+    first_sample = rising[0] + lag * runner.UNIT_INTERVAL + delay0
+    instants = first_sample + np.arange(compared) * runner.UNIT_INTERVAL
+    transistor_eye = slicer_eyes.middle_height(t, wave["s0"], sent[:compared], instants)
+    model_eye = training.model["eye_height_mv"] * 1e-3
+    plot_eye(args.plot or folder / "eye.png", t, wave["s0"], sent[:compared], first_sample,
+             args.corner)
     window = (t >= first_sample) & (t <= first_sample + compared * runner.UNIT_INTERVAL)
     supply = float(np.mean(wave["supply"][window])) - NEIGHBOUR_MEAN
     low_supply = float(np.mean(wave["low_supply"][window]))
@@ -449,28 +490,40 @@ def main():
 
     print(f"symbols_compared = {compared}")
     print(f"symbol_errors = {errors}")
-    print(f"eye_height_mv = {min(heights) * 1e3:.2f}")
-    print(f"eye_width_ui = {min(widths):.4f}")
-    print(f"bubbles = {bubbles0 + bubbles1}")
-    print(f"undecided = {undecided}")
-    print(f"sampling_offset0_ps = {offsets[0] * 1e12:.1f}")
-    print(f"sampling_offset1_ps = {offsets[1] * 1e12:.1f}")
+    print(f"eye_height_mv = {height * 1e3:.2f}")
+    print(f"eye_width_ui = {width:.4f}")
+    for phase in (0, 1):
+        for eye_name, eye in zip(slicer_eyes.EYE_NAMES, eyes[phase]):
+            print(f"eye_height_{eye_name}{phase}_mv = {eye.height * 1e3:.2f}")
+            print(f"eye_width_{eye_name}{phase}_ui = {eye.width:.4f}")
+    print(f"transistor_middle_eye_mv = {transistor_eye * 1e3:.2f}")
+    print(f"model_middle_eye_mv = {model_eye * 1e3:.2f}")
+    print(f"level_margin_mv = {margin * 1e3:.2f}")
     for name, (upper, lower) in zip(("s0", "s1"), levels):
         print(f"upper_level_{name}_mv = {upper * 1e3:.1f}")
         print(f"lower_level_{name}_mv = {lower * 1e3:.1f}")
+    print(f"bubbles = {bubbles0 + bubbles1}")
+    print(f"undecided = {undecided}")
+    print(f"clock_delay_ps = {codes['clock_delay_ps']:.2f}")
+    print(f"clock_phase_error_ps = {phase_error * 1e12:.2f}")
     for (net, _), delay in zip(CLOCK_BRANCHES, branch_delays):
         print(f"clock_delay_{net}_ps = {delay * 1e12:.2f}")
     print(f"clock_skew_ps = {skew * 1e12:.2f}")
     print(f"slicers_switching = {len(thresholds)}")
+    for k in range(SLICERS):
+        print(f"threshold_set{k}_mv = {thresholds_set[k] * 1e3:.2f}")
     for k, found in thresholds.items():
         print(f"threshold{k}_mv = {found.level * 1e3:.2f}")
         print(f"threshold_margin{k}_mv = {found.margin * 1e3:.2f}")
     print(f"vcc_ripple_mv = {ripple * 1e3:.1f}")
     print(f"vcc_current_ma = {supply * 1e3:.2f}")
     print(f"vddl_current_ma = {low_supply * 1e3:.3f}")
+    print(f"chain_cpu_s = {chain_cpu:.0f}")
+    print(f"transient_cpu_s = {lane_cpu:.0f}")
     print(f"cpu_seconds = {runner.cpu_seconds():.0f}")
-    # Compare the phases last, so a slicer that never switched fails the bench after the
-    # other figures.
+    # Compare with the model, then the phases, last: a closed transistor eye or a slicer that
+    # never switched fails the bench after the other figures.
+    print(f"model_error_pct = {slicer_eyes.relative_error_pct(model_eye, transistor_eye):.2f}")
     split, (first, second) = phase_split({k: found.level for k, found in thresholds.items()}, codes)
     print(f"phase_split_mv = {split * 1e3:.2f}")
     resolution = split_resolution({k: found.margin for k, found in thresholds.items()},
@@ -480,6 +533,13 @@ def main():
         f"{split * 1e3:.1f} mV, " + ("beyond" if split > resolution else "within") +
         f" the {resolution * 1e3:.1f} mV that their decisions resolve")
     say(f"done in {time.time() - started:.0f} s")
+
+
+def clock_phase_error(first_rising, phase_ps):
+    """Distance of the clock's rising crossing at the pins from the model's phase, within
+    half a clock period."""
+    error = (first_rising - TX_START - phase_ps * 1e-12) % runner.CLOCK_PERIOD
+    return float(error - runner.CLOCK_PERIOD if error >= runner.CLOCK_PERIOD / 2 else error)
 
 
 def clock_delay(t, slicer_clock, bench_edges, rising):

@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import blocks, frontend, lane, thermal  # noqa: E402
+from benches import responses as responses_bench  # noqa: E402
 from benches.runner import BenchError  # noqa: E402
 
 UI = blocks.UNIT_INTERVAL
@@ -333,7 +334,7 @@ def test_script_seconds_are_not_counted_as_decks(tmp_path):
 
 
 def fake_part_results(failing=()):
-    iir = {"trim_code": 5.0, "peaking_db": 13.2}
+    iir = {"trim_code": 5.0, "peaking_db": 13.2, "loop_gain_band_max": 0.9}
     iir.update({f"loop_gain_t{k}": 0.5 for k in range(16)})
     iir.update({f"loop_phase_deg_t{k}": -180.0 for k in range(16)})
     figures = {"iir": iir,
@@ -352,13 +353,17 @@ def run_fake_blocks(tmp_path, monkeypatch, failing):
         calls.append(("responses", trim))
         return {"sample_delay": {0: 1e-11, 1: 7e-11}, "noise_mv": 1.0}
 
-    def model(folder, parameters, ledger):
-        calls.append(("model",))
-        return {"eye_height_mv": 50.0}, []
+    def model(folder, corner, found, responses, case, ledger):
+        calls.append(("model", case, found["loop_band_max"]))
+        return {"eye_height_mv": 50.0}, folder / "model_parameters.txt", 23
+
+    def checks(folder, parameters, figures, ledger):
+        calls.append(("checks",))
+        return {"hmargin_ui": 0.3}, []
 
     monkeypatch.setattr(blocks, "transistor_responses", responses)
-    monkeypatch.setattr(blocks, "write_parameters", lambda *values: None)
-    monkeypatch.setattr(blocks, "run_model", model)
+    monkeypatch.setattr(responses_bench, "model_step", model)
+    monkeypatch.setattr(blocks, "model_checks", checks)
     arguments = argparse.Namespace(header="h", netlist="n", corner="tt")
     return blocks.run_blocks(arguments, tmp_path), calls
 
@@ -385,8 +390,9 @@ def test_a_failed_iir_part_leaves_out_the_responses(tmp_path, monkeypatch, capsy
 def test_all_parts_passing_reach_the_model(tmp_path, monkeypatch):
     print("with every part passing, the model runs on the parts' figures")
     (found, responses, model, failures), calls = run_fake_blocks(tmp_path, monkeypatch, ())
-    assert failures == [] and calls == [("responses", 5), ("model",)]
+    assert failures == [] and calls == [("responses", 5), ("model", "full", 0.9), ("checks",)]
     assert found["dac_full_scale_mv"] == 251.0 and found["settle_ns"] == 90.0
+    assert found["feedback_limit"] == 23 and model["hmargin_ui"] == 0.3
 
 
 # Heated operating points of the decks
@@ -592,16 +598,12 @@ def fake_model_scripts(tmp_path, monkeypatch, outputs):
         monkeypatch.setitem(blocks.MODEL_COMMANDS, name, [str(script), str(printed), str(code)])
 
 
-def model_text(feedforward=3, feedback=17):
-    figures = {name: "1" for name in blocks.MODEL_FIGURES}
-    figures.update(feedforward_code=str(feedforward), feedback_code=str(feedback), wake_ns="300")
-    return "".join(f"{name} = {value}\n" for name, value in figures.items())
+TRAINED = {"feedforward_code": 3.0, "feedback_code": 17.0}
 
 
 def test_the_grid_takes_the_trained_codes_and_its_figures_come_through(tmp_path, monkeypatch):
     print("the training grid runs at the codes that the model trained to")
-    fake_model_scripts(tmp_path, monkeypatch, {"model": (model_text(), 0),
-                                               "budget": ("hmargin_ui = 0.2\n", 0),
+    fake_model_scripts(tmp_path, monkeypatch, {"budget": ("hmargin_ui = 0.2\n", 0),
                                                "grid": (GRID_OUTPUT, 0)})
     seen = []
     original = blocks.run_script
@@ -611,7 +613,8 @@ def test_the_grid_takes_the_trained_codes_and_its_figures_come_through(tmp_path,
         return original(command, *arguments, **options)
 
     monkeypatch.setattr(blocks, "run_script", spy)
-    figures, failures = blocks.run_model(tmp_path, tmp_path / "parameters.txt", ledger=blocks.Ledger())
+    figures, failures = blocks.model_checks(tmp_path, tmp_path / "parameters.txt", TRAINED,
+                                            ledger=blocks.Ledger())
     assert failures == []
     grid = next(command for command in seen if "grid_output.txt" in " ".join(command))
     assert grid[grid.index("--codes") + 1:grid.index("--codes") + 3] == ["3", "17"]
@@ -622,12 +625,13 @@ def test_the_grid_takes_the_trained_codes_and_its_figures_come_through(tmp_path,
                                   (GRID_OUTPUT, 3), ("training_shortfall_pct = 38.36 %\n", 0)])
 def test_a_grid_without_its_shortfall_fails_the_bench(tmp_path, monkeypatch, grid, capsys):
     print("a grid that prints no shortfall, fails, or prints a garbled line fails the bench")
-    fake_model_scripts(tmp_path, monkeypatch, {"model": (model_text(), 0),
-                                               "budget": ("hmargin_ui = 0.2\n", 0),
+    fake_model_scripts(tmp_path, monkeypatch, {"budget": ("hmargin_ui = 0.2\n", 0),
                                                "grid": grid})
-    figures, failures = blocks.run_model(tmp_path, tmp_path / "parameters.txt", ledger=blocks.Ledger())
+    figures, failures = blocks.model_checks(tmp_path, tmp_path / "parameters.txt", TRAINED,
+                                            ledger=blocks.Ledger())
     assert len(failures) == 1 and "training grid" in failures[0]
     assert "training_shortfall_pct" not in figures
     assert figures["hmargin_ui"] == 0.2
-    blocks.print_blocks({}, None, figures)
+    trained = {name: 1.0 for name in blocks.MODEL_FIGURES}
+    blocks.print_blocks({}, None, dict(trained, **figures))
     assert "training_shortfall_pct" not in capsys.readouterr().out

@@ -48,42 +48,102 @@ def test_threshold_out_of_range_raises(value):
         lane.threshold_bits(value)
 
 
-def codes_text(skip=None):
-    names = ["ff", "fb", "trim", "clock_delay_ps"] + [f"threshold{k}" for k in range(7)]
-    return "".join(f"{name} = 3\n" for name in names if name != skip)
+def model_figures(**changes):
+    """Figures as model/run.py prints them after training."""
+    figures = {"feedforward_code": 4.0, "feedback_code": 11.0, "trim_code": 7.0,
+               "clock_phase_ps": 60.0, "eye_height_mv": 131.9}
+    figures.update({f"dac_code{k}": float(code)
+                    for k, code in enumerate((-80, -1, 77, -79, 0, 76, -120))})
+    figures.update(changes)
+    return figures
 
 
-def test_read_codes(tmp_path):
-    print("codes file with comments")
-    path = tmp_path / "codes.txt"
-    path.write_text("# found by hand\n" + codes_text() + "cal = 0  # trailing comment\n")
-    codes = lane.read_codes(path)
-    assert codes["ff"] == 3 and codes["threshold6"] == 3 and codes["cal"] == 0
+def test_clock_delay_puts_the_pin_crossing_on_the_model_phase():
+    print("the lane launches symbol 0 at 200 ps, so phase 0 with no pin delay is 75 ps")
+    assert lane.clock_delay_for(0.0, 0.0) == pytest.approx(75e-12, abs=1e-16)
+    print("phase 60 ps, pins 5 ps behind the source: 200 + 60 - 5 = 255, modulo 125 is 5 ps")
+    assert lane.clock_delay_for(60.0, 5e-12) == pytest.approx(5e-12, abs=1e-16)
+    print("a pin delay taken with the wrong sign would give 15 ps")
+    assert lane.clock_delay_for(60.0, 5e-12) != pytest.approx(15e-12, abs=1e-13)
+    print("the source delay less the pin delay comes back as the model's phase")
+    for phase, pin in ((3.0, 2.5e-12), (124.0, 7e-12), (62.5, 0.0)):
+        delay = lane.clock_delay_for(phase, pin)
+        assert 0 <= delay < CLOCK_PERIOD
+        assert lane.clock_phase_error(delay + pin, phase) == pytest.approx(0, abs=1e-16)
 
 
-def test_read_codes_missing_name_raises(tmp_path):
-    print("codes file without fb must raise")
-    path = tmp_path / "codes.txt"
-    path.write_text(codes_text(skip="fb"))
-    with pytest.raises(ValueError, match="fb"):
-        lane.read_codes(path)
-
-
-def test_read_codes_garbled_raises(tmp_path):
-    print("garbled codes file must raise")
-    path = tmp_path / "codes.txt"
-    path.write_text(codes_text() + "trim 7\n")
+def test_clock_delay_refuses_a_value_that_is_not_finite():
+    print("a phase or pin delay that is not finite must raise")
     with pytest.raises(ValueError):
-        lane.read_codes(path)
-    path.write_text(codes_text() + "trim = seven\n")
+        lane.clock_delay_for(float("nan"), 0.0)
     with pytest.raises(ValueError):
-        lane.read_codes(path)
+        lane.clock_delay_for(10.0, float("inf"))
 
 
-def test_read_codes_missing_file_raises(tmp_path):
-    print("missing codes file must raise")
-    with pytest.raises(OSError):
-        lane.read_codes(tmp_path / "absent.txt")
+def test_clock_phase_error_is_signed_within_half_a_period():
+    print("a crossing 3 ps late reads +3, 3 ps early -3, and a whole period later still +3")
+    assert lane.clock_phase_error(lane.TX_START + 63e-12, 60.0) == pytest.approx(3e-12)
+    assert lane.clock_phase_error(lane.TX_START + 57e-12, 60.0) == pytest.approx(-3e-12)
+    assert lane.clock_phase_error(lane.TX_START + 63e-12 + CLOCK_PERIOD, 60.0) == \
+        pytest.approx(3e-12)
+
+
+def test_trained_codes_come_from_the_model_figures():
+    print("taps, trim and DAC codes as trained, the clock delay mapped from the phase")
+    codes = lane.trained_codes(model_figures(), 5e-12)
+    assert (codes["ff"], codes["fb"], codes["trim"]) == (4, 11, 7)
+    assert [codes[f"threshold{k}"] for k in range(7)] == [-80, -1, 77, -79, 0, 76, -120]
+    assert codes["clock_delay_ps"] == pytest.approx(5.0)
+    print("the codes make a lane instance whose first tap bits are code 4, most significant first")
+    line = lane.front_end_line(codes, ("padp", "padn"), ("ckinp", "ckinn"))
+    words = line.replace("\n+", "").split()
+    first = words.index("ckdn") + 3
+    assert words[first:first + 5] == ["0", "0", "vddl", "0", "0"]
+
+
+@pytest.mark.parametrize("name", ["feedback_code", "clock_phase_ps", "dac_code6"])
+def test_trained_codes_without_a_model_figure_raise(name):
+    print(f"a model run that printed no {name} must fail the lane")
+    figures = model_figures()
+    del figures[name]
+    with pytest.raises(runner.BenchError, match=name):
+        lane.trained_codes(figures, 0.0)
+
+
+def test_thresholds_set_follow_each_slicer_transfer():
+    print("code 50 at 2 mV a code from +1 mV is 101 mV; code -50 at 2.5 from -1 is -126 mV")
+    codes = {f"threshold{k}": 50 for k in range(7)}
+    codes["threshold3"] = -50
+    gains = [2.0, 2.0, 2.0, 2.5, 2.0, 2.0, 2.0]
+    offsets = [1.0, 1.0, 1.0, -1.0, 1.0, 1.0, 1.0]
+    volts = lane.set_thresholds(codes, gains, offsets)
+    assert volts[0] == pytest.approx(0.101) and volts[3] == pytest.approx(-0.126)
+    with pytest.raises(ValueError):
+        lane.set_thresholds(codes, gains[:6], offsets)
+
+
+def test_phase_instants_pair_each_edge_with_its_symbol():
+    edges = 1e-9 + np.arange(10) * CLOCK_PERIOD
+    print("lag 3: phase 1's first edge takes received 1, before the compared symbols; "
+          "its second takes received 3, symbol 0")
+    instants, index = lane.phase_instants(edges, 4e-12, 1, 3, 12)
+    assert index.tolist() == [0, 2, 4, 6, 8, 10]
+    assert instants[0] == pytest.approx(edges[1] + 4e-12)
+    print("phase 0 at the same lag takes the odd symbols, from received 4")
+    instants, index = lane.phase_instants(edges, 4e-12, 0, 3, 12)
+    assert index.tolist() == [1, 3, 5, 7, 9, 11]
+    assert instants[0] == pytest.approx(edges[2] + 4e-12)
+    print("lag 2 swaps them back")
+    _, index = lane.phase_instants(edges, 0.0, 0, 2, 12)
+    assert index.tolist() == [0, 2, 4, 6, 8, 10]
+
+
+def test_phase_instants_without_a_compared_symbol_raise():
+    print("a lag past every edge, a third phase or no symbols must raise")
+    edges = np.arange(4) * CLOCK_PERIOD
+    for phase, lag, compared in ((0, 40, 10), (2, 0, 10), (0, 0, 0)):
+        with pytest.raises(ValueError):
+            lane.phase_instants(edges, 0.0, phase, lag, compared)
 
 
 def test_clock_crossings_rising_and_falling():
