@@ -28,8 +28,9 @@ RTH_EXPONENT = 0.9
 # Rounds after the isothermal solve; each ends early once every device's temperature
 # agrees with its own power within the bound that the runner gives (design review R31).
 # A deck without latches settles in two; the third serves a latch that first solved at
-# its balanced point.
-MAX_ROUNDS = 3
+# its balanced point, and the fourth a slicer search deck at fast passives with slow HBTs,
+# whose hold pair moved 0.64, 0.72 and 0.37 K in rounds two to four.
+MAX_ROUNDS = 4
 # Largest temperature in kelvin that a readable power can give; NaN fails this test too
 LARGEST_RISE = 1000
 
