@@ -775,7 +775,8 @@ def write_parameters(path, corner, trim, responses, blocks):
               f"dac_full_scale_mv {blocks['dac_full_scale_mv']:.3f}",
               f"noise_mv {blocks['noise_mv']:.4f}",
               f"bias_settle_ns {blocks['settle_ns']:.3f}",
-              "twin_offset_mv 0", "datapath_offset_mv 0"]
+              "twin_offset_mv 0", "datapath_offset_mv 0",
+              "summer_limit_mv 0", "loop_fit_code -1", "loop_fit 0"]
     Path(path).write_text("\n".join(lines) + "\n")
 
 

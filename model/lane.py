@@ -22,13 +22,16 @@ WORD_SYMBOLS = 128
 CONTROL, STATUS, TAPS, PRESET, TRIM, ERROR_LEVEL = 0x00, 0x01, 0x02, 0x03, 0x04, 0x05
 APPLIED_DAC, OFFSET_CODE, LEVEL_CENTRE, LEVEL_SPAN = 0x08, 0x10, 0x18, 0x19
 PRBS_ERRORS, SETTLE_WORDS, DRAIN_WORDS, TIMEOUT_SCALE = 0x1A, 0x1B, 0x1C, 0x1D
+FEEDBACK_LIMIT = 0x27
+FEEDBACK_LIMIT_RESET = 31
 TRAIN, IDLE, ADAPT = 1, 2, 4
 READY, PRBS_LOCKED = 1 << 8, 1 << 9
 
 STATE_NAMES = {0: "reset", 1: "bias settle", 2: "offset trim", 3: "level tracking", 4: "tap adaptation",
                5: "prbs lock", 6: "ready", 7: "idle", 8: "wake", 15: "failed"}
 FAILURE_NAMES = {0: "none", 1: "settle time-out", 2: "offset trim found no crossing",
-                 3: "level tracking time-out", 4: "tap adaptation time-out", 5: "prbs lock time-out"}
+                 3: "level tracking time-out", 4: "tap adaptation time-out", 5: "prbs lock time-out",
+                 6: "tap on a rail it did not choose", 7: "tap search time-out"}
 
 
 class LaneError(RuntimeError):

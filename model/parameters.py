@@ -12,6 +12,8 @@ SAMPLE_PS = UNIT_INTERVAL_PS / SAMPLES_PER_UI
 TAP_BITS = 5
 SLICERS = 7
 TRIM_CODES = 16
+LOOP_FIT_SAMPLES = 2048
+NO_LOOP_FIT = -1
 
 # Items and the count of values each takes (None: one or more)
 RESPONSES = (
@@ -22,11 +24,11 @@ RESPONSES = (
 )
 SCALARS = (
     "sample_delay_ps0", "sample_delay_ps1", "dac_full_scale_mv", "noise_mv",
-    "bias_settle_ns", "twin_offset_mv", "datapath_offset_mv",
+    "bias_settle_ns", "twin_offset_mv", "datapath_offset_mv", "summer_limit_mv",
 )
 PER_SLICER = ("dac_gain_mv", "dac_offset_mv")
-INTEGERS = ("samples_per_ui", "trim")
-ITEMS = ("corner",) + INTEGERS + tuple(RESPONSES) + SCALARS + PER_SLICER
+INTEGERS = ("samples_per_ui", "trim", "loop_fit_code")
+ITEMS = ("corner",) + INTEGERS + tuple(RESPONSES) + SCALARS + PER_SLICER + ("loop_fit",)
 
 
 class ParameterError(ValueError):
@@ -52,6 +54,11 @@ class LaneParameters:
     bias_settle_ns: float
     twin_offset_mv: float
     datapath_offset_mv: float
+    # Summer limiting, 0 for linear (interfaces, item 3)
+    summer_limit_mv: float = 0.0
+    # Fitted loop kernel at one feedback code, -1 for none
+    loop_fit_code: int = NO_LOOP_FIT
+    loop_fit: np.ndarray = field(default_factory=lambda: np.zeros(1))
     source: str = field(default="")
 
     def feedforward(self, code):
@@ -59,9 +66,18 @@ class LaneParameters:
         return superpose(self.feedforward_bits, code, len(self.main))
 
     def loop(self, code):
-        """Return the loop recursion kernel of a code, bits superposed."""
+        """Return the loop recursion kernel of a code: the fitted kernel at its code, else the bits superposed."""
         length = max(len(kernel) for kernel in self.loop_bits)
+        if code == self.loop_fit_code:
+            return np.array(self.loop_fit, dtype=float)
         return superpose(self.loop_bits, code, length)
+
+    def summer(self, linear):
+        """Return the summer's output y of its linear sum u, both in volts: X tanh(u/X), or u at X = 0."""
+        if self.summer_limit_mv == 0:
+            return linear
+        limit = self.summer_limit_mv / 1000
+        return limit * np.tanh(np.asarray(linear) / limit)
 
 
 def superpose(bits, code, length):
@@ -157,12 +173,27 @@ def read_parameters(path):
             raise ParameterError(f"{where(name)}: {name}[0] must be 0, got {responses[name][0]}")
 
     scalars = {name: single(name) for name in SCALARS}
-    for name in ("noise_mv", "bias_settle_ns", "dac_full_scale_mv"):
+    for name in ("noise_mv", "bias_settle_ns", "dac_full_scale_mv", "summer_limit_mv"):
         if scalars[name] < 0:
             raise ParameterError(f"{where(name)}: {name} must not be negative")
     gains = values("dac_gain_mv", SLICERS)
     if np.any(gains <= 0):
         raise ParameterError(f"{where('dac_gain_mv')}: every DAC gain must be positive")
+
+    # Fitted loop kernel
+    fit_code = whole["loop_fit_code"]
+    loop_fit = values("loop_fit")
+    if fit_code == NO_LOOP_FIT:
+        if len(loop_fit) != 1 or loop_fit[0] != 0:
+            raise ParameterError(f"{where('loop_fit')}: loop_fit must be the single value 0 "
+                                 f"when loop_fit_code is {NO_LOOP_FIT}")
+    elif not 0 <= fit_code < 2 ** TAP_BITS:
+        raise ParameterError(f"{where('loop_fit_code')}: loop_fit_code {fit_code} is outside -1 to 31")
+    if loop_fit[0] != 0:
+        raise ParameterError(f"{where('loop_fit')}: loop_fit[0] must be 0, got {loop_fit[0]}")
+    if len(loop_fit) > LOOP_FIT_SAMPLES:
+        raise ParameterError(f"{where('loop_fit')}: loop_fit has {len(loop_fit)} samples, "
+                             f"at most {LOOP_FIT_SAMPLES}")
 
     return LaneParameters(
         corner=corner_fields[0],
@@ -180,6 +211,9 @@ def read_parameters(path):
         bias_settle_ns=scalars["bias_settle_ns"],
         twin_offset_mv=scalars["twin_offset_mv"],
         datapath_offset_mv=scalars["datapath_offset_mv"],
+        summer_limit_mv=scalars["summer_limit_mv"],
+        loop_fit_code=fit_code,
+        loop_fit=loop_fit,
         source=str(path),
     )
 
@@ -211,5 +245,8 @@ def write_parameters(path, parameters, comments=()):
         f"bias_settle_ns {parameters.bias_settle_ns:.6g}",
         f"twin_offset_mv {parameters.twin_offset_mv:.6g}",
         f"datapath_offset_mv {parameters.datapath_offset_mv:.6g}",
+        f"summer_limit_mv {parameters.summer_limit_mv:.6g}",
+        f"loop_fit_code {parameters.loop_fit_code}",
+        f"loop_fit {format_values(parameters.loop_fit)}",
     ]
     Path(path).write_text("\n".join(lines) + "\n")

@@ -28,6 +28,17 @@ def figure(results, name, value):
     print(f"{name} = {value}", flush=True)
 
 
+def feedback_limit(text):
+    """Return a feedback limit argument, 0 to 31."""
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not an integer") from None
+    if not 0 <= value <= 31:
+        raise argparse.ArgumentTypeError(f"{value} is outside 0 to 31")
+    return value
+
+
 def run(arguments):
     parameters = read_parameters(arguments.parameters)
     say(f"parameters of corner {parameters.corner} from {arguments.parameters}")
@@ -44,7 +55,8 @@ def run(arguments):
         lane.trace(out / "training_trace.txt")
         sequence.host_setup(lane, parameters)
         say("training")
-        training = sequence.train(lane, say=say)
+        say(f"feedback limit {arguments.feedback_limit}")
+        training = sequence.train(lane, say=say, feedback_limit=arguments.feedback_limit)
         figure(results, "training_ready", int(training.ready))
         figure(results, "training_failure", training.failure)
         if training.ready:
@@ -97,6 +109,8 @@ def main():
     parser.add_argument("--case", choices=CASES, default="full",
                         help="full: train, centre, count errors and wake; train: all but the wake")
     parser.add_argument("--seed", type=int, default=1, help="seed of the dividers, transmitter and noise")
+    parser.add_argument("--feedback-limit", type=feedback_limit, default=registers.FEEDBACK_LIMIT_RESET,
+                        help="highest feedback code the tap search tries, written to FEEDBACK_LIMIT (0 to 31)")
     arguments = parser.parse_args()
     try:
         code = run(arguments)

@@ -6,7 +6,7 @@ from typing import NamedTuple
 from model import lane as registers
 from model.eye import height_at, lane_eye
 from model.lane import CLOCK_PERIOD_PS, LaneError
-from model.parameters import UNIT_INTERVAL_PS
+from model.parameters import TAP_BITS, UNIT_INTERVAL_PS
 from model.response import peak_time_ps, slicer_response
 
 WORD_NS = 8.0
@@ -75,8 +75,24 @@ def host_setup(lane, parameters, preset=None):
         lane.write(registers.PRESET, feedforward | feedback << 8)
 
 
-def train(lane, limit=TRAINING_LIMIT, say=print):
-    """Start training and wait for ready or a failure, at most limit cycles."""
+def set_feedback_limit(lane, limit):
+    """Write the tap search's highest feedback code; return what FEEDBACK_LIMIT reads back.
+
+    The caller checks the read back: a logic without the register reads 0 there.
+    """
+    if not 0 <= limit < 2 ** TAP_BITS:
+        raise ValueError(f"feedback limit {limit} is outside 0 to {2 ** TAP_BITS - 1}")
+    lane.write(registers.FEEDBACK_LIMIT, limit)
+    return lane.read(registers.FEEDBACK_LIMIT) & 0x1F
+
+
+def train(lane, limit=TRAINING_LIMIT, say=print, feedback_limit=None):
+    """Start training and wait for ready or a failure, at most limit cycles.
+
+    A feedback limit, when given, is written before the train bit.
+    """
+    if feedback_limit is not None:
+        set_feedback_limit(lane, feedback_limit)
     lane.write(registers.CONTROL, registers.TRAIN | registers.ADAPT)
     cycles = 1
     status = 0

@@ -37,6 +37,9 @@ def known_lines():
         "bias_settle_ns 75",
         "twin_offset_mv 0",
         "datapath_offset_mv -4",
+        "summer_limit_mv 0",
+        "loop_fit_code -1",
+        "loop_fit 0",
     ]
     return lines
 
@@ -79,6 +82,18 @@ def test_round_trip(tmp_path):
     again = read_parameters(copy)
     assert np.array_equal(again.main, parameters.main)
     assert again.noise_mv == parameters.noise_mv
+    assert again.summer_limit_mv == 0 and again.loop_fit_code == -1
+
+
+def test_round_trip_with_fit(tmp_path):
+    lines = [line for line in fitted_lines(5, ["0", "-0.02", "-0.01"]) if not line.startswith("summer_limit_mv")]
+    parameters = read_parameters(write(tmp_path, lines + ["summer_limit_mv 180.5"]))
+    copy = tmp_path / "copy.params"
+    write_parameters(copy, parameters)
+    again = read_parameters(copy)
+    assert again.summer_limit_mv == 180.5
+    assert again.loop_fit_code == 5
+    assert np.array_equal(again.loop(5), [0, -0.02, -0.01])
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -93,6 +108,12 @@ def test_round_trip(tmp_path):
     ("loop_bit0 0 -0.01", "loop_bit0 0.1 -0.01", "must be 0"),
     ("noise_mv 0.8", "noise_mv -0.8", "negative"),
     ("noise_mv 0.8", "nosie_mv 0.8", "unknown item"),
+    ("summer_limit_mv 0", "summer_limit_mv -150", "negative"),
+    ("summer_limit_mv 0", "summer_limit_mv 150 160", "takes 1"),
+    ("loop_fit_code -1", "loop_fit_code 32", "outside -1 to 31"),
+    ("loop_fit_code -1", "loop_fit_code 7.5", "not an integer"),
+    ("loop_fit 0", "loop_fit 0 -0.1", "single value 0"),
+    ("loop_fit 0", "loop_fit 0 -0.1x", "not a number"),
 ])
 def test_garbled_line_fails(tmp_path, old, new, message):
     lines = [new if line == old else line for line in known_lines()]
@@ -101,10 +122,49 @@ def test_garbled_line_fails(tmp_path, old, new, message):
         read_parameters(write(tmp_path, lines))
 
 
-def test_missing_item_fails(tmp_path):
-    lines = [line for line in known_lines() if not line.startswith("bias_settle_ns")]
-    with pytest.raises(ParameterError, match="missing bias_settle_ns"):
+@pytest.mark.parametrize("name", ["bias_settle_ns", "summer_limit_mv", "loop_fit_code", "loop_fit"])
+def test_missing_item_fails(tmp_path, name):
+    lines = [line for line in known_lines() if line.split()[0] != name]
+    with pytest.raises(ParameterError, match=f"missing {name}$"):
         read_parameters(write(tmp_path, lines))
+
+
+def fitted_lines(code, kernel):
+    """Return the known file with a fitted loop kernel at a code."""
+    lines = [line for line in known_lines() if line.split()[0] not in ("loop_fit_code", "loop_fit")]
+    return lines + [f"loop_fit_code {code}", "loop_fit " + " ".join(kernel)]
+
+
+def test_loop_fit_replaces_bit_sum_at_its_code(tmp_path):
+    parameters = read_parameters(write(tmp_path, fitted_lines(12, ["0", "-0.05", "-0.07", "0.01"])))
+    print(f"code 12 kernel {parameters.loop(12)}, code 13 kernel {parameters.loop(13)}")
+    assert parameters.loop_fit_code == 12
+    # The fitted kernel at code 12, not the bit sum of -0.12
+    assert np.array_equal(parameters.loop(12), [0, -0.05, -0.07, 0.01])
+    # Bits 0, 2 and 3 superposed at code 13
+    assert parameters.loop(13)[1] == pytest.approx(-0.13)
+    assert parameters.loop(11)[1] == pytest.approx(-0.11)
+
+
+def test_loop_fit_faults(tmp_path):
+    with pytest.raises(ParameterError, match=r"loop_fit\[0\] must be 0"):
+        read_parameters(write(tmp_path, fitted_lines(12, ["0.1", "-0.05"])))
+    with pytest.raises(ParameterError, match="at most 2048"):
+        read_parameters(write(tmp_path, fitted_lines(12, ["0"] * 2049)))
+    assert len(read_parameters(write(tmp_path, fitted_lines(12, ["0"] * 2048))).loop(12)) == 2048
+
+
+def test_summer_limit(tmp_path):
+    lines = [line for line in known_lines() if not line.startswith("summer_limit_mv")]
+    parameters = read_parameters(write(tmp_path, lines + ["summer_limit_mv 150"]))
+    # 150 mV tanh(150/150) and its odd mirror; small sums pass nearly unchanged
+    limited = parameters.summer(np.array([0.15, -0.15, 0.001]))
+    print(f"summer at 150 mV: {limited}")
+    assert limited[0] == pytest.approx(0.15 * np.tanh(1.0))
+    assert limited[1] == pytest.approx(-0.15 * np.tanh(1.0))
+    assert limited[2] == pytest.approx(0.001, rel=1e-4)
+    linear = read_parameters(write(tmp_path, known_lines()))
+    assert linear.summer(0.3) == 0.3
 
 
 def test_repeated_item_fails(tmp_path):
