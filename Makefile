@@ -8,10 +8,11 @@ CONFIG := signoff/delquar.toml
 RUNS := build/signoff/delquar.sim
 PACKAGES := build/.python-packages
 
-.PHONY: packages logic-check lane blocks oppoint powerseq operating-point preamp-headroom crossed-corners channel channel-rebuilt channel-check eye unit signoff test help
+.PHONY: packages logic-check lane responses blocks oppoint powerseq operating-point preamp-headroom crossed-corners channel channel-rebuilt channel-check eye unit signoff test help
 
 help:
-	@echo "make lane [CORNER=tt|ss|ff]   the whole lane on transistors"
+	@echo "make lane [CORNER=tt|ss|ff]   training at CORNER, then the whole lane on transistors"
+	@echo "make responses                the training chain alone at CORNER: responses, DAC scale, model"
 	@echo "make test                     unit tests, then signoff run and the pending list"
 	@echo "make blocks                   equaliser, slicer and bias parts, responses and training on the model at CORNER"
 	@echo "make oppoint | powerseq | operating-point | preamp-headroom   one device-limit or convergence bench at CORNER"
@@ -29,14 +30,14 @@ $(PACKAGES): requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@touch $@
 
-# Print the lane's own comparison last; signoff sim's status is the target's
+# Print the lane's trained codes and comparison last; signoff sim's status is the target's
 lane: $(PACKAGES)
 	@signoff sim $(CONFIG) lane --corner $(CORNER); status=$$?; \
 	echo "lane at $(CORNER), from the bench's own log:"; \
-	grep -h "symbols compared" $(RUNS).lane/spec/lane/$(CORNER)/command.log || echo "lane: the bench printed no comparison"; \
+	grep -h "trained codes\|symbols compared" $(RUNS).lane/spec/lane/$(CORNER)/command.log || echo "lane: the bench printed no comparison"; \
 	exit $$status
 
-blocks oppoint powerseq: $(PACKAGES)
+blocks oppoint powerseq responses: $(PACKAGES)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 operating-point: $(PACKAGES)
