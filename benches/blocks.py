@@ -35,6 +35,7 @@ from benches.lane import COUPLING_CAPACITANCE  # noqa: E402
 from measure import pam4  # noqa: E402
 from measure.decisions import decisions  # noqa: E402
 from measure.waveform import read_wrdata  # noqa: E402
+from model.response import summer_recursion  # noqa: E402
 
 SAMPLES_PER_UI = 16
 SAMPLE_STEP = UNIT_INTERVAL / SAMPLES_PER_UI
@@ -489,8 +490,12 @@ def regularised_fit(blocks, targets, taps, smoothing):
     return kernel
 
 
-def fit_loop_kernel(main, response, taps=LOOP_TAPS, smoothing=0.02):
-    """Strictly causal kernel L with response - main = L * response (L[0] = 0)."""
+def fit_loop_kernel(main, response, taps=LOOP_TAPS, smoothing=0.02, limit=0.0):
+    """Strictly causal kernel L with u - main = L * response (L[0] = 0).
+
+    main is the summer's linear drive and response its output y. With a summer limit X
+    (volts, 0 for linear) the summer's sum is u = X atanh(y / X), so y must stay inside X.
+    """
     main = np.asarray(main, dtype=float)
     response = np.asarray(response, dtype=float)
     if main.shape != response.shape or main.ndim != 1 or main.size <= 2 * taps:
@@ -499,7 +504,15 @@ def fit_loop_kernel(main, response, taps=LOOP_TAPS, smoothing=0.02):
         raise ValueError("a response holds a value that is not finite")
     if np.max(np.abs(response)) == 0:
         raise ValueError("the loop response is empty")
-    kernel = regularised_fit([delayed(response, range(1, taps + 1))], [response - main],
+    if not (np.isfinite(limit) and limit >= 0):
+        raise ValueError(f"summer limit {limit} V is not a finite X >= 0")
+    linear = response
+    if limit > 0:
+        if np.max(np.abs(response)) >= limit:
+            raise ValueError(f"the loop response reaches {np.max(np.abs(response)) * 1e3:.1f} mV, "
+                             f"outside the summer limit of {limit * 1e3:.1f} mV")
+        linear = limit * np.arctanh(response / limit)
+    kernel = regularised_fit([delayed(response, range(1, taps + 1))], [linear - main],
                              taps, smoothing)
     return np.concatenate([[0.0], kernel])
 
@@ -519,17 +532,15 @@ def fit_fir(inputs, outputs, taps=SBUF_TAPS, smoothing=0.005):
     return regularised_fit(blocks, targets, taps, smoothing)
 
 
-def recursion(drive, loop):
-    """y[n] = drive[n] + sum over m >= 1 of loop[m] y[n - m]."""
-    drive = np.asarray(drive, dtype=float)
-    loop = np.asarray(loop, dtype=float)
-    if loop.size and loop[0] != 0:
-        raise ValueError("a loop kernel must be strictly causal, loop[0] = 0")
-    y = np.zeros(drive.size)
-    for n in range(drive.size):
-        span = min(n, loop.size - 1)
-        y[n] = drive[n] + np.dot(loop[1:span + 1], y[n - span:n][::-1])
-    return y
+def recursion(drive, loop, limit=0.0):
+    """y[n] = X tanh(u[n] / X), u[n] = drive[n] + sum over m >= 1 of loop[m] y[n - m].
+
+    X is the summer limit in volts, and 0 gives the linear recursion; this is the model's
+    own summer (model/response.py).
+    """
+    if not (np.isfinite(limit) and limit >= 0):
+        raise ValueError(f"summer limit {limit} V is not a finite X >= 0")
+    return summer_recursion(drive, loop, limit)
 
 
 def bit_sum(kernels, code):
@@ -541,13 +552,13 @@ def bit_sum(kernels, code):
     return total
 
 
-def model_pulse(main, feedforward_bits, loop_bits, feedforward, feedback):
-    """The model's equaliser output for one +1 symbol at a tap code pair."""
+def model_pulse(main, feedforward_bits, loop_bits, feedforward, feedback, limit=0.0):
+    """The model's equaliser output for one +1 symbol at a tap code pair, bits superposed."""
     drive = np.asarray(main, dtype=float) + bit_sum(feedforward_bits, feedforward)[:len(main)]
-    return recursion(drive, bit_sum(loop_bits, feedback))
+    return recursion(drive, bit_sum(loop_bits, feedback), limit)
 
 
-def model_burst(pulse_drive, loop, symbols, count):
+def model_burst(pulse_drive, loop, symbols, count, limit=0.0):
     """The model's output for symbols one UI apart, launched from sample 0."""
     drive = np.zeros(count)
     for k, symbol in enumerate(symbols):
@@ -556,7 +567,7 @@ def model_burst(pulse_drive, loop, symbols, count):
             break
         span = min(len(pulse_drive), count - start)
         drive[start:start + span] += symbol * pulse_drive[:span]
-    return recursion(drive, loop)
+    return recursion(drive, loop, limit)
 
 
 def pulse_error_pct(model, transistor):

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Training shortfall over the tap code grid.
 
-Every (feedforward, feedback) code pair is scored by the noiseless middle eye at the
-phase-0 slicer input, read by the model's own eye (model/eye.py) on a PRBS7 stream through
-the corner's superposed responses. The shortfall is the grid's best eye less the eye at the
+Every (feedforward, feedback) code pair up to the feedback limit is scored by the noiseless
+middle eye at the phase-0 slicer input, read by the model's own eye (model/eye.py) on a
+PRBS7 stream run through the corner's summer as the lane runs it (the recursion with its
+limiting, model/response.py). The shortfall is the grid's best eye less the eye at the
 trained codes, over the best. Both eyes come from this grid, each at its own best phase, so
 a training that ends on the best pair reads 0.
 """
@@ -26,7 +27,9 @@ from model.eye import lane_eye  # noqa: E402
 from model.parameters import (  # noqa: E402
     SAMPLE_PS, SAMPLES_PER_UI, ParameterError, read_parameters,
 )
-from model.response import CODES, peak_time_ps, slicer_response  # noqa: E402
+from model.response import (  # noqa: E402
+    CODES, FULL_CODE, ResponseError, peak_time_ps, slicer_response, slicer_stream,
+)
 
 # Stream through the responses
 EYE_SYMBOLS = 512             # the model's eye, four 128-symbol words
@@ -65,35 +68,46 @@ def stream(response_length):
     return values, settle
 
 
-def slicer_waveform(response_v, symbols):
-    """Return (times ps, mV) of symbols k launched at k UI through one slicer response."""
-    response_v = np.asarray(response_v, dtype=float)
-    if response_v.ndim != 1 or response_v.size == 0 or not np.all(np.isfinite(response_v)):
-        raise GridError("the slicer response is empty or holds a value that is not finite")
-    samples = (len(symbols) + TAIL_UI) * SAMPLES_PER_UI
-    drive = np.zeros(samples)
-    drive[::SAMPLES_PER_UI][:len(symbols)] = symbols
-    volts_mv = 1000 * fftconvolve(drive, response_v)[:samples]
-    return np.arange(samples) * SAMPLE_PS, volts_mv
+def stream_times_ps(symbols):
+    """Return the sample times of a stream of symbols with TAIL_UI after the last."""
+    return np.arange((len(symbols) + TAIL_UI) * SAMPLES_PER_UI) * SAMPLE_PS
+
+
+def row_eyes_mv(parameters, feedforward, feedbacks):
+    """Noiseless middle eyes of one feed-forward code at several feedback codes, mV.
+
+    Every pair of the row reads the same symbols, once the longest pulse of the row has
+    settled, each at its own best phase near its pulse peak.
+    """
+    responses = [slicer_response(parameters, feedforward, feedback, 0) for feedback in feedbacks]
+    values, settle = stream(max(len(response) for response in responses))
+    times = stream_times_ps(values)
+    volts = 1000 * slicer_stream(parameters, feedforward, list(feedbacks), values, len(times))
+    if not np.all(np.isfinite(volts)):
+        raise GridError(f"feed-forward code {feedforward}: a stream holds a value that is not finite")
+    read = {k: int(values[k]) for k in range(settle, len(values))}
+    heights = []
+    for column, (feedback, response) in enumerate(zip(feedbacks, responses)):
+        height = lane_eye(times, volts[:, column], read, peak_time_ps(response)).height_mv
+        if not math.isfinite(height):
+            raise GridError(f"codes {feedforward}/{feedback} give an eye that is not finite")
+        heights.append(height)
+    return np.array(heights)
 
 
 def pair_eye_mv(parameters, feedforward, feedback):
     """Noiseless middle eye of one code pair at its best phase near the pulse peak, mV."""
-    response = slicer_response(parameters, feedforward, feedback, 0)
-    values, settle = stream(len(response))
-    times, volts = slicer_waveform(response, values)
-    read = {k: int(values[k]) for k in range(settle, len(values))}
-    height = lane_eye(times, volts, read, peak_time_ps(response)).height_mv
-    if not math.isfinite(height):
-        raise GridError(f"codes {feedforward}/{feedback} give an eye that is not finite")
-    return height
+    return float(row_eyes_mv(parameters, feedforward, [feedback])[0])
 
 
 def best_pair(heights_mv):
-    """Return ((feedforward, feedback), eye) of the largest eye; a tie keeps the lower codes."""
+    """Return ((feedforward, feedback), eye) of the largest eye; a tie keeps the lower codes.
+
+    The grid holds every feed-forward code and the feedback codes 0 to the feedback limit.
+    """
     heights_mv = np.asarray(heights_mv, dtype=float)
-    if heights_mv.shape != (CODES, CODES):
-        raise GridError(f"the grid holds {heights_mv.shape} eyes, not {CODES} x {CODES}")
+    if heights_mv.ndim != 2 or heights_mv.shape[0] != CODES or not 1 <= heights_mv.shape[1] <= CODES:
+        raise GridError(f"the grid holds {heights_mv.shape} eyes, not {CODES} x 1 to {CODES}")
     if not np.all(np.isfinite(heights_mv)):
         raise GridError("the grid holds an eye that is not finite")
     index = np.unravel_index(int(np.argmax(heights_mv)), heights_mv.shape)
@@ -125,12 +139,23 @@ def checked_codes(codes):
     return pair
 
 
-def grid_eyes(parameters, report=say):
-    """Return the eye of every code pair in mV, indexed [feedforward, feedback]."""
-    heights = np.full((CODES, CODES), np.nan)
+def checked_limit(feedback_limit):
+    """Return a feedback limit of 0 to 31, or raise."""
+    if isinstance(feedback_limit, bool) or not isinstance(feedback_limit, (int, np.integer)) \
+            or not 0 <= feedback_limit <= FULL_CODE:
+        raise GridError(f"feedback limit {feedback_limit!r} is not a code of 0 to {FULL_CODE}")
+    return int(feedback_limit)
+
+
+def grid_eyes(parameters, report=say, feedback_limit=FULL_CODE):
+    """Return the eye of every code pair in mV, indexed [feedforward, feedback 0 to the limit]."""
+    feedbacks = list(range(checked_limit(feedback_limit) + 1))
+    heights = np.full((CODES, len(feedbacks)), np.nan)
     for feedforward in range(CODES):
-        for feedback in range(CODES):
-            heights[feedforward, feedback] = pair_eye_mv(parameters, feedforward, feedback)
+        try:
+            heights[feedforward] = row_eyes_mv(parameters, feedforward, feedbacks)
+        except ResponseError as error:
+            raise GridError(str(error)) from None
         if report and feedforward % 8 == 7:
             report(f"feed-forward codes 0 to {feedforward} scored")
     return heights
@@ -140,21 +165,27 @@ def against(heights_mv, trained):
     """Return the GridResult of a grid's eyes against the trained pair."""
     trained = checked_codes(trained)
     best, best_mv = best_pair(heights_mv)
+    if trained[1] >= np.asarray(heights_mv).shape[1]:
+        raise GridError(f"trained feedback code {trained[1]} lies above the feedback limit "
+                        f"{np.asarray(heights_mv).shape[1] - 1}")
     trained_mv = float(np.asarray(heights_mv, dtype=float)[trained])
     return GridResult(np.asarray(heights_mv, dtype=float), best, best_mv, trained, trained_mv,
                       shortfall_pct(best_mv, trained_mv))
 
 
-def search(parameters, trained, report=say):
-    """Score every code pair and return the GridResult against the trained pair."""
+def search(parameters, trained, report=say, feedback_limit=FULL_CODE):
+    """Score every code pair up to the feedback limit and return the GridResult against the trained pair."""
     # Check the codes first, so that a garbled pair fails before the grid's cost
-    checked_codes(trained)
-    return against(grid_eyes(parameters, report), trained)
+    pair = checked_codes(trained)
+    if pair[1] > checked_limit(feedback_limit):
+        raise GridError(f"trained feedback code {pair[1]} lies above the feedback limit {feedback_limit}")
+    return against(grid_eyes(parameters, report, feedback_limit), trained)
 
 
 def write_table(path, heights_mv):
     """Write the grid's eyes, one feed-forward code a row."""
-    lines = ["# middle eye in mV, rows feed-forward code 0 to 31, columns feedback code 0 to 31"]
+    lines = ["# middle eye in mV, rows feed-forward code 0 to 31, columns feedback code 0 to "
+             f"{np.asarray(heights_mv).shape[1] - 1}"]
     lines += [" ".join(f"{value:.3f}" for value in row) for row in heights_mv]
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -165,15 +196,18 @@ def main(argv=None):
     parser.add_argument("--codes", nargs=2, required=True, metavar=("FEEDFORWARD", "FEEDBACK"),
                         help="the codes that training ended on")
     parser.add_argument("--out", type=Path, default=None, help="folder for the grid's table")
+    parser.add_argument("--feedback-limit", type=int, default=FULL_CODE,
+                        help="highest feedback code searched, as the FEEDBACK_LIMIT register")
     arguments = parser.parse_args(argv)
     try:
         parameters = read_parameters(arguments.parameters)
     except ParameterError as error:
         say(f"parameter file: {error}")
         return EXIT_PARAMETERS
-    say(f"corner {parameters.corner}, {CODES} x {CODES} code pairs, {EYE_SYMBOLS} symbols each")
+    say(f"corner {parameters.corner}, {CODES} x {arguments.feedback_limit + 1} code pairs, "
+        f"{EYE_SYMBOLS} symbols each, summer limit {parameters.summer_limit_mv:g} mV")
     try:
-        result = search(parameters, arguments.codes)
+        result = search(parameters, arguments.codes, feedback_limit=arguments.feedback_limit)
     except (GridError, ValueError) as error:
         say(str(error))
         return EXIT_GRID

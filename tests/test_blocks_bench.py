@@ -631,3 +631,39 @@ def test_a_grid_without_its_shortfall_fails_the_bench(tmp_path, monkeypatch, gri
     assert figures["hmargin_ui"] == 0.2
     blocks.print_blocks({}, None, figures)
     assert "training_shortfall_pct" not in capsys.readouterr().out
+
+
+def test_loop_kernel_fitted_through_the_summer_limit():
+    print("loop kernel of a limited recursion, fitted with and without the limit")
+    main = 0.3 * smooth_pulse()
+    kernel = loop_bump(-0.4)
+    limit = 0.4
+    response = blocks.recursion(main, kernel, limit)
+    fitted = blocks.fit_loop_kernel(main, response, smoothing=1e-4, limit=limit)
+    linear = blocks.fit_loop_kernel(main, response, smoothing=1e-4)
+    print(f"with the limit: {np.max(np.abs(fitted - kernel)):.2e} off; without: "
+          f"{np.max(np.abs(linear - kernel)):.2e} off")
+    assert np.max(np.abs(fitted - kernel)) < 0.002
+    assert np.max(np.abs(linear - kernel)) > 5 * np.max(np.abs(fitted - kernel))
+    # A response outside the limit can't come from the tanh
+    with pytest.raises(ValueError):
+        blocks.fit_loop_kernel(main, response, limit=0.5 * np.max(np.abs(response)))
+
+
+def test_limited_burst_compresses_against_the_linear_one():
+    print("a burst through a 300 mV summer limit against the linear burst")
+    pulse = 0.1 * smooth_pulse(count=300, centre=40)
+    symbols = [3, -3, 3, -1, 1]
+    linear = blocks.model_burst(pulse, np.zeros(2), symbols, 400)
+    limited = blocks.model_burst(pulse, np.zeros(2), symbols, 400, limit=0.3)
+    assert limited == pytest.approx(0.3 * np.tanh(linear / 0.3))
+    assert blocks.model_pulse(pulse, [np.zeros(1)] * 5, [np.zeros(2)] * 5, 0, 0, limit=0.3) == \
+        pytest.approx(0.3 * np.tanh(pulse / 0.3))
+
+
+@pytest.mark.parametrize("limit", [-0.1, float("nan"), float("inf")])
+def test_a_garbled_summer_limit_fails(limit):
+    with pytest.raises(ValueError):
+        blocks.recursion(np.ones(10), np.zeros(2), limit)
+    with pytest.raises(ValueError):
+        blocks.fit_loop_kernel(smooth_pulse(), smooth_pulse(), limit=limit)

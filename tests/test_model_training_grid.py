@@ -94,7 +94,8 @@ def test_shortfall_refuses_an_undecided_pair(eyes):
         grid.shortfall_pct(*eyes)
 
 
-@pytest.mark.parametrize("heights", [np.zeros((32, 31)), np.zeros(1024), np.full((32, 32), np.nan)])
+@pytest.mark.parametrize("heights", [np.zeros((31, 32)), np.zeros((32, 33)), np.zeros((32, 0)),
+                                     np.zeros(1024), np.full((32, 32), np.nan)])
 def test_best_pair_refuses_a_garbled_grid(heights):
     with pytest.raises(grid.GridError):
         grid.best_pair(heights)
@@ -128,3 +129,30 @@ def test_script_prints_every_figure(tmp_path, capsys):
         assert f"\n{name} = " in output
     table = np.loadtxt(tmp_path / "grid_eyes.txt")
     assert table.shape == (32, 32)
+
+
+def test_grid_stops_at_the_feedback_limit(capsys):
+    parameters = tail_case(12, 20)
+    heights = grid.grid_eyes(parameters, report=print, feedback_limit=19)
+    print(f"grid to feedback code 19: {heights.shape}")
+    assert heights.shape == (32, 20)
+    # The exact pair lies above the limit, so the best within it sits on the limit
+    best, _ = grid.best_pair(heights)
+    assert best[1] == 19
+    with pytest.raises(grid.GridError):
+        grid.against(heights, (12, 20))
+
+
+@pytest.mark.parametrize("limit", [-1, 32, 3.5, "7", True])
+def test_a_garbled_feedback_limit_fails(limit):
+    with pytest.raises(grid.GridError):
+        grid.checked_limit(limit)
+
+
+def test_a_limited_summer_scores_a_smaller_eye():
+    parameters = tail_case(12, 20)
+    linear = grid.pair_eye_mv(parameters, 12, 20)
+    parameters.summer_limit_mv = 150.0
+    limited = grid.pair_eye_mv(parameters, 12, 20)
+    print(f"eye at 12/20: {linear:.2f} mV linear, {limited:.2f} mV through a 150 mV limit")
+    assert limited < 0.9 * linear
