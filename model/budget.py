@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model.parameters import ParameterError, UNIT_INTERVAL_PS, read_parameters  # noqa: E402
-from model.response import CODES, cursors, peak_time_ps, slicer_response  # noqa: E402
+from model.response import CODES, cursors, peak_time_ps, slicer_response, slicer_stream  # noqa: E402
 
 JITTER_PS = 0.3                 # bench clock, rms random
 RIPPLE_MV = 0.5                 # vcc ripple at the summer after 25 dB of rejection, amplitude
@@ -161,19 +161,17 @@ def best_codes(parameters):
     return best[1], best[2]
 
 
-def plot(path, response_mv, centre_ps, phases, rates, hmargin_ps):
+def plot(path, parameters, codes, centre_ps, phases, rates, hmargin_ps):
     import matplotlib
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure, (eye_axes, tub_axes) = plt.subplots(1, 2, figsize=(11, 4.5))
-    # Eye of a PRBS-like burst through the response, two UI wide
+    # Run a random burst through the summer as the lane does, two UI an eye trace
     rng = np.random.default_rng(1)
     symbols = rng.choice([-3, -1, 1, 3], size=600)
-    drive = np.zeros(len(symbols) * 16)
-    drive[::16] = symbols
-    wave = np.convolve(drive, response_mv)[: len(drive)]
+    wave = 1000 * slicer_stream(parameters, codes[0], codes[1], symbols, len(symbols) * 16)
     start = int(centre_ps / (UNIT_INTERVAL_PS / 16)) - 16
     for k in range(60, len(symbols) - 60):
         segment = wave[start + 16 * k: start + 16 * k + 33]
@@ -222,6 +220,8 @@ def main():
     else:
         print("budget: searching the 1024 code pairs for the largest peak-distortion middle eye", flush=True)
         feedforward, feedback = best_codes(parameters)
+    # The statistical eye superposes the cursors of one isolated symbol, which through a
+    # limited summer (summer_limit_mv above 0) leaves out the outer levels' compression.
     response = 1000 * slicer_response(parameters, feedforward, feedback, 0)
     peak = peak_time_ps(response)
     main, isi = cursor_set(response, peak)
@@ -229,7 +229,8 @@ def main():
     # Swing and DAC reach
     outer = 3 * main
     offsets = np.max(np.abs(parameters.dac_offset_mv)) + abs(parameters.datapath_offset_mv)
-    print(f"budget: codes {feedforward}/{feedback}, pulse peak {peak:.1f} ps after launch", flush=True)
+    print(f"budget: codes {feedforward}/{feedback}, pulse peak {peak:.1f} ps after launch, "
+          f"summer limit {parameters.summer_limit_mv:g} mV", flush=True)
     print(f"main_cursor_mv = {main:.2f}")
     print(f"outer_level_mv = {outer:.2f}")
     print(f"slicer_swing_mvppd = {2 * outer:.1f}")
@@ -252,7 +253,7 @@ def main():
           "not a measured error rate", flush=True)
     if arguments.out:
         arguments.out.mkdir(parents=True, exist_ok=True)
-        plot(arguments.out / "bathtub.png", response, peak, phases, rates, hmargin)
+        plot(arguments.out / "bathtub.png", parameters, (feedforward, feedback), peak, phases, rates, hmargin)
         print(f"budget: wrote {arguments.out / 'bathtub.png'}", flush=True)
     return 0
 
