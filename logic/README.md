@@ -50,6 +50,16 @@ Sixteen-bit registers on the synchronous port (address, write_data, write_enable
 | 0x24 | trim_words | 7..0 | 0x0020 | words counted for each trim decision (16 samples a word a slicer) |
 | 0x25 | rotation | 6..0 | 0x0000 | aligner rotation in symbols, read only |
 | 0x26 | mismatches | 8..0 | 0x0000 | bit mismatches of the last checked word, read only |
+| 0x27 | feedback_limit | 4..0 | 0x001F | highest feedback code that the tap search tries |
+| 0x28 | search_step | 4..0 | 0x0004 | code step of the coarse search, 0 acts as 1 |
+| 0x29 | search_fine | 4..0 | 0x0003 | codes on each side of the best coarse code that the fine pass tries, 0 for none |
+| 0x2A | search_settle_words | 15..0 | 0x0180 | words for the levels and the feed-forward tap to settle at each searched code, and again at the chosen one |
+| 0x2B | edge_words | 15..0 | 0x0060 | words that each eye edge tracks before it is averaged |
+| 0x2C | edge_average | 3..0 | 0x0006 | each eye edge is averaged over 2^n words (n up to 10) |
+| 0x2D | edge_share | 7..0 | 0x001F | samples inside the edge for one step out; one sample outside steps it in, so 1 in n + 1 falls outside |
+| 0x2E | search_figure | 15..0, two's complement | 0x0000 | eye figure of the chosen code in sixteenths of a DAC code, read only |
+| 0x2F | search_codes | 4..0 feed-forward, 12..8 feedback | 0x0000 | the chosen feedback code and the feed-forward code it settled to, read only |
+| 0x30..0x33 | level 0..3 | 7..0, two's complement | 64, 21, -21, -64 | tracked levels in DAC codes: upper outer, upper inner, lower inner, lower outer, read only |
 
 A word is one 125 MHz cycle (8 ns, 128 symbols).
 
