@@ -8,7 +8,6 @@ module delquar_aligner (
   input  logic         restart,
   input  logic         slip,
   input  logic [255:0] gray_bits,      // current word, position 0 first
-  output logic         previous_sign,  // gray MSB of the word before's last symbol
   output logic [255:0] aligned_bits,
   output logic [6:0]   rotation
 );
@@ -46,8 +45,6 @@ module delquar_aligner (
     previous_bits <= gray_bits;
     aligned_bits <= rotated;
   end
-
-  assign previous_sign = previous_bits[254];
 
   // Rotation
   always_ff @(posedge clock or negedge reset_n)

@@ -1,48 +1,61 @@
-// Outer level tracking
+// Level tracking
 //
-// The error slicer alternates between the upper level (on symbols decided
-// +3) and the lower level (on symbols decided -3), phase_words words at
-// each, and the words sampled before each switch are drained. Each usable
-// sample adds +1 (error sample above the level) or -1 to the level's
-// accumulator; at +average or -average the level moves one code and the
-// accumulator clears. Until the level has turned REVERSALS times (settled)
-// it steps at a quarter of average, so training is fast and the level in
-// ready averages over the whole count. A phase with no usable sample moves
-// its level one code inward, so a level set outside the signal comes back.
-// The counts of a word are registered and applied the word after, to the
-// level they were sampled at, for timing; nothing is applied while frozen.
+// The error slicer tracks the four levels in turn, phase_words words at
+// each: +3 on symbols decided +3, then +1, -1 and -3, each on the symbols
+// decided at it (design review R18). The words sampled before each switch
+// are drained. Each usable sample adds +1 (error sample above the level)
+// or -1 to the level's accumulator; at +average or -average the level
+// moves one code and the accumulator clears. Until the level has turned
+// REVERSALS times (settled) it steps at a quarter of average, so training
+// is fast and the level in ready averages over the whole count; coarse
+// restarts that for every level without moving one. A phase with usable
+// samples but no step counts as a turn too: its samples balance at the
+// level, which a noiseless PRBS can hold for ever. A phase with no
+// usable sample moves its level one code inward, so a level set outside
+// the signal comes back. The counts of a word are registered and applied
+// the word after, to the level they were sampled at, for timing; nothing
+// is applied while frozen.
 module delquar_level_loop #(
   parameter int REVERSALS = 2,  // direction changes (or rail pushes) that count as settled
   parameter int OWN_LATENCY = 2 // the DAC code register and the word capture, on top of drain_words
 ) (
-  input  logic              clock,
-  input  logic              reset_n,
-  input  logic              load,          // start from +-|start_level|
-  input  logic signed [7:0] start_level,
-  input  logic              enable,
-  input  logic [7:0]        average,
-  input  logic [7:0]        phase_words,
-  input  logic [7:0]        drain_words,
-  input  logic [255:0]      gray_bits,     // current word, position 0 first
-  input  logic [15:0]       error_bits,    // sample of position 64w + 8i + 1 in bit 8w + i
-  output logic signed [7:0] upper_level,
-  output logic signed [7:0] lower_level,
-  output logic              lower_phase,   // error slicer at the lower level
-  output logic [15:0]       usable,        // samples the loops take this word
-  output logic              settled
+  input  logic                   clock,
+  input  logic                   reset_n,
+  input  logic                   load,          // start from +-|start_level| and a third of it
+  input  logic                   coarse,        // step at a quarter of average again
+  input  logic signed [7:0]      start_level,
+  input  logic                   enable,
+  input  logic [7:0]             average,
+  input  logic [7:0]             phase_words,
+  input  logic [7:0]             drain_words,
+  input  logic [255:0]           gray_bits,     // current word, position 0 first
+  input  logic [15:0]            error_bits,    // sample of position 64w + 8i + 1 in bit 8w + i
+  output logic [3:0][7:0]        levels,        // two's complement: upper outer, upper inner, lower inner, lower outer
+  output logic [1:0]             phase,         // level that the error slicer tracks
+  output logic [15:0]            usable,        // samples the loops take this word
+  output logic                   settled
 );
   localparam logic signed [7:0] TOP = 8'sd127;
 
-  // Usable samples: decided +3 (gray 10) at the upper level, -3 (00) at the lower
+  // Decision of each level: gray 10, 11, 01, 00
+  function automatic logic [1:0] level_symbol(logic [1:0] index);
+    case (index)
+      2'd0: return 2'b10;
+      2'd1: return 2'b11;
+      2'd2: return 2'b01;
+      default: return 2'b00;
+    endcase
+  endfunction
+
+  // Usable samples: decided at the tracked level
   logic draining;
   always_comb
     for (int word = 0; word < 2; word++)
       for (int position = 0; position < 8; position++) begin
-        logic msb;
-        logic lsb;
-        msb = gray_bits[2*(64*word + 8*position + 1)];
-        lsb = gray_bits[2*(64*word + 8*position + 1) + 1];
-        usable[8*word+position] = enable && !draining && !lsb && (msb != lower_phase);
+        logic [1:0] symbol;
+        symbol[1] = gray_bits[2*(64*word + 8*position + 1)];
+        symbol[0] = gray_bits[2*(64*word + 8*position + 1) + 1];
+        usable[8*word+position] = enable && !draining && (symbol == level_symbol(phase));
       end
 
   logic [4:0] usable_count;
@@ -57,39 +70,44 @@ module delquar_level_loop #(
 
   logic [7:0] phase_count;
   logic       phase_seen;   // a usable sample in this phase
+  logic       phase_full;   // and a full accumulator
+  logic       hold;         // the phase ends with samples but no step
+  logic       full;         // the counted level's accumulator is full
   logic       last_word;
   assign last_word = (9'(phase_count) + 9'd1 >= 9'(phase_words));
 
   // This word's counts, applied the word after
   logic       counted;          // a word was sampled
-  logic       counted_lower;    // at the lower level
+  logic [1:0] counted_phase;    // at this level
   logic       counted_inward;   // its phase ended with no usable sample
   logic [4:0] counted_usable;
   logic [4:0] counted_above;
 
-  // Sampling: alternate, then drain the samples taken at the old level
+  // Sampling: in turn, then drain the samples taken at the old level
   always_ff @(posedge clock or negedge reset_n)
     if (!reset_n) begin
-      lower_phase <= 1'b0;
+      phase <= 2'd0;
       drain_count <= '0;
       draining <= 1'b0;
       phase_count <= '0;
       phase_seen <= 1'b0;
+      phase_full <= 1'b0;
       counted <= 1'b0;
-      counted_lower <= 1'b0;
+      counted_phase <= 2'd0;
       counted_inward <= 1'b0;
       counted_usable <= '0;
       counted_above <= '0;
     end else if (load) begin
-      lower_phase <= 1'b0;
+      phase <= 2'd0;
       drain_count <= drain_total;
       draining <= (drain_total != 9'd0);
       phase_count <= '0;
       phase_seen <= 1'b0;
+      phase_full <= 1'b0;
       counted <= 1'b0;
     end else begin
       counted <= enable && !draining;
-      counted_lower <= lower_phase;
+      counted_phase <= phase;
       counted_inward <= last_word && !phase_seen && usable_count == 5'd0;
       counted_usable <= usable_count;
       counted_above <= above_count;
@@ -101,55 +119,53 @@ module delquar_level_loop #(
         drain_count <= drain_count - 9'd1;
         draining <= (drain_count != 9'd1);
       end else if (last_word) begin
-        lower_phase <= !lower_phase;
+        phase <= phase + 2'd1;
         phase_count <= '0;
         phase_seen <= 1'b0;
+        phase_full <= 1'b0;
         drain_count <= drain_total;
         draining <= (drain_total != 9'd0);
       end else begin
         phase_count <= phase_count + 8'd1;
         phase_seen <= phase_seen || (usable_count != 5'd0);
+        phase_full <= phase_full || (counted && full && counted_phase == phase);
       end
     end
 
   // Accumulate: above minus below
-  logic signed [9:0] accumulator_upper;
-  logic signed [9:0] accumulator_lower;
-  logic signed [9:0] contribution;
-  logic signed [9:0] sum;
-  logic signed [9:0] limit;
+  logic signed [3:0][9:0] accumulators;
+  logic signed [9:0]      contribution;
+  logic signed [9:0]      sum;
+  logic signed [9:0]      limit;
   assign contribution = $signed({4'b0, counted_above, 1'b0}) - $signed({5'b0, counted_usable});
-  assign sum = (counted_lower ? accumulator_lower : accumulator_upper) + contribution;
+  assign sum = accumulators[counted_phase] + contribution;
 
   // Turns of each level since load, saturating
-  logic [1:0] reversals_upper, reversals_lower;
-  logic       moved_upper, moved_lower;          // a step taken since load
-  logic       direction_upper, direction_lower;  // last step up
+  logic [3:0][1:0] reversals;
+  logic [3:0]      moved;       // a step taken since load
+  logic [3:0]      directions;  // last step up
 
   // A quarter of average until the level has settled
-  logic       coarse;
+  logic       level_coarse;
   logic [7:0] steps;
-  assign coarse = (counted_lower ? reversals_lower : reversals_upper) < 2'(REVERSALS);
-  assign steps = coarse ? {2'b0, average[7:2]} : average;
+  assign level_coarse = reversals[counted_phase] < 2'(REVERSALS);
+  assign steps = level_coarse ? {2'b0, average[7:2]} : average;
   assign limit = (steps == 8'd0) ? 10'sd1 : $signed({2'b0, steps});
 
   // Step of the counted level
-  logic              full;
   logic              stepping;
   logic              up;
+  logic              upper_side;
   logic              at_rail;
   logic signed [7:0] level;
-  logic [1:0]        reversals;
-  logic              moved;
-  logic              direction;
   logic signed [7:0] level_next;
   logic [1:0]        reversals_next;
+  assign hold = enable && !draining && last_word && phase_seen && !phase_full
+                && !(counted && full && counted_phase == phase);
   always_comb begin
     full = (sum >= limit || sum <= -limit);
-    level = counted_lower ? lower_level : upper_level;
-    reversals = counted_lower ? reversals_lower : reversals_upper;
-    moved = counted_lower ? moved_lower : moved_upper;
-    direction = counted_lower ? direction_lower : direction_upper;
+    level = levels[counted_phase];
+    upper_side = !counted_phase[1];
     stepping = 1'b0;
     up = 1'b0;
     if (full) begin
@@ -159,58 +175,61 @@ module delquar_level_loop #(
     end else if (counted_inward) begin
       // Move inward: no symbol was decided at this level
       stepping = 1'b1;
-      up = counted_lower;
+      up = !upper_side;
     end
-    if (counted_lower) at_rail = up ? (level >= -8'sd1) : (level <= -TOP);
-    else at_rail = up ? (level >= TOP) : (level <= 8'sd1);
+    if (upper_side) at_rail = up ? (level >= TOP) : (level <= 8'sd1);
+    else at_rail = up ? (level >= -8'sd1) : (level <= -TOP);
     level_next = level;
-    reversals_next = reversals;
+    reversals_next = reversals[counted_phase];
     if (stepping) begin
-      if ((at_rail || (moved && direction != up)) && reversals != 2'd3) reversals_next = reversals + 2'd1;
+      if ((at_rail || (moved[counted_phase] && directions[counted_phase] != up))
+          && reversals_next != 2'd3)
+        reversals_next = reversals_next + 2'd1;
       if (!at_rail) level_next = up ? level + 8'sd1 : level - 8'sd1;
     end
   end
 
+  // Start levels: the outer ones at +-|start_level|, the inner at a third
+  logic [7:0]  start_magnitude;
+  logic [15:0] third_product;
+  logic [7:0]  start_third;
+  assign start_magnitude = (start_level < 0) ? 8'(-start_level) : 8'(start_level);
+  // 171/512 is a third within 0.2%
+  assign third_product = 16'(start_magnitude) * 16'd171 + 16'd256;
+  assign start_third = 8'(third_product >> 9);
+
   always_ff @(posedge clock or negedge reset_n)
     if (!reset_n) begin
-      upper_level <= 8'sd64;
-      lower_level <= -8'sd64;
-      accumulator_upper <= '0;
-      accumulator_lower <= '0;
-      reversals_upper <= '0;
-      reversals_lower <= '0;
-      moved_upper <= 1'b0;
-      moved_lower <= 1'b0;
-      direction_upper <= 1'b0;
-      direction_lower <= 1'b0;
+      levels <= {-8'sd64, -8'sd21, 8'sd21, 8'sd64};
+      accumulators <= '0;
+      reversals <= '0;
+      moved <= '0;
+      directions <= '0;
     end else if (load) begin
-      upper_level <= (start_level < 0) ? -start_level : start_level;
-      lower_level <= (start_level < 0) ? start_level : -start_level;
-      accumulator_upper <= '0;
-      accumulator_lower <= '0;
-      reversals_upper <= '0;
-      reversals_lower <= '0;
-      moved_upper <= 1'b0;
-      moved_lower <= 1'b0;
-    end else if (counted && enable) begin
-      if (counted_lower) begin
-        lower_level <= level_next;
-        reversals_lower <= reversals_next;
-        accumulator_lower <= full ? 10'sd0 : sum;
+      levels <= {-start_magnitude, -start_third, start_third, start_magnitude};
+      accumulators <= '0;
+      reversals <= '0;
+      moved <= '0;
+    end else begin
+      if (coarse) begin
+        reversals <= '0;
+        moved <= '0;
+      end else if (hold && reversals[phase] != 2'd3 && !(counted && enable && counted_phase == phase))
+        reversals[phase] <= reversals[phase] + 2'd1;
+      if (counted && enable) begin
+        levels[counted_phase] <= level_next;
+        // A hold of the same level adds its turn
+        if (!coarse)
+          reversals[counted_phase] <= (hold && counted_phase == phase && reversals_next != 2'd3)
+                                      ? reversals_next + 2'd1 : reversals_next;
+        accumulators[counted_phase] <= full ? 10'sd0 : sum;
         if (stepping) begin
-          moved_lower <= 1'b1;
-          direction_lower <= up;
-        end
-      end else begin
-        upper_level <= level_next;
-        reversals_upper <= reversals_next;
-        accumulator_upper <= full ? 10'sd0 : sum;
-        if (stepping) begin
-          moved_upper <= 1'b1;
-          direction_upper <= up;
+          if (!coarse) moved[counted_phase] <= 1'b1;
+          directions[counted_phase] <= up;
         end
       end
     end
 
-  assign settled = (reversals_upper >= 2'(REVERSALS)) && (reversals_lower >= 2'(REVERSALS));
+  assign settled = (reversals[0] >= 2'(REVERSALS)) && (reversals[1] >= 2'(REVERSALS))
+                   && (reversals[2] >= 2'(REVERSALS)) && (reversals[3] >= 2'(REVERSALS));
 endmodule

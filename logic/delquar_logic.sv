@@ -2,8 +2,9 @@
 //
 // The 2:1 stage, the thermometer-to-Gray decoder, the word aligner, the
 // PRBS7 checker, the register block, the training sequencer, the offset
-// trim, the level loop and the tap loop, on the 125 MHz clock; only the
-// first half of the 2:1 stage runs on the 250 MHz word clock.
+// trim, the level loop, the tap loop and the tap search, on the 125 MHz
+// clock; only the first half of the 2:1 stage runs on the 250 MHz word
+// clock.
 module delquar_logic (
   input  logic         clock250,          // deser_clk 250 MHz output, the lines' word clock
   input  logic         clock,             // 125 MHz, rising edges on rising edges of clock250
@@ -34,7 +35,6 @@ module delquar_logic (
   logic [383:0] data_word;
   logic [15:0]  error_word;
   logic [255:0] gray_bits, aligned_bits;
-  logic         previous_sign;
   logic [6:0]   rotation;
 
   delquar_two_to_one two_to_one (
@@ -54,23 +54,37 @@ module delquar_logic (
   logic signed [7:0] error_level;
   logic [15:0]       settle_words, timeout_scale;
   logic [7:0]        drain_words, level_average, tap_average, phase_words, trim_words;
+  logic [4:0]        feedback_limit, search_step, search_fine;
+  logic [15:0]       search_settle_words, edge_words;
+  logic [3:0]        edge_average;
+  logic [7:0]        edge_share;
 
   // Sequencer
   logic [3:0] state, failure;
   logic       restart, trim_start, level_enable, tap_enable, tracking, checker_run, count_enable;
+  logic       search_start;
 
   // Loops and checker
   logic [6:0][8:0]   offsets;
   logic              trim_done, trim_failed;
-  logic signed [7:0] upper_level, lower_level, centre, half_span, tracked_level, error_target;
-  logic              lower_phase, levels_settled, taps_settled;
+  logic [3:0][7:0]   levels;
+  logic [1:0]        level_phase;
+  logic signed [7:0] centre, half_span, tracked_level, error_target;
+  logic              levels_settled, taps_settled;
   logic [15:0]       usable;
   logic              slip, prbs_locked;
   logic [15:0]       error_count;
   logic [8:0]        mismatches;
 
+  // Tap search
+  logic               search_tracking, edge_active, levels_coarse, search_load, search_done;
+  logic               search_timed_out;
+  logic signed [7:0]  edge_level;
+  logic [4:0]         search_feedforward, search_feedback, chosen_feedforward, chosen_feedback;
+  logic [15:0]        search_figure;
+
   delquar_aligner aligner (
-    .clock, .reset_n(reset_local_n), .restart, .slip, .gray_bits, .previous_sign,
+    .clock, .reset_n(reset_local_n), .restart, .slip, .gray_bits,
     .aligned_bits, .rotation);
 
   delquar_prbs_checker prbs_checker (
@@ -85,14 +99,17 @@ module delquar_logic (
     .settle_words, .drain_words, .timeout_scale, .level_average, .tap_average,
     .phase_words, .trim_words, .tracking, .tracked_level, .state, .failure, .ready,
     .prbs_locked, .feedforward_code, .feedback_code, .dac_codes, .offsets, .centre,
-    .half_span, .error_count, .rotation, .mismatches);
+    .half_span, .error_count, .rotation, .mismatches, .feedback_limit, .search_step,
+    .search_fine, .search_settle_words, .edge_words, .edge_average, .edge_share, .levels,
+    .search_figure, .chosen_feedforward, .chosen_feedback);
 
   delquar_sequencer sequencer (
     .clock, .reset_n(reset_local_n), .train, .idle, .adapt, .settle_words,
     .drain_words(16'(drain_words)), .timeout_scale, .activity,
-    .trim_done, .trim_failed, .levels_settled, .taps_settled, .prbs_locked, .state,
-    .failure, .bias_enable, .calibrate, .restart, .trim_start, .level_enable,
-    .tap_enable, .tracking, .checker_run, .count_enable, .ready);
+    .trim_done, .trim_failed, .levels_settled, .taps_settled, .search_tracking, .search_done,
+    .search_timed_out, .feedforward_code, .feedback_code, .chosen_feedback, .prbs_locked,
+    .state, .failure, .bias_enable, .calibrate, .restart, .trim_start, .search_start,
+    .level_enable, .tap_enable, .tracking, .checker_run, .count_enable, .ready);
 
   delquar_offset_trim offset_trim (
     .clock, .reset_n(reset_local_n), .restart, .start(trim_start), .drain_words,
@@ -100,23 +117,49 @@ module delquar_logic (
     .done(trim_done), .failed(trim_failed));
 
   delquar_level_loop level_loop (
-    .clock, .reset_n(reset_local_n), .load(restart), .start_level(error_level),
-    .enable(level_enable), .average(level_average), .phase_words, .drain_words,
-    .gray_bits, .error_bits(error_word), .upper_level, .lower_level, .lower_phase,
+    .clock, .reset_n(reset_local_n), .load(restart), .coarse(levels_coarse),
+    .start_level(error_level), .enable(level_enable), .average(level_average), .phase_words,
+    .drain_words, .gray_bits, .error_bits(error_word), .levels, .phase(level_phase),
     .usable, .settled(levels_settled));
 
-  delquar_tap_loop tap_loop (
-    .clock, .reset_n(reset_local_n), .load(restart), .feedforward_preset,
-    .feedback_preset, .write(tap_write), .feedforward_write, .feedback_write,
-    .enable(tap_enable), .average(tap_average), .gray_bits,
-    .previous_sign, .error_bits(error_word), .usable,
-    .feedforward_code, .feedback_code, .settled(taps_settled));
+  delquar_tap_search tap_search (
+    .clock, .reset_n(reset_local_n), .restart, .start(search_start), .feedback_limit,
+    .search_step, .search_fine, .settle_words(search_settle_words), .edge_words,
+    .edge_average, .edge_share, .drain_words, .feedforward_preset, .feedforward_code,
+    .upper_inner($signed(levels[1])), .lower_inner($signed(levels[2])), .gray_bits,
+    .error_bits(error_word), .tracking(search_tracking), .edge_active, .edge_level,
+    .coarse(levels_coarse), .load(search_load), .feedforward_load(search_feedforward),
+    .feedback_load(search_feedback), .done(search_done), .timed_out(search_timed_out),
+    .chosen_feedforward, .chosen_feedback, .best_figure(search_figure));
 
-  // Error slicer level: the loop's while tracking, else the register's
-  assign tracked_level = lower_phase ? lower_level : upper_level;
-  assign error_target = tracking ? tracked_level : error_level;
+  // Tap codes: the presets at a restart, a host write, or the search's
+  logic       tap_load;
+  logic [4:0] feedforward_load, feedback_load;
+  always_comb begin
+    tap_load = restart || tap_write || search_load;
+    if (restart) begin
+      feedforward_load = feedforward_preset;
+      feedback_load = feedback_preset;
+    end else if (tap_write) begin
+      feedforward_load = feedforward_write;
+      feedback_load = feedback_write;
+    end else begin
+      feedforward_load = search_feedforward;
+      feedback_load = search_feedback;
+    end
+  end
+
+  delquar_tap_loop tap_loop (
+    .clock, .reset_n(reset_local_n), .load(tap_load), .feedforward_load, .feedback_load,
+    .enable(tap_enable), .average(tap_average), .gray_bits, .error_bits(error_word),
+    .usable, .feedforward_code, .feedback_code, .settled(taps_settled));
+
+  // Error slicer level: an eye edge while the search measures, the loop's
+  // while tracking, else the register's
+  assign tracked_level = $signed(levels[level_phase]);
+  assign error_target = edge_active ? edge_level : tracking ? tracked_level : error_level;
 
   delquar_thresholds thresholds (
-    .clock, .reset_n(reset_local_n), .calibrate, .upper_level, .lower_level,
-    .error_level(error_target), .offsets, .dac_codes, .centre, .half_span);
+    .clock, .reset_n(reset_local_n), .calibrate, .levels, .error_level(error_target),
+    .offsets, .dac_codes, .centre, .half_span);
 endmodule

@@ -29,6 +29,13 @@ module delquar_registers (
   output logic [7:0]        tap_average,
   output logic [7:0]        phase_words,
   output logic [7:0]        trim_words,
+  output logic [4:0]        feedback_limit,
+  output logic [4:0]        search_step,
+  output logic [4:0]        search_fine,
+  output logic [15:0]       search_settle_words,
+  output logic [15:0]       edge_words,
+  output logic [3:0]        edge_average,
+  output logic [7:0]        edge_share,
   // Status
   input  logic              tracking,       // training owns the error level
   input  logic signed [7:0] tracked_level,
@@ -44,14 +51,22 @@ module delquar_registers (
   input  logic signed [7:0] half_span,
   input  logic [15:0]       error_count,
   input  logic [6:0]        rotation,
-  input  logic [8:0]        mismatches
+  input  logic [8:0]        mismatches,
+  input  logic [3:0][7:0]   levels,
+  input  logic [15:0]       search_figure,
+  input  logic [4:0]        chosen_feedforward,
+  input  logic [4:0]        chosen_feedback
 );
   localparam logic [7:0] CONTROL = 8'h00, STATUS = 8'h01, TAPS = 8'h02, PRESET = 8'h03,
                          TRIM = 8'h04, ERROR_LEVEL = 8'h05, DAC_BASE = 8'h08, OFFSET_BASE = 8'h10,
                          CENTRE = 8'h18, HALF_SPAN = 8'h19, ERROR_COUNT = 8'h1a,
                          SETTLE_WORDS = 8'h1b, DRAIN_WORDS = 8'h1c, TIMEOUT_SCALE = 8'h1d,
                          LEVEL_AVERAGE = 8'h21, TAP_AVERAGE = 8'h22, PHASE_WORDS = 8'h23,
-                         TRIM_WORDS = 8'h24, ROTATION = 8'h25, MISMATCHES = 8'h26;
+                         TRIM_WORDS = 8'h24, ROTATION = 8'h25, MISMATCHES = 8'h26,
+                         FEEDBACK_LIMIT = 8'h27, SEARCH_STEP = 8'h28, SEARCH_FINE = 8'h29,
+                         SEARCH_SETTLE_WORDS = 8'h2a, EDGE_WORDS = 8'h2b, EDGE_AVERAGE = 8'h2c,
+                         EDGE_SHARE = 8'h2d, SEARCH_FIGURE = 8'h2e, SEARCH_CODES = 8'h2f,
+                         LEVEL_BASE = 8'h30;
 
   function automatic logic write_here(logic [7:0] register);
     return write_enable && (address == register);
@@ -76,8 +91,15 @@ module delquar_registers (
       timeout_scale <= 16'd256;
       level_average <= 8'd32;
       tap_average <= 8'd32;
-      phase_words <= 8'd64;
+      phase_words <= 8'd32;
       trim_words <= 8'd32;
+      feedback_limit <= 5'd31;
+      search_step <= 5'd4;
+      search_fine <= 5'd3;
+      search_settle_words <= 16'd384;
+      edge_words <= 16'd96;
+      edge_average <= 4'd6;
+      edge_share <= 8'd31;
     end else begin
       train <= write_here(CONTROL) && write_data[0];
       tap_write <= write_here(TAPS);
@@ -105,6 +127,13 @@ module delquar_registers (
       if (write_here(TAP_AVERAGE)) tap_average <= write_data[7:0];
       if (write_here(PHASE_WORDS)) phase_words <= write_data[7:0];
       if (write_here(TRIM_WORDS)) trim_words <= write_data[7:0];
+      if (write_here(FEEDBACK_LIMIT)) feedback_limit <= write_data[4:0];
+      if (write_here(SEARCH_STEP)) search_step <= write_data[4:0];
+      if (write_here(SEARCH_FINE)) search_fine <= write_data[4:0];
+      if (write_here(SEARCH_SETTLE_WORDS)) search_settle_words <= write_data;
+      if (write_here(EDGE_WORDS)) edge_words <= write_data;
+      if (write_here(EDGE_AVERAGE)) edge_average <= write_data[3:0];
+      if (write_here(EDGE_SHARE)) edge_share <= write_data[7:0];
     end
 
   // Read multiplexer
@@ -130,11 +159,23 @@ module delquar_registers (
       TRIM_WORDS: read_value = {8'b0, trim_words};
       ROTATION: read_value = {9'b0, rotation};
       MISMATCHES: read_value = {7'b0, mismatches};
-      default:
+      FEEDBACK_LIMIT: read_value = {11'b0, feedback_limit};
+      SEARCH_STEP: read_value = {11'b0, search_step};
+      SEARCH_FINE: read_value = {11'b0, search_fine};
+      SEARCH_SETTLE_WORDS: read_value = search_settle_words;
+      EDGE_WORDS: read_value = edge_words;
+      EDGE_AVERAGE: read_value = {12'b0, edge_average};
+      EDGE_SHARE: read_value = {8'b0, edge_share};
+      SEARCH_FIGURE: read_value = search_figure;
+      SEARCH_CODES: read_value = {3'b0, chosen_feedback, 3'b0, chosen_feedforward};
+      default: begin
         for (int slicer = 0; slicer < 7; slicer++) begin
           if (address == DAC_BASE + 8'(slicer)) read_value = {8'b0, dac_codes[8*slicer +: 8]};
           if (address == OFFSET_BASE + 8'(slicer)) read_value = 16'($signed(offsets[slicer]));
         end
+        for (int level = 0; level < 4; level++)
+          if (address == LEVEL_BASE + 8'(level)) read_value = 16'($signed(levels[level]));
+      end
     endcase
   end
 

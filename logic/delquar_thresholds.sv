@@ -1,55 +1,57 @@
 // Slicer thresholds
 //
-// With c = (L+ + L-)/2 and L = (L+ - L-)/2 the data thresholds are
-// c - 2L/3 = (L+ + 5 L-)/6, c = (L+ + L-)/2 and c + 2L/3 = (5 L+ + L-)/6,
-// the same for both phases, each plus its slicer's offset code. The error
-// slicer sits at its level plus its offset code. During the trim every
+// Each data threshold sits at the midpoint of its two neighbouring levels
+// (design review R18): (L-3 + L-1)/2, (L-1 + L+1)/2 and (L+1 + L+3)/2, the
+// same for both phases, each plus its slicer's offset code. The error
+// slicer sits at its level plus its own offset code. During the trim every
 // slicer takes its search code alone. Codes clamp to +-127 and leave as
-// sign and magnitude, bit 7 set for a positive threshold.
+// sign and magnitude, bit 7 set for a positive threshold. The centre and
+// half span of the outer levels are kept for the host.
 module delquar_thresholds (
   input  logic              clock,
   input  logic              reset_n,
   input  logic              calibrate,
-  input  logic signed [7:0] upper_level,
-  input  logic signed [7:0] lower_level,
+  input  logic [3:0][7:0]   levels,       // two's complement: upper outer, upper inner, lower inner, lower outer
   input  logic signed [7:0] error_level,
   input  logic [6:0][8:0]   offsets,      // two's complement, or the search codes during the trim
   output logic [55:0]       dac_codes,
   output logic signed [7:0] centre,
   output logic signed [7:0] half_span
 );
-  logic signed [8:0] level_sum, level_difference;
-  assign level_sum = 9'(upper_level) + 9'(lower_level);
-  assign level_difference = 9'(upper_level) - 9'(lower_level);
-  assign centre = 8'(level_sum >>> 1);
-  assign half_span = 8'(level_difference >>> 1);
+  logic signed [8:0] upper_outer, upper_inner, lower_inner, lower_outer;
+  assign upper_outer = 9'($signed(levels[0]));
+  assign upper_inner = 9'($signed(levels[1]));
+  assign lower_inner = 9'($signed(levels[2]));
+  assign lower_outer = 9'($signed(levels[3]));
 
-  // A sixth of L+ - L- (0 to 254), rounded: 171/1024 is 1/6 within 0.2%,
-  // 0.08 codes at most. Registered with the levels it came from, for timing.
-  logic [7:0]        span;
-  logic [16:0]       product;
-  logic [5:0]        sixth;
-  logic signed [7:0] upper_held, lower_held;
-  logic signed [8:0] sum_held;
-  assign span = (level_difference < 0) ? 8'd0 : 8'(level_difference);
-  assign product = 17'(span) * 17'd171 + 17'd512;
+  logic signed [8:0] outer_sum, outer_difference;
+  assign outer_sum = upper_outer + lower_outer;
+  assign outer_difference = upper_outer - lower_outer;
+  assign centre = 8'(outer_sum >>> 1);
+  assign half_span = 8'(outer_difference >>> 1);
+
+  // Sums of neighbouring levels, registered for timing
+  logic signed [8:0] lower_sum, middle_sum, upper_sum;
   always_ff @(posedge clock or negedge reset_n)
     if (!reset_n) begin
-      sixth <= '0;
-      upper_held <= '0;
-      lower_held <= '0;
-      sum_held <= '0;
+      lower_sum <= '0;
+      middle_sum <= '0;
+      upper_sum <= '0;
     end else begin
-      sixth <= 6'(product >> 10);
-      upper_held <= upper_level;
-      lower_held <= lower_level;
-      sum_held <= level_sum;
+      lower_sum <= lower_outer + lower_inner;
+      middle_sum <= lower_inner + upper_inner;
+      upper_sum <= upper_inner + upper_outer;
     end
+
+  // Halve, rounding a half away from zero, so that the upper and lower
+  // thresholds round alike
+  function automatic logic signed [9:0] half(logic signed [8:0] sum);
+    return (sum < 0) ? -10'((9'sd1 - sum) >>> 1) : 10'((sum + 9'sd1) >>> 1);
+  endfunction
 
   // Data targets, registered: a level step reaches the data thresholds two
   // words later, while the error slicer's switch and the trim codes take
-  // the direct path. (L+ + 5 L-)/6 = L- + (L+ - L-)/6 and
-  // (5 L+ + L-)/6 = L+ - (L+ - L-)/6.
+  // the direct path
   logic signed [9:0] lower_target, middle_target, upper_target;
   always_ff @(posedge clock or negedge reset_n)
     if (!reset_n) begin
@@ -57,9 +59,9 @@ module delquar_thresholds (
       middle_target <= '0;
       upper_target <= '0;
     end else begin
-      lower_target <= 10'(lower_held) + 10'(sixth);
-      upper_target <= 10'(upper_held) - 10'(sixth);
-      middle_target <= 10'((sum_held + 9'sd1) >>> 1);
+      lower_target <= half(lower_sum);
+      middle_target <= half(middle_sum);
+      upper_target <= half(upper_sum);
     end
 
   // Code of each slicer, two's complement

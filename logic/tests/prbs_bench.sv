@@ -11,7 +11,6 @@ module prbs_bench;
   logic         count_enable = 1'b0;
   logic         clear_count = 1'b0;
   logic [255:0] gray_bits = '0;
-  logic         previous_sign;
   logic [255:0] aligned_bits;
   logic [6:0]   rotation;
   logic         slip;
@@ -21,7 +20,7 @@ module prbs_bench;
   int passed = 0;
   int failed = 0;
 
-  delquar_aligner aligner (.clock, .reset_n, .restart, .slip, .gray_bits, .previous_sign,
+  delquar_aligner aligner (.clock, .reset_n, .restart, .slip, .gray_bits,
                            .aligned_bits, .rotation);
   delquar_prbs_checker checker_under_test (.clock, .reset_n, .run, .count_enable, .clear_count,
                                            .aligned_bits, .slip, .locked, .error_count, .mismatches);

@@ -1,12 +1,14 @@
 // Training bench on a cursor lane
 //
 // A behavioural lane at symbol rate around the logic top: PRBS7 PAM4 from
-// the transmitter, a three-post-cursor channel, the IIR equaliser
-// y[n] = x[n] + a x[n-1] + b y[n-1] at the logic's codes, seven slicers with
-// their own offsets and noise on 2 mV DAC codes, the bias gate and a line
-// latency, mapped to lines by the line table. It checks the logic's own
-// training end to end; the project's lane model, with the measured block
-// responses, is the model's logic bench.
+// the transmitter with its outer levels compressed or not, a three-post-
+// cursor channel, the IIR equaliser y[n] = x[n] + a x[n-1] + b y[n-1] at
+// the logic's codes, seven slicers with their own offsets and noise on
+// 2 mV DAC codes, the bias gate and a line latency, mapped to lines by the
+// line table. The bench scores every code pair by the noiseless middle eye
+// of this lane and judges the trained pair against the best. It checks the
+// logic's own training end to end; the project's lane model, with the
+// measured block responses, is the model's logic bench.
 `timescale 1ps / 1ps
 module training_bench;
   import delquar_lines::*;
@@ -41,6 +43,7 @@ module training_bench;
   real twin_offset_mv = 0.0;           // at the slicers with calibrate high
   real datapath_offset_mv = 0.0;       // at the slicers on data
   real noise_mv = 1.0;
+  real outer_level = 3.0;              // transmitted +3 and -3, compressed below 3
   int  bias_settle_words = 15;         // 250 MHz words after en rises
   localparam int LATENCY = 6;          // 250 MHz words from sampling to lines
 
@@ -102,12 +105,14 @@ module training_bench;
     for (int p = 0; p < 64; p++) begin
       real x, y, input_mv;
       int s;
+      real level;
       s = transmitted(symbol_index);
-      x = amplitude_mv * (cursors[0] * s + cursors[1] * x_history[0] + cursors[2] * x_history[1]
+      level = (s == 3 || s == -3) ? real'(s) * outer_level / 3.0 : real'(s);
+      x = amplitude_mv * (cursors[0] * level + cursors[1] * x_history[0] + cursors[2] * x_history[1]
                           + cursors[3] * x_history[2]);
       x_history[2] = x_history[1];
       x_history[1] = x_history[0];
-      x_history[0] = s;
+      x_history[0] = level;
       y = x + a * x_previous + b * y_previous;
       x_previous = x;
       y_previous = y;
@@ -148,8 +153,9 @@ module training_bench;
     if ($test$plusargs("trace"))
       forever begin
         repeat (500) @(posedge clock);
-        $display("  trace: state %0d, levels %0d %0d, codes %0d %0d", dut.state,
-                 dut.upper_level, dut.lower_level, feedforward_code, feedback_code);
+        $display("  trace: state %0d, levels %0d %0d %0d %0d, codes %0d %0d", dut.state,
+                 $signed(dut.levels[0]), $signed(dut.levels[1]), $signed(dut.levels[2]),
+                 $signed(dut.levels[3]), feedforward_code, feedback_code);
       end
 
   // Register port
@@ -195,35 +201,144 @@ module training_bench;
     end
   endtask
 
-  // Zero forcing of g1 and g2 on the cursors, as codes
-  task automatic zero_forcing(output real feedforward, output real feedback);
-    real a, b;
-    b = (cursors[2] * cursors[0] - cursors[1] * cursors[1]) / (cursors[1] * cursors[0]);
-    if (b > 0.0) b = 0.0;
-    a = -cursors[1] / cursors[0] - b;
-    feedforward = -62.0 * a;
-    feedback = -62.0 * b;
+  // Noiseless middle eye of the lane at codes (feed-forward, feedback), mV:
+  // lowest +1 or +3 sample less highest -1 or -3, over three PRBS7 periods
+  // after three to settle
+  function automatic real lane_eye_mv(int feedforward, int feedback);
+    real a, b, x_previous_local, y_previous_local, lowest, highest;
+    real history [3];
+    a = -0.5 * real'(feedforward) / 31.0;
+    b = -0.5 * real'(feedback) / 31.0;
+    history = '{0.0, 0.0, 0.0};
+    x_previous_local = 0.0;
+    y_previous_local = 0.0;
+    lowest = 1.0e9;
+    highest = -1.0e9;
+    for (int n = 0; n < 6 * 127; n++) begin
+      int s;
+      real level, x, y;
+      s = transmitted(n);
+      level = (s == 3 || s == -3) ? real'(s) * outer_level / 3.0 : real'(s);
+      x = amplitude_mv * (cursors[0] * level + cursors[1] * history[0] + cursors[2] * history[1]
+                          + cursors[3] * history[2]);
+      history[2] = history[1];
+      history[1] = history[0];
+      history[0] = level;
+      y = x + a * x_previous_local + b * y_previous_local;
+      x_previous_local = x;
+      y_previous_local = y;
+      if (n >= 3 * 127) begin
+        if (s > 0 && y < lowest) lowest = y;
+        if (s < 0 && y > highest) highest = y;
+      end
+    end
+    return lowest - highest;
+  endfunction
+
+  // Best eye over feedback codes up to limit and every feed-forward code
+  task automatic best_eye(int limit, output real best_mv, output int best_feedforward,
+                          output int best_feedback);
+    best_mv = -1.0e9;
+    best_feedforward = 0;
+    best_feedback = 0;
+    for (int feedback = 0; feedback <= limit; feedback++)
+      for (int feedforward = 0; feedforward < 32; feedforward++) begin
+        real eye;
+        eye = lane_eye_mv(feedforward, feedback);
+        if (eye > best_mv) begin
+          best_mv = eye;
+          best_feedforward = feedforward;
+          best_feedback = feedback;
+        end
+      end
   endtask
 
-  task automatic trained_case(string name, logic [4:0] feedforward_preset, logic [4:0] feedback_preset);
-    int words;
-    logic [15:0] status, taps, count;
-    real feedforward_target, feedback_target;
+  // Train from the presets under a feedback limit, run on, and judge the
+  // eye at the codes against the best over the code grid
+  task automatic trained_case(string name, logic [4:0] feedforward_preset, logic [4:0] feedback_preset,
+                              logic [4:0] limit);
+    int words, best_feedforward, best_feedback;
+    logic [15:0] status, taps, count, figure, chosen;
+    real best_mv, trained_mv, figure_mv, shortfall;
+    write_register(8'h27, {11'b0, limit});
     train(feedforward_preset, feedback_preset, words, status);
-    result($sformatf("%s from (%0d, %0d): state %0d, failure %0d after %0d words", name,
-                     feedforward_preset, feedback_preset, status[3:0], status[7:4], words),
+    result($sformatf("%s from (%0d, %0d), limit %0d: state %0d, failure %0d after %0d words", name,
+                     feedforward_preset, feedback_preset, limit, status[3:0], status[7:4], words),
            status[3:0] == 4'd6);
+    read_register(8'h2e, figure);
+    read_register(8'h2f, chosen);
     // Run in ready, then count errors
     repeat (2000) @(posedge clock);
     write_register(8'h1a, 16'h0000);
     repeat (1000) @(posedge clock);
     read_register(8'h02, taps);
     read_register(8'h1a, count);
-    zero_forcing(feedforward_target, feedback_target);
-    result($sformatf("%s: codes (%0d, %0d) against zero forcing (%.1f, %.1f), %0d bit errors", name,
-                     taps[4:0], taps[12:8], feedforward_target, feedback_target, count),
-           (real'(taps[4:0]) - feedforward_target) ** 2 <= 6.25
-           && (real'(taps[12:8]) - feedback_target) ** 2 <= 6.25 && count == 0);
+    best_eye(int'(limit), best_mv, best_feedforward, best_feedback);
+    trained_mv = lane_eye_mv(int'(taps[4:0]), int'(taps[12:8]));
+    shortfall = 100.0 * (best_mv - trained_mv) / best_mv;
+    result($sformatf("%s: codes (%0d, %0d), eye %.1f mV, best (%0d, %0d) %.1f mV, shortfall %.1f%%, %0d bit errors",
+                     name, taps[4:0], taps[12:8], trained_mv, best_feedforward, best_feedback, best_mv,
+                     shortfall, count),
+           shortfall <= 10.0 && count == 0 && taps[12:8] <= limit);
+    // The figure is the eye in sixteenths of a 2 mV code, at the chosen code
+    figure_mv = 2.0 * real'($signed(figure)) / 16.0;
+    result($sformatf("%s: search figure %.1f mV at chosen (%0d, %0d), noiseless eye there %.1f mV",
+                     name, figure_mv, chosen[4:0], chosen[12:8],
+                     lane_eye_mv(int'(chosen[4:0]), int'(chosen[12:8]))),
+           chosen[12:8] == taps[12:8]
+           && (figure_mv - lane_eye_mv(int'(chosen[4:0]), int'(chosen[12:8]))) ** 2
+              <= (0.2 * lane_eye_mv(int'(chosen[4:0]), int'(chosen[12:8]))) ** 2);
+  endtask
+
+  // Every slicer's switching point against the centre of its eye, noiseless
+  task automatic threshold_case(string name);
+    real lowest [4], highest [4];
+    real x_history_local [3];
+    real x_previous_local, y_previous_local, a, b, worst;
+    logic [15:0] taps;
+    read_register(8'h02, taps);
+    a = -0.5 * real'(taps[4:0]) / 31.0;
+    b = -0.5 * real'(taps[12:8]) / 31.0;
+    lowest = '{1.0e9, 1.0e9, 1.0e9, 1.0e9};
+    highest = '{-1.0e9, -1.0e9, -1.0e9, -1.0e9};
+    x_history_local = '{0.0, 0.0, 0.0};
+    x_previous_local = 0.0;
+    y_previous_local = 0.0;
+    for (int n = 0; n < 6 * 127; n++) begin
+      int s, group;
+      real level, x, y;
+      s = transmitted(n);
+      level = (s == 3 || s == -3) ? real'(s) * outer_level / 3.0 : real'(s);
+      x = amplitude_mv * (cursors[0] * level + cursors[1] * x_history_local[0]
+                          + cursors[2] * x_history_local[1] + cursors[3] * x_history_local[2]);
+      x_history_local[2] = x_history_local[1];
+      x_history_local[1] = x_history_local[0];
+      x_history_local[0] = level;
+      y = x + a * x_previous_local + b * y_previous_local + datapath_offset_mv;
+      x_previous_local = x;
+      y_previous_local = y - datapath_offset_mv;
+      group = (s + 3) / 2;
+      if (n >= 3 * 127) begin
+        if (y < lowest[group]) lowest[group] = y;
+        if (y > highest[group]) highest[group] = y;
+      end
+    end
+    for (int group = 0; group < 4; group++) begin
+      logic [15:0] level;
+      read_register(8'h33 - 8'(group), level);
+      $display("  symbol %0d: samples %.1f to %.1f mV, tracked level %.1f mV", 2 * group - 3, lowest[group],
+               highest[group], 2.0 * real'($signed(level)));
+    end
+    worst = 0.0;
+    for (int slicer = 0; slicer < 6; slicer++) begin
+      real centre, switching;
+      centre = (lowest[slicer % 3 + 1] + highest[slicer % 3]) / 2.0;
+      switching = threshold_mv(slicer) - slicer_offset_mv[slicer];
+      $display("  slicer %0d switches at %.1f mV, its eye's centre %.1f mV", slicer, switching, centre);
+      if ((switching - centre) ** 2 > worst ** 2) worst = switching - centre;
+    end
+    result($sformatf("%s: every threshold within %.2f mV of its eye's centre (at most 2)", name,
+                     worst < 0.0 ? -worst : worst), worst * worst <= 4.0);
   endtask
 
   initial begin
@@ -239,11 +354,11 @@ module training_bench;
     slicer_offset_mv = '{6.0, -9.0, 3.0, -4.0, 11.0, -7.0, 5.0};
     twin_offset_mv = 4.0;
     datapath_offset_mv = -11.0;
-    trained_case("cursors 1, 0.31, 0.11", 5'd16, 5'd0);
+    trained_case("cursors 1, 0.31, 0.11", 5'd16, 5'd0, 5'd31);
     read_register(8'h18, value);
     read_register(8'h19, codes_before);
     // Centre of the levels in codes should be the data-path offset less the twin offset
-    result($sformatf("level centre %0d codes, half span %0d codes (expected %.1f and %.1f)",
+    result($sformatf("level centre %0d codes, half span %0d codes (expected %.1f and about %.1f)",
                      $signed(value), $signed(codes_before), (datapath_offset_mv - twin_offset_mv) / 2.0,
                      3.0 * amplitude_mv / 2.0),
            ($signed(value) * 2.0 - (datapath_offset_mv - twin_offset_mv)) ** 2 <= 16.0);
@@ -273,12 +388,59 @@ module training_bench;
     read_register(8'h1a, value);
     result($sformatf("wake: %0d bit errors in ready after wake", value), value == 0);
 
-    $display("training bench: cursors 1, 0.5, 0.12 from the four corner codes");
+    $display("training bench: cursors 1, 0.5, 0.12 from both feed-forward rails, and a feedback limit");
+    slicer_offset_mv = '{0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0};
+    twin_offset_mv = 0.0;
+    datapath_offset_mv = 0.0;
     cursors = '{1.0, 0.5, 0.12, 0.0};
-    trained_case("cursors 1, 0.5, 0.12", 5'd0, 5'd0);
-    trained_case("cursors 1, 0.5, 0.12", 5'd31, 5'd0);
-    trained_case("cursors 1, 0.5, 0.12", 5'd0, 5'd31);
-    trained_case("cursors 1, 0.5, 0.12", 5'd31, 5'd31);
+    trained_case("cursors 1, 0.5, 0.12", 5'd0, 5'd31, 5'd31);
+    trained_case("cursors 1, 0.5, 0.12", 5'd31, 5'd0, 5'd31);
+    trained_case("cursors 1, 0.5, 0.12", 5'd16, 5'd0, 5'd6);
+
+    $display("training bench: third cursor 0.05 and outer levels compressed to 0.95");
+    cursors = '{1.0, 0.31, 0.11, 0.05};
+    outer_level = 2.85;
+    trained_case("cursors 1, 0.31, 0.11, 0.05, compressed", 5'd16, 5'd0, 5'd31);
+    threshold_case("cursors 1, 0.31, 0.11, 0.05, compressed");
+    outer_level = 3.0;
+
+    $display("training bench: first post-cursor beyond the feed-forward tap with no feedback code");
+    cursors = '{1.0, 0.6, 0.1, 0.0};
+    begin
+      logic [15:0] status, taps;
+      write_register(8'h27, 16'd0);
+      train(5'd16, 5'd0, words, status);
+      read_register(8'h02, taps);
+      result($sformatf("rail: state %0d, failure %0d, codes held at (%0d, %0d)", status[3:0], status[7:4],
+                       taps[4:0], taps[12:8]),
+             status[3:0] == 4'd15 && status[7:4] == 4'd6 && taps[4:0] == 5'd31 && taps[12:8] == 5'd0);
+      write_register(8'h27, 16'd31);
+    end
+
+    $display("training bench: the search outruns its time-out");
+    cursors = '{1.0, 0.31, 0.11, 0.0};
+    begin
+      logic [15:0] status;
+      write_register(8'h03, 16'h0010);
+      write_register(8'h00, 16'h0005);
+      // Lengthen the settling once the search has sized its time-out
+      status = '0;
+      words = 0;
+      while (status[3:0] != 4'd4 && status[3:0] != 4'd15 && words < 40000) begin
+        read_register(8'h01, status);
+        words += 2;
+      end
+      repeat (200) @(posedge clock);
+      write_register(8'h2a, 16'd60000);
+      words = 0;
+      while (status[3:0] != 4'd15 && status[3:0] != 4'd6 && words < 60000) begin
+        read_register(8'h01, status);
+        words += 2;
+      end
+      result($sformatf("time-out: state %0d, failure %0d after %0d more words", status[3:0], status[7:4], words),
+             status[3:0] == 4'd15 && status[7:4] == 4'd7);
+      write_register(8'h2a, 16'd384);
+    end
 
     $display("training bench: no crossing in the DAC range");
     twin_offset_mv = 300.0;
