@@ -13,6 +13,7 @@
 // words. The eye figure is their difference in sixteenths of a code. A
 // code whose a ended its settling on a rail ranks below every code whose
 // a did not, so the chosen pair has a rail only when every code had one.
+// An edge that saw no symbol decided at its level scores its code as shut.
 // The search then loads the chosen b with the a it settled to, and both
 // loops run settle_words words more before done.
 //
@@ -90,17 +91,24 @@ module delquar_tap_search #(
   logic              code_free;
   logic [4:0]        settled_feedforward;
   logic              better;
+  logic               edges_seen;   // a usable sample at each edge
+  logic               score_free;
+  logic signed [15:0] score;
+  assign score_free = code_free && edges_seen;
+  assign score = edges_seen ? figure : -16'sd32768;
   logic [5:0] best_code;  // after this code's score
   assign best_code = better ? code : 6'(chosen_feedback);
-  assign better = !best_valid || ({code_free, ~figure[15], figure[14:0]}
+  assign better = !best_valid || ({score_free, ~score[15], score[14:0]}
                                   > {best_free, ~best_figure[15], best_figure[14:0]});
 
   // Edges: phase 0 drain, 1 track, 2 average
   logic              lower_edge;
+  logic              upper_seen, lower_seen;
   logic [1:0]        edge_phase;
   logic signed [18:0] upper_sum, lower_sum;
   logic signed [19:0] edge_difference;
   assign edge_difference = 20'(upper_sum) - 20'(lower_sum);
+  assign edges_seen = upper_seen && lower_seen;
 
   // Samples decided +1 (gray 11) or -1 (01); outside the edge is below the
   // upper one and above the lower one
@@ -176,6 +184,8 @@ module delquar_tap_search #(
       code_free <= 1'b0;
       settled_feedforward <= '0;
       lower_edge <= 1'b0;
+      upper_seen <= 1'b0;
+      lower_seen <= 1'b0;
       edge_phase <= 2'd0;
       edge_level <= '0;
       edge_accumulator <= '0;
@@ -199,6 +209,10 @@ module delquar_tap_search #(
       if (state == EDGE && edge_phase != 2'd0 && counted) begin
         edge_level <= edge_next;
         edge_accumulator <= (step_out || step_in) ? 15'sd0 : edge_sum;
+        if (counted_usable != 5'd0) begin
+          if (lower_edge) lower_seen <= 1'b1;
+          else upper_seen <= 1'b1;
+        end
         if (edge_phase == 2'd2) begin
           if (lower_edge) lower_sum <= lower_sum + 19'(edge_next);
           else upper_sum <= upper_sum + 19'(edge_next);
@@ -250,6 +264,8 @@ module delquar_tap_search #(
             code_free <= (feedforward_code != 5'd0) && (feedforward_code != 5'd31);
             state <= EDGE;
             lower_edge <= 1'b0;
+            upper_seen <= 1'b0;
+            lower_seen <= 1'b0;
             edge_phase <= 2'd0;
             edge_level <= upper_inner;
             edge_accumulator <= '0;
@@ -287,8 +303,8 @@ module delquar_tap_search #(
           // Keep the better code, then the next one
           if (better) begin
             best_valid <= 1'b1;
-            best_free <= code_free;
-            best_figure <= figure;
+            best_free <= score_free;
+            best_figure <= score;
             chosen_feedback <= code[4:0];
             chosen_feedforward <= settled_feedforward;
           end
