@@ -1,6 +1,6 @@
 # Delquar logic
 
-The logic takes the 192 data lines and 8 error lines of the deserialiser at 250 Mb/s and runs the receiver's training and adaptation on the 125 MHz clock. It holds the 2:1 stage, the thermometer-to-Gray decoder, the word aligner, the PRBS7 generator and checker, the register block, the training sequencer, the offset trim, the level loop and the tap loop, one module a file. The line-to-symbol table is the package `delquar_lines` (delquar_lines.sv), which the model imports too.
+The logic takes the 192 data lines and 8 error lines of the deserialiser at 250 Mb/s and runs the receiver's training and adaptation on the 125 MHz clock. It holds the 2:1 stage, the thermometer-to-Gray decoder, the word aligner, the PRBS7 generator and checker, the register block, the training sequencer, the offset trim, the level loop, the tap loop and the tap search, one module a file. The line-to-symbol table is the package `delquar_lines` (delquar_lines.sv), which the model imports too.
 
 ## Data path
 
@@ -14,15 +14,36 @@ Writing 1 to bit 0 of control starts training from any state; the loops start ag
 |---|---|---|---|---|
 | 1 | bias settle: bias_enable high, wait settle_words and drain_words | a data line is high | 8 | 1 |
 | 2 | offset trim: calibrate high, binary search of all seven DAC codes for half ones | eight decisions | 16 | 2, also when a code runs off ±127 (no crossing) |
-| 3 | level tracking: the error slicer alternates between L+ on symbols decided +3 and L- on symbols decided -3 | both levels turned twice | 64 | 3 |
-| 4 | tap adaptation, sign-sign LMS from the presets, levels still tracking | both taps turned twice (or pushed a rail) | 128 | 4 |
+| 3 | level tracking: the error slicer tracks +3, +1, -1 and -3 in turn, each on the symbols decided at it | every level turned twice | 64 | 3 |
+| 4 | tap search, then adaptation of a at the chosen b, levels tracking | the search is done and a has turned twice | the search's own, then 128 from its end | 7 for the search, 4 after it, 6 for a tap on a rail |
 | 5 | PRBS lock, both loops running | checker locked | 16 | 5 |
-| 6 | ready: both loops run while adapt is 1, errors counted | idle written | | |
+| 6 | ready: levels and a run while adapt is 1, b holds, errors counted | idle written | | |
 | 7 | idle: bias_enable low, loops frozen, every code kept | idle cleared | | |
 | 8 | wake: bias_enable high, loops frozen for settle_words and drain_words | the wait is over, back to 6 | | |
-| 15 | failed, with the failure code in status | train written | | |
+| 15 | failed, with the failure code in status and every code held where it ended | train written | | |
 
-The data thresholds are c - 2L/3, c and c + 2L/3 with c = (L+ + L-)/2 and L = (L+ - L-)/2, the same for both phases, each plus its slicer's offset code; the error slicer sits at L+ or L- plus its own offset code. Every usable error sample adds +1 (above) or -1 to the level's accumulator, and the level moves one code when the accumulator reaches ±level_average. The tap loop adds sign(e) sign(d[k-1]) and sign(e) sign(d[k-2]) of the same samples to two accumulators and steps at ±tap_average: a positive sum lowers a (the feed-forward code rises) and raises b (the feedback code falls), since code c is tap value -0.5 c/31. Until a loop has turned twice it steps at a quarter of its average count, at most one code a word. After each switch of the error slicer and whenever a loop is enabled, the loops discard drain_words words plus two words of their own pipeline (the DAC code register and the word capture); after each trim code change the trim discards drain_words plus three. Both loops apply a word's counts the word after, and a level step reaches the data thresholds two words later, which keeps those paths short for the 125 MHz cycle.
+| Failure | Meaning |
+|---|---|
+| 0 | none |
+| 1 | no data line rose within the settle time-out |
+| 2 | the offset trim found no crossing, or ran past its time-out |
+| 3 | a level did not turn twice within the level time-out |
+| 4 | a did not turn twice within the tap time-out after the search |
+| 5 | the PRBS checker did not lock within its time-out |
+| 6 | at the end of the tap step the feed-forward code sits on 0 or 31, or the feedback code sits on 0 or 31 and the search did not choose it |
+| 7 | the search ran past its own time-out |
+
+### Levels and thresholds
+
+The level loop tracks the four levels in turn, phase_words words at each, on the symbols decided at that level (design review R18). Every usable error sample adds +1 (above) or -1 to the level's accumulator, and the level moves one code when the accumulator reaches ±level_average. Until a level has turned twice it steps at a quarter of that count, at most one code a word. A phase with usable samples and no step counts as a turn too, since a noiseless PRBS can balance the samples at one code for ever; a phase with no usable sample moves its level one code toward zero. Each data threshold sits at the midpoint of its two neighbouring levels, (L-3 + L-1)/2, (L-1 + L+1)/2 and (L+1 + L+3)/2, a half rounded away from zero, the same for both phases and each plus its slicer's offset code; the error slicer sits at its level plus its own offset code. After each switch of the error slicer and whenever a loop is enabled, the loops discard drain_words words plus two words of their own pipeline (the DAC code register and the word capture); after each trim code change the trim discards drain_words plus three. The loops apply a word's counts the word after, and a level step reaches the data thresholds two words later, which keeps those paths short for the 125 MHz cycle.
+
+### Taps
+
+The tap loop adapts the feed-forward code a alone, by sign-sign LMS on the usable samples of whichever level is tracked: a positive sum of sign(e) sign(d[k-1]) lowers a, so the code rises, since code c is tap value -0.5 c/31. It steps at ±tap_average, a quarter of that until it has turned twice, and 4 tap_average usable samples without a step count as a turn. A push against a rail is no turn, so a pinned tap never counts as settled (design review R17).
+
+The feedback code b is chosen by the tap search. It tries b = 0, search_step, 2 search_step and so on up to feedback_limit, then every code within search_fine of the best one not yet tried. At each code the tap loop loads b and a from its preset, and a settles by LMS for search_settle_words words while the levels track, stepping coarsely again. Then the levels and a freeze and the error slicer measures the middle eye's two inner edges. The upper edge is the level below which 1 in edge_share + 1 of the symbols decided +1 fall: each such sample below it steps it down one code, and edge_share samples above step it up one. The lower edge is the mirror on the symbols decided -1. Each edge starts from its tracked inner level, is drained like a level switch, tracks for edge_words words and is averaged over 2^edge_average words. The eye figure is the upper edge less the lower, in sixteenths of a DAC code. A code whose a ended its settling on 0 or 31 ranks below every code whose a did not, and a code whose edge saw no symbol decided at its level scores as shut. The search keeps the best, loads it with the a it settled to, and lets both loops run search_settle_words words more. In ready b holds and a keeps tracking.
+
+The search sizes its own time-out when it starts: the words of each code it may try (the coarse codes and twice search_fine), those of one more code, the final settling and 256 words. With the reset values one code takes 720 words and the search 14 codes, about 10,500 words (84 µs); training reached ready after 12,100 to 12,600 words on the transistor responses of the last CI run at tt, ss and ff.
 
 ## Registers
 
@@ -30,23 +51,23 @@ Sixteen-bit registers on the synchronous port (address, write_data, write_enable
 
 | Address | Name | Bits | Reset | Meaning |
 |---|---|---|---|---|
-| 0x00 | control | 0 train, 1 idle, 2 adapt | 0x0004 | train: write 1 to start training (reads 0); idle: 1 idle, 0 wake; adapt: both loops run in ready. Write 0x0005 to train with adapt on |
+| 0x00 | control | 0 train, 1 idle, 2 adapt | 0x0004 | train: write 1 to start training (reads 0); idle: 1 idle, 0 wake; adapt: the levels and a run in ready. Write 0x0005 to train with adapt on |
 | 0x01 | status | 3..0 state, 7..4 failure, 8 ready, 9 prbs_locked | 0x0000 | read only |
 | 0x02 | taps | 4..0 feed-forward code, 12..8 feedback code | 0x0010 | written by training; a host write sets both codes |
-| 0x03 | preset | 4..0 feed-forward, 12..8 feedback | 0x0010 | codes that training starts from (16 is about a = -0.25) |
+| 0x03 | preset | 4..0 feed-forward, 12..8 feedback | 0x0010 | codes that training starts from (16 is about a = -0.25); the search starts a from this preset at every code, and b holds its preset until the search |
 | 0x04 | trim | 3..0 | 0x0008 | delay trim code, written by the host |
-| 0x05 | error_level | 7..0, two's complement | 0x0040 | error slicer level before tracking; training starts from ±\|error_level\| and overwrites it with the level it tracks |
+| 0x05 | error_level | 7..0, two's complement | 0x0040 | error slicer level before tracking; training starts the outer levels from ±\|error_level\| and the inner ones from a third of it, and overwrites it with the level it tracks |
 | 0x08..0x0E | dac_code 0..6 | 7 sign (1 positive), 6..0 magnitude | 0x0080, then the targets | applied DAC code of slicer 0..6, read only |
 | 0x10..0x16 | offset 0..6 | two's complement | 0x0000 | offset code found by the trim, read only |
-| 0x18 | level_centre | two's complement | 0x0000 | c in DAC codes, read only |
-| 0x19 | level_half_span | two's complement | 0x0040 | L in DAC codes, read only |
+| 0x18 | level_centre | two's complement | 0x0000 | (L+3 + L-3)/2 in DAC codes, read only |
+| 0x19 | level_half_span | two's complement | 0x0040 | (L+3 - L-3)/2 in DAC codes, read only |
 | 0x1A | prbs_errors | 15..0 | 0x0000 | saturating bit error count in ready; a write clears it |
 | 0x1B | settle_words | 15..0 | 0x0020 | words to wait after bias_enable rises |
 | 0x1C | drain_words | 7..0 | 0x0005 | words discarded after settling |
 | 0x1D | timeout_scale | 15..0 | 0x0100 | words per time-out unit |
 | 0x21 | level_average | 7..0 | 0x0020 | net samples for one level step |
 | 0x22 | tap_average | 7..0 | 0x0020 | net samples for one tap step |
-| 0x23 | phase_words | 7..0 | 0x0040 | words at each error slicer level before it switches |
+| 0x23 | phase_words | 7..0 | 0x0020 | words at each error slicer level before it switches |
 | 0x24 | trim_words | 7..0 | 0x0020 | words counted for each trim decision (16 samples a word a slicer) |
 | 0x25 | rotation | 6..0 | 0x0000 | aligner rotation in symbols, read only |
 | 0x26 | mismatches | 8..0 | 0x0000 | bit mismatches of the last checked word, read only |
@@ -72,7 +93,7 @@ Run from the project root. `logic/tests/run_benches.sh` runs them all (lint, res
 | reset_test.sv | Icarus | every output bit known after reset and on every register address; prints reset_unknowns = N |
 | decoder_bench.sv | Icarus | symbols through the line table on both phases, symbol -1, a bubble, random pairs |
 | prbs_bench.sv | Icarus | lock from three start phases, zero errors on a clean stream, an exact count of 7 planted errors |
-| lms_bench.sv | Icarus | the step direction of both taps for every error sign and decision history, rails, freeze |
-| training_bench.sv | Verilator | training on a cursor lane: cursors 1, 0.31, 0.11 with offsets, idle and wake, cursors 1, 0.5, 0.12 from the four corner codes within two codes of zero forcing, no crossing in the DAC range |
+| lms_bench.sv | Icarus | the feed-forward step direction for every error sign and decision history with b held, a pinned tap never settled, two turns settling it, freeze |
+| training_bench.sv | Verilator | training on a cursor lane, each trained eye within 10% of the best over the code grid of the same lane and the search figure within 20% of the noiseless eye at the chosen pair: cursors 1, 0.31, 0.11 with offsets, idle and wake, cursors 1, 0.5, 0.12 from both feed-forward rails and under a feedback limit of 6, a third cursor of 0.05 with outer levels compressed to 0.95 and every threshold within 2 mV of its eye's centre, a first post-cursor of 0.6 with a feedback limit of 0 ending in failure 6 with the codes held, a search lengthened after it sized its time-out ending in failure 7, no crossing in the DAC range |
 
 The project's logic bench, around the real-number lane with the measured block responses, belongs to the model.
