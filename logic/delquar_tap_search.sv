@@ -10,10 +10,12 @@
 // edge_share + 1 of the symbols decided +1 fall, the lower edge the level
 // above which as many of those decided -1 fall; each is tracked for
 // edge_words words from its inner level and averaged over 2^edge_average
-// words. The eye figure is their difference in sixteenths of a code. A
-// code whose a ended its settling on a rail ranks below every code whose
-// a did not, so the chosen pair has a rail only when every code had one.
-// An edge that saw no symbol decided at its level scores its code as shut.
+// words. The eye figure is their difference in sixteenths of a code. The
+// search keeps the best code whose a settled inside its range and, apart,
+// the best whose a ended on a rail; it chooses the pinned one only when
+// its figure beats the free one's by more than 1/64, since the eye's ridge
+// often gives a pinned and a free code the same eye. An edge that saw no
+// symbol decided at its level scores its code as shut, and pinned.
 // The search then loads the chosen b with the a it settled to, and both
 // loops run settle_words words more before done.
 //
@@ -50,11 +52,11 @@ module delquar_tap_search #(
   output logic [4:0]        feedback_load,
   output logic              done,
   output logic              timed_out,
-  output logic [4:0]        chosen_feedforward,
+  output logic [4:0]        chosen_feedforward,  // the choice so far
   output logic [4:0]        chosen_feedback,
   output logic signed [15:0] best_figure
 );
-  typedef enum logic [2:0] {IDLE, SIZE, LOAD, SETTLE, EDGE, SCORE, SEEK, FINAL} search_state_t;
+  typedef enum logic [3:0] {IDLE, SIZE, LOAD, SETTLE, EDGE, SCORE, CENTRE, SEEK, FINAL} search_state_t;
   search_state_t state;
   logic          finished;
 
@@ -85,21 +87,32 @@ module delquar_tap_search #(
   logic [5:0]  fine_end;
   logic [15:0] count;
 
-  // Best so far: a pinned a ranks below every free one
-  logic              best_valid, best_free;
+  // The search's comparison of two eye figures
+  function automatic logic beats(logic signed [15:0] figure, logic signed [15:0] best);
+    return figure > best;
+  endfunction
+
+  // Best so far, free and pinned apart
   logic signed [15:0] figure;
-  logic              code_free;
-  logic [4:0]        settled_feedforward;
-  logic              better;
+  logic               code_free;
+  logic [4:0]         settled_feedforward;
   logic               edges_seen;   // a usable sample at each edge
   logic               score_free;
   logic signed [15:0] score;
   assign score_free = code_free && edges_seen;
   assign score = edges_seen ? figure : -16'sd32768;
-  logic [5:0] best_code;  // after this code's score
-  assign best_code = better ? code : 6'(chosen_feedback);
-  assign better = !best_valid || ({score_free, ~score[15], score[14:0]}
-                                  > {best_free, ~best_figure[15], best_figure[14:0]});
+  logic               free_valid, pinned_valid;
+  logic signed [15:0] free_figure, pinned_figure;
+  logic [4:0]         free_feedforward, free_feedback, pinned_feedforward, pinned_feedback;
+
+  // Choice: the pinned code only when clearly better
+  logic signed [15:0] free_margin;
+  logic               pinned_chosen;
+  assign free_margin = (free_figure > 0) ? (free_figure >>> 6) : 16'sd0;
+  assign pinned_chosen = pinned_valid && (!free_valid || beats(pinned_figure, free_figure + free_margin));
+  assign chosen_feedforward = pinned_chosen ? pinned_feedforward : free_feedforward;
+  assign chosen_feedback = pinned_chosen ? pinned_feedback : free_feedback;
+  assign best_figure = pinned_chosen ? pinned_figure : free_figure;
 
   // Edges: phase 0 drain, 1 track, 2 average
   logic              lower_edge;
@@ -176,11 +189,14 @@ module delquar_tap_search #(
       searched <= '0;
       fine_end <= '0;
       count <= '0;
-      best_valid <= 1'b0;
-      best_free <= 1'b0;
-      best_figure <= '0;
-      chosen_feedforward <= '0;
-      chosen_feedback <= '0;
+      free_valid <= 1'b0;
+      pinned_valid <= 1'b0;
+      free_figure <= '0;
+      pinned_figure <= '0;
+      free_feedforward <= '0;
+      free_feedback <= '0;
+      pinned_feedforward <= '0;
+      pinned_feedback <= '0;
       code_free <= 1'b0;
       settled_feedforward <= '0;
       lower_edge <= 1'b0;
@@ -233,9 +249,8 @@ module delquar_tap_search #(
             size_code <= '0;
             size_fine <= 6'(search_fine) * 6'd2;
             searched <= '0;
-            best_valid <= 1'b0;
-            best_free <= 1'b0;
-            best_figure <= '0;
+            free_valid <= 1'b0;
+            pinned_valid <= 1'b0;
             fine_pass <= 1'b0;
             code <= '0;
           end
@@ -300,27 +315,35 @@ module delquar_tap_search #(
           endcase
         end
         SCORE: begin
-          // Keep the better code, then the next one
-          if (better) begin
-            best_valid <= 1'b1;
-            best_free <= score_free;
-            best_figure <= score;
-            chosen_feedback <= code[4:0];
-            chosen_feedforward <= settled_feedforward;
+          // Keep the better code of its kind, then the next one
+          if (score_free && (!free_valid || beats(score, free_figure))) begin
+            free_valid <= 1'b1;
+            free_figure <= score;
+            free_feedback <= code[4:0];
+            free_feedforward <= settled_feedforward;
+          end
+          if (!score_free && (!pinned_valid || beats(score, pinned_figure))) begin
+            pinned_valid <= 1'b1;
+            pinned_figure <= score;
+            pinned_feedback <= code[4:0];
+            pinned_feedforward <= settled_feedforward;
           end
           if (!fine_pass && code + step <= 6'(feedback_limit)) begin
             code <= code + step;
             state <= LOAD;
-          end else begin
+          end else if (!fine_pass) state <= CENTRE;
+          else begin
+            code <= code + 6'd1;
             state <= SEEK;
-            if (!fine_pass) begin
-              // Fine pass around the best coarse code
-              fine_pass <= 1'b1;
-              code <= (best_code > 6'(search_fine)) ? best_code - 6'(search_fine) : 6'd0;
-              fine_end <= (best_code + 6'(search_fine) > 6'(feedback_limit))
-                          ? 6'(feedback_limit) : best_code + 6'(search_fine);
-            end else code <= code + 6'd1;
           end
+        end
+        CENTRE: begin
+          // Fine pass around the best coarse code
+          fine_pass <= 1'b1;
+          code <= (chosen_feedback > search_fine) ? 6'(chosen_feedback - search_fine) : 6'd0;
+          fine_end <= (6'(chosen_feedback) + 6'(search_fine) > 6'(feedback_limit))
+                      ? 6'(feedback_limit) : 6'(chosen_feedback) + 6'(search_fine);
+          state <= SEEK;
         end
         SEEK:
           // Next code of the fine pass not yet searched

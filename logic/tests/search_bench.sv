@@ -6,8 +6,9 @@
 // figure must read m - M within one code. The error slicer answers two
 // words late, as the DAC code register and the word capture make it.
 // Checks the figure, the choice with the best code first and last, a
-// pinned feed-forward code losing to a free one, a code with no +1
-// decisions scoring as shut, and the codes that the search loads, the
+// pinned feed-forward code losing to a free one of the same eye and
+// winning when clearly better, a code with no +1 decisions scoring as
+// shut, and the codes that the search loads, the
 // chosen one last, with the fine pass clipped at the feedback limit and
 // reaching both sides of the best coarse code.
 module search_bench;
@@ -144,8 +145,10 @@ module search_bench;
     result($sformatf("codes loaded %s", searched_codes()), searched_codes() == "0 4 8 8 ");
 
     $display("search bench: a pinned feed-forward code, a missing +1 decision");
+    set_eye(0, 30, 0, 0); set_eye(4, 40, 1, 0); set_eye(8, 40, 0, 0);
+    search_once("pinned and free alike", 8, 40);
     set_eye(0, 30, 0, 0); set_eye(4, 60, 1, 0); set_eye(8, 40, 0, 0);
-    search_once("pinned best", 8, 40);
+    search_once("pinned clearly better", 4, 60);
     set_eye(0, 30, 0, 0); set_eye(4, 40, 0, 0); set_eye(8, 60, 0, 1);
     search_once("missing +1 on the best", 4, 40);
     set_eye(0, 30, 0, 1); set_eye(4, 40, 0, 1); set_eye(8, 60, 0, 1);
