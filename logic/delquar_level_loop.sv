@@ -12,7 +12,13 @@
 // samples but no step counts as a turn too: its samples balance at the
 // level, which a noiseless PRBS can hold for ever. A phase with no
 // usable sample moves its level one code inward, so a level set outside
-// the signal comes back. The counts of a word are registered and applied
+// the signal comes back.
+//
+// Levels are kept in quarter codes. A coarse step is a whole code, a
+// settled one a quarter at a quarter of average. The error slicer takes
+// the level's code plus one in as many words of four as the quarters say,
+// so the level settles where the samples balance between codes, and the
+// thresholds take the midpoints of the quarter-code levels. The counts of a word are registered and applied
 // the word after, to the level they were sampled at, for timing; nothing
 // is applied while frozen.
 module delquar_level_loop #(
@@ -30,12 +36,15 @@ module delquar_level_loop #(
   input  logic [7:0]             drain_words,
   input  logic [255:0]           gray_bits,     // current word, position 0 first
   input  logic [15:0]            error_bits,    // sample of position 64w + 8i + 1 in bit 8w + i
-  output logic [3:0][7:0]        levels,        // two's complement: upper outer, upper inner, lower inner, lower outer
-  output logic [1:0]             phase,         // level that the error slicer tracks
+  output logic [3:0][7:0]        levels,        // two's complement codes, rounded: upper outer, upper inner, lower inner, lower outer
+  output logic [3:0][9:0]        fine_levels,   // the same in quarter codes
+  output logic signed [7:0]      tracked_code,  // its code for the error slicer this word, dithered
   output logic [15:0]            usable,        // samples the loops take this word
   output logic                   settled
 );
-  localparam logic signed [7:0] TOP = 8'sd127;
+  logic [1:0] phase;  // level that the error slicer tracks
+  localparam logic signed [9:0] TOP = 10'sd508;  // 127 codes in quarters
+  localparam logic signed [9:0] BOTTOM = 10'sd4;
 
   // Decision of each level: gray 10, 11, 01, 00
   function automatic logic [1:0] level_symbol(logic [1:0] index);
@@ -157,35 +166,45 @@ module delquar_level_loop #(
   logic              up;
   logic              upper_side;
   logic              at_rail;
-  logic signed [7:0] level;
-  logic signed [7:0] level_next;
+  logic signed [9:0] level;
+  logic signed [9:0] level_next;
+  logic signed [9:0] level_step;
   logic [1:0]        reversals_next;
   assign hold = enable && !draining && last_word && phase_seen && !phase_full
                 && !(counted && full && counted_phase == phase);
   always_comb begin
     full = (sum >= limit || sum <= -limit);
-    level = levels[counted_phase];
+    level = fine_levels[counted_phase];
     upper_side = !counted_phase[1];
     stepping = 1'b0;
     up = 1'b0;
+    level_step = level_coarse ? 10'sd4 : 10'sd1;
     if (full) begin
       // Enough net samples
       stepping = 1'b1;
       up = (sum > 0);
     end else if (counted_inward) begin
-      // Move inward: no symbol was decided at this level
+      // Move inward a code: no symbol was decided at this level
       stepping = 1'b1;
       up = !upper_side;
+      level_step = 10'sd4;
     end
-    if (upper_side) at_rail = up ? (level >= TOP) : (level <= 8'sd1);
-    else at_rail = up ? (level >= -8'sd1) : (level <= -TOP);
+    if (upper_side) at_rail = up ? (level >= TOP) : (level <= BOTTOM);
+    else at_rail = up ? (level >= -BOTTOM) : (level <= -TOP);
     level_next = level;
     reversals_next = reversals[counted_phase];
     if (stepping) begin
       if ((at_rail || (moved[counted_phase] && directions[counted_phase] != up))
           && reversals_next != 2'd3)
         reversals_next = reversals_next + 2'd1;
-      if (!at_rail) level_next = up ? level + 8'sd1 : level - 8'sd1;
+      // Clamp to the rails
+      if (!at_rail) begin
+        level_next = up ? level + level_step : level - level_step;
+        if (upper_side && level_next > TOP) level_next = TOP;
+        if (upper_side && level_next < BOTTOM) level_next = BOTTOM;
+        if (!upper_side && level_next > -BOTTOM) level_next = -BOTTOM;
+        if (!upper_side && level_next < -TOP) level_next = -TOP;
+      end
     end
   end
 
@@ -200,13 +219,14 @@ module delquar_level_loop #(
 
   always_ff @(posedge clock or negedge reset_n)
     if (!reset_n) begin
-      levels <= {-8'sd64, -8'sd21, 8'sd21, 8'sd64};
+      fine_levels <= {-10'sd256, -10'sd84, 10'sd84, 10'sd256};
       accumulators <= '0;
       reversals <= '0;
       moved <= '0;
       directions <= '0;
     end else if (load) begin
-      levels <= {-start_magnitude, -start_third, start_third, start_magnitude};
+      fine_levels <= {-10'({start_magnitude, 2'b00}), -10'({start_third, 2'b00}),
+                      10'({start_third, 2'b00}), 10'({start_magnitude, 2'b00})};
       accumulators <= '0;
       reversals <= '0;
       moved <= '0;
@@ -217,7 +237,7 @@ module delquar_level_loop #(
       end else if (hold && reversals[phase] != 2'd3 && !(counted && enable && counted_phase == phase))
         reversals[phase] <= reversals[phase] + 2'd1;
       if (counted && enable) begin
-        levels[counted_phase] <= level_next;
+        fine_levels[counted_phase] <= level_next;
         // A hold of the same level adds its turn
         if (!coarse)
           reversals[counted_phase] <= (hold && counted_phase == phase && reversals_next != 2'd3)
@@ -229,6 +249,26 @@ module delquar_level_loop #(
         end
       end
     end
+
+  // Codes, rounded, for the host and the search
+  always_comb
+    for (int index = 0; index < 4; index++) begin
+      logic signed [9:0] quarters;
+      quarters = $signed(fine_levels[index]) + 10'sd2;
+      levels[index] = 8'(quarters >>> 2);
+    end
+
+  // Dither the error slicer between the codes either side of the level:
+  // words 0, 2, 1, 3 of each four take the upper code while below the quarters
+  logic [1:0] word_order;
+  logic [1:0] dither_rank;
+  logic signed [9:0] tracked_fine;
+  always_ff @(posedge clock or negedge reset_n)
+    if (!reset_n) word_order <= '0;
+    else word_order <= word_order + 2'd1;
+  assign dither_rank = {word_order[0], word_order[1]};
+  assign tracked_fine = $signed(fine_levels[phase]);
+  assign tracked_code = 8'(tracked_fine >>> 2) + ((dither_rank < tracked_fine[1:0]) ? 8'sd1 : 8'sd0);
 
   assign settled = (reversals[0] >= 2'(REVERSALS)) && (reversals[1] >= 2'(REVERSALS))
                    && (reversals[2] >= 2'(REVERSALS)) && (reversals[3] >= 2'(REVERSALS));

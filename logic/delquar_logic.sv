@@ -68,7 +68,7 @@ module delquar_logic (
   logic [6:0][8:0]   offsets;
   logic              trim_done, trim_failed;
   logic [3:0][7:0]   levels;
-  logic [1:0]        level_phase;
+  logic [3:0][9:0]   fine_levels;
   logic signed [7:0] centre, half_span, tracked_level, error_target;
   logic              levels_settled, taps_settled;
   logic [15:0]       usable;
@@ -119,7 +119,8 @@ module delquar_logic (
   delquar_level_loop level_loop (
     .clock, .reset_n(reset_local_n), .load(restart), .coarse(levels_coarse),
     .start_level(error_level), .enable(level_enable), .average(level_average), .phase_words,
-    .drain_words, .gray_bits, .error_bits(error_word), .levels, .phase(level_phase),
+    .drain_words, .gray_bits, .error_bits(error_word), .levels, .fine_levels,
+    .tracked_code(tracked_level),
     .usable, .settled(levels_settled));
 
   delquar_tap_search tap_search (
@@ -156,10 +157,9 @@ module delquar_logic (
 
   // Error slicer level: an eye edge while the search measures, the loop's
   // while tracking, else the register's
-  assign tracked_level = $signed(levels[level_phase]);
   assign error_target = edge_active ? edge_level : tracking ? tracked_level : error_level;
 
   delquar_thresholds thresholds (
-    .clock, .reset_n(reset_local_n), .calibrate, .levels, .error_level(error_target),
+    .clock, .reset_n(reset_local_n), .calibrate, .levels(fine_levels), .error_level(error_target),
     .offsets, .dac_codes, .centre, .half_span);
 endmodule

@@ -1,8 +1,9 @@
 // Slicer thresholds
 //
 // Each data threshold sits at the midpoint of its two neighbouring levels
-// (design review R18): (L-3 + L-1)/2, (L-1 + L+1)/2 and (L+1 + L+3)/2, the
-// same for both phases, each plus its slicer's offset code. The error
+// (design review R18): (L-3 + L-1)/2, (L-1 + L+1)/2 and (L+1 + L+3)/2, from
+// levels in quarter codes rounded to the nearest code, the same for both
+// phases, each plus its slicer's offset code. The error
 // slicer sits at its level plus its own offset code. During the trim every
 // slicer takes its search code alone. Codes clamp to +-127 and leave as
 // sign and magnitude, bit 7 set for a positive threshold. The centre and
@@ -11,27 +12,27 @@ module delquar_thresholds (
   input  logic              clock,
   input  logic              reset_n,
   input  logic              calibrate,
-  input  logic [3:0][7:0]   levels,       // two's complement: upper outer, upper inner, lower inner, lower outer
+  input  logic [3:0][9:0]   levels,       // two's complement quarter codes: upper outer, upper inner, lower inner, lower outer
   input  logic signed [7:0] error_level,
   input  logic [6:0][8:0]   offsets,      // two's complement, or the search codes during the trim
   output logic [55:0]       dac_codes,
   output logic signed [7:0] centre,
   output logic signed [7:0] half_span
 );
-  logic signed [8:0] upper_outer, upper_inner, lower_inner, lower_outer;
-  assign upper_outer = 9'($signed(levels[0]));
-  assign upper_inner = 9'($signed(levels[1]));
-  assign lower_inner = 9'($signed(levels[2]));
-  assign lower_outer = 9'($signed(levels[3]));
+  logic signed [10:0] upper_outer, upper_inner, lower_inner, lower_outer;
+  assign upper_outer = 11'($signed(levels[0]));
+  assign upper_inner = 11'($signed(levels[1]));
+  assign lower_inner = 11'($signed(levels[2]));
+  assign lower_outer = 11'($signed(levels[3]));
 
-  logic signed [8:0] outer_sum, outer_difference;
+  logic signed [10:0] outer_sum, outer_difference;
   assign outer_sum = upper_outer + lower_outer;
   assign outer_difference = upper_outer - lower_outer;
-  assign centre = 8'(outer_sum >>> 1);
-  assign half_span = 8'(outer_difference >>> 1);
+  assign centre = 8'(outer_sum >>> 3);
+  assign half_span = 8'(outer_difference >>> 3);
 
   // Sums of neighbouring levels, registered for timing
-  logic signed [8:0] lower_sum, middle_sum, upper_sum;
+  logic signed [10:0] lower_sum, middle_sum, upper_sum;
   always_ff @(posedge clock or negedge reset_n)
     if (!reset_n) begin
       lower_sum <= '0;
@@ -43,10 +44,10 @@ module delquar_thresholds (
       upper_sum <= upper_inner + upper_outer;
     end
 
-  // Halve, rounding a half away from zero, so that the upper and lower
-  // thresholds round alike
-  function automatic logic signed [9:0] half(logic signed [8:0] sum);
-    return (sum < 0) ? -10'((9'sd1 - sum) >>> 1) : 10'((sum + 9'sd1) >>> 1);
+  // Halve and take the code of the quarters, rounding a half away from
+  // zero, so that the upper and lower thresholds round alike
+  function automatic logic signed [9:0] half(logic signed [10:0] sum);
+    return (sum < 0) ? -10'((11'sd4 - sum) >>> 3) : 10'((sum + 11'sd4) >>> 3);
   endfunction
 
   // Data targets, registered: a level step reaches the data thresholds two
