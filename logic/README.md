@@ -13,7 +13,7 @@ Writing 1 to bit 0 of control starts training from any state; the loops start ag
 | State | Step | Ends when | Time-out (units) | Failure |
 |---|---|---|---|---|
 | 1 | bias settle: bias_enable high, wait settle_words and drain_words | a data line is high | 8 | 1 |
-| 2 | offset trim: calibrate high, binary search of all seven DAC codes for half ones | eight decisions | 16 | 2, also when a code runs off ±127 (no crossing) |
+| 2 | offset trim: calibrate high, binary search of all seven DAC codes for half ones, then the odd or even last code whose count sat nearer half | nine decisions | 16 | 2, also when a code runs off ±127 (no crossing) |
 | 3 | level tracking: the error slicer tracks +3, +1, -1 and -3 in turn, each on the symbols decided at it | every level turned twice | 64 | 3 |
 | 4 | tap search, then adaptation of a at the chosen b, levels tracking | the search is done and a has turned twice | the search's own, then 128 from its end | 7 for the search, 4 after it, 6 for a tap on a rail |
 | 5 | PRBS lock, both loops running | checker locked | 16 | 5 |
@@ -35,15 +35,15 @@ Writing 1 to bit 0 of control starts training from any state; the loops start ag
 
 ### Levels and thresholds
 
-The level loop tracks the four levels in turn, phase_words words at each, on the symbols decided at that level (design review R18). Every usable error sample adds +1 (above) or -1 to the level's accumulator, and the level moves one code when the accumulator reaches ±level_average. Until a level has turned twice it steps at a quarter of that count, at most one code a word. A phase with usable samples and no step counts as a turn too, since a noiseless PRBS can balance the samples at one code for ever; a phase with no usable sample moves its level one code toward zero. Each data threshold sits at the midpoint of its two neighbouring levels, (L-3 + L-1)/2, (L-1 + L+1)/2 and (L+1 + L+3)/2, a half rounded away from zero, the same for both phases and each plus its slicer's offset code; the error slicer sits at its level plus its own offset code. After each switch of the error slicer and whenever a loop is enabled, the loops discard drain_words words plus two words of their own pipeline (the DAC code register and the word capture); after each trim code change the trim discards drain_words plus three. The loops apply a word's counts the word after, and a level step reaches the data thresholds two words later, which keeps those paths short for the 125 MHz cycle.
+The level loop tracks the four levels in turn, phase_words words at each, on the symbols decided at that level (design review R18). Every usable error sample adds +1 (above) or -1 to the level's accumulator. Until a level has turned twice it moves one code when the accumulator reaches a quarter of ±level_average; after that it moves a quarter code at the same count, so it keeps its slew and gains resolution. The levels are held in quarter codes, and the error slicer takes the level's code plus one in as many words of four as the quarters say, so a level settles where its samples balance between two codes. A phase with usable samples and no step counts as a turn too, since a noiseless PRBS can balance the samples at one code for ever; a phase with no usable sample moves its level one code toward zero. Each data threshold sits at the midpoint of its two neighbouring levels, (L-3 + L-1)/2, (L-1 + L+1)/2 and (L+1 + L+3)/2, taken from the quarter codes and rounded to the nearest code (a half away from zero), the same for both phases and each plus its slicer's offset code; the error slicer sits at its level plus its own offset code. The thresholds see each slicer's offset but not a difference in DAC gain between a data slicer and the error slicer, which moves a threshold by its code times that difference. After each switch of the error slicer and whenever a loop is enabled, the loops discard drain_words words plus two words of their own pipeline (the DAC code register and the word capture); after each trim code change the trim discards drain_words plus three. The loops apply a word's counts the word after, and a level step reaches the data thresholds two words later, which keeps those paths short for the 125 MHz cycle.
 
 ### Taps
 
-The tap loop adapts the feed-forward code a alone, by sign-sign LMS on the usable samples of whichever level is tracked: a positive sum of sign(e) sign(d[k-1]) lowers a, so the code rises, since code c is tap value -0.5 c/31. It steps at ±tap_average, a quarter of that until it has turned twice, and 4 tap_average usable samples without a step count as a turn. A push against a rail is no turn, so a pinned tap never counts as settled (design review R17).
+The tap loop adapts the feed-forward code a alone, by sign-sign LMS on the usable samples of whichever of the four levels is tracked: a positive sum of sign(e) sign(d[k-1]) lowers a, so the code rises, since code c is tap value -0.5 c/31. It steps at ±tap_average, a quarter of that until it has turned twice, and 4 tap_average usable samples without a step count as a turn. A push against a rail is no turn, so a pinned tap never counts as settled (design review R17).
 
-The feedback code b is chosen by the tap search. It tries b = 0, search_step, 2 search_step and so on up to feedback_limit, then every code within search_fine of the best one not yet tried. At each code the tap loop loads b and a from its preset, and a settles by LMS for search_settle_words words while the levels track, stepping coarsely again. Then the levels and a freeze and the error slicer measures the middle eye's two inner edges. The upper edge is the level below which 1 in edge_share + 1 of the symbols decided +1 fall: each such sample below it steps it down one code, and edge_share samples above step it up one. The lower edge is the mirror on the symbols decided -1. Each edge starts from its tracked inner level, is drained like a level switch, tracks for edge_words words and is averaged over 2^edge_average words. The eye figure is the upper edge less the lower, in sixteenths of a DAC code. A code whose a ended its settling on 0 or 31 ranks below every code whose a did not, and a code whose edge saw no symbol decided at its level scores as shut. The search keeps the best, loads it with the a it settled to, and lets both loops run search_settle_words words more. In ready b holds and a keeps tracking.
+The feedback code b is chosen by the tap search. It tries b = 0, search_step, 2 search_step and so on up to feedback_limit, then every code within search_fine of the best one not yet tried. At each code the tap loop loads b and a from its preset, and a settles by LMS for search_settle_words words while the levels track, stepping coarsely again. Then the levels and a freeze and the error slicer measures the middle eye's two inner edges. The upper edge is the level below which 1 in edge_share + 1 of the symbols decided +1 fall: each such sample below it steps it down one code, and edge_share samples above step it up one. The lower edge is the mirror on the symbols decided -1. Each edge starts from its tracked inner level, is drained like a level switch, tracks for edge_words words and is averaged over 2^edge_average words. The eye figure is the upper edge less the lower, in sixteenths of a DAC code. The search keeps the best code whose a settled inside its range and, apart, the best whose a ended its settling on 0 or 31 (a pinned code); a code whose edge saw no symbol decided at its level scores as shut and counts as pinned. It chooses the pinned code only when its figure beats the free one's by more than 1/64, because the eye's ridge often gives a pinned and a free code the same eye, while a pinned code that is clearly better means the feed-forward tap's range limits the eye. The search loads the chosen code with the a it settled to and lets both loops run search_settle_words words more; a still on a rail then ends training in failure 6. In ready b holds and a keeps tracking.
 
-The search sizes its own time-out when it starts: the words of each code it may try (the coarse codes and twice search_fine), those of one more code, the final settling and 256 words. With the reset values one code takes 720 words and the search 14 codes, about 10,500 words (84 µs); training reached ready after 12,100 to 12,600 words on the transistor responses of the last CI run at tt, ss and ff.
+The search sizes its own time-out when it starts: the words of each code it may try (the coarse codes and twice search_fine), those of one more code, the final settling and 256 words. With the reset values one code takes 720 words and the search 14 codes, about 10,500 words (84 µs); training reached ready after 12,200 to 12,900 words (98 to 103 µs) on the model with the transistor responses of the last CI run at tt, ss and ff.
 
 ## Registers
 
@@ -78,9 +78,9 @@ Sixteen-bit registers on the synchronous port (address, write_data, write_enable
 | 0x2B | edge_words | 15..0 | 0x0060 | words that each eye edge tracks before it is averaged |
 | 0x2C | edge_average | 3..0 | 0x0006 | each eye edge is averaged over 2^n words (n up to 10) |
 | 0x2D | edge_share | 7..0 | 0x001F | samples inside the edge for one step out; one sample outside steps it in, so 1 in n + 1 falls outside |
-| 0x2E | search_figure | 15..0, two's complement | 0x0000 | eye figure of the chosen code in sixteenths of a DAC code, read only |
+| 0x2E | search_figure | 15..0, two's complement | 0x0000 | eye figure of the chosen code in sixteenths of a DAC code, -32768 for a shut eye, read only |
 | 0x2F | search_codes | 4..0 feed-forward, 12..8 feedback | 0x0000 | the chosen feedback code and the feed-forward code it settled to, read only |
-| 0x30..0x33 | level 0..3 | 7..0, two's complement | 64, 21, -21, -64 | tracked levels in DAC codes: upper outer, upper inner, lower inner, lower outer, read only |
+| 0x30..0x33 | level 0..3 | 7..0, two's complement | 64, 21, -21, -64 | tracked levels in DAC codes, rounded from quarter codes: upper outer, upper inner, lower inner, lower outer, read only |
 
 A word is one 125 MHz cycle (8 ns, 128 symbols).
 
@@ -94,7 +94,7 @@ Run from the project root. `logic/tests/run_benches.sh` runs them all (lint, res
 | decoder_bench.sv | Icarus | symbols through the line table on both phases, symbol -1, a bubble, random pairs |
 | prbs_bench.sv | Icarus | lock from three start phases, zero errors on a clean stream, an exact count of 7 planted errors |
 | lms_bench.sv | Icarus | the feed-forward step direction for every error sign and decision history with b held, a pinned tap never settled, two turns settling it, freeze |
-| search_bench.sv | Icarus | the tap search on a stub eye whose +1 and -1 samples spread evenly from known edges: the figure within one code of the eye, the best code chosen when it comes first and when it comes last, a pinned feed-forward code losing to a free one, a code with no +1 decisions scoring as shut, the codes loaded with the fine pass clipped at the limit and on both sides of the best coarse code |
+| search_bench.sv | Icarus | the tap search on a stub eye whose +1 and -1 samples spread evenly from known edges: the figure within one code of the eye, the best code chosen when it comes first and when it comes last, a pinned feed-forward code losing to a free one of the same eye and winning when clearly better, a code with no +1 decisions scoring as shut, the codes loaded with the fine pass clipped at the limit and on both sides of the best coarse code |
 | training_bench.sv | Verilator | training on a cursor lane, each trained eye within 10% of the best over the code grid of the same lane and the search figure within 20% of the noiseless eye at the chosen pair: cursors 1, 0.31, 0.11 with offsets, idle and wake, cursors 1, 0.5, 0.12 from both feed-forward rails and under a feedback limit of 6, a third cursor of 0.05 with outer levels compressed to 0.95 and every threshold within 2 mV of its eye's centre, a first post-cursor of 0.6 with a feedback limit of 0 ending in failure 6 with the codes held, a search lengthened after it sized its time-out ending in failure 7, no crossing in the DAC range |
 
 The project's logic bench, around the real-number lane with the measured block responses, belongs to the model.
