@@ -20,7 +20,8 @@
 // loops run settle_words words more before done.
 //
 // The search's own time-out is the words it needs, computed from the
-// registers at its start, plus one code's words and a fixed margin.
+// registers at its start, plus one code's words and a fixed margin; a
+// search that runs past it stops where it is.
 module delquar_tap_search #(
   parameter int OWN_LATENCY = 2,  // the DAC code register and the word capture, on top of drain_words
   parameter int MARGIN_WORDS = 256
@@ -239,6 +240,8 @@ module delquar_tap_search #(
         state <= IDLE;
         finished <= 1'b0;
         timed_out <= 1'b0;
+      end else if (timed_out) begin
+        // Stop where it is, so the failed state holds every code
       end else case (state)
         IDLE:
           if (start) begin

@@ -439,7 +439,13 @@ module training_bench;
       end
       result($sformatf("time-out: state %0d, failure %0d after %0d more words", status[3:0], status[7:4], words),
              status[3:0] == 4'd15 && status[7:4] == 4'd7);
+      // The codes hold in the failed state, with the settling short again
       write_register(8'h2a, 16'd384);
+      read_register(8'h02, codes_before);
+      repeat (2000) @(posedge clock);
+      read_register(8'h02, codes_after);
+      result($sformatf("time-out: codes (%0d, %0d) held 2000 words later as (%0d, %0d)", codes_before[4:0],
+                       codes_before[12:8], codes_after[4:0], codes_after[12:8]), codes_after == codes_before);
     end
 
     $display("training bench: no crossing in the DAC range");
