@@ -1,7 +1,7 @@
 #!/bin/bash
 # Logic benches: reset test, unit benches, training bench
 #
-# Usage: logic/tests/run_benches.sh [reset|decoder|prbs|lms|level|search|training|lint|all] ...
+# Usage: logic/tests/run_benches.sh [reset|decoder|prbs|lms|trim|level|search|training|lint|all] ...
 # Run from the project root. Builds go to build/logic (or $LOGIC_BUILD).
 # Each bench must print its result line; a bench that fails to build, to
 # run or to print it fails.
@@ -68,6 +68,11 @@ run_lms() {
     logic/tests/lms_bench.sv
 }
 
+run_trim() {
+  icarus_bench trim_bench logic/delquar_lines.sv logic/delquar_count_ones.sv logic/delquar_offset_trim.sv \
+    logic/tests/trim_bench.sv
+}
+
 run_level() {
   icarus_bench level_bench logic/delquar_lines.sv logic/delquar_count_ones.sv logic/delquar_level_loop.sv \
     logic/delquar_thresholds.sv logic/tests/level_bench.sv
@@ -112,11 +117,12 @@ for bench in "${benches[@]}"; do
     decoder) run_decoder ;;
     prbs) run_prbs ;;
     lms) run_lms ;;
+    trim) run_trim ;;
     level) run_level ;;
     search) run_search ;;
     training) run_training ;;
     lint) run_lint ;;
-    all) run_lint; run_reset; run_decoder; run_prbs; run_lms; run_level; run_search; run_training ;;
+    all) run_lint; run_reset; run_decoder; run_prbs; run_lms; run_trim; run_level; run_search; run_training ;;
     *) echo "unknown bench $bench"; failures=$((failures + 1)) ;;
   esac
 done

@@ -86,7 +86,7 @@ A word is one 125 MHz cycle (8 ns, 128 symbols).
 
 ## Benches
 
-Run from the project root. `logic/tests/run_benches.sh` runs them all (lint, reset, decoder, prbs, lms, level, search, training) or the ones named, builds into build/logic and exits nonzero on any failure.
+Run from the project root. `logic/tests/run_benches.sh` runs them all (lint, reset, decoder, prbs, lms, trim, level, search, training) or the ones named, builds into build/logic and exits nonzero on any failure.
 
 | Bench | Simulator | Checks |
 |---|---|---|
@@ -94,6 +94,7 @@ Run from the project root. `logic/tests/run_benches.sh` runs them all (lint, res
 | decoder_bench.sv | Icarus | symbols through the line table on both phases, symbol -1, a bubble, random pairs |
 | prbs_bench.sv | Icarus | lock from three start phases, zero errors on a clean stream, an exact count of 7 planted errors |
 | lms_bench.sv | Icarus | the feed-forward step direction for every error sign and decision history with b held, a pinned tap never settled, two turns settling it, freeze |
+| trim_bench.sv | Icarus | seven switching points between codes with 0.4 code of noise: every code within 0.6 code of its point, and a point beyond the DAC range ending in failure |
 | level_bench.sv | Icarus | four levels between codes (40.3, 13.6, -13.2 and -39.7) with half a code of noise, seen by the error slicer seven words late: settled, each quarter-code level within 0.3 code of its true level, the data targets at the midpoints to the nearest code, a frozen loop holding |
 | search_bench.sv | Icarus | the tap search on a stub eye whose +1 and -1 samples spread evenly from known edges: the figure within one code of the eye, the best code chosen when it comes first and when it comes last, a pinned feed-forward code losing to a free one of the same eye and winning when clearly better, a code with no +1 decisions scoring as shut, the codes loaded with the fine pass clipped at the limit and on both sides of the best coarse code |
 | training_bench.sv | Verilator | training on a cursor lane, each trained eye within 10% of the best over the code grid of the same lane and the search figure within 20% of the noiseless eye at the chosen pair: cursors 1, 0.31, 0.11 with offsets, idle and wake, cursors 1, 0.5, 0.12 from both feed-forward rails and under a feedback limit of 6, a third cursor of 0.05 with outer levels compressed to 0.95 and every threshold within 2 mV of its eye's centre, a first post-cursor of 0.6 with a feedback limit of 0 ending in failure 6 with the codes held, a search lengthened after it sized its time-out ending in failure 7, no crossing in the DAC range |
