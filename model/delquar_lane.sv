@@ -29,7 +29,8 @@ module delquar_lane
   localparam int ITEM_MAIN = 0, ITEM_FEEDFORWARD = 1, ITEM_LOOP = 6, ITEM_SBUF = 11;
   localparam int ITEM_SAMPLE_DELAY = 13, ITEM_DAC_GAIN = 14, ITEM_DAC_OFFSET = 15;
   localparam int ITEM_NOISE = 16, ITEM_BIAS_SETTLE = 17, ITEM_TWIN_OFFSET = 18;
-  localparam int ITEM_DATAPATH_OFFSET = 19;
+  localparam int ITEM_DATAPATH_OFFSET = 19, ITEM_SUMMER_LIMIT = 20, ITEM_LOOP_FIT_CODE = 21;
+  localparam int ITEM_LOOP_FIT = 22;
 
   import "DPI-C" function int  lane_length(input int item);
   import "DPI-C" function real lane_value(input int item, input int index);
@@ -66,6 +67,9 @@ module delquar_lane
   real dac_gain_mv [CODED_SLICERS];
   real dac_offset_mv [CODED_SLICERS];
   real noise_mv, bias_settle_ps, twin_offset_mv, datapath_offset_mv;
+  real summer_limit;                     // volts of y, 0 for a linear summer
+  int  loop_fit_code;                    // -1 for none
+  real loop_fit [KERNEL_LENGTH];
 
   // Responses at the current codes
   real response [RESPONSE_LENGTH];
@@ -126,6 +130,16 @@ module delquar_lane
     bias_settle_ps = 1000.0 * lane_value(ITEM_BIAS_SETTLE, 0);
     twin_offset_mv = lane_value(ITEM_TWIN_OFFSET, 0);
     datapath_offset_mv = lane_value(ITEM_DATAPATH_OFFSET, 0);
+    summer_limit = lane_value(ITEM_SUMMER_LIMIT, 0) / 1000.0;
+    if (summer_limit < 0.0) $fatal(1, "summer limit %f mV is negative", 1000.0 * summer_limit);
+
+    // Fitted loop kernel in place of the bit sum at its code
+    loop_fit_code = int'(lane_value(ITEM_LOOP_FIT_CODE, 0));
+    if (loop_fit_code < -1 || loop_fit_code > 31) $fatal(1, "loop fit code %0d is outside -1 to 31", loop_fit_code);
+    length = fetch_length(ITEM_LOOP_FIT, KERNEL_LENGTH);
+    if (length > loop_length) loop_length = length;
+    for (int n = 0; n < KERNEL_LENGTH; n++)
+      loop_fit[n] = n < length ? lane_value(ITEM_LOOP_FIT, n) : 0.0;
     kernels_valid = 1'b0;
   endtask
 
@@ -145,8 +159,10 @@ module delquar_lane
     if (!kernels_valid || loop_code != feedback_code) begin
       for (int n = 0; n < KERNEL_LENGTH; n++) begin
         loop[n] = 0.0;
-        for (int bit_ = 0; bit_ < TAP_BITS; bit_++)
-          if (feedback_code[bit_]) loop[n] += loop_bit[bit_][n];
+        if (int'(feedback_code) == loop_fit_code) loop[n] = loop_fit[n];
+        else
+          for (int bit_ = 0; bit_ < TAP_BITS; bit_++)
+            if (feedback_code[bit_]) loop[n] += loop_bit[bit_][n];
       end
       loop_code = feedback_code;
       active_loop_length = 0;
@@ -234,7 +250,7 @@ module delquar_lane
     end
   endtask
 
-  // y = main*x + ff(a)*x + loop(b)*y over one word of samples
+  // y = X tanh(u/X), u = main*x + ff(a)*x + loop(b)*y, over one word of samples
   // The rings start zeroed, so samples before the start read 0.
   task automatic equalise_word();
     longint n, k;
@@ -251,6 +267,8 @@ module delquar_lane
       end
       for (int m = 1; m < active_loop_length; m++)
         y += loop[m] * y_ring[sample_slot(n - longint'(m))];
+      // Limit the sum; the recursion reads the limited output
+      if (summer_limit > 0.0) y = summer_limit * $tanh(y / summer_limit);
       y_ring[sample_slot(n)] = y;
     end
   endtask

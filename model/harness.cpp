@@ -29,9 +29,9 @@ const std::map<std::string, int> ITEMS = {
     {"loop_bit0", 6}, {"loop_bit1", 7}, {"loop_bit2", 8}, {"loop_bit3", 9}, {"loop_bit4", 10},
     {"sbuf0", 11}, {"sbuf1", 12}, {"sample_delay_ps", 13}, {"dac_gain_mv", 14},
     {"dac_offset_mv", 15}, {"noise_mv", 16}, {"bias_settle_ns", 17}, {"twin_offset_mv", 18},
-    {"datapath_offset_mv", 19},
+    {"datapath_offset_mv", 19}, {"summer_limit_mv", 20}, {"loop_fit_code", 21}, {"loop_fit", 22},
 };
-std::vector<double> items[20];
+std::vector<double> items[23];
 
 // Symbols sent and decisions compared
 struct Record {

@@ -22,8 +22,10 @@ WORD_SYMBOLS = 128
 CONTROL, STATUS, TAPS, PRESET, TRIM, ERROR_LEVEL = 0x00, 0x01, 0x02, 0x03, 0x04, 0x05
 APPLIED_DAC, OFFSET_CODE, LEVEL_CENTRE, LEVEL_SPAN = 0x08, 0x10, 0x18, 0x19
 PRBS_ERRORS, SETTLE_WORDS, DRAIN_WORDS, TIMEOUT_SCALE = 0x1A, 0x1B, 0x1C, 0x1D
-FEEDBACK_LIMIT = 0x27
+FEEDBACK_LIMIT, SEARCH_FIGURE, SEARCH_CODES, LEVEL_BASE = 0x27, 0x2E, 0x2F, 0x30
 FEEDBACK_LIMIT_RESET = 31
+LEVELS = 4                     # upper outer, upper inner, lower inner, lower outer
+RAIL_FAILURE, SEARCH_TIMEOUT = 6, 7
 TRAIN, IDLE, ADAPT = 1, 2, 4
 READY, PRBS_LOCKED = 1 << 8, 1 << 9
 
@@ -140,8 +142,10 @@ def parameter_items(parameters):
     items["sample_delay_ps"] = np.array(parameters.sample_delay_ps)
     items["dac_gain_mv"] = parameters.dac_gain_mv
     items["dac_offset_mv"] = parameters.dac_offset_mv
-    for name in ("noise_mv", "bias_settle_ns", "twin_offset_mv", "datapath_offset_mv"):
+    for name in ("noise_mv", "bias_settle_ns", "twin_offset_mv", "datapath_offset_mv", "summer_limit_mv"):
         items[name] = np.array([getattr(parameters, name)])
+    items["loop_fit_code"] = np.array([parameters.loop_fit_code])
+    items["loop_fit"] = np.asarray(parameters.loop_fit, dtype=float)
     return items
 
 
@@ -234,6 +238,10 @@ class Lane:
         """Return (code changes, first change cycle, mask of states seen, largest code step) since mark."""
         reply = self.command("changes")
         return int(reply[1]), int(reply[2]), int(reply[3]), int(reply[4])
+
+    def levels(self):
+        """Return the four tracked levels in DAC codes, upper outer first."""
+        return [signed_word(self.read(LEVEL_BASE + level)) for level in range(LEVELS)]
 
     def codes(self):
         """Return the logic's outputs as a dict."""

@@ -38,6 +38,8 @@ REFERENCE_WARMUP_CYCLES = 20
 REFERENCE_CYCLES = 8
 REFERENCE_SKIP = 1600           # samples before the first recorded symbol's history has died out
 REFERENCE_TOLERANCE = 1e-6
+REFERENCE_LIMIT_MV = 150.0      # summer limit of the reference lane, about the outer level
+REFERENCE_MOVE = 0.05           # least change that the limit or the fit makes, of the peak
 NOISE_CYCLES = 1000
 NOISE_ERRORS = 50               # at least this many symbol errors for the comparison to mean anything
 NOISE_AGREEMENT = 0.1
@@ -100,36 +102,94 @@ def error_free(bench, lane, instant, text):
                 f"{text}: locked, logic PRBS errors {prbs_errors}, model {errors} wrong of {compared}")
 
 
-def reference_case(bench, binary):
-    """The lane's phase-0 slicer input equals the reference equaliser at fixed codes."""
-    parameters = read_parameters(CASES / "model_synthetic.params")
-    feedforward, feedback = REFERENCE_CODES
-    lane, _ = start_lane(bench, binary, parameters, 9, "reference")
-    with lane:
-        lane.write(registers.TAPS, feedforward | feedback << 8)
-        lane.run(REFERENCE_WARMUP_CYCLES)
-        codes = lane.codes()
-        times, volts, symbols = lane.waveform(REFERENCE_CYCLES, "reference")
-    if not bench.check((codes["feedforward"], codes["feedback"]) == REFERENCE_CODES,
-                       f"reference: the logic holds the written codes {codes['feedforward']}/{codes['feedback']}"):
-        return
+def equalise(parameters, feedforward, feedback, drive):
+    """Return y in volts of a drive (symbol impulses at their launch samples) at fixed codes.
 
-    # Drive the same symbols through y = main*x + ff(a)*x + loop(b)*y and sbuf0
-    first = min(symbols)
-    drive = np.zeros(SAMPLES_PER_UI * (max(symbols) - first + 1))
-    for index, value in symbols.items():
-        drive[SAMPLES_PER_UI * (index - first)] = value
+    y = X tanh(u / X) with u = main*x + ff(a)*x + loop(b)*y, or y = u when X is 0; the loop
+    kernel is the fitted one at its code. This is the lane's recursion written plainly.
+    """
+    drive = np.asarray(drive, dtype=float)
     response = parameters.main + parameters.feedforward(feedforward)[: len(parameters.main)]
+    linear = np.convolve(drive, response)[: len(drive)]
     loop = parameters.loop(feedback)
-    y = lfilter([1.0], np.concatenate([[1.0], -loop[1:]]), np.convolve(drive, response)[: len(drive)])
-    expected = 1000 * np.convolve(y, parameters.sbuf[0])[: len(y)]
-    samples = np.rint(times / SAMPLE_PS).astype(int) - SAMPLES_PER_UI * first
-    usable = (samples >= REFERENCE_SKIP) & (samples < len(expected))
-    error = np.max(np.abs(volts[usable] - expected[samples[usable]]))
-    peak = np.max(np.abs(expected))
-    bench.check(usable.sum() > 1000 and error < REFERENCE_TOLERANCE * peak,
-                f"reference: lane against the reference equaliser over {usable.sum()} samples, "
-                f"largest difference {error:.2e} mV of {peak:.0f} mV")
+    if parameters.summer_limit_mv == 0:
+        return lfilter([1.0], np.concatenate([[1.0], -loop[1:]]), linear)
+
+    # Limited summer: the recursion reads the limited output, one sample at a time
+    limit = parameters.summer_limit_mv / 1000
+    active = np.flatnonzero(loop)
+    length = int(active[-1]) + 1 if active.size else 1
+    kernel = loop[1:length]
+    y = np.zeros(len(linear))
+    for n in range(len(linear)):
+        past = min(n, length - 1)
+        feedback_sum = float(np.dot(kernel[:past], y[n - 1::-1][:past])) if past else 0.0
+        y[n] = limit * np.tanh((linear[n] + feedback_sum) / limit)
+    return y
+
+
+def fitted_kernel(parameters, code):
+    """Return a loop kernel at a code that differs from the bit sum: half of it, four samples later."""
+    kernel = 0.5 * parameters.loop(code)
+    return np.concatenate([np.zeros(4), kernel])
+
+
+def reference_variants(parameters):
+    """Return (name, parameters) of the lane against which the reference equaliser is run."""
+    feedback = REFERENCE_CODES[1]
+    return [
+        ("linear", parameters),
+        ("summer limit", replace(parameters, summer_limit_mv=REFERENCE_LIMIT_MV)),
+        ("fitted loop", replace(parameters, loop_fit_code=feedback,
+                                loop_fit=fitted_kernel(parameters, feedback))),
+    ]
+
+
+def reference_case(bench, binary):
+    """The lane's phase-0 slicer input equals the reference equaliser at fixed codes.
+
+    Three lanes: linear, with the summer's limit, and with a fitted loop kernel at the
+    feedback code in place of the bit sum.
+    """
+    base = read_parameters(CASES / "model_synthetic.params")
+    feedforward, feedback = REFERENCE_CODES
+    linear_expected = None
+    for variant, parameters in reference_variants(base):
+        name = f"reference {variant}"
+        folder = "reference_" + variant.replace(" ", "_")
+        lane, _ = start_lane(bench, binary, parameters, 9, folder)
+        with lane:
+            lane.write(registers.TAPS, feedforward | feedback << 8)
+            lane.run(REFERENCE_WARMUP_CYCLES)
+            codes = lane.codes()
+            times, volts, symbols = lane.waveform(REFERENCE_CYCLES, folder)
+        if not bench.check((codes["feedforward"], codes["feedback"]) == REFERENCE_CODES,
+                           f"{name}: the logic holds the written codes {codes['feedforward']}/{codes['feedback']}"):
+            continue
+
+        # Drive the same symbols through the reference equaliser and sbuf0
+        first = min(symbols)
+        drive = np.zeros(SAMPLES_PER_UI * (max(symbols) - first + 1))
+        for index, value in symbols.items():
+            drive[SAMPLES_PER_UI * (index - first)] = value
+        y = equalise(parameters, feedforward, feedback, drive)
+        expected = 1000 * np.convolve(y, parameters.sbuf[0])[: len(y)]
+        samples = np.rint(times / SAMPLE_PS).astype(int) - SAMPLES_PER_UI * first
+        usable = (samples >= REFERENCE_SKIP) & (samples < len(expected))
+        error = np.max(np.abs(volts[usable] - expected[samples[usable]]))
+        peak = np.max(np.abs(expected))
+        bench.check(usable.sum() > 1000 and error < REFERENCE_TOLERANCE * peak,
+                    f"{name}: lane against the reference equaliser over {usable.sum()} samples, "
+                    f"largest difference {error:.2e} mV of {peak:.0f} mV")
+        if linear_expected is None:
+            linear_expected = expected
+            continue
+
+        # The item must move the waveform, or the comparison proves nothing
+        span = min(len(expected), len(linear_expected))
+        moved = np.max(np.abs(expected[REFERENCE_SKIP:span] - linear_expected[REFERENCE_SKIP:span]))
+        bench.check(moved > REFERENCE_MOVE * peak,
+                    f"{name}: the item moves the reference by up to {moved:.1f} mV of {peak:.0f} mV")
 
 
 def zero_forcing_case(bench, binary, name, seeds):
@@ -281,6 +341,8 @@ def reset_test(bench):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "logic_bench")
+    parser.add_argument("--only", nargs="+", metavar="STEP",
+                        help="run only these steps, for work on one case; sign-off runs them all")
     arguments = parser.parse_args()
     bench = Bench(arguments.out)
     started = time.time()
@@ -295,27 +357,34 @@ def main():
 
     flagged = False
     steps = [
-        ("lane against the reference equaliser", lambda: reference_case(bench, binary)),
-        ("zero forcing on cursors 1, 0.31, 0.11", lambda: zero_forcing_case(bench, binary, "model_r1_a", (1, 2, 3, 4))),
-        ("zero forcing on cursors 1, 0.5, 0.12", lambda: zero_forcing_case(bench, binary, "model_r1_b", (11, 12, 13, 14))),
-        ("15 mV data-path offset", lambda: offset_case(bench, binary)),
-        ("drift, idle and wake", lambda: drift_wake_case(bench, binary)),
-        ("divider seeds", lambda: divider_case(bench, binary)),
-        ("slicer noise and the PRBS count", lambda: noise_case(bench, binary)),
+        ("reference", "lane against the reference equaliser", lambda: reference_case(bench, binary)),
+        ("r1_a", "zero forcing on cursors 1, 0.31, 0.11",
+         lambda: zero_forcing_case(bench, binary, "model_r1_a", (1, 2, 3, 4))),
+        ("r1_b", "zero forcing on cursors 1, 0.5, 0.12",
+         lambda: zero_forcing_case(bench, binary, "model_r1_b", (11, 12, 13, 14))),
+        ("offset", "15 mV data-path offset", lambda: offset_case(bench, binary)),
+        ("drift", "drift, idle and wake", lambda: drift_wake_case(bench, binary)),
+        ("dividers", "divider seeds", lambda: divider_case(bench, binary)),
+        ("noise", "slicer noise and the PRBS count", lambda: noise_case(bench, binary)),
     ]
-    for title, step in steps:
+    chosen = set(arguments.only or [key for key, _, _ in steps] + ["cal_fail", "reset"])
+    for key, title, step in steps:
+        if key not in chosen:
+            continue
         bench.say(title)
         try:
             step()
         except LaneError as error:
             bench.check(False, f"{title}: {error}")
-    bench.say("calibration that can't succeed")
-    try:
-        flagged = calibration_failure_case(bench, binary)
-    except LaneError as error:
-        bench.check(False, f"calibration failure case: {error}")
-    bench.say("reset test in Icarus")
-    reset_test(bench)
+    if "cal_fail" in chosen:
+        bench.say("calibration that can't succeed")
+        try:
+            flagged = calibration_failure_case(bench, binary)
+        except LaneError as error:
+            bench.check(False, f"calibration failure case: {error}")
+    if "reset" in chosen:
+        bench.say("reset test in Icarus")
+        reset_test(bench)
 
     usage = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)

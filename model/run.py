@@ -55,22 +55,25 @@ def run(arguments):
         lane.trace(out / "training_trace.txt")
         sequence.host_setup(lane, parameters)
         say("training")
-        say(f"feedback limit {arguments.feedback_limit}")
         training = sequence.train(lane, say=say, feedback_limit=arguments.feedback_limit)
         figure(results, "training_ready", int(training.ready))
         figure(results, "training_failure", training.failure)
+        figure(results, "failure_code", training.failure)
         if training.ready:
             say(f"ready after {training.cycles} words")
         else:
             # Read the eye at the codes the logic holds, so a failed training is a figure, not a crash.
-            failure = registers.FAILURE_NAMES.get(training.failure, training.failure)
-            say(f"no ready: state {training.state}, failure {failure}; reading the eye at the codes held")
+            failure = registers.FAILURE_NAMES.get(training.failure, "unknown")
+            ended = "failed" if training.state == 15 else "gave no ready"
+            say(f"training {ended} after {training.cycles} words: state {training.state}, "
+                f"failure code {training.failure} ({failure}); reading the eye at the codes held")
 
         say("centring the clock on the eye")
         eye, instant = sequence.centre_clock(lane, parameters, say=say)
         prbs_errors, compared, model_errors = sequence.count_errors(lane, instant, say=say)
         say(f"{compared} symbols compared, {model_errors} wrong; logic's PRBS count {prbs_errors}")
         codes = lane.codes()
+        levels = lane.levels()
         eye = sequence.measure_eye(lane, parameters, centre_guess_ps=instant, instant_ps=instant, name="eye_final")
 
         figure(results, "feedforward_code", codes["feedforward"])
@@ -78,6 +81,8 @@ def run(arguments):
         figure(results, "trim_code", codes["trim"])
         for slicer, code in enumerate(codes["dac"]):
             figure(results, f"dac_code{slicer}", code)
+        for level, code in enumerate(levels):
+            figure(results, f"level_code{level}", code)
         figure(results, "clock_phase_ps", f"{lane.phase_ps:.2f}")
         figure(results, "eye_height_mv", f"{eye.height_mv:.2f}")
         figure(results, "eye_centre_ps", f"{eye.centre_ps:.2f}")

@@ -92,7 +92,8 @@ def train(lane, limit=TRAINING_LIMIT, say=print, feedback_limit=None):
     A feedback limit, when given, is written before the train bit.
     """
     if feedback_limit is not None:
-        set_feedback_limit(lane, feedback_limit)
+        read = set_feedback_limit(lane, feedback_limit)
+        say(f"feedback limit {feedback_limit} written, FEEDBACK_LIMIT reads {read}")
     lane.write(registers.CONTROL, registers.TRAIN | registers.ADAPT)
     cycles = 1
     status = 0

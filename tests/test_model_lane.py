@@ -26,7 +26,10 @@ def test_divider_states_are_seeded_and_even():
 def test_items_cover_the_file():
     parameters = read_parameters(ROOT / "tests" / "cases" / "model_r1_a.params")
     items = parameter_items(parameters)
-    assert len(items) == 20
+    assert len(items) == 23
+    assert items["summer_limit_mv"].tolist() == [0.0]
+    assert items["loop_fit_code"].tolist() == [-1]
+    assert items["loop_fit"].tolist() == [0.0]
     assert len(items["dac_gain_mv"]) == 7
     assert np.array_equal(items["sample_delay_ps"], [20.0, 20.0])
 

@@ -35,6 +35,7 @@ LOOP_FREQUENCY_HZ = 8e9
 RESPONSE_UI = 16
 KERNEL_UI = 5
 DAC_STEP_MV = 2.0
+WORKED_CURSORS = (0.05, 1.0, 0.31, 0.11, 0.06)
 
 
 def bit_weights():
@@ -80,10 +81,14 @@ def dac_spread(seed):
     return np.round(gains, 4), np.round(offsets, 3)
 
 
-def channel_case(corner, noise_mv=0.8, datapath_offset_mv=0.0, twin_offset_mv=0.0):
-    """Return a lane on the worked 9 dB cursors with pole-made taps and a one-pole sbuf."""
+def channel_case(corner, noise_mv=0.8, datapath_offset_mv=0.0, twin_offset_mv=0.0,
+                 cursors=WORKED_CURSORS, tap_scale=1.0):
+    """Return a lane on the worked 9 dB cursors with pole-made taps and a one-pole sbuf.
+
+    tap_scale sets both taps' steps against the nominal -0.5 c/31.
+    """
     length = RESPONSE_UI * SAMPLES_PER_UI
-    main = cursor_pulse([0.05, 1.0, 0.31, 0.11, 0.06], -1, UNIT_MV, length)
+    main = cursor_pulse(cursors, -1, UNIT_MV, length)
     delay = pole_kernel(FEEDFORWARD_POLES, KERNEL_UI * SAMPLES_PER_UI)
     delayed = np.convolve(main, delay)[:length]
     loop = pole_kernel(LOOP_POLES, KERNEL_UI * SAMPLES_PER_UI)
@@ -91,8 +96,8 @@ def channel_case(corner, noise_mv=0.8, datapath_offset_mv=0.0, twin_offset_mv=0.
     gains, offsets = dac_spread(1)
     return LaneParameters(
         corner=corner, samples_per_ui=SAMPLES_PER_UI, trim=8, main=main,
-        feedforward_bits=[weight * delayed for weight in bit_weights()],
-        loop_bits=[weight * loop for weight in bit_weights()],
+        feedforward_bits=[tap_scale * weight * delayed for weight in bit_weights()],
+        loop_bits=[tap_scale * weight * loop for weight in bit_weights()],
         sbuf=[sbuf, sbuf], sample_delay_ps=(20.0, 20.0), dac_gain_mv=gains, dac_offset_mv=offsets,
         dac_full_scale_mv=round(127 * gains.min(), 2), noise_mv=noise_mv, bias_settle_ns=80.0,
         twin_offset_mv=twin_offset_mv, datapath_offset_mv=datapath_offset_mv,
