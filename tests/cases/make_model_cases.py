@@ -37,6 +37,15 @@ KERNEL_UI = 5
 DAC_STEP_MV = 2.0
 WORKED_CURSORS = (0.05, 1.0, 0.31, 0.11, 0.06)
 
+# Logic bench cases of issue 16, part 4
+SHORT_STEPS, LONG_STEPS = 0.75, 1.25
+REACH_CURSORS = (0.05, 1.0, 0.45, 0.2, 0.08)      # design review R17's post-cursor of 0.45
+RAIL_CURSORS = (1.0, 0.6, 0.36, 0.2, 0.1)         # one pole of 0.6: zero forcing wants a = -0.6
+RESIDUAL_CODES = (16, 12)                         # trained pair the residual case is built around
+RESIDUAL_CURSOR = 0.05                            # third cursor left at that pair, of the main
+LEVEL_COMPRESSION = 0.95                          # outer level over three inner levels
+CURSOR_COUNT = 8
+
 
 def bit_weights():
     """Return the tap value of each code bit, -0.5 * 2^bit / 31."""
@@ -105,7 +114,7 @@ def channel_case(corner, noise_mv=0.8, datapath_offset_mv=0.0, twin_offset_mv=0.
     )
 
 
-def ideal_case(corner, cursors, noise_mv=0.5):
+def ideal_case(corner, cursors, noise_mv=0.5, summer_limit_mv=0.0):
     """Return a lane whose taps are exact one-UI delays and whose sbuf is a pure gain.
 
     Its equaliser is (1 + a/z)/(1 - b/z) on the cursors at the cursor instants, so the
@@ -124,8 +133,41 @@ def ideal_case(corner, cursors, noise_mv=0.5):
         sbuf=[np.array([SBUF_GAIN]), np.array([SBUF_GAIN])], sample_delay_ps=(20.0, 20.0),
         dac_gain_mv=gains, dac_offset_mv=offsets, dac_full_scale_mv=round(127 * gains.min(), 2),
         noise_mv=noise_mv, bias_settle_ns=80.0, twin_offset_mv=0.0, datapath_offset_mv=0.0,
-        summer_limit_mv=0.0, loop_fit_code=NO_LOOP_FIT, loop_fit=np.zeros(1),
+        summer_limit_mv=summer_limit_mv, loop_fit_code=NO_LOOP_FIT, loop_fit=np.zeros(1),
     )
+
+
+def tap_value(code):
+    """Return the nominal tap value of a code, -0.5 c/31."""
+    return -0.5 * code / (2 ** TAP_BITS - 1)
+
+
+def residual_cursors(codes=RESIDUAL_CODES, residual=RESIDUAL_CURSOR, count=CURSOR_COUNT):
+    """Return cursors that ideal taps at codes equalise to 1, 0, 0 and a residual third cursor.
+
+    The channel is g (1 - b/z) / (1 + a/z) with g = 1 + residual / z^3, cut at count cursors.
+    """
+    feedforward, feedback = (tap_value(code) for code in codes)
+    target = np.zeros(count)
+    target[0], target[3] = 1.0, residual
+    numerator = np.convolve(target, [1.0, -feedback])[:count]
+    cursors = np.zeros(count)
+    for index in range(count):
+        cursors[index] = numerator[index] - (feedforward * cursors[index - 1] if index else 0.0)
+    return [round(float(value), 6) for value in cursors]
+
+
+def compression_limit_mv(ratio=LEVEL_COMPRESSION, unit_mv=UNIT_MV):
+    """Return the summer limit X at which X tanh(3u/X) is ratio times 3 X tanh(u/X), u the unit level."""
+    low, high = 1e-6, 3.0
+    # Bisect on v = u/X; the ratio tanh(3v) / (3 tanh v) falls from 1 as v grows
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        if math.tanh(3 * middle) / (3 * math.tanh(middle)) > ratio:
+            low = middle
+        else:
+            high = middle
+    return round(unit_mv / (0.5 * (low + high)), 3)
 
 
 CASES = {
@@ -147,6 +189,23 @@ CASES = {
     "model_cal_fail": (
         lambda: channel_case("cal_fail", twin_offset_mv=300.0),
         "The synthetic lane with a 300 mV twin-pair offset, beyond the DAC's reach."),
+    "model_steps_short": (
+        lambda: channel_case("steps_short", tap_scale=SHORT_STEPS),
+        "The synthetic lane with both taps' steps 25% short."),
+    "model_steps_long": (
+        lambda: channel_case("steps_long", tap_scale=LONG_STEPS),
+        "The synthetic lane with both taps' steps 25% long."),
+    "model_reach": (
+        lambda: channel_case("reach", cursors=REACH_CURSORS),
+        "Cursors 0.05, 1, 0.45, 0.2, 0.08: a first post-cursor beyond the feed-forward tap's reach."),
+    "model_rail": (
+        lambda: ideal_case("rail", list(RAIL_CURSORS)),
+        "Cursors 1, 0.6, 0.36, 0.2, 0.1 on ideal one-UI taps: the best pair has the feed-forward tap at code 31."),
+    "model_residual": (
+        lambda: ideal_case("residual", residual_cursors(), summer_limit_mv=compression_limit_mv()),
+        f"Ideal taps at codes {RESIDUAL_CODES[0]}/{RESIDUAL_CODES[1]} leave a third cursor of "
+        f"{RESIDUAL_CURSOR} of the main; the summer limit compresses the outer levels to "
+        f"{LEVEL_COMPRESSION} (design review R18)."),
 }
 
 
