@@ -262,6 +262,7 @@ def reference_case(bench, binary):
 
 def grid_heights(bench, parameters, name):
     """Return the eye of every code pair on a case's responses, or None when the grid fails."""
+    bench.say(f"{name}: scoring the 32 x 32 code grid")
     try:
         return training_grid.grid_eyes(parameters, report=None)
     except (training_grid.GridError, ValueError) as error:
