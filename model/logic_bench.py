@@ -65,6 +65,7 @@ class Bench:
 
     def __init__(self, folder):
         self.failures = 0
+        self.grids = {}             # eyes of every code pair, by parameter file
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
 
@@ -261,13 +262,21 @@ def reference_case(bench, binary):
 
 
 def grid_heights(bench, parameters, name):
-    """Return the eye of every code pair on a case's responses, or None when the grid fails."""
+    """Return the eye of every code pair on a case's responses, or None when the grid fails.
+
+    Cases on the same parameter file share one grid.
+    """
+    if parameters.source in bench.grids:
+        bench.say(f"{name}: the code grid of {Path(parameters.source).name} is scored already")
+        return bench.grids[parameters.source]
     bench.say(f"{name}: scoring the 32 x 32 code grid")
     try:
-        return training_grid.grid_eyes(parameters, report=None)
+        heights = training_grid.grid_eyes(parameters, report=None)
     except (training_grid.GridError, ValueError) as error:
         bench.check(False, f"{name}: the code grid gives no eyes: {error}")
-        return None
+        heights = None
+    bench.grids[parameters.source] = heights
+    return heights
 
 
 def shortfall(bench, heights, name, trained):
