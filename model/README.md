@@ -91,7 +91,7 @@ model/logic_bench.py is the logic's self-checking bench on the model (`make logi
 | calibration failure | model_cal_fail (twin offset 300 mV) | training ends in state 15 with failure code 2 |
 | reset | logic/tests/reset_test.sv | compiles and runs in Icarus, its figure is passed on |
 
-The grid is model/training_grid.py's on the same responses: the noiseless middle eye of every one of the 32 x 32 code pairs, each at its best phase. `eye_shortfall_pct` is the worst of the three search cases, and the bench prints it only when all three gave a figure. An eye centre is the mean of the lowest sample of the symbol above it and the highest sample of the symbol below, at the sampling instant; a threshold is its DAC code times the slicer's gain plus its offset, referred to the slicer input. The residual case's phases share sbuf and sampling delay, so the phase-0 eye serves the phase-1 slicers too. A run takes about 110 CPU seconds with the model built, five grids among them at about 6 s each, and the build about 20.
+The grid is model/training_grid.py's on the same responses: the noiseless middle eye of every one of the 32 x 32 code pairs, each at its best phase. `eye_shortfall_pct` is the worst of the three search cases, and the bench prints it only when all three gave a figure. An eye centre is the mean of the lowest sample of the symbol above it and the highest sample of the symbol below, at the sampling instant; a threshold is its DAC code times the slicer's gain plus its offset, referred to the slicer input. The residual case's phases share sbuf and sampling delay, so the phase-0 eye serves the phase-1 slicers too. A run takes about 70 CPU seconds once the model is built, six grids among them at about 6 s each, and the build about 25 more.
 
 model/budget.py sizes swing, noise and ripple at one corner and estimates the horizontal margin at 1e-12 from the statistical eye:
 
