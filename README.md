@@ -14,7 +14,7 @@ The logic trains the taps, thresholds and offsets through its register port on t
 
 ## Results
 
-Every figure below comes from the schematic, in the CI run of this change (`make test` on 7a62651, a clean clone with an empty HOME, 10 minutes on 8 cores). The bench transmitter and clock reach the pins through the board's coupling capacitors. Each bench reaches its operating point with self-heating off in every npn13G2 and then sets each device's temperature from its own power in up to three rounds of solves, with the data at zero differential and the clocks at their common mode. Each latch, clock and next-stage pair takes its two states' powers weighted by its decision duty, every mode starts from ambient, and a bench fails if a solve fails or its last round moves a device by more than 0.1 K. Its analyses run at those temperatures, and a DC figure is the difference of two such operating points. SIGNOFF OPEN is the verdict: the rows that are met pass, and every other row is on the pending list with its figure.
+Every figure below comes from the schematic, in the CI run of this change (`make test` on 7a62651, a clean clone with an empty HOME, 10 minutes on 8 cores). The bench transmitter and clock reach the pins through the board's coupling capacitors. Each bench reaches its operating point with self-heating off in every npn13G2 and then sets each device's temperature from its own power in up to four rounds of solves, with the data at zero differential and the clocks at their common mode. Each latch, clock and next-stage pair takes its two states' powers weighted by its decision duty, every mode starts from ambient, and a bench fails if a solve fails or its last round moves a device by more than 0.1 K. Its analyses run at those temperatures, and a DC figure is the difference of two such operating points. SIGNOFF OPEN is the verdict: the rows that are met pass, and every other row is on the pending list with its figure.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|

@@ -156,21 +156,21 @@ The sequence figures at ss and tt come from the lv_stress runs at each corner's 
 
 ## Crossed corners
 
-`make crossed-corners` runs the blocks bench's equaliser, slicer and bias parts once at each crossing that the specification's ranges allow and the locked corners leave out. It is not part of CI. The figures below come from one such run on the schematic, made before the heated operating points, and were not run again on them.
+`make crossed-corners` runs the blocks bench's equaliser, slicer and bias parts once at each crossing that the specification's ranges allow and the locked corners leave out. It is not part of CI. The figures below come from one such run on the schematic with the heated operating points, on b79e409 for the equaliser and bias parts and on 218a152 (four heating rounds) for the slicer part.
 
 | Figure | slow and cold (ss, 2.375 V, 0 C) | fast and hot (ff, 2.375 V, 100 C) | slow passives, fast HBT (27 C) | fast passives, slow HBT (27 C) |
 |---|---|---|---|---|
-| peaking at 8 GHz, both taps at full code (at least 12 dB) | 18.5 dB | 20.2 dB | 38.6 dB | 13.7 dB |
-| feed-forward tap at code 31, DC | -0.58 | -0.68 | -0.96 | -0.47 |
-| pad signal at the slicer buffers with cal high, DC (at most -60 dB) | -105 dB | **-58.3 dB** | -88.1 dB | -93.8 dB |
-| trim span (at least 34 ps), largest step (at most 2.3 ps) | **24.6 ps**, **3.74 ps** | 34.2 ps, **3.04 ps** | 49.0 ps, **4.51 ps** | **33.5 ps**, **2.84 ps** |
-| smallest Vce in the iir bench | 444 mV | 544 mV | 572 mV | 581 mV |
-| slicer threshold at full code, largest step | 283 mV, 2.26 mV | 267 mV, 2.28 mV | 274 mV, 2.19 mV | 269 mV, 2.18 mV |
-| slicer decisions wrong at 8 GHz | 0 | 0 | 0 | 0 |
-| unit current on ib and ibclk (target 500 uA) | 444, 438 uA | 551, 530 uA | 470, 451 uA | 531, 530 uA |
-| data bias ramp after en (at least 50 ns) | 111 ns | 77 ns | 112 ns | 74 ns |
+| peaking at 8 GHz, both taps at full code (at least 12 dB) | 22.4 dB | 28.5 dB | 28.2 dB | 16.2 dB |
+| feed-forward tap and loop at code 31, DC | -0.74, -0.74 | -0.87, -0.87 | **-1.24, -1.29** | -0.61, -0.60 |
+| pad signal at the slicer buffers with cal high, DC (at most -60 dB) | -132 dB | **-58.2 dB** | -92.6 dB | -95.5 dB |
+| trim span (at least 34 ps), largest step (at most 2.3 ps) | **24.2 ps**, 2.06 ps | **20.6 ps**, 1.63 ps | **27.0 ps**, 2.26 ps | **20.8 ps**, 1.65 ps |
+| smallest Vce in the iir bench | 487 mV | 545 mV | 572 mV | 632 mV |
+| slicer threshold at full code, largest step | 254 mV, 2.04 mV | 278 mV, 2.31 mV | 266 mV, not read | 277 mV, not read |
+| slicer decisions wrong at 8 GHz | 0 | 0 | not read | not read |
+| unit current on ib and ibclk (target 500 uA) | 444, 439 uA | 549, 528 uA | 470, 451 uA | 531, 530 uA |
+| data bias ramp after en (at least 50 ns) | 112 ns | 77 ns | 112 ns | 74 ns |
 
-Figures in bold miss a limit. The fast and hot crossing at low supply lets 58.3 dB of the pad signal through with cal high, 1.7 dB short of the -60 dB project row, which passes at every locked corner. The trim span and step misses and the tap reach, spread from -0.47 to -0.96 by the passives against the HBTs, are the ones that the locked corners already show (design review R14).
+Figures in bold miss a limit. The fast and hot crossing at low supply lets 58.2 dB of the pad signal through with cal high, 1.8 dB short of the -60 dB project row, which passes at every locked corner. The trim span misses as at the locked corners (trim_span stands out of reach, design review R29). With slow passives and fast HBTs the full-code loop passes 1 at DC, the tap reach that issue 15's bias is to hold. The slicer part stops at both passive crossings on its phase-1 aperture: the one slicer that alternates setup and hold steps decides once against the trend 3 ps past its setup flip, so the bench reads no aperture and prints none of its figures after the threshold search. The first run at fast passives and slow HBTs also stopped earlier, on a search deck whose slave hold pair still moved 0.37 K in the third heating round; a fourth round settles it (Design failures, Heated operating points).
 
 ## Registers
 
@@ -178,26 +178,49 @@ The logic is reached through a synchronous port in the 125 MHz domain (address, 
 
 | Address | Name | Bits | Reset | Meaning |
 |---|---|---|---|---|
-| 0x00 | control | 0 train, 1 idle, 2 adapt | 0x0004 | train: write 1 to start training (reads 0); idle: 1 idle, 0 wake; adapt: both loops run in ready. Write 0x0005 to train with adapt on |
+| 0x00 | control | 0 train, 1 idle, 2 adapt | 0x0004 | train: write 1 to start training (reads 0); idle: 1 idle, 0 wake; adapt: the levels and a run in ready. Write 0x0005 to train with adapt on |
 | 0x01 | status | 3..0 state, 7..4 failure, 8 ready, 9 prbs_locked | 0x0000 | read only |
 | 0x02 | taps | 4..0 feed-forward code, 12..8 feedback code | 0x0010 | written by training; a host write sets both codes |
-| 0x03 | preset | 4..0 feed-forward, 12..8 feedback | 0x0010 | codes that training starts from (16 is about a = -0.25) |
+| 0x03 | preset | 4..0 feed-forward, 12..8 feedback | 0x0010 | codes that training starts from (16 is about a = -0.25); the search starts a from this preset at every code, and b holds its preset until the search |
 | 0x04 | trim | 3..0 | 0x0008 | delay trim code, written by the host |
-| 0x05 | error_level | 7..0, two's complement | 0x0040 | error slicer level before tracking; training starts from ±\|error_level\| and overwrites it with the level it tracks |
+| 0x05 | error_level | 7..0, two's complement | 0x0040 | error slicer level before tracking; training starts the outer levels from ±\|error_level\| and the inner ones from a third of it, and overwrites it with the level it tracks |
 | 0x08..0x0E | dac_code 0..6 | 7 sign (1 positive), 6..0 magnitude | 0x0080, then the targets | applied DAC code of slicer 0..6, read only |
 | 0x10..0x16 | offset 0..6 | two's complement | 0x0000 | offset code found by the trim, read only |
-| 0x18 | level_centre | two's complement | 0x0000 | c in DAC codes, read only |
-| 0x19 | level_half_span | two's complement | 0x0040 | L in DAC codes, read only |
+| 0x18 | level_centre | two's complement | 0x0000 | (L+3 + L-3)/2 in DAC codes, read only |
+| 0x19 | level_half_span | two's complement | 0x0040 | (L+3 - L-3)/2 in DAC codes, read only |
 | 0x1A | prbs_errors | 15..0 | 0x0000 | saturating bit error count in ready; a write clears it |
 | 0x1B | settle_words | 15..0 | 0x0020 | words to wait after bias_enable rises |
 | 0x1C | drain_words | 7..0 | 0x0005 | words discarded after settling |
 | 0x1D | timeout_scale | 15..0 | 0x0100 | words per time-out unit |
 | 0x21 | level_average | 7..0 | 0x0020 | net samples for one level step |
 | 0x22 | tap_average | 7..0 | 0x0020 | net samples for one tap step |
-| 0x23 | phase_words | 7..0 | 0x0040 | words at each error slicer level before it switches |
+| 0x23 | phase_words | 7..0 | 0x0020 | words at each error slicer level before it switches |
 | 0x24 | trim_words | 7..0 | 0x0020 | words counted for each trim decision (16 samples a word a slicer) |
 | 0x25 | rotation | 6..0 | 0x0000 | aligner rotation in symbols, read only |
 | 0x26 | mismatches | 8..0 | 0x0000 | bit mismatches of the last checked word, read only |
+| 0x27 | feedback_limit | 4..0 | 0x001F | highest feedback code that the tap search tries |
+| 0x28 | search_step | 4..0 | 0x0004 | code step of the coarse search, 0 acts as 1 |
+| 0x29 | search_fine | 4..0 | 0x0003 | codes on each side of the best coarse code that the fine pass tries, 0 for none |
+| 0x2A | search_settle_words | 15..0 | 0x0180 | words for the levels and the feed-forward tap to settle at each searched code, and again at the chosen one |
+| 0x2B | edge_words | 15..0 | 0x0060 | words that each eye edge tracks before it is averaged |
+| 0x2C | edge_average | 3..0 | 0x0006 | each eye edge is averaged over 2^n words (n up to 10) |
+| 0x2D | edge_share | 7..0 | 0x001F | samples inside the edge for one step out; one sample outside steps it in, so 1 in n + 1 falls outside |
+| 0x2E | search_figure | 15..0, two's complement | 0x0000 | eye figure of the chosen code in sixteenths of a DAC code, -32768 for a shut eye, read only |
+| 0x2F | search_codes | 4..0 feed-forward, 12..8 feedback | 0x0000 | the chosen feedback code and the feed-forward code it settled to, read only |
+| 0x30..0x33 | level 0..3 | 7..0, two's complement | 64, 21, -21, -64 | tracked levels in DAC codes, rounded from quarter codes: upper outer, upper inner, lower inner, lower outer, read only |
+
+Training ends in state 15 with one of these failure codes in status, every code held where it ended.
+
+| Failure | Meaning |
+|---|---|
+| 0 | none |
+| 1 | no data line rose within the settle time-out |
+| 2 | the offset trim found no crossing, or ran past its time-out |
+| 3 | a level did not turn twice within the level time-out |
+| 4 | a did not turn twice within the tap time-out after the search |
+| 5 | the PRBS checker did not lock within its time-out |
+| 6 | at the end of the tap step the feed-forward code sits on 0 or 31, or the feedback code sits on 0 or 31 and the search did not choose it |
+| 7 | the search ran past its own time-out |
 
 ## Channel
 
