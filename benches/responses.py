@@ -74,6 +74,8 @@ LOOP_BAND_LIMIT = 0.7
 FULL_TAP_CODE = 2 ** TAP_BITS - 1
 # DAC codes that give each slicer's gain and offset: zero and both ends, one search deck
 DAC_CODES = (("d0", 0, False), ("d1", slicer.FULL_CODE, False), ("d2", -slicer.FULL_CODE, True))
+# Figures of model/run.py that the chain prints beyond the blocks bench's (interfaces, item 5)
+CHAIN_FIGURES = ("failure_code",) + tuple(f"level_code{level}" for level in range(4))
 # The pin crossings of the sampling deck's clock may spread this much about their mean
 PIN_DELAY_SPREAD = 1e-12
 
@@ -320,7 +322,7 @@ def model_step(folder, corner, blocks, responses, case="train", ledger=LEDGER):
     model = run_script(command, Path(folder) / "model", dict(os.environ), "model",
                        allowed=(0, MODEL_TRAINING_FAILED), ledger=ledger)
     say(f"model: {model.seconds:.0f} CPU s with its build")
-    figures = needed(model.checked(), MODEL_FIGURES, "model")
+    figures = needed(model.checked(), MODEL_FIGURES + CHAIN_FIGURES, "model")
     if figures["training_ready"] and case == "full":
         figures.update(needed(model.figures, ["wake_ns"], "model"))
     if int(figures["trim_code"]) != blocks["trim"]:
@@ -370,6 +372,7 @@ def print_training(training):
     blocks, model = training.blocks, training.model
     print(f"model_eye_height_mv = {model['eye_height_mv']:.2f}")
     print(f"training_ready = {int(model['training_ready'])}")
+    print(f"failure_code = {int(model['failure_code'])}")
     print(f"feedback_limit = {training.feedback_limit}")
     print(f"loop_gain_band_max = {blocks['loop_band_max']:.4f}")
     print(f"trim_code = {blocks['trim']}")
@@ -378,6 +381,8 @@ def print_training(training):
     print(f"feedback_code = {int(model['feedback_code'])}")
     for k in range(SLICERS):
         print(f"dac_code{k} = {int(model[f'dac_code{k}'])}")
+    for level in range(4):
+        print(f"level_code{level} = {int(model[f'level_code{level}'])}")
     print(f"clock_phase_ps = {model['clock_phase_ps']:.2f}")
     print(f"dac_gain_mv = {blocks['dac_gain_mv'][0]:.5f}")
     print(f"dac_offset_mv = {blocks['dac_offset_mv'][0]:.3f}")

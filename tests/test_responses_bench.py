@@ -88,7 +88,7 @@ sys.exit(int(sys.argv[2]))
 def fake_model(tmp_path, monkeypatch, trim=7, code=0):
     script = tmp_path / "fake_model.py"
     script.write_text(FAKE_MODEL)
-    figures = {name: "1" for name in blocks.MODEL_FIGURES}
+    figures = {name: "1" for name in blocks.MODEL_FIGURES + responses.CHAIN_FIGURES}
     figures.update(trim_code=str(trim), eye_height_mv="88.5", training_ready="1")
     printed = tmp_path / "model_output.txt"
     printed.write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
@@ -120,5 +120,16 @@ def test_model_step_fails_on_a_crashed_model(tmp_path, monkeypatch):
     print("a model that exits with 4 fails the chain")
     fake_model(tmp_path, monkeypatch, code=4)
     with pytest.raises(BenchError, match="exited with 4"):
+        responses.model_step(tmp_path, "tt", {"trim": 7, "loop_band_max": 1.0},
+                             {"loop_bits": BINARY}, ledger=blocks.Ledger())
+
+
+def test_model_step_fails_without_the_failure_code(tmp_path, monkeypatch):
+    print("a model run that printed no failure_code fails the chain by name")
+    fake_model(tmp_path, monkeypatch)
+    printed = tmp_path / "model_output.txt"
+    printed.write_text("".join(line + "\n" for line in printed.read_text().splitlines()
+                               if not line.startswith("failure_code")))
+    with pytest.raises(BenchError, match="failure_code"):
         responses.model_step(tmp_path, "tt", {"trim": 7, "loop_band_max": 1.0},
                              {"loop_bits": BINARY}, ledger=blocks.Ledger())
