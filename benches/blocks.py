@@ -999,11 +999,34 @@ def run_blocks(arguments, folder, ledger=LEDGER):
     blocks["noise_mv"] = responses["noise_mv"]
     # Train through the chain's own model step, so that the step exists once. The import
     # sits here because the responses bench imports this module.
-    from benches.responses import model_step
+    from benches.refit import refit
+    from benches.responses import model_run, model_step
     try:
-        model, parameters, blocks["feedback_limit"] = model_step(
-            folder, arguments.corner, blocks, responses, case="full", ledger=ledger)
-        checks, check_failures = model_checks(folder, parameters, model, ledger=ledger)
+        model, parameters, limit = model_step(folder, arguments.corner, blocks, responses,
+                                              case="full", ledger=ledger)
+        blocks["feedback_limit"] = limit
+    except (BenchError, OSError) as error:
+        failures.append(str(error))
+        return blocks, responses, model, failures
+
+    # Refine the model at the trained pair, then train once more on it (design review R19).
+    trained = (int(model["feedforward_code"]), int(model["feedback_code"]))
+    say(f"refit at the trained codes {trained[0]}/{trained[1]}")
+    try:
+        before = cpu_seconds()
+        refined = refit(folder / "responses", trained, blocks["trim"], parameters,
+                        folder / "refit", arguments.header, arguments.netlist)
+        say(f"refit: {cpu_seconds() - before:.0f} CPU s, summer limit "
+            f"{refined.summer_limit_mv:.0f} mV, loop fitted at code {refined.loop_fit_code}")
+        responses["refit"] = refined
+        first = model
+        model = model_run(folder / "refined_model", refined.parameters, limit, blocks["trim"],
+                          case="full", ledger=ledger)
+        model["first_codes"] = trained
+        say(f"first training {trained[0]}/{trained[1]} with {first['eye_height_mv']:.1f} mV, "
+            f"on the refined model {int(model['feedforward_code'])}/"
+            f"{int(model['feedback_code'])} with {model['eye_height_mv']:.1f} mV")
+        checks, check_failures = model_checks(folder, refined.parameters, model, ledger=ledger)
         model.update(checks)
         failures += check_failures
     except (BenchError, OSError) as error:
@@ -1044,12 +1067,17 @@ def print_blocks(blocks, responses, model):
         print(f"sample_delay_ps0 = {responses['sample_delay'][0] * 1e12:.2f}")
         print(f"sample_delay_ps1 = {responses['sample_delay'][1] * 1e12:.2f}")
         print(f"noise_mv = {responses['noise_mv']:.4f}")
+        # The superposed bits' agreement, for the record; the rows read the refined model's
         for (feedforward, feedback), error in responses["pulse_errors"].items():
-            print(f"pulse_error_pct_{feedforward}_{feedback} = {error:.3f}")
-        print(f"pulse_error_pct = {max(responses['pulse_errors'].values()):.3f}")
+            print(f"superposed_pulse_error_pct_{feedforward}_{feedback} = {error:.3f}")
         for (feedforward, feedback), error in responses["burst_errors"].items():
-            print(f"burst_error_pct_{feedforward}_{feedback} = {error:.3f}")
-        print(f"burst_error_pct = {max(responses['burst_errors'].values()):.3f}")
+            print(f"superposed_burst_error_pct_{feedforward}_{feedback} = {error:.3f}")
+        if "refit" in responses:
+            from benches.refit import print_refit
+            print_refit(responses["refit"], with_cpu=False)
+    if model and "first_codes" in model:
+        print(f"first_feedforward_code = {model['first_codes'][0]}")
+        print(f"first_feedback_code = {model['first_codes'][1]}")
 
 
 def main():

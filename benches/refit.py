@@ -301,8 +301,8 @@ def as_written(value):
     return float(f"{value:.6g}")
 
 
-def print_refit(result):
-    """The refit's figures as `name = value` lines."""
+def print_refit(result, with_cpu=True):
+    """The refit's figures as `name = value` lines; a bench that prints its own CPU leaves it out."""
     print(f"refit_feedforward_code = {result.trained[0]}")
     print(f"refit_feedback_code = {result.trained[1]}")
     print(f"summer_limit_mv = {result.summer_limit_mv:.2f}")
@@ -315,7 +315,8 @@ def print_refit(result):
         print(f"burst_error_pct_{feedforward}_{feedback} = {error:.3f}")
     print(f"burst_error_pct_trained = {result.burst_errors[result.trained]:.3f}")
     print(f"burst_error_pct = {max(result.burst_errors.values()):.3f}")
-    print(f"cpu_seconds = {result.cpu_seconds:.0f}", flush=True)
+    if with_cpu:
+        print(f"cpu_seconds = {result.cpu_seconds:.0f}", flush=True)
 
 
 def logged_codes(log):

@@ -307,8 +307,7 @@ def model_step(folder, corner, blocks, responses, case="train", ledger=LEDGER):
     """Write the parameter file, set the feedback limit and train on the model.
 
     blocks holds the trim code, loop_band_max, the DAC scale, settle_ns, sample_delay and
-    noise_mv. Returns the model's figures, the parameter file and the feedback limit. A
-    training that ends without ready (exit 1) still prints the codes it holds and its eye.
+    noise_mv. Returns the model's figures, the parameter file and the feedback limit.
     """
     limit = feedback_limit(blocks["loop_band_max"], responses["loop_bits"])
     say(f"feedback limit {limit}: loop band {blocks['loop_band_max']:.3f} at code "
@@ -316,19 +315,28 @@ def model_step(folder, corner, blocks, responses, case="train", ledger=LEDGER):
     parameters = Path(folder) / "model_parameters.txt"
     write_parameters(parameters, corner, blocks["trim"], responses, blocks)
     say(f"model parameters in {parameters}")
+    figures = model_run(Path(folder) / "model", parameters, limit, blocks["trim"], case, ledger)
+    return figures, parameters, limit
+
+
+def model_run(folder, parameters, limit, trim, case="train", ledger=LEDGER):
+    """Train on the model from one parameter file and return its figures.
+
+    A training that ends without ready (exit 1) still prints the codes it holds and its eye.
+    """
     command = [sys.executable] + MODEL_COMMANDS["model"] + [
-        "--parameters", str(parameters), "--out", str(Path(folder) / "model"),
+        "--parameters", str(parameters), "--out", str(folder),
         "--seed", str(MODEL_SEED), "--case", case, "--feedback-limit", str(limit)]
-    model = run_script(command, Path(folder) / "model", dict(os.environ), "model",
+    model = run_script(command, Path(folder), dict(os.environ), "model",
                        allowed=(0, MODEL_TRAINING_FAILED), ledger=ledger)
-    say(f"model: {model.seconds:.0f} CPU s with its build")
+    say(f"model on {Path(parameters).name}: {model.seconds:.0f} CPU s with its build")
     figures = needed(model.checked(), MODEL_FIGURES + CHAIN_FIGURES, "model")
     if figures["training_ready"] and case == "full":
         figures.update(needed(model.figures, ["wake_ns"], "model"))
-    if int(figures["trim_code"]) != blocks["trim"]:
+    if int(figures["trim_code"]) != trim:
         raise BenchError(f"the model holds trim code {int(figures['trim_code'])}, the chain "
-                         f"wrote {blocks['trim']}")
-    return figures, parameters, limit
+                         f"wrote {trim}")
+    return figures
 
 
 # Chain

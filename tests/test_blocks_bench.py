@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import blocks, frontend, lane, thermal  # noqa: E402
+from benches import refit as refit_bench  # noqa: E402
 from benches import responses as responses_bench  # noqa: E402
 from benches.runner import BenchError  # noqa: E402
 
@@ -355,7 +356,18 @@ def run_fake_blocks(tmp_path, monkeypatch, failing):
 
     def model(folder, corner, found, responses, case, ledger):
         calls.append(("model", case, found["loop_band_max"]))
-        return {"eye_height_mv": 50.0}, folder / "model_parameters.txt", 23
+        return ({"eye_height_mv": 50.0, "feedforward_code": 4, "feedback_code": 11},
+                folder / "model_parameters.txt", 23)
+
+    def refit(responses_folder, trained, trim, parameters, folder, header, netlist):
+        calls.append(("refit", trained, trim))
+        return refit_bench.Refit(folder / "refined.txt", trained, 700.0, trained[1],
+                                 {(0, 0): 1.0, trained: 0.5}, {(31, 31): 4.0, trained: 0.9}, 20.0)
+
+    def model_again(folder, parameters, limit, trim, case, ledger):
+        calls.append(("model again", parameters.name, limit, case))
+        return {"eye_height_mv": 51.0, "feedforward_code": 5, "feedback_code": 11, "training_ready": 1,
+                **{f"dac_code{k}": 0 for k in range(7)}}
 
     def checks(folder, parameters, figures, ledger):
         calls.append(("checks",))
@@ -363,6 +375,8 @@ def run_fake_blocks(tmp_path, monkeypatch, failing):
 
     monkeypatch.setattr(blocks, "transistor_responses", responses)
     monkeypatch.setattr(responses_bench, "model_step", model)
+    monkeypatch.setattr(responses_bench, "model_run", model_again)
+    monkeypatch.setattr(refit_bench, "refit", refit)
     monkeypatch.setattr(blocks, "model_checks", checks)
     arguments = argparse.Namespace(header="h", netlist="n", corner="tt")
     return blocks.run_blocks(arguments, tmp_path), calls
@@ -390,9 +404,23 @@ def test_a_failed_iir_part_leaves_out_the_responses(tmp_path, monkeypatch, capsy
 def test_all_parts_passing_reach_the_model(tmp_path, monkeypatch):
     print("with every part passing, the model runs on the parts' figures")
     (found, responses, model, failures), calls = run_fake_blocks(tmp_path, monkeypatch, ())
-    assert failures == [] and calls == [("responses", 5), ("model", "full", 0.9), ("checks",)]
+    assert failures == [] and calls == [("responses", 5), ("model", "full", 0.9), ("refit", (4, 11), 5),
+                                        ("model again", "refined.txt", 23, "full"), ("checks",)]
     assert found["dac_full_scale_mv"] == 251.0 and found["settle_ns"] == 90.0
     assert found["feedback_limit"] == 23 and model["hmargin_ui"] == 0.3
+    assert model["first_codes"] == (4, 11) and model["feedforward_code"] == 5
+
+
+def test_the_rows_read_the_refined_agreement(tmp_path, monkeypatch, capsys):
+    print("the agreement rows print the refit's figures with the trained pair, the superposed ones apart")
+    (found, responses, model, failures), calls = run_fake_blocks(tmp_path, monkeypatch, ())
+    responses.update({"pulse_errors": {(0, 0): 3.0}, "burst_errors": {(31, 31): 6.0}})
+    blocks.print_blocks(found, responses, model)
+    printed = capsys.readouterr().out.splitlines()
+    for line in ("pulse_error_pct = 1.000", "burst_error_pct = 4.000", "burst_error_pct_trained = 0.900",
+                 "superposed_burst_error_pct_31_31 = 6.000", "first_feedforward_code = 4"):
+        assert line in printed
+    assert not any(line.startswith("cpu_seconds") for line in printed)
 
 
 # Heated operating points of the decks
