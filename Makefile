@@ -20,6 +20,7 @@ help:
 	@echo "make channel                  regenerate and check the channel model"
 	@echo "make eye                      lane eye plot at tt into doc/img"
 	@echo "make model                    train the logic on the model (synthetic responses)"
+	@echo "make model-plots              the blocks bench at tt, then its training trace and bathtub into doc/img"
 	@echo "make logic-check              logic unit benches, reset test and synthesis"
 
 # Install the pinned Python packages, again whenever the list changes
@@ -91,9 +92,16 @@ model: $(PACKAGES)
 	$(PYTHON) model/run.py --parameters $(MODEL_PARAMETERS) --out build/model_run
 	$(PYTHON) model/budget.py --parameters $(MODEL_PARAMETERS) --out build/model_run
 
-# Copy the synthetic run's training trace and bathtub into doc/img, in 32 colours
-model-plots: model
-	$(PYTHON) -c "from PIL import Image; [Image.open('build/model_run/' + a).convert('RGB').quantize(colors=32).save('doc/img/' + b, optimize=True) for a, b in (('training_trace.png', 'model_training_trace_synthetic.png'), ('bathtub.png', 'model_bathtub_synthetic.png'))]"
+# Training trace and bathtub of the typical corner into doc/img, in 32 colours: the blocks
+# bench at tt trains on the refined model of its transistor responses, and the budget reads
+# that file at the codes it trained
+TT_BLOCKS := $(RUNS).blocks/spec/blocks/tt
+model-plots: $(PACKAGES)
+	signoff sim $(CONFIG) blocks --corner tt
+	$(PYTHON) model/budget.py --parameters $(TT_BLOCKS)/refit/model_parameters_refined.txt --out build/model_run_tt \
+	  --codes $$(sed -n 's/^feedforward_code = //p' $(TT_BLOCKS)/refined_model/results.txt) \
+	  $$(sed -n 's/^feedback_code = //p' $(TT_BLOCKS)/refined_model/results.txt)
+	$(PYTHON) -c "from PIL import Image; [Image.open(a).convert('RGB').quantize(colors=32).save('doc/img/' + b, optimize=True) for a, b in (('$(TT_BLOCKS)/refined_model/training_trace.png', 'model_training_trace_tt.png'), ('build/model_run_tt/bathtub.png', 'model_bathtub_tt.png'))]"
 
 logic-bench: $(PACKAGES)
 	$(PYTHON) model/logic_bench.py

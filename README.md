@@ -85,9 +85,9 @@ The eye below is the phase-0 slicer input of a `make lane` run at tt on an earli
 
 The training trace and the statistical eye below come from `make model-plots`, on the synthetic responses of tests/cases/model_synthetic.params, not from transistor runs.
 
-![Training trace on the model](doc/img/model_training_trace_synthetic.png)
+![Training trace on the model](doc/img/model_training_trace_tt.png)
 
-![Eye and bathtub on the model](doc/img/model_bathtub_synthetic.png)
+![Eye and bathtub on the model](doc/img/model_bathtub_tt.png)
 
 The schematic is ngspice on the hand-written transistor netlists, with the kit's junction models and estimated wire loads. The lane compares 138 symbols, which proves no low error rate, because ngspice's devices are silent in transient. doc/datasheet.md has the block figures, and doc/design_review.rst and doc/failures.md say what was found on the way.
 
