@@ -12,9 +12,9 @@ import re
 import sys
 from pathlib import Path
 
-# Summed CPU seconds of CI's landed benches, which leaves the plan's room for the lane's
-# training, deser, offset, psrr and the flow (Delquar architecture, Benches and sign-off)
-BUDGET = 7500
+# Summed CPU seconds of CI's landed benches: the plan's 11,850 less the deser, offset and
+# psrr lines that are not built yet (Delquar architecture, Benches and sign-off)
+BUDGET = 7650
 CPU_LINE = re.compile(r"^cpu_seconds = (.*)$", re.MULTILINE)
 
 

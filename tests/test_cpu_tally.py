@@ -32,10 +32,10 @@ def test_each_bench_sums_its_runs_and_faults_count_apart(tmp_path):
 
 
 def test_the_total_is_printed_against_the_budget(tmp_path, capsys):
-    print("2403.5 CPU s is within 7,500; a run of 9000 more takes it over")
+    print("2403.5 CPU s is within 7,650; a run of 9000 more takes it over")
     folder = sign_off_folder(tmp_path)
     assert cpu_tally.main([str(folder)]) == 0
-    assert "cpu tally: 2404 CPU s in all, within the budget of 7500" in capsys.readouterr().out
+    assert "cpu tally: 2404 CPU s in all, within the budget of 7650" in capsys.readouterr().out
     write_run(folder, ("spec", "oppoint", "tt_temp_0"), "cpu_seconds = 9000\n")
     assert cpu_tally.main([str(folder)]) == 0
     assert "11404 CPU s in all, over the budget" in capsys.readouterr().out
