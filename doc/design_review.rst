@@ -34,8 +34,10 @@ pending list of the sign-off configuration.
      - blocks the lane
      - The feedback tap is updated with the opposite sign.
      - The logic bench trains both cursor sets from all four corner codes
-       on the model and ends within two codes of zero forcing (logic_bench).
-       The fault logic_feedback_sign flips the sign and is caught there.
+       on the model, each ready, error-free and within 10% of the best eye
+       over the code grid (logic_bench), since the feedback code is now
+       searched (R17). The fault logic_feedback_sign makes the search keep
+       its worst eye figure and is caught there.
    * - R2
      - Trimming slicer offsets without the equaliser's currents leaves its
        offset (6 to 9 mV sigma) in, and tracking only the +3 level moves the
@@ -234,16 +236,24 @@ pending list of the sign-off configuration.
      - eye 25 to 57% below the best
      - A coarse search over b scored by an eye figure, b held in ready, a
        feedback limit register and a failure code for a tap on a rail.
-     - Logic bench cases with tap steps 30% short and long and a post-cursor
-       beyond the feed-forward tap's reach. Not built yet.
+     - Logic bench cases with both taps' steps 25% short and 25% long and a
+       first post-cursor beyond the feed-forward tap's reach, each scored
+       against the best over the 32 x 32 code grid on the same responses
+       (logic_eye_shortfall, worst 2.02%), a case whose best pair sits on
+       the feed-forward rail ending in failure 6, and the same lane under a
+       feedback limit of 3. The blocks bench's training_shortfall holds the
+       same on each corner's transistor responses.
    * - R18
      - Thresholds set from the outer levels alone sit about twice the third
        cursor off the middle eye.
      - margin on every part
      - The error slicer tracks all four levels and each threshold sits at
        the midpoint of its neighbours.
-     - A logic bench case with a residual third cursor and level compression.
-       Not built yet.
+     - A logic bench case with a residual third cursor of 0.05 of the main
+       and outer levels compressed to 0.95 (logic_threshold_centring, at
+       most 2 mV): it reads 4.58 mV, because that case's DAC gains spread
+       by 4% and the offset trim nulls each slicer only at code 0; it stands
+       in the pending list.
    * - R19
      - The model cuts each pulse at 40 UI and superposes small-signal loop
        bits with no limiting.
@@ -251,8 +261,10 @@ pending list of the sign-off configuration.
      - Pulses run until the loop's tail is under 1e-3 of the peak, the loop
        is fitted at the trained code pairs, and the summer's limiting comes
        from the burst.
-     - Pulse and burst agreement at the trained pair at each corner. Not
-       built yet.
+     - The blocks bench runs the pulse and burst at the trained pair,
+       refines the model there and trains again on it; model_pulse_agreement
+       and model_burst_agreement include the trained pair at each corner.
+       The burst at (31, 31) still misses (pending, three attempts).
    * - R20
      - One voltage bias line spreads the full-code taps from -0.39 (ss) to
        past 1 in loop gain (ff), and the constant-gm attempt failed in its
@@ -297,9 +309,11 @@ pending list of the sign-off configuration.
      - eye rows pass on a failing lane
      - The slicer part measures the aperture, and the lane reads all three
        eyes at that instant against the thresholds actually set.
-     - The blocks bench's slicer part prints the sampling instant and
-       window, and the lane prints each slicer's switching point from its
-       own decisions. The eye rows read that way are not built yet.
+     - The lane reads all six eyes (three a phase) at the sampling instant
+       that the chain's sampling deck measures, against the thresholds set
+       (code times gain plus offset), as twice the smaller margin, so an
+       eye with errors reads shut; eye_height and eye_width are read that
+       way, on the codes that the logic trained at each corner.
    * - R24
      - The delay trim trims the loop gain too (0.58 at code 0 to 0.05 at
        code 15 at tt), and its steps shrink as it grows.

@@ -181,9 +181,27 @@ A reduction on the slicer bench's decks points at the new bias lines. Each line 
 
 **The first register write after reset was lost** to the logic's reset synchroniser. The harness waits four cycles, and the host set-up stops if the logic's trim differs from the parameter file's.
 
-**Open: training ends on the feedback rail on transistor responses.** In a development run of the blocks bench at tt on the constant-gm front end, the logic trained to feed-forward 0 and feedback 31 with a model eye of 102 mV, while a grid search over the same responses found 120 mV at 2 and 20.
+**Training ended on the feedback rail or on the eye's ridge.** Sign-sign LMS on b zero-forces cursor 2 through a weight of only about (a + b) h0, so it slid along the eye's flat ridge or pinned b at a rail, and a pinned tap counted as settled (design review R17). In a development run on the constant-gm front end the logic trained to 0/31 with 102 mV where the grid's best was 120 mV. The feedback code is now chosen by a search scored on the middle eye's inner edges, which the error slicer measures as quantiles, and a tap that ends on a rail the search did not choose ends in failure 6.
 
-**Open: Gray PRBS7 moves the inner levels against the outer ones.** Over one period the symbol three UI earlier averages +1 when the current symbol is -1 or +1 and about -1 when it is -3 or +3. A residual cursor at 3 UI therefore lifts the inner levels and lowers the outer ones, and level centring on the outer levels puts the middle threshold about twice that cursor off the middle eye's centre (20 mV on one transistor file).
+**Thresholds from the outer levels alone sat off the middle eye.** Over a Gray PRBS7 period the symbol three UI earlier averages +1 under the inner levels and about -1 under the outer ones, so a residual third cursor moved the thresholds about twice that cursor off the eye centres (20 mV on one transistor file, design review R18). The error slicer now tracks all four levels and each threshold sits at the midpoint of its neighbours.
+
+**A level whose samples balanced never turned.** In the training bench a level that sat exactly on its samples stepped neither way, never counted a turn and timed out in failure 3. A phase with samples and no step now counts as a turn.
+
+**Thresholds sat half a code high.** Rounding the midpoints half up moved every threshold up by half a code (2.31 mV on the training bench's R18 case). The levels are now kept in quarter codes with the error slicer dithered between the codes either side, and the midpoints round to the nearest code.
+
+**The rail case trained to ready.** With every pinned code ranked below every free one, the logic bench's lane whose best pair is 31/6 trained to 30/7, 5% short, with no flag. The search now keeps the best pinned code apart and takes it when its figure beats the best free one by more than 1/64, and a feed-forward tap still on its rail then ends in failure 6.
+
+**Open: thresholds 4.6 mV off their eye centres on the residual case.** The offset trim's residual (up to 1.7 mV a slicer, the error slicer's opposite in sign) and whole-code levels first left slicers 0 and 2 3.3 mV off; the trim's last decision now keeps the nearer of its last two codes, and the quarter-code levels took those slicers within 1 mV. Slicers 3 and 5 stay 4.58 and 3.65 mV off because that case's seven DAC gains spread from 1.951 to 2.036 mV a code, and a trim at code 0 cannot see a gain difference at the 64 codes of the outer thresholds. The same case with equal gains reads 1.87 mV. The row logic_threshold_centring holds it.
+
+**The search went on loading codes after its time-out.** After failure 7 the tap search kept stepping; it now stops where it is, and the training bench checks that every code holds.
+
+**Yosys read_slang refused a signed port bound to an unsigned net.** Fixed at the port.
+
+**Open: the model's burst at (31, 31) misses its agreement.** The model ran the loop linearly; at full code the transistor loop compresses at the burst's full amplitude (peaks near 450 mV) and its edges lag the model's. At a third of the amplitude the linear model agrees within 0.34%. The refined model (loop fitted at the trained code, a summer limit X tanh(u/X) fitted over the bursts) reads 5.14, 3.55 and 7.51% at tt, ss and ff against 3%, and meets the row at the trained pair. Three attempts on the last CI run's decks: the kernel fitted at (31, 31) from its own pulse (5.66, 3.21, 9.83%), that with a summer limit fitted to that burst alone (4.50, 2.90, 6.79%), and a limit on the loop's input (3.64, 1.71, 5.85%), which needs a parameter the model does not have. Fitting the summer limit over every burst also raises the trained pair's error from 0.33 to 0.98% at tt and from 0.25 to 1.80% at ff.
+
+**One response deck costs 90 CPU s at tt.** The pulse deck of feedback bit 4 takes about 980 trapezoidal steps of 0.1 ps before the transmitter's first breakpoint at 90 ps, against 6 to 10 s for the same deck at ss and ff. Gear integration runs it in 5.5 s and xmu = 0.45 in 7.9 s, but they move the pulse by 4.7 and 3.7% of its peak, so neither was applied. It is open, and it takes the responses bench to about 232 CPU s at tt against the plan's 200.
+
+**The feed-forward polarity patch no longer applied** to the iir of the heated benches; it was written again on today's iir, with its first lines saying it is a deliberate test bug.
 
 ## Device limits
 
