@@ -2,9 +2,9 @@
 
 Delquar receives 16 GBd PAM4 (32 Gb/s) from a short board trace. The pads are terminated in 50 ohm to a common mode one Vbe below vcc, and the one-delay IIR equaliser follows. Two slicer buffers drive seven HBT slicers, three data slicers on each clock phase and one error slicer on phase 0. A bench clock at 8 GHz is terminated in 50 ohm to vcc and buffered to every slicer. Phase-0 slicers decide on its rising edge and phase-1 slicers on its falling edge, so each slicer decides once every 125 ps.
 
-The demultiplexer, the CML-to-CMOS converters, the 1:8 trees and the layout are not built yet; the logic and its real-number model are. Every figure here comes from the schematic: ngspice on the hand-written transistor netlists with estimated wire loads and the kit's junction models.
+The demultiplexer, the CML-to-CMOS converters, the 1:8 trees and the layout are not built yet; the logic and its real-number model are. Every transistor figure here comes from the schematic: ngspice on the hand-written transistor netlists with estimated wire loads and the kit's junction models. Figures marked as the model's come from the real-number lane on those transistor responses.
 
-Every bench reaches its operating point the same way. It solves with self-heating off in every npn13G2, then sets each device's temperature from its own power (3.26e3 (4/Nx)^0.9 K/W) in up to two rounds of solves, ending early once every device agrees with its power within 0.1 K, with every data source at zero differential and every clock input at its common mode. Its analyses then run at those temperatures. A DC figure is the difference of two such operating points at input plus and minus 10 mV, because at frozen temperatures an AC run has no thermal pole (near 9 MHz), and AC figures are read from 100 MHz up.
+Every bench reaches its operating point the same way. It solves with self-heating off in every npn13G2, then sets each device's temperature from its own power (3.26e3 (4/Nx)^0.9 K/W) in up to four rounds of solves, ending early once every device agrees with its power within 0.1 K, with every data source at zero differential and every clock input at its common mode. Its analyses then run at those temperatures. A DC figure is the difference of two such operating points at input plus and minus 10 mV, because at frozen temperatures an AC run has no thermal pole (near 9 MHz), and AC figures are read from 100 MHz up.
 
 ## Ports of the front end
 
@@ -29,30 +29,36 @@ rx_afe.spice joins the leaf blocks. Its codes are 1.2 V CMOS levels and are stat
 
 ## Lane results
 
-The lane bench (`make lane`) runs the bench transmitter and the bench clock, each line through 50 ohm and a 100 nF coupling capacitor as on a board, the channel with its pads, the package with the neighbour's 30 mA steps at 2 GHz, and the whole front end on transistors, with each slicer output loaded by a stand-in for the next stage's input pair. It reads the decisions of all six data slicers just before each update, decodes the thermometer code, aligns it to the Gray-coded PRBS7 sent and compares the symbols after a 20-symbol warm-up. The middle eye is read from the slicer-input waveform at its own best phase, as the lowest sample of symbols +1 and +3 less the highest sample of symbols -1 and -3 over every symbol compared, and its width is the span of phases over which that height stays above zero. Each slicer's switching point is read from its own decisions: at the phase near its clock crossing where the inputs it decided 0 and those it decided 1 are furthest apart, the point lies midway, within half that margin. ngspice's devices are silent in transient, so the comparison proves no low error rate.
+The lane bench (`make lane`) first trains at its corner. It runs the equaliser's loop deck for the trim code nearest one UI and the loop's band gain, the bias part for the settling time, the front end's pulse responses (main path, each bit of both taps, both slicer buffers) and the sampling deck for each phase's sampling instant, and one slicer search deck for the DAC gain, offset and full scale. It writes the model's parameter file, sets the feedback limit to the largest code whose loop band gain stays at most 0.7, and trains the logic on the model. Then it runs the bench transmitter and the bench clock, each line through 50 ohm and a 100 nF coupling capacitor as on a board, the channel with its pads, the package with the neighbour's 30 mA steps at 2 GHz, and the whole front end on transistors with the trained codes, with each slicer output loaded by a stand-in for the next stage's input pair. The model's clock phase maps to the bench clock's source delay through the clock's delay to the pins, which the bench checks on the waveform.
 
-All figures come from the CI run of this change on 7a62651 (`make test`), on the schematic.
+It reads the decisions of all six data slicers just before each update, decodes the thermometer code, aligns it to the Gray-coded PRBS7 sent and compares the symbols after a 20-symbol warm-up. Each of the six eyes (lower, middle and upper on each phase) is read at its slicer's sampling instant against the threshold that its DAC code sets (code times gain plus offset), as twice the smaller of the two margins over every symbol compared, so a slicer that makes errors reads a shut eye. Its width is the span of sampling instants over which that eye stays open. The middle eye for the model's agreement is measured the same way on both: the lowest sample of symbols +1 and +3 less the highest of -1 and -3 at the sampling instant. ngspice's devices are silent in transient, so the comparison proves no low error rate.
+
+All figures come from the CI run of this change on 2155e3b (`make test`), on the schematic, with the codes from the model.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
+| taps a/b, trim code, feedback limit (model) | 8/5, 7, 24 | 17/3, 2, 31 | 4/6, 13, 16 |
+| DAC codes of slicers 0 to 6 (model) | -80 1 80 -80 1 80 119 | -81 1 81 -81 1 81 -39 | -79 2 79 -79 2 79 41 |
+| tracked levels in DAC codes (model) | 118, 41, -39, -121 | 121, 42, -39, -122 | 117, 41, -38, -120 |
+| DAC gain, and the sampling instant after the clock at the pins, phase 0 and 1 | 2.161 mV, 3.3 and 4.1 ps | 2.100 mV, 6.7 and 7.6 ps | 2.111 mV, 2.8 and 2.0 ps |
 | symbols compared, after 20 of warm-up | 138 | 138 | 138 |
 | symbol errors | 0 | 0 | 0 |
-| middle-eye height | 136.4 mV | 113.4 mV | 122.3 mV |
-| middle-eye width | 0.569 UI | 0.590 UI | 0.545 UI |
-| eye centre from the clock at the slicer pins, phase 0 and 1 | -9.8, -11.7 ps | -5.9, -6.8 ps | -3.9, -5.9 ps |
-| outer levels, phase-0 slicer input | +247.9, -250.6 mV | +243.9, -245.3 mV | +241.3, -244.1 mV |
-| switching points of slicers 0 to 2 (phase 0), with half their margin | -169 ±69, +2 ±68, +167 ±68 mV | -169 ±64, +10 ±64, +165 ±55 mV | -165 ±64, +2 ±61, +164 ±62 mV |
-| switching points of slicers 3 to 5 (phase 1) | -164 ±71, +3 ±76, +168 ±68 mV | -167 ±66, 0 ±63, +169 ±66 mV | -159 ±65, +5 ±72, +161 ±62 mV |
-| error slicer's switching point | +260 ±9 mV | +178 ±19 mV | +272 ±7 mV |
-| largest split between the phases at one code, and the split the decisions resolve | 5.3, 140.2 mV | 9.9, 126.9 mV | 5.4, 128.1 mV |
-| vcc ripple on the die, peak to peak | 24.6 mV | 22.9 mV | 27.0 mV |
-| clock delay to the slicer pins, branches ck0 to ck3 | 15.7, 15.7, 15.7, 14.0 ps | 19.6, 19.6, 19.6, 17.3 ps | 13.0, 13.0, 13.0, 11.7 ps |
-| skew of the four clock branches | 1.73 ps | 2.28 ps | 1.36 ps |
-| vcc current, neighbour excluded | 87.5 mA | 71.3 mA | 97.7 mA |
-| CPU time of the bench | 191 s | 220 s | 178 s |
-| codes ff, fb, trim | 8, 8, 7 | 10, 6, 2 | 6, 6, 13 |
+| eyes of phase 0, lower, middle, upper | 136.8, 141.4, 137.4 mV | 127.1, 127.0, 116.4 mV | 129.8, 130.4, 132.8 mV |
+| eyes of phase 1 | 136.7, 154.3, 140.1 mV | 131.6, 137.8, 127.9 mV | 139.2, 143.3, 136.6 mV |
+| smallest eye and its width | 136.7 mV, 0.490 UI | 116.4 mV, 0.484 UI | 129.8 mV, 0.473 UI |
+| middle eye, transistors and model, and their difference | 143.5, 140.8 mV, 1.88% | 128.9, 141.0 mV, 9.39% | 136.6, 134.1 mV, 1.85% |
+| outer levels, phase-0 slicer input | +252.4, -256.5 mV | +240.9, -245.2 mV | +245.1, -250.5 mV |
+| outer levels inside the DAC full scale | 18.0 mV | 19.6 mV | 17.6 mV |
+| switching points of slicers 0 to 2 (phase 0) | -172.1, +1.3, +173.3 mV | -166.9, +6.3, +166.0 mV | -167.6, +1.2, +168.2 mV |
+| switching points of slicers 3 to 5 (phase 1) | -169.4, +1.6, +172.9 mV | -165.2, -0.2, +165.5 mV | -163.6, +1.3, +167.3 mV |
+| largest split between the phases at one code, and the split the decisions resolve | 2.8, 145.8 mV | 6.5, 139.3 mV | 4.1, 139.9 mV |
+| vcc ripple on the die, peak to peak | 24.7 mV | 22.9 mV | 27.1 mV |
+| clock delay to the slicer pins, branches ck0 to ck3 | 15.7, 15.7, 15.7, 14.0 ps | 19.6, 19.6, 19.6, 17.3 ps | 13.1, 13.1, 13.1, 11.7 ps |
+| skew of the four clock branches | 1.73 ps | 2.28 ps | 1.37 ps |
+| vcc current, neighbour excluded | 87.3 mA | 71.9 mA | 96.9 mA |
+| CPU time, training chain and transient | 220 and 243 s | 222 and 333 s | 189 and 229 s |
 
-Each corner's codes come from a file in tests/cases whose header says how each code was found: the trim from the code that loop_delay_reach chooses on the equaliser part, the taps from the largest middle eye of `benches/taps.py` (the front end without slicers, behind the channel), the thresholds from the outer levels, and the clock phase from the eye centre less the clock delay to the slicers. The heating rounds weight each latch, clock and next-stage pair by its decision duty (0.739, 0.511, 0.261 and 0.131 of the time deciding one for the lower, middle, upper and error slicers, from the symbols sent). The split between the phases is read from switching points whose resolution is half the gap between the inputs decided 0 and 1; for a middle slicer that gap is the whole middle eye, so a split well inside that resolution says only that the even and odd symbols' eyes are centred a few mV apart (Design failures, Lane). No energy figure is given until div2, demux14, c2c, deser_clk and deser18 are in the sum.
+The error slicer sits at whichever of the four levels it was tracking when training ended (codes 119, -39 and 41), so its code is a level, not a threshold. The heating rounds weight each latch, clock and next-stage pair by its decision duty, from the symbols sent. The outer levels sit 17.6 to 19.6 mV inside the DAC full scale, short of the plan's 20 mV (pending). No energy figure is given until div2, demux14, c2c, deser_clk and deser18 are in the sum.
 
 Each clock branch of clk_buf is timed at the slicer pins against the bench clock at the front end's pins: ck0 and ck1 at their rising crossing, ck2 and ck3, which the phase-1 slicers take inverted, at their falling crossing against the bench clock's falling edge. ck3 drives one slicer and has the lighter pull-down, so it is the early one.
 
@@ -174,7 +180,7 @@ Figures in bold miss a limit. The fast and hot crossing at low supply lets 58.2 
 
 ## Registers
 
-The logic is reached through a synchronous port in the 125 MHz domain (address, write_data, write_enable, read_data), and read_data is valid the cycle after the address. Writes in the first two cycles after reset_n rises are lost to the reset synchroniser. logic/README.md gives the training states and their time-outs.
+The logic is reached through a synchronous port in the 125 MHz domain (address, write_data, write_enable, read_data), and read_data is valid the cycle after the address. Writes in the first two cycles after reset_n rises are lost to the reset synchroniser. Training runs the bias settle, the offset trim, tracking of all four levels with each threshold at the midpoint of its neighbours, the search of the feedback code up to feedback_limit with the feed-forward tap settling at each code, and PRBS lock, and ends in ready or in one of the failure codes below; logic/README.md gives the states and their time-outs. The host writes the trim code and the feedback limit, both from the blocks bench's loop table at the part's corner.
 
 | Address | Name | Bits | Reset | Meaning |
 |---|---|---|---|---|
