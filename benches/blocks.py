@@ -824,6 +824,30 @@ def model_checks(folder, parameters, model, ledger=LEDGER):
 
 # Transistor responses
 
+def pulse_kernels(folder, names, report=say):
+    """Each pulse deck's y at 16 samples a UI from the launch, and the model's kernels.
+
+    names are the pulse decks in folder, main and every tap bit among them. Returns y by
+    name, the main response, the feed-forward bits, the loop kernels and the two sbuf
+    kernels, which are fitted over every deck given.
+    """
+    count = RESPONSE_UI * SAMPLES_PER_UI
+    waves = {name: read_wrdata(folder / f"{name}.txt", ["x", "y", "s0", "s1"]) for name in names}
+    y = {name: sampled(wave, "y", count) for name, wave in waves.items()}
+    main = y["main"]
+    feedforward_bits = [y[f"ff_bit{bit}"] - main for bit in range(TAP_BITS)]
+    loop_bits = [fit_loop_kernel(main, y[f"fb_bit{bit}"]) for bit in range(TAP_BITS)]
+    sbuf = [fit_fir([y[name] for name in waves], [sampled(wave, f"s{phase}", count)
+                                                  for wave in waves.values()])
+            for phase in (0, 1)]
+    for bit in range(TAP_BITS):
+        loop = loop_bits[bit]
+        report(f"feedback bit {bit}: loop kernel sums to {loop.sum():+.4f}, largest at sample "
+               f"{int(np.argmax(np.abs(loop)))}; feed-forward bit sums to "
+               f"{feedforward_bits[bit].sum() / main.sum():+.4f} of the main")
+    return y, main, feedforward_bits, loop_bits, sbuf
+
+
 def transistor_responses(arguments, folder, trim, pool=None, ledger=LEDGER):
     """Pulse responses, loop and buffer kernels, R7 checks and the sampling instant.
 
@@ -893,22 +917,8 @@ def transistor_responses(arguments, folder, trim, pool=None, ledger=LEDGER):
         raise
     say(f"{len(futures) + 1} response decks: {ledger.decks() - started:.0f} CPU s")
 
-    # Sample every pulse at 16 a UI from the launch.
     count = RESPONSE_UI * SAMPLES_PER_UI
-    names = ["x", "y", "s0", "s1"]
-    waves = {name: read_wrdata(folder / f"{name}.txt", names) for name, _ in pulses}
-    y = {name: sampled(wave, "y", count) for name, wave in waves.items()}
-    main = y["main"]
-    feedforward_bits = [y[f"ff_bit{bit}"] - main for bit in range(TAP_BITS)]
-    loop_bits = [fit_loop_kernel(main, y[f"fb_bit{bit}"]) for bit in range(TAP_BITS)]
-    sbuf = [fit_fir([y[name] for name in waves], [sampled(wave, f"s{phase}", count)
-                                                  for wave in waves.values()])
-            for phase in (0, 1)]
-    for bit in range(TAP_BITS):
-        loop = loop_bits[bit]
-        say(f"feedback bit {bit}: loop kernel sums to {loop.sum():+.4f}, largest at sample "
-            f"{int(np.argmax(np.abs(loop)))}; feed-forward bit sums to "
-            f"{feedforward_bits[bit].sum() / main.sum():+.4f} of the main")
+    y, main, feedforward_bits, loop_bits, sbuf = pulse_kernels(folder, [name for name, _ in pulses])
 
     # Hold the model's pulses against the transistors'.
     pulse_errors = {}

@@ -422,7 +422,7 @@ def open_name(trim):
     return 'open' if trim == 0 else f'open_t{trim}'
 
 
-def loop_control(paths):
+def loop_control(paths, ramp=True):
     """Feedback off and at full code, each at every trim code.
 
     Trim codes move only the switched caps of the delay stages, whose plates carry no
@@ -431,13 +431,16 @@ def loop_control(paths):
     at trim 15 at the same frozen temperatures, and the bench fails if one moves.
     The feedback-off sweep is taken at every trim code too, because the off slices and
     the tap node still carry a little of y through the delay element.
+    ramp: the level ramp at trim 0 after the feedback-off sweep, which the training chain
+    leaves out because it reads only the trim code and the loop band.
     """
     control = code_commands(0, 0, 0) + dc_pair_commands('ff0_fb0') + balanced_commands()
     for trim in TRIM_CODES:
         control += trim_commands(trim) + ac_commands(open_name(trim))
-    control += trim_commands(0)
-    control += ['tran 20p 6n 1n', 'wrdata ramp_main.txt v(inp,inn) v(yp,yn) v(s0p,s0n)',
-                'destroy all']
+    if ramp:
+        control += trim_commands(0)
+        control += ['tran 20p 6n 1n', 'wrdata ramp_main.txt v(inp,inn) v(yp,yn) v(s0p,s0n)',
+                    'destroy all']
     control += code_commands(0, 31, 0) + dc_pair_commands('ff0_fb31') + balanced_commands()
     control += power_commands(paths, f'trim{TRIM_CHECKED[0]}') + ['destroy all']
     for trim in TRIM_CODES:

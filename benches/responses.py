@@ -31,7 +31,6 @@ from benches.blocks import (  # noqa: E402
     MODEL_SEED,
     MODEL_TRAINING_FAILED,
     RESPONSE_UI,
-    SAMPLES_PER_UI,
     SLICERS,
     TAP_BITS,
     TX_FULL_SCALE,
@@ -41,14 +40,12 @@ from benches.blocks import (  # noqa: E402
     checked_balance,
     crossings,
     echoed,
-    fit_fir,
-    fit_loop_kernel,
     front_end_deck,
     measure_sampling,
     needed,
+    pulse_kernels,
     run_part,
     run_script,
-    sampled,
     sampling_deck,
     write_data_sources,
     write_parameters,
@@ -125,22 +122,6 @@ def feedback_limit(band_full_code, loop_bits, limit=LOOP_BAND_LIMIT):
 
 # Trim code and loop band
 
-def loop_control(paths):
-    """The iir part's loop deck without its level ramp (iir.loop_control less the ramp)."""
-    control = iir.code_commands(0, 0, 0) + iir.dc_pair_commands("ff0_fb0")
-    control += iir.balanced_commands()
-    for trim in iir.TRIM_CODES:
-        control += iir.trim_commands(trim) + iir.ac_commands(iir.open_name(trim))
-    control += iir.code_commands(0, FULL_TAP_CODE, 0) + iir.dc_pair_commands("ff0_fb31")
-    control += iir.balanced_commands()
-    control += iir.power_commands(paths, f"trim{iir.TRIM_CHECKED[0]}") + ["destroy all"]
-    for trim in iir.TRIM_CODES:
-        control += iir.trim_commands(trim) + iir.ac_commands(f"loop_t{trim}")
-    control += iir.trim_commands(iir.TRIM_CHECKED[1]) + ["op"]
-    control += iir.power_commands(paths, f"trim{iir.TRIM_CHECKED[1]}") + ["destroy all"]
-    return control
-
-
 def loop_table(arguments, folder):
     """Trim code nearest one UI of loop delay, the loop at 8 GHz by trim code, and the band.
 
@@ -152,7 +133,7 @@ def loop_table(arguments, folder):
     files, text = iir.netlist_files(str(arguments.netlist).split())
     level = iir.low_rail(arguments.header)
     paths = iir.hbt_paths(files, iir.deck_text("paths", arguments.header, files, [], level))
-    control = loop_control(paths)
+    control = iir.loop_control(paths, ramp=False)
     iir.write_deck(os.path.join(out, "loop.cir"), "trim sweep", arguments.header, files,
                    control, level)
     log, seconds = iir.run_deck(out, "loop", control)
@@ -276,20 +257,8 @@ def training_responses(arguments, folder, trim):
     write_data_sources(folder)
     run_checked("sampling", sampling_deck(header, netlist, ports, summer_cm))
 
-    # Sample every pulse at 16 a UI from the launch.
-    count = RESPONSE_UI * SAMPLES_PER_UI
-    waves = {name: read_wrdata(folder / f"{name}.txt", ["x", "y", "s0", "s1"])
-             for name, _ in cases}
-    y = {name: sampled(wave, "y", count) for name, wave in waves.items()}
-    main = y["main"]
-    feedforward_bits = [y[f"ff_bit{bit}"] - main for bit in range(TAP_BITS)]
-    loop_bits = [fit_loop_kernel(main, y[f"fb_bit{bit}"]) for bit in range(TAP_BITS)]
-    sbuf = [fit_fir([y[name] for name in waves],
-                    [sampled(wave, f"s{phase}", count) for wave in waves.values()])
-            for phase in (0, 1)]
-    for bit in range(TAP_BITS):
-        say(f"feedback bit {bit}: loop kernel sums to {loop_bits[bit].sum():+.4f}; "
-            f"feed-forward bit sums to {feedforward_bits[bit].sum() / main.sum():+.4f} of the main")
+    _, main, feedforward_bits, loop_bits, sbuf = pulse_kernels(folder, [name for name, _ in cases],
+                                                                say)
 
     # Find each phase's sampling instant, and where the clock crosses at the pins.
     wave = read_wrdata(folder / "sampling.txt",

@@ -51,7 +51,7 @@ def test_loop_deck_is_the_iir_part_less_its_ramp():
     # The part resets the trim to 0 ahead of its ramp, which the next code set does too.
     assert part[ramp - 4:ramp] == iir.trim_commands(0)
     assert part[ramp + 1].startswith("wrdata ramp_main.txt") and part[ramp + 2] == "destroy all"
-    assert responses.loop_control(paths) == part[:ramp - 4] + part[ramp + 3:]
+    assert iir.loop_control(paths, ramp=False) == part[:ramp - 4] + part[ramp + 3:]
 
 
 def clock_wave(late, periods=30, step=0.25e-12):
