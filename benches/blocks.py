@@ -929,7 +929,7 @@ def transistor_responses(arguments, folder, trim, pool=None, ledger=LEDGER):
     burst_errors = {}
     burst_count = (BURST_SYMBOLS + BURST_TAIL_UI) * SAMPLES_PER_UI
     for name, (feedforward, feedback, _) in bursts:
-        wave = read_wrdata(folder / f"{name}.txt", names)
+        wave = read_wrdata(folder / f"{name}.txt", ["x", "y", "s0", "s1"])
         transistor = sampled(wave, "y", burst_count)
         drive = main + bit_sum(feedforward_bits, feedforward)[:count]
         model = model_burst(drive, bit_sum(loop_bits, feedback), burst_symbols, burst_count)
