@@ -8,7 +8,7 @@ CONFIG := signoff/delquar.toml
 RUNS := build/signoff/delquar.sim
 PACKAGES := build/.python-packages
 
-.PHONY: packages logic-check lane responses blocks oppoint powerseq operating-point preamp-headroom crossed-corners channel channel-rebuilt channel-check eye unit signoff test help
+.PHONY: packages datasheet logic-check lane responses blocks oppoint powerseq operating-point preamp-headroom crossed-corners channel channel-rebuilt channel-check eye unit signoff test help
 
 help:
 	@echo "make lane [CORNER=tt|ss|ff]   training at CORNER, then the whole lane on transistors"
@@ -22,6 +22,7 @@ help:
 	@echo "make model                    train the logic on the model (synthetic responses)"
 	@echo "make model-plots              the blocks bench at tt, then its training trace and bathtub into doc/img"
 	@echo "make logic-check              logic unit benches, reset test and synthesis"
+	@echo "make datasheet                doc/datasheet.md and its plots from the last signoff run; with no run, runs signoff first (about half an hour on 8 cores)"
 
 # Install the pinned Python packages, again whenever the list changes
 packages: $(PACKAGES)
@@ -83,6 +84,23 @@ test: unit logic-check channel-rebuilt channel-check
 	$(PYTHON) benches/cpu_tally.py build/signoff/delquar
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# Write the datasheet from the last signoff run, and make one first when there is none. The
+# datasheet names the run's commit, so a run starts only from a tree with nothing uncommitted,
+# and the commit is kept beside the results with the hash of the run's report.
+SIGNOFF_RESULTS := build/signoff/delquar
+datasheet: $(PACKAGES)
+	@status=0; \
+	if [ ! -f $(SIGNOFF_RESULTS)/report.json ]; then \
+	  git diff --quiet HEAD -- || { echo "datasheet: commit your changes first, so that the run has a commit to name"; exit 1; }; \
+	  commit=$$(git rev-parse HEAD); \
+	  echo "datasheet: no signoff results, running signoff run $(CONFIG) on $$commit first"; \
+	  signoff run $(CONFIG) || status=$$?; \
+	  test -f $(SIGNOFF_RESULTS)/report.json && \
+	    echo "$$commit $$(sha256sum $(SIGNOFF_RESULTS)/report.json | cut -d' ' -f1)" > $(SIGNOFF_RESULTS).commit; \
+	fi; \
+	$(PYTHON) doc/build_datasheet.py --results $(SIGNOFF_RESULTS) || exit $$?; \
+	exit $$status
 
 # Real-number model: training on the synthetic lane, the budget, the logic bench
 MODEL_PARAMETERS ?= tests/cases/model_synthetic.params
