@@ -78,6 +78,16 @@ BENCH_TABLES = {
         ("energy per bit (pJ)", ["energy_pj_bit"]),
         ("CPU time, training chain and transient (s)", ["chain_cpu_s", "transient_cpu_s"]),
     ]),
+    "deser_figures": ("deser", [
+        ("bits compared, bit errors", ["bits", "errors"]),
+        ("power of one div2 and one demux14 (W)", ["power_div2_w", "power_demux14_w"]),
+        ("power of one data c2c and of the clock c2c (W)", ["power_c2c_w", "power_clock_c2c_w"]),
+        ("power of deser_clk and of one deser18 (W)", ["power_deser_clk_w", "power_deser18_w"]),
+        ("retiming latch hold margin (ps)", ["hold_margin_ps"]),
+        ("250 Mb/s outputs after the rising edge of ck125, earliest and latest (ns)",
+         ["output_delay_min_ns", "output_delay_max_ns"]),
+        ("CPU time (s)", ["cpu_seconds"]),
+    ]),
     "equaliser_figures": ("blocks", [
         ("peaking at 8 GHz over DC at the summer, and after the slicer buffer (dB)",
          ["iir_peaking_db", "iir_peaking_sbuf_db"]),
@@ -526,7 +536,12 @@ def idle_table(rows, configuration, values, table):
 
 
 def printed_figures_text(text):
-    return dict(PRINTED.findall(text))
+    """{name: text} of every 'name = value' line; a name printed with several values gets them all."""
+    figures = {}
+    for name, value in PRINTED.findall(text):
+        if value not in figures.setdefault(name, []):
+            figures[name].append(value)
+    return {name: " then ".join(values) for name, values in figures.items()}
 
 
 def printed_figures(log):
@@ -554,10 +569,10 @@ def bench_table(spec, configuration, results, commit):
             else:
                 cells.append(", ".join(figures.get(name, "not printed") for name in names))
         lines.append(f"| {escape(label)} | " + " | ".join(cells) + " |")
-    ran = [corner for corner in corners if runs[corner] is not None]
-    note = (f"From the {bench} bench's own log at each corner, in the sign-off run of {commit[:7]}, on the "
-            "schematic unless the label says model.") if ran else f"The sign-off run holds no {bench} bench run."
-    return note + "\n\n" + "\n".join(lines)
+    if all(figures is None for figures in runs.values()):
+        return f"The sign-off run holds no {bench} bench run."
+    return (f"From the {bench} bench's own log at each corner, in the sign-off run of {commit[:7]}, on the "
+            "schematic unless the label says model.\n\n" + "\n".join(lines))
 
 
 # Registers
@@ -636,10 +651,9 @@ def model_plots(results, images, values, root):
     lines = []
     save_small(trace, Path(images) / "model_training_trace_tt.png")
     lines.append("![Training trace at tt](img/model_training_trace_tt.png)")
-    try:
-        codes = [trained["feedforward_code"], trained["feedback_code"]]
-    except KeyError as error:
-        raise DatasheetError(f"{folder / 'refined_model' / 'results.txt'} has no {error}") from None
+    codes = [trained.get("feedforward_code", ""), trained.get("feedback_code", "")]
+    if not all(re.fullmatch(r"\d+", code) for code in codes):
+        raise DatasheetError(f"{folder / 'refined_model' / 'results.txt'} gives no single pair of trained codes")
 
     # Run the budget again for its plot, and hold it to the run's own margin
     with tempfile.TemporaryDirectory() as scratch:
@@ -647,11 +661,13 @@ def model_plots(results, images, values, root):
         result = subprocess.run([sys.executable, str(Path(root) / "model" / "budget.py"), "--parameters",
                                  str(parameters), "--codes", *codes, "--out", scratch],
                                 capture_output=True, text=True, cwd=root)
-        margin = printed_figures_text(result.stdout).get("hmargin_ui")
-        if result.returncode or margin is None:
+        margin = printed_figures_text(result.stdout).get("hmargin_ui", "")
+        if result.returncode or not re.fullmatch(r"\d+(\.\d+)?", margin):
             raise DatasheetError(f"the budget failed on {parameters}: {result.stderr.strip()[-400:]}")
         run_margin = [value.number for value in values.get("hmargin", []) if value.corner == "tt"]
-        if not run_margin or abs(float(margin) - run_margin[0]) > 0.0015:
+
+        # The budget prints three decimals
+        if len(run_margin) != 1 or abs(float(margin) - run_margin[0]) > 0.0006:
             raise DatasheetError(f"the budget gives {margin} UI at tt, the run's hmargin {run_margin}: "
                                  "the bathtub would not be the run's")
         save_small(Path(scratch) / "bathtub.png", Path(images) / "model_bathtub_tt.png")

@@ -142,7 +142,7 @@ def test_bench_figures_come_from_each_corners_log(case):
     print("the lane log at tt prints vcc_current_ma twice; ss and ff have no log")
     text = build(case)
     assert "| taps a/b, trim code, feedback limit (model) | 8, 5, 7, not printed | not run | not run |" in text
-    assert "| vcc current, neighbour excluded (mA) | 87.31 | not run | not run |" in text
+    assert "| vcc current, neighbour excluded (mA) | 87.29 then 87.31 | not run | not run |" in text
     assert "| energy per bit (pJ) | not printed | not run | not run |" in text
     assert "The sign-off run holds no blocks bench run." in text
 
@@ -302,6 +302,55 @@ def test_without_a_refined_model_no_model_plot_is_shown(case):
     print("the results hold no blocks run at tt")
     text = datasheet.model_plots(case / "results", case / "images", {}, case / "project")
     assert "no refined model" in text
+
+
+STUB_BUDGET = """\
+\"\"\"Budget stand-in.\"\"\"
+import sys
+from pathlib import Path
+from PIL import Image
+arguments = sys.argv[1:]
+Image.new("RGB", (400, 300), "white").save(Path(arguments[arguments.index("--out") + 1]) / "bathtub.png")
+print("hmargin_ui = 0.420")
+"""
+
+
+def refined_model(case, codes="feedforward_code = 6\nfeedback_code = 6\n"):
+    """The blocks bench's tt folder with a trace, refined parameters and trained codes, and a
+    stand-in budget that prints 0.420 UI."""
+    from PIL import Image
+
+    folder = case / "results" / "spec" / "blocks" / "tt"
+    (folder / "refined_model").mkdir(parents=True)
+    (folder / "refit").mkdir()
+    Image.new("RGB", (400, 300), "white").save(folder / "refined_model" / "training_trace.png")
+    (folder / "refined_model" / "results.txt").write_text("training_ready = 1\n" + codes)
+    (folder / "refit" / "model_parameters_refined.txt").write_text("noise_mv 1.2\n")
+    (case / "project" / "model").mkdir()
+    (case / "project" / "model" / "budget.py").write_text(STUB_BUDGET)
+    (case / "images").mkdir()
+
+
+@pytest.mark.parametrize("margin, shown", [(0.42, True), (0.4205, True), (0.428, False), (0.412, False)])
+def test_the_bathtub_must_give_the_runs_own_margin(case, margin, shown):
+    print(f"the budget prints 0.420 UI and the run's hmargin at tt is {margin}")
+    refined_model(case)
+    values = {"hmargin": [datasheet.Value("tt", {}, None, "", margin, "schematic")]}
+    if shown:
+        text = datasheet.model_plots(case / "results", case / "images", values, case / "project")
+        assert "![Bathtub at tt](img/model_bathtub_tt.png)" in text
+        assert (case / "images" / "model_bathtub_tt.png").is_file()
+    else:
+        with pytest.raises(datasheet.DatasheetError, match="would not be the run's"):
+            datasheet.model_plots(case / "results", case / "images", values, case / "project")
+
+
+def test_trained_codes_that_cannot_be_read_fail(case):
+    print("results.txt gives the feed-forward code twice with two values")
+    refined_model(case, "feedforward_code = 6\nfeedforward_code = 7\nfeedback_code = 6\n")
+    values = {"hmargin": [datasheet.Value("tt", {}, None, "", 0.42, "schematic")]}
+    with pytest.raises(datasheet.DatasheetError, match="no single pair"):
+        datasheet.model_plots(case / "results", case / "images", values, case / "project")
 
 
 def test_the_layout_is_reported_absent_until_a_cell_is_drawn(case):

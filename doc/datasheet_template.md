@@ -99,6 +99,27 @@ The error slicer sits at whichever of the four levels it was tracking when train
 
 {{lane_eyes}}
 
+## Deserialiser
+
+The deser bench runs real phase-0 and phase-1 slicers on the shared clock, each driven with PRBS data at 8 Gb/s through a real source, then the retiming latch, demux14, c2c, deser_clk and deser18, and compares at least 256 bits with those sent. It checks their order against the line-to-symbol table that the model and the logic read (design review R12). Every shared clock is loaded with the clock input devices and estimated wiring of all seven demux14 and 25 deser18 (second review S5). The retiming latch closes on the edge that launches the next phase-1 bit, so its hold margin is the slicer's clock to output less the clock skew.
+
+{{deser_figures}}
+
+The slice holds 2 div2, 7 demux14, 26 c2c (24 data lines, the error line and the 2 GHz clock), 1 deser_clk and 25 deser18. Only slot 0 of the error slicer's demux14 is used. Energy per bit is the lane's vcc and vddl power less the neighbour's current, plus each block's power from this bench times its count, over 32 Gb/s.
+
+Data line L of the logic's data_lines is (4k + j) 8 + i for slicer k, demux14 slot j and deser18 output i.
+
+| Slicers k | Clock phase | Symbol of line L in the 64-symbol word at 250 MHz |
+|---|---|---|
+| 0, 1, 2 (lower, middle, upper) | 0 | 8i + 2j |
+| 3, 4, 5 (lower, middle, upper) | 1 | 8i + 2j - 1, where -1 is symbol 63 of the word before |
+
+Error line i carries the error slicer's sample of symbol 8i. Retiming pairs each phase-1 symbol with the next phase-0 symbol, so the table, and not the slicer order, gives each line's place in time. The logic's 2:1 stage joins two such words into its 128-symbol word.
+
+## Logic
+
+The logic goes through the kit's stock OpenROAD flow by one short script, timed at the flow's slow and fast corners with a 5% derate. Its inputs are constrained with the earliest and latest output delays of the deser bench, taken from its fast and slow corner runs. The flow's rows give the routing and DRC violations and the worst slack at each corner. The flow's own LVS step fails as installed, so no LVS of the logic is claimed.
+
 ## Equaliser
 
 The blocks bench's equaliser part drives the pads through a 50 ohm source and 180 fF a line into rx_term, iir and both slicer buffers, biased from the bias block, with rx_afe's wire loads on the summer and the slicer inputs and the lane's slicer-input stand-ins as loads. The peaking is read at the summer.

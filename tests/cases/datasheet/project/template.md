@@ -16,6 +16,8 @@
 
 {{lane_figures}}
 
+{{deser_figures}}
+
 {{equaliser_figures}}
 
 {{slicer_figures}}
