@@ -18,7 +18,6 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-COMMAND = "make datasheet"
 
 # Rows whose figure a model computes, compares with transistors, or takes from the flow
 ROW_SOURCES = {
@@ -48,7 +47,7 @@ STATUS_WORDS = ("not measured", "measured", "met", "missed")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 
-# Bench figures by section: heading, bench, and rows of (label, printed names)
+# Bench figures by template part: the bench, and rows of (label, printed names)
 BENCH_TABLES = {
     "lane_figures": ("lane", [
         ("taps a/b, trim code, feedback limit (model)",
@@ -160,7 +159,6 @@ class Row:
     maximum: float = None
     corners: list = None
     at: dict = field(default_factory=dict)
-    samples: int = 0
     stretch: bool = False
     out_of_reach: bool = False
     specification: bool = False
@@ -218,7 +216,7 @@ def load_configuration(path, root):
                 rows.append(Row(
                     name=entry["name"], about=entry.get("about", entry["name"]), bench=bench,
                     unit=entry.get("unit", ""), minimum=entry.get("min"), maximum=entry.get("max"),
-                    corners=entry.get("corners"), at=entry.get("at", {}), samples=entry.get("samples", 0),
+                    corners=entry.get("corners"), at=entry.get("at", {}),
                     stretch=entry.get("stretch", False), out_of_reach=bool(entry.get("out_of_reach")),
                     specification=locked))
             library = data.get("library", {})
@@ -392,14 +390,21 @@ def run_commit(results, inputs, commit=None):
     results, or the commit given."""
     repository = git(results, "rev-parse", "--show-toplevel")
     commit = git(repository, "rev-parse", "--verify", f"{commit or 'HEAD'}^{{commit}}")
-    if not inputs:
-        raise DatasheetError("report.json records no input, so no commit can be named")
+    checked = 0
     for name, digest in sorted(inputs.items()):
+        # Skip a build product, which git ignores and no commit holds
+        ignored = subprocess.run(["git", "-C", repository, "check-ignore", "-q", "--no-index", name])
+        if ignored.returncode == 0:
+            continue
+
         # Hash each input as that commit holds it
         found = subprocess.run(["git", "-C", repository, "show", f"{commit}:{name}"], capture_output=True)
         if found.returncode or hashlib.sha256(found.stdout).hexdigest() != digest:
             raise DatasheetError(f"the run's {name} is not the one in commit {commit[:7]}: the results come from "
                                  "another commit or an uncommitted tree (give --commit, or run signoff again)")
+        checked += 1
+    if not checked:
+        raise DatasheetError("report.json records no committed input, so no commit can be named")
     return commit
 
 

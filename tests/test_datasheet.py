@@ -241,8 +241,13 @@ def test_the_commit_is_named_only_when_the_inputs_match_it():
         datasheet.run_commit(ROOT, {"Makefile": "0" * 64})
     with pytest.raises(datasheet.DatasheetError, match="not the one in commit"):
         datasheet.run_commit(ROOT, {"no/such/file": digest})
-    with pytest.raises(datasheet.DatasheetError, match="no input"):
+    with pytest.raises(datasheet.DatasheetError, match="no committed input"):
         datasheet.run_commit(ROOT, {})
+
+    print("a build product that git ignores is left out, but cannot stand alone")
+    assert datasheet.run_commit(ROOT, {"Makefile": digest, "build/extracted/iir_delay.spice": "1" * 64}) == head
+    with pytest.raises(datasheet.DatasheetError, match="no committed input"):
+        datasheet.run_commit(ROOT, {"build/extracted/iir_delay.spice": "1" * 64})
 
 
 def test_a_kept_commit_counts_only_for_its_own_report(case):
