@@ -6,7 +6,7 @@ Delquar receives 16 GBd PAM4 (32 Gb/s) from a short board trace. The pads are te
 
 Behind the slicers, a CML retiming latch moves the phase-1 decisions to the phase-0 edge, and one CML 1:4 demultiplexer for each slicer, clocked by two CML divide-by-two stages, brings the 24 data lines and the error line to 2 Gb/s. CML-to-CMOS converters and sg13_lv 1:8 trees, clocked by one shared divider chain from the 2 GHz clock, bring them to 250 Mb/s. The logic takes the lines through its 2:1 stage at 125 MHz, decodes and aligns 128-symbol words, and runs training, adaptation and the register block. The results table says which of these parts a run has measured.
 
-Every figure names its source. A schematic figure comes from ngspice on the hand-written transistor netlists with estimated wire loads and the kit's junction models, an extracted-layout figure from the extracted netlist of a drawn block, and a model figure from the real-number lane on transistor responses that the same run measured at the same corner.
+Every figure names its source. A schematic figure comes from ngspice on the hand-written transistor netlists with estimated wire loads and the kit's junction models, an extracted-layout figure from the extracted netlist of a drawn block, and a model figure from the real-number lane and the logic, on transistor responses that the same run measured at the same corner unless its row names synthetic responses.
 
 Every bench reaches its operating point the same way. It solves with self-heating off in every npn13G2, then sets each device's temperature from its own power (3.26e3 (4/Nx)^0.9 K/W) in up to four rounds of solves, ending early once every device agrees with its power within 0.1 K, with every data source at zero differential and every clock input at its common mode. Its analyses then run at those temperatures. A DC figure is the difference of two such operating points at input plus and minus 10 mV, because at frozen temperatures an AC run has no thermal pole (near 9 MHz), and AC figures are read from 100 MHz up.
 
@@ -61,9 +61,9 @@ A word is one 125 MHz cycle (8 ns, 128 symbols). Training ends in state 15 with 
 
 ## Idle and wake
 
-Write 1 to the idle bit of control (bit 1) to idle the slice. The logic drops bias_enable, so the data group's bias lines fall to gnd, and it freezes the level loop and the tap loop while every trained code stays in its register: both tap codes, the trim code, the seven DAC codes and the tracked levels. The clock group is biased from vcc power-good and never from a register, so the clock buffer's divider branch, both dividers, the clock converter and the divider chain keep running, and the logic keeps its 125 MHz clock and its word alignment. Idle written during training acts when training reaches ready.
+Write 1 to the idle bit of control (bit 1) to idle the slice. The logic drops bias_enable, so the data group's bias lines fall to gnd, and it freezes the level loop and the tap loop while every trained code stays in its register: both tap codes, the trim code, the seven DAC codes and the tracked levels. The clock group is biased from vcc power-good and never from a register, so the clock buffer's input stage and divider branch, both dividers, the clock converter and the divider chain keep running, and the logic keeps its 125 MHz clock and its word alignment. Idle written during training acts when training reaches ready.
 
-Write 0 to the idle bit to wake. The logic raises bias_enable and keeps both loops frozen for settle_words and then drain_words words, so no word sampled while the bias was settling moves a kept code, and it then returns to ready without training. The wake row times this in the model at each corner, with the bias settling time from the blocks bench's bias part at the same corner: the model idles the trained lane, wakes it and takes the later of ready and the first error-free data after the wake write. Idle power is the clock group's power over the slice's active power, with every code kept.
+Write 0 to the idle bit to wake. The logic raises bias_enable and keeps both loops frozen for settle_words and then drain_words words, so no word sampled while the bias was settling moves a kept code, and it then returns to ready without training. The wake row times this in the model at each corner, with the bias settling time from the blocks bench's bias part at the same corner: the model idles the trained lane, wakes it and takes the later of ready and the start of error-free data, both from the wake write. Idle power is the clock group's power over the slice's active power, with every code kept.
 
 {{idle_figures}}
 
