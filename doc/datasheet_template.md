@@ -61,7 +61,7 @@ A word is one 125 MHz cycle (8 ns, 128 symbols). Training ends in state 15 with 
 
 ## Idle and wake
 
-Write 1 to the idle bit of control (bit 1) to idle the slice. The logic drops bias_enable, so the data group's bias lines fall to gnd, and it freezes the level loop and the tap loop while every trained code stays in its register, which holds both tap codes, the trim code, the seven DAC codes and the tracked levels. The clock group is biased from vcc power-good and never from a register, so the clock buffer's input stage and divider branch, both dividers, the clock converter and the divider chain keep running, and the logic keeps its 125 MHz clock and its word alignment. Idle written during training acts when training reaches ready.
+Write 1 to the idle bit of control (bit 1) to idle the slice. The logic drops bias_enable, so the data group's bias lines fall to gnd, and it freezes the level loop and the tap loop. Every trained code stays in its register, the two tap codes, the trim code, the seven DAC codes and the four tracked levels alike. The clock group is biased from vcc power-good and never from a register, so the clock buffer's input stage and divider branch, both dividers, the clock converter and the divider chain keep running, and the logic keeps its 125 MHz clock and its word alignment. Idle written during training acts when training reaches ready.
 
 Write 0 to the idle bit to wake. The logic raises bias_enable and keeps both loops frozen for settle_words and then drain_words words, so no word sampled while the bias was settling moves a kept code, and it then returns to ready without training. The wake row times this in the model at each corner, with the bias settling time from the blocks bench's bias part at the same corner. The model idles the trained lane, wakes it and takes the later of ready and the start of error-free data, both from the wake write. Idle power is the clock group's power over the slice's active power, with every code kept.
 
