@@ -95,7 +95,7 @@ It reads the decisions of all six data slicers just before each update, decodes 
 
 {{lane_figures}}
 
-The error slicer sits at whichever of the four levels it was tracking when training ended, so its code is a level, not a threshold.
+The error slicer sits at whichever of the four levels it was tracking when training ended, so its code is a level, not a threshold. The first line of the table gives where the feedback tap b settles on the project's channel at each corner.
 
 {{lane_eyes}}
 
