@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCES = sorted(path for folder in ("benches", "model", "measure", "channel", "lane", "afe")
+SOURCES = sorted(path for folder in ("benches", "model", "measure", "channel", "lane", "afe", "doc", "flow")
                  if (ROOT / folder).is_dir()
                  for path in (ROOT / folder).rglob("*.py"))
 
