@@ -1,0 +1,51 @@
+* CML to CMOS converter
+.subckt c2c inp inn out ib vcc vddl gnd
+
+* local bias reference
+Xreference ib line vcc gnd bias_local
+
+* input followers
+Xfollower_p vcc inp follow_p gnd npn13G2 Nx=1 selft={hbt_selft}    $ a base, light load on the CML output
+Xfollower_n vcc inn follow_n gnd npn13G2 Nx=1 selft={hbt_selft}
+Xsink_p follow_p line sink_p gnd npn13G2 Nx=1 selft={hbt_selft}    $ 100 uA, slews the divider on falling edges
+Xrsink_p sink_p gnd gnd rppd w=0.5u l=3u
+Xsink_n follow_n line sink_n gnd npn13G2 Nx=1 selft={hbt_selft}
+Xrsink_n sink_n gnd gnd rppd w=0.5u l=3u
+
+* level shift into the 1.2 V domain
+* Each gate sits at a fixed 0.53 of its follower's emitter, so no sg13_lv terminal
+* can pass 1.32 V while vcc is up, whether ib, vddl or the CML stage is up or not.
+Xupper_p follow_p gate_p gnd rhigh w=0.5u l=7.8u      $ 16 kohm
+Xlower_p gate_p gnd gnd rhigh w=0.5u l=8.8u           $ 18 kohm, gates near 0.8 V
+Xupper_n follow_n gate_n gnd rhigh w=0.5u l=7.8u
+Xlower_n gate_n gnd gnd rhigh w=0.5u l=8.8u
+* Compensate each divider so that the edges see the same ratio as DC.
+Xspeed_p follow_p gate_p cap_cmim w=3.4u l=3.4u       $ 17 fF across the upper leg
+Xshunt_p gate_p gnd cap_cmim w=2.9u l=2.9u            $ 12.5 fF, with the gate makes the lower leg's 15 fF
+Xspeed_n follow_n gate_n cap_cmim w=3.4u l=3.4u
+Xshunt_n gate_n gnd cap_cmim w=2.9u l=2.9u
+
+* receiver bias from ib
+* The sink's collector sits one pmos threshold under vddl, about 0.3 V under its
+* base, which is still far from saturation at these currents.
+Xbias_sink pbias line bias_e gnd npn13G2 Nx=1 selft={hbt_selft}    $ 50 uA reference
+Xrbias_sink bias_e gnd gnd rppd w=0.5u l=6u
+Xbias_diode pbias pbias vddl vddl sg13_lv_pmos w=4u l=0.5u         $ wide, keeps pbias high
+Xbias_mirror nbias pbias vddl vddl sg13_lv_pmos w=4u l=0.5u
+Xtail_diode nbias nbias gnd gnd sg13_lv_nmos w=1u l=0.5u
+Xtail tail nbias gnd gnd sg13_lv_nmos w=2u l=0.5u                  $ 100 uA, twice the reference
+
+* receiver pair with mirror load
+Xpair_n load gate_n tail gnd sg13_lv_nmos w=4u l=0.13u     $ moderate inversion, gm/I near its peak
+Xpair_p amp gate_p tail gnd sg13_lv_nmos w=4u l=0.13u
+Xload_diode load load vddl vddl sg13_lv_pmos w=2u l=0.13u
+Xload_mirror amp load vddl vddl sg13_lv_pmos w=2u l=0.13u
+
+* output inverters, tapered to the clock net's 25 trees and wire
+Xinv1_p stage1 amp vddl vddl sg13_lv_pmos w=1u l=0.13u
+Xinv1_n stage1 amp gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+Xinv2_p stage2 stage1 vddl vddl sg13_lv_pmos w=4u l=0.13u
+Xinv2_n stage2 stage1 gnd gnd sg13_lv_nmos w=2u l=0.13u
+Xinv3_p out stage2 vddl vddl sg13_lv_pmos w=16u l=0.13u
+Xinv3_n out stage2 gnd gnd sg13_lv_nmos w=8u l=0.13u
+.ends c2c
