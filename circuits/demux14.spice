@@ -28,12 +28,12 @@ Xinputs delayed_p delayed_n ck8p ck8n ck4p ck4n ck2p ck2n retimed_p retimed_n cl
 
 * centring delay
 * Delay the retimed data into the first level. Its clock edges come one div2
-* and one buffer after the falling edge of ck8p, which at ss put them 25 ps
-* before the next phase-1 bit and 100 ps after the last.
+* and one buffer after the falling edge of ck8p, which at ss left the next
+* phase-1 bit under 25 ps after them and the last 100 ps before.
 Xcentre_p retimed_p centred_p gnd rppd w=1u l=1.28u      $ 400 ohm, with the latch's 500 ohm load
 Xcentre_n retimed_n centred_n gnd rppd w=1u l=1.28u
-Xcentre_cap_p centred_p gnd cap_cmim w=4.08u l=4.08u    $ 25 fF, about 20 ps with the first level's inputs
-Xcentre_cap_n centred_n gnd cap_cmim w=4.08u l=4.08u
+Xcentre_cap_p centred_p gnd cap_cmim w=4.83u l=4.83u    $ 35 fF, about 25 ps with the first level's inputs
+Xcentre_cap_n centred_n gnd cap_cmim w=4.83u l=4.83u
 
 * first level, 8 to 4 Gb/s
 Xfirst centred_p centred_n clock4_p clock4_n early_p early_n late_p late_n line vcc gnd demux14_split
