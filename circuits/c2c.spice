@@ -19,10 +19,12 @@ Xupper_p follow_p gate_p gnd rhigh w=0.5u l=7.8u      $ 16 kohm
 Xlower_p gate_p gnd gnd rhigh w=0.5u l=8.8u           $ 18 kohm, gates near 0.8 V
 Xupper_n follow_n gate_n gnd rhigh w=0.5u l=7.8u
 Xlower_n gate_n gnd gnd rhigh w=0.5u l=8.8u
-* Compensate each divider so that the edges see the same ratio as DC.
-Xspeed_p follow_p gate_p cap_cmim w=3.4u l=3.4u       $ 17 fF across the upper leg
-Xshunt_p gate_p gnd cap_cmim w=2.9u l=2.9u            $ 12.5 fF, with the gate makes the lower leg's 15 fF
-Xspeed_n follow_n gate_n cap_cmim w=3.4u l=3.4u
+* Overcompensate each divider: edges pass at about 0.75 and settle to 0.53 within
+* 0.6 ns, so a 250 mV input still steers the pair fully. The extra is a short
+* boost after each edge and never changes the sign of the difference.
+Xspeed_p follow_p gate_p cap_cmim w=5.8u l=5.8u       $ 50 fF across the upper leg
+Xshunt_p gate_p gnd cap_cmim w=2.9u l=2.9u            $ 12.5 fF, with the gate about 16 fF
+Xspeed_n follow_n gate_n cap_cmim w=5.8u l=5.8u
 Xshunt_n gate_n gnd cap_cmim w=2.9u l=2.9u
 
 * receiver bias from ib
@@ -30,22 +32,25 @@ Xshunt_n gate_n gnd cap_cmim w=2.9u l=2.9u
 * base, which is still far from saturation at these currents.
 Xbias_sink pbias line bias_e gnd npn13G2 Nx=1 selft={hbt_selft}    $ 50 uA reference
 Xrbias_sink bias_e gnd gnd rppd w=0.5u l=6u
-Xbias_diode pbias pbias vddl vddl sg13_lv_pmos w=4u l=0.5u         $ wide, keeps pbias high
-Xbias_mirror nbias pbias vddl vddl sg13_lv_pmos w=4u l=0.5u
+Xbias_diode pbias pbias vddl vddl sg13_lv_pmos w=4u l=0.5u ng=2        $ wide, keeps pbias high
+Xbias_mirror nbias pbias vddl vddl sg13_lv_pmos w=4u l=0.5u ng=2
 Xtail_diode nbias nbias gnd gnd sg13_lv_nmos w=1u l=0.5u
-Xtail tail nbias gnd gnd sg13_lv_nmos w=2u l=0.5u                  $ 100 uA, twice the reference
+Xtail tail nbias gnd gnd sg13_lv_nmos w=4u l=0.5u ng=2                 $ 200 uA, four times the reference
 
 * receiver pair with mirror load
-Xpair_n load gate_n tail gnd sg13_lv_nmos w=4u l=0.13u     $ moderate inversion, gm/I near its peak
-Xpair_p amp gate_p tail gnd sg13_lv_nmos w=4u l=0.13u
-Xload_diode load load vddl vddl sg13_lv_pmos w=2u l=0.13u
-Xload_mirror amp load vddl vddl sg13_lv_pmos w=2u l=0.13u
+Xpair_p load gate_p tail gnd sg13_lv_nmos w=4u l=0.13u ng=2    $ moderate inversion, gm/I near its peak
+Xpair_n amp gate_n tail gnd sg13_lv_nmos w=4u l=0.13u ng=2
+Xload_diode load load vddl vddl sg13_lv_pmos w=4u l=0.13u ng=2
+Xload_mirror amp load vddl vddl sg13_lv_pmos w=4u l=0.13u ng=2
 
-* output inverters, tapered to the clock net's 25 trees and wire
-Xinv1_p stage1 amp vddl vddl sg13_lv_pmos w=1u l=0.13u
-Xinv1_n stage1 amp gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-Xinv2_p stage2 stage1 vddl vddl sg13_lv_pmos w=4u l=0.13u
-Xinv2_n stage2 stage1 gnd gnd sg13_lv_nmos w=2u l=0.13u
-Xinv3_p out stage2 vddl vddl sg13_lv_pmos w=16u l=0.13u
-Xinv3_n out stage2 gnd gnd sg13_lv_nmos w=8u l=0.13u
+* output inverters, tapered by three to the clock net's 25 trees and wire
+* Fingers of 3 um at most: a single wide pmos finger rises two times slower.
+Xinv1_p stage1 amp vddl vddl sg13_lv_pmos w=2u l=0.13u
+Xinv1_n stage1 amp gnd gnd sg13_lv_nmos w=1u l=0.13u
+Xinv2_p stage2 stage1 vddl vddl sg13_lv_pmos w=6u l=0.13u ng=2
+Xinv2_n stage2 stage1 gnd gnd sg13_lv_nmos w=3u l=0.13u
+Xinv3_p stage3 stage2 vddl vddl sg13_lv_pmos w=18u l=0.13u ng=6
+Xinv3_n stage3 stage2 gnd gnd sg13_lv_nmos w=9u l=0.13u ng=3
+Xinv4_p out stage3 vddl vddl sg13_lv_pmos w=48u l=0.13u ng=16
+Xinv4_n out stage3 gnd gnd sg13_lv_nmos w=24u l=0.13u ng=8
 .ends c2c

@@ -20,11 +20,11 @@ Cw_q q gnd 0.5f            $ wire load estimate
 .subckt deser18_phases ck ckt ckb vddl gnd size=1
 Xinput_p early ck vddl vddl sg13_lv_pmos w=0.6u l=0.13u
 Xinput_n early ck gnd gnd sg13_lv_nmos w=0.3u l=0.13u
-Xtrue_p ckt early vddl vddl sg13_lv_pmos w={0.6u*size} l=0.13u
+Xtrue_p ckt early vddl vddl sg13_lv_pmos w={0.6u*size} l=0.13u ng={size}
 Xtrue_n ckt early gnd gnd sg13_lv_nmos w={0.3u*size} l=0.13u
 Xsplit_p late early vddl vddl sg13_lv_pmos w=0.6u l=0.13u
 Xsplit_n late early gnd gnd sg13_lv_nmos w=0.3u l=0.13u
-Xcomplement_p ckb late vddl vddl sg13_lv_pmos w={0.6u*size} l=0.13u
+Xcomplement_p ckb late vddl vddl sg13_lv_pmos w={0.6u*size} l=0.13u ng={size}
 Xcomplement_n ckb late gnd gnd sg13_lv_nmos w={0.3u*size} l=0.13u
 .ends deser18_phases
 
@@ -65,7 +65,8 @@ Xphases500 ck500 c5t c5b vddl gnd deser18_phases size=4   $ 10 latches
 Xphases250 ck250 c25t c25b vddl gnd deser18_phases size=8 $ 20 latches
 
 * retime d on the rising edge of ck2
-* ck1g follows ck2 by about 300 ps, so the retimed bit is mid-way at the first level.
+* ck1g follows ck2 by 200 to 420 ps over the corners, which puts the first
+* level's edges inside each retimed bit with over 100 ps either side.
 Xretime_1 d retime_1 c2b c2t vddl gnd deser18_latch
 Xretime_2 retime_1 retimed c2t c2b vddl gnd deser18_latch
 

@@ -12,11 +12,12 @@ Xcomplement_n ckb late gnd gnd sg13_lv_nmos w=0.6u l=0.13u
 .ends deser_clk_phases
 
 * Divide-by-two, q toggles on each rising edge of the clock
-* Master and slave are static pass-gate latches; the master takes the slave's
-* inverted state.
+* Master and slave are static pass-gate latches. The master takes the slave's
+* state from the keeper's output, two inverters behind the slave's pass gate, so
+* a new state cannot reach the master before its pass gate has closed.
 .subckt deser_clk_toggle ckt ckb q vddl gnd
-Xmaster_pass_n slave ckb master gnd sg13_lv_nmos w=0.5u l=0.13u
-Xmaster_pass_p slave ckt master vddl sg13_lv_pmos w=0.5u l=0.13u
+Xmaster_pass_n slave_f ckb master gnd sg13_lv_nmos w=0.5u l=0.13u
+Xmaster_pass_p slave_f ckt master vddl sg13_lv_pmos w=0.5u l=0.13u
 Xmaster_inv_p master_b master vddl vddl sg13_lv_pmos w=1u l=0.13u
 Xmaster_inv_n master_b master gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 Xmaster_keep_p master_f master_b vddl vddl sg13_lv_pmos w=0.3u l=0.13u
@@ -38,17 +39,20 @@ Xslave_hold_p slave_f ckt slave vddl sg13_lv_pmos w=0.15u l=0.13u
 .subckt deser_clk_driver a early y vddl gnd size=1
 Xfirst_p early a vddl vddl sg13_lv_pmos w=1u l=0.13u
 Xfirst_n early a gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-Xsecond_p second early vddl vddl sg13_lv_pmos w={4u*size} l=0.13u
+Xsecond_p second early vddl vddl sg13_lv_pmos w={4u*size} l=0.13u ng=2
 Xsecond_n second early gnd gnd sg13_lv_nmos w={2u*size} l=0.13u
-Xthird_p y second vddl vddl sg13_lv_pmos w={16u*size} l=0.13u
-Xthird_n y second gnd gnd sg13_lv_nmos w={8u*size} l=0.13u
+Xthird_p y second vddl vddl sg13_lv_pmos w={16u*size} l=0.13u ng=6
+Xthird_n y second gnd gnd sg13_lv_nmos w={8u*size} l=0.13u ng=3
 .ends deser_clk_driver
 
 .subckt deser_clk ck2 ck1g ck500 ck250 ck125 vddl gnd
 
 * 2 GHz to 1 GHz
-Xphases2 ck2 c2t c2b vddl gnd deser_clk_phases
-Xdivide2 c2t c2b d1g vddl gnd deser_clk_toggle
+* The shared net clocks this stage itself and one inverter gives its complement,
+* which saves two gate delays between ck2 and ck1g.
+Xcomplement2_p c2b ck2 vddl vddl sg13_lv_pmos w=1u l=0.13u
+Xcomplement2_n c2b ck2 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+Xdivide2 ck2 c2b d1g vddl gnd deser_clk_toggle
 Xdrive1g d1g e1g ck1g vddl gnd deser_clk_driver size=1
 
 * 1 GHz to 500 MHz
