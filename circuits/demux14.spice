@@ -16,7 +16,7 @@ Xreference ib line vcc gnd bias_local
 * hold delay
 * Delay the slicer's decision into the retiming latch. ck8 carries a div2 and
 * seven latches and crosses 5 to 9 ps after the slicer clocks, against a slicer
-* clock-to-output of 7 to 11 ps, which left 1.4 to 2.4 ps of hold margin.
+* clock-to-output of 7 to 11 ps, which left 1.5 to 2.5 ps of hold margin.
 Xdelay_p dp delayed_p gnd rppd w=1u l=1.28u      $ 400 ohm, with the slicer's 250 ohm load
 Xdelay_n dn delayed_n gnd rppd w=1u l=1.28u
 Xdelay_cap_p delayed_p gnd cap_cmim w=3.65u l=3.65u  $ 20 fF, about 10 ps with the latch input
