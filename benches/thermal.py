@@ -49,6 +49,10 @@ SWITCHED_PAIRS = {
     "slicer": (("xmaster_track_p", "xmaster_track_n"), ("xmaster_hold_p", "xmaster_hold_n"),
                ("xslave_track_p", "xslave_track_n"), ("xslave_hold_p", "xslave_hold_n")),
     "next_input": (("xq1", "xq2"),),
+    "demux14_latch": (("xtrack_p", "xtrack_n"), ("xhold_p", "xhold_n")),
+    "div2_latch": (("xtrack_p", "xtrack_n"), ("xhold_p", "xhold_n")),
+    # a clock buffer decides nothing; its pair is a clock pair below
+    "demux14_clock_buffer": (),
 }
 # Clock pairs of the latches, which the clock switches half the time whatever the decision.
 # With the clock at its common mode their split follows the latch's state, which a search
@@ -56,6 +60,9 @@ SWITCHED_PAIRS = {
 # pair at tt), so each device takes the pair's mean power.
 CLOCK_PAIRS = {
     "slicer": (("xmaster_clock_t", "xmaster_clock_h"), ("xslave_clock_t", "xslave_clock_h")),
+    "demux14_latch": (("xclock_track", "xclock_hold"),),
+    "div2_latch": (("xclock_track", "xclock_hold"),),
+    "demux14_clock_buffer": (("xpair_p", "xpair_n"),),
 }
 CLOCK_DUTY = 0.5
 # Duty of the one state where the bench gives none, as under balanced data

@@ -354,3 +354,35 @@ def test_a_switched_pair_takes_its_duty_whichever_side_the_solve_found(tmp_path)
     # The device hot in the one state runs cooler at a duty of 0.25, on either solve.
     assert found["one"]["rise_one"] == pytest.approx(found["other"]["rise_one"], abs=0.05)
     assert found["one"]["rise_one"] < found["one"]["rise_other"] / 2
+
+
+DESERIALISER = """* demultiplexer latch and clock buffer
+.subckt demux14_latch d q
+xtrack_p a d e 0 npn13G2 Nx=1 selft={hbt_selft}
+xtrack_n b d e 0 npn13G2 Nx=1 selft={hbt_selft}
+xhold_p a d e 0 npn13G2 Nx=1 selft={hbt_selft}
+xhold_n b d e 0 npn13G2 Nx=1 selft={hbt_selft}
+xclock_track e d f 0 npn13G2 Nx=1 selft={hbt_selft}
+xclock_hold e d f 0 npn13G2 Nx=1 selft={hbt_selft}
+xtail f d g 0 npn13G2 Nx=1 selft={hbt_selft}
+.ends demux14_latch
+.subckt demux14_clock_buffer inp inn
+xpair_p a inp e 0 npn13G2 Nx=1 selft={hbt_selft}
+xpair_n b inn e 0 npn13G2 Nx=1 selft={hbt_selft}
+xtail e inp g 0 npn13G2 Nx=1 selft={hbt_selft}
+.ends demux14_clock_buffer
+xdemux.xlatch d q demux14_latch
+xdemux.xbuffer d q demux14_clock_buffer
+"""
+
+
+def test_demultiplexer_latch_and_clock_buffer_pairs():
+    print("a demux14 latch takes its decision duty, its clock pair and the clock buffer half")
+    paths, switched = thermal.walk_instances(*thermal.read_cells([DESERIALISER]))
+    assert switched == {"xdemux.xlatch": "demux14_latch", "xdemux.xbuffer": "demux14_clock_buffer"}
+    pairs = thermal.switched_pairs(paths, switched, {"xdemux.xlatch": 0.25})
+    names = [(paths[one], paths[other], duty) for one, other, duty in pairs]
+    assert names == [("xdemux.xlatch.xtrack_p", "xdemux.xlatch.xtrack_n", 0.25),
+                     ("xdemux.xlatch.xhold_p", "xdemux.xlatch.xhold_n", 0.25),
+                     ("xdemux.xlatch.xclock_track", "xdemux.xlatch.xclock_hold", 0.5),
+                     ("xdemux.xbuffer.xpair_p", "xdemux.xbuffer.xpair_n", 0.5)]
