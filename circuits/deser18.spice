@@ -1,11 +1,11 @@
 * One-to-eight tree
 * Static latch, transparent while en is high; q follows d without inversion.
 .subckt deser18_latch d q en enb vddl gnd
-Xpass_n d en store gnd sg13_lv_nmos w=0.3u l=0.13u
+Xpass_n d en store gnd sg13_lv_nmos w=0.3u l=0.13u          $ small, light clock load
 Xpass_p d enb store vddl sg13_lv_pmos w=0.3u l=0.13u
-Xforward_p store_b store vddl vddl sg13_lv_pmos w=0.6u l=0.13u
+Xforward_p store_b store vddl vddl sg13_lv_pmos w=0.6u l=0.13u  $ pmos twice the nmos
 Xforward_n store_b store gnd gnd sg13_lv_nmos w=0.3u l=0.13u
-Xout_p q store_b vddl vddl sg13_lv_pmos w=0.6u l=0.13u
+Xout_p q store_b vddl vddl sg13_lv_pmos w=0.6u l=0.13u        $ drives the next pass gate and its own hold gate
 Xout_n q store_b gnd gnd sg13_lv_nmos w=0.3u l=0.13u
 Xhold_n q enb store gnd sg13_lv_nmos w=0.15u l=0.13u      $ weak, the pass gate writes over nothing
 Xhold_p q en store vddl sg13_lv_pmos w=0.15u l=0.13u
@@ -18,11 +18,11 @@ Cw_q q gnd 0.5f            $ wire load estimate
 * inverter alone, well under a latch's own delay; a latch closing on one phase
 * never lets the next latch's new data through.
 .subckt deser18_phases ck ckt ckb vddl gnd size=1
-Xinput_p early ck vddl vddl sg13_lv_pmos w=0.6u l=0.13u
+Xinput_p early ck vddl vddl sg13_lv_pmos w=0.6u l=0.13u       $ small, the load on the shared net
 Xinput_n early ck gnd gnd sg13_lv_nmos w=0.3u l=0.13u
-Xtrue_p ckt early vddl vddl sg13_lv_pmos w={0.6u*size} l=0.13u ng={size}
+Xtrue_p ckt early vddl vddl sg13_lv_pmos w={0.6u*size} l=0.13u ng={size}    $ size grows with the latches on the phase
 Xtrue_n ckt early gnd gnd sg13_lv_nmos w={0.3u*size} l=0.13u
-Xsplit_p late early vddl vddl sg13_lv_pmos w=0.6u l=0.13u
+Xsplit_p late early vddl vddl sg13_lv_pmos w=0.6u l=0.13u       $ minimum delay, sets the skew
 Xsplit_n late early gnd gnd sg13_lv_nmos w=0.3u l=0.13u
 Xcomplement_p ckb late vddl vddl sg13_lv_pmos w={0.6u*size} l=0.13u ng={size}
 Xcomplement_n ckb late gnd gnd sg13_lv_nmos w={0.3u*size} l=0.13u
@@ -50,9 +50,9 @@ Xlate_2 late_1 late ckt ckb vddl gnd deser18_latch
 
 * Output driver, a wire and one standard-cell input
 .subckt deser18_driver a y vddl gnd
-Xfirst_p mid a vddl vddl sg13_lv_pmos w=0.6u l=0.13u
+Xfirst_p mid a vddl vddl sg13_lv_pmos w=0.6u l=0.13u      $ light load on the last latch
 Xfirst_n mid a gnd gnd sg13_lv_nmos w=0.3u l=0.13u
-Xsecond_p y mid vddl vddl sg13_lv_pmos w=2u l=0.13u
+Xsecond_p y mid vddl vddl sg13_lv_pmos w=2u l=0.13u       $ 20 fF of wire and one standard-cell input
 Xsecond_n y mid gnd gnd sg13_lv_nmos w=1u l=0.13u
 .ends deser18_driver
 
