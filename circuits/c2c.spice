@@ -30,12 +30,12 @@ Xshunt_n gate_n gnd cap_cmim w=2.9u l=2.9u
 * receiver bias from ib
 * The sink's collector sits one pmos threshold under vddl, 0.2 to 0.4 V under its
 * base, which is still short of saturation at this current.
-Xbias_sink pbias line bias_e gnd npn13G2 Nx=1 selft={hbt_selft}    $ 80 uA reference, off with ib
+Xbias_sink pbias line bias_e gnd npn13G2 Nx=1 selft={hbt_selft}    $ about 75 uA reference, off with ib
 Xrbias_sink bias_e gnd gnd rppd w=0.5u l=6u              $ twelve squares
 Xbias_diode pbias pbias vddl vddl sg13_lv_pmos w=4u l=0.5u ng=2        $ wide, keeps pbias high
 Xbias_mirror nbias pbias vddl vddl sg13_lv_pmos w=4u l=0.5u ng=2       $ 1:1, long for matching
 Xtail_diode nbias nbias gnd gnd sg13_lv_nmos w=1u l=0.5u               $ one unit of the tail
-Xtail tail nbias gnd gnd sg13_lv_nmos w=4u l=0.5u ng=2                 $ about 320 uA; half of it misses the ss duty at 250 mV and 0 C
+Xtail tail nbias gnd gnd sg13_lv_nmos w=4u l=0.5u ng=2                 $ about 200 uA; half of it loses ck2 at ss, 0 C and 250 mV
 
 * receiver pair with mirror load
 Xpair_p load gate_p tail gnd sg13_lv_nmos w=4u l=0.13u ng=2    $ moderate inversion, gm/I near its peak
