@@ -8,7 +8,7 @@ CONFIG := signoff/delquar.toml
 RUNS := build/signoff/delquar.sim
 PACKAGES := build/.python-packages
 
-.PHONY: packages logic-check lane responses blocks oppoint powerseq operating-point preamp-headroom crossed-corners channel channel-rebuilt channel-check eye unit signoff test help
+.PHONY: packages logic-check flow lane responses blocks oppoint powerseq operating-point preamp-headroom crossed-corners channel channel-rebuilt channel-check eye unit signoff test help
 
 help:
 	@echo "make lane [CORNER=tt|ss|ff]   training at CORNER, then the whole lane on transistors"
@@ -22,6 +22,7 @@ help:
 	@echo "make model                    train the logic on the model (synthetic responses)"
 	@echo "make model-plots              the blocks bench at tt, then its training trace and bathtub into doc/img"
 	@echo "make logic-check              logic unit benches, reset test and synthesis"
+	@echo "make flow                     the logic through the stock OpenROAD flow, slow and fast corners"
 
 # Install the pinned Python packages, again whenever the list changes
 packages: $(PACKAGES)
@@ -40,6 +41,10 @@ lane: $(PACKAGES)
 
 blocks oppoint powerseq responses: $(PACKAGES)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# Take the logic through the stock OpenROAD flow and read its reports
+flow: $(PACKAGES)
+	signoff sim $(CONFIG) flow --corner tt
 
 operating-point: $(PACKAGES)
 	signoff sim $(CONFIG) operating_point --corner $(CORNER)
