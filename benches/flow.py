@@ -23,7 +23,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "flow" / "run.sh"
 DESIGN = Path("ihp-sg13g2") / "delquar_logic" / "base"
 CORNERS = ("slow", "fast")
-FLOW_MINUTES = 50               # inside the bench entry's 60 minutes
+FLOW_MINUTES = 110              # inside the bench entry's 120 minutes
 
 # Detailed router's DRC report, one violation a block
 ROUTE_VIOLATION = re.compile(r"^violation type: (\S.*)$")
@@ -36,8 +36,10 @@ ANTENNA_SUMMARY = re.compile(r"^Found (\d+) (net|pin) violations?\.?$")
 
 # Corner slack report written by flow/corner_slack.tcl
 UNIT_LINE = re.compile(r"^\s*(time|capacitance|resistance|voltage|current|power|distance) (\S+)$")
-CORNER_LINE = re.compile(r"^corner (\S+)$")
-SLACK_LINE = re.compile(r"^worst slack (max|min) (\S+)$")
+SECTION_LINE = re.compile(r"^corner (\S+) path delay (max|min)$")
+GROUP_HEADING = re.compile(r"^Group\s+Slack$")
+RULE_LINE = re.compile(r"^-+$")
+GROUP_LINE = re.compile(r"^(\S+)\s+(\S+)$")
 
 
 class FlowError(RuntimeError):
@@ -116,42 +118,57 @@ def klayout_violations(text, name="KLayout DRC report"):
 
 
 def corner_slacks(text, name="corner slack report"):
-    """{corner: (setup slack, hold slack)} in ns from flow/corner_slack.tcl's report."""
+    """{corner: (setup slack, hold slack)} in ns from flow/corner_slack.tcl's report.
+
+    Each corner has a max section (setup and recovery) and a min section (hold and
+    removal), each a table of path groups; a section's slack is its worst group's.
+    """
     units = {}
-    slacks = {}
-    corner = None
+    sections = {}
+    section = None
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip():
             continue
         unit = UNIT_LINE.match(line)
-        heading = CORNER_LINE.match(line)
-        slack = SLACK_LINE.match(line)
-        if unit:
+        heading = SECTION_LINE.match(line)
+        row = GROUP_LINE.match(line)
+        if unit and section is None:
             units[unit.group(1)] = unit.group(2)
         elif heading:
-            corner = heading.group(1)
-            if corner in slacks:
-                raise FlowError(f"{name}, line {number}: corner {corner} a second time")
-            slacks[corner] = {}
-        elif slack and corner is not None:
-            kind = slack.group(1)
+            section = (heading.group(1), heading.group(2))
+            if section in sections:
+                raise FlowError(f"{name}, line {number}: {section[0]} {section[1]} a second time")
+            sections[section] = {}
+        elif section is not None and (GROUP_HEADING.match(line) or RULE_LINE.match(line)):
+            continue
+        elif section is not None and row:
             try:
-                value = float(slack.group(2))
+                value = float(row.group(2))
             except ValueError:
-                raise FlowError(f"{name}, line {number}: unreadable slack {slack.group(2)!r}") from None
-            if value != value or kind in slacks[corner]:
-                raise FlowError(f"{name}, line {number}: slack {slack.group(2)} for {corner} {kind}")
-            slacks[corner][kind] = value
+                raise FlowError(f"{name}, line {number}: unreadable slack {row.group(2)!r}") from None
+            if value != value or row.group(1) in sections[section]:
+                raise FlowError(f"{name}, line {number}: slack {row.group(2)} of {row.group(1)}")
+            sections[section][row.group(1)] = value
         else:
             raise FlowError(f"{name}, line {number}: unread line {line.strip()!r}")
     if units.get("time") != "1ns":
         raise FlowError(f"{name}: time unit {units.get('time')!r}, not 1ns")
     result = {}
+    groups = None
     for corner in CORNERS:
-        found = slacks.get(corner, {})
-        if set(found) != {"max", "min"}:
-            raise FlowError(f"{name}: corner {corner} has {sorted(found) or 'no'} slack, not max and min")
-        result[corner] = (found["max"], found["min"])
+        slacks = []
+        for delay in ("max", "min"):
+            values = sections.get((corner, delay))
+            if not values:
+                raise FlowError(f"{name}: no {delay} slack for the {corner} corner")
+            # Every section lists the same path groups, or one was cut short
+            if groups is None:
+                groups = set(values)
+            elif set(values) != groups:
+                raise FlowError(f"{name}: the {corner} {delay} groups {sorted(values)} "
+                                f"differ from {sorted(groups)}")
+            slacks.append(min(values.values()))
+        result[corner] = tuple(slacks)
     return result
 
 

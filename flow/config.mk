@@ -19,8 +19,8 @@ export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 # Floorplan and placement
-export CORE_UTILIZATION = 60
-export PLACE_DENSITY = 0.70
+export CORE_UTILIZATION = 45
+export PLACE_DENSITY = 0.55
 export ABC_AREA = 1
 
 # Repair margins
@@ -41,6 +41,9 @@ export FASTROUTE_TCL = $(DELQUAR_ROOT)/flow/fastroute.tcl
 # Fillers without decap cells, placed before detailed routing
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export PRE_DETAIL_ROUTE_TCL = $(DELQUAR_ROOT)/flow/fill.tcl
+
+# Detailed routing stops after a bounded count of passes
+export DETAILED_ROUTE_END_ITERATION = 20
 
 # Two threads at most
 export NUM_CORES = 2

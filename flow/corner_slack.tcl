@@ -9,21 +9,25 @@ set slack_report $::env(REPORTS_DIR)/6_corner_slack.rpt
 set path_report $::env(REPORTS_DIR)/6_corner_paths.rpt
 
 # Start both reports with the units
-report_units > $slack_report
-report_units > $path_report
+foreach report [list $slack_report $path_report] {
+  sta::redirect_file_begin $report
+  report_units
+  sta::redirect_file_end
+}
 
-# Write each corner's worst slack and paths
+# Write each corner's slack by path group, then its worst paths
+# report_worst_slack takes no corner here, so each corner's groups are
+# reported apart: setup and recovery as max, hold and removal as min.
 foreach corner $::env(CORNERS) {
-  set report [open $slack_report a]
-  puts $report "corner $corner"
-  close $report
-  report_worst_slack -max -corner $corner -digits 4 >> $slack_report
-  report_worst_slack -min -corner $corner -digits 4 >> $slack_report
   foreach delay {max min} {
-    set report [open $path_report a]
-    puts $report "\ncorner $corner, path delay $delay"
-    close $report
-    report_checks -path_delay $delay -corner $corner -group_path_count 5 \
-      -fields {slew cap fanout} -digits 3 >> $path_report
+    sta::redirect_file_append_begin $slack_report
+    puts "corner $corner path delay $delay"
+    report_checks -path_delay $delay -scenes $corner -format slack_only -digits 4
+    sta::redirect_file_end
+    sta::redirect_file_append_begin $path_report
+    puts "\ncorner $corner, path delay $delay"
+    report_checks -path_delay $delay -scenes $corner -group_path_count 5 \
+      -fields {slew cap fanout} -digits 3
+    sta::redirect_file_end
   }
 }

@@ -29,7 +29,8 @@ def work_folder(tmp_path, leave_out=None):
 
 
 def test_corner_slack_known_answer_picks_the_worse_of_setup_and_hold():
-    print("slow: setup -0.2731 against hold 0.0412; fast: setup 3.1050 against hold -0.0127")
+    print("slow: setup -0.2731 against hold 0.0412; fast: setup 3.1050 against hold -0.0127,")
+    print("each the worst of its groups")
     slacks = flow.corner_slacks(case("corner_slack.rpt"))
     assert slacks == {"slow": (-0.2731, 0.0412), "fast": (3.1050, -0.0127)}
     assert flow.worst_slack(*slacks["slow"]) == -0.2731
@@ -43,25 +44,31 @@ def test_the_worse_slack_is_picked_in_both_orders(setup, hold, worst):
     assert flow.worst_slack(setup, hold) == worst
 
 
-def test_corners_are_read_in_either_order():
-    print("the fast corner written ahead of the slow one")
+def test_corners_and_groups_are_read_in_either_order():
+    print("the fast corner written ahead of the slow one, and the slow setup groups reversed")
     text = case("corner_slack.rpt")
-    head, slow, fast = text.split("corner ")
-    slacks = flow.corner_slacks(head + "corner " + fast + "corner " + slow)
+    head, rest = text.split("corner slow path delay max\n", 1)
+    slow, fast = rest.split("corner fast path delay max\n", 1)
+    table, slow_min = slow.split("corner slow path delay min\n", 1)
+    lines = table.splitlines()
+    table = "\n".join(lines[:2] + lines[2:5][::-1]) + "\n\n"
+    swapped = (head + "corner fast path delay max\n" + fast + "corner slow path delay max\n"
+               + table + "corner slow path delay min\n" + slow_min)
+    slacks = flow.corner_slacks(swapped)
     assert slacks["slow"] == (-0.2731, 0.0412)
     assert slacks["fast"] == (3.1050, -0.0127)
 
 
 @pytest.mark.parametrize("change", [
-    ("worst slack min 0.0412\n", ""),                              # slow hold missing
-    ("corner fast\n", "corner typical\n"),                         # fast corner missing
-    ("worst slack max 3.1050", "worst slack max fast"),            # unreadable number
-    ("worst slack max 3.1050", "worst slack max nan"),             # not a number
-    (" time 1ns", " time 1ps"),                                    # other time unit
-    (" time 1ns\n", ""),                                           # no unit
-    ("worst slack max -0.2731", "worst slack max -0.2731 (VIOLATED)"),
-    ("corner slow\n", "corner slow\nNo paths found.\n"),           # a line no rule reads
-    ("worst slack min -0.0127\n", "worst slack min -0.0127\nworst slack min 0.5\n"),
+    ("clock                                   0.0412\n", ""),                                  # one slow hold group gone
+    ("corner fast path delay min", "corner typical path delay min"),   # fast hold missing
+    ("clock                                   3.1050", "clock  fast"),                          # unreadable number
+    ("clock                                   3.1050", "clock  nan"),                           # not a number
+    (" time 1ns", " time 1ps"),                                         # other time unit
+    (" time 1ns\n", ""),                                                # no unit
+    ("clock                                  -0.2731", "clock -0.2731 (VIOLATED)"),
+    ("corner slow path delay max\n", "corner slow path delay max\nNo paths found.\n"),
+    ("corner fast path delay min\n", "corner slow path delay max\n"),  # a section twice
 ])
 def test_a_garbled_corner_slack_report_fails(change):
     old, new = change
@@ -70,6 +77,14 @@ def test_a_garbled_corner_slack_report_fails(change):
     assert old in text
     with pytest.raises(flow.FlowError):
         flow.corner_slacks(text.replace(old, new, 1))
+
+
+def test_a_section_without_groups_fails():
+    print("the fast corner's hold table with no group under it")
+    text = case("corner_slack.rpt")
+    head, tail = text.split("corner fast path delay min\n")
+    with pytest.raises(flow.FlowError, match="no min slack for the fast corner"):
+        flow.corner_slacks(head + "corner fast path delay min\n" + "\n".join(tail.splitlines()[:2]) + "\n")
 
 
 def test_route_drc_known_answer_and_an_empty_report():
