@@ -38,12 +38,13 @@ export CTS_BUF_DISTANCE = 100
 export MAKE_TRACKS = $(DELQUAR_ROOT)/flow/tracks.tcl
 export FASTROUTE_TCL = $(DELQUAR_ROOT)/flow/fastroute.tcl
 
-# Fillers without decap cells, placed before detailed routing
+# Fillers without decap cells, by the stock step after routing
+# Placed before detailed routing, they took every free site, and the
+# antenna repair after routing could not place its diodes (DPL-0036).
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
-export PRE_DETAIL_ROUTE_TCL = $(DELQUAR_ROOT)/flow/fill.tcl
 
 # Detailed routing stops after a bounded count of passes
-export DETAILED_ROUTE_END_ITERATION = 20
+export DETAILED_ROUTE_END_ITERATION = 25
 
 # Two threads at most
 export NUM_CORES = 2

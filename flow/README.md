@@ -14,7 +14,6 @@ You run it through its bench, `make flow`, which calls `signoff sim signoff/delq
 | input_delays.sdc | minimum and maximum input delays of the 200 deser18 lines from ck125 |
 | tracks.tcl | routing tracks on the cells' grid |
 | fastroute.tcl | global routing layers and their adjustments |
-| fill.tcl | fillers placed before detailed routing |
 | corner_slack.tcl | each corner's worst slack by path group, and its worst paths, after the final report |
 
 ## Settings
@@ -30,8 +29,8 @@ You run it through its bench, `make flow`, which calls `signoff sim signoff/delq
 | CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | Liberty's fanout limit of 8 binds the clock tree too |
 | Tracks | 0.48 um across, 0.42 um up, Metal1 to Metal5 | the platform's tracks miss the cells' pins |
 | Global routing adjustment | 0.45 on Metal2, 0.3 above | Metal2 carries every pin's via from Metal1 |
-| FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 | no decap cells; placed before detailed routing |
-| DETAILED_ROUTE_END_ITERATION | 20 | a bounded count of routing passes |
+| FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 | no decap cells, placed by the stock step after routing so that the antenna repair still finds free sites |
+| DETAILED_ROUTE_END_ITERATION | 25 | a bounded count of routing passes |
 | NUM_CORES | 2 | the CI machine has two cores |
 
 The flow's own `make lvs` fails as installed, so `run.sh` does not call it. Sign-off judges what that check would.
