@@ -8,13 +8,14 @@ CONFIG := signoff/delquar.toml
 RUNS := build/signoff/delquar.sim
 PACKAGES := build/.python-packages
 
-.PHONY: packages logic-check lane responses blocks oppoint powerseq operating-point preamp-headroom crossed-corners channel channel-rebuilt channel-check eye unit signoff test help
+.PHONY: packages logic-check lane responses blocks deser oppoint powerseq operating-point preamp-headroom crossed-corners channel channel-rebuilt channel-check eye unit signoff test help
 
 help:
 	@echo "make lane [CORNER=tt|ss|ff]   training at CORNER, then the whole lane on transistors"
 	@echo "make responses                the training chain alone at CORNER: responses, DAC scale, model"
 	@echo "make test                     unit tests, then signoff run and the pending list"
 	@echo "make blocks                   equaliser, slicer and bias parts, responses and training on the model at CORNER"
+	@echo "make deser [CORNER=tt|ss|ff]  slicers through demux14, c2c and deser18, bits and line order at CORNER"
 	@echo "make oppoint | powerseq | operating-point | preamp-headroom   one device-limit or convergence bench at CORNER"
 	@echo "make crossed-corners          each block bench once at the four crossed corners (not in CI)"
 	@echo "make channel                  regenerate and check the channel model"
@@ -38,7 +39,7 @@ lane: $(PACKAGES)
 	grep -h "trained codes\|symbols compared" $(RUNS).lane/spec/lane/$(CORNER)/command.log || echo "lane: the bench printed no comparison"; \
 	exit $$status
 
-blocks oppoint powerseq responses: $(PACKAGES)
+blocks deser oppoint powerseq responses: $(PACKAGES)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 operating-point: $(PACKAGES)

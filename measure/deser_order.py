@@ -89,25 +89,38 @@ def sampled_bits(times, values, instants, low, high):
 
 
 def read_words(path, lines, clock, supply, after, margin=0.2):
-    """(words, instants) of the tree outputs in a wrdata file, sampled as the logic samples them.
+    """(words, instants) of the tree outputs in a wrdata file (see words_of).
 
-    The file holds the word clock (clock250) under clock and each data line L under q{L}.
+    The file holds the word clock (clock250) under clock and each data line L under line{L}.
+    """
+    lines = _checked_lines(lines)
+    wave = read_wrdata(path, [clock] + [f"line{line}" for line in lines])
+    return words_of(wave, lines, clock, supply, after, margin)
+
+
+def words_of(wave, lines, clock, supply, after, margin=0.2):
+    """(words, instants) of the tree outputs in a waveform, sampled as the logic samples them.
+
     Every word is read at a falling edge of the word clock after the instant after, where
     the logic's 2:1 stage takes the lines. A line within margin of the supply's middle is
     UNDECIDED, which no sent bit matches. words has one row a word and one column a line.
     """
-    lines = [operator.index(line) for line in lines]
-    if not lines or len(set(lines)) != len(lines):
-        raise ValueError("the lines must be given, each once")
-    wave = read_wrdata(path, [clock] + [f"q{line}" for line in lines])
+    lines = _checked_lines(lines)
     instants = falling_crossings(wave["time"], wave[clock], supply / 2)
     instants = instants[instants > after]
     if instants.size == 0:
-        raise ValueError(f"{path}: the word clock has no falling edge after {after * 1e9:.2f} ns")
+        raise ValueError(f"the word clock has no falling edge after {after * 1e9:.2f} ns")
     low, high = supply * (0.5 - margin), supply * (0.5 + margin)
-    words = np.column_stack([sampled_bits(wave["time"], wave[f"q{line}"], instants, low, high)
+    words = np.column_stack([sampled_bits(wave["time"], wave[f"line{line}"], instants, low, high)
                              for line in lines])
     return words, instants
+
+
+def _checked_lines(lines):
+    lines = [operator.index(line) for line in lines]
+    if not lines or len(set(lines)) != len(lines):
+        raise ValueError("the lines must be given, each once")
+    return lines
 
 
 # Rotation and comparison
