@@ -37,7 +37,9 @@ DATA_SWING = 0.2            # V differential at the sbuf input, each side +-0.1 
 # The summer's common mode sat 0.54 to 0.58 V under vcc in the blocks bench's main pulse at
 # the three corners (CI run of 2155e3b); sbuf sets the slicer input's own from there.
 DATA_BELOW_VCC = 0.56
-MAX_STEP = 2e-12
+# Cap the time step at 4 ps, as the blocks bench's pulse decks do: at 2 ps the cap set the
+# median step of a 3 ns run at tt, and the chain's 3,900 MOS devices make every step dear.
+MAX_STEP = 4e-12
 
 # Slicers of the front end that carry data into a demux14: the phase-0 and phase-1 middle
 # slicers, both at DAC code 0. The others decide too and load their outputs as the lane does.
