@@ -207,3 +207,23 @@ def test_clock_load_from_the_cell_file(tmp_path):
 def test_clock_load_with_a_strange_port_fails():
     with pytest.raises(BenchError, match="port data"):
         deser.clock_load_nets({"ck8p": "ckdp"}, ["ck8p", "data", "vcc"], "xload")
+
+
+def test_powers_per_instance():
+    """Each supply's mean power shared over its block's instances in the deck."""
+    t = np.linspace(0, 20 * NS, 2001)
+    wave = {"time": t}
+    for n, name in enumerate(deser.SUPPLIES):
+        wave[f"power_{name}"] = np.full(t.size, 1e-3 * (n + 1))
+    # A pulse outside the window must not count.
+    wave["power_div2"] = np.where(t < 2 * NS, 1.0, wave["power_div2"])
+    powers = deser.powers_of(wave, np.array([4 * NS, 8 * NS, 12 * NS, 16 * NS]))
+    level = {name: 1e-3 * (n + 1) for n, name in enumerate(deser.SUPPLIES)}
+    print({block: f"{value * 1e3:.4f} mW" for block, value in powers.items()})
+    assert set(powers) == {"div2", "demux14", "c2c", "clock_c2c", "deser_clk", "deser18"}
+    assert powers["div2"] == pytest.approx(level["div2"] / 2)
+    assert powers["demux14"] == pytest.approx(level["demux14"] / 2)
+    assert powers["c2c"] == pytest.approx((level["c2c"] + level["c2c_low"]) / 8)
+    assert powers["clock_c2c"] == pytest.approx(level["clock_c2c"] + level["clock_c2c_low"])
+    assert powers["deser_clk"] == pytest.approx(level["deser_clk"])
+    assert powers["deser18"] == pytest.approx(level["deser18"] / 8)
