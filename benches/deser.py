@@ -14,7 +14,6 @@ sys.path.insert(0, str(ROOT))
 
 from benches import runner  # noqa: E402
 from benches.frontend import afe_instance, afe_instances, instance, subckt_ports  # noqa: E402
-from benches.lane import COUPLING_CAPACITANCE  # noqa: E402
 from measure import deser_order, pam4, pwl, waveform  # noqa: E402
 
 BENCH = "deser"
@@ -23,7 +22,7 @@ CLOCK_PERIOD = runner.CLOCK_PERIOD
 WORD_PERIOD = deser_order.WORD_SYMBOLS * UNIT_INTERVAL
 CK125_PERIOD = 2 * WORD_PERIOD
 
-# Bench clock as the lane drives it, per line open circuit
+# Bench clock amplitude as the lane's, per line open circuit
 CLOCK_AMPLITUDE = 0.25
 # Put the bench clock's rising crossing 25 ps into each even bit at the source, about the bit's
 # centre at the slicers: sbuf delays the data about 15 ps, and the slicers sample 1 to 6 ps
@@ -33,7 +32,7 @@ CLOCK_DELAY = 25e-12 + UNIT_INTERVAL / 2
 # Binary PRBS7 at 16 Gb/s into both slicer buffers, 50 ohm a line
 DATA_START = 0.1e-9
 DATA_EDGE = 20e-12
-DATA_SWING = 0.2            # V differential at the sbuf input, each side +-0.1 V
+DATA_SWING = 0.2            # V differential at the sbuf input, each line +-50 mV
 # The summer's common mode sat 0.54 to 0.58 V under vcc in the blocks bench's main pulse at
 # the three corners (CI run of 2155e3b); sbuf sets the slicer input's own from there.
 DATA_BELOW_VCC = 0.56
@@ -104,10 +103,12 @@ WIRES = (
 # Each tree output into the logic's 2:1 stage: 100 um and one flip-flop's D input (1.55 fF)
 LINE_LOAD = "21.6f"
 
-# Solve every operating point by ngspice's transient op alone, 50 ns in 1 ns steps. With
-# the bench clock at its common mode a divider has no stable point, and plain Newton,
-# gmin and source stepping all failed on the front end with both div2 at tt.
-OPERATING_POINT_BY_TRANSIENT = "optran 0 0 0 1n 50n 0"
+# Solve every operating point by ngspice's transient op alone, 300 ns in 2 ns steps, which
+# settles the data bias line's 40 ns ramp. With the bench clock at its common mode a divider
+# has no stable point: plain Newton, gmin and source stepping all failed on the front end
+# with both div2 at tt, and the transient op ends at the divider's balanced point. That op
+# takes each source's value at time 0, not its dc value, so the sources start balanced.
+OPERATING_POINT_BY_TRANSIENT = "optran 0 0 0 2n 300n 0"
 
 LOW_SUPPLY_MARGIN = 0.2     # of vddl either side of its middle, undecided between
 
@@ -142,10 +143,10 @@ def data_bits(stop):
 
 
 def write_data_source(folder, bits):
-    """Both lines of the binary PRBS7 source about datacm, zero differential in an operating
-    point, the first bit driven from time 0."""
+    """Both lines of the binary PRBS7 source about datacm, at zero differential until the first
+    bit, so that every operating point, the transient's own too, solves balanced."""
     levels = np.where(np.asarray(bits) > 0, 1.0, -1.0) * DATA_SWING / 2
-    points = [(0.0, levels[0])]
+    points = [(0.0, 0.0), (DATA_START - DATA_EDGE / 2, 0.0), (DATA_START + DATA_EDGE / 2, levels[0])]
     for k in range(1, levels.size):
         if levels[k] != levels[k - 1]:
             boundary = DATA_START + k * UNIT_INTERVAL
@@ -155,7 +156,7 @@ def write_data_source(folder, bits):
     points = np.array(points)
     for side, sign in (("p", 1.0), ("n", -1.0)):
         # The source is open circuit into sbuf's bases, so each line carries half the swing.
-        half = np.column_stack([points[:, 0], sign * points[:, 1] / 2])
+        half = np.column_stack([points[:, 0], sign * points[:, 1] / 2 + 0.0])
         pwl.write_pwl_source(folder / f"data{side}.spice", f"vdata{side}", f"data{side}_source",
                              "datacm", half, dc=0.0)
 
@@ -319,13 +320,12 @@ def deck_text(header, netlist, stop):
         "* supplies, one a block type so that each block's power is its own current",
         *supply_lines(),
         "",
-        "* bench clock, 50 ohm a line, coupled on the board as in the lane",
-        f"vckp ckp_source 0 {clock_p}",
-        f"vckn ckn_source 0 {clock_n}",
-        "rckp ckp_source ckp_coupled 50",
-        "rckn ckn_source ckn_coupled 50",
-        f"cckp ckp_coupled ckinp {COUPLING_CAPACITANCE}",
-        f"cckn ckn_coupled ckinn {COUPLING_CAPACITANCE}",
+        "* bench clock about the die rail, 50 ohm a line, as the blocks bench's sampling deck",
+        "* Couple no capacitor: its 5 us with 50 ohm would outlast the transient op.",
+        f"vckp ckp_source vcc {clock_p}",
+        f"vckn ckn_source vcc {clock_n}",
+        "rckp ckp_source ckinp 50",
+        "rckn ckn_source ckinn 50",
         "",
         "* binary PRBS7 at 16 Gb/s into both slicer buffers, 50 ohm a line, at the summer's level",
         f"vdata_cm datacm 0 dc {{vdd - {DATA_BELOW_VCC}}}",

@@ -130,14 +130,18 @@ def test_data_source_levels_and_edges(tmp_path):
                        if re.match(r"^\+ \d", line)])
     print(points)
     assert "dc 0.000000e+00" in text
-    # Each line swings a quarter of the swing, about datacm; the first edge is at bit 2's start.
-    assert points[0].tolist() == [0.0, deser.DATA_SWING / 4]
-    assert points[1, 0] == pytest.approx(deser.DATA_START + 2 * deser.UNIT_INTERVAL
+    # Each line idles at datacm until the first bit, then swings a quarter of the swing about
+    # it; the next edge is at bit 2's start.
+    assert points[0].tolist() == [0.0, 0.0]
+    assert points[1].tolist() == pytest.approx([deser.DATA_START - deser.DATA_EDGE / 2, 0.0])
+    assert points[2].tolist() == pytest.approx([deser.DATA_START + deser.DATA_EDGE / 2,
+                                                deser.DATA_SWING / 4])
+    assert points[3, 0] == pytest.approx(deser.DATA_START + 2 * deser.UNIT_INTERVAL
                                          - deser.DATA_EDGE / 2)
-    assert points[2].tolist() == pytest.approx([deser.DATA_START + 2 * deser.UNIT_INTERVAL
+    assert points[4].tolist() == pytest.approx([deser.DATA_START + 2 * deser.UNIT_INTERVAL
                                                 + deser.DATA_EDGE / 2, -deser.DATA_SWING / 4])
     negative = (tmp_path / "datan.spice").read_text()
-    assert "+ 0.000000000e+00 -5.000000e-02" in negative
+    assert "-5.000000e-02" in negative and "+ 0.000000000e+00 0.000000e+00" in negative
 
 
 def test_deck_holds_the_chain_and_its_loads(tmp_path):
