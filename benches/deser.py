@@ -104,10 +104,11 @@ WIRES = (
 LINE_LOAD = "21.6f"
 
 # Solve every operating point by ngspice's transient op alone, 200 ns in 1 ns steps, which
-# settles the data bias line's 40 ns ramp. In 2 ns steps it failed at tt. With the bench clock at its common mode a divider
-# has no stable point: plain Newton, gmin and source stepping all failed on the front end
-# with both div2 at tt, and the transient op ends at the divider's balanced point. That op
-# takes each source's value at time 0, not its dc value, so the sources start balanced.
+# settles the data bias line's 40 ns ramp; in 2 ns steps it failed at tt. With the bench
+# clock at its common mode a divider has no stable point: plain Newton, gmin and source
+# stepping all failed on the front end with both div2 at tt, and the transient op ends at
+# the divider's balanced point. That op takes each source's value at time 0, not its dc
+# value, so the sources start balanced.
 OPERATING_POINT_BY_TRANSIENT = "optran 0 0 0 1n 200n 0"
 
 LOW_SUPPLY_MARGIN = 0.2     # of vddl either side of its middle, undecided between
