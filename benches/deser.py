@@ -91,8 +91,10 @@ POWER_BLOCKS = {
 # its routes, and the logic's inputs from the kit's typical standard-cell library
 WIRES = (
     ("ck8", ("ckdp", "ckdn"), "60f", "spine past the seven demux14, 300 um"),
-    ("clock4", ("clock4p", "clock4n"), "60f", "spine past the seven demux14 and the second div2, 300 um"),
-    ("clock2", ("clock2p", "clock2n"), "60f", "spine past the seven demux14 and the clock c2c, 300 um"),
+    ("clock4", ("clock4p", "clock4n"), "60f",
+     "spine past the seven demux14 and the second div2, 300 um"),
+    ("clock2", ("clock2p", "clock2n"), "60f",
+     "spine past the seven demux14 and the clock c2c, 300 um"),
     ("clock2g", ("clock2g",), "100f", "along the 25 trees and deser_clk, 500 um"),
     ("ck1g", ("ck1g",), "100f", "along the 25 trees, 500 um"),
     ("ck500", ("ck500",), "100f", "along the 25 trees, 500 um"),
@@ -147,7 +149,8 @@ def write_data_source(folder, bits):
     """Both lines of the binary PRBS7 source about datacm, at zero differential until the first
     bit, so that every operating point, the transient's own too, solves balanced."""
     levels = np.where(np.asarray(bits) > 0, 1.0, -1.0) * DATA_SWING / 2
-    points = [(0.0, 0.0), (DATA_START - DATA_EDGE / 2, 0.0), (DATA_START + DATA_EDGE / 2, levels[0])]
+    points = [(0.0, 0.0), (DATA_START - DATA_EDGE / 2, 0.0),
+              (DATA_START + DATA_EDGE / 2, levels[0])]
     for k in range(1, levels.size):
         if levels[k] != levels[k - 1]:
             boundary = DATA_START + k * UNIT_INTERVAL
@@ -206,7 +209,8 @@ def chain_lines(ports):
         raise runner.BenchError(f"the netlist has no subckt {', '.join(missing)}")
     rail = {name: node for name, (_, _, node) in SUPPLIES.items()}
     lines = ["* dividers, 8 to 4 and 4 to 2 GHz, on the clock group"]
-    for name, (inp, out) in (("xdiv2_first", ("ckd", "clock4")), ("xdiv2_second", ("clock4", "clock2"))):
+    dividers = (("xdiv2_first", ("ckd", "clock4")), ("xdiv2_second", ("clock4", "clock2")))
+    for name, (inp, out) in dividers:
         lines.append(instance(name, "div2", {"ckp": f"{inp}p", "ckn": f"{inp}n",
                                              "qp": f"{out}p", "qn": f"{out}n", "ib": "ibclk",
                                              "vcc": rail["div2"], "gnd": "0"}, ports))
@@ -234,9 +238,9 @@ def chain_lines(ports):
             lines.append(instance(f"xdeser18_{k}_{j}", "deser18", nets, ports))
 
     lines.append("* the 2 GHz clock through its own c2c into deser_clk, on the clock group")
-    lines.append(instance("xc2c_clock", "c2c", {"inp": "clock2p", "inn": "clock2n", "out": "clock2g",
-                                                "ib": "ibclk", "vcc": rail["clock_c2c"],
-                                                "vddl": rail["clock_c2c_low"], "gnd": "0"},
+    lines.append(instance("xc2c_clock", "c2c",
+                          {"inp": "clock2p", "inn": "clock2n", "out": "clock2g", "ib": "ibclk",
+                           "vcc": rail["clock_c2c"], "vddl": rail["clock_c2c_low"], "gnd": "0"},
                           ports))
     lines.append(instance("xdeser_clk", "deser_clk",
                           {"ck2": "clock2g", "ck1g": "ck1g", "ck500": "ck500", "ck250": "ck250",
@@ -490,8 +494,8 @@ def main():
     powers = powers_of(wave, instants)
     margin = hold_margin(t, wave["hold_data"], wave["hold_clock"], start, stop)
     supply = float(np.median(wave["low"]))
-    earliest, latest = output_delays(t, wave["ck125"], [wave[f"line{line}"] for line in used_lines()],
-                                     supply, start, stop)
+    outputs = [wave[f"line{line}"] for line in used_lines()]
+    earliest, latest = output_delays(t, wave["ck125"], outputs, supply, start, stop)
     figures = {"bits": comparison.bits, "errors": comparison.errors}
     figures.update({f"power_{block}_w": value for block, value in powers.items()})
     figures.update({"hold_margin_ps": margin * 1e12, "output_delay_min_ns": earliest * 1e9,
