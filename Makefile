@@ -8,13 +8,14 @@ CONFIG := signoff/delquar.toml
 RUNS := build/signoff/delquar.sim
 PACKAGES := build/.python-packages
 
-.PHONY: packages datasheet logic-check flow lane responses blocks oppoint powerseq operating-point preamp-headroom crossed-corners channel channel-rebuilt channel-check eye unit signoff test help
+.PHONY: packages datasheet logic-check flow lane responses blocks deser oppoint powerseq operating-point preamp-headroom crossed-corners channel channel-rebuilt channel-check eye unit signoff test help
 
 help:
 	@echo "make lane [CORNER=tt|ss|ff]   training at CORNER, then the whole lane on transistors"
 	@echo "make responses                the training chain alone at CORNER: responses, DAC scale, model"
 	@echo "make test                     unit tests, then signoff run and the pending list"
 	@echo "make blocks                   equaliser, slicer and bias parts, responses and training on the model at CORNER"
+	@echo "make deser [CORNER=tt|ss|ff]  slicers through demux14, c2c and deser18, bits and line order at CORNER (outside sign-off)"
 	@echo "make oppoint | powerseq | operating-point | preamp-headroom   one device-limit or convergence bench at CORNER"
 	@echo "make crossed-corners          each block bench once at the four crossed corners (not in CI)"
 	@echo "make channel                  regenerate and check the channel model"
@@ -44,6 +45,13 @@ blocks oppoint powerseq responses: $(PACKAGES)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # Take the logic through the stock OpenROAD flow and read its reports
+# Run the deser bench on a copy of the configuration that holds its entry: its operating
+# point does not solve yet, so sign-off does not run it (signoff/pending, deser_errors)
+deser: $(PACKAGES)
+	@mkdir -p build
+	cat $(CONFIG) benches/deser_bench.toml > build/deser.toml
+	signoff sim build/deser.toml deser --corner $(CORNER)
+
 flow: $(PACKAGES)
 	signoff sim $(CONFIG) flow --corner tt
 
