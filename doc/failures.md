@@ -203,6 +203,32 @@ A reduction on the slicer bench's decks points at the new bias lines. Each line 
 
 **The feed-forward polarity patch no longer applied** to the iir of the heated benches; it was written again on today's iir, with its first lines saying it is a deliberate test bug.
 
+## Deserialiser chain
+
+**The retiming latch held phase-1 data by only 1.5 to 2.5 ps.** ck8 comes from clk_buf's divider branch, which carries a div2 and seven latches and its route, and it crosses 5.3 to 8.6 ps after the slicer clocks. A 400 ohm and 20 fF delay ahead of the latch gives 10.2 to 14.5 ps at its input at every corner and temperature (demux14 scratch deck, schematic).
+
+**demux14's first level sampled late at ss.** ck4 arrives one div2 and one clock buffer after the falling edge of ck8, and the next phase-1 bit came 24.5 ps after the ck4 edge. A 400 ohm and 35 fF centring delay behind the retiming latch puts it 35.7 ps away.
+
+**deser18 with d retimed on the falling edge of ck2 made 10 errors in 82 bits at tt.** ck1g came 360 to 430 ps after ck2, and the first level sampled just after the bit changed. d is retimed on the rising edge, and ck2 clocks deser_clk's first stage directly.
+
+**ck500 toggled on the wrong edge of ck1g.** deser_clk's three-inverter driver inverts, and the next stage took its output. The next stage now takes the driver's first inverter, which has the output's polarity.
+
+**The clock c2c lost ck2 at ss.** A single 48 um pmos finger rose in 117 ps into 255 fF at ss and 100 C, against 50 ps in 3 um fingers, and a divider compensated only to its DC ratio gave a 36% duty cycle. Every wide device is fingered, and the input divider is overcompensated. A tail of half the current also lost ck2 at ss and 0 C.
+
+**The deser bench's 2 GHz divider output shared its net names with a slicer clock branch,** and the operating point failed. The divider's nets are renamed, and a test checks that the chain uses none of the clock tree's branch nets.
+
+**Open: the deser bench's operating point does not solve.** With both clock inputs at their common mode, as the heated rounds need them, each div2 is a ring with no stable DC point, and plain Newton, gmin and source stepping fail on the front end with both dividers. ngspice's transient operating point with the bench clock's 100 nF coupling left the slicers unbiased after 50 ns, so nothing toggled (about 1,600 CPU s at tt). With the clock coupled at DC and the data idle until its first bit, the isothermal solve failed at tt in 2 ns and in 1 ns steps (about 1,200 and 1,300 CPU s). A scratch copy with the data at one level at time 0 solved in 58 CPU s. A .nodeset at each divider's balanced levels is the next attempt. The transient costs 30 to 58 CPU s a nanosecond at tt with 3,900 sg13_lv devices in the deck, so the 36 ns that compare 256 bits would take 1,100 to 2,000 CPU s against the plan's 200.
+
+## Logic flow
+
+**The first detailed-routing pass left 8,844 violations, 6,045 of them Metal2 shorts and spacing.** At 0.60 utilisation and 0.70 placement density the global router filled Metal2 and Metal3 to about 46% and Metal4 and Metal5 to 5%. Utilisation 0.45, density 0.55 and a 0.45 cut on Metal2 let routing converge to 0.
+
+**Antenna repair after routing could not place its diodes (DPL-0036),** because fillers placed before routing had taken every free site. Fillers now come from the stock step after routing, and the antenna count is 0.
+
+**report_worst_slack takes no corner in this OpenROAD,** so the bench reads each corner's slack from per-corner path-group tables (report_checks with its scenes).
+
+**The first routed run missed the slow corner's setup by 0.719 ns** on 20 endpoints of the tap search, from the count of samples outside the eye to the two edge sums, about 70 cell levels in one 8 ns cycle, and 24 density and fill-coverage rules, because the flow ran without metal fill.
+
 ## Device limits
 
 **lv_stress read 2.21 V with vcc up first.** The iir trim switches' pull-down gates sat on vddl, so their cap bottom plates floated toward vcc until vddl rose. The pull-downs now take their gate from a divider on vcc (1.0 V at 2.5 V, 1.05 V at 2.625 V), and the powerseq bench reads 1.205 V at tt in both orders.
