@@ -3,14 +3,18 @@
 Delquar is a 16 GBd PAM4 receiver slice (32 Gb/s) for accelerator chips linked over a short board trace, designed at transistor level on IHP SG13G2. The data path is npn13G2 current-mode logic on a 2.5 V rail, and the codes and control run on 1.2 V sg13_lv CMOS. Its equaliser is a one-delay IIR filter, H(z) = (1 + a z^-1)/(1 - b z^-1), which stands in for a multi-tap FFE with one delay element, two 5-bit taps and a 4-bit delay trim.
 
 ```
-bench TX ── pad ── channel ── pad ── rx_term ── iir ──┬── sbuf0 ── 3 data slicers + error slicer, phase 0
-800 mVppd        9 dB at 8 GHz                         └── sbuf1 ── 3 data slicers, phase 1
-bench 8 GHz clock ── clk_buf ── 7 slicer clocks, div2 stand-in
+bench TX ── pad ── channel ── pad ── rx_term ── iir ──┬── sbuf0 ── 3 data slicers + error slicer, phase 0 ──┐
+800 mVppd        9 dB at 8 GHz                         └── sbuf1 ── 3 data slicers, phase 1 ────────────────────┤
+                                                                                                              │
+   ┌──────────────────────────────────────────────────────────────────────────────────────────────────────────┘
+   └── 7 demux14 (retiming latch, 1:4) ── 25 c2c ── 25 deser18 ── logic: 2:1, decoder, aligner, PRBS7, registers, training
+       25 lines at 2 Gb/s                          200 lines at 250 Mb/s   384 lines at 125 MHz
+bench 8 GHz clock ── clk_buf ── 7 slicer clocks, ck8 ── div2 ── div2 ── ck4, ck2 to demux14
+                                                        2 GHz ── c2c ── deser_clk ── 1 GHz, 500, 250 MHz to deser18, 125 MHz to the logic
 package 0.5 nH + 0.2 ohm, neighbour 30 mA at 2 GHz ── vcc ── decap 200 pF, 48 pF of it behind 1.6 ohm ── bias (clock and data groups)
-real-number lane (model) ── 192 data lines + 8 error lines at 250 Mb/s ── logic: 2:1, decoder, aligner, PRBS7, registers, training
 ```
 
-The logic trains the taps, thresholds and offsets through its register port on the real-number model, whose responses come from transistor runs at each corner, and the lane on transistors runs on the codes that the logic found there. The demultiplexer, converters and 1:8 trees between the slicers and the logic are not built yet, so the model stands in for them.
+The logic trains the taps, thresholds and offsets through its register port on the real-number model, whose responses come from transistor runs at each corner, and the lane on transistors runs on the codes that the logic found there. The dividers, demultiplexers, converters and 1:8 trees between the slicers and the logic are built as cells (circuits/div2, demux14, c2c, deser_clk and deser18), and the deser bench chains them from a phase-0 and a phase-1 slicer (`make deser`). That bench's operating point does not solve yet, so sign-off does not run it, and the model stands in for the chain between the slicers and the logic.
 
 ## Results
 
