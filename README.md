@@ -108,7 +108,7 @@ The schematic is ngspice on the hand-written transistor netlists, with the kit's
 
 ## Set-up and commands
 
-You need the machine's ngspice, Icarus Verilog, Verilator and Yosys, the IHP SG13G2 kit under PDK_ROOT, Python 3 with the packages pinned in requirements.txt, and `signoff`, the project's sign-off tool. Only a last line of SIGNOFF PASS from `signoff` means signed off; SIGNOFF OPEN means every failure is on the pending list.
+You need the machine's ngspice, Icarus Verilog, Verilator, Yosys, OpenROAD and KLayout, the stock OpenROAD flow scripts at FLOW_HOME (/opt/orfs/flow when it is unset), the IHP SG13G2 kit under PDK_ROOT, Python 3 with the packages pinned in requirements.txt, and `signoff`, the project's sign-off tool. Only a last line of SIGNOFF PASS from `signoff` means signed off; SIGNOFF OPEN means every failure is on the pending list.
 
 | Command | What it does |
 |---|---|
@@ -124,6 +124,9 @@ You need the machine's ngspice, Icarus Verilog, Verilator and Yosys, the IHP SG1
 | `make responses` | the responses bench at `CORNER`: the chain that trains on the model, and its eye |
 | `make logic-check` | the logic's unit benches and reset test, then synthesis with no latch |
 | `make logic-bench` | the self-checking logic bench on the model |
+| `make flow` | the logic through the kit's stock OpenROAD flow (platform ihp-sg13g2) at its slow and fast corners with a 5% derate, then its violations and slack; about 40 minutes and 4,000 CPU seconds |
+| `make deser` | the deser bench at `CORNER`, outside sign-off: a phase-0 and a phase-1 slicer through the retiming latch, demux14, c2c and deser18, with the bits compared in the order of the line-to-symbol table |
+| `make datasheet` | doc/datasheet.md and its plots in doc/img from the last `signoff run`; with no results it runs sign-off first, about half an hour on 8 cores. Edit doc/datasheet_template.md, never the generated file |
 
 `make lane` trains at the corner on the model from the lane's own transistor runs and then runs the lane on transistors with the codes found. It prints the bench's progress, including the trained codes, each eye at the sampling instant and each slicer's switching point read from its own decisions, then signoff's line for each row that the lane feeds, and last the lane's own comparison (for example `lane: aligned at lag 42, 138 symbols compared, 0 wrong`). It exits nonzero whenever one of those rows is missed or not measured. Energy is never measured by the lane until the deser chain is built, so `make lane` exits nonzero even after an error-free lane; read its last line for the lane's result.
 
@@ -139,8 +142,9 @@ You need the machine's ngspice, Icarus Verilog, Verilator and Yosys, the IHP SG1
 | channel/ | the channel generator, its netlist and its check |
 | benches/ | the lane bench, the training chain and responses bench (responses.py), the model's refit at the trained pair (refit.py), the blocks bench and its equaliser, slicer and bias parts, the operating-point, oppoint, preamp_headroom and powerseq benches, the rail bench that chose the decap's damped share, their shared runner (runner.py) and the heated operating point (thermal.py) |
 | measure/ | decoding, alignment, eye, switching-point and waveform code used by the benches |
-| logic/ | the training logic in SystemVerilog, its register table and its unit benches |
+| logic/ | the training logic in SystemVerilog, its register table, its line-to-symbol table and its unit benches |
+| flow/ | the script, configuration and constraints that take the logic through the stock OpenROAD flow |
 | model/ | the real-number lane under Verilator, its harness, the budget and the logic bench |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests, with the inputs the project writes in tests/cases and the planted faults in tests/faults |
-| doc/ | datasheet, design review, design failures, plots |
+| doc/ | the datasheet's template and generator, the generated datasheet, design review, design failures, plots |
