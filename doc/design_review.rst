@@ -120,10 +120,17 @@ pending list of the sign-off configuration.
        every demux14 shares one 4 GHz clock, which leaves about 31 ps to a
        transition.
      - half the lines fail
-     - A CML retiming latch moves phase-1 data to the phase-0 edge before
-       demux14.
-     - Not built yet. The deser bench must run from real phase-0 and phase-1
-       slicers on the shared clock and check symbol order.
+     - A CML retiming latch on the bench clock's phase (clk_buf's divider
+       branch) moves phase-1 data to the phase-0 edge at the input of
+       demux14. Every demux14 carries it, so phase-0 data passes it while it
+       is transparent and both phases leave with one latency, and a 400 ohm
+       and 20 fF delay ahead of it holds the data past the closing edge.
+     - The demux14 scratch deck with a real phase-1 slicer, clk_buf and both
+       div2 (outside CI, schematic): phase-1 lines leave one symbol earlier,
+       as the line-to-symbol table expects, with 0 errors at every corner
+       and temperature, and a hold margin of 10.2 to 14.5 ps. The deser
+       bench (make deser) checks the order against that table; its
+       operating point does not solve yet.
    * - S2
      - Live data enters through the feed-forward tap during offset trim, so
        the search finds the data's median, not the offset.
