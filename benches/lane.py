@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Lane bench on transistors."""
 
+import re
 import sys
 import time
 from pathlib import Path
@@ -35,6 +36,13 @@ NEIGHBOUR_MEAN = 15e-3
 NEIGHBOUR_STEP = 30e-3
 NEIGHBOUR_PERIOD = 0.5e-9
 NEIGHBOUR_EDGE = 50e-12
+# Deser chain instances of the slice (Delquar architecture, Blocks): 24 data lines and the
+# error line each take a c2c, and one more carries the 2 GHz clock to deser_clk
+DESER_INSTANCES = {"div2": 2, "demux14": 7, "c2c": 25, "clock_c2c": 1, "deser_clk": 1,
+                   "deser18": 25}
+BIT_RATE = 32e9
+DESER_BITS = 32             # a short run for the chain's power (design review R9)
+ENERGY_CORNER = "tt"
 SLICERS = 7
 PHASE0_DATA = (0, 1, 2)
 PHASE1_DATA = (3, 4, 5)
@@ -231,7 +239,7 @@ def deck_text(header, netlist, codes, tx_files, tstop, operating_point):
                           [f"v(q{k}p) v(q{k}n)" for k in range(SLICERS)] +
                           ["v(padp)", "v(ckinp)", "v(ckinn)"] +
                           [f"v(xafe.{net}p) v(xafe.{net}n)" for net, _ in CLOCK_BRANCHES] +
-                          ["v(vcc)", "i(vboard)", "i(vlow)"])
+                          ["v(vcc)", "i(vboard)", "i(vlow)", "i(vnext)"])
         control = (f"save {probes}\n{levels}run\n"
                    "let s0 = v(xafe.s0p) - v(xafe.s0n)\n"
                    "let s1 = v(xafe.s1p) - v(xafe.s1n)\n"
@@ -241,9 +249,10 @@ def deck_text(header, netlist, codes, tx_files, tstop, operating_point):
                              for net, _ in CLOCK_BRANCHES) +
                    "let supply = -i(vboard)\n"
                    "let low_supply = -i(vlow)\n"
+                   "let next_supply = i(vnext)\n"
                    "wrdata lane.txt s0 s1 " + " ".join(f"q{k}" for k in range(SLICERS)) +
                    " clock " + " ".join(f"clock_{net}" for net, _ in CLOCK_BRANCHES) +
-                   " v(vcc) supply low_supply\n")
+                   " v(vcc) supply low_supply next_supply\n")
     return f"""* Delquar lane
 .include {header}
 .include {netlist}
@@ -281,8 +290,9 @@ cckn ckn_coupled ckinn {COUPLING_CAPACITANCE}
 * receiver
 {front_end_line(codes, ("padp", "padn"), ("ckinp", "ckinn"))}
 
-* next stages
-""" + "".join(f"xnext{k} q{k}p q{k}n vcc 0 next_input wire=15f\n" for k in range(SLICERS)) + f"""xnextd ckdp ckdn vcc 0 next_input wire=20f
+* next stages, their current read apart, since the deser chain's own power counts them
+vnext vcc next_vcc 0
+""" + "".join(f"xnext{k} q{k}p q{k}n next_vcc 0 next_input wire=15f\n" for k in range(SLICERS)) + f"""xnextd ckdp ckdn next_vcc 0 next_input wire=20f
 
 {analysis}
 .control
@@ -291,8 +301,9 @@ cckn ckn_coupled ckinn {COUPLING_CAPACITANCE}
 """
 
 
-def neighbour_pwl(tstop):
-    """Neighbour's 30 mA steps at 2 GHz, from its 15 mA mean."""
+def neighbour_points(tstop):
+    """(time, current) corners of the neighbour's 30 mA steps at 2 GHz, from its 15 mA mean,
+    as the deck's source has them."""
     points = [(0.0, NEIGHBOUR_MEAN), (0.1e-9, NEIGHBOUR_MEAN)]
     t = 0.1e-9
     level = NEIGHBOUR_STEP
@@ -301,7 +312,14 @@ def neighbour_pwl(tstop):
         t += NEIGHBOUR_PERIOD / 2
         points.append((t, level))
         level = NEIGHBOUR_STEP - level
-    return "pwl(" + " ".join(f"{time:.4e} {value:.4e}" for time, value in points) + ")"
+    # Round as the deck's text does, so that the mean is the source's own.
+    return np.array([(float(f"{time:.4e}"), float(f"{value:.4e}")) for time, value in points])
+
+
+def neighbour_pwl(tstop):
+    """Neighbour's 30 mA steps at 2 GHz, from its 15 mA mean."""
+    return "pwl(" + " ".join(f"{time:.4e} {value:.4e}"
+                             for time, value in neighbour_points(tstop)) + ")"
 
 
 def write_transmitter(folder, count, common_mode=0.0):
@@ -351,6 +369,140 @@ def operating_levels(text):
     return tuple(values[node][0] for node in LEVEL_NODES)
 
 
+# Energy per bit
+
+def header_supplies(header):
+    """(vdd, vddl) of a corner header."""
+    text = Path(header).read_text()
+    found = []
+    for name in ("vdd", "vddl"):
+        values = re.findall(rf"^\s*\.param\s+{name}\s*=\s*([0-9.eE+-]+)\s*$", text,
+                            re.MULTILINE | re.IGNORECASE)
+        if len(values) != 1:
+            raise runner.BenchError(f"{header}: {len(values)} {name} parameters, not one")
+        found.append(float(values[0]))
+    return tuple(found)
+
+
+def pwl_mean(points, start, stop):
+    """Exact mean of a piecewise-linear source over [start, stop]."""
+    points = np.asarray(points, dtype=float)
+    if points.ndim != 2 or points.shape[1] != 2 or not np.all(np.isfinite(points)):
+        raise ValueError("a PWL source needs finite (time, value) pairs")
+    if np.any(np.diff(points[:, 0]) <= 0):
+        raise ValueError("a PWL source's times must rise")
+    if not points[0, 0] <= start < stop <= points[-1, 0]:
+        raise ValueError(f"window {start:.4g} to {stop:.4g} s is outside the source")
+    inside = points[(points[:, 0] > start) & (points[:, 0] < stop), 0]
+    times = np.concatenate([[start], inside, [stop]])
+    values = np.interp(times, points[:, 0], points[:, 1])
+    return float(np.trapezoid(values, times) / (stop - start))
+
+
+def window_mean(t, values, start, stop):
+    """Time-weighted mean of a simulated waveform over [start, stop].
+
+    ngspice's steps crowd around every edge, so a plain mean of the samples weighs the edges
+    more than the time between them.
+    """
+    t, values = np.asarray(t, dtype=float), np.asarray(values, dtype=float)
+    if t.shape != values.shape or t.size < 2:
+        raise ValueError("a waveform needs matching times and values, two at least")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(values))):
+        raise ValueError("the waveform holds a value that is not a number")
+    return pwl_mean(np.column_stack([t, values]), start, stop)
+
+
+def energy_window(first_sample, compared):
+    """(start, stop) of the whole neighbour periods within the compared symbols, so that the
+    rail's ripple at 2 GHz averages out."""
+    periods = int(np.floor(compared * runner.UNIT_INTERVAL / NEIGHBOUR_PERIOD + 1e-9))
+    if periods < 1:
+        raise runner.BenchError(f"{compared} symbols hold no whole neighbour period")
+    return first_sample, first_sample + periods * NEIGHBOUR_PERIOD
+
+
+def lane_supply(t, wave, window, supplies, neighbour):
+    """({lane_vcc, lane_vddl: watts}, {current name: amperes}) of the lane over the window.
+
+    The vcc power is the board supply times the board current less the neighbour's (its
+    own PWL averaged exactly) and less the next-stage stand-ins', which the deser chain's
+    input stages replace.
+    """
+    vdd, vddl = supplies
+    start, stop = window
+    currents = {"board": window_mean(t, wave["supply"], start, stop),
+                "neighbour": pwl_mean(neighbour, start, stop),
+                "next_stages": window_mean(t, wave["next_supply"], start, stop),
+                "vddl": window_mean(t, wave["low_supply"], start, stop)}
+    vcc = currents["board"] - currents["neighbour"] - currents["next_stages"]
+    currents["vcc"] = vcc
+    if vcc <= 0:
+        raise runner.BenchError(f"the lane's own vcc current is {vcc * 1e3:.3f} mA")
+    # Allow a microampere of the solver's noise on the quiet code rail.
+    if currents["vddl"] < -1e-6:
+        raise runner.BenchError(f"the vddl rail returns {-currents['vddl'] * 1e3:.3f} mA")
+    return {"lane_vcc": vdd * vcc, "lane_vddl": vddl * max(currents["vddl"], 0.0)}, currents
+
+
+def slice_energy(lane_powers, block_powers, instances=None, bit_rate=BIT_RATE):
+    """(pJ/bit, {part: watts}) of the slice: the lane's own power plus each deser block's
+    power per instance times its count, over the bit rate."""
+    instances = DESER_INSTANCES if instances is None else instances
+    missing = [name for name in instances if name not in block_powers]
+    strange = [name for name in block_powers if name not in instances]
+    if missing or strange:
+        raise runner.BenchError("deser powers: " + "; ".join(
+            ([f"no {', '.join(missing)}"] if missing else []) +
+            ([f"no count for {', '.join(strange)}"] if strange else [])))
+    for name in ("lane_vcc", "lane_vddl"):
+        value = lane_powers.get(name)
+        if value is None or not np.isfinite(value) or value < 0:
+            raise runner.BenchError(f"the lane's {name} power is {value}")
+    parts = {"lane_vcc": float(lane_powers["lane_vcc"]),
+             "lane_vddl": float(lane_powers["lane_vddl"])}
+    for name, count in instances.items():
+        value = float(block_powers[name])
+        if not np.isfinite(value) or value <= 0:
+            raise runner.BenchError(f"deser power of {name} is {value:g} W, not a measured draw")
+        parts[name] = count * value
+    return sum(parts.values()) / bit_rate * 1e12, parts
+
+
+def deser_powers(arguments, folder):
+    """Power per instance of each deser block from a short run of the deser bench."""
+    # Import here, so that the lane's other benches and tests need no deser bench.
+    try:
+        from benches.deser import block_powers
+    except ImportError as error:
+        raise runner.BenchError(f"no deser bench to measure the chain's power: {error}") from None
+    return block_powers(arguments, folder, bits=DESER_BITS)
+
+
+def lane_energy(arguments, folder, t, wave, window, neighbour):
+    """Energy per bit, its parts, the lane's currents and the deser run's CPU seconds."""
+    lane_powers, currents = lane_supply(t, wave, window, header_supplies(arguments.header),
+                                        neighbour)
+    before = runner.cpu_seconds()
+    blocks = deser_powers(arguments, folder)
+    deser_cpu = runner.cpu_seconds() - before
+    energy, parts = slice_energy(lane_powers, blocks)
+    return energy, parts, currents, blocks, deser_cpu
+
+
+def energy_lines(energy, parts, currents, blocks):
+    """Notes that show the sum, one a part."""
+    lines = [f"lane vcc {parts['lane_vcc'] * 1e3:.2f} mW: board {currents['board'] * 1e3:.3f} mA "
+             f"less the neighbour's {currents['neighbour'] * 1e3:.3f} mA and the next-stage "
+             f"stand-ins' {currents['next_stages'] * 1e3:.3f} mA",
+             f"lane vddl {parts['lane_vddl'] * 1e3:.3f} mW from {currents['vddl'] * 1e3:.4f} mA"]
+    lines += [f"{name} {DESER_INSTANCES[name]} x {blocks[name] * 1e3:.3f} mW = "
+              f"{parts[name] * 1e3:.2f} mW" for name in DESER_INSTANCES]
+    lines.append(f"slice {sum(parts.values()) * 1e3:.2f} mW over {BIT_RATE / 1e9:.0f} Gb/s is "
+                 f"{energy:.3f} pJ/bit")
+    return lines
+
+
 def main():
     parser = runner.bench_arguments(__doc__)
     parser.add_argument("--plot", help="phase-0 eye plot (default eye.png in the out folder)")
@@ -398,7 +550,7 @@ def main():
 
     names = (["s0", "s1"] + [f"q{k}" for k in range(SLICERS)] +
              ["clock"] + [f"clock_{net}" for net, _ in CLOCK_BRANCHES] +
-             ["v(vcc)", "supply", "low_supply"])
+             ["v(vcc)", "supply", "low_supply", "next_supply"])
     wave = waveform.read_wrdata(folder / "lane.txt", names)
     t = wave["time"]
 
@@ -488,6 +640,21 @@ def main():
     low_supply = float(np.mean(wave["low_supply"][window]))
     ripple = float(np.ptp(wave["v(vcc)"][window]))
 
+    # Sum the slice's power at the energy row's corner.
+    energy, energy_failure = None, None
+    if args.corner == ENERGY_CORNER:
+        say(f"deser chain power from a {DESER_BITS}-bit run of the deser bench")
+        try:
+            energy = lane_energy(args, folder / "deser", t, wave,
+                                 energy_window(first_sample, compared), neighbour_points(tstop))
+            for line in energy_lines(*energy[:4]):
+                say(line)
+        except Exception as error:  # the lane's other figures print first, then the bench fails
+            energy_failure = f"no energy per bit: {error}"
+            say(energy_failure)
+    else:
+        say(f"energy per bit is read at {ENERGY_CORNER} only")
+
     print(f"symbols_compared = {compared}")
     print(f"symbol_errors = {errors}")
     print(f"eye_height_mv = {height * 1e3:.2f}")
@@ -518,6 +685,17 @@ def main():
     print(f"vcc_ripple_mv = {ripple * 1e3:.1f}")
     print(f"vcc_current_ma = {supply * 1e3:.2f}")
     print(f"vddl_current_ma = {low_supply * 1e3:.3f}")
+    if energy:
+        value, parts, currents, blocks, deser_cpu = energy
+        for name in ("board", "neighbour", "next_stages", "vcc", "vddl"):
+            print(f"energy_{name}_current_ma = {currents[name] * 1e3:.4f}")
+        for name, watts in parts.items():
+            print(f"energy_{name}_mw = {watts * 1e3:.4f}")
+        for name, watts in blocks.items():
+            print(f"deser_power_{name}_mw = {watts * 1e3:.4f}")
+        print(f"energy_slice_mw = {sum(parts.values()) * 1e3:.3f}")
+        print(f"energy_pj_bit = {value:.4f}")
+        print(f"deser_cpu_s = {deser_cpu:.0f}")
     print(f"chain_cpu_s = {chain_cpu:.0f}")
     print(f"transient_cpu_s = {lane_cpu:.0f}")
     print(f"cpu_seconds = {runner.cpu_seconds():.0f}")
@@ -532,6 +710,8 @@ def main():
     say(f"largest split between the phases at one code: slicers {first} and {second}, "
         f"{split * 1e3:.1f} mV, " + ("beyond" if split > resolution else "within") +
         f" the {resolution * 1e3:.1f} mV that their decisions resolve")
+    if energy_failure:
+        raise runner.BenchError(energy_failure)
     say(f"done in {time.time() - started:.0f} s")
 
 
