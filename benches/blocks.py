@@ -23,14 +23,17 @@ from benches.runner import (  # noqa: E402
     cpu_seconds,
     guarded,
     run_deck,
+    run_modes,
     write_spiceinit,
 )
 from benches.frontend import (  # noqa: E402
     afe_instance,
     afe_instances,
     front_end_wire_loads,
+    instance,
     subckt_ports,
 )
+from benches import lane  # noqa: E402
 from benches.lane import COUPLING_CAPACITANCE  # noqa: E402
 from measure import pam4  # noqa: E402
 from measure.decisions import decisions  # noqa: E402
@@ -114,6 +117,14 @@ GRID_FIGURES = ("best_feedforward_code", "best_feedback_code", "best_eye_mv", "t
                 "training_shortfall_pct")
 MODEL_SEED = 1
 MODEL_TRAINING_FAILED = 1
+
+# Idle power: the data group down, every code kept, the clock group running
+IDLE_CORNER = "tt"
+# Deser blocks that run through idle (Delquar architecture, Budgets): both div2, the clock
+# c2c and deser_clk. Every other deser block hangs on the data group.
+IDLE_INSTANCES = {"div2": 2, "clock_c2c": 1, "deser_clk": 1}
+POWER_MODES = ("active", "idle")
+POWER_ECHO = re.compile(r"^power_(vcc|vddl)_current = (\S+)$")
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=(.*)$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
@@ -1041,7 +1052,200 @@ def run_blocks(arguments, folder, ledger=LEDGER):
         failures += check_failures
     except (BenchError, OSError) as error:
         failures.append(str(error))
+
+    # Read idle power at the trained codes, at its one corner, since the deser run would
+    # take the bench past its CPU line at every corner.
+    if arguments.corner != IDLE_CORNER:
+        say(f"idle power is read at {IDLE_CORNER} only")
+        return blocks, responses, model, failures
+    try:
+        blocks["idle"] = idle_power(arguments, folder / "idle", kept_codes(model, blocks["trim"]))
+    except Exception as error:  # the other figures still print
+        failures.append(f"idle power: {error}")
     return blocks, responses, model, failures
+
+
+# Idle power
+
+def kept_code_nets(codes):
+    """{rx_afe port: rail} of every code line at the kept codes; en is the bench's own net."""
+    nets = {"en": "en", "cal": "0"}
+    for name, width in (("ff", 5), ("fb", 5), ("trim", 4)):
+        for bit, level in zip(range(width - 1, -1, -1), lane.code_bits(codes[name], width)):
+            nets[f"{name}{bit}"] = lane.rail(level)
+    for k in range(SLICERS):
+        for position, level in zip(range(7, -1, -1), lane.threshold_bits(codes[f"threshold{k}"])):
+            nets[f"dac{k}_{position}"] = lane.rail(level)
+    return nets
+
+
+def kept_codes(model, trim):
+    """The trained codes that idle keeps: both taps, the trim and the seven DAC codes."""
+    names = ["feedforward_code", "feedback_code"] + [f"dac_code{k}" for k in range(SLICERS)]
+    missing = [name for name in names if name not in model]
+    if missing:
+        raise BenchError(f"the model printed no {', '.join(missing)}")
+    codes = {"ff": int(model["feedforward_code"]), "fb": int(model["feedback_code"]),
+             "trim": int(trim)}
+    codes.update({f"threshold{k}": int(model[f"dac_code{k}"]) for k in range(SLICERS)})
+    return codes
+
+
+def power_deck(header, netlist, codes):
+    """The whole front end at the kept codes, solved heated with en high and then low.
+
+    The transmitter and the bench clock are quiet behind the lane's board capacitors, so
+    the data sits at zero differential and the clock inputs at their common mode. The
+    next-stage stand-ins hang on their own ammeter, since the deser chain's power counts
+    its input stages.
+    """
+    ports = subckt_ports((ROOT / "afe" / "rx_afe.spice").read_text())
+    if "rx_afe" not in ports:
+        raise BenchError("the front end's netlist holds no rx_afe")
+    nets = {port: port for port in ports["rx_afe"]}
+    nets["gnd"] = "0"
+    nets.update(kept_code_nets(codes))
+    stand_ins = "".join(f"xnext{k} q{k}p q{k}n next_vcc 0 next_input wire=15f\n"
+                        for k in range(SLICERS))
+    readings = ["let front_vcc = -i(vboard) - i(vnext)", "let front_vddl = -i(vlow)",
+                "echo power_vcc_current = $&front_vcc", "echo power_vddl_current = $&front_vddl"]
+    control = ["heated_op active", *readings,
+               "* Take the data group down and keep every code.",
+               "alter ven dc = 0", "heated_op idle", *readings, "quit"]
+    return f"""* Delquar blocks bench, front-end power in operation and idle
+.include {header}
+.include {netlist}
+.include {ROOT}/afe/rx_afe.spice
+.include {ROOT}/channel/pads.spice
+.include {ROOT}/lane/package.spice
+.include {ROOT}/benches/lane/loads.spice
+
+* supplies, as in the lane
+vboard board 0 {{vdd}}
+xpackage board vcc 0 package
+vlow low 0 {{vddl}}
+rlow low vddl 0.5
+ven en 0 dc {{vddl}}
+
+* bench transmitter and clock, quiet, 50 ohm a line, coupled on the board
+vtxp txp_source 0 dc 0
+vtxn txn_source 0 dc 0
+rtxp txp_source txp_coupled 50
+rtxn txn_source txn_coupled 50
+ctxp txp_coupled padp {COUPLING_CAPACITANCE}
+ctxn txn_coupled padn {COUPLING_CAPACITANCE}
+xpads padp padn 0 pads
+vckp ckp_source 0 dc 0
+vckn ckn_source 0 dc 0
+rckp ckp_source ckp_coupled 50
+rckn ckn_source ckn_coupled 50
+cckp ckp_coupled ckinp {COUPLING_CAPACITANCE}
+cckn ckn_coupled ckinn {COUPLING_CAPACITANCE}
+
+* front end at the kept codes
+{instance("xafe", "rx_afe", nets, ports)}
+
+* next stages
+vnext vcc next_vcc 0
+{stand_ins}xnextd ckdp ckdn next_vcc 0 next_input wire=20f
+
+.control
+{chr(10).join(control)}
+.endc
+.end
+"""
+
+
+def mode_power(lines, supplies):
+    """{vcc, vddl: watts} that one mode of the power deck echoed."""
+    found = {}
+    for line in lines:
+        match = POWER_ECHO.match(line.strip())
+        if match:
+            if match.group(1) in found:
+                raise BenchError(f"the power deck echoed {match.group(1)} twice in one mode")
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"unreadable power line: {line.strip()}") from None
+    missing = [rail for rail in ("vcc", "vddl") if rail not in found]
+    if missing:
+        raise BenchError(f"the power deck echoed no {' or '.join(missing)} current")
+    if not all(np.isfinite(value) for value in found.values()):
+        raise BenchError(f"the power deck echoed currents that are not numbers: {found}")
+    return {"vcc": supplies[0] * found["vcc"], "vddl": supplies[1] * found["vddl"]}
+
+
+def idle_share(front_end, blocks):
+    """(idle power over active power in %, idle watts, active watts).
+
+    front_end holds the front end's {vcc, vddl} power in each mode, blocks the deser
+    blocks' power per instance. Active is the front end in operation and every deser
+    instance; idle is the front end with en low and the deser blocks that run through it.
+    """
+    totals = {}
+    for mode in POWER_MODES:
+        rails = front_end.get(mode)
+        if rails is None or set(rails) != {"vcc", "vddl"}:
+            raise BenchError(f"no front-end power in {mode}")
+        if not all(np.isfinite(value) for value in rails.values()) or rails["vcc"] <= 0:
+            raise BenchError(f"the front end's power in {mode} is {rails}")
+        # Allow a microwatt of the solver's noise on the quiet code rail.
+        if rails["vddl"] < -1e-6:
+            raise BenchError(f"the front end's vddl returns power in {mode}")
+        totals[mode] = rails["vcc"] + max(rails["vddl"], 0.0)
+    if totals["idle"] >= totals["active"]:
+        raise BenchError(f"the front end draws {totals['idle'] * 1e3:.2f} mW with en low against "
+                         f"{totals['active'] * 1e3:.2f} mW in operation")
+    # Check the deser powers as the energy sum does.
+    _, parts = lane.slice_energy({"lane_vcc": totals["active"], "lane_vddl": 0.0}, blocks)
+    active = sum(parts.values())
+    idle = totals["idle"] + sum(count * blocks[name] for name, count in IDLE_INSTANCES.items())
+    return 100 * idle / active, idle, active
+
+
+def idle_power(arguments, folder, codes):
+    """Idle and active power of the slice at the kept codes, with their parts."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    supplies = lane.header_supplies(arguments.header)
+    say("front-end power: heated operating points with en high, then low")
+    before = cpu_seconds()
+    deck = power_deck(arguments.header, arguments.netlist, codes)
+    front_end = run_modes(folder, "power.cir", deck, POWER_MODES,
+                          lambda mode, lines: mode_power(lines, supplies))
+    say(f"the power deck took {cpu_seconds() - before:.0f} CPU s")
+    say(f"deser chain power from a {lane.DESER_BITS}-bit run of the deser bench")
+    before = cpu_seconds()
+    blocks = lane.deser_powers(arguments, folder / "deser")
+    deser_cpu = cpu_seconds() - before
+    share, idle, active = idle_share(front_end, blocks)
+    say(f"the deser run took {deser_cpu:.0f} CPU s")
+    return {"share_pct": share, "idle": idle, "active": active, "front_end": front_end,
+            "blocks": blocks, "deser_cpu": deser_cpu}
+
+
+def print_idle(idle):
+    """Idle power over active power, and the parts of each sum."""
+    front_end, blocks = idle["front_end"], idle["blocks"]
+    for mode in POWER_MODES:
+        say(f"front end in {mode}: vcc {front_end[mode]['vcc'] * 1e3:.2f} mW, vddl "
+            f"{front_end[mode]['vddl'] * 1e3:.3f} mW")
+    say("deser blocks in operation: " + ", ".join(
+        f"{name} {lane.DESER_INSTANCES[name]} x {blocks[name] * 1e3:.3f} mW"
+        for name in lane.DESER_INSTANCES))
+    say("through idle: " + ", ".join(f"{name} {count} x {blocks[name] * 1e3:.3f} mW"
+                                     for name, count in IDLE_INSTANCES.items()))
+    for mode in POWER_MODES:
+        for rail in ("vcc", "vddl"):
+            print(f"power_front_end_{mode}_{rail}_mw = {front_end[mode][rail] * 1e3:.4f}")
+    for name, watts in blocks.items():
+        print(f"power_deser_{name}_mw = {watts * 1e3:.4f}")
+    print(f"power_active_mw = {idle['active'] * 1e3:.3f}")
+    print(f"power_idle_mw = {idle['idle'] * 1e3:.3f}")
+    print(f"idle_power_pct = {idle['share_pct']:.3f}")
+    print(f"idle_deser_cpu_s = {idle['deser_cpu']:.0f}")
 
 
 def print_blocks(blocks, responses, model):
@@ -1088,6 +1292,8 @@ def print_blocks(blocks, responses, model):
     if model and "first_codes" in model:
         print(f"first_feedforward_code = {model['first_codes'][0]}")
         print(f"first_feedback_code = {model['first_codes'][1]}")
+    if "idle" in blocks:
+        print_idle(blocks["idle"])
 
 
 def main():

@@ -373,7 +373,15 @@ def run_fake_blocks(tmp_path, monkeypatch, failing):
         calls.append(("checks",))
         return {"hmargin_ui": 0.3}, []
 
+    def idle(arguments, folder, codes):
+        calls.append(("idle", codes["ff"], codes["fb"], codes["trim"]))
+        front_end = {"active": {"vcc": 0.2, "vddl": 0.0}, "idle": {"vcc": 0.02, "vddl": 0.0}}
+        powers = dict.fromkeys(("div2", "demux14", "c2c", "clock_c2c", "deser_clk", "deser18"), 1e-3)
+        return {"share_pct": 7.0, "idle": 0.024, "active": 0.261, "front_end": front_end,
+                "blocks": powers, "deser_cpu": 1.0}
+
     monkeypatch.setattr(blocks, "transistor_responses", responses)
+    monkeypatch.setattr(blocks, "idle_power", idle)
     monkeypatch.setattr(responses_bench, "model_step", model)
     monkeypatch.setattr(responses_bench, "model_run", model_again)
     monkeypatch.setattr(refit_bench, "refit", refit)
@@ -405,7 +413,9 @@ def test_all_parts_passing_reach_the_model(tmp_path, monkeypatch):
     print("with every part passing, the model runs on the parts' figures")
     (found, responses, model, failures), calls = run_fake_blocks(tmp_path, monkeypatch, ())
     assert failures == [] and calls == [("responses", 5), ("model", "full", 0.9), ("refit", (4, 11), 5),
-                                        ("model again", "refined.txt", 23, "full"), ("checks",)]
+                                        ("model again", "refined.txt", 23, "full"), ("checks",),
+                                        ("idle", 5, 11, 5)]
+    assert found["idle"]["share_pct"] == 7.0
     assert found["dac_full_scale_mv"] == 251.0 and found["settle_ns"] == 90.0
     assert found["feedback_limit"] == 23 and model["hmargin_ui"] == 0.3
     assert model["first_codes"] == (4, 11) and model["feedforward_code"] == 5
