@@ -124,6 +124,15 @@ IDLE_CORNER = "tt"
 # c2c and deser_clk. Every other deser block hangs on the data group.
 IDLE_INSTANCES = {"div2": 2, "clock_c2c": 1, "deser_clk": 1}
 POWER_MODES = ("active", "idle")
+# The data group's converters and trees through idle: the converter's input followers still
+# hang on vcc, and deser_clk still clocks every tree. demux14 draws nothing there, since
+# each of its devices hangs on the data line that the shunt holds at gnd.
+IDLE_CHAIN = ("c2c", "deser18")
+IDLE_CLOCK_EDGE = 30e-12     # the clock c2c's output edge
+IDLE_CLOCK_OHM = 100         # the clock c2c's output stage
+IDLE_SETTLE = 2e-9
+IDLE_WINDOW = 8e-9           # one period of ck125, in which every tree clock repeats
+IDLE_STEP = 5e-12
 POWER_ECHO = re.compile(r"^power_(vcc|vddl)_current = (\S+)$")
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=(.*)$")
@@ -1156,6 +1165,72 @@ vnext vcc next_vcc 0
 """
 
 
+def idle_chain_deck(header, netlist):
+    """One data c2c into one deser18 with the data group down, the tree clocked by deser_clk.
+
+    The converter's data line sits at gnd, as the shunt holds it, and its inputs at vcc,
+    where demux14's loads leave them with no tail current. Each cell has its own supply
+    source, so that each draw is read alone.
+    """
+    period = 1 / 2e9
+    high = period / 2 - IDLE_CLOCK_EDGE
+    outputs = " ".join(f"q{k}" for k in range(8))
+    tstop = IDLE_SETTLE + IDLE_WINDOW + 0.1e-9
+    return f"""* Delquar blocks bench, data-group converter and tree through idle
+.include {header}
+.include {netlist}
+
+* supplies, one a cell
+vsupply vcc 0 {{vdd}}
+vconverter_low converter_low 0 {{vddl}}
+vtree_low tree_low 0 {{vddl}}
+vclock_low clock_low 0 {{vddl}}
+
+* 2 GHz CMOS clock as the clock c2c drives it
+vclock ck2_source 0 dc 0 pulse(0 {{vddl}} 0.1n {IDLE_CLOCK_EDGE:.3g} {IDLE_CLOCK_EDGE:.3g} {high:.4g} {period:.4g})
+rclock ck2_source ck2 {IDLE_CLOCK_OHM}
+xdivider ck2 ck1g ck500 ck250 ck125 clock_low 0 deser_clk
+
+* data converter and tree
+xconverter vcc vcc d 0 vcc converter_low 0 c2c
+xtree d ck2 ck1g ck500 ck250 {outputs} tree_low 0 deser18
+
+.control
+heated_op
+save i(vsupply) i(vconverter_low) i(vtree_low)
+tran {IDLE_STEP:.0e} {tstop:.4g} 0 {IDLE_STEP:.0e}
+let converter_vcc = -i(vsupply)
+let converter_vddl = -i(vconverter_low)
+let tree_vddl = -i(vtree_low)
+wrdata idle_chain.txt converter_vcc converter_vddl tree_vddl
+quit
+.endc
+.end
+"""
+
+
+def idle_chain_powers(wave, supplies):
+    """{c2c, deser18: watts} per instance through idle, over the window of whole ck125 periods."""
+    start, stop = IDLE_SETTLE, IDLE_SETTLE + IDLE_WINDOW
+    currents = {name: lane.window_mean(wave["time"], wave[name], start, stop)
+                for name in ("converter_vcc", "converter_vddl", "tree_vddl")}
+    # Allow a microampere of the solver's noise on a quiet rail.
+    returning = [name for name, value in currents.items() if value < -1e-6]
+    if returning:
+        raise BenchError(f"idle chain: {', '.join(returning)} returns current")
+    current = {name: max(value, 0.0) for name, value in currents.items()}
+    return {"c2c": supplies[0] * current["converter_vcc"] + supplies[1] * current["converter_vddl"],
+            "deser18": supplies[1] * current["tree_vddl"]}
+
+
+def idle_chain(arguments, folder, supplies):
+    """Per-instance power of the data-group converter and tree through idle."""
+    run_deck(folder, "idle_chain.cir", idle_chain_deck(arguments.header, arguments.netlist),
+             outputs=("idle_chain.txt",))
+    wave = read_wrdata(folder / "idle_chain.txt", ("converter_vcc", "converter_vddl", "tree_vddl"))
+    return idle_chain_powers(wave, supplies)
+
+
 def mode_power(lines, supplies):
     """{vcc, vddl: watts} that one mode of the power deck echoed."""
     found = {}
@@ -1176,12 +1251,14 @@ def mode_power(lines, supplies):
     return {"vcc": supplies[0] * found["vcc"], "vddl": supplies[1] * found["vddl"]}
 
 
-def idle_share(front_end, blocks):
+def idle_share(front_end, blocks, chain):
     """(idle power over active power in %, idle watts, active watts).
 
     front_end holds the front end's {vcc, vddl} power in each mode, blocks the deser
-    blocks' power per instance. Active is the front end in operation and every deser
-    instance; idle is the front end with en low and the deser blocks that run through it.
+    blocks' power per instance in operation and chain the data-group converter's and
+    tree's per instance through idle. Active is the front end in operation and every deser
+    instance; idle is the front end with en low, the deser blocks that run through it, and
+    every converter and tree of the data group as they sit there.
     """
     totals = {}
     for mode in POWER_MODES:
@@ -1200,7 +1277,12 @@ def idle_share(front_end, blocks):
     # Check the deser powers as the energy sum does.
     _, parts = lane.slice_energy({"lane_vcc": totals["active"], "lane_vddl": 0.0}, blocks)
     active = sum(parts.values())
+    if set(chain) != set(IDLE_CHAIN):
+        raise BenchError(f"idle chain powers {sorted(chain)}, not {', '.join(IDLE_CHAIN)}")
+    if not all(np.isfinite(value) and value >= 0 for value in chain.values()):
+        raise BenchError(f"idle chain powers {chain}")
     idle = totals["idle"] + sum(count * blocks[name] for name, count in IDLE_INSTANCES.items())
+    idle += sum(lane.DESER_INSTANCES[name] * chain[name] for name in IDLE_CHAIN)
     return 100 * idle / active, idle, active
 
 
@@ -1216,14 +1298,18 @@ def idle_power(arguments, folder, codes):
     front_end = run_modes(folder, "power.cir", deck, POWER_MODES,
                           lambda mode, lines: mode_power(lines, supplies))
     say(f"the power deck took {cpu_seconds() - before:.0f} CPU s")
+    say("data-group converter and tree with the data group down")
+    before = cpu_seconds()
+    chain = idle_chain(arguments, folder, supplies)
+    say(f"the idle chain deck took {cpu_seconds() - before:.0f} CPU s")
     say(f"deser chain power from a {lane.DESER_BITS}-bit run of the deser bench")
     before = cpu_seconds()
     blocks = lane.deser_powers(arguments, folder / "deser")
     deser_cpu = cpu_seconds() - before
-    share, idle, active = idle_share(front_end, blocks)
+    share, idle, active = idle_share(front_end, blocks, chain)
     say(f"the deser run took {deser_cpu:.0f} CPU s")
     return {"share_pct": share, "idle": idle, "active": active, "front_end": front_end,
-            "blocks": blocks, "deser_cpu": deser_cpu}
+            "blocks": blocks, "chain": chain, "deser_cpu": deser_cpu}
 
 
 def print_idle(idle):
@@ -1235,13 +1321,17 @@ def print_idle(idle):
     say("deser blocks in operation: " + ", ".join(
         f"{name} {lane.DESER_INSTANCES[name]} x {blocks[name] * 1e3:.3f} mW"
         for name in lane.DESER_INSTANCES))
-    say("through idle: " + ", ".join(f"{name} {count} x {blocks[name] * 1e3:.3f} mW"
-                                     for name, count in IDLE_INSTANCES.items()))
+    say("through idle: " + ", ".join(
+        [f"{name} {count} x {blocks[name] * 1e3:.3f} mW" for name, count in IDLE_INSTANCES.items()] +
+        [f"{name} {lane.DESER_INSTANCES[name]} x {idle['chain'][name] * 1e3:.4f} mW with the data "
+         "group down" for name in IDLE_CHAIN]))
     for mode in POWER_MODES:
         for rail in ("vcc", "vddl"):
             print(f"power_front_end_{mode}_{rail}_mw = {front_end[mode][rail] * 1e3:.4f}")
     for name, watts in blocks.items():
         print(f"power_deser_{name}_mw = {watts * 1e3:.4f}")
+    for name in IDLE_CHAIN:
+        print(f"power_idle_{name}_mw = {idle['chain'][name] * 1e3:.5f}")
     print(f"power_active_mw = {idle['active'] * 1e3:.3f}")
     print(f"power_idle_mw = {idle['idle'] * 1e3:.3f}")
     print(f"idle_power_pct = {idle['share_pct']:.3f}")

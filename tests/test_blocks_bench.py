@@ -378,7 +378,7 @@ def run_fake_blocks(tmp_path, monkeypatch, failing):
         front_end = {"active": {"vcc": 0.2, "vddl": 0.0}, "idle": {"vcc": 0.02, "vddl": 0.0}}
         powers = dict.fromkeys(("div2", "demux14", "c2c", "clock_c2c", "deser_clk", "deser18"), 1e-3)
         return {"share_pct": 7.0, "idle": 0.024, "active": 0.261, "front_end": front_end,
-                "blocks": powers, "deser_cpu": 1.0}
+                "blocks": powers, "chain": {"c2c": 1e-4, "deser18": 1e-4}, "deser_cpu": 1.0}
 
     monkeypatch.setattr(blocks, "transistor_responses", responses)
     monkeypatch.setattr(blocks, "idle_power", idle)

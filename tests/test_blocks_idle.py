@@ -4,6 +4,7 @@ import sys
 import types
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -14,10 +15,12 @@ from benches.runner import BenchError  # noqa: E402
 BLOCKS = {"div2": 7.5e-3, "demux14": 17e-3, "c2c": 1.2e-3, "clock_c2c": 1.3e-3,
           "deser_clk": 2e-3, "deser18": 0.5e-3}
 FRONT_END = {"active": {"vcc": 0.2, "vddl": 1e-3}, "idle": {"vcc": 0.02, "vddl": 1e-3}}
+# Per-instance powers of the data-group converter and tree with the data group down
+CHAIN = {"c2c": 0.25e-3, "deser18": 0.2e-3}
 # Active: 0.201 W of front end and 0.1798 W of chain. Idle: 0.021 W of front end, both div2,
-# the clock c2c and deser_clk.
+# the clock c2c and deser_clk, and 25 converters and 25 trees as they sit in idle.
 ACTIVE_WATTS = 0.3808
-IDLE_WATTS = 0.021 + 2 * 7.5e-3 + 1.3e-3 + 2e-3
+IDLE_WATTS = 0.021 + 2 * 7.5e-3 + 1.3e-3 + 2e-3 + 25 * 0.25e-3 + 25 * 0.2e-3
 
 
 def front_end(**changes):
@@ -30,30 +33,87 @@ def front_end(**changes):
 
 def test_idle_share_known_answer():
     print(f"{IDLE_WATTS:.4f} W idle over {ACTIVE_WATTS} W active")
-    share, idle, active = blocks.idle_share(front_end(), BLOCKS)
+    share, idle, active = blocks.idle_share(front_end(), BLOCKS, CHAIN)
     assert active == pytest.approx(ACTIVE_WATTS, rel=1e-9)
     assert idle == pytest.approx(IDLE_WATTS, rel=1e-9)
     assert share == pytest.approx(100 * IDLE_WATTS / ACTIVE_WATTS, rel=1e-9)
-    assert share == pytest.approx(10.3204, abs=1e-4)
+    assert share == pytest.approx(13.2747, abs=1e-4)
 
 
 def test_idle_counts_only_the_clock_group():
     print("a demux14 milliwatt moves active alone; a div2 milliwatt moves both, twice")
-    _, idle, active = blocks.idle_share(front_end(), BLOCKS)
-    _, idle_more, active_more = blocks.idle_share(front_end(), dict(BLOCKS, demux14=18e-3))
+    _, idle, active = blocks.idle_share(front_end(), BLOCKS, CHAIN)
+    _, idle_more, active_more = blocks.idle_share(front_end(), dict(BLOCKS, demux14=18e-3), CHAIN)
     assert idle_more == pytest.approx(idle) and active_more - active == pytest.approx(7e-3)
-    _, idle_more, active_more = blocks.idle_share(front_end(), dict(BLOCKS, div2=8.5e-3))
+    _, idle_more, active_more = blocks.idle_share(front_end(), dict(BLOCKS, div2=8.5e-3), CHAIN)
     assert idle_more - idle == pytest.approx(2e-3) and active_more - active == pytest.approx(2e-3)
     for name in ("c2c", "deser18"):
-        _, idle_more, active_more = blocks.idle_share(front_end(), dict(BLOCKS, **{name: 2e-3}))
+        _, idle_more, active_more = blocks.idle_share(front_end(), dict(BLOCKS, **{name: 2e-3}), CHAIN)
         assert idle_more == pytest.approx(idle) and active_more > active
+        # Their idle draw counts 25 times in idle alone.
+        chain = dict(CHAIN, **{name: CHAIN[name] + 1e-3})
+        _, idle_more, active_more = blocks.idle_share(front_end(), BLOCKS, chain)
+        assert idle_more - idle == pytest.approx(25e-3) and active_more == pytest.approx(active)
+
+
+@pytest.mark.parametrize("chain", [{"c2c": 0.25e-3}, {"c2c": 0.25e-3, "deser18": float("nan")},
+                                   {"c2c": -1e-3, "deser18": 0.2e-3},
+                                   {"c2c": 0.25e-3, "deser18": 0.2e-3, "demux14": 0.0}])
+def test_idle_share_refuses_a_missing_or_garbled_idle_chain(chain):
+    print(f"idle chain powers {chain} must raise")
+    with pytest.raises(BenchError):
+        blocks.idle_share(front_end(), BLOCKS, chain)
+
+
+def idle_wave(converter_vcc=0.1e-3, tree_peak=2e-3):
+    """Converter and tree currents: the converter steady, the tree's vddl pulsed by its clock."""
+    t = np.arange(0, 10.1e-9, 1e-12)
+    # A triangular pulse of 50 ps base at every 250 ps clock edge averages peak / 10.
+    phase = np.mod(t, 250e-12)
+    pulse = np.clip(1 - np.abs(phase - 25e-12) / 25e-12, 0, None) * tree_peak
+    return {"time": t, "converter_vcc": np.full(t.size, converter_vcc),
+            "converter_vddl": np.full(t.size, 2e-6), "tree_vddl": pulse}
+
+
+def test_idle_chain_powers_known_answer():
+    print("0.1 mA at 2.5 V and 2 uA at 1.2 V a converter, 0.2 mA mean at 1.2 V a tree")
+    powers = blocks.idle_chain_powers(idle_wave(), (2.5, 1.2))
+    assert powers["c2c"] == pytest.approx(0.25e-3 + 2.4e-6, rel=1e-6)
+    assert powers["deser18"] == pytest.approx(0.24e-3, rel=1e-3)
+
+
+def test_idle_chain_powers_refuse_a_returning_rail_and_a_missing_column():
+    print("a converter that returns current, or a wave without the tree, must raise")
+    with pytest.raises(BenchError):
+        blocks.idle_chain_powers(idle_wave(converter_vcc=-1e-3), (2.5, 1.2))
+    wave = idle_wave()
+    del wave["tree_vddl"]
+    with pytest.raises(KeyError):
+        blocks.idle_chain_powers(wave, (2.5, 1.2))
+    wave = idle_wave()
+    wave["time"] = wave["time"][:5000]
+    with pytest.raises(ValueError):
+        blocks.idle_chain_powers(wave, (2.5, 1.2))
+
+
+def test_idle_chain_deck_holds_the_data_line_at_gnd():
+    print("the converter's data line at gnd and its inputs at vcc, each cell on its own supply")
+    deck = blocks.idle_chain_deck("header.spice", "cells.spice")
+    lines = deck.splitlines()
+    assert "xconverter vcc vcc d 0 vcc converter_low 0 c2c" in lines
+    assert "xtree d ck2 ck1g ck500 ck250 q0 q1 q2 q3 q4 q5 q6 q7 tree_low 0 deser18" in lines
+    assert "xdivider ck2 ck1g ck500 ck250 ck125 clock_low 0 deser_clk" in lines
+    assert "rclock ck2_source ck2 100" in lines
+    control = deck.split(".control")[1]
+    assert control.index("heated_op") < control.index("tran")
+    assert "wrdata idle_chain.txt converter_vcc converter_vddl tree_vddl" in control
 
 
 def test_idle_share_refuses_swapped_modes():
     print("a front end that draws more with en low than in operation must raise")
     swapped = {"active": FRONT_END["idle"], "idle": FRONT_END["active"]}
     with pytest.raises(BenchError):
-        blocks.idle_share(swapped, BLOCKS)
+        blocks.idle_share(swapped, BLOCKS, CHAIN)
 
 
 @pytest.mark.parametrize("case", ["no idle", "no vddl", "nan", "zero vcc", "returning vddl"])
@@ -71,7 +131,7 @@ def test_idle_share_refuses_a_missing_front_end_power(case):
     else:
         found["active"]["vddl"] = -1e-3
     with pytest.raises(BenchError):
-        blocks.idle_share(found, BLOCKS)
+        blocks.idle_share(found, BLOCKS, CHAIN)
 
 
 @pytest.mark.parametrize("name", sorted(BLOCKS))
@@ -80,7 +140,7 @@ def test_idle_share_refuses_a_missing_block(name):
     powers = dict(BLOCKS)
     del powers[name]
     with pytest.raises(BenchError):
-        blocks.idle_share(front_end(), powers)
+        blocks.idle_share(front_end(), powers, CHAIN)
 
 
 def test_mode_power_reads_both_rails():
@@ -157,8 +217,9 @@ def test_idle_power_through_stand_ins(tmp_path, monkeypatch):
     def run_modes(folder, name, text, modes, judge, outputs=(), duties=None):
         return {mode: judge(mode, echoes[mode]) for mode in modes}
     monkeypatch.setattr(blocks, "run_modes", run_modes)
+    monkeypatch.setattr(blocks, "idle_chain", lambda arguments, folder, supplies: dict(CHAIN))
     arguments = types.SimpleNamespace(header=header, netlist=tmp_path / "cells.spice")
     found = blocks.idle_power(arguments, tmp_path / "idle", codes())
     active = 0.2 + 0.1798
-    idle = 0.02 + 2 * 7.5e-3 + 1.3e-3 + 2e-3
+    idle = 0.02 + 2 * 7.5e-3 + 1.3e-3 + 2e-3 + 25 * 0.25e-3 + 25 * 0.2e-3
     assert found["share_pct"] == pytest.approx(100 * idle / active, rel=1e-9)
