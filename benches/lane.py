@@ -479,24 +479,26 @@ def deser_powers(arguments, folder):
     return block_powers(arguments, folder, bits=DESER_BITS)
 
 
-def lane_energy(arguments, folder, t, wave, window, neighbour):
-    """Energy per bit, its parts, the lane's currents and the deser run's CPU seconds."""
-    lane_powers, currents = lane_supply(t, wave, window, header_supplies(arguments.header),
-                                        neighbour)
+def chain_energy(arguments, folder, lane_powers):
+    """Energy per bit, its parts, the deser blocks' powers and the deser run's CPU seconds."""
     before = runner.cpu_seconds()
     blocks = deser_powers(arguments, folder)
     deser_cpu = runner.cpu_seconds() - before
     energy, parts = slice_energy(lane_powers, blocks)
-    return energy, parts, currents, blocks, deser_cpu
+    return energy, parts, blocks, deser_cpu
 
 
-def energy_lines(energy, parts, currents, blocks):
-    """Notes that show the sum, one a part."""
-    lines = [f"lane vcc {parts['lane_vcc'] * 1e3:.2f} mW: board {currents['board'] * 1e3:.3f} mA "
-             f"less the neighbour's {currents['neighbour'] * 1e3:.3f} mA and the next-stage "
-             f"stand-ins' {currents['next_stages'] * 1e3:.3f} mA",
-             f"lane vddl {parts['lane_vddl'] * 1e3:.3f} mW from {currents['vddl'] * 1e3:.4f} mA"]
-    lines += [f"{name} {DESER_INSTANCES[name]} x {blocks[name] * 1e3:.3f} mW = "
+def lane_lines(powers, currents):
+    """Notes that show the lane's own part of the sum."""
+    return [f"lane vcc {powers['lane_vcc'] * 1e3:.2f} mW: board {currents['board'] * 1e3:.3f} mA "
+            f"less the neighbour's {currents['neighbour'] * 1e3:.3f} mA and the next-stage "
+            f"stand-ins' {currents['next_stages'] * 1e3:.3f} mA",
+            f"lane vddl {powers['lane_vddl'] * 1e3:.3f} mW from {currents['vddl'] * 1e3:.4f} mA"]
+
+
+def energy_lines(energy, parts, blocks):
+    """Notes that show the deser chain's part of the sum and the total."""
+    lines = [f"{name} {DESER_INSTANCES[name]} x {blocks[name] * 1e3:.3f} mW = "
               f"{parts[name] * 1e3:.2f} mW" for name in DESER_INSTANCES]
     lines.append(f"slice {sum(parts.values()) * 1e3:.2f} mW over {BIT_RATE / 1e9:.0f} Gb/s is "
                  f"{energy:.3f} pJ/bit")
@@ -641,13 +643,16 @@ def main():
     ripple = float(np.ptp(wave["v(vcc)"][window]))
 
     # Sum the slice's power at the energy row's corner.
-    energy, energy_failure = None, None
+    lane_power, energy, energy_failure = None, None, None
     if args.corner == ENERGY_CORNER:
-        say(f"deser chain power from a {DESER_BITS}-bit run of the deser bench")
         try:
-            energy = lane_energy(args, folder / "deser", t, wave,
-                                 energy_window(first_sample, compared), neighbour_points(tstop))
-            for line in energy_lines(*energy[:4]):
+            lane_power = lane_supply(t, wave, energy_window(first_sample, compared),
+                                     header_supplies(args.header), neighbour_points(tstop))
+            for line in lane_lines(*lane_power):
+                say(line)
+            say(f"deser chain power from a {DESER_BITS}-bit run of the deser bench")
+            energy = chain_energy(args, folder / "deser", lane_power[0])
+            for line in energy_lines(*energy[:3]):
                 say(line)
         except Exception as error:  # the lane's other figures print first, then the bench fails
             energy_failure = f"no energy per bit: {error}"
@@ -685,10 +690,11 @@ def main():
     print(f"vcc_ripple_mv = {ripple * 1e3:.1f}")
     print(f"vcc_current_ma = {supply * 1e3:.2f}")
     print(f"vddl_current_ma = {low_supply * 1e3:.3f}")
-    if energy:
-        value, parts, currents, blocks, deser_cpu = energy
+    if lane_power:
         for name in ("board", "neighbour", "next_stages", "vcc", "vddl"):
-            print(f"energy_{name}_current_ma = {currents[name] * 1e3:.4f}")
+            print(f"energy_{name}_current_ma = {lane_power[1][name] * 1e3:.4f}")
+    if energy:
+        value, parts, blocks, deser_cpu = energy
         for name, watts in parts.items():
             print(f"energy_{name}_mw = {watts * 1e3:.4f}")
         for name, watts in blocks.items():

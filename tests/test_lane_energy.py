@@ -199,12 +199,14 @@ def test_lane_energy_through_a_stand_in_deser(tmp_path, monkeypatch):
     header.write_text(".param vdd=2.5\n.param vddl=1.2\n")
     arguments = types.SimpleNamespace(header=header)
     t, wave, neighbour = lane_wave()
-    energy, parts, currents, blocks, _ = lane.lane_energy(
-        arguments, tmp_path / "deser", t, wave, lane.energy_window(3e-9, 138), neighbour)
+    powers, currents = lane.lane_supply(t, wave, lane.energy_window(3e-9, 138),
+                                        lane.header_supplies(header), neighbour)
+    energy, parts, blocks, _ = lane.chain_energy(arguments, tmp_path / "deser", powers)
     assert calls == [(arguments, tmp_path / "deser", 32)]
     # 0.2 W and 0.6 mW of lane, 0.1798 W of chain
     assert energy == pytest.approx((0.2006 + SLICE_WATTS - 0.201) * 31.25, rel=1e-6)
-    assert len(lane.energy_lines(energy, parts, currents, blocks)) == 9
+    assert len(lane.lane_lines(powers, currents)) == 2
+    assert len(lane.energy_lines(energy, parts, blocks)) == 7
 
 
 def test_lane_energy_fails_without_a_deser_bench(tmp_path, monkeypatch):
