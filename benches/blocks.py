@@ -1173,7 +1173,8 @@ def idle_chain_deck(header, netlist):
     source, so that each draw is read alone.
     """
     period = 1 / 2e9
-    high = period / 2 - IDLE_CLOCK_EDGE
+    clock = (f"pulse(0 {{vddl}} 0.1n {IDLE_CLOCK_EDGE:.3g} {IDLE_CLOCK_EDGE:.3g} "
+             f"{period / 2 - IDLE_CLOCK_EDGE:.4g} {period:.4g})")
     outputs = " ".join(f"q{k}" for k in range(8))
     tstop = IDLE_SETTLE + IDLE_WINDOW + 0.1e-9
     return f"""* Delquar blocks bench, data-group converter and tree through idle
@@ -1187,7 +1188,7 @@ vtree_low tree_low 0 {{vddl}}
 vclock_low clock_low 0 {{vddl}}
 
 * 2 GHz CMOS clock as the clock c2c drives it
-vclock ck2_source 0 dc 0 pulse(0 {{vddl}} 0.1n {IDLE_CLOCK_EDGE:.3g} {IDLE_CLOCK_EDGE:.3g} {high:.4g} {period:.4g})
+vclock ck2_source 0 dc 0 {clock}
 rclock ck2_source ck2 {IDLE_CLOCK_OHM}
 xdivider ck2 ck1g ck500 ck250 ck125 clock_low 0 deser_clk
 
@@ -1321,10 +1322,11 @@ def print_idle(idle):
     say("deser blocks in operation: " + ", ".join(
         f"{name} {lane.DESER_INSTANCES[name]} x {blocks[name] * 1e3:.3f} mW"
         for name in lane.DESER_INSTANCES))
-    say("through idle: " + ", ".join(
-        [f"{name} {count} x {blocks[name] * 1e3:.3f} mW" for name, count in IDLE_INSTANCES.items()] +
-        [f"{name} {lane.DESER_INSTANCES[name]} x {idle['chain'][name] * 1e3:.4f} mW with the data "
-         "group down" for name in IDLE_CHAIN]))
+    running = [f"{name} {count} x {blocks[name] * 1e3:.3f} mW"
+               for name, count in IDLE_INSTANCES.items()]
+    down = [f"{name} {lane.DESER_INSTANCES[name]} x {idle['chain'][name] * 1e3:.4f} mW with the "
+            "data group down" for name in IDLE_CHAIN]
+    say("through idle: " + ", ".join(running + down))
     for mode in POWER_MODES:
         for rail in ("vcc", "vddl"):
             print(f"power_front_end_{mode}_{rail}_mw = {front_end[mode][rail] * 1e3:.4f}")

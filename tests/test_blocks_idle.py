@@ -48,7 +48,8 @@ def test_idle_counts_only_the_clock_group():
     _, idle_more, active_more = blocks.idle_share(front_end(), dict(BLOCKS, div2=8.5e-3), CHAIN)
     assert idle_more - idle == pytest.approx(2e-3) and active_more - active == pytest.approx(2e-3)
     for name in ("c2c", "deser18"):
-        _, idle_more, active_more = blocks.idle_share(front_end(), dict(BLOCKS, **{name: 2e-3}), CHAIN)
+        more = dict(BLOCKS, **{name: 2e-3})
+        _, idle_more, active_more = blocks.idle_share(front_end(), more, CHAIN)
         assert idle_more == pytest.approx(idle) and active_more > active
         # Their idle draw counts 25 times in idle alone.
         chain = dict(CHAIN, **{name: CHAIN[name] + 1e-3})
@@ -192,7 +193,8 @@ def test_power_deck_takes_en_low_between_its_modes():
     print("active with en high, then en low and idle, the stand-ins on their own ammeter")
     deck = blocks.power_deck("header.spice", "cells.spice", codes())
     lines = deck.splitlines()
-    order = [lines.index(line) for line in ("heated_op active", "alter ven dc = 0", "heated_op idle")]
+    steps = ("heated_op active", "alter ven dc = 0", "heated_op idle")
+    order = [lines.index(line) for line in steps]
     assert order == sorted(order)
     assert "ven en 0 dc {vddl}" in lines and "vnext vcc next_vcc 0" in lines
     assert deck.count("echo power_vcc_current = $&front_vcc") == 2
