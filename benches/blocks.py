@@ -1303,12 +1303,12 @@ def idle_power(arguments, folder, codes):
     before = cpu_seconds()
     chain = idle_chain(arguments, folder, supplies)
     say(f"the idle chain deck took {cpu_seconds() - before:.0f} CPU s")
-    say(f"deser chain power from a {lane.DESER_BITS}-bit run of the deser bench")
+    say("deser chain power from the short runs of each block at its own rate")
     before = cpu_seconds()
     blocks = lane.deser_powers(arguments, folder / "deser")
     deser_cpu = cpu_seconds() - before
     share, idle, active = idle_share(front_end, blocks, chain)
-    say(f"the deser run took {deser_cpu:.0f} CPU s")
+    say(f"the deser power decks took {deser_cpu:.0f} CPU s")
     return {"share_pct": share, "idle": idle, "active": active, "front_end": front_end,
             "blocks": blocks, "chain": chain, "deser_cpu": deser_cpu}
 

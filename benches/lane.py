@@ -41,7 +41,6 @@ NEIGHBOUR_EDGE = 50e-12
 DESER_INSTANCES = {"div2": 2, "demux14": 7, "c2c": 25, "clock_c2c": 1, "deser_clk": 1,
                    "deser18": 25}
 BIT_RATE = 32e9
-DESER_BITS = 32             # a short run for the chain's power (design review R9)
 ENERGY_CORNER = "tt"
 SLICERS = 7
 PHASE0_DATA = (0, 1, 2)
@@ -470,13 +469,10 @@ def slice_energy(lane_powers, block_powers, instances=None, bit_rate=BIT_RATE):
 
 
 def deser_powers(arguments, folder):
-    """Power per instance of each deser block from a short run of the deser bench."""
-    # Import here, so that the lane's other benches and tests need no deser bench.
-    try:
-        from benches.deser import block_powers
-    except ImportError as error:
-        raise runner.BenchError(f"no deser bench to measure the chain's power: {error}") from None
-    return block_powers(arguments, folder, bits=DESER_BITS)
+    """Power per instance of each deser block from the short runs at their own rates."""
+    # Import here, so that the lane's other benches and tests need no deser decks.
+    from benches.deser_power import block_powers
+    return block_powers(arguments, folder)
 
 
 def chain_energy(arguments, folder, lane_powers):
@@ -650,7 +646,7 @@ def main():
                                      header_supplies(args.header), neighbour_points(tstop))
             for line in lane_lines(*lane_power):
                 say(line)
-            say(f"deser chain power from a {DESER_BITS}-bit run of the deser bench")
+            say("deser chain power from the short runs of each block at its own rate")
             energy = chain_energy(args, folder / "deser", lane_power[0])
             for line in energy_lines(*energy[:3]):
                 say(line)
