@@ -210,9 +210,9 @@ def test_idle_power_through_stand_ins(tmp_path, monkeypatch):
     print("idle power from a stand-in power deck and deser run")
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=2.5\n.param vddl=1.2\n")
-    deser = types.ModuleType("benches.deser")
-    deser.block_powers = lambda arguments, folder, bits: dict(BLOCKS)
-    monkeypatch.setitem(sys.modules, "benches.deser", deser)
+    deser = types.ModuleType("benches.deser_power")
+    deser.block_powers = lambda arguments, folder: dict(BLOCKS)
+    monkeypatch.setitem(sys.modules, "benches.deser_power", deser)
     echoes = {"active": ["power_vcc_current = 8.0e-02", "power_vddl_current = 0"],
               "idle": ["power_vcc_current = 8.0e-03", "power_vddl_current = 0"]}
 

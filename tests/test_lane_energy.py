@@ -183,12 +183,12 @@ def stand_in_deser(monkeypatch, powers):
     """A deser module whose block_powers returns the given powers and records its call."""
     calls = []
 
-    def block_powers(arguments, folder, bits):
-        calls.append((arguments, folder, bits))
+    def block_powers(arguments, folder):
+        calls.append((arguments, folder))
         return dict(powers)
-    module = types.ModuleType("benches.deser")
+    module = types.ModuleType("benches.deser_power")
     module.block_powers = block_powers
-    monkeypatch.setitem(sys.modules, "benches.deser", module)
+    monkeypatch.setitem(sys.modules, "benches.deser_power", module)
     return calls
 
 
@@ -202,18 +202,23 @@ def test_lane_energy_through_a_stand_in_deser(tmp_path, monkeypatch):
     powers, currents = lane.lane_supply(t, wave, lane.energy_window(3e-9, 138),
                                         lane.header_supplies(header), neighbour)
     energy, parts, blocks, _ = lane.chain_energy(arguments, tmp_path / "deser", powers)
-    assert calls == [(arguments, tmp_path / "deser", 32)]
+    assert calls == [(arguments, tmp_path / "deser")]
     # 0.2 W and 0.6 mW of lane, 0.1798 W of chain
     assert energy == pytest.approx((0.2006 + SLICE_WATTS - 0.201) * 31.25, rel=1e-6)
     assert len(lane.lane_lines(powers, currents)) == 2
     assert len(lane.energy_lines(energy, parts, blocks)) == 7
 
 
-def test_lane_energy_fails_without_a_deser_bench(tmp_path, monkeypatch):
-    print("no deser bench to import must raise")
-    monkeypatch.setitem(sys.modules, "benches.deser", None)
-    with pytest.raises(runner.BenchError):
-        lane.deser_powers(types.SimpleNamespace(), tmp_path)
+def test_lane_energy_fails_with_a_failed_deser_deck(tmp_path, monkeypatch):
+    print("a deser power deck that fails must fail the energy sum")
+    module = types.ModuleType("benches.deser_power")
+
+    def block_powers(arguments, folder):
+        raise runner.BenchError("cml.cir failed")
+    module.block_powers = block_powers
+    monkeypatch.setitem(sys.modules, "benches.deser_power", module)
+    with pytest.raises(runner.BenchError, match="cml.cir"):
+        lane.chain_energy(types.SimpleNamespace(), tmp_path, {"lane_vcc": 0.2, "lane_vddl": 0.0})
 
 
 def test_lane_deck_reads_the_stand_ins_apart():
