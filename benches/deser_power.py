@@ -29,7 +29,6 @@ CLOCK_AMPLITUDE = 0.25                      # per line, open circuit, as the lan
 CLOCK_DELAY = 100e-12                       # first rising zero crossing
 CLOCK_PATH = 16e-12                         # bench clock to ckd through clk_buf
 SLICER_DELAY = 25e-12                       # slicer clock to output, estimate
-SLICER_HIGH_DROP = 0.0                      # slicer output high level below vcc
 SLICER_SWING = 0.31                         # slicer output, 250 ohm load at 1.25 mA
 SLICER_OHM = 250
 DATA_EDGE = 20e-12
@@ -41,14 +40,14 @@ CML_STEP = 2e-12
 # CMOS deck
 WORD = 4e-9                                 # one 250 MHz word, one ck250 period
 BIT = 0.5e-9                                # 2 Gb/s into deser18
-CLOCK_SWING = 0.3                           # 2 GHz CML clock into the clock c2c
+CLOCK_SWING = 0.3                           # per line; the CML deck's div2 gives 0.27 V at tt
 CLOCK_OHM = 250                             # div2's load as the source
 CLOCK_EDGE = 30e-12
 CLOCK_START = 0.25e-9
 DATA_LAUNCH = 100e-12                       # demux14 and data c2c after the falling ck2
 DATA_OHM = 100                              # data c2c output stage
 CLOCK_WIRE = 150e-15                        # each shared clock net across 25 trees
-OUTPUT_LOAD = 20e-15                        # wire and one standard-cell input
+OUTPUT_LOAD = 20e-15                        # wire and one cell input, estimate
 CLOCK_LOADS = 24                            # trees that load the clocks only
 CMOS_SETTLE_WORDS = 2                       # the tree's outputs follow two words late
 CMOS_WORDS = 1
@@ -108,8 +107,7 @@ def cml_deck(header, netlist):
     bits = prbs7(count)
     # Change the data as a phase-0 slicer would, after the rising ckd.
     first = CLOCK_DELAY + CLOCK_PATH + SLICER_DELAY
-    high = f"{{vdd - {SLICER_HIGH_DROP}}}"
-    low = f"{{vdd - {SLICER_HIGH_DROP + SLICER_SWING}}}"
+    high, low = "{vdd}", f"{{vdd - {SLICER_SWING}}}"
     true_line = pair_points(bits, first, CLOCK_PERIOD, DATA_EDGE, high, low)
     false_line = pair_points([1 - b for b in bits], first, CLOCK_PERIOD, DATA_EDGE, high, low)
     frequency = 1 / CLOCK_PERIOD
@@ -397,7 +395,7 @@ def block_powers(arguments, folder):
     cmos_cpu = runner.cpu_seconds() - before
     say(f"the CMOS deck took {cmos_cpu:.0f} CPU s")
     cmos = cmos_powers(read_wrdata(folder / "cmos.txt", CMOS_VECTORS), supplies)
-    powers = {name: (cml.get(name) if name in cml else cmos[name]) for name in BLOCKS}
+    powers = {name: {**cml, **cmos}[name] for name in BLOCKS}
     say(f"div2 {cml['divider_a'] * 1e3:.3f} and {cml['divider_b'] * 1e3:.3f} mW")
     say("per instance: " + ", ".join(f"{name} {powers[name] * 1e3:.3f} mW" for name in BLOCKS))
     return powers
