@@ -476,7 +476,7 @@ def deser_powers(arguments, folder):
 
 
 def chain_energy(arguments, folder, lane_powers):
-    """Energy per bit, its parts, the deser blocks' powers and the deser run's CPU seconds."""
+    """Energy per bit, its parts, the deser blocks' powers and the deser decks' CPU seconds."""
     before = runner.cpu_seconds()
     blocks = deser_powers(arguments, folder)
     deser_cpu = runner.cpu_seconds() - before
