@@ -1062,8 +1062,8 @@ def run_blocks(arguments, folder, ledger=LEDGER):
     except (BenchError, OSError) as error:
         failures.append(str(error))
 
-    # Read idle power at the trained codes, at its one corner, since the deser run would
-    # take the bench past its CPU line at every corner.
+    # Read idle power at the trained codes at tt alone: its two operating points and the
+    # deser power decks take about 150 CPU s, past the bench's line at every corner.
     if arguments.corner != IDLE_CORNER:
         say(f"idle power is read at {IDLE_CORNER} only")
         return blocks, responses, model, failures
