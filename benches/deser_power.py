@@ -21,6 +21,8 @@ from measure.waveform import read_wrdata  # noqa: E402
 
 BLOCKS = ("div2", "demux14", "c2c", "clock_c2c", "deser_clk", "deser18")
 CELLS = ("div2", "demux14", "c2c", "deser_clk", "deser18")
+# Cells whose clock-load subcircuits the decks instance
+LOADED_CELLS = ("demux14", "deser18")
 SEED = 0x5A
 
 # CML deck
@@ -87,13 +89,19 @@ def pair_points(bits, first_edge, period, edge, high, low):
 
 
 def cell_includes(netlist):
-    """Include lines for the deser cells that the signoff netlist does not hold."""
-    text = Path(netlist).read_text().lower()
+    """Include lines for the deser cells that the signoff netlist does not hold, and the
+    clock-load subcircuits of those it holds, which signoff leaves out because no cell uses them."""
+    from benches.deser import clock_load_text
+
+    original = Path(netlist).read_text()
+    text = original.lower()
     lines = []
     for cell in CELLS:
         if f".subckt {cell} " not in text:
             lines.append(f".include {ROOT}/circuits/{cell}.spice")
-    return "\n".join(lines)
+        elif cell in LOADED_CELLS:
+            lines.append(clock_load_text(original, cell).rstrip("\n"))
+    return "\n".join(line for line in lines if line)
 
 
 def cml_stop():

@@ -171,3 +171,25 @@ def test_decks_hold_one_supply_a_block_and_the_clock_polarity(tmp_path):
     assert "xclock_converter c2gn c2gp ck2 " in cml and "xclock_converter c2gn c2gp ck2 " in cmos
     assert "circuits/div2.spice" not in cml and "circuits/demux14.spice" in cml
     assert cmos.count("deser18_clock_load") == deser_power.CLOCK_LOADS
+
+
+def test_clock_loads_join_a_netlist_that_holds_their_cells(tmp_path):
+    print("signoff's netlist holds demux14 and deser18 but not their clock loads")
+    from benches import deser_power
+    cells = "".join(f".subckt {cell} a b\n.ends {cell}\n" for cell in deser_power.CELLS)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(cells)
+    text = deser_power.cell_includes(netlist)
+    assert ".include" not in text
+    assert ".subckt demux14_clock_load" in text and ".subckt deser18_clock_load" in text
+    assert ".subckt div2_clock_load" not in text
+
+
+def test_missing_cells_are_included_whole(tmp_path):
+    print("a netlist without the deser cells takes their files")
+    from benches import deser_power
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt slicer a b\n.ends slicer\n")
+    text = deser_power.cell_includes(netlist)
+    assert text.count(".include") == len(deser_power.CELLS)
+    assert "demux14_clock_load" not in text
