@@ -141,40 +141,51 @@ module delquar_tap_search #(
   delquar_count_ones #(.WIDTH(16)) usable_counter (.bits(edge_usable), .count(usable_count));
   delquar_count_ones #(.WIDTH(16)) outside_counter (.bits(edge_usable & outside), .count(outside_count));
 
-  // This word's counts, applied the word after
-  logic       counted;
-  logic [4:0] counted_usable, counted_outside;
+  // Each sample outside weighs share, each inside one
+  logic [7:0] share;
+  assign share = (edge_share == 8'd0) ? 8'd1 : edge_share;
+
+  // This word's counts and weights, applied the word after
+  // The weights are registered here, not at the step, to keep the
+  // product off the step's path (slow-corner setup, 8 ns word).
+  logic              counted;
+  logic [4:0]        counted_usable;
+  logic [14:0]       counted_weight, counted_inside;
   always_ff @(posedge clock or negedge reset_n)
     if (!reset_n) begin
       counted <= 1'b0;
       counted_usable <= '0;
-      counted_outside <= '0;
+      counted_weight <= '0;
+      counted_inside <= '0;
     end else begin
       counted <= edge_active && edge_phase != 2'd0;
       counted_usable <= usable_count;
-      counted_outside <= outside_count;
+      counted_weight <= 15'(outside_count) * 15'(share);
+      counted_inside <= 15'(usable_count - outside_count);
     end
 
-  // Each sample outside weighs share, each inside one
-  logic [7:0]         share;
+  // Step decision
   logic signed [14:0] edge_accumulator, edge_sum;
   logic               step_out, step_in;
-  assign share = (edge_share == 8'd0) ? 8'd1 : edge_share;
-  assign edge_sum = edge_accumulator + 15'(counted_outside) * 15'(share)
-                    - 15'(counted_usable - counted_outside);
+  assign edge_sum = edge_accumulator + counted_weight - counted_inside;
   assign step_out = (edge_sum >= $signed({7'b0, share}));
   assign step_in = (edge_sum <= -$signed({7'b0, share}));
 
   // Edge level after this word's step: out is away from the eye's centre
+  logic              step_up, step_down;
   logic signed [7:0] edge_next;
-  always_comb begin
-    edge_next = edge_level;
-    if (step_out != step_in) begin
-      if (step_out == lower_edge) begin
-        if (edge_level != 8'sd127) edge_next = edge_level + 8'sd1;
-      end else if (edge_level != -8'sd127) edge_next = edge_level - 8'sd1;
-    end
-  end
+  assign step_up = (step_out != step_in) && (step_out == lower_edge) && (edge_level != 8'sd127);
+  assign step_down = (step_out != step_in) && (step_out != lower_edge) && (edge_level != -8'sd127);
+  assign edge_next = step_up ? edge_level + 8'sd1 : step_down ? edge_level - 8'sd1 : edge_level;
+
+  // Edge sum with this word's level, carry select
+  // All three totals come from registers alone, so the late step only
+  // picks one; adding edge_next itself put the 19-bit add behind the step.
+  logic signed [18:0] edge_total, edge_total_up, edge_total_down, edge_total_next;
+  assign edge_total = (lower_edge ? lower_sum : upper_sum) + 19'(edge_level);
+  assign edge_total_up = edge_total + 19'sd1;
+  assign edge_total_down = edge_total - 19'sd1;
+  assign edge_total_next = step_up ? edge_total_up : step_down ? edge_total_down : edge_total;
 
   always_ff @(posedge clock or negedge reset_n)
     if (!reset_n) begin
@@ -231,8 +242,8 @@ module delquar_tap_search #(
           else upper_seen <= 1'b1;
         end
         if (edge_phase == 2'd2) begin
-          if (lower_edge) lower_sum <= lower_sum + 19'(edge_next);
-          else upper_sum <= upper_sum + 19'(edge_next);
+          if (lower_edge) lower_sum <= edge_total_next;
+          else upper_sum <= edge_total_next;
         end
       end
 
