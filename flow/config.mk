@@ -43,6 +43,10 @@ export FASTROUTE_TCL = $(DELQUAR_ROOT)/flow/fastroute.tcl
 # antenna repair after routing could not place its diodes (DPL-0036).
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
+# Metal fill by the platform's rules, as the stock designs use it
+# The rules cover Metal1 to TopMetal2 only, not Activ or GatPoly.
+export USE_FILL = 1
+
 # Detailed routing stops after a bounded count of passes
 export DETAILED_ROUTE_END_ITERATION = 25
 
