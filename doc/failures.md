@@ -227,7 +227,11 @@ A reduction on the slicer bench's decks points at the new bias lines. Each line 
 
 **report_worst_slack takes no corner in this OpenROAD,** so the bench reads each corner's slack from per-corner path-group tables (report_checks with its scenes).
 
-**The first routed run missed the slow corner's setup by 0.719 ns** on 20 endpoints of the tap search, from the count of samples outside the eye to the two edge sums, about 70 cell levels in one 8 ns cycle, and 24 density and fill-coverage rules, because the flow ran without metal fill.
+**The tap search missed setup at the slow corner by 0.719 ns.** About 70 cell levels ran in one 8 ns word from the count of samples outside the eye, through the share product, the edge sum, the step compare and the edge level's plus or minus 1, into the 19-bit edge sums. The count stage now registers the weighted counts, and the sums take a carry select, so the step only picks one of three totals. Behaviour and latency are unchanged (the search and training benches print the same lines, and the logic bench the same figures), and the tap search's worst path is +0.65 ns at slow.
+
+**Without metal fill the first routed run broke 24 density and fill-coverage rules.** The flow now fills by the platform's rules (USE_FILL), which leaves 13: those rules hold no Activ fill, and their 2 by 5 um shapes rarely fit in the routed core (Activ 29.7%, Metal1 25.1%, Metal2 15.4%, Metal3 18.1%, Metal4 30.8% against at least 35%). The kit's own KLayout fillers for Activ, GatPoly and metal are not in the flow yet.
+
+**Open: hold repair on the register port breaks setup at slow.** The host inputs carry a minimum input delay of 0 against about 1.0 to 1.3 ns of propagated clock, so hold repair puts five delay cells (about 3.4 ns at slow) on address into read_data, which then misses setup by 0.094 ns (0.13 ns in the run before, hidden behind the tap search). Registering the port's inputs would add a cycle to its read.
 
 ## Device limits
 

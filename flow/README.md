@@ -30,6 +30,7 @@ You run it through its bench, `make flow`, which calls `signoff sim signoff/delq
 | Tracks | 0.48 um across, 0.42 um up, Metal1 to Metal5 | the platform's tracks miss the cells' pins |
 | Global routing adjustment | 0.45 on Metal2, 0.3 above | Metal2 carries every pin's via from Metal1 |
 | FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 | no decap cells, placed by the stock step after routing so that the antenna repair still finds free sites |
+| USE_FILL | 1 | metal fill by the platform's fill rules after routing, as the stock designs use it; those rules hold no Activ or GatPoly fill |
 | DETAILED_ROUTE_END_ITERATION | 25 | a bounded count of routing passes |
 | NUM_CORES | 2 | the CI machine has two cores |
 
