@@ -238,7 +238,7 @@ def deck_text(header, netlist, codes, tx_files, tstop, operating_point):
                           [f"v(q{k}p) v(q{k}n)" for k in range(SLICERS)] +
                           ["v(padp)", "v(ckinp)", "v(ckinn)"] +
                           [f"v(xafe.{net}p) v(xafe.{net}n)" for net, _ in CLOCK_BRANCHES] +
-                          ["v(vcc)", "i(vboard)", "i(vlow)", "i(vnext)"])
+                          ["v(vcc)", "v(next_vcc)", "i(vboard)", "i(vlow)"])
         control = (f"save {probes}\n{levels}run\n"
                    "let s0 = v(xafe.s0p) - v(xafe.s0n)\n"
                    "let s1 = v(xafe.s1p) - v(xafe.s1n)\n"
@@ -248,7 +248,7 @@ def deck_text(header, netlist, codes, tx_files, tstop, operating_point):
                              for net, _ in CLOCK_BRANCHES) +
                    "let supply = -i(vboard)\n"
                    "let low_supply = -i(vlow)\n"
-                   "let next_supply = i(vnext)\n"
+                   f"let next_supply = (v(vcc) - v(next_vcc)) / {NEXT_SENSE:g}\n"
                    "wrdata lane.txt s0 s1 " + " ".join(f"q{k}" for k in range(SLICERS)) +
                    " clock " + " ".join(f"clock_{net}" for net, _ in CLOCK_BRANCHES) +
                    " v(vcc) supply low_supply next_supply\n")
@@ -290,7 +290,7 @@ cckn ckn_coupled ckinn {COUPLING_CAPACITANCE}
 {front_end_line(codes, ("padp", "padn"), ("ckinp", "ckinn"))}
 
 * next stages, their current read apart, since the deser chain's own power counts them
-vnext vcc next_vcc 0
+rnext vcc next_vcc {NEXT_SENSE:g}
 """ + "".join(f"xnext{k} q{k}p q{k}n next_vcc 0 next_input wire=15f\n" for k in range(SLICERS)) + f"""xnextd ckdp ckdn next_vcc 0 next_input wire=20f
 
 {analysis}
@@ -298,6 +298,12 @@ vnext vcc next_vcc 0
 {control}.endc
 .end
 """
+
+
+# Sense resistor of the next-stage stand-ins' supply, in ohm. A 0 V ammeter there held the
+# lane's transient at ss in steps of 0.014 ps at its start (47 ps in 40 CPU minutes), while
+# 0.1 ohm ran at the old pace; it drops under 1 mV at their 8 mA.
+NEXT_SENSE = 0.1
 
 
 def neighbour_points(tstop):

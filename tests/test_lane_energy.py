@@ -222,14 +222,14 @@ def test_lane_energy_fails_with_a_failed_deser_deck(tmp_path, monkeypatch):
 
 
 def test_lane_deck_reads_the_stand_ins_apart():
-    print("the next-stage stand-ins hang on their own ammeter, written with the board current")
+    print("the next-stage stand-ins hang on their own sense resistor, written with the board current")
     codes = {"ff": 4, "fb": 11, "trim": 7, "clock_delay_ps": 40.0}
     codes.update({f"threshold{k}": 0 for k in range(lane.SLICERS)})
     deck = lane.deck_text("header.spice", "cells.spice", codes, ("txp.spice", "txn.spice"),
                           12e-9, operating_point=False)
-    assert "vnext vcc next_vcc 0\n" in deck
+    assert "rnext vcc next_vcc 0.1\n" in deck and "vnext" not in deck
     stand_ins = [line for line in deck.splitlines() if line.startswith("xnext")]
     assert len(stand_ins) == lane.SLICERS + 1
     assert all(line.split()[3] == "next_vcc" for line in stand_ins)
-    assert "let next_supply = i(vnext)" in deck
+    assert "let next_supply = (v(vcc) - v(next_vcc)) / 0.1" in deck
     assert deck.count(" supply low_supply next_supply\n") == 1

@@ -36,6 +36,9 @@ The lane bench trains at its own corner before it runs. It measures the trim cod
 | Largest split between the phases' slicers at one code, and the split their decisions resolve | | 2.8, 145.8 mV | 6.5, 139.3 mV | 4.1, 139.9 mV | lane |
 | vcc current of the lane, neighbour excluded | 78.8 to 96.4 mA at tt | 87.3 mA | 71.9 mA | 96.9 mA | lane |
 | vcc ripple on the die, peak to peak | | 24.7 mV | 22.9 mV | 27.1 mV | lane |
+| Energy per bit at 32 Gb/s, the lane's own power and each deser block's times its count | at most 16 pJ/bit at tt | 10.19 pJ/bit | | | lane, with the deser power decks |
+| Idle power over active power, every code kept (stretch) | at most 10% | 11.53% | | | blocks, with the deser power decks |
+| Bits through the deser chain, and their errors | at least 256, 0 | not measured | not measured | not measured | deser (its operating point does not solve) |
 | Middle-eye height on the model trained from the responses bench's pulses | at least 40 mV | 140.8 mV | 141.0 mV | 134.1 mV | responses (model) |
 | Peaking at 8 GHz over DC at the summer, both taps at full code | at least 12 dB | 31.7 dB | 14.0 dB | 26.0 dB | blocks |
 | Loop gain at full feedback code, largest from DC to 1 GHz | at most 0.7 | 0.908 | 0.492 | 1.347 | blocks |
@@ -64,6 +67,21 @@ The lane bench trains at its own corner before it runs. It measures the trim cod
 | Largest floating-base Vce and reverse Vbe through the sequences | 1.4 V, 1.0 V | 0.784, 0.474 V | 0.724, 0.490 V | 0.810, 0.512 V at 0 C; 0.701, 0.467 V at 100 C | powerseq |
 
 The oppoint bench holds the die at the corner's supply less 30 mV of mean IR drop and 8 mV of ripple trough (2.337 V at ss).
+
+The energy row sums the lane's own vcc power over whole neighbour periods, less the neighbour's mean and the next-stage stand-ins, with the power of each deser block from two short decks at its own rate, times its count. The lane bench runs those decks at tt: a CML deck of clk_buf, both div2, one demux14 on PRBS at 8 Gb/s with six clock loads, and four data c2c, and a CMOS deck of the clock c2c, deser_clk and one deser18 with 24 tree clock loads. Neither deck compares bits.
+
+| Block at tt (schematic) | Per instance | Instances | Slice |
+|---|---|---|---|
+| Lane front end (vcc, neighbour and stand-ins out) | 197.74 mW | 1 | 197.74 mW |
+| div2 | 4.48 mW | 2 | 8.97 mW |
+| demux14 with its retiming latch | 10.39 mW | 7 | 72.73 mW |
+| data c2c | 1.54 mW | 25 | 38.50 mW |
+| clock c2c | 2.53 mW | 1 | 2.53 mW |
+| deser_clk | 0.85 mW | 1 | 0.85 mW |
+| deser18 | 0.19 mW | 25 | 4.65 mW |
+| Slice | | | 325.97 mW, 10.19 pJ/bit |
+
+In idle the front end draws 17.49 mW with the data group down, and the clock group (both div2, the clock c2c and deser_clk) keeps running. Each of the 25 data c2c still draws 0.16 mW through its input followers and each deser18 0.15 mW with its clocks running, which takes idle to 11.5% of active power against the stretch row's 10%.
 
 The blocks bench trains once on its bit-superposed model, runs the transistor pulse and burst at the pair it reached, fits the loop there and the summer's limit from the bursts, and trains again on that refined model; its rows read the second training, which ended on the same pair as the first at every corner. The bursts miss their agreement only at codes (31, 31), where the transistor loop compresses at full amplitude (Design failures, Model and logic). The lane trains on the bit-superposed model without the refit, and its model agrees with its transistors within 1.9 to 9.4% on the middle eye.
 
@@ -128,7 +146,7 @@ You need the machine's ngspice, Icarus Verilog, Verilator, Yosys, OpenROAD and K
 | `make deser` | the deser bench at `CORNER`, outside sign-off: a phase-0 and a phase-1 slicer through the retiming latch, demux14, c2c and deser18, with the bits compared in the order of the line-to-symbol table |
 | `make datasheet` | doc/datasheet.md and its plots in doc/img from the last `signoff run`; with no results it runs sign-off first, about half an hour on 8 cores. Edit doc/datasheet_template.md, never the generated file |
 
-`make lane` trains at the corner on the model from the lane's own transistor runs and then runs the lane on transistors with the codes found. It prints the bench's progress, including the trained codes, each eye at the sampling instant and each slicer's switching point read from its own decisions, then signoff's line for each row that the lane feeds, and last the lane's own comparison (for example `lane: aligned at lag 42, 138 symbols compared, 0 wrong`). It exits nonzero whenever one of those rows is missed or not measured. Energy is never measured by the lane until the deser chain is built, so `make lane` exits nonzero even after an error-free lane; read its last line for the lane's result.
+`make lane` trains at the corner on the model from the lane's own transistor runs and then runs the lane on transistors with the codes found. It prints the bench's progress, including the trained codes, each eye at the sampling instant and each slicer's switching point read from its own decisions, then signoff's line for each row that the lane feeds, and last the lane's own comparison (for example `lane: aligned at lag 42, 138 symbols compared, 0 wrong`). It exits nonzero whenever one of those rows is missed or not measured. At tt it also runs the deser power decks and prints the energy sum, a line for each block.
 
 `.ci/run` installs make and python3-venv where they are missing, checks for the tools above, and calls `make test`. The Makefile keeps the pinned Python packages in a venv under build/ and puts it first on PATH for every bench.
 
