@@ -203,6 +203,8 @@ A reduction on the slicer bench's decks points at the new bias lines. Each line 
 
 **The feed-forward polarity patch no longer applied** to the iir of the heated benches; it was written again on today's iir, with its first lines saying it is a deliberate test bug.
 
+**A 0 V ammeter on the next-stage stand-ins held the lane's transient at ss at its start.** The energy sum reads those stand-ins' current apart, and with a 0 V source in their supply the ss lane took steps of 0.014 ps from its first picoseconds (47 ps in 40 CPU minutes in the CI run of fae687f, which its 60-minute limit then stopped), while tt and ff ran at their usual pace. A copy of that deck with the source removed ran 6.8 ns in 100 s, and with a 0.1 ohm sense resistor instead 2.3 ns in 100 s. The lane reads the current across 0.1 ohm, under 1 mV at 8 mA.
+
 ## Deserialiser chain
 
 **The retiming latch held phase-1 data by only 1.5 to 2.5 ps.** ck8 comes from clk_buf's divider branch, which carries a div2 and seven latches and its route, and it crosses 5.3 to 8.6 ps after the slicer clocks. A 400 ohm and 20 fF delay ahead of the latch gives 10.2 to 14.5 ps at its input at every corner and temperature (demux14 scratch deck, schematic).
