@@ -18,7 +18,7 @@ The logic trains the taps, thresholds and offsets through its register port on t
 
 ## Results
 
-Every figure below comes from the CI run of this change (`make test` on 2155e3b, a clean clone with an empty HOME, 23 minutes on 8 cores), from the schematic where the run is a transistor bench and from the model where it says so. Each bench reaches its operating point with self-heating off in every npn13G2 and then sets each device's temperature from its own power in up to four rounds of solves, with the data at zero differential and the clocks at their common mode. Each latch, clock and next-stage pair takes its two states' powers weighted by its decision duty, every mode starts from ambient, and a bench fails if a solve fails or its last round moves a device by more than 0.1 K. SIGNOFF OPEN is the verdict: the rows that are met pass, and every other row is on the pending list with its figure.
+Figures below come from the CI run of 2155e3b (`make test` on a clean clone with an empty HOME, 8 cores) unless they name another run, from the schematic where the run is a transistor bench and from the model where it says so. The energy, idle-power and flow figures come from the CI run of fae687f, which did not end green: its lane at ss stalled at the start of its transient on a 0 V ammeter that the energy sum had added (Design failures, Model and logic), and the bench's 60-minute limit stopped it. The sense resistor that replaces the ammeter was run on the lane at ss alone, not in a whole CI run. Each bench reaches its operating point with self-heating off in every npn13G2 and then sets each device's temperature from its own power in up to four rounds of solves, with the data at zero differential and the clocks at their common mode. Each latch, clock and next-stage pair takes its two states' powers weighted by its decision duty, every mode starts from ambient, and a bench fails if a solve fails or its last round moves a device by more than 0.1 K. SIGNOFF OPEN is the verdict: the rows that are met pass, and every other row is on the pending list with its figure.
 
 The lane bench trains at its own corner before it runs. It measures the trim code and the loop table, the bias settling, the equaliser's pulse responses, the slicers' DAC scale and their sampling instant, writes the model's parameter file, sets the feedback limit from the loop table and trains the logic on the model, then runs the whole lane on transistors with the codes that the logic found. The eyes are read at each slicer's sampling instant against the threshold that its code sets, so an eye with errors reads shut.
 
@@ -85,7 +85,13 @@ In idle the front end draws 17.49 mW with the data group down, and the clock gro
 
 The blocks bench trains once on its bit-superposed model, runs the transistor pulse and burst at the pair it reached, fits the loop there and the summer's limit from the bursts, and trains again on that refined model; its rows read the second training, which ended on the same pair as the first at every corner. The bursts miss their agreement only at codes (31, 31), where the transistor loop compresses at full amplitude (Design failures, Model and logic). The lane trains on the bit-superposed model without the refit, and its model agrees with its transistors within 1.9 to 9.4% on the middle eye.
 
-The logic bench runs once, on the model with synthetic responses, and prints no corner.
+The logic bench runs once, on the model with synthetic responses, and prints no corner. The flow bench takes the logic through the kit's stock OpenROAD flow at its slow and fast corners with a 5% derate (CI run of fae687f, routed logic). The flow's own make lvs fails as installed, so the bench never calls it.
+
+| Figure (routed logic) | Limit | Result | Run |
+|---|---|---|---|
+| Routing and DRC violations (router 0, antenna 0, KLayout density and fill coverage 13) | 0 | 13 | flow |
+| Worst slack at the slow corner (setup on the register port; hold +0.274 ns) | at least 0 | -0.094 ns | flow |
+| Worst slack at the fast corner (hold on clock250; setup +0.894 ns) | at least 0 | +0.085 ns | flow |
 
 | Figure (model) | Limit | Result | Run |
 |---|---|---|---|
@@ -109,6 +115,7 @@ Each bench logs its CPU seconds, and `make test` prints their tally before the p
 | preamp_headroom, and the sbuf load slip on it | tt, ss, ff at 0 and 100 C | 38 in all, and 54 | 50 a corner |
 | powerseq | tt, ss, ff at 0 and 100 C | 81, 68, 85 and 66 | 150 each |
 | logic, and its fault | once each | 69, 82 | 900 with the flow |
+| flow (CI run of fae687f) | once | 4,722 | 900 with the logic |
 
 The loop's gain at full feedback code still passes 0.7 at tt and ff, because the landed bias lets the loop and tap gains follow process; the feedback limit register keeps training below it (24 at tt, 16 at ff). A current-mode bias with a local reference in each block and a steered threshold DAC were built and measured on branches that never landed, so no file of the repository holds them. The monotonic tap DACs and the all-pass delay element sit in the history (be486c3, 90ec3d6 and 1546851) and were backed out in d7eb05a. signoff/pending and Design failures give their figures and what stopped each. The specification judges eye height, eye width and peaking on an extracted layout, and no block is drawn yet.
 
