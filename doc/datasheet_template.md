@@ -63,7 +63,7 @@ A word is one 125 MHz cycle (8 ns, 128 symbols). Training ends in state 15 with 
 
 Write 1 to the idle bit of control (bit 1) to idle the slice. The logic drops bias_enable, so the data group's bias lines fall to gnd, and it freezes the level loop and the tap loop. Every trained code stays in its register, the two tap codes, the trim code, the seven DAC codes and the four tracked levels alike. The clock group is biased from vcc power-good and never from a register, so the clock buffer's input stage and divider branch, both dividers, the clock converter and the divider chain keep running, and the logic keeps its 125 MHz clock and its word alignment. Idle written during training acts when training reaches ready.
 
-Write 0 to the idle bit to wake. The logic raises bias_enable and keeps both loops frozen for settle_words and then drain_words words, so no word sampled while the bias was settling moves a kept code, and it then returns to ready without training. The wake row times this in the model at each corner, with the bias settling time from the blocks bench's bias part at the same corner. The model idles the trained lane, wakes it and takes the later of ready and the start of error-free data, both from the wake write. Idle power is the clock group's power over the slice's active power, with every code kept.
+Write 0 to the idle bit to wake. The logic raises bias_enable and keeps both loops frozen for settle_words and then drain_words words, so no word sampled while the bias was settling moves a kept code, and it then returns to ready without training. The wake row times this in the model at each corner, with the bias settling time from the blocks bench's bias part at the same corner. The model idles the trained lane, wakes it and takes the later of ready and the start of error-free data, both from the wake write. Idle power is the slice's power in idle over its active power, with every code kept. In idle the front end runs with en low, the clock group's deser blocks run, and the data group's converters and trees draw what they draw with their inputs down.
 
 {{idle_figures}}
 
@@ -101,11 +101,11 @@ The error slicer sits at whichever of the four levels it was tracking when train
 
 ## Deserialiser
 
-The deser bench runs real phase-0 and phase-1 slicers on the shared clock, each driven with PRBS data at 8 Gb/s through a real source, then the retiming latch, demux14, c2c, deser_clk and deser18, and compares at least 256 bits with those sent. It checks their order against the line-to-symbol table that the model and the logic read (design review R12). Every shared clock is loaded with the clock input devices and estimated wiring of all seven demux14 and 25 deser18 (second review S5). The retiming latch closes on the edge that launches the next phase-1 bit, so its hold margin is the slicer's clock to output less the clock skew.
+The deser bench runs real phase-0 and phase-1 slicers on the shared clock, each driven with PRBS data at 8 Gb/s through a real source, then the retiming latch, demux14, c2c, deser_clk and deser18, and compares at least 256 bits with those sent. It checks their order against the line-to-symbol table that the model and the logic read (design review R12). Every shared clock is loaded with the clock input devices and estimated wiring of all seven demux14 and 25 deser18 (second review S5). The retiming latch closes on the edge that launches the next phase-1 bit, so its hold margin is the slicer's clock to output less the clock skew. The bench's operating point does not solve yet, because with the clock at its common mode each div2 is a ring with no DC point, so sign-off does not run it and no bit has been compared through the whole chain.
 
 {{deser_figures}}
 
-The slice holds 2 div2, 7 demux14, 26 c2c (24 data lines, the error line and the 2 GHz clock), 1 deser_clk and 25 deser18. Only slot 0 of the error slicer's demux14 is used. Energy per bit is the lane's vcc and vddl power less the neighbour's current, plus each block's power from this bench times its count, over 32 Gb/s.
+The slice holds 2 div2, 7 demux14, 26 c2c (24 data lines, the error line and the 2 GHz clock), 1 deser_clk and 25 deser18. Only slot 0 of the error slicer's demux14 is used. Energy per bit is the lane's vcc and vddl power less the neighbour's current and the next-stage stand-ins, plus each block's power times its count, over 32 Gb/s. The lane bench reads each block's power at tt from two short power decks that run the blocks at their own rates and compare no bits.
 
 Data line L of the logic's data_lines is (4k + j) 8 + i for slicer k, demux14 slot j and deser18 output i.
 
@@ -118,7 +118,7 @@ Error line i carries the error slicer's sample of symbol 8i. Retiming pairs each
 
 ## Logic
 
-The logic goes through the kit's stock OpenROAD flow by one short script, timed at the flow's slow and fast corners with a 5% derate. Its inputs are constrained with the earliest and latest output delays of the deser bench, taken from its fast and slow corner runs. The flow's rows give the routing and DRC violations and the worst slack at each corner. The flow's own LVS step fails as installed, so no LVS of the logic is claimed.
+The logic goes through the kit's stock OpenROAD flow by one short script, timed at the flow's slow and fast corners with a 5% derate. Its inputs are constrained with an estimate of 0 to 1.00 ns from the rising edge of ck125 (flow/input_delays.sdc), which the deser bench's earliest and latest output delays replace once it runs. The flow's rows give the routing and DRC violations and the worst slack at each corner. The flow's own LVS step fails as installed, so no LVS of the logic is claimed.
 
 ## Equaliser
 
