@@ -23,7 +23,7 @@ help:
 	@echo "make model                    train the logic on the model (synthetic responses)"
 	@echo "make model-plots              the blocks bench at tt, then its training trace and bathtub into doc/img"
 	@echo "make logic-check              logic unit benches, reset test and synthesis"
-	@echo "make datasheet                doc/datasheet.md and its plots from the last signoff run; with no run, runs signoff first (about half an hour on 8 cores)"
+	@echo "make datasheet                doc/datasheet.md and its plots from the last signoff run; with no run, runs signoff first (about 75 minutes on 8 cores)"
 	@echo "make flow                     the logic through the stock OpenROAD flow, slow and fast corners"
 
 # Install the pinned Python packages, again whenever the list changes

@@ -18,7 +18,7 @@ The logic trains the taps, thresholds and offsets through its register port on t
 
 ## Results
 
-Figures below come from the CI run of 2155e3b (`make test` on a clean clone with an empty HOME, 8 cores) unless they name another run, from the schematic where the run is a transistor bench and from the model where it says so. The energy, idle-power and flow figures come from the CI run of fae687f, which did not end green: its lane at ss stalled at the start of its transient on a 0 V ammeter that the energy sum had added (Design failures, Model and logic), and the bench's 60-minute limit stopped it. The sense resistor that replaces the ammeter was run on the lane at ss alone (0 errors in 138 symbols, 116.4 mV and 0.484 UI, 496 CPU s, schematic), not in a whole CI run. Each bench reaches its operating point with self-heating off in every npn13G2 and then sets each device's temperature from its own power in up to four rounds of solves, with the data at zero differential and the clocks at their common mode. Each latch, clock and next-stage pair takes its two states' powers weighted by its decision duty, every mode starts from ambient, and a bench fails if a solve fails or its last round moves a device by more than 0.1 K. SIGNOFF OPEN is the verdict: the rows that are met pass, and every other row is on the pending list with its figure.
+Figures below come from the CI run of f6fa44c (`.ci/run`, which calls `make test`, on a clean clone with an empty HOME, 8 cores, 75 minutes), from the schematic where the run is a transistor bench and from the model where it says so. doc/datasheet.md is generated from the same run. Each bench reaches its operating point with self-heating off in every npn13G2 and then sets each device's temperature from its own power in up to four rounds of solves, with the data at zero differential and the clocks at their common mode. Each latch, clock and next-stage pair takes its two states' powers weighted by its decision duty, every mode starts from ambient, and a bench fails if a solve fails or its last round moves a device by more than 0.1 K. SIGNOFF OPEN is the verdict: the rows that are met pass, and every other row is on the pending list with its figure.
 
 The lane bench trains at its own corner before it runs. It measures the trim code and the loop table, the bias settling, the equaliser's pulse responses, the slicers' DAC scale and their sampling instant, writes the model's parameter file, sets the feedback limit from the loop table and trains the logic on the model, then runs the whole lane on transistors with the codes that the logic found. The eyes are read at each slicer's sampling instant against the threshold that its code sets, so an eye with errors reads shut.
 
@@ -28,16 +28,16 @@ The lane bench trains at its own corner before it runs. It measures the trim cod
 | DAC codes of slicers 0 to 6 | | -80 1 80 -80 1 80 119 | -81 1 81 -81 1 81 -39 | -79 2 79 -79 2 79 41 | lane (model) |
 | PRBS7 symbol errors, Gray PAM4 at 16 GBd through the 9 dB channel with supply bounce | 0 | 0 | 0 | 0 | lane |
 | Symbols compared after 20 of warm-up | at least 127 | 138 | 138 | 138 | lane |
-| Smallest of the six eyes at the sampling instant, against the thresholds set | at least 40 mV | 136.7 mV | 116.4 mV | 129.8 mV | lane |
+| Smallest of the six eyes at the sampling instant, against the thresholds set | at least 40 mV | 136.5 mV | 116.4 mV | 129.8 mV | lane |
 | Its width | at least 0.30 UI | 0.490 UI | 0.484 UI | 0.473 UI | lane |
 | Middle eye at the sampling instant, transistors and model | | 143.5, 140.8 mV | 128.9, 141.0 mV | 136.6, 134.1 mV | lane, and the model trained in it |
 | Model against transistors on that eye | at most 20% | 1.88% | 9.39% | 1.85% | lane |
 | Outer levels inside the DAC full scale (plan, 20 mV) | | 18.0 mV | 19.6 mV | 17.6 mV | lane |
 | Largest split between the phases' slicers at one code, and the split their decisions resolve | | 2.8, 145.8 mV | 6.5, 139.3 mV | 4.1, 139.9 mV | lane |
 | vcc current of the lane, neighbour excluded | 78.8 to 96.4 mA at tt | 87.3 mA | 71.9 mA | 96.9 mA | lane |
-| vcc ripple on the die, peak to peak | | 24.7 mV | 22.9 mV | 27.1 mV | lane |
+| vcc ripple on the die, peak to peak | | 24.6 mV | 22.9 mV | 27.0 mV | lane |
 | Energy per bit at 32 Gb/s, the lane's own power and each deser block's times its count | at most 16 pJ/bit at tt | 10.19 pJ/bit | | | lane, with the deser power decks |
-| Idle power over active power, every code kept (stretch) | at most 10% | 11.53% | | | blocks, with the deser power decks |
+| Idle power over active power, every code kept (stretch) | at most 10% | 11.53% | | | blocks, with the deser power decks, from its own log |
 | Bits through the deser chain, and their errors | at least 256, 0 | not measured | not measured | not measured | deser (its operating point does not solve) |
 | Middle-eye height on the model trained from the responses bench's pulses | at least 40 mV | 140.8 mV | 141.0 mV | 134.1 mV | responses (model) |
 | Peaking at 8 GHz over DC at the summer, both taps at full code | at least 12 dB | 31.7 dB | 14.0 dB | 26.0 dB | blocks |
@@ -81,11 +81,11 @@ The energy row sums the lane's own vcc power over whole neighbour periods, less 
 | deser18 | 0.19 mW | 25 | 4.65 mW |
 | Slice | | | 325.97 mW, 10.19 pJ/bit |
 
-In idle the front end draws 17.49 mW with the data group down, and the clock group (both div2, the clock c2c and deser_clk) keeps running. Each of the 25 data c2c still draws 0.16 mW through its input followers and each deser18 0.15 mW with its clocks running, which takes idle to 11.5% of active power against the stretch row's 10%.
+In idle the front end draws 17.49 mW with the data group down, and the clock group (both div2, the clock c2c and deser_clk) keeps running. Each of the 25 data c2c still draws 0.16 mW through its input followers and each deser18 0.15 mW with its clocks running, which takes idle to 11.5% of active power against the stretch row's 10%. Sign-off reads that row as not measured, because it judges the row at every corner and the blocks bench reads idle power at tt alone.
 
 The blocks bench trains once on its bit-superposed model, runs the transistor pulse and burst at the pair it reached, fits the loop there and the summer's limit from the bursts, and trains again on that refined model; its rows read the second training, which ended on the same pair as the first at every corner. The bursts miss their agreement only at codes (31, 31), where the transistor loop compresses at full amplitude (Design failures, Model and logic). The lane trains on the bit-superposed model without the refit, and its model agrees with its transistors within 1.9 to 9.4% on the middle eye.
 
-The logic bench runs once, on the model with synthetic responses, and prints no corner. The flow bench takes the logic through the kit's stock OpenROAD flow at its slow and fast corners with a 5% derate (CI run of fae687f, routed logic). The flow's own make lvs fails as installed, so the bench never calls it.
+The logic bench runs once, on the model with synthetic responses, and prints no corner. The flow bench takes the logic through the kit's stock OpenROAD flow at its slow and fast corners with a 5% derate (routed logic). The flow's own make lvs fails as installed, so the bench never calls it.
 
 | Figure (routed logic) | Limit | Result | Run |
 |---|---|---|---|
@@ -103,27 +103,27 @@ The logic bench runs once, on the model with synthetic responses, and prints no 
 
 CI's fault run plants three bugs in copies of the project and reruns the row each one aims at: the feed-forward tap's polarity swapped in iir (responses bench at every corner), the sbuf load slip (preamp_headroom at every corner) and a tap search that keeps its worst eye figure (logic bench). Each was caught.
 
-Each bench logs its CPU seconds, and `make test` prints their tally before the pending list. In the CI run their sum was 5,682 against the landed benches' share of 7,650 (the plan's 11,850 less the deser, offset and psrr lines). Three runs sit over their line of the plan's table, listed in signoff/pending: blocks at ss, the responses bench at tt and ss, and the operating-point bench at ss by one second.
+Each bench logs its CPU seconds, and `make test` prints their tally before the pending list. In the CI run their sum was 15,015 against the 7,650 that the tally holds the landed benches to (the plan's 11,850 less the deser, offset and psrr lines), and every lane, blocks, responses and operating_point run sat over its line of the plan's table, as did the flow. oppoint and operating_point, whose bench scripts and instanced circuits are unchanged since the CI run of 2155e3b, took 1.4 to 1.9 times their CPU seconds of that run, and why is not known. signoff/pending lists these as cpu_lines.
 
 | Bench | Runs | CPU seconds | Line of the plan |
 |---|---|---|---|
-| lane, with its training | tt, ss, ff | 463, 555, 418 | 800 each |
-| blocks | tt, ss, ff | 493, 555, 405 | 500 each |
-| responses, and the polarity fault on it | tt, ss, ff | 240, 229, 171, and 220, 236, 179 | 200 each |
-| operating_point | tt, ss, ff | 180, 201, 160 | 200 each |
-| oppoint | tt, ss, ff, each at 0 and 100 C | 70 and 70, 68 and 74, 77 and 75 | 150 each |
-| preamp_headroom, and the sbuf load slip on it | tt, ss, ff at 0 and 100 C | 38 in all, and 54 | 50 a corner |
-| powerseq | tt, ss, ff at 0 and 100 C | 81, 68, 85 and 66 | 150 each |
-| logic, and its fault | once each | 69, 82 | 900 with the flow |
-| flow (CI run of fae687f) | once | 4,722 | 900 with the logic |
+| lane, with its training | tt, ss, ff | 964, 866, 891 | 800 each |
+| blocks | tt, ss, ff | 1,136, 949, 673 | 500 each |
+| responses, and the polarity fault on it | tt, ss, ff | 430, 415, 298, and 281, 273, 228 | 200 each |
+| operating_point | tt, ss, ff | 301, 349, 271 | 200 each |
+| oppoint | tt, ss, ff, each at 0 and 100 C | 133 and 136, 102 and 107, 112 and 133 | 150 each |
+| preamp_headroom, and the sbuf load slip on it | tt, ss, ff at 0 and 100 C | 66 in all, and 64 | 50 a corner |
+| powerseq | tt, ss, ff, and ff at 100 C | 127, 126, 118 and 101 | 150 each |
+| logic, and its fault | once each | 98, 97 | 900 with the flow |
+| flow | once | 5,170 | 900 with the logic |
 
-The loop's gain at full feedback code still passes 0.7 at tt and ff, because the landed bias lets the loop and tap gains follow process; the feedback limit register keeps training below it (24 at tt, 16 at ff). A current-mode bias with a local reference in each block and a steered threshold DAC were built and measured on branches that never landed, so no file of the repository holds them. The monotonic tap DACs and the all-pass delay element sit in the history (be486c3, 90ec3d6 and 1546851) and were backed out in d7eb05a. signoff/pending and Design failures give their figures and what stopped each. The specification judges eye height, eye width and peaking on an extracted layout, and no block is drawn yet.
+The loop's gain at full feedback code still passes 0.7 at tt and ff, because the landed bias lets the loop and tap gains follow process; the feedback limit register keeps training below it (24 at tt, 16 at ff). The current-mode bias, the monotonic tap DACs, the all-pass delay element and the steered threshold DAC are not in the lane; signoff/pending and Design failures give what was measured of each and what stopped it. The specification judges eye height, eye width and peaking on an extracted layout, and no block is drawn yet.
 
-The eye below is the phase-0 slicer input of a `make lane` run at tt on an earlier change (b74bfc6), on hand-picked codes.
+The eye below is the phase-0 slicer input of the lane at tt in the same CI run, on the codes that the logic trained (`make datasheet` copies it).
 
 ![Lane eye at tt](doc/img/lane_eye_tt.png)
 
-The training trace (codes against time) and the statistical eye and bathtub below come from `make model-plots`: the blocks bench at tt, on the refined model of its transistor responses (run outside CI on 48ed580). The trace shows the offset trim, the level tracking, the coarse search of the feedback code up to its limit of 24 with the feed-forward tap settling at each code, the fine pass around the best, then lock and ready.
+The training trace (codes against time) and the statistical eye and bathtub below come from the blocks bench at tt in the same CI run, on the refined model of its transistor responses (`make datasheet` writes them, as does `make model-plots` from a run of its own). The trace shows the offset trim, the level tracking, the coarse search of the feedback code up to its limit of 24 with the feed-forward tap settling at each code, the fine pass around the best, then lock and ready.
 
 ![Training trace on the model](doc/img/model_training_trace_tt.png)
 
@@ -149,9 +149,9 @@ You need the machine's ngspice, Icarus Verilog, Verilator, Yosys, OpenROAD and K
 | `make responses` | the responses bench at `CORNER`: the chain that trains on the model, and its eye |
 | `make logic-check` | the logic's unit benches and reset test, then synthesis with no latch |
 | `make logic-bench` | the self-checking logic bench on the model |
-| `make flow` | the logic through the kit's stock OpenROAD flow (platform ihp-sg13g2) at its slow and fast corners with a 5% derate, then its violations and slack; about 40 minutes and 4,000 CPU seconds |
+| `make flow` | the logic through the kit's stock OpenROAD flow (platform ihp-sg13g2) at its slow and fast corners with a 5% derate, then its violations and slack; about 50 minutes and 5,200 CPU seconds |
 | `make deser` | the deser bench at `CORNER`, outside sign-off: a phase-0 and a phase-1 slicer through the retiming latch, demux14, c2c and deser18, with the bits compared in the order of the line-to-symbol table |
-| `make datasheet` | doc/datasheet.md and its plots in doc/img from the last `signoff run`; with no results it runs sign-off first, about half an hour on 8 cores. Edit doc/datasheet_template.md, never the generated file |
+| `make datasheet` | doc/datasheet.md and its plots in doc/img from the last `signoff run`; with no results it runs sign-off first, about 75 minutes on 8 cores. Edit doc/datasheet_template.md, never the generated file |
 
 `make lane` trains at the corner on the model from the lane's own transistor runs and then runs the lane on transistors with the codes found. It prints the bench's progress, including the trained codes, each eye at the sampling instant and each slicer's switching point read from its own decisions, then signoff's line for each row that the lane feeds, and last the lane's own comparison (for example `lane: aligned at lag 42, 138 symbols compared, 0 wrong`). It exits nonzero whenever one of those rows is missed or not measured. At tt it also runs the deser power decks and prints the energy sum, a line for each block.
 

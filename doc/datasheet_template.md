@@ -67,6 +67,8 @@ Write 0 to the idle bit to wake. The logic raises bias_enable and keeps both loo
 
 {{idle_figures}}
 
+Sign-off judges idle power at every corner, while the blocks bench reads it at tt alone, so the row reads not measured at every corner. The blocks bench's own log gives its figure at tt, which the README's results and the project's pending list quote.
+
 ## Results
 
 {{run}} Each corner's column gives its figure, and a row judged at two temperatures gives both. An empty cell is a corner that the row does not cover. The status is the sign-off tool's own verdict on the row over every corner, and a stretch row gates nothing.
