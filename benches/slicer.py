@@ -57,6 +57,13 @@ APERTURE_RETURN = 25e-12      # after the crossing, past the window
 APERTURE_EDGE = 3e-12         # source edge, short against the window
 APERTURE_READ = 100e-12       # output read this long after the clock crossing
 APERTURE_MARGIN = 0.05        # V differential; less is undecided
+# Decisions against a fitted flip: at most one a kind, none farther from the flip than the
+# reach. The grid steps by 1 ps near each centre, so a slicer alternating two tests steps by
+# 2 ps and a contrary decision on the first step past the bracket lies 3 ps from the flip;
+# 4 ps admits that step and not the next. A flip off by the reach moves the window by about
+# a seventh of the narrowest measured (26.5 ps, phase 1 at ff).
+APERTURE_CONTRARY_MOST = 1
+APERTURE_CONTRARY_REACH = 4e-12
 # planned step times about each test's expected flip, one a cycle: 1 ps near it, wider
 # towards the ends; the instant lies near -10 ps at every corner, setup between -29 and
 # -48 ps and hold between -3 and +2 ps. A coarser grid of 17 steps about a setup centre of
@@ -802,40 +809,74 @@ def cycle_results(time, clock, data, q, threshold, edges, schedule):
     return results
 
 
-def flip_time(offsets, decisions, early):
-    """Step time at which the decision turns from its value for an early step to the other.
+def fit_flip(offsets, decisions, early):
+    """Step that best separates the early and the late decisions of one test.
 
-    Ordered by step time, the decisions must read early, then at most a run of undecided
-    (0), then late; the flip lies halfway between the last early and the first late step.
-    Returns the flip time and the width of that bracket.
+    Each gap between an early decision and the next decided step, late, is a place for the
+    flip. Against a place count the decided steps on its wrong side and the undecided (0)
+    ones outside its gap. The flip lies halfway between the outer steps of the places with
+    the fewest such decisions, and the bracket is their span, so a sweep that flips once
+    reads halfway between its last early and first late step. Returns the flip, the bracket
+    width, the count at the best places and every decision counted there, as (offset,
+    decision). Fails past APERTURE_CONTRARY_MOST or APERTURE_CONTRARY_REACH.
     """
     offsets = np.asarray(offsets, dtype=float)
     decisions = np.asarray(decisions)
     if offsets.ndim != 1 or offsets.shape != decisions.shape or offsets.size < 2:
         raise ValueError("offsets and decisions must be equal vectors of two or more")
+    if not np.all(np.isfinite(offsets)):
+        raise ValueError("an offset is not finite")
     if early not in (1, -1):
         raise ValueError(f"the early decision must be 1 or -1, got {early}")
-    if not set(np.unique(decisions)) <= {-1, 0, 1}:
+    if decisions.dtype.kind not in "iuf" or not set(np.unique(decisions)) <= {-1, 0, 1}:
         raise ValueError("decisions must be 1, -1 or 0")
     order = np.argsort(offsets, kind="stable")
-    offsets, decisions = offsets[order], decisions[order]
-    is_early = np.flatnonzero(decisions == early)
-    is_late = np.flatnonzero(decisions == -early)
-    if is_early.size == 0 or is_late.size == 0:
+    offsets, decisions = offsets[order], decisions[order].astype(int)
+    if not (np.any(decisions == early) and np.any(decisions == -early)):
         raise ValueError(f"the sweep from {offsets[0] * 1e12:.1f} to {offsets[-1] * 1e12:.1f} ps "
                          "does not bracket the flip")
-    last, first = is_early[-1], is_late[0]
-    if first < last or np.any(decisions[:last] != early) or np.any(decisions[first:] != -early):
-        raise ValueError(f"the decisions do not flip once over the sweep: {list(decisions)}")
-    return float((offsets[last] + offsets[first]) / 2), float(offsets[first] - offsets[last])
+    # Score each place: an early decision followed by a late one.
+    decided = np.flatnonzero(decisions != 0)
+    places = []
+    for left, right in zip(decided[:-1], decided[1:]):
+        if decisions[left] != early or decisions[right] != -early:
+            continue
+        against = [i for i in range(offsets.size)
+                   if (i <= left and decisions[i] != early) or (i >= right and decisions[i] != -early)]
+        places.append((len(against), left, right, against))
+    if not places:
+        raise ValueError(f"no early decision is followed by a late one: {decisions.tolist()}")
+    fewest = min(place[0] for place in places)
+    best = [place for place in places if place[0] == fewest]
+    low, high = offsets[best[0][1]], offsets[best[-1][2]]
+    flip, width = float((low + high) / 2), float(high - low)
+    counted = sorted({i for place in best for i in place[3]})
+    contrary = [(float(offsets[i]), int(decisions[i])) for i in counted]
+    # Refuse too many decisions against the flip, or one far from it.
+    far = [(offset, decision) for offset, decision in contrary if abs(offset - flip) > APERTURE_CONTRARY_REACH]
+    if fewest > APERTURE_CONTRARY_MOST or far:
+        named = ", ".join(f"{decision:+d} at {offset * 1e12:.2f} ps ({abs(offset - flip) * 1e12:.1f} ps away)"
+                          for offset, decision in contrary)
+        raise ValueError(f"the flip at {flip * 1e12:.2f} ps has {fewest} contrary decisions, where at most "
+                         f"{APERTURE_CONTRARY_MOST} may lie, each within {APERTURE_CONTRARY_REACH * 1e12:.0f} ps "
+                         f"of it: {named}; decisions by step time {decisions.tolist()}")
+    return flip, width, fewest, contrary
+
+
+def flip_time(offsets, decisions, early):
+    """Flip time and bracket width of one test (see fit_flip)."""
+    flip, width, fewest, contrary = fit_flip(offsets, decisions, early)
+    return flip, width
 
 
 def aperture_figures(results):
     """Sampling instant and aperture window from the cycles of one phase's slicers (s).
 
-    results holds (kind, step time, decision) of every cycle, all four kinds present.
+    results holds (kind, step time, decision) of every cycle, all four kinds present. Besides
+    the figures, flips holds each kind's flip and bracket, and contrary each kind's count of
+    decisions against its flip with those decisions.
     """
-    flips = {}
+    flips, contrary = {}, {}
     for kind in ("rise", "fall", "setup", "hold"):
         cycles = [(offset, decision) for each, offset, decision in results if each == kind]
         if not cycles:
@@ -843,16 +884,19 @@ def aperture_figures(results):
         before, after = step_levels(kind)
         offsets, decisions = zip(*cycles)
         try:
-            flips[kind] = flip_time(offsets, decisions, 1 if after > 0 else -1)
+            flip, width, fewest, against = fit_flip(offsets, decisions, 1 if after > 0 else -1)
         except ValueError as error:
             raise ValueError(f"{kind} steps: {error}") from None
+        flips[kind] = (flip, width)
+        contrary[kind] = (fewest, against)
     instant = (flips["rise"][0] + flips["fall"][0]) / 2
     window = flips["hold"][0] - flips["setup"][0]
     if not window > 0:
         raise ValueError(f"the hold flip at {flips['hold'][0] * 1e12:.1f} ps does not follow the "
                          f"setup flip at {flips['setup'][0] * 1e12:.1f} ps")
     resolution = max(width for flip, width in flips.values())
-    return {"instant": instant, "window": window, "resolution": resolution, "flips": flips}
+    return {"instant": instant, "window": window, "resolution": resolution, "flips": flips,
+            "contrary": contrary}
 
 
 def aperture_results(folder, schedules, threshold, clock_delays):
@@ -883,6 +927,11 @@ def aperture_results(folder, schedules, threshold, clock_delays):
         flips = figures[phase]["flips"]
         log(f"phase {phase} flips: " + ", ".join(f"{kind} {flip * 1e12:.2f} ps (bracket {width * 1e12:.1f})"
                                                  for kind, (flip, width) in flips.items()))
+        log(f"phase {phase} decisions against the flip: " + ", ".join(
+            f"{kind} {fewest}" + "".join(f" ({decision:+d} at {offset * 1e12:.2f} ps, "
+                                         f"{abs(offset - flips[kind][0]) * 1e12:.1f} ps from it)"
+                                         for offset, decision in against)
+            for kind, (fewest, against) in figures[phase]["contrary"].items()))
     return figures
 
 
@@ -987,6 +1036,8 @@ def main():
     print(f"aperture_instant_phase1_ps = {aperture[1]['instant'] * 1e12:.2f}")
     print(f"aperture_window_phase1_ps = {aperture[1]['window'] * 1e12:.2f}")
     print(f"aperture_resolution_ps = {max(aperture[0]['resolution'], aperture[1]['resolution']) * 1e12:.2f}")
+    contrary = sum(fewest for phase in (0, 1) for fewest, against in aperture[phase]["contrary"].values())
+    print(f"aperture_contrary_decisions = {contrary}")
     print(f"cpu_seconds = {runner.cpu_seconds():.1f}")
     if result["wrong"] != 0:
         log("wrong decisions in the transient")

@@ -100,6 +100,84 @@ def test_flip_time_refuses_garbled():
         slicer.flip_time([0, 1], [1, -1], 0)
 
 
+# One step a picosecond, the clean flip between -1 and 0 ps
+CONTRARY_OFFSETS = [offset * 1e-12 for offset in range(-5, 5)]
+
+
+@pytest.mark.parametrize("decisions, contrary", [
+    ([1, 1, -1, 1, 1, -1, -1, -1, -1, -1], (-3e-12, -1)),     # late decision on the early side
+    ([1, 1, 1, 1, 1, -1, -1, 1, -1, -1], (2e-12, 1)),         # early decision on the late side
+])
+def test_fit_flip_one_contrary_decision(decisions, contrary):
+    print(f"one decision against the flip at -0.5 ps, {contrary[1]:+d} at {contrary[0] * 1e12:.0f} ps, in both orders")
+    for order in (1, -1):
+        flip, width, fewest, against = slicer.fit_flip(CONTRARY_OFFSETS[::order], decisions[::order], 1)
+        assert flip == pytest.approx(-0.5e-12)
+        assert width == pytest.approx(1e-12)
+        assert fewest == 1
+        assert against == [pytest.approx(contrary)]
+        assert slicer.flip_time(CONTRARY_OFFSETS[::order], decisions[::order], 1) == pytest.approx((-0.5e-12, 1e-12))
+
+
+def test_fit_flip_clean_sweep_has_no_contrary_decision():
+    print("a sweep that flips once through an undecided run reads as before, with none against it")
+    flip, width, fewest, against = slicer.fit_flip(CONTRARY_OFFSETS, [-1, -1, -1, 0, 0, 1, 1, 1, 1, 1], -1)
+    assert (flip, width, fewest, against) == (pytest.approx(-1.5e-12), pytest.approx(3e-12), 0, [])
+
+
+def test_fit_flip_even_places_span_both():
+    print("a decision against the trend next to the bracket fits two places equally; the flip takes their span")
+    flip, width, fewest, against = slicer.fit_flip(CONTRARY_OFFSETS, [1, 1, 1, 1, -1, 1, -1, -1, -1, -1], 1)
+    assert flip == pytest.approx(-0.5e-12)
+    assert width == pytest.approx(3e-12)
+    assert fewest == 1
+    assert [offset for offset, decision in against] == pytest.approx([-1e-12, 0.0])
+
+
+def test_fit_flip_aperture_figures_report_contrary():
+    print("the aperture reports each kind's decisions against its flip")
+    offsets = np.arange(-20e-12, 20e-12, 1e-12)
+    cycles = model_cycles(0.0, 3e-12, offsets)
+    # Turn the hold step 2 ps past its flip the other way.
+    hold_flip = slicer.aperture_figures(cycles)["flips"]["hold"][0]
+    target = min((abs(offset - hold_flip - 2e-12), n) for n, (kind, offset, decision) in enumerate(cycles)
+                 if kind == "hold")[1]
+    kind, offset, decision = cycles[target]
+    cycles[target] = (kind, offset, -decision)
+    figures = slicer.aperture_figures(cycles)
+    assert figures["contrary"]["hold"] == (1, [(pytest.approx(offset), -decision)])
+    assert all(figures["contrary"][each][0] == 0 for each in ("rise", "fall", "setup"))
+    assert figures["flips"]["hold"][0] == pytest.approx(hold_flip)
+
+
+@pytest.mark.parametrize("offsets, decisions", [
+    # the phase-1 setup steps of the slicer bench at slow_passives_fast_hbt (9d41eb1)
+    ([-55.87, -47.88, -43.88, -40.87, -38.87, -36.86, -34.85, -32.83, -30.82, -27.85, -23.88, -15.87],
+     [1, 1, 1, -1, -1, -1, 1, -1, -1, -1, -1, -1]),
+    # two against the flip, each within reach
+    ([-5, -4, -3, -2, -1, 0, 1, 2, 3, 4], [1, 1, -1, 1, 1, -1, -1, 1, -1, -1]),
+    # an undecided step far before the flip
+    ([-12, -8, -4, -2, -1, 0, 1, 2, 4, 8], [0, 1, 1, 1, 1, -1, -1, -1, -1, -1]),
+])
+def test_fit_flip_refuses_past_bound(offsets, decisions):
+    print(f"decisions {decisions} lie past the bound on contrary decisions")
+    with pytest.raises(ValueError, match="contrary decisions"):
+        slicer.fit_flip([offset * 1e-12 for offset in offsets], decisions, 1)
+
+
+@pytest.mark.parametrize("offsets, decisions", [
+    ([0.0, float("nan"), 2e-12, 3e-12], [1, 1, -1, -1]),
+    ([0.0, 1e-12, 2e-12, 3e-12], ["1", "1", "-1", "-1"]),
+    ([0.0, 1e-12, 2e-12, 3e-12], [1, 0.5, -1, -1]),
+    ([0.0, 1e-12, 2e-12, 3e-12], [1, 1, -1]),
+    ([], []),
+])
+def test_fit_flip_refuses_garbled(offsets, decisions):
+    print(f"garbled sweep {offsets} {decisions} fails")
+    with pytest.raises(ValueError):
+        slicer.fit_flip(offsets, decisions, 1)
+
+
 def test_hold_before_setup_fails():
     print("a hold flip ahead of the setup flip is refused")
     offsets = np.arange(-20e-12, 20e-12, 1e-12)
