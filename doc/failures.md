@@ -74,6 +74,8 @@ Span and steps together leave almost no room: 34 ps in 15 steps of at most 2.3 p
 
 **Open: the steered threshold DAC loses the operating point at ss.** On the branch threshold each bit's cell steers the preamp's own tail current between the pair's emitters (a set bit to the sign's side, a clear bit split through a matched pair), so the slicer draws 3.301 to 3.304 mA at every code, the preamp loads carry only the pair's current, and the threshold becomes an rppd ratio times the line's drop. Full scale reads 293.8, 259.4 and 300.1 mV at tt, ss and ff, the 15 to 16 step is forward at every corner, and the oppoint bench's headroom rises to +40.1 mV at ss and 100 C and +74.4 mV at ff and 100 C. At ss and 0 C the oppoint deck found no operating point for three of its modes, and at tt the slicer part's phase-1 aperture check failed (its setup steps decided 1, 1, 1, 1, 1, -1, -1, 1, -1), so it is not landed. A pmos from every switched-off emitter to the line changed nothing, and switching the bases instead failed worse.
 
+**The phase-1 aperture stopped at the passive crossings on the slicer's hysteresis.** At slow_passives_fast_hbt (schematic, 9d41eb1) the phase-1 slicer that alternates setup and hold steps decided its setup steps +1 up to -43.88 ps, -1 from -40.87 to -36.86 ps, +1 at -34.85 ps and -1 from -32.83 ps. Each setup step follows a hold step, and the hold decisions turn from -1 to +1 between -3.81 and -1.82 ps: the contrary +1 is the first setup decision after that turn, which repeated the previous +1. Its setup flip therefore sits near -42.4 ps after a -1 and near -33.8 ps after a +1, about 8 ps apart; phase 0's setup slicer reads -34.33 ps after a +1. The read now places each flip where the fewest decisions go against it and allows one such decision within 4 ps, so one decision beside the flip no longer stops the bench. This one lies 7.5 ps from the fitted flip and still fails, by name. Open: the fix belongs in the stimulus, a previous decision that stays the same through the alternating slicer's setup sweep. The wider phase-1 windows of the datasheet (39.04 against 33 ps at tt) may have the same cause; that was not checked.
+
 ## Lane
 
 **The lane's operating point fails to converge for some codes.** With the bench clock held at a rail, ss and ff stopped in the transient operating point, so the clock is now a sine that sits at its common mode until its first edge. Even so, a change of a few DAC codes or a 2% change in the DAC resistors can stop gmin and source stepping with a NaN in a VBIC thermal node. A run with ideal bias fails the same way, and one without slicers converges, so the latches are the cause. Open: the next step is to start the transient from node voltages of a converged run (uic), with the package current and the long time constants set.
