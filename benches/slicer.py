@@ -73,6 +73,11 @@ APERTURE_OFFSETS = np.array([-20, -16, -12, -10, -8, -6, -5, -4, -3, -2, -1, 0,
                              1, 2, 3, 4, 5, 6, 8, 10, 12, 16, 20]) * 1e-12
 APERTURE_CYCLES = len(APERTURE_OFFSETS)
 APERTURE_CENTRES = {"rise": -10e-12, "fall": -10e-12, "setup": -36e-12, "hold": -2e-12}
+# Preset cycles of a slicer that alternates two tests: the data stays at one level, the far
+# level of the setup and hold steps, so that the slicer enters each test cycle with the test's
+# early decision, as a slicer that sweeps one test does near its flip (its hysteresis).
+APERTURE_PRESET = 9 * APERTURE_OVERDRIVE
+PRESET_DECISIONS = {"high": 1, "low": -1}
 CLOCK_TOLERANCE = 30e-12
 DATA_TOLERANCE = 15e-12
 CLOCK_PINS = ("ck0p", "ck0n", "ck1p", "ck1n", "ck2p", "ck2n", "ck3p", "ck3n")
@@ -688,6 +693,11 @@ def transient_results(folder, vectors):
 # setup and hold points in a little (to about 6% and 94%). A step's time is its crossing, at
 # the pins, of the middle of its two levels; each cycle's data returns to the next cycle's
 # first level APERTURE_RETURN after the crossing, so that level stands well ahead of its step.
+# Near a flip the hysteresis tends to repeat the slicer's previous decision. A slicer that
+# sweeps one test enters its flip on that test's early decision; the slicer that alternates
+# setup and hold runs a preset cycle on the same decision ahead of each test cycle, since its
+# hold decisions turn in mid-sweep (Design failures, the phase-1 aperture at the passive
+# crossings).
 
 def step_levels(kind):
     """Levels before and after a step of one aperture test, in volts from the threshold."""
@@ -699,29 +709,59 @@ def step_levels(kind):
     return levels[kind]
 
 
+def early_decision(kind):
+    """Decision of a test's steps well ahead of the crossing: the sign of its last level."""
+    return 1 if step_levels(kind)[1] > 0 else -1
+
+
+def preset_kind(kind):
+    """Preset cycle that leaves a slicer on the early decision of the test that follows."""
+    return "high" if early_decision(kind) > 0 else "low"
+
+
+def cycle_levels(kind, offset):
+    """First and last level of one cycle: a test's step levels, or a preset's one level."""
+    if kind in PRESET_DECISIONS:
+        if offset is not None:
+            raise ValueError(f"a {kind} preset cycle takes no step, got one at {offset * 1e12:.1f} ps")
+        level = PRESET_DECISIONS[kind] * APERTURE_PRESET
+        return level, level
+    if offset is None:
+        raise ValueError(f"a {kind} cycle needs a step time")
+    return step_levels(kind)
+
+
 def aperture_schedule(kinds):
     """(kind, planned step time from the crossing) of each cycle, for one slicer's kinds.
 
-    A slicer with one kind takes every offset of its grid; a slicer with two alternates
-    between them and takes every other offset of each grid.
+    A slicer with one kind takes every offset of its grid. A slicer with two alternates
+    between them and takes every other offset of each grid, and ahead of each such test cycle
+    it runs a preset cycle (kind "high" or "low", step time None) on that test's early decision.
     """
-    return [(kinds[cycle % len(kinds)], float(APERTURE_CENTRES[kinds[cycle % len(kinds)]] + offset))
-            for cycle, offset in enumerate(APERTURE_OFFSETS)]
+    schedule = []
+    for cycle, offset in enumerate(APERTURE_OFFSETS):
+        kind = kinds[cycle % len(kinds)]
+        if len(kinds) > 1:
+            schedule.append((preset_kind(kind), None))
+        schedule.append((kind, float(APERTURE_CENTRES[kind] + offset)))
+    return schedule
 
 
 def aperture_pwl(threshold, edges, schedule, sign):
-    """PWL of one data line: each cycle's step at edge + offset, and APERTURE_RETURN after the
-    edge a step to the first level of the next cycle."""
+    """PWL of one data line: each test cycle's step at edge + offset, each preset cycle's level
+    through its edge, and APERTURE_RETURN after the edge a step to the first level of the next
+    cycle. The last cycle returns to its own first level, which holds to the end of the run."""
     if len(edges) != len(schedule) or not schedule:
         raise ValueError("one edge is needed for each cycle")
-    points = [(0.0, step_levels(schedule[0][0])[0])]
+    points = [(0.0, cycle_levels(*schedule[0])[0])]
     for cycle, (edge, (kind, offset)) in enumerate(zip(edges, schedule)):
-        before, after = step_levels(kind)
-        following = step_levels(schedule[min(cycle + 1, len(schedule) - 1)][0])[0]
-        step = edge + offset
+        before, after = cycle_levels(kind, offset)
+        following = cycle_levels(*schedule[min(cycle + 1, len(schedule) - 1)])[0]
+        if offset is not None:
+            step = edge + offset
+            points += [(step - APERTURE_EDGE / 2, before), (step + APERTURE_EDGE / 2, after)]
         back = edge + APERTURE_RETURN
-        points += [(step - APERTURE_EDGE / 2, before), (step + APERTURE_EDGE / 2, after),
-                   (back - APERTURE_EDGE / 2, after), (back + APERTURE_EDGE / 2, following)]
+        points += [(back - APERTURE_EDGE / 2, after), (back + APERTURE_EDGE / 2, following)]
     points.append((edges[-1] + PERIOD, points[-1][1]))
     times = [t for t, v in points]
     if any(later <= earlier for earlier, later in zip(times, times[1:])):
@@ -744,15 +784,16 @@ def aperture_deck(header, netlists, folder, threshold, clock_delays):
     lines += bench_clock()
     schedules = {}
     for name, branch, phase, kinds in APERTURE_SLICERS:
-        edges = source_edges(phase, APERTURE_CYCLES, WARMUP_EDGES) + clock_delays[branch]
         schedules[name] = aperture_schedule(kinds)
+        edges = source_edges(phase, len(schedules[name]), WARMUP_EDGES) + clock_delays[branch]
         for line, sign in (("p", 1), ("n", -1)):
             lines.append(f"Vdata_{name}_{line} data_{name}_{line} 0 {BALANCED_DATA} "
                          f"{aperture_pwl(threshold, edges, schedules[name], sign)}")
             lines.append(f"Rin_{name}_{line} data_{name}_{line} d{line}_{name} 50")
         ckp, ckn = clock_pins(branch, phase)
         lines += slicer_lines(name, f"dp_{name}", f"dn_{name}", ckp, ckn, 0, bias_line)
-    stop = CLOCK_DELAY + (WARMUP_EDGES + APERTURE_CYCLES + 1) * PERIOD
+    # Run to the longest schedule; the others hold their last level.
+    stop = CLOCK_DELAY + (WARMUP_EDGES + max(len(each) for each in schedules.values()) + 1) * PERIOD
     vectors = []
     for name, branch, phase, kinds in APERTURE_SLICERS:
         ckp, ckn = clock_pins(branch, phase)
@@ -779,11 +820,12 @@ def nearest(times, target, tolerance, what):
 
 
 def cycle_results(time, clock, data, q, threshold, edges, schedule):
-    """(kind, step time from the crossing at the pins, decision) of each cycle of one slicer.
+    """(kind, step time from the crossing at the pins, decision) of each test cycle of one slicer.
 
     clock is the difference at the slicer's own clock pins (ckp - ckn), data the difference
     at its data pins and q its output difference. edges are the planned crossings. The
     decision is the sign of q APERTURE_READ after the crossing, 0 within APERTURE_MARGIN.
+    A preset cycle returns nothing and fails, by its number, unless it decided as planned.
     """
     time, clock, data, q = (np.asarray(a, dtype=float) for a in (time, clock, data, q))
     if not (time.ndim == 1 and time.size > 1 and clock.shape == data.shape == q.shape == time.shape):
@@ -794,17 +836,22 @@ def cycle_results(time, clock, data, q, threshold, edges, schedule):
         raise ValueError("one planned edge is needed for each cycle")
     crossings = rising_crossings(time, clock)
     results = []
-    for edge, (kind, offset) in zip(edges, schedule):
-        before, after = step_levels(kind)
-        middle = threshold + (before + after) / 2
+    for cycle, (edge, (kind, offset)) in enumerate(zip(edges, schedule)):
+        before, after = cycle_levels(kind, offset)
         crossing = nearest(crossings, edge, CLOCK_TOLERANCE, "rising clock crossing at the pins")
-        steps = (rising_crossings if after > before else falling_crossings)(time, data - middle)
-        step = nearest(steps, edge + offset, DATA_TOLERANCE, f"{kind} step at the pins")
         read = crossing + APERTURE_READ
         if read > time[-1]:
             raise ValueError(f"the run ends before the decision at {read * 1e12:.1f} ps")
         value = float(np.interp(read, time, q))
         decision = 0 if abs(value) < APERTURE_MARGIN else (1 if value > 0 else -1)
+        if kind in PRESET_DECISIONS:
+            if decision != PRESET_DECISIONS[kind]:
+                raise ValueError(f"preset cycle {cycle} ({kind}, clock crossing at {crossing * 1e12:.1f} ps) "
+                                 f"decided {decision:+d} where {PRESET_DECISIONS[kind]:+d} was planned")
+            continue
+        middle = threshold + (before + after) / 2
+        steps = (rising_crossings if after > before else falling_crossings)(time, data - middle)
+        step = nearest(steps, edge + offset, DATA_TOLERANCE, f"{kind} step at the pins")
         results.append((kind, step - crossing, decision))
     return results
 
@@ -881,10 +928,9 @@ def aperture_figures(results):
         cycles = [(offset, decision) for each, offset, decision in results if each == kind]
         if not cycles:
             raise ValueError(f"no {kind} steps")
-        before, after = step_levels(kind)
         offsets, decisions = zip(*cycles)
         try:
-            flip, width, fewest, against = fit_flip(offsets, decisions, 1 if after > 0 else -1)
+            flip, width, fewest, against = fit_flip(offsets, decisions, early_decision(kind))
         except ValueError as error:
             raise ValueError(f"{kind} steps: {error}") from None
         flips[kind] = (flip, width)
@@ -914,12 +960,15 @@ def aperture_results(folder, schedules, threshold, clock_delays):
         for name, branch, each_phase, kinds in APERTURE_SLICERS:
             if each_phase != phase:
                 continue
-            edges = source_edges(phase, APERTURE_CYCLES, WARMUP_EDGES) + clock_delays[branch]
+            edges = source_edges(phase, len(schedules[name]), WARMUP_EDGES) + clock_delays[branch]
             try:
                 results += cycle_results(wave["time"], wave[f"clock_{name}"], wave[f"data_{name}"],
                                          wave[f"q_{name}"], threshold, edges, schedules[name])
             except ValueError as error:
                 fail(f"aperture slicer {name}: {error}")
+            presets = sum(1 for kind, offset in schedules[name] if kind in PRESET_DECISIONS)
+            if presets:
+                log(f"aperture slicer {name}: {presets} preset cycles decided as planned")
         try:
             figures[phase] = aperture_figures(results)
         except ValueError as error:

@@ -197,20 +197,27 @@ def test_missing_kind_fails():
         slicer.aperture_figures(cycles)
 
 
-def synthetic_run(instant, spread, schedule, edges, step=0.1e-12, swing=0.3):
-    """Clock, data and output waveforms of a linear slicer that decides at each rising crossing."""
+def synthetic_run(instant, spread, schedule, edges, step=0.1e-12, swing=0.3, turned=()):
+    """Clock, data and output waveforms of a linear slicer that decides at each rising crossing.
+    A preset cycle decides its planned decision; the cycles in turned decide the other way."""
     time = np.arange(0, edges[-1] + PERIOD, step)
     clock = np.sin(2 * np.pi * (time - edges[0]) / PERIOD) * 0.25
     data = np.zeros_like(time)
     output = np.zeros_like(time)
     previous = -swing
     for n, (edge, (kind, offset)) in enumerate(zip(edges, schedule)):
-        before, after = slicer.step_levels(kind)
+        before, after = slicer.cycle_levels(kind, offset)
         start = edges[n - 1] + PERIOD / 2 if n else 0.0
         stop = edge + PERIOD / 2
         span = (time >= start) & (time < stop)
-        data[span] = np.where(time[span] < edge + offset, before, after)
-        decision = model_decision(kind, offset, instant, spread)
+        if offset is None:
+            data[span] = before
+            decision = slicer.PRESET_DECISIONS[kind]
+        else:
+            data[span] = np.where(time[span] < edge + offset, before, after)
+            decision = model_decision(kind, offset, instant, spread)
+        if n in turned:
+            decision = -decision
         # the output turns 10 ps after the crossing and holds until the next one turns
         output[(time >= start + 10e-12 - PERIOD / 2 if n else time >= 0) & (time < edge + 10e-12)] = previous
         output[time >= edge + 10e-12] = decision * swing
@@ -259,6 +266,85 @@ def test_cycle_results_refuses_garbled():
         slicer.cycle_results(time, clock, np.zeros_like(data) - 0.05, output, 0.0, edges, schedule)
     with pytest.raises(ValueError):
         slicer.cycle_results(time, clock, data, output, 0.0, edges, schedule[:3])
+
+
+def preset_run(turned=()):
+    """A slicer alternating setup and hold steps with a preset cycle ahead of each."""
+    schedule = [("high", None), ("setup", -20e-12), ("low", None), ("hold", -8e-12),
+                ("high", None), ("setup", -10e-12), ("low", None), ("hold", 0.0)]
+    edges = 200e-12 + PERIOD * np.arange(len(schedule))
+    return schedule, edges, synthetic_run(-10e-12, 4e-12, schedule, edges, turned=turned)
+
+
+def test_cycle_results_reads_test_cycles_past_presets():
+    print("preset cycles decided as planned leave the test cycles' steps and decisions")
+    schedule, edges, (time, clock, data, output) = preset_run()
+    cycles = slicer.cycle_results(time, clock, data, output, 0.0, edges, schedule)
+    assert [kind for kind, offset, decision in cycles] == ["setup", "hold", "setup", "hold"]
+    assert [offset for kind, offset, decision in cycles] == pytest.approx([-20e-12, -8e-12, -10e-12, 0.0],
+                                                                         abs=0.15e-12)
+    # flips at -15.1 (setup) and -4.9 ps (hold): each test once either side
+    assert [decision for kind, offset, decision in cycles] == [1, -1, -1, 1]
+
+
+@pytest.mark.parametrize("cycle, kind", [(0, "high"), (2, "low"), (6, "low")])
+def test_preset_decided_wrongly_fails(cycle, kind):
+    print(f"a {kind} preset cycle {cycle} that decided the other way fails by its number")
+    schedule, edges, (time, clock, data, output) = preset_run(turned=(cycle,))
+    with pytest.raises(ValueError, match=f"preset cycle {cycle} \\({kind}"):
+        slicer.cycle_results(time, clock, data, output, 0.0, edges, schedule)
+
+
+def test_preset_undecided_fails():
+    print("a preset cycle whose output sits within the margin fails")
+    schedule, edges, (time, clock, data, output) = preset_run()
+    held = (time > edges[4] + 5e-12) & (time < edges[5] + 5e-12)
+    output[held] = 0.2 * slicer.APERTURE_MARGIN
+    with pytest.raises(ValueError, match="preset cycle 4"):
+        slicer.cycle_results(time, clock, data, output, 0.0, edges, schedule)
+
+
+def test_alternating_schedule_has_presets():
+    print("the alternating slicer runs a preset on each test's early decision ahead of each test cycle")
+    single = slicer.aperture_schedule(("setup",))
+    assert single == [("setup", pytest.approx(-36e-12 + offset)) for offset in slicer.APERTURE_OFFSETS]
+    schedule = slicer.aperture_schedule(("setup", "hold"))
+    assert len(schedule) == 2 * slicer.APERTURE_CYCLES
+    presets, tests = schedule[0::2], schedule[1::2]
+    assert [kind for kind, offset in tests] == ["setup", "hold"] * (slicer.APERTURE_CYCLES // 2) + ["setup"]
+    assert all(offset is None for kind, offset in presets)
+    assert [kind for kind, offset in presets] == [{"setup": "high", "hold": "low"}[kind] for kind, offset in tests]
+    # the test cycles keep the grid: setup at -56, hold at -18, setup at -48 ps and on
+    assert [offset for kind, offset in tests[:3]] == pytest.approx([-56e-12, -18e-12, -48e-12])
+    assert slicer.early_decision("setup") == 1 and slicer.early_decision("hold") == -1
+    assert slicer.early_decision("rise") == 1 and slicer.early_decision("fall") == -1
+
+
+def test_preset_pwl_levels():
+    print("a preset holds 90 mV on its test's early side through its edge, then the test's first level")
+    threshold = 0.004
+    edges = slicer.source_edges(1, 4, slicer.WARMUP_EDGES)
+    schedule = [("high", None), ("setup", -36e-12), ("low", None), ("hold", -2e-12)]
+    text = slicer.aperture_pwl(threshold, edges, schedule, 2)
+    points = [(float(t) * 1e-12, float(v)) for t, v in re.findall(r"([0-9.]+)p \{\{vdd\} - 0.2 \+ (-?[0-9.]+)\}", text)]
+    times = np.array([t for t, v in points])
+    values = np.array([v for t, v in points]) - threshold
+    # through each preset's edge
+    for edge, level in ((edges[0], 0.090), (edges[2], -0.090)):
+        for moment in (edge - 60e-12, edge, edge + slicer.APERTURE_RETURN - 2e-12):
+            assert np.interp(moment, times, values) == pytest.approx(level)
+    # the first level of the test from the return on, and the test's step in place
+    assert np.interp(edges[0] + slicer.APERTURE_RETURN + 2e-12, times, values) == pytest.approx(-0.090)
+    assert np.interp(edges[1] - 36e-12 - 2e-12, times, values) == pytest.approx(-0.090)
+    assert np.interp(edges[1] - 36e-12 + 2e-12, times, values) == pytest.approx(0.010)
+    assert np.interp(edges[1] + slicer.APERTURE_RETURN + 2e-12, times, values) == pytest.approx(-0.090)
+    assert np.interp(edges[2] + slicer.APERTURE_RETURN + 2e-12, times, values) == pytest.approx(0.010)
+    assert np.interp(edges[3] - 2e-12 + 2e-12, times, values) == pytest.approx(-0.090)
+    # a preset with a step, or a test without one, is refused
+    with pytest.raises(ValueError):
+        slicer.aperture_pwl(threshold, edges, [("high", -36e-12)] + schedule[1:], 1)
+    with pytest.raises(ValueError):
+        slicer.aperture_pwl(threshold, edges, [("setup", None)] + schedule[1:], 1)
 
 
 def test_aperture_results_missing_file(tmp_path):
