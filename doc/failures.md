@@ -74,7 +74,7 @@ Span and steps together leave almost no room: 34 ps in 15 steps of at most 2.3 p
 
 **Open: the steered threshold DAC loses the operating point at ss.** On the branch threshold each bit's cell steers the preamp's own tail current between the pair's emitters (a set bit to the sign's side, a clear bit split through a matched pair), so the slicer draws 3.301 to 3.304 mA at every code, the preamp loads carry only the pair's current, and the threshold becomes an rppd ratio times the line's drop. Full scale reads 293.8, 259.4 and 300.1 mV at tt, ss and ff, the 15 to 16 step is forward at every corner, and the oppoint bench's headroom rises to +40.1 mV at ss and 100 C and +74.4 mV at ff and 100 C. At ss and 0 C the oppoint deck found no operating point for three of its modes, and at tt the slicer part's phase-1 aperture check failed (its setup steps decided 1, 1, 1, 1, 1, -1, -1, 1, -1), so it is not landed. A pmos from every switched-off emitter to the line changed nothing, and switching the bases instead failed worse.
 
-**The phase-1 aperture stopped at the passive crossings on the slicer's hysteresis.** At slow_passives_fast_hbt (schematic, 9d41eb1) the phase-1 slicer that alternates setup and hold steps decided its setup steps +1 up to -43.88 ps, -1 from -40.87 to -36.86 ps, +1 at -34.85 ps and -1 from -32.83 ps. Each setup step follows a hold step, and the hold decisions turn from -1 to +1 between -3.81 and -1.82 ps: the contrary +1 is the first setup decision after that turn, which repeated the previous +1. Its setup flip therefore sits near -42.4 ps after a -1 and near -33.8 ps after a +1, about 8 ps apart; phase 0's setup slicer reads -34.33 ps after a +1. The read now places each flip where the fewest decisions go against it and allows one such decision within 4 ps, so one decision beside the flip no longer stops the bench. This one lies 7.5 ps from the fitted flip and still fails, by name. Open: the fix belongs in the stimulus, a previous decision that stays the same through the alternating slicer's setup sweep. The wider phase-1 windows of the datasheet (39.04 against 33 ps at tt) may have the same cause; that was not checked.
+**The phase-1 aperture stopped at the passive crossings on the slicer's hysteresis.** At slow_passives_fast_hbt (schematic, 9d41eb1) the phase-1 slicer that alternates setup and hold steps decided its setup steps +1 up to -43.88 ps, -1 from -40.87 to -36.86 ps, +1 at -34.85 ps and -1 from -32.83 ps. Each setup step followed a hold step, and the hold decisions turned from -1 to +1 between -3.81 and -1.82 ps: the contrary +1 was the first setup decision after that turn, which repeated the previous +1. Its setup flip therefore sat near -42.4 ps after a -1 and near -33.8 ps after a +1, about 8 ps apart; phase 0's setup slicer reads -34.33 ps after a +1. The read places each flip where the fewest decisions go against it and allows one such decision within 4 ps (c270283), but this one lay 7.5 ps from the fitted flip and failed, by name. The same bias widened the phase-1 window at tt: on a2285d6 that slicer's setup flip read -39.84 ps, after -1 decisions, against phase 0's -34.31 ps, so the window read 39.04 against 33.00 ps. Fix (6a58188): ahead of each test cycle that slicer runs a preset cycle, its data 90 mV on the side of the test's early decision (+1 before a setup step, -1 before a hold step), which is the previous decision that phase 0's single-test slicers see at their flips. The bench fails, naming the cycle, if a preset decides otherwise. The slicer runs 46 cycles, the others hold a level after their 23, and the aperture deck took 39.6 against 27.5 CPU s at tt. With every preset decided as planned and no decision against a flip, the slicer bench (schematic, 6a58188) reads the phase-1 setup and hold flips at -33.89 and -2.83 ps at slow_passives_fast_hbt, an instant of -11.37 ps and a window of 31.07 ps against phase 0's -11.33 and 32.01 ps. At tt they read -33.86 and -0.83 ps, an instant of -10.33 ps and a window of 33.03 ps against phase 0's -10.31 and 33.00 ps. Phase 0's flips did not move at either corner. The datasheet's phase-1 windows at ss and ff (45.06 and 26.54 ps) come from the old stimulus and were not rerun.
 
 ## Lane
 
