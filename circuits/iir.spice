@@ -65,6 +65,13 @@ Xff4_twin_gate_p2 ff4_twin_enable cal_n ff4_twin_stack vddl sg13_lv_pmos w=2u l=
 Xff4_twin_gate_n1 ff4_twin_enable ff4_n gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 Xff4_twin_gate_n2 ff4_twin_enable cal_n gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 
+* foot level for the off signal tails
+* Sit above the line less 0.5 V, so an off tail HBT passes no current, yet keep the reverse
+* Vbe small while the line is down in idle or a vddl-first power-up; a pull to vddl itself
+* would reverse those Vbe by up to 1.26 V, past the 1.0 V limit.
+Xfoot_level_top vddl foot_level gnd rppd w=0.5u l=96u  ; 50 kohm, half of vddl with the lower
+Xfoot_level_bottom foot_level gnd gnd rppd w=0.5u l=96u  ; 50 kohm, 13 uA, 45 mV sag at 1.8 uA of leak
+
 * main Gm, x to summer
 Xmain_p outn inp main_ep gnd npn13G2 Nx=4 selft={hbt_selft}  ; 4 mA a side, 1 mA per emitter
 Xmain_n outp inn main_en gnd npn13G2 Nx=4 selft={hbt_selft}
@@ -75,10 +82,10 @@ Xrtail_main_p tail_main_p main_switch gnd rppd w=8u l=1u
 Xtail_main_n main_en line tail_main_n gnd npn13G2 Nx=8 selft={hbt_selft}  ; 8 units
 Xrtail_main_n tail_main_n main_switch gnd rppd w=8u l=1u
 * The main switch off leaks about 1 uA at ff and 100 C, which ran through the off pair and
-* passed the pad to the summer with cal high. Each foot pull lifts an off tail's foot to vddl,
-* above the bias line, so the tail HBTs' Vbe is reversed and the leak comes from vddl.
+* passed the pad to the summer with cal high. Each foot pull lifts an off tail's foot to the
+* foot level, so the tail HBTs turn off and the leak comes from the level instead.
 Xmain_switch main_switch cal_n gnd gnd sg13_lv_nmos w=320u l=0.13u ng=32  ; 20 um a unit, 15 mV drop
-Xmain_foot_pull main_switch cal_n vddl vddl sg13_lv_pmos w=0.5u l=0.13u  ; foot 6 mV under vddl against the off switch's 1.8 uA at ff and 100 C
+Xmain_foot_pull main_switch cal_n foot_level vddl sg13_lv_pmos w=0.5u l=0.13u  ; carries the off switch's 1.8 uA at ff and 100 C
 * twin pair for offset calibration
 Xtwin_p outn vcm twin_ep gnd npn13G2 Nx=4 selft={hbt_selft}  ; 4 mA a side, 1 mA per emitter
 Xtwin_n outp vcm twin_en gnd npn13G2 Nx=4 selft={hbt_selft}
@@ -103,7 +110,7 @@ Xrtail_ff0_signal_p tail_ff0_signal_p ff0_signal_switch gnd rppd w=1u l=7.7u
 Xtail_ff0_signal_n ff0_signal_en line tail_ff0_signal_n gnd npn13G2 Nx=1 selft={hbt_selft}
 Xrtail_ff0_signal_n tail_ff0_signal_n ff0_signal_switch gnd rppd w=1u l=7.7u
 Xff0_signal_switch ff0_signal_switch ff0_signal_enable gnd gnd sg13_lv_nmos w=4u l=0.13u ng=1
-Xff0_signal_foot_pull ff0_signal_switch ff0_signal_enable vddl vddl sg13_lv_pmos w=0.5u l=0.13u  ; as the main foot's, its switch leaks at most 0.3 uA
+Xff0_signal_foot_pull ff0_signal_switch ff0_signal_enable foot_level vddl sg13_lv_pmos w=0.5u l=0.13u  ; as the main foot's, its switch leaks at most 0.3 uA
 Xff0_twin_p tapp vcm ff0_twin_ep gnd npn13G2 Nx=1 selft={hbt_selft}  ; twin slice, collectors crossed
 Xff0_twin_n tapn vcm ff0_twin_en gnd npn13G2 Nx=1 selft={hbt_selft}
 Xff0_twin_degen ff0_twin_ep ff0_twin_en gnd rppd w=1u l=19.5u  ; 5134 ohm
@@ -120,7 +127,7 @@ Xrtail_ff1_signal_p tail_ff1_signal_p ff1_signal_switch gnd rppd w=2u l=7.7u
 Xtail_ff1_signal_n ff1_signal_en line tail_ff1_signal_n gnd npn13G2 Nx=2 selft={hbt_selft}
 Xrtail_ff1_signal_n tail_ff1_signal_n ff1_signal_switch gnd rppd w=2u l=7.7u
 Xff1_signal_switch ff1_signal_switch ff1_signal_enable gnd gnd sg13_lv_nmos w=8u l=0.13u ng=2
-Xff1_signal_foot_pull ff1_signal_switch ff1_signal_enable vddl vddl sg13_lv_pmos w=0.5u l=0.13u  ; as the main foot's, its switch leaks at most 0.3 uA
+Xff1_signal_foot_pull ff1_signal_switch ff1_signal_enable foot_level vddl sg13_lv_pmos w=0.5u l=0.13u  ; as the main foot's, its switch leaks at most 0.3 uA
 Xff1_twin_p tapp vcm ff1_twin_ep gnd npn13G2 Nx=1 selft={hbt_selft}  ; twin slice, collectors crossed
 Xff1_twin_n tapn vcm ff1_twin_en gnd npn13G2 Nx=1 selft={hbt_selft}
 Xff1_twin_degen ff1_twin_ep ff1_twin_en gnd rppd w=2u l=19.5u  ; 2567 ohm
@@ -137,7 +144,7 @@ Xrtail_ff2_signal_p tail_ff2_signal_p ff2_signal_switch gnd rppd w=4u l=5.9u  ; 
 Xtail_ff2_signal_n ff2_signal_en line tail_ff2_signal_n gnd npn13G2 Nx=1 selft={hbt_selft}
 Xrtail_ff2_signal_n tail_ff2_signal_n ff2_signal_switch gnd rppd w=4u l=5.9u
 Xff2_signal_switch ff2_signal_switch ff2_signal_enable gnd gnd sg13_lv_nmos w=16u l=0.13u ng=3
-Xff2_signal_foot_pull ff2_signal_switch ff2_signal_enable vddl vddl sg13_lv_pmos w=0.5u l=0.13u  ; as the main foot's, its switch leaks at most 0.3 uA
+Xff2_signal_foot_pull ff2_signal_switch ff2_signal_enable foot_level vddl sg13_lv_pmos w=0.5u l=0.13u  ; as the main foot's, its switch leaks at most 0.3 uA
 Xff2_twin_p tapp vcm ff2_twin_ep gnd npn13G2 Nx=1 selft={hbt_selft}  ; twin slice, collectors crossed
 Xff2_twin_n tapn vcm ff2_twin_en gnd npn13G2 Nx=1 selft={hbt_selft}
 Xff2_twin_degen ff2_twin_ep ff2_twin_en gnd rppd w=4u l=19.5u  ; 1284 ohm
@@ -154,7 +161,7 @@ Xrtail_ff3_signal_p tail_ff3_signal_p ff3_signal_switch gnd rppd w=8u l=5.9u  ; 
 Xtail_ff3_signal_n ff3_signal_en line tail_ff3_signal_n gnd npn13G2 Nx=2 selft={hbt_selft}
 Xrtail_ff3_signal_n tail_ff3_signal_n ff3_signal_switch gnd rppd w=8u l=5.9u
 Xff3_signal_switch ff3_signal_switch ff3_signal_enable gnd gnd sg13_lv_nmos w=32u l=0.13u ng=6
-Xff3_signal_foot_pull ff3_signal_switch ff3_signal_enable vddl vddl sg13_lv_pmos w=0.5u l=0.13u  ; as the main foot's, its switch leaks at most 0.3 uA
+Xff3_signal_foot_pull ff3_signal_switch ff3_signal_enable foot_level vddl sg13_lv_pmos w=0.5u l=0.13u  ; as the main foot's, its switch leaks at most 0.3 uA
 Xff3_twin_p tapp vcm ff3_twin_ep gnd npn13G2 Nx=1 selft={hbt_selft}  ; twin slice, collectors crossed
 Xff3_twin_n tapn vcm ff3_twin_en gnd npn13G2 Nx=1 selft={hbt_selft}
 Xff3_twin_degen ff3_twin_ep ff3_twin_en gnd rppd w=8u l=19.5u  ; 642 ohm
@@ -175,7 +182,7 @@ Xrtail_ff4_signal_n0 tail_ff4_signal_n0 ff4_signal_switch gnd rppd w=8u l=5.9u
 Xtail_ff4_signal_n1 ff4_signal_en line tail_ff4_signal_n1 gnd npn13G2 Nx=2 selft={hbt_selft}
 Xrtail_ff4_signal_n1 tail_ff4_signal_n1 ff4_signal_switch gnd rppd w=8u l=5.9u
 Xff4_signal_switch ff4_signal_switch ff4_signal_enable gnd gnd sg13_lv_nmos w=64u l=0.13u ng=13
-Xff4_signal_foot_pull ff4_signal_switch ff4_signal_enable vddl vddl sg13_lv_pmos w=0.5u l=0.13u  ; as the main foot's, its switch leaks at most 0.3 uA
+Xff4_signal_foot_pull ff4_signal_switch ff4_signal_enable foot_level vddl sg13_lv_pmos w=0.5u l=0.13u  ; as the main foot's, its switch leaks at most 0.3 uA
 Xff4_twin_p tapp vcm ff4_twin_ep gnd npn13G2 Nx=1 selft={hbt_selft}  ; twin slice, collectors crossed
 Xff4_twin_n tapn vcm ff4_twin_en gnd npn13G2 Nx=1 selft={hbt_selft}
 Xff4_twin_degen ff4_twin_ep ff4_twin_en gnd rppd w=16u l=19.5u  ; 321 ohm

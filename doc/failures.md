@@ -58,7 +58,7 @@ Span and steps together leave almost no room: 34 ps in 15 steps of at most 2.3 p
 
 **The equaliser part's CPU rises with the tap sweep.** Reading all 32 codes of both taps, each from its own heated operating point, took 95, 253 and 151 CPU s at tt, ss and ff on the branch taps, about 500 CPU s over the three corners. Each code's rounds solve inside its own AC (two solves a code), and plain Newton first ran the sweep in half the CPU of gmin stepping side by side. A comparison made while other runs loaded the machine had pointed the other way.
 
-**With cal high, 58.2 dB of the pad signal reached the slicer buffers at the fast and hot crossing.** At mos_ff, 100 C and 1.14 V of vddl the main pair's 320 um tail switch, off with cal high, leaks 1.0 uA, and all of it ran through the off main pair (0.58 and 0.43 uA of collector current at +10 mV), which passed the pad to the summer at about a thousandth of the on pair's gain. The off feed-forward slices carried 0.31 uA more into the tap node, of the opposite sign, and the twin pairs and the termination carried no pad signal. Each signal tail's foot (the main pair and the five feed-forward slices) now has a 0.5 um pmos to vddl on its switch's own gate, so an off foot sits at vddl above the bias line, the tail HBTs' Vbe is reversed, and the leak comes from vddl: the off main pair then carries 86 pA. The iir bench (schematic) read -58.19 dB at the crossing on 9d41eb1 and -133.3 dB with the pulls, and -94.37 and -146.0 dB at tt, where peaking, DC gain, loop gain and the ff tap did not move. The on tails' currents moved by at most 0.001% at tt and at the crossing. At the crossing the DC gain with every feed-forward slice off rose from 0.621 to 0.624 dB, since the off slices no longer leak into the tap either.
+**With cal high, 58.2 dB of the pad signal reached the slicer buffers at the fast and hot crossing.** At mos_ff, 100 C and 1.14 V of vddl the main pair's 320 um tail switch, off with cal high, leaks 1.0 uA, and all of it ran through the off main pair (0.58 and 0.43 uA of collector current at +10 mV), which passed the pad to the summer at about a thousandth of the on pair's gain. The off feed-forward slices carried 0.31 uA more into the tap node, of the opposite sign, and the twin pairs and the termination carried no pad signal. Each signal tail's foot (the main pair and the five feed-forward slices) now has a 0.5 um pmos on its switch's own gate that lifts an off foot to a foot level at half of vddl, from a 50 and 50 kohm divider. The tail HBTs then sit 0.4 V or less forward, and the leak comes from the level. A first mend pulled the feet to vddl itself (-133.3 dB at the crossing), but with the line down in idle or in a vddl-first power-up that reverses the tail HBTs' Vbe by vddl; at 0.65 of vddl the oppoint and powerseq benches at ff read 0.81 and 0.82 V of reverse Vbe against 1.0 V, so the level went to a half. On the iir bench (schematic) calibration_leak reads -58.19 dB at the crossing on 9d41eb1 and -80.06 dB with the half level, and -94.37 and -116.7 dB at tt, where peaking, DC gain, loop gain and the ff tap did not move. At ff the oppoint bench reads 0.623 V of reverse Vbe and the powerseq bench 0.630 V (0.33 and 0.51 V before). The on tails' currents moved by at most 0.001% at tt with the first mend, which the half level does not touch.
 
 **A DC sweep at 100 C stalled in gmin stepping.** The bench takes the level compression from a slow 5 ns ramp instead.
 
