@@ -142,6 +142,24 @@ The blocks bench's bias part loads the bias block with 120 units' worth of load 
 
 {{bias_figures}}
 
+## Crossed corners
+
+The locked corners pair slow transistors with slow passives, a low supply and 100 C, and fast with fast, a high supply and 0 C. `make crossed-corners` runs each block's short bench once, outside CI, at the crossings that the specification's ranges also allow: slow and cold at 2.375 V, fast and hot at 2.375 V, and slow passives with fast HBTs and the reverse at 2.5 V and 27 C. The table gives the run of 6cb5219 on the schematic.
+
+| Figure | slow, 0 C | fast, 100 C, 2.375 V | slow passives, fast HBT | fast passives, slow HBT |
+|---|---|---|---|---|
+| Peaking at 8 GHz, both taps at full code (dB) | 22.4 | 28.5 | 28.2 | 16.2 |
+| Feed-forward tap and loop at DC, full code | -0.741, -0.745 | -0.873, -0.869 | -1.243, -1.286 | -0.609, -0.596 |
+| Pad signal at the slicer buffers with cal high, DC (dB) | -128.7 | -80.1 | -108.4 | -151.0 |
+| Trim span and largest step (ps) | 24.2, 2.06 | 20.6, 1.63 | 27.0, 2.26 | 20.8, 1.65 |
+| Smallest Vce in the equaliser (mV) | 487 | 545 | 572 | 632 |
+| Slicer DAC full scale (mV), largest step (mV) | 254.3, 2.04 | 278.1, 2.31 | 261.7, 2.10 | 272.3, 2.19 |
+| Wrong decisions of 63 at 8 GHz, clock to q (ps) | 0, 14.5 | 0, 11.6 | 0, 10.7 | 0, 14.2 |
+| Aperture window, phase 0 and 1 (ps) | 36.0, 37.0 | 27.5, 28.5 | 32.0, 31.1 | 32.0, 31.0 |
+| Bias unit current (uA), data ramp (ns) | 443.8, 111.6 | 549.3, 76.6 | 470.3, 112.2 | 531.0, 73.8 |
+
+Every block carries data at every crossing. Slow passives with fast HBTs put both full-code taps past 1 at DC, because the landed bias lets the tap gains follow process, so there the lane rests on the feedback limit that training sets from the loop table. The loop's band gain at full code also misses the project row's 0.7 at slow and cold and at fast and hot, as it does at tt and ff. The trim span misses at every crossing, as at the locked corners.
+
 ## Model
 
 The real-number lane runs the logic on the transistor responses that the blocks bench measured at the same corner. The training trace shows the codes and levels as training runs at tt. The bathtub is the statistical eye's horizontal margin at tt under the budget's stated noise, clock jitter, rail ripple and threshold error, at the trained codes, so it is an estimate and not a measured error rate.
