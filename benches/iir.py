@@ -23,6 +23,10 @@ TRIM_CODES = range(16)
 # A part keeps its trim code across temperature, so the bench prints that code's drift here.
 DRIFT_TEMPERATURES = (0, 100)
 TEMPERATURE_TOLERANCE = 0.01
+# Fast and hot at low supply, where an off switch leaks most: the corner's process at the
+# specification's hottest and lowest rails, for the calibration leak alone
+HOT_LOW = {'temperature': 100, 'vdd': 2.375, 'vddl': 1.14}
+HOT_LOW_SETS = [('hot_low_calibration', 16, 8, 1), ('hot_low_preset', 16, 8, 0)]
 PAM4_LEVELS = (-0.36, -0.12, 0.12, 0.36)
 BIAS_CURRENT = 10e-6
 BLOCKS = ('rx_term', 'iir', 'iir_delay', 'sbuf')
@@ -123,6 +127,27 @@ def header_at(header, temperature, folder):
     path = os.path.join(folder, f'header_{temperature:g}c.spice')
     open(path, 'w').write(text)
     return path
+
+
+def header_hot_low(header, folder):
+    """A copy of the corner's header at HOT_LOW's temperature and rails, and whether the
+    corner itself already sits there."""
+    text = open(header).read()
+    same = True
+    for pattern, value in ((r'^(\s*\.temp\s+)(\S+)[ \t]*$', HOT_LOW['temperature']),
+                           (r'^(\s*\.param\s+vdd\s*=\s*)(\S+)[ \t]*$', HOT_LOW['vdd']),
+                           (r'^(\s*\.param\s+vddl\s*=\s*)(\S+)[ \t]*$', HOT_LOW['vddl'])):
+        found = re.findall(pattern, text, re.M | re.I)
+        if len(found) != 1:
+            raise runner.BenchError(f'{header} needs one line of {pattern!r} for the hot, low-supply deck')
+        try:
+            same = same and abs(float(found[0][1]) - value) < 1e-6
+        except ValueError:
+            raise runner.BenchError(f'{header} gives {found[0][1]!r} where a number belongs') from None
+        text = re.sub(pattern, rf'\g<1>{value:g}', text, flags=re.M | re.I)
+    path = os.path.join(folder, 'header_hot_low.spice')
+    open(path, 'w').write(text)
+    return path, same
 
 
 def npn_devices(text):
@@ -565,6 +590,19 @@ def main():
     log, seconds = run_deck(out, 'codes', control)
     print(f'iir bench: codes deck took {seconds:.1f} CPU seconds', flush=True)
 
+    # Run the calibration leak at the corner's process, hot and at low supply
+    hot_low, same = header_hot_low(arguments.header, out)
+    if not same:
+        print('iir bench: calibration leak at {temperature} C, {vdd} V and {vddl} V'.format(**HOT_LOW),
+              flush=True)
+        control = []
+        for name, ff, fb, cal in HOT_LOW_SETS:
+            control += code_commands(ff, fb, trim_code, cal) + dc_pair_commands(name)
+        write_deck(os.path.join(out, 'hot_low.cir'), 'calibration leak, hot and low supply', hot_low,
+                   files, control, HOT_LOW['vddl'])
+        _, seconds = run_deck(out, 'hot_low', control)
+        print(f'iir bench: hot, low-supply deck took {seconds:.1f} CPU seconds', flush=True)
+
     # Read the operating point
     points = re.findall(r'^device (\S+) (\S+) (\S+)', log, re.M)
     vce = [(float(v), name) for name, v, i in points if abs(float(i)) > BIAS_CURRENT]
@@ -605,6 +643,11 @@ def main():
     figure('calibration_leak_dc_db',
            decibels(dc.gain('calibration', 'sbuf', 'calibration_leak_dc_db')
                     / dc.gain('preset', 'sbuf', 'calibration_leak_dc_db')))
+    # The slow corner already sits hot at the low supply, so its own pair serves there.
+    leak_sets = ('calibration', 'preset') if same else tuple(name for name, *_ in HOT_LOW_SETS)
+    figure('calibration_leak_hot_low_dc_db',
+           decibels(dc.gain(leak_sets[0], 'sbuf', 'calibration_leak_hot_low_dc_db')
+                    / dc.gain(leak_sets[1], 'sbuf', 'calibration_leak_hot_low_dc_db')))
     figure('calibration_leak_8ghz_db',
            decibels(at(frequency, responses['calibration'][1], F_PEAK)[0]
                     / at(frequency, responses['preset'][1], F_PEAK)[0]))

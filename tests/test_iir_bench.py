@@ -316,6 +316,32 @@ def test_header_at_another_temperature(tmp_path):
     assert iir.corner_temperature(path) == pytest.approx(100)
 
 
+def test_header_hot_low_moves_temperature_and_both_rails(tmp_path):
+    print("the hot, low-supply header is the corner's at 100 C, 2.375 V and 1.14 V")
+    header = tmp_path / "header.spice"
+    header.write_text("* ff\n.lib models hbt_bcs\n.temp 0\n.param vdd=2.625\n.param vddl=1.26\n")
+    path, same = iir.header_hot_low(header, tmp_path)
+    assert Path(path).read_text() == "* ff\n.lib models hbt_bcs\n.temp 100\n.param vdd=2.375\n.param vddl=1.14\n"
+    assert not same
+    print("the slow corner already sits there, whichever rail is named first")
+    header.write_text("* ss\n.param vddl=1.14\n.param vdd=2.375\n.temp 100\n")
+    assert iir.header_hot_low(header, tmp_path)[1]
+    print("a hot corner at the nominal supply is not the same")
+    header.write_text("* tt\n.temp 100\n.param vdd=2.5\n.param vddl=1.2\n")
+    assert not iir.header_hot_low(header, tmp_path)[1]
+
+
+@pytest.mark.parametrize("text", ["* ff\n.temp 0\n.param vdd=2.625\n",
+                                  "* ff\n.temp 0\n.temp 27\n.param vdd=2.625\n.param vddl=1.26\n",
+                                  "* ff\n.temp cold\n.param vdd=2.625\n.param vddl=1.26\n",
+                                  ""])
+def test_header_hot_low_refuses_a_missing_doubled_or_garbled_line(tmp_path, text):
+    header = tmp_path / "header.spice"
+    header.write_text(text)
+    with pytest.raises(BenchError):
+        iir.header_hot_low(header, tmp_path)
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_reach_picks_the_code_nearest_one_ui_in_either_order(order):
     print("of delays 58.1, 61.0, 63.2 and 66.0 ps, code 2 is nearest 62.5 ps, 0.7 ps off")
