@@ -158,7 +158,7 @@ The locked corners pair slow transistors with slow passives, a low supply and 10
 | Aperture window, phase 0 and 1 (ps) | 36.0, 37.0 | 27.5, 28.5 | 32.0, 31.1 | 32.0, 31.0 |
 | Bias unit current (uA), data ramp (ns) | 443.8, 111.6 | 549.3, 76.6 | 470.3, 112.2 | 531.0, 73.8 |
 
-Every block carries data at every crossing. Slow passives with fast HBTs put both full-code taps past 1 at DC, because the landed bias lets the tap gains follow process, so there the lane rests on the feedback limit that training sets from the loop table. The loop's band gain at full code also misses the project row's 0.7 at slow and cold and at fast and hot, as it does at tt and ff. The trim span misses at every crossing, as at the locked corners.
+Every block carries data at every crossing. With cal high the off tail switches let 58.2 dB of the pad through at fast and hot before the foot level of 6cb5219, so that case stays in CI as the project row `calibration_leak_hot_low_supply`, read at the fast process with 100 C and 2.375 V. Slow passives with fast HBTs put both full-code taps past 1 at DC, because the landed bias lets the tap gains follow process, so there the lane rests on the feedback limit that training sets from the loop table. The loop's band gain at full code also misses the project row's 0.7 at slow and cold and at fast and hot, as it does at tt and ff. The trim span misses at every crossing, as at the locked corners.
 
 ## Model
 
