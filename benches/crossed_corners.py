@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Crossed corners of the block benches.
 
-Runs each block's shortest bench (iir, slicer, bias) once at each crossing that
+Runs each block's shortest bench (iir, slicer, bias, deser_power) once at each crossing that
 the specification's ranges allow and the locked corners leave out: slow and
 cold, fast and hot at low supply, and the passives against the transistors in
 both directions. It is not part of CI; `make crossed-corners` runs it, four
@@ -17,8 +17,11 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-BENCHES = ("iir", "slicer", "bias")
-CELLS = ("rx_term", "iir", "iir_delay", "sbuf", "slicer", "clk_buf", "bias", "bias_local", "decap")
+BENCHES = ("iir", "slicer", "bias", "deser")
+CELLS = ("rx_term", "iir", "iir_delay", "sbuf", "slicer", "clk_buf", "bias", "bias_local", "decap",
+         "div2", "demux14", "c2c", "deser_clk", "deser18")
+# Script of each bench, where its name is not the bench's
+SCRIPTS = {"deser": "deser_power"}
 PARALLEL = 4
 
 # Crossing: MOS, resistor, capacitor, HBT and diode sections, vdd, vddl, temperature
@@ -36,6 +39,8 @@ SUMMARY = {
     "slicer": ("threshold_full_scale_mv", "threshold_step_max_mv", "decisions_wrong", "clk_to_q_max_ps",
                "min_vce_mv"),
     "bias": ("unit_current_ua", "unit_clock_current_ua", "ramp_ns", "ib_off_mv", "min_vce_v"),
+    "deser": ("div2_first_mw", "div2_second_mw", "demux14_mw", "c2c_mw", "clock_c2c_mw", "deser_clk_mw",
+              "deser18_mw", "demux14_bits", "demux14_wrong", "deser18_bits", "deser18_wrong"),
 }
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -96,7 +101,8 @@ def run_bench(out, name, bench, netlist):
     environment = dict(os.environ, SIGNOFF_CORNER=name)
     with open(log, "w") as handle:
         result = subprocess.run(
-            [sys.executable, str(ROOT / "benches" / f"{bench}.py"), "--header", str(out / f"header_{name}.spice"),
+            [sys.executable, str(ROOT / "benches" / f"{SCRIPTS.get(bench, bench)}.py"),
+             "--header", str(out / f"header_{name}.spice"),
              "--netlist", str(netlist), "--out", str(folder)],
             cwd=ROOT, env=environment, stdout=handle, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     status_file.write_text(f"{result.returncode}\n")

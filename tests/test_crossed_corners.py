@@ -55,3 +55,26 @@ def test_summary_names_missing_failed_and_partial_runs(tmp_path):
     (tmp_path / "slow_cold" / "iir.log").write_text("peaking_db = 19.55\nff_tap_dc = -0.63\n")
     line, bad = crossed_corners.summary_line(tmp_path, "slow_cold", "iir")
     assert bad and "peaking_db 19.55" in line and "not printed" in line and "trim_span_ps" in line
+
+
+def test_deser_bench_runs_the_deser_power_script(tmp_path, monkeypatch):
+    print("crossed corners: the deser bench runs benches/deser_power.py with the crossing's header")
+    assert "deser" in crossed_corners.BENCHES and "deser" in crossed_corners.SUMMARY
+    for cell in ("div2", "demux14", "c2c", "deser_clk", "deser18"):
+        assert cell in crossed_corners.CELLS
+    calls = []
+
+    class Finished:
+        returncode = 0
+
+    def run(command, **options):
+        calls.append((command, options["env"]["SIGNOFF_CORNER"]))
+        return Finished()
+    monkeypatch.setattr(crossed_corners.subprocess, "run", run)
+    assert crossed_corners.run_bench(tmp_path, "slow_cold", "deser", tmp_path / "cells.spice") == 0
+    command, corner = calls[0]
+    assert Path(command[1]).name == "deser_power.py" and Path(command[1]).is_file()
+    assert command[command.index("--header") + 1].endswith("header_slow_cold.spice")
+    assert corner == "slow_cold"
+    assert crossed_corners.run_bench(tmp_path, "slow_cold", "iir", tmp_path / "cells.spice") == 0
+    assert Path(calls[1][0][1]).name == "iir.py"

@@ -193,3 +193,208 @@ def test_missing_cells_are_included_whole(tmp_path):
     text = deser_power.cell_includes(netlist)
     assert text.count(".include") == len(deser_power.CELLS)
     assert "demux14_clock_load" not in text
+
+
+# Bit checks
+
+def cml_bits_wave(shift=0, swap=None, delay=300e-12):
+    """Clocks of ideal dividers and data c2c outputs that carry the words demux14 gives.
+
+    ckd crosses 22 ps after the bench clock, and each div2 moves 30 ps after the falling edge
+    of its input. The first rising 2 GHz edge then comes from the bench clock's falling
+    crossing 1, so the j-th word holds bits 4j - 2 to 4j + 1; shift moves every line that
+    many bits later in the sent stream, and swap exchanges two lines.
+    """
+    period = deser_power.CLOCK_PERIOD
+    t = np.arange(0, deser_power.cml_stop(), 0.5e-12)
+    rising8 = deser_power.CLOCK_DELAY + 22e-12
+    rising4 = rising8 + period / 2 + 30e-12
+    rising2 = rising4 + period + 30e-12
+    wave = {"time": t,
+            "clock8": 0.25 * np.sin(2 * np.pi * (t - rising8) / period),
+            "clock4": 0.25 * np.sin(2 * np.pi * (t - rising4) / (2 * period)),
+            "clock2": 0.25 * np.sin(2 * np.pi * (t - rising2) / (4 * period))}
+    sent = np.array(deser_power.cml_sent())
+    word = np.maximum(np.floor((t - rising2 - delay) / (4 * period)).astype(int), 1)
+    lines = [sent[4 * word - 2 + i - shift] * 1.2 for i in range(4)]
+    if swap:
+        lines[swap[0]], lines[swap[1]] = lines[swap[1]], lines[swap[0]]
+    for i in range(4):
+        wave[f"v(d{i})"] = lines[i]
+    wave["v(ck2)"] = 0.6 + 0.6 * np.sin(2 * np.pi * (t - rising2 - 400e-12) / (4 * period))
+    return wave
+
+
+def test_demux_bits_known_answer():
+    print("four words of four bits, each the sent bits 4j - 2 to 4j + 1, all right")
+    check = deser_power.demux_bits(cml_bits_wave(), SUPPLIES)
+    assert (check.bits, check.wrong) == (16, 0)
+
+
+def test_demux_bits_catch_a_latency_error():
+    print("every line one bit late in the sent stream must give wrong bits")
+    check = deser_power.demux_bits(cml_bits_wave(shift=1), SUPPLIES)
+    assert check.bits == 16 and check.wrong >= 4
+    assert "sent" in check.misses[0]
+
+
+def test_demux_bits_catch_swapped_lines():
+    print("d1 and d2 exchanged must give wrong bits, and so must d0 and d3")
+    for pair in ((1, 2), (0, 3)):
+        check = deser_power.demux_bits(cml_bits_wave(swap=pair), SUPPLIES)
+        assert check.wrong >= 2, pair
+
+
+def test_demux_bits_fail_on_a_garbled_or_missing_waveform():
+    print("a flat 4 GHz clock, a value that is not a number and a missing line must fail")
+    wave = cml_bits_wave()
+    wave["clock4"] = np.zeros_like(wave["time"])
+    with pytest.raises(BenchError, match="4 GHz"):
+        deser_power.demux_bits(wave, SUPPLIES)
+    wave = cml_bits_wave()
+    wave["v(d3)"] = wave["v(d3)"].copy()
+    wave["v(d3)"][5000] = np.nan
+    with pytest.raises(BenchError, match="d3"):
+        deser_power.demux_bits(wave, SUPPLIES)
+    wave = cml_bits_wave()
+    del wave["v(d1)"]
+    with pytest.raises(KeyError):
+        deser_power.demux_bits(wave, SUPPLIES)
+
+
+def test_undecided_lines_count_as_wrong():
+    print("a line held at the middle of vddl is undecided on every word")
+    wave = cml_bits_wave()
+    wave["v(d2)"] = np.full_like(wave["time"], 0.6)
+    check = deser_power.demux_bits(wave, SUPPLIES)
+    assert check.wrong == 4 and all("undecided" in miss for miss in check.misses)
+
+
+def test_demux_delays_in_both_orders():
+    print("d0 300 ps and d1 to d3 340 ps after the 2 GHz edge, then the other way round")
+    fast, slow = cml_bits_wave(delay=300e-12), cml_bits_wave(delay=340e-12)
+    wave = dict(slow, **{"v(d0)": fast["v(d0)"]})
+    shortest, longest = deser_power.demux_delays(wave, SUPPLIES)
+    assert shortest == pytest.approx(300e-12, abs=2e-12)
+    assert longest == pytest.approx(340e-12, abs=2e-12)
+    wave = dict(fast, **{"v(d0)": slow["v(d0)"]})
+    assert deser_power.demux_delays(wave, SUPPLIES) == pytest.approx((300e-12, 340e-12), abs=2e-12)
+
+
+def test_clock_converter_edges_and_failures():
+    print("a toggling clock c2c counts its rising edges; a stuck one fails the decks")
+    wave = cml_bits_wave()
+    assert deser_power.clock_converter_edges(wave, SUPPLIES) == 4
+    wave["v(ck2)"] = np.full_like(wave["time"], 1.2)
+    edges = deser_power.clock_converter_edges(wave, SUPPLIES)
+    assert edges == 0
+    checks = {"demux14": deser_power.BitCheck(16, 0, ()),
+              "deser18": deser_power.BitCheck(8, 1, ("v(q3) at 9.000 ns: 1 sent, 0",))}
+    failures = deser_power.bit_failures(checks, edges)
+    assert len(failures) == 2 and "deser18 got 1 of 8" in failures[0] and "clock c2c" in failures[1]
+    assert deser_power.bit_failures({"demux14": checks["demux14"]}, 4) == []
+
+
+def square_edges(t, rising, falling, start_high=False):
+    """A 0 to 1.2 V line with sharp edges at the given instants."""
+    level = np.full(t.shape, 1.2 if start_high else 0.0)
+    for moment in np.sort(np.concatenate([rising, falling])):
+        level = np.where(t >= moment, 1.2 if moment in rising else 0.0, level)
+    return level
+
+
+def cmos_bits_wave(delay=150e-12, shift=0, swap=None, skip=False):
+    """Tree clocks from ideal toggles and deser18 outputs that carry the word the tree gives.
+
+    ck2 rises delay after each source edge, ck1g toggles 300 ps after each rising ck2, ck500
+    200 ps after each rising ck1g and ck250 200 ps after each rising ck500, so ck250 rises at
+    ck2 edges 0, 8 and 16. At a 150 ps delay ck2 edge m retimes bit m, and the word moved at
+    edge 16 holds bits 6 to 13. skip drops ck500's third transition.
+    """
+    bit = deser_power.BIT
+    t = np.arange(0, deser_power.cmos_stop(), 1e-12)
+    edges = deser_power.CLOCK_START + delay + bit * np.arange(int(deser_power.cmos_stop() / bit))
+    edges = edges[edges < t[-1] - bit]
+    wave = {"time": t, "v(ck2)": square_edges(t, edges, edges + bit / 2)}
+    ck1g = edges + 300e-12
+    wave["v(ck1g)"] = square_edges(t, ck1g[0::2], ck1g[1::2])
+    ck500 = ck1g[0::2] + 200e-12
+    rising500, falling500 = ck500[0::2], ck500[1::2]
+    if skip:
+        falling500 = np.delete(falling500, 1)
+    wave["v(ck500)"] = square_edges(t, rising500, falling500)
+    ck250 = ck500[0::2] + 200e-12
+    wave["v(ck250)"] = square_edges(t, ck250[0::2], ck250[1::2])
+    sent = np.array(deser_power.cmos_sent())
+    moved = ck250[0::2][2] + 100e-12
+    lines = [np.where(t >= moved, sent[6 + i + shift], 0) * 1.2 for i in range(8)]
+    if swap:
+        lines[swap[0]], lines[swap[1]] = lines[swap[1]], lines[swap[0]]
+    for i in range(8):
+        wave[f"v(q{i})"] = lines[i]
+    return wave
+
+
+def test_tree_bits_known_answer():
+    print("the word moved at ck2 edge 16 holds bits 6 to 13, all right")
+    check = deser_power.tree_bits(cmos_bits_wave(), SUPPLIES)
+    assert (check.bits, check.wrong) == (8, 0)
+
+
+def test_tree_bits_catch_a_latency_error():
+    print("outputs one bit later in the sent stream, bits 7 to 14, must give wrong bits")
+    check = deser_power.tree_bits(cmos_bits_wave(shift=1), SUPPLIES)
+    assert check.wrong >= 2
+
+
+def test_tree_bits_catch_swapped_lines():
+    print("two outputs that carry unequal bits, exchanged, must give two wrong bits")
+    sent = deser_power.cmos_sent()
+    pair = next((i, i + 1) for i in range(7) if sent[6 + i] != sent[7 + i])
+    check = deser_power.tree_bits(cmos_bits_wave(swap=pair), SUPPLIES)
+    assert check.wrong == 2
+
+
+def test_tree_bits_fail_on_a_missed_toggle_a_missing_line_or_a_marginal_deck():
+    print("a ck500 toggle missed, a missing output and ck2 on a data edge must fail")
+    # The missed toggle leaves ck250 with more moves than ck500 has rising edges.
+    with pytest.raises(BenchError, match="rising edges of its input"):
+        deser_power.tree_bits(cmos_bits_wave(skip=True), SUPPLIES)
+    wave = cmos_bits_wave()
+    del wave["v(q5)"]
+    with pytest.raises(KeyError):
+        deser_power.tree_bits(wave, SUPPLIES)
+    with pytest.raises(BenchError, match="data edge"):
+        deser_power.tree_bits(cmos_bits_wave(delay=360e-12), SUPPLIES)
+
+
+def test_figures_hold_every_summary_line_of_the_crossed_corners():
+    print("the command prints every figure that the crossed-corner summary reads")
+    from benches import crossed_corners
+    results = deser_power.DeckResults(
+        {name: 1e-3 for name in deser_power.BLOCKS}, (4.4e-3, 4.5e-3),
+        {"demux14": deser_power.BitCheck(16, 0, ()), "deser18": deser_power.BitCheck(8, 0, ())},
+        (300e-12, 320e-12), 4, 54.0)
+    figures = deser_power.figures_of(results)
+    assert set(crossed_corners.SUMMARY["deser"]) <= set(figures)
+    assert figures["div2_first_mw"] == pytest.approx(4.4) and figures["div2_second_mw"] == pytest.approx(4.5)
+    assert figures["demux14_bits"] == 16 and figures["deser18_wrong"] == 0
+
+
+def test_the_data_launch_follows_the_measured_delay(tmp_path):
+    print("a 310 ps launch moves the CMOS deck's data edges and the retime guard with them")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt div2 ckp ckn qp qn ib vcc gnd\n.ends div2\n")
+    late = deser_power.cmos_deck("header.spice", netlist, 310e-12)
+    first = deser_power.cmos_first_edge(310e-12)
+    assert first == pytest.approx(deser_power.CLOCK_START + deser_power.BIT / 2 + 310e-12)
+    early = deser_power.cmos_deck("header.spice", netlist)
+
+    def data_times(deck):
+        line = next(line for line in deck.splitlines() if line.startswith("vdata "))
+        return [float(value) for value in line.split("pwl(")[1].rstrip(")").split()[0::2]]
+    # Every data edge moves by 210 ps, the difference of the launches.
+    assert np.diff([data_times(early)[1:], data_times(late)[1:]], axis=0) == pytest.approx(210e-12)
+    # ck2 360 ps after the source sits on a 100 ps launch's data edge but not on a 310 ps one.
+    check = deser_power.tree_bits(cmos_bits_wave(delay=360e-12), SUPPLIES, launch=310e-12)
+    assert (check.bits, check.wrong) == (8, 0)

@@ -219,6 +219,12 @@ A reduction on the slicer bench's decks points at the new bias lines. Each line 
 
 **The deser bench's 2 GHz divider output shared its net names with a slicer clock branch,** and the operating point failed. The divider's nets are renamed, and a test checks that the chain uses none of the clock tree's branch nets.
 
+**Open: the clock c2c cannot take the second div2's output.** div2's output followers put its 2 GHz lines at 1.38 to 1.66 V at tt, one Vbe under a latch output, and the c2c's own input followers and 0.53 divider then hold its receiver gates at 0.28 to 0.49 V against about 0.9 V on a data c2c. The clock c2c's output stays at vddl at tt and at the three crossings that ran, so no tree would be clocked (deser power CML deck, schematic). The CMOS deck's clock source sits at vdd, where the c2c works, which hid it. The clock converter needs its divider on the div2 output without the input followers, or a div2 output at latch level. Neither is a resize, so neither is made yet.
+
+**The deser power CML deck launched its data too late, and demux14's retiming latch lost 6 of 16 bits at tt.** The deck took 25 ps of slicer clock to output against the slicer bench's 12.2 ps at tt, and the latch is open for only 62.5 ps from the rising ck8. The deck launches at 12 ps, and demux14 carries its 16 bits with none wrong at tt and at three crossings.
+
+**The deser power CMOS deck's fixed 100 ps data launch put the tree's retiming edge 32 ps from a data edge at slow and cold,** where the clock c2c takes 333 to 340 ps. The deck now launches the data as late after the clock as the CML deck's data c2c outputs came at the same corner (306 to 319 ps at tt, 394 to 431 ps slow and cold).
+
 **Open: the deser bench's operating point does not solve.** With both clock inputs at their common mode, as the heated rounds need them, each div2 is a ring with no stable DC point, and plain Newton, gmin and source stepping fail on the front end with both dividers. ngspice's transient operating point with the bench clock's 100 nF coupling left the slicers unbiased after 50 ns, so nothing toggled (about 1,600 CPU s at tt). With the clock coupled at DC and the data idle until its first bit, the isothermal solve failed at tt in 2 ns and in 1 ns steps (about 1,200 and 1,300 CPU s). A scratch copy with the data at one level at time 0 solved in 58 CPU s. A .nodeset at each divider's balanced levels is the next attempt. The transient costs 30 to 58 CPU s a nanosecond at tt with 3,900 sg13_lv devices in the deck, so the 36 ns that compare 256 bits would take 1,100 to 2,000 CPU s against the plan's 200.
 
 ## Logic flow
