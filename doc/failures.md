@@ -58,7 +58,7 @@ Span and steps together leave almost no room: 34 ps in 15 steps of at most 2.3 p
 
 **The equaliser part's CPU rises with the tap sweep.** Reading all 32 codes of both taps, each from its own heated operating point, took 95, 253 and 151 CPU s at tt, ss and ff on the branch taps, about 500 CPU s over the three corners. Each code's rounds solve inside its own AC (two solves a code), and plain Newton first ran the sweep in half the CPU of gmin stepping side by side. A comparison made while other runs loaded the machine had pointed the other way.
 
-**Open: with cal high, 58.3 dB of the pad signal reaches the slicer buffers at the fast and hot crossing.** At ff with vcc at 2.375 V and 100 C the iir bench reads -58.3 dB against the -60 dB project row, which holds at every locked corner (-86 to -96 dB). The crossed-corner run found it; its cause has not been traced.
+**With cal high, 58.2 dB of the pad signal reached the slicer buffers at the fast and hot crossing.** At mos_ff, 100 C and 1.14 V of vddl the main pair's 320 um tail switch, off with cal high, leaks 1.0 uA, and all of it ran through the off main pair (0.58 and 0.43 uA of collector current at +10 mV), which passed the pad to the summer at about a thousandth of the on pair's gain. The off feed-forward slices carried 0.31 uA more into the tap node, of the opposite sign, and the twin pairs and the termination carried no pad signal. Each signal tail's foot (the main pair and the five feed-forward slices) now has a 0.5 um pmos on its switch's own gate that lifts an off foot to a foot level at half of vddl, from a 50 and 50 kohm divider. The tail HBTs then sit 0.4 V or less forward, and the leak comes from the level. A first mend pulled the feet to vddl itself (-133.3 dB at the crossing), but with the line down in idle or in a vddl-first power-up that reverses the tail HBTs' Vbe by vddl; at 0.65 of vddl the oppoint and powerseq benches at ff read 0.81 and 0.82 V of reverse Vbe against 1.0 V, so the level went to a half. On the iir bench (schematic) calibration_leak reads -58.19 dB at the crossing on 9d41eb1 and -80.06 dB with the half level, and -94.37 and -116.7 dB at tt, where peaking, DC gain, loop gain and the ff tap did not move. At ff the oppoint bench reads 0.623 V of reverse Vbe and the powerseq bench 0.630 V (0.33 and 0.51 V before). The on tails' currents moved by at most 0.001% at tt with the first mend, which the half level does not touch.
 
 **A DC sweep at 100 C stalled in gmin stepping.** The bench takes the level compression from a slow 5 ns ramp instead.
 
@@ -73,6 +73,8 @@ Span and steps together leave almost no room: 34 ps in 15 steps of at most 2.3 p
 **Seven binary DAC sources would not be monotonic at 100 C.** Densities 64 times apart move the 63 to 64 step by about -2 steps. Bits 4 to 6 are copies of one 102 uA cell.
 
 **Open: the steered threshold DAC loses the operating point at ss.** On the branch threshold each bit's cell steers the preamp's own tail current between the pair's emitters (a set bit to the sign's side, a clear bit split through a matched pair), so the slicer draws 3.301 to 3.304 mA at every code, the preamp loads carry only the pair's current, and the threshold becomes an rppd ratio times the line's drop. Full scale reads 293.8, 259.4 and 300.1 mV at tt, ss and ff, the 15 to 16 step is forward at every corner, and the oppoint bench's headroom rises to +40.1 mV at ss and 100 C and +74.4 mV at ff and 100 C. At ss and 0 C the oppoint deck found no operating point for three of its modes, and at tt the slicer part's phase-1 aperture check failed (its setup steps decided 1, 1, 1, 1, 1, -1, -1, 1, -1), so it is not landed. A pmos from every switched-off emitter to the line changed nothing, and switching the bases instead failed worse.
+
+**The phase-1 aperture stopped at the passive crossings on the slicer's hysteresis.** At slow_passives_fast_hbt (schematic, 9d41eb1) the phase-1 slicer that alternates setup and hold steps decided its setup steps +1 up to -43.88 ps, -1 from -40.87 to -36.86 ps, +1 at -34.85 ps and -1 from -32.83 ps. Each setup step followed a hold step, and the hold decisions turned from -1 to +1 between -3.81 and -1.82 ps: the contrary +1 was the first setup decision after that turn, which repeated the previous +1. Its setup flip therefore sat near -42.4 ps after a -1 and near -33.8 ps after a +1, about 8 ps apart; phase 0's setup slicer reads -34.33 ps after a +1. The read places each flip where the fewest decisions go against it and allows one such decision within 4 ps (c270283), but this one lay 7.5 ps from the fitted flip and failed, by name. The same bias widened the phase-1 window at tt: on a2285d6 that slicer's setup flip read -39.84 ps, after -1 decisions, against phase 0's -34.31 ps, so the window read 39.04 against 33.00 ps. Fix (6a58188): ahead of each test cycle that slicer runs a preset cycle, its data 90 mV on the side of the test's early decision (+1 before a setup step, -1 before a hold step), which is the previous decision that phase 0's single-test slicers see at their flips. The bench fails, naming the cycle, if a preset decides otherwise. The slicer runs 46 cycles, the others hold a level after their 23, and the aperture deck took 39.6 against 27.5 CPU s at tt. With every preset decided as planned and no decision against a flip, the slicer bench (schematic, 6a58188) reads the phase-1 setup and hold flips at -33.89 and -2.83 ps at slow_passives_fast_hbt, an instant of -11.37 ps and a window of 31.07 ps against phase 0's -11.33 and 32.01 ps. At tt they read -33.86 and -0.83 ps, an instant of -10.33 ps and a window of 33.03 ps against phase 0's -10.31 and 33.00 ps. Phase 0's flips did not move at either corner. The datasheet's phase-1 windows at ss and ff (45.06 and 26.54 ps) come from the old stimulus and were not rerun.
 
 ## Lane
 
