@@ -40,7 +40,8 @@ SUMMARY = {
                "min_vce_mv"),
     "bias": ("unit_current_ua", "unit_clock_current_ua", "ramp_ns", "ib_off_mv", "min_vce_v"),
     "deser": ("div2_first_mw", "div2_second_mw", "demux14_mw", "c2c_mw", "clock_c2c_mw", "deser_clk_mw",
-              "deser18_mw", "demux14_bits", "demux14_wrong", "deser18_bits", "deser18_wrong"),
+              "deser18_mw", "demux14_bits", "demux14_wrong", "deser18_bits", "deser18_wrong",
+              "clock_c2c_cml_edges", "clock_c2c_delay_max_ps"),
 }
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")

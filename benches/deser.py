@@ -165,13 +165,12 @@ def write_data_source(folder, bits):
                              "datacm", half, dc=0.0)
 
 
-def clock_load_text(netlist_text, cell, folder=ROOT / "circuits"):
-    """The cell's clock-load subcircuit, from the netlist or else from the cell's own file.
+def cell_subcircuit_text(netlist_text, cell, name, folder=ROOT / "circuits"):
+    """Subcircuit name from the netlist or else from the cell's own file.
 
-    Signoff writes a cell and the subcircuits that it uses, so the clock-load subcircuit,
-    which the cell does not use, may be missing from the netlist.
+    Signoff writes a cell and the subcircuits that it uses, so a subcircuit that the cell
+    does not use, such as its clock load or c2c_clock, may be missing from the netlist.
     """
-    name = f"{cell}_clock_load"
     if name in subckt_ports(netlist_text):
         return ""
     path = Path(folder) / f"{cell}.spice"
@@ -182,6 +181,23 @@ def clock_load_text(netlist_text, cell, folder=ROOT / "circuits"):
     if not found:
         raise runner.BenchError(f"{path.name} holds no subcircuit {name}")
     return f"* {name} from {path.name}\n{found.group(0)}\n"
+
+
+def clock_load_text(netlist_text, cell, folder=ROOT / "circuits"):
+    """The cell's clock-load subcircuit, from the netlist or else from the cell's own file."""
+    return cell_subcircuit_text(netlist_text, cell, f"{cell}_clock_load", folder)
+
+
+def converter_nodeset(instance, out):
+    """A .nodeset that puts a clock converter's inverters on one side.
+
+    With the bench clock at its common mode each div2 rests balanced, and so does the clock
+    converter's receiver, which leaves all four inverters at their trip points. Newton, gmin
+    and source stepping then fail on the first heated round at tt. Any consistent side
+    serves, since the transient leaves it on the first divider edge.
+    """
+    return (f".nodeset v({instance}.xreceiver.stage1)={{vddl}} v({instance}.xreceiver.stage2)=0 "
+            f"v({instance}.xreceiver.stage3)={{vddl}} v({out})=0")
 
 
 def clock_load_nets(cell_nets, load_ports, name):
@@ -202,8 +218,8 @@ def clock_load_nets(cell_nets, load_ports, name):
 def chain_lines(ports):
     """div2, demux14, c2c, deser_clk and deser18 instances, the clock loads of the instances
     that the deck leaves out, and the wire and logic loads."""
-    needed = ["div2", "demux14", "c2c", "deser_clk", "deser18", "demux14_clock_load",
-              "deser18_clock_load"]
+    needed = ["div2", "demux14", "c2c", "c2c_clock", "deser_clk", "deser18",
+              "demux14_clock_load", "deser18_clock_load"]
     missing = [cell for cell in needed if cell not in ports]
     if missing:
         raise runner.BenchError(f"the netlist has no subckt {', '.join(missing)}")
@@ -237,11 +253,12 @@ def chain_lines(ports):
                          for i in range(deser_order.TREE_OUTPUTS)})
             lines.append(instance(f"xdeser18_{k}_{j}", "deser18", nets, ports))
 
-    lines.append("* the 2 GHz clock through its own c2c into deser_clk, on the clock group")
-    lines.append(instance("xc2c_clock", "c2c",
+    lines.append("* the 2 GHz clock through its own converter into deser_clk, on the clock group")
+    lines.append(instance("xc2c_clock", "c2c_clock",
                           {"inp": "clock2p", "inn": "clock2n", "out": "clock2g", "ib": "ibclk",
                            "vcc": rail["clock_c2c"], "vddl": rail["clock_c2c_low"], "gnd": "0"},
                           ports))
+    lines.append(converter_nodeset("xc2c_clock", "clock2g"))
     lines.append(instance("xdeser_clk", "deser_clk",
                           {"ck2": "clock2g", "ck1g": "ck1g", "ck500": "ck500", "ck250": "ck250",
                            "ck125": "ck125", "vddl": rail["deser_clk"], "gnd": "0"}, ports))
@@ -297,7 +314,8 @@ def deck_text(header, netlist, stop):
     its common mode, and the transient starts from the sources' waveforms.
     """
     netlist_text = Path(netlist).read_text()
-    loads = clock_load_text(netlist_text, "demux14") + clock_load_text(netlist_text, "deser18")
+    loads = (clock_load_text(netlist_text, "demux14") + clock_load_text(netlist_text, "deser18") +
+             cell_subcircuit_text(netlist_text, "c2c", "c2c_clock"))
     ports = subckt_ports(netlist_text + "\n" + loads)
     clock_p = f"dc 0 sin(0 {CLOCK_AMPLITUDE} {1 / CLOCK_PERIOD:.6e} {CLOCK_DELAY:.4e} 0 0)"
     clock_n = f"dc 0 sin(0 {-CLOCK_AMPLITUDE} {1 / CLOCK_PERIOD:.6e} {CLOCK_DELAY:.4e} 0 0)"

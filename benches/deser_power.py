@@ -3,9 +3,10 @@
 
 Two short decks at the corner's models give each deser block's power per instance at its
 own rate (Delquar architecture, Benches and sign-off). The CML deck runs the bench clock
-into clk_buf, both div2, one demux14 on 8 Gb/s data and its four data c2c. The CMOS deck
-runs the clock c2c into deser_clk, one full deser18 on 2 Gb/s data and 24 deser18 clock
-loads. Each block type has its own supply source, and each power is the mean of its
+into clk_buf, both div2, one demux14 on 8 Gb/s data, its four data c2c and the clock
+converter (c2c_clock) on the second div2. The CMOS deck runs the clock converter, fed
+through div2's output followers, into deser_clk, one full deser18 on 2 Gb/s data and 24
+deser18 clock loads. Each block type has its own supply source, and each power is the mean of its
 current over whole periods, times its supply. Both decks also compare the bits that
 demux14 (through its data c2c) and deser18 hand on with the bits sent, at the latency and
 line order that the cells give.
@@ -27,8 +28,9 @@ from measure.waveform import read_wrdata  # noqa: E402
 
 BLOCKS = ("div2", "demux14", "c2c", "clock_c2c", "deser_clk", "deser18")
 CELLS = ("div2", "demux14", "c2c", "deser_clk", "deser18")
-# Cells whose clock-load subcircuits the decks instance
-LOADED_CELLS = ("demux14", "deser18")
+# Subcircuits that the decks instance and no cell uses, by the cell file that holds them
+UNUSED_SUBCIRCUITS = {"demux14": "demux14_clock_load", "deser18": "deser18_clock_load",
+                      "c2c": "c2c_clock"}
 SEED = 0x5A
 
 # CML deck
@@ -50,10 +52,11 @@ CML_STEP = 2e-12
 # CMOS deck
 WORD = 4e-9                                 # one 250 MHz word, one ck250 period
 BIT = 0.5e-9                                # 2 Gb/s into deser18
-CLOCK_SWING = 0.3                           # per line; the CML deck's div2 gives 0.27 V at tt
-# The clock sits at vdd, a latch output's level, where the c2c works. div2's followers put
-# its own output one Vbe lower; the CML deck runs the clock c2c there.
-CLOCK_OHM = 250                             # div2's load as the source
+# The source stands for div2's slave latch and drives div2's own output followers, so the
+# clock converter sees div2's output levels at the deck's corner.
+CLOCK_SWING = 0.3                           # per line, div2's latch at 0.4 mA in 750 ohm
+CLOCK_OHM = 750                             # div2's latch load
+CLOCK_WIRE_CML = 60e-15                     # div2's output route, as the CML deck's
 CLOCK_EDGE = 30e-12
 CLOCK_START = 0.25e-9
 # demux14 and data c2c after the falling ck2, where the CML deck has not measured it; the
@@ -68,6 +71,7 @@ CMOS_WORDS = 1
 CMOS_STEP = 5e-12
 
 DATA_CONVERTERS = 4
+QUIET_CURRENT = 1e-6                        # the solver's noise on an unused rail
 
 # Bit checks
 LINE_MARGIN = 0.2           # of vddl either side of its middle, undecided between
@@ -110,8 +114,8 @@ def pair_points(bits, first_edge, period, edge, high, low):
 
 def cell_includes(netlist):
     """Include lines for the deser cells that the signoff netlist does not hold, and the
-    clock-load subcircuits of those it holds, which signoff leaves out because no cell uses them."""
-    from benches.deser import clock_load_text
+    subcircuits of those it holds that signoff leaves out because no cell uses them."""
+    from benches.deser import cell_subcircuit_text
 
     original = Path(netlist).read_text()
     text = original.lower()
@@ -119,8 +123,8 @@ def cell_includes(netlist):
     for cell in CELLS:
         if f".subckt {cell} " not in text:
             lines.append(f".include {ROOT}/circuits/{cell}.spice")
-        elif cell in LOADED_CELLS:
-            lines.append(clock_load_text(original, cell).rstrip("\n"))
+        elif cell in UNUSED_SUBCIRCUITS:
+            lines.append(cell_subcircuit_text(original, cell, UNUSED_SUBCIRCUITS[cell]).rstrip("\n"))
     return "\n".join(line for line in lines if line)
 
 
@@ -134,7 +138,9 @@ def cml_sent():
 
 
 def cml_deck(header, netlist):
-    """Bench clock into clk_buf, both div2, one demux14 and its four data c2c."""
+    """Bench clock into clk_buf, both div2, one demux14, its four data c2c and the clock
+    converter."""
+    from benches.deser import converter_nodeset as nodeset
     stop = cml_stop()
     bits = cml_sent()
     # Change the data as a phase-0 slicer would, after the rising ckd.
@@ -195,8 +201,9 @@ xdemux_loads ckdp ckdn ck4p ck4n c2gp c2gn ib vcc 0 demux_row_stand_in
 
 * four data c2c, each into a tree's input
 {converters}
-* clock c2c as the second divider's load; its power comes from the CMOS deck
-xclock_converter c2gn c2gp ck2 ibclk vcc vddl 0 c2c
+* clock converter on the second divider; its power comes from the CMOS deck
+xclock_converter c2gn c2gp ck2 ibclk vcc vddl 0 c2c_clock
+{nodeset("xclock_converter", "ck2")}
 cw_ck2 ck2 0 {CLOCK_WIRE + 25 * 4e-15 + 5e-15:.3e}
 
 .subckt slicer_clock_stand_in ap an bp bn vcc gnd
@@ -257,10 +264,10 @@ def cmos_first_edge(launch=DATA_LAUNCH):
 
 
 def cmos_deck(header, netlist, launch=DATA_LAUNCH):
-    """Clock c2c into deser_clk, one full deser18 and 24 deser18 clock loads."""
+    """Clock converter into deser_clk, one full deser18 and 24 deser18 clock loads."""
     stop = cmos_stop()
     periods = int(stop / BIT) + 2
-    # The clock c2c takes inp on ckn, so ck2 rises as the source's true line falls.
+    # The clock converter takes inp on ckn, so ck2 rises as the source's true line falls.
     clock_bits = [1] + [0, 1] * periods
     high, low = "{vdd}", f"{{vdd - {CLOCK_SWING}}}"
     true_clock = pair_points(clock_bits, CLOCK_START, BIT / 2, CLOCK_EDGE, high, low)
@@ -286,14 +293,16 @@ vtree tree_vddl 0 {{vddl}}
 vloads loads_vddl 0 {{vddl}}
 xbias vddl ibclk ib vcc vddl 0 bias
 
-* 2 GHz clock with the second div2's swing, at a latch output's level
+* 2 GHz clock as the second div2's slave latch gives it, through div2's output followers
 vclock_p clock_source_p 0 pwl({pwl_text(true_clock)})
 vclock_n clock_source_n 0 pwl({pwl_text(false_clock)})
-rclock_p clock_source_p c2gp {CLOCK_OHM}
-rclock_n clock_source_n c2gn {CLOCK_OHM}
-cw_c2gp c2gp 0 15f
-cw_c2gn c2gn 0 15f
-xclock_converter c2gn c2gp ck2 ibclk clock_converter_vcc clock_converter_vddl 0 c2c
+rclock_p clock_source_p slave_p {CLOCK_OHM}
+rclock_n clock_source_n slave_n {CLOCK_OHM}
+xreference ibclk divider_line vcc 0 bias_local
+xdivider_output slave_p slave_n c2gp c2gn divider_line vcc 0 div2_output
+cw_c2gp c2gp 0 {CLOCK_WIRE_CML:.3e}
+cw_c2gn c2gn 0 {CLOCK_WIRE_CML:.3e}
+xclock_converter c2gn c2gp ck2 ibclk clock_converter_vcc clock_converter_vddl 0 c2c_clock
 
 * tree clocks
 xdivider ck2 ck1g ck500 ck250 ck125 divider_vddl 0 deser_clk
@@ -370,6 +379,13 @@ def drawn(name, current, supply):
     return supply * current
 
 
+def drawn_if_any(name, current, supply):
+    """Power of a rail that a block may leave unused; a return past the solver's noise fails."""
+    if not np.isfinite(current) or current < -QUIET_CURRENT:
+        raise BenchError(f"{name} draws {current * 1e3:.4f} mA, not a measured draw")
+    return supply * max(current, 0.0)
+
+
 def cml_powers(wave, supplies):
     """{div2, demux14, c2c: watts per instance} from the CML deck's waveforms."""
     vdd, vddl = supplies
@@ -405,8 +421,10 @@ def cmos_powers(wave, supplies):
     changes = sum(crossings(t[late], wave[f"v(q{i})"][late], vddl / 2) for i in range(8))
     if changes < 1:
         raise BenchError("no output of the tree changes in the run")
-    return {"clock_c2c": drawn("the clock c2c vcc", mean("converter_vcc"), vdd) +
-            drawn("the clock c2c vddl", mean("converter_vddl"), vddl),
+    # The clock converter's level shift draws on div2's followers, so its own vcc may
+    # carry nothing.
+    return {"clock_c2c": drawn_if_any("the clock converter vcc", mean("converter_vcc"), vdd) +
+            drawn("the clock converter vddl", mean("converter_vddl"), vddl),
             "deser_clk": drawn("deser_clk", mean("divider"), vddl),
             "deser18": drawn("deser18", mean("tree"), vddl)}
 
@@ -538,11 +556,24 @@ def demux_delays(wave, supplies):
 
 
 def clock_converter_edges(wave, supplies):
-    """Rising crossings of vddl/2 that the clock c2c makes on the second div2's output after
-    the settling time; the clock of every tree."""
+    """Rising crossings of vddl/2 that the clock converter makes on the second div2's output
+    after the settling time; the clock of every tree."""
     t = checked_wave(wave, ["v(ck2)"])
     edges = rising_crossings(t, wave["v(ck2)"], supplies[1] / 2)
     return int(np.count_nonzero(edges > CLOCK_DELAY + CML_SETTLE))
+
+
+def clock_converter_delays(wave, supplies):
+    """(shortest, longest) delay from the second div2's falling output, the clock converter's
+    rising input, to its output's rising crossing of vddl/2, after the settling time."""
+    t = checked_wave(wave, ["clock2", "v(ck2)"])
+    edges = rising_crossings(t, wave["v(ck2)"], supplies[1] / 2)
+    edges = edges[edges > CLOCK_DELAY + CML_SETTLE]
+    if edges.size == 0:
+        raise BenchError("the clock converter's output does not rise after the settling time")
+    falling2 = falling_crossings(t, wave["clock2"], 0.0)
+    delays = edges - falling2[latest_before(falling2, edges, "the falling 2 GHz clock")]
+    return float(delays.min()), float(delays.max())
 
 
 def retimed_bits(instants, launch=DATA_LAUNCH):
@@ -593,7 +624,7 @@ def tree_bits(wave, supplies, launch=DATA_LAUNCH):
 
 def bit_failures(checks, clock_edges):
     """One line for each block that got a bit wrong or undecided, with its first misses, and
-    one for a clock c2c that does not clock the trees in the CML deck."""
+    one for a clock converter that does not clock the trees in the CML deck."""
     failures = [f"{block} got {check.wrong} of {check.bits} bits wrong or undecided: " +
                 "; ".join(check.misses[:4]) for block, check in checks.items() if check.wrong]
     if clock_edges < CML_PERIODS - 1:
@@ -616,7 +647,8 @@ class DeckResults(NamedTuple):
     dividers: tuple     # watts of the first and the second div2
     checks: dict        # BitCheck of demux14 (through its data c2c) and of deser18
     delays: tuple       # shortest and longest delay, 2 GHz edge to data c2c output
-    clock_edges: int    # rising edges of the clock c2c on the second div2 in the CML deck
+    clock_edges: int    # rising edges of the clock converter on the second div2 in the CML deck
+    clock_delays: tuple  # shortest and longest delay, div2 output to clock converter output
     cpu: float          # CPU seconds of both decks
 
 
@@ -639,7 +671,9 @@ def run_decks(arguments, folder):
     checks = {"demux14": demux_bits(wave, supplies)}
     delays = demux_delays(wave, supplies)
     clock_edges = clock_converter_edges(wave, supplies)
-    say("CMOS deck: clock c2c, deser_clk, one deser18, 24 tree clock loads")
+    # Leave a stuck converter to bit_failures, which names it.
+    clock_delays = clock_converter_delays(wave, supplies) if clock_edges else ()
+    say("CMOS deck: clock converter, deser_clk, one deser18, 24 tree clock loads")
     before = runner.cpu_seconds()
     # Launch the tree's data as late after the source's edge as the data c2c outputs came.
     launch = delays[1]
@@ -656,9 +690,12 @@ def run_decks(arguments, folder):
     for block, check in checks.items():
         say(f"{block}: {check.bits} bits compared, {check.wrong} wrong or undecided")
     say(f"data c2c outputs move {delays[0] * 1e12:.0f} to {delays[1] * 1e12:.0f} ps after "
-        f"the rising 2 GHz edge; the clock c2c on the second div2 rises {clock_edges} times")
+        f"the rising 2 GHz edge; the clock converter on the second div2 rises {clock_edges} times")
+    if clock_delays:
+        say(f"the clock converter's output rises {clock_delays[0] * 1e12:.0f} to "
+            f"{clock_delays[1] * 1e12:.0f} ps after the second div2's output")
     return DeckResults(powers, (cml["divider_a"], cml["divider_b"]), checks, delays, clock_edges,
-                       cml_cpu + cmos_cpu)
+                       clock_delays, cml_cpu + cmos_cpu)
 
 
 def block_powers(arguments, folder):
@@ -682,6 +719,9 @@ def figures_of(results):
     figures["demux14_c2c_delay_min_ps"], figures["demux14_c2c_delay_max_ps"] = (
         delay * 1e12 for delay in results.delays)
     figures["clock_c2c_cml_edges"] = results.clock_edges
+    if results.clock_delays:
+        figures["clock_c2c_delay_min_ps"], figures["clock_c2c_delay_max_ps"] = (
+            delay * 1e12 for delay in results.clock_delays)
     figures["deser_cpu_s"] = results.cpu
     return figures
 

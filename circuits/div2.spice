@@ -17,15 +17,21 @@ Xslave master_p master_n ckn ckp slave_p slave_n line vcc gnd div2_latch
 Xstart vcc master_p gnd rppd w=0.5u l=75u       $ 39 kohm beside the 750 ohm load
 
 * output followers
-Xfollower_p vcc slave_p qp gnd npn13G2 Nx=1 selft={hbt_selft}     $ one unit at the pull current
-Xfollower_n vcc slave_n qn gnd npn13G2 Nx=1 selft={hbt_selft}
+Xoutput slave_p slave_n qp qn line vcc gnd div2_output
+Cw_slave_p slave_p gnd 4f    $ wire load estimate, 20 um to the master and follower
+Cw_slave_n slave_n gnd 4f    $ wire load estimate
+.ends div2
+
+* Output followers of the divider
+* Benches drive them alone to give a converter div2's output levels.
+.subckt div2_output dp dn qp qn line vcc gnd
+Xfollower_p vcc dp qp gnd npn13G2 Nx=1 selft={hbt_selft}     $ one unit at the pull current
+Xfollower_n vcc dn qn gnd npn13G2 Nx=1 selft={hbt_selft}
 Xpull_p qp line pull_ep gnd npn13G2 Nx=1 selft={hbt_selft}      $ 0.6 mA, slews the next stages' spine
 Xrpull_p pull_ep gnd gnd rppd w=1u l=0.9u                        $ 300 ohm
 Xpull_n qn line pull_en gnd npn13G2 Nx=1 selft={hbt_selft}
 Xrpull_n pull_en gnd gnd rppd w=1u l=0.9u
-Cw_slave_p slave_p gnd 4f    $ wire load estimate, 20 um to the master and follower
-Cw_slave_n slave_n gnd 4f    $ wire load estimate
-.ends div2
+.ends div2_output
 
 * CML latch of the divider
 .subckt div2_latch dp dn ckp ckn qp qn line vcc gnd

@@ -159,7 +159,8 @@ def test_deck_holds_the_chain_and_its_loads(tmp_path):
     print(cells)
     assert cells["div2"] == 2
     assert cells["demux14"] == 2
-    assert cells["c2c"] == 9
+    assert cells["c2c"] == 8
+    assert cells["c2c_clock"] == 1
     assert cells["deser_clk"] == 1
     assert cells["deser18"] == 8
     assert cells["slicer"] == 7
@@ -168,7 +169,10 @@ def test_deck_holds_the_chain_and_its_loads(tmp_path):
     assert cells["next_input"] == 5
     # Every block type on its own supply, the clock loads apart
     assert re.search(r"^xdiv2_first ckdp ckdn clock4p clock4n ibclk vcc_div2 0 div2$", deck, re.M)
-    assert re.search(r"^xc2c_clock clock2p clock2n clock2g ibclk vcc_clock_c2c vddl_clock_c2c 0 c2c$",
+    assert re.search(r"^xc2c_clock clock2p clock2n clock2g ibclk vcc_clock_c2c vddl_clock_c2c 0 "
+                     r"c2c_clock$",
+                     deck, re.M)
+    assert re.search(r"^\.nodeset v\(xc2c_clock\.xreceiver\.stage1\)=\{vddl\} .* v\(clock2g\)=0$",
                      deck, re.M)
     assert re.search(r"^xdemux14_load0 ckdp ckdn clock4p clock4n clock2p clock2n ib vcc_loads 0 "
                      r"demux14_clock_load$", deck, re.M)

@@ -1,5 +1,6 @@
 """Deser power bench tests."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -137,6 +138,30 @@ def test_cmos_powers_from_known_currents():
     assert powers["deser18"] == pytest.approx(1.2 * 0.2e-3, rel=1e-6)
 
 
+def test_clock_converter_may_leave_its_vcc_unused():
+    print("a clock converter with no vcc draw is its vddl power; one that returns vcc fails")
+    wave = cmos_wave()
+    wave["converter_vcc"] = np.full_like(wave["time"], -0.4e-6)
+    powers = deser_power.cmos_powers(wave, SUPPLIES)
+    assert powers["clock_c2c"] == pytest.approx(1.2 * 1.5e-3, rel=2e-3)
+    wave["converter_vcc"] = np.full_like(wave["time"], -3e-6)
+    with pytest.raises(BenchError, match="clock converter vcc"):
+        deser_power.cmos_powers(wave, SUPPLIES)
+
+
+@pytest.mark.parametrize("current, watts", [(0.3e-3, 0.75e-3), (0.0, 0.0), (-0.5e-6, 0.0)])
+def test_drawn_if_any_known_answers(current, watts):
+    print(f"{current * 1e3} mA on 2.5 V is {watts * 1e3} mW")
+    assert deser_power.drawn_if_any("rail", current, 2.5) == pytest.approx(watts, abs=1e-12)
+
+
+@pytest.mark.parametrize("current", [-2e-6, float("nan"), float("inf")])
+def test_drawn_if_any_refuses_a_return_or_no_number(current):
+    print(f"{current} A on an unused rail must fail")
+    with pytest.raises(BenchError):
+        deser_power.drawn_if_any("rail", current, 2.5)
+
+
 def test_cmos_powers_fail_on_still_outputs_or_no_draw():
     print("a tree whose outputs never change, or that draws nothing, must fail")
     with pytest.raises(BenchError, match="output"):
@@ -169,6 +194,17 @@ def test_decks_hold_one_supply_a_block_and_the_clock_polarity(tmp_path):
                    "vtree tree_vddl", "vloads loads_vddl"):
         assert f"\n{source} 0 " in cmos
     assert "xclock_converter c2gn c2gp ck2 " in cml and "xclock_converter c2gn c2gp ck2 " in cmos
+    # The clock converter takes div2's output levels in both decks.
+    assert re.search(r"^xclock_converter .* c2c_clock$", cml, re.M)
+    assert re.search(r"^xclock_converter .* c2c_clock$", cmos, re.M)
+    assert re.search(r"^xdivider_output slave_p slave_n c2gp c2gn \S+ vcc 0 div2_output$", cmos, re.M)
+    assert re.search(r"^rclock_p clock_source_p slave_p ", cmos, re.M)
+    # The balanced clock converter of the CML deck starts on one side, alternating by stage.
+    nodeset = next(line for line in cml.splitlines() if line.startswith(".nodeset"))
+    levels = dict(re.findall(r"v\(([^)]+)\)=(\S+)", nodeset))
+    assert levels == {"xclock_converter.xreceiver.stage1": "{vddl}",
+                      "xclock_converter.xreceiver.stage2": "0",
+                      "xclock_converter.xreceiver.stage3": "{vddl}", "ck2": "0"}
     assert "circuits/div2.spice" not in cml and "circuits/demux14.spice" in cml
     assert cmos.count("deser18_clock_load") == deser_power.CLOCK_LOADS
 
@@ -183,6 +219,7 @@ def test_clock_loads_join_a_netlist_that_holds_their_cells(tmp_path):
     assert ".include" not in text
     assert ".subckt demux14_clock_load" in text and ".subckt deser18_clock_load" in text
     assert ".subckt div2_clock_load" not in text
+    assert ".subckt c2c_clock " in text and ".subckt c2c " not in text
 
 
 def test_missing_cells_are_included_whole(tmp_path):
@@ -295,6 +332,42 @@ def test_clock_converter_edges_and_failures():
     assert deser_power.bit_failures({"demux14": checks["demux14"]}, 4) == []
 
 
+def clock_converter_wave(delays):
+    """cml_bits_wave with ck2 rising each delay in turn after the 2 GHz clock falls."""
+    wave = cml_bits_wave()
+    t = wave["time"]
+    falling2 = deser_power.falling_crossings(t, wave["clock2"], 0.0)
+    rising = falling2 + np.resize(delays, falling2.size)
+    rising = rising[rising < t[-1]]
+    wave["v(ck2)"] = square_edges(t, rising, rising[:-1] + 100e-12)
+    return wave
+
+
+def test_clock_converter_delay_known_answer():
+    print("ck2 rises 150 ps after the 2 GHz clock falls, not 400 ps after it rises")
+    shortest, longest = deser_power.clock_converter_delays(cml_bits_wave(), SUPPLIES)
+    assert shortest == pytest.approx(150e-12, abs=2e-12)
+    assert longest == pytest.approx(150e-12, abs=2e-12)
+
+
+def test_clock_converter_delays_in_both_orders():
+    print("ck2 120 and 180 ps after the falling 2 GHz clock in turn, then the other way round")
+    for delays in ([120e-12, 180e-12], [180e-12, 120e-12]):
+        found = deser_power.clock_converter_delays(clock_converter_wave(delays), SUPPLIES)
+        assert found == pytest.approx((120e-12, 180e-12), abs=2e-12)
+
+
+def test_clock_converter_delays_fail_on_a_stuck_or_missing_output():
+    print("a converter output that never rises, or no output at all, must fail")
+    wave = cml_bits_wave()
+    wave["v(ck2)"] = np.full_like(wave["time"], 1.2)
+    with pytest.raises(BenchError, match="does not rise"):
+        deser_power.clock_converter_delays(wave, SUPPLIES)
+    del wave["v(ck2)"]
+    with pytest.raises(KeyError):
+        deser_power.clock_converter_delays(wave, SUPPLIES)
+
+
 def square_edges(t, rising, falling, start_high=False):
     """A 0 to 1.2 V line with sharp edges at the given instants."""
     level = np.full(t.shape, 1.2 if start_high else 0.0)
@@ -374,11 +447,13 @@ def test_figures_hold_every_summary_line_of_the_crossed_corners():
     results = deser_power.DeckResults(
         {name: 1e-3 for name in deser_power.BLOCKS}, (4.4e-3, 4.5e-3),
         {"demux14": deser_power.BitCheck(16, 0, ()), "deser18": deser_power.BitCheck(8, 0, ())},
-        (300e-12, 320e-12), 4, 54.0)
+        (300e-12, 320e-12), 4, (140e-12, 150e-12), 54.0)
     figures = deser_power.figures_of(results)
     assert set(crossed_corners.SUMMARY["deser"]) <= set(figures)
     assert figures["div2_first_mw"] == pytest.approx(4.4) and figures["div2_second_mw"] == pytest.approx(4.5)
     assert figures["demux14_bits"] == 16 and figures["deser18_wrong"] == 0
+    assert figures["clock_c2c_delay_min_ps"] == pytest.approx(140)
+    assert figures["clock_c2c_delay_max_ps"] == pytest.approx(150)
 
 
 def test_the_data_launch_follows_the_measured_delay(tmp_path):

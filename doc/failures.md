@@ -221,7 +221,9 @@ A reduction on the slicer bench's decks points at the new bias lines. Each line 
 
 **The deser bench's 2 GHz divider output shared its net names with a slicer clock branch,** and the operating point failed. The divider's nets are renamed, and a test checks that the chain uses none of the clock tree's branch nets.
 
-**Open: the clock c2c cannot take the second div2's output.** div2's output followers put its 2 GHz lines at 1.38 to 1.66 V at tt, one Vbe under a latch output, and the c2c's own input followers and 0.53 divider then hold its receiver gates at 0.28 to 0.49 V against about 0.9 V on a data c2c. The clock c2c's output stays at vddl at tt and at the three crossings that ran, so no tree would be clocked (deser power CML deck, schematic). The CMOS deck's clock source sits at vdd, where the c2c works, which hid it. The clock converter needs its divider on the div2 output without the input followers, or a div2 output at latch level. Neither is a resize, so neither is made yet.
+**The clock c2c could not take the second div2's output.** div2's output followers put its 2 GHz lines at 1.38 to 1.66 V at tt, one Vbe under a latch output, and the c2c's own input followers and 0.53 divider then held its receiver gates at 0.28 to 0.49 V against about 0.9 V on a data c2c. Its output stayed at vddl, so no tree was clocked, and the CMOS deck's clock source at vdd hid it. The clock converter is now c2c_clock in circuits/c2c.spice. It takes div2's output straight into the level shift and shares its receiver and inverters with the data c2c as c2c_receiver, so its gates sit where a data c2c's do. With div2 unbiased at 2.625 V its gates reach 1.03 V at 100 C (isothermal op, tt, ss and ff at 0, 27 and 100 C). The CMOS deck drives it through div2's own output followers. At tt it rises 4 times after the settling time, 253 ps after div2's output, with a 52% duty cycle, and 347 ps at ss (deser power, schematic).
+
+**Open: with the clock converter on div2's output, the CML deck's heated rounds fail at ff and at two crossings.** The bench clock at its common mode leaves each div2 balanced, and the clock converter's receiver with it, so its inverters sit at their trip points. A .nodeset on one side of the inverters let tt, ss, fast_hot_low_supply and slow_passives_fast_hbt solve, but the solve after round 2 fails at ff and fast_passives_slow_hbt, and after round 1 at slow_cold. A 20 mV input offset held only until 50 ps mended fast_passives_slow_hbt in a scratch copy but not slow_cold or ff. The old clock c2c with div2's followers in a subcircuit of their own also failed at slow_cold, so the rounds' Newton path is fragile at the balanced rings whatever the converter is. A .nodeset at each divider's balanced levels is the next attempt.
 
 **The deser power CML deck launched its data too late, and demux14's retiming latch lost 6 of 16 bits at tt.** The deck took 25 ps of slicer clock to output against the slicer bench's 12.2 ps at tt, and the latch is open for only 62.5 ps from the rising ck8. The deck launches at 12 ps, and demux14 carries its 16 bits with none wrong at tt and at three crossings.
 
