@@ -10,7 +10,7 @@ bench TX ── pad ── channel ── pad ── rx_term ── iir ──�
    └── 7 demux14 (retiming latch, 1:4) ── 25 c2c ── 25 deser18 ── logic: 2:1, decoder, aligner, PRBS7, registers, training
        25 lines at 2 Gb/s                          200 lines at 250 Mb/s   384 lines at 125 MHz
 bench 8 GHz clock ── clk_buf ── 7 slicer clocks, ck8 ── div2 ── div2 ── ck4, ck2 to demux14
-                                                        2 GHz ── c2c ── deser_clk ── 1 GHz, 500, 250 MHz to deser18, 125 MHz to the logic
+                                                        2 GHz ── c2c_clock ── deser_clk ── 1 GHz, 500, 250 MHz to deser18, 125 MHz to the logic
 package 0.5 nH + 0.2 ohm, neighbour 30 mA at 2 GHz ── vcc ── decap 200 pF, 48 pF of it behind 1.6 ohm ── bias (clock and data groups)
 ```
 

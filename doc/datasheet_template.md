@@ -107,7 +107,7 @@ The deser bench runs real phase-0 and phase-1 slicers on the shared clock, each 
 
 {{deser_figures}}
 
-The slice holds 2 div2, 7 demux14, 26 c2c (24 data lines, the error line and the 2 GHz clock), 1 deser_clk and 25 deser18. Only slot 0 of the error slicer's demux14 is used. Energy per bit is the lane's vcc and vddl power less the neighbour's current and the next-stage stand-ins, plus each block's power times its count, over 32 Gb/s. The lane bench reads each block's power at tt from two short power decks that run the blocks at their own rates and compare no bits.
+The slice holds 2 div2, 7 demux14, 25 c2c (24 data lines and the error line), one c2c_clock for the 2 GHz clock, 1 deser_clk and 25 deser18. c2c takes a latch output through followers of its own, while c2c_clock takes div2's output, which div2's followers already hold one Vbe down, straight into the same receiver. Only slot 0 of the error slicer's demux14 is used. Energy per bit is the lane's vcc and vddl power less the neighbour's current and the next-stage stand-ins, plus each block's power times its count, over 32 Gb/s. The lane bench reads each block's power at tt from two short power decks that run the blocks at their own rates. They also check what the blocks carry: 16 bits through demux14 and its data c2c, 8 bits through deser18 in the line order and latency the cells promise, and the clock converter's edges on div2's real output. They do not run the whole chain, so they stand in for no row of the deser bench.
 
 Data line L of the logic's data_lines is (4k + j) 8 + i for slicer k, demux14 slot j and deser18 output i.
 
