@@ -12,6 +12,8 @@ demux14 (through its data c2c) and deser18 hand on with the bits sent, at the la
 line order that the cells give.
 """
 
+import re
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -48,6 +50,11 @@ DIVIDED_PERIOD = 4 * CLOCK_PERIOD           # 2 GHz
 CML_SETTLE = 2.1e-9                         # after the clock starts
 CML_PERIODS = 4                             # whole 2 GHz periods averaged
 CML_STEP = 2e-12
+# Levels of the isothermal solve, which seed every later solve of the CML deck
+LEVELS_FILE = "levels.txt"
+LEVEL_LINE = re.compile(r"^\s*(\S+) = (\S+)\s*$")
+# Nodes that every levels file must hold: clock, dividers, converter output
+LEVEL_NODES = ("ckdp", "ck4p", "c2gp", "c2gn", "ck2", "ib", "ibclk")
 
 # CMOS deck
 WORD = 4e-9                                 # one 250 MHz word, one ck250 period
@@ -137,10 +144,16 @@ def cml_sent():
     return prbs7(int(cml_stop() / CLOCK_PERIOD) + 2)
 
 
-def cml_deck(header, netlist):
+def cml_deck(header, netlist, levels=None):
     """Bench clock into clk_buf, both div2, one demux14, its four data c2c and the clock
-    converter."""
-    from benches.deser import converter_nodeset as nodeset
+    converter.
+
+    levels: {node: volts} of the deck's isothermal solve, which every solve of the deck then
+    starts from (levels_nodeset). Without them, the clock converter's inverters start on one
+    side, which the isothermal solve needs.
+    """
+    from benches.deser import converter_nodeset
+    start = converter_nodeset("xclock_converter", "ck2") if levels is None else levels_nodeset(levels)
     stop = cml_stop()
     bits = cml_sent()
     # Change the data as a phase-0 slicer would, after the rising ckd.
@@ -203,7 +216,7 @@ xdemux_loads ckdp ckdn ck4p ck4n c2gp c2gn ib vcc 0 demux_row_stand_in
 {converters}
 * clock converter on the second divider; its power comes from the CMOS deck
 xclock_converter c2gn c2gp ck2 ibclk vcc vddl 0 c2c_clock
-{nodeset("xclock_converter", "ck2")}
+{start}
 cw_ck2 ck2 0 {CLOCK_WIRE + 25 * 4e-15 + 5e-15:.3e}
 
 .subckt slicer_clock_stand_in ap an bp bn vcc gnd
@@ -241,6 +254,76 @@ quit
 .endc
 .end
 """
+
+
+def levels_nodeset(levels):
+    """A .nodeset line of each node's level."""
+    if not levels:
+        raise BenchError("no levels to start the CML deck from")
+    return "\n".join(f".nodeset v({node})={volts:.7g}" for node, volts in levels.items())
+
+
+def read_levels(path):
+    """{node: volts} of an ngspice "print all" file. A device's internal node (a name with
+    #) takes no nodeset and is left out; a line that does not parse, a level that is not a
+    number and a missing key node fail."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no levels file {path}")
+    levels = {}
+    for line in path.read_text(errors="replace").splitlines():
+        if not line.strip():
+            continue
+        found = LEVEL_LINE.match(line)
+        if not found:
+            raise BenchError(f"{path.name}: unreadable line: {line.strip()}")
+        node, text = found.groups()
+        try:
+            volts = float(text)
+        except ValueError:
+            raise BenchError(f"{path.name}: {node} is {text}, not a number") from None
+        if not np.isfinite(volts):
+            raise BenchError(f"{path.name}: {node} is {text}, not a solved level")
+        if "#" not in node:
+            levels[node.lower()] = volts
+    missing = [node for node in LEVEL_NODES if node not in levels]
+    if missing:
+        raise BenchError(f"{path.name} lacks the nodes {', '.join(missing)}")
+    return levels
+
+
+def isothermal_deck(header, netlist):
+    """The CML deck's circuit with self-heating off, solved once, every level printed."""
+    rows = cml_deck(header, netlist).split("\n")
+    control = rows.index(".control")
+    return "\n".join(rows[:1] + [".param hbt_selft=0"] + rows[1:control] +
+                      [".control", "op", f"print all > {LEVELS_FILE}", "quit", ".endc", ".end", ""])
+
+
+def isothermal_levels(folder, header, netlist):
+    """{node: volts} of the CML deck's isothermal solve.
+
+    With the bench clock at its common mode, each solve of the heated rounds starts Newton
+    from scratch around two balanced dividers and 1,300 nodes, and it failed at ff, slow and
+    cold and at fast passives with slow HBTs, after one or two rounds that solved, even with
+    the clock held apart. Started from these levels, the rounds solve at ff, tt and the four
+    crossings. This solve is no heated operating point, so it runs outside runner.run_deck,
+    and fails on the runner's failure lines, a nonzero exit and a missing or unreadable
+    levels file.
+    """
+    folder = Path(folder)
+    (folder / "levels.cir").write_text(isothermal_deck(header, netlist))
+    (folder / LEVELS_FILE).unlink(missing_ok=True)
+    log = folder / "levels.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", "levels.cir"], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    problems = runner.failure_lines(log.read_text(errors="replace"))
+    if result.returncode != 0:
+        problems.insert(0, f"ngspice exited with {result.returncode}")
+    if problems:
+        raise BenchError(f"levels.cir failed ({log}): " + "; ".join(problems[:5]))
+    return read_levels(folder / LEVELS_FILE)
 
 
 CML_VECTORS = ("divider_a", "divider_b", "demux", "converter_vcc", "converter_vddl", "clock2",
@@ -662,7 +745,8 @@ def run_decks(arguments, folder):
     supplies = header_supplies(arguments.header)
     say("CML deck: clk_buf, both div2, one demux14, four data c2c")
     before = runner.cpu_seconds()
-    runner.run_deck(folder, "cml.cir", cml_deck(arguments.header, arguments.netlist),
+    levels = isothermal_levels(folder, arguments.header, arguments.netlist)
+    runner.run_deck(folder, "cml.cir", cml_deck(arguments.header, arguments.netlist, levels),
                     outputs=("cml.txt",))
     cml_cpu = runner.cpu_seconds() - before
     say(f"the CML deck took {cml_cpu:.0f} CPU s")

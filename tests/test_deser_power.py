@@ -473,3 +473,60 @@ def test_the_data_launch_follows_the_measured_delay(tmp_path):
     # ck2 360 ps after the source sits on a 100 ps launch's data edge but not on a 310 ps one.
     check = deser_power.tree_bits(cmos_bits_wave(delay=360e-12), SUPPLIES, launch=310e-12)
     assert (check.bits, check.wrong) == (8, 0)
+
+
+def level_text(extra=""):
+    """A print-all file that holds every key node, 0.1 V apart, and a device-internal node."""
+    rows = [f"{node} = {0.1 * (k + 1):.6e}" for k, node in enumerate(deser_power.LEVEL_NODES)]
+    return "\n".join(rows + ["xdivider_a.xtail.x1#collci = 7.000000e-01", extra]) + "\n"
+
+
+def test_levels_read_each_node_and_leave_out_internal_ones(tmp_path):
+    print("each named node at its own level, a device's internal node left out")
+    path = tmp_path / "levels.txt"
+    path.write_text(level_text("XDIVIDER_A.MASTER_P = 2.365917e+00"))
+    levels = deser_power.read_levels(path)
+    assert levels["ckdp"] == pytest.approx(0.1) and levels["ibclk"] == pytest.approx(0.7)
+    assert levels["xdivider_a.master_p"] == pytest.approx(2.365917)
+    assert not any("#" in node for node in levels)
+    assert len(levels) == len(deser_power.LEVEL_NODES) + 1
+
+
+def test_levels_fail_on_a_missing_file_a_garbled_line_a_nan_or_a_missing_node(tmp_path):
+    print("no file, an unparsed line, a NaN level and a missing key node each fail")
+    path = tmp_path / "levels.txt"
+    with pytest.raises(BenchError, match="no levels file"):
+        deser_power.read_levels(path)
+    path.write_text(level_text("ck4n 1.5"))
+    with pytest.raises(BenchError, match="unreadable line"):
+        deser_power.read_levels(path)
+    path.write_text(level_text("ck4n = nan"))
+    with pytest.raises(BenchError, match="not a solved level"):
+        deser_power.read_levels(path)
+    path.write_text(level_text("ck4n = 1.5x"))
+    with pytest.raises(BenchError, match="not a number"):
+        deser_power.read_levels(path)
+    path.write_text("\n".join(line for line in level_text().splitlines() if not line.startswith("ck2 ")))
+    with pytest.raises(BenchError, match="lacks the nodes ck2"):
+        deser_power.read_levels(path)
+
+
+def test_heated_deck_starts_from_the_isothermal_levels(tmp_path):
+    print("the isothermal deck solves once with selft off; the heated deck sets each level")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt div2 ckp ckn qp qn ib vcc gnd\n.ends div2\n")
+    first = deser_power.isothermal_deck("header.spice", netlist)
+    rows = first.splitlines()
+    assert rows[1] == ".param hbt_selft=0"
+    assert "heated_op" not in first and "\ntran " not in first
+    assert rows[rows.index(".control") + 1:rows.index(".endc")] == [
+        "op", f"print all > {deser_power.LEVELS_FILE}", "quit"]
+    # The isothermal deck keeps the converter's one-side start.
+    assert ".nodeset v(xclock_converter.xreceiver.stage1)={vddl}" in first
+    levels = {"ck2": 1.5e-7, "xdivider_b.slave_n": 2.363815}
+    heated = deser_power.cml_deck("header.spice", netlist, levels)
+    nodesets = [line for line in heated.splitlines() if line.startswith(".nodeset")]
+    assert nodesets == [".nodeset v(ck2)=1.5e-07", ".nodeset v(xdivider_b.slave_n)=2.363815"]
+    assert "heated_op" in heated
+    with pytest.raises(BenchError, match="no levels"):
+        deser_power.levels_nodeset({})

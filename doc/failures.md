@@ -223,7 +223,9 @@ A reduction on the slicer bench's decks points at the new bias lines. Each line 
 
 **The clock c2c could not take the second div2's output.** div2's output followers put its 2 GHz lines at 1.38 to 1.66 V at tt, one Vbe under a latch output, and the c2c's own input followers and 0.53 divider then held its receiver gates at 0.28 to 0.49 V against about 0.9 V on a data c2c. Its output stayed at vddl, so no tree was clocked, and the CMOS deck's clock source at vdd hid it. The clock converter is now c2c_clock in circuits/c2c.spice. It takes div2's output straight into the level shift and shares its receiver and inverters with the data c2c as c2c_receiver, so its gates sit where a data c2c's do. With div2 unbiased at 2.625 V its gates reach 1.03 V at 100 C (isothermal op, tt, ss and ff at 0, 27 and 100 C). The CMOS deck drives it through div2's own output followers. At tt it rises 4 times after the settling time, 253 ps after div2's output, with a 52% duty cycle, and 347 ps at ss (deser power, schematic).
 
-**Open: with the clock converter on div2's output, the CML deck's heated rounds fail at ff and at two crossings.** The bench clock at its common mode leaves each div2 balanced, and the clock converter's receiver with it, so its inverters sit at their trip points. A .nodeset on one side of the inverters let tt, ss, fast_hot_low_supply and slow_passives_fast_hbt solve, but the solve after round 2 fails at ff and fast_passives_slow_hbt, and after round 1 at slow_cold. A 20 mV input offset held only until 50 ps mended fast_passives_slow_hbt in a scratch copy but not slow_cold or ff. The old clock c2c with div2's followers in a subcircuit of their own also failed at slow_cold, so the rounds' Newton path is fragile at the balanced rings whatever the converter is. A .nodeset at each divider's balanced levels is the next attempt.
+**With the clock converter on div2's output, the CML deck's heated rounds failed at ff and at two crossings.** Each solve of the rounds starts Newton from scratch, and after one or two rounds that solved, the next failed plain Newton, gmin and source stepping and the transient operating point at ff, slow_cold and fast_passives_slow_hbt. The balanced dividers are not the cause alone. A .nodeset at each div2 latch's balanced level (vdd less 0.15 V) and its followers' outputs failed the isothermal solve at ff, and a 20 mV static bench clock difference, and even 0.5 V, still failed the solve after round 2 at ff (scratch decks, schematic). The deck now solves its circuit once with self-heating off and starts every later solve from those levels, a .nodeset at each of its 1,301 named nodes. ff, tt and all four crossings then reach their heated operating point, and the tt figures are unchanged (deser power, schematic).
+
+**Open: the CML deck's levels cost CPU at tt.** The rounds and the transient's own operating point still take gmin stepping at tt, and the CML deck takes 69 CPU s against 18 s before, so deser power takes 116 CPU s at tt against 64 s. At ff, where the rounds converge at once, it takes 12 CPU s.
 
 **The deser power CML deck launched its data too late, and demux14's retiming latch lost 6 of 16 bits at tt.** The deck took 25 ps of slicer clock to output against the slicer bench's 12.2 ps at tt, and the latch is open for only 62.5 ps from the rising ck8. The deck launches at 12 ps, and demux14 carries its 16 bits with none wrong at tt and at three crossings.
 
