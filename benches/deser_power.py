@@ -13,7 +13,6 @@ line order that the cells give.
 """
 
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -307,22 +306,12 @@ def isothermal_levels(folder, header, netlist):
     from scratch around two balanced dividers and 1,300 nodes, and it failed at ff, slow and
     cold and at fast passives with slow HBTs, after one or two rounds that solved, even with
     the clock held apart. Started from these levels, the rounds solve at ff, tt and the four
-    crossings. This solve is no heated operating point, so it runs outside runner.run_deck,
-    and fails on the runner's failure lines, a nonzero exit and a missing or unreadable
-    levels file.
+    crossings. This solve is no heated operating point, so it runs through
+    runner.run_isothermal_deck, on the runner's rule for a failed run.
     """
     folder = Path(folder)
-    (folder / "levels.cir").write_text(isothermal_deck(header, netlist))
-    (folder / LEVELS_FILE).unlink(missing_ok=True)
-    log = folder / "levels.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", "levels.cir"], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    problems = runner.failure_lines(log.read_text(errors="replace"))
-    if result.returncode != 0:
-        problems.insert(0, f"ngspice exited with {result.returncode}")
-    if problems:
-        raise BenchError(f"levels.cir failed ({log}): " + "; ".join(problems[:5]))
+    runner.run_isothermal_deck(folder, "levels.cir", isothermal_deck(header, netlist),
+                               outputs=(LEVELS_FILE,))
     return read_levels(folder / LEVELS_FILE)
 
 

@@ -77,6 +77,56 @@ def kit_root():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 
+def batch(folder, name, outputs=()):
+    """Run one written deck in batch; (stdout, stderr, exit code, log text), the log saved."""
+    folder = Path(folder)
+    log = folder / (Path(name).stem + ".log")
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
+    # Keep stderr apart and put it after stdout: merged as they run, ngspice's unbuffered
+    # notes land inside its block-buffered stdout and split the lines that benches read.
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=handle,
+                                stderr=subprocess.PIPE, stdin=subprocess.DEVNULL)
+    stdout = log.read_text(errors="replace")
+    stderr = result.stderr.decode(errors="replace")
+    text = stdout + ("" if not stdout or stdout.endswith("\n") else "\n")
+    text += STDERR_LINE + "\n" + stderr
+    log.write_text(text)
+    return stdout, stderr, result.returncode, text
+
+
+def closing_problems(folder, returncode, outputs):
+    """A nonzero exit and every missing output, as problems of the run."""
+    problems = [f"ngspice exited with {returncode}"] if returncode != 0 else []
+    missing = [output for output in outputs if not (Path(folder) / output).is_file()]
+    if missing:
+        problems.append(f"no output {', '.join(missing)}")
+    return problems
+
+
+def run_isothermal_deck(folder, name, text, outputs=()):
+    """Run a deck that holds no heated operating point, every npn13G2 at ambient, and
+    return its log; raise BenchError on the same rule as run_deck.
+
+    A bench uses it for a solve that only seeds its heated deck. The deck must set
+    hbt_selft to 0 itself, and may hold no heated_op line.
+    """
+    folder = Path(folder)
+    if not re.search(r"^\s*\.param\s+hbt_selft\s*=\s*0\s*$", text, re.M | re.I):
+        raise BenchError(f"{name} does not set hbt_selft=0")
+    if re.search(rf"^\s*{thermal.HEATED_OP}\b", text, re.M):
+        raise BenchError(f"{name} holds a heated operating point; run it with run_deck")
+    if not (folder / ".spiceinit").exists():
+        write_spiceinit(folder)
+    (folder / name).write_text(text)
+    stdout, stderr, returncode, log_text = batch(folder, name, outputs)
+    problems = closing_problems(folder, returncode, outputs) + failure_lines(stdout + "\n" + stderr)
+    if problems:
+        raise BenchError(f"{name} failed ({folder / (Path(name).stem + '.log')}): " + "; ".join(problems[:5]))
+    return log_text
+
+
 def heated_deck(deck, folder, self_heating, duties=None):
     """The deck with its heated operating points written out (thermal.expanded) and the option
     that starts operating points with gmin stepping ahead of its closing transient, as an
@@ -220,25 +270,10 @@ def run_deck(folder, name, text=None, outputs=(), self_heating="frozen", duties=
     deck = folder / name
     expansion = heated_deck(text, folder, self_heating, duties)
     deck.write_text(expansion.text)
+    stdout, stderr, returncode, text = batch(folder, name, outputs)
     log = folder / (Path(name).stem + ".log")
-    for output in outputs:
-        (folder / output).unlink(missing_ok=True)
-    # Keep stderr apart and put it after stdout: merged as they run, ngspice's unbuffered
-    # notes land inside its block-buffered stdout and split the lines that benches read.
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=handle,
-                                stderr=subprocess.PIPE, stdin=subprocess.DEVNULL)
-    stdout = log.read_text(errors="replace")
-    stderr = result.stderr.decode(errors="replace")
-    text = stdout + ("" if not stdout or stdout.endswith("\n") else "\n")
-    text += STDERR_LINE + "\n" + stderr
-    log.write_text(text)
     failed, problems = judged(stdout, stderr, expansion)
-    if result.returncode != 0:
-        problems.insert(0, f"ngspice exited with {result.returncode}")
-    missing = [output for output in outputs if not (folder / output).is_file()]
-    if missing:
-        problems.append(f"no output {', '.join(missing)}")
+    problems = closing_problems(folder, returncode, outputs) + problems
     named = [f"mode {label}: " + "; ".join(reasons[:3]) for label, reasons in failed.items()]
     if failed:
         raise HeatedModeError(f"{name} failed ({log}): " + "; ".join(named + problems[:5]),

@@ -175,6 +175,59 @@ def test_failed_runs_raise(tmp_path, ngspice, log, writes, exit_code, reason):
         runner.run_deck(folder, "deck.cir", DECK, outputs=["out.txt"])
 
 
+ISOTHERMAL_DECK = """* isothermal seed
+.param hbt_selft=0
+xq c b e 0 npn13G2 Nx=1 selft={hbt_selft}
+r1 c 0 1k
+.control
+op
+print all > levels.txt
+.endc
+.end
+"""
+
+
+def test_isothermal_deck_runs_as_written_with_one_thread(tmp_path, ngspice):
+    print("an isothermal seed deck runs unexpanded and returns its log")
+    ngspice("v(a) = 1.0\n", writes=["levels.txt"])
+    folder = tmp_path / "run"
+    folder.mkdir()
+    text = runner.run_isothermal_deck(folder, "levels.cir", ISOTHERMAL_DECK, outputs=["levels.txt"])
+    assert "v(a) = 1.0" in text and (folder / "levels.log").read_text() == text
+    assert (folder / "levels.cir").read_text() == ISOTHERMAL_DECK
+    assert "set num_threads=1" in (folder / ".spiceinit").read_text()
+
+
+@pytest.mark.parametrize("log, writes, exit_code, reason", [
+    (TIMESTEP_LOG, ["levels.txt"], 0, "Timestep too small"),
+    (OP_FAILED_LOG, ["levels.txt"], 0, "operating point could not"),
+    ("v(a) = 1.0\n", ["levels.txt"], 1, "exited with 1"),
+    ("v(a) = 1.0\n", [], 0, "no output levels.txt"),
+])
+def test_isothermal_deck_fails_on_the_shared_rule(tmp_path, ngspice, log, writes, exit_code, reason):
+    print(f"failing isothermal run: {reason}")
+    ngspice(log, writes=writes, exit_code=exit_code)
+    folder = tmp_path / "run"
+    folder.mkdir()
+    with pytest.raises(BenchError, match=reason):
+        runner.run_isothermal_deck(folder, "levels.cir", ISOTHERMAL_DECK, outputs=["levels.txt"])
+
+
+@pytest.mark.parametrize("text, reason", [
+    (ISOTHERMAL_DECK.replace(".param hbt_selft=0\n", ""), "hbt_selft=0"),
+    (ISOTHERMAL_DECK.replace(".param hbt_selft=0", ".param hbt_selft=1"), "hbt_selft=0"),
+    (ISOTHERMAL_DECK.replace("op\n", "heated_op\n"), "heated operating point"),
+])
+def test_isothermal_deck_refuses_heat_before_it_runs(tmp_path, ngspice, text, reason):
+    print(f"refused before running: {reason}")
+    ngspice("v(a) = 1.0\n", writes=["levels.txt"])
+    folder = tmp_path / "run"
+    folder.mkdir()
+    with pytest.raises(BenchError, match=reason):
+        runner.run_isothermal_deck(folder, "levels.cir", text, outputs=["levels.txt"])
+    assert not (folder / "levels.log").exists()
+
+
 def test_an_output_left_by_an_earlier_run_does_not_count(tmp_path, ngspice):
     print("a stale output is removed before the run")
     ngspice(CLEAN_LOG)
