@@ -144,7 +144,7 @@ The blocks bench's bias part loads the bias block with 120 units' worth of load 
 
 ## Crossed corners
 
-The locked corners pair slow transistors with slow passives, a low supply and 100 C, and fast with fast, a high supply and 0 C. `make crossed-corners` runs each block's short bench once, outside CI, at the crossings that the specification's ranges also allow: slow and cold at 2.375 V, fast and hot at 2.375 V, and slow passives with fast HBTs and the reverse at 2.5 V and 27 C. The table gives the run of 6cb5219 on the schematic.
+The locked corners pair slow transistors with slow passives, a low supply and 100 C, and fast with fast, a high supply and 0 C. `make crossed-corners` runs each block's short bench once, outside CI, at the crossings that the specification's ranges also allow: slow and cold at 2.375 V, fast and hot at 2.375 V, and slow passives with fast HBTs and the reverse at 2.5 V and 27 C. The table gives the runs on the schematic, the equaliser, slicer and bias parts of 6cb5219 and the deser power decks of 988eee7.
 
 | Figure | slow, 0 C | fast, 100 C, 2.375 V | slow passives, fast HBT | fast passives, slow HBT |
 |---|---|---|---|---|
@@ -157,8 +157,11 @@ The locked corners pair slow transistors with slow passives, a low supply and 10
 | Wrong decisions of 63 at 8 GHz, clock to q (ps) | 0, 14.5 | 0, 11.6 | 0, 10.7 | 0, 14.2 |
 | Aperture window, phase 0 and 1 (ps) | 36.0, 37.0 | 27.5, 28.5 | 32.0, 31.1 | 32.0, 31.0 |
 | Bias unit current (uA), data ramp (ns) | 443.8, 111.6 | 549.3, 76.6 | 470.3, 112.2 | 531.0, 73.8 |
+| Bits through demux14 and deser18, wrong | 16 and 8, 0 | 16 and 8, 0 | 16 and 8, 0 | 16 and 8, 0 |
+| Clock converter edges, its delay (ps) | 4, 357.8 | 4, 229.2 | 4, 254.4 | 4, 253.7 |
+| div2 and demux14 power (mW) | 3.79 and 3.88, 8.72 | 4.58 and 4.78, 10.86 | 4.09 and 4.20, 9.41 | 4.88 and 5.05, 11.36 |
 
-Every block carries data at every crossing. With cal high the off tail switches let 58.2 dB of the pad through at fast and hot before the foot level of 6cb5219, so that case stays in CI as the project row `calibration_leak_hot_low_supply`, read at the fast process with 100 C and 2.375 V. Slow passives with fast HBTs put both full-code taps past 1 at DC, because the landed bias lets the tap gains follow process, so there the lane rests on the feedback limit that training sets from the loop table. The loop's band gain at full code also misses the project row's 0.7 at slow and cold and at fast and hot, as it does at tt and ff. The trim span misses at every crossing, as at the locked corners.
+Every block carries data at every crossing. The crossings found two faults that the locked corners had not shown. The clock converter, a data c2c on div2's output, never toggled at any corner, because its receiver gates sat at 0.28 to 0.49 V; c2c_clock now takes div2's output straight into the receiver. With cal high the off tail switches let 58.2 dB of the pad through at fast and hot before the foot level of 6cb5219, so that case stays in CI as the project row `calibration_leak_hot_low_supply`, read at the fast process with 100 C and 2.375 V. Slow passives with fast HBTs put both full-code taps past 1 at DC, because the landed bias lets the tap gains follow process, so there the lane rests on the feedback limit that training sets from the loop table. The loop's band gain at full code also misses the project row's 0.7 at slow and cold and at fast and hot, as it does at tt and ff. The trim span misses at every crossing, as at the locked corners.
 
 ## Model
 
