@@ -161,7 +161,7 @@ The locked corners pair slow transistors with slow passives, a low supply and 10
 | Clock converter edges, its delay (ps) | 4, 357.8 | 4, 229.2 | 4, 254.4 | 4, 253.7 |
 | div2 and demux14 power (mW) | 3.79 and 3.88, 8.72 | 4.58 and 4.78, 10.86 | 4.09 and 4.20, 9.41 | 4.88 and 5.05, 11.36 |
 
-Every block carries data at every crossing. The crossings found two faults that the locked corners had not shown. The clock converter, a data c2c on div2's output, never toggled at any corner, because its receiver gates sat at 0.28 to 0.49 V; c2c_clock now takes div2's output straight into the receiver. With cal high the off tail switches let 58.2 dB of the pad through at fast and hot before the foot level of 6cb5219, so that case stays in CI as the project row `calibration_leak_hot_low_supply`, read at the fast process with 100 C and 2.375 V. Slow passives with fast HBTs put both full-code taps past 1 at DC, because the landed bias lets the tap gains follow process, so there the lane rests on the feedback limit that training sets from the loop table. The loop's band gain at full code also misses the project row's 0.7 at slow and cold and at fast and hot, as it does at tt and ff. The trim span misses at every crossing, as at the locked corners.
+Every block carries data at every crossing. Bringing the deser cells to the crossings found that the clock converter, then a data c2c on div2's output, never toggled at any corner, locked or crossed, because its receiver gates sat at 0.28 to 0.49 V, once the power decks began to check what the blocks carry. c2c_clock now takes div2's output straight into the receiver. With cal high the off tail switches let 58.2 dB of the pad through at fast and hot before the foot level of 6cb5219, so that case stays in CI as the project row `calibration_leak_hot_low_supply`, read at the fast process with 100 C and 2.375 V. Slow passives with fast HBTs put both full-code taps past 1 at DC, because the landed bias lets the tap gains follow process, so there the lane rests on the feedback limit that training sets from the loop table. The loop's band gain at full code also misses the project row's 0.7 at slow and cold and at fast and hot, as it does at tt and ff. The trim span misses at every crossing, as at the locked corners.
 
 ## Model
 
