@@ -29,8 +29,10 @@ RTH_EXPONENT = 0.9
 # agrees with its own power within the bound that the runner gives (design review R31).
 # A deck without latches settles in two; the third serves a latch that first solved at
 # its balanced point, and the fourth a slicer search deck at fast passives with slow HBTs,
-# whose hold pair moved 0.64, 0.72 and 0.37 K in rounds two to four.
-MAX_ROUNDS = 4
+# whose hold pair moved 0.64, 0.72 and 0.37 K in rounds two to four. One drawn code set of
+# the operating-point bench at tt changed by 1.13, 0.63, 0.23 and 0.64 K in its first four
+# rounds and by 0.002 K in the fifth; the sixth is to spare.
+MAX_ROUNDS = 6
 # Largest temperature in kelvin that a readable power can give; NaN fails this test too
 LARGEST_RISE = 1000
 

@@ -18,7 +18,7 @@ The logic trains the taps, thresholds and offsets through its register port on t
 
 ## Results
 
-Figures below come from the CI run of f6fa44c (`.ci/run`, which calls `make test`, on a clean clone with an empty HOME, 8 cores, 75 minutes), from the schematic where the run is a transistor bench and from the model where it says so. doc/datasheet.md is generated from the same run. Each bench reaches its operating point with self-heating off in every npn13G2 and then sets each device's temperature from its own power in up to four rounds of solves, with the data at zero differential and the clocks at their common mode. Each latch, clock and next-stage pair takes its two states' powers weighted by its decision duty, every mode starts from ambient, and a bench fails if a solve fails or its last round moves a device by more than 0.1 K. SIGNOFF OPEN is the verdict: the rows that are met pass, and every other row is on the pending list with its figure.
+Figures below come from the CI run of f6fa44c (`.ci/run`, which calls `make test`, on a clean clone with an empty HOME, 8 cores, 75 minutes), from the schematic where the run is a transistor bench and from the model where it says so. doc/datasheet.md is generated from the same run. Each bench reaches its operating point with self-heating off in every npn13G2 and then sets each device's temperature from its own power in up to six rounds of solves, with the data at zero differential and the clocks at their common mode. Each latch, clock and next-stage pair takes its two states' powers weighted by its decision duty, every mode starts from ambient, and a bench fails if a solve fails or its last round moves a device by more than 0.1 K. SIGNOFF OPEN is the verdict: the rows that are met pass, and every other row is on the pending list with its figure.
 
 The lane bench trains at its own corner before it runs. It measures the trim code and the loop table, the bias settling, the equaliser's pulse responses, the slicers' DAC scale and their sampling instant, writes the model's parameter file, sets the feedback limit from the loop table and trains the logic on the model, then runs the whole lane on transistors with the codes that the logic found. The eyes are read at each slicer's sampling instant against the threshold that its code sets, so an eye with errors reads shut.
 

@@ -8,7 +8,7 @@ Behind the slicers, a CML retiming latch moves the phase-1 decisions to the phas
 
 Every figure names its source. A schematic figure comes from ngspice on the hand-written transistor netlists with estimated wire loads and the kit's junction models, an extracted-layout figure from the extracted netlist of a drawn block, and a model figure from the real-number lane and the logic, on transistor responses that the same run measured at the same corner unless its row names synthetic responses.
 
-Every bench reaches its operating point the same way. It solves with self-heating off in every npn13G2, then sets each device's temperature from its own power (3.26e3 (4/Nx)^0.9 K/W) in up to four rounds of solves, ending early once every device agrees with its power within 0.1 K, with every data source at zero differential and every clock input at its common mode. Its analyses then run at those temperatures. A DC figure is the difference of two such operating points at input plus and minus 10 mV, because at frozen temperatures an AC run has no thermal pole (near 9 MHz), and AC figures are read from 100 MHz up.
+Every bench reaches its operating point the same way. It solves with self-heating off in every npn13G2, then sets each device's temperature from its own power (3.26e3 (4/Nx)^0.9 K/W) in up to six rounds of solves, ending early once every device agrees with its power within 0.1 K, with every data source at zero differential and every clock input at its common mode. Its analyses then run at those temperatures. A DC figure is the difference of two such operating points at input plus and minus 10 mV, because at frozen temperatures an AC run has no thermal pole (near 9 MHz), and AC figures are read from 100 MHz up.
 
 ## Ports
 

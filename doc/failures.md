@@ -143,6 +143,8 @@ Span and steps together leave almost no room: 34 ps in 15 steps of at most 2.3 p
 
 **A slicer search deck needed a fourth heating round at a crossed corner.** At fast passives with slow HBTs the slave hold pair of one slicer in the threshold search deck moved 12.4, 0.64, 0.72 and 0.37 K over the rounds and settled (under 0.0001 K) only in the fourth, so the deck failed the 0.1 K bound after three. The rounds now stop at four at most; a deck that settles sooner ends as before, so no figure of the locked corners moved.
 
+**An operating-point code set needed a sixth heating round.** After the foot level of 6cb5219, code set 7 of the operating-point bench at tt (ff 14, fb 26, slicer 0 at threshold code -3) stopped after four rounds with 0.64 K of change on slicer 0's slave track pair, and op_convergence read 1 of 8 in CI. A run with eight rounds allowed (schematic, outside CI) printed changes of 15.6 K after the isothermal solve, then 1.13, 0.63, 0.23 and 0.64 K in the first four rounds and 0.002 K in the fifth. The rounds now stop at six at most, one to spare; a deck that settles sooner ends as before, and the operating-point bench at tt then read 0 of 8.
+
 ## Constant-gm front end
 
 **Open: the constant-gm and swing-reference bias met the tap reach, and the front end stopped converging.** The new bias (a Delta-Vbe core with a start-up injection, a Vbe/R cell, followers in closed loops and sg13_hv mirrors and pass switches) held code 31 of both taps between -0.503 and -0.646 at every corner and both temperature ends, and the swing lines within 2.2%. With it the lane front end's operating point failed for 7 of 8 drawn code sets at tt and all 8 at ss and ff, the slicer bench's at ss and ff, and the powerseq transient stopped on a time step in the swing follower. The lane could not run, so the front end went back to the first lane's and the new one stays in the history until its operating point converges.
