@@ -18,31 +18,32 @@ The logic trains the taps, thresholds and offsets through its register port on t
 
 ## Results
 
-Figures below come from the CI run of f6fa44c (`.ci/run`, which calls `make test`, on a clean clone with an empty HOME, 8 cores, 75 minutes), from the schematic where the run is a transistor bench and from the model where it says so. doc/datasheet.md is generated from the same run. Each bench reaches its operating point with self-heating off in every npn13G2 and then sets each device's temperature from its own power in up to six rounds of solves, with the data at zero differential and the clocks at their common mode. Each latch, clock and next-stage pair takes its two states' powers weighted by its decision duty, every mode starts from ambient, and a bench fails if a solve fails or its last round moves a device by more than 0.1 K. SIGNOFF OPEN is the verdict: the rows that are met pass, and every other row is on the pending list with its figure.
+Figures below come from the CI run of 4a1ccdb (`.ci/run`, which calls `make test`, on a clean clone with an empty HOME, 8 cores, 51 minutes), from the schematic where the run is a transistor bench and from the model where it says so. doc/datasheet.md is generated from the same run. Each bench reaches its operating point with self-heating off in every npn13G2 and then sets each device's temperature from its own power in up to six rounds of solves, with the data at zero differential and the clocks at their common mode. Each latch, clock and next-stage pair takes its two states' powers weighted by its decision duty, every mode starts from ambient, and a bench fails if a solve fails or its last round moves a device by more than 0.1 K. SIGNOFF OPEN is the verdict: the rows that are met pass, and every other row is on the pending list with its figure.
 
 The lane bench trains at its own corner before it runs. It measures the trim code and the loop table, the bias settling, the equaliser's pulse responses, the slicers' DAC scale and their sampling instant, writes the model's parameter file, sets the feedback limit from the loop table and trains the logic on the model, then runs the whole lane on transistors with the codes that the logic found. The eyes are read at each slicer's sampling instant against the threshold that its code sets, so an eye with errors reads shut.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Codes the logic trained: taps a/b, trim, feedback limit | | 8/5, 7, 24 | 17/3, 2, 31 | 4/6, 13, 16 | lane (model) |
+| Codes the logic trained: taps a/b, trim, feedback limit | | 8/5, 7, 24 | 17/4, 2, 31 | 4/6, 13, 16 | lane (model) |
 | DAC codes of slicers 0 to 6 | | -80 1 80 -80 1 80 119 | -81 1 81 -81 1 81 -39 | -79 2 79 -79 2 79 41 | lane (model) |
 | PRBS7 symbol errors, Gray PAM4 at 16 GBd through the 9 dB channel with supply bounce | 0 | 0 | 0 | 0 | lane |
 | Symbols compared after 20 of warm-up | at least 127 | 138 | 138 | 138 | lane |
-| Smallest of the six eyes at the sampling instant, against the thresholds set | at least 40 mV | 136.5 mV | 116.4 mV | 129.8 mV | lane |
-| Its width | at least 0.30 UI | 0.490 UI | 0.484 UI | 0.473 UI | lane |
-| Middle eye at the sampling instant, transistors and model | | 143.5, 140.8 mV | 128.9, 141.0 mV | 136.6, 134.1 mV | lane, and the model trained in it |
-| Model against transistors on that eye | at most 20% | 1.88% | 9.39% | 1.85% | lane |
-| Outer levels inside the DAC full scale (plan, 20 mV) | | 18.0 mV | 19.6 mV | 17.6 mV | lane |
-| Largest split between the phases' slicers at one code, and the split their decisions resolve | | 2.8, 145.8 mV | 6.5, 139.3 mV | 4.1, 139.9 mV | lane |
-| vcc current of the lane, neighbour excluded | 78.8 to 96.4 mA at tt | 87.3 mA | 71.9 mA | 96.9 mA | lane |
+| Smallest of the six eyes at the sampling instant, against the thresholds set | at least 40 mV | 136.5 mV | 114.4 mV | 129.8 mV | lane |
+| Its width | at least 0.30 UI | 0.490 UI | 0.480 UI | 0.473 UI | lane |
+| Middle eye at the sampling instant, transistors and model | | 143.5, 140.8 mV | 129.2, 141.5 mV | 136.6, 134.1 mV | lane, and the model trained in it |
+| Model against transistors on that eye | at most 20% | 1.87% | 9.51% | 1.84% | lane |
+| Outer levels inside the DAC full scale (plan, 20 mV) | | 18.1 mV | 20.9 mV | 17.6 mV | lane |
+| Largest split between the phases' slicers at one code, and the split their decisions resolve | | 2.8, 145.8 mV | 6.1, 140.1 mV | 4.1, 139.9 mV | lane |
+| vcc current of the lane, neighbour excluded | 78.8 to 96.4 mA at tt | 87.3 mA | 72.0 mA | 96.9 mA | lane |
 | vcc ripple on the die, peak to peak | | 24.6 mV | 22.9 mV | 27.0 mV | lane |
-| Energy per bit at 32 Gb/s, the lane's own power and each deser block's times its count | at most 16 pJ/bit at tt | 10.19 pJ/bit | | | lane, with the deser power decks |
-| Idle power over active power, every code kept (stretch) | at most 10% | 11.53% | | | blocks, with the deser power decks, from its own log |
+| Energy per bit at 32 Gb/s, the lane's own power and each deser block's times its count | at most 16 pJ/bit at tt | 10.07 pJ/bit | | | lane, with the deser power decks |
+| Idle power over active power, every code kept (stretch) | at most 10% | 11.47% | | | blocks, with the deser power decks, from its own log |
 | Bits through the deser chain, and their errors | at least 256, 0 | not measured | not measured | not measured | deser (its operating point does not solve) |
-| Middle-eye height on the model trained from the responses bench's pulses | at least 40 mV | 140.8 mV | 141.0 mV | 134.1 mV | responses (model) |
+| Middle-eye height on the model trained from the responses bench's pulses | at least 40 mV | 140.8 mV | 141.5 mV | 134.1 mV | responses (model) |
 | Peaking at 8 GHz over DC at the summer, both taps at full code | at least 12 dB | 31.7 dB | 14.0 dB | 26.0 dB | blocks |
 | Loop gain at full feedback code, largest from DC to 1 GHz | at most 0.7 | 0.908 | 0.492 | 1.347 | blocks |
-| Pad signal at the slicer buffers with cal high, DC | at most -60 dB | -94.4 dB | -87.1 dB | -88.7 dB | blocks |
+| Pad signal at the slicer buffers with cal high, DC | at most -60 dB | -116.7 dB | -98.9 dB | -127.8 dB | blocks |
+| The same at the corner's process with 100 C and 2.375 V | at most -60 dB at ff | -97.1 dB | -98.9 dB | -80.1 dB | blocks |
 | Trim span of the loop delay (out of reach, R29) | at least 34 ps | 24.0 ps | 21.9 ps | 22.6 ps | blocks |
 | Largest trim step | at most 2.3 ps | 1.95 ps | 1.93 ps | 1.79 ps | blocks |
 | Loop delay at the corner's chosen trim code, distance from 62.5 ps | at most 1.2 ps | 0.75 ps (code 7) | 0.87 ps (code 2) | 0.18 ps (code 13) | blocks |
@@ -50,38 +51,38 @@ The lane bench trains at its own corner before it runs. It measures the trim cod
 | Slicer DAC threshold at code 127, seven slicers a bias block (R14) | at least 250 mV | 274.4 mV | 266.5 mV | 268.1 mV | blocks |
 | Data bias ramp after en, 10 to 90% | at least 50 ns | 92 ns | 109 ns | 74 ns | blocks |
 | Data bias line with en low and vddl absent | at most 50 mV | 7.0 mV | 6.5 mV | 7.2 mV | blocks |
-| Middle-eye height on the refined model at the codes the logic trained | at least 40 mV | 141.4 mV | 138.5 mV | 134.3 mV | blocks (model) |
-| Trained eye short of the best over all 32 x 32 code pairs, and the two pairs | at most 10% | 1.94%, 6/6 against 7/6 | 0.47%, 18/3 against 13/7 | 0.34%, 4/6 against 4/7 | blocks (model) |
+| Middle-eye height on the refined model at the codes the logic trained | at least 40 mV | 141.5 mV | 140.6 mV | 134.3 mV | blocks (model) |
+| Trained eye short of the best over all 32 x 32 code pairs, and the two pairs | at most 10% | 2.00%, 6/6 against 7/6 | 2.13%, 17/3 against 13/7 | 0.34%, 4/6 against 4/7 | blocks (model) |
 | Wake from idle with kept codes to error-free data, with transistor bias settling | at most 1000 ns | 328 ns | 360 ns | 280 ns | blocks (model) |
 | Horizontal margin at 1e-12, estimate (stretch) | at least 0.2 UI | 0.42 UI | 0.43 UI | 0.39 UI | blocks (model) |
 | Model pulses against transistors, largest difference over the peak, the trained pair included (R7, R19) | at most 5% | 2.96% | 3.09% | 3.04% | blocks |
-| Model PRBS7 bursts against transistors, RMS over the swing, the trained pair included | at most 3% | 5.15% | 3.56% | 7.51% | blocks |
+| Model PRBS7 bursts against transistors, RMS over the swing, the trained pair included | at most 3% | 5.16% | 3.56% | 7.51% | blocks |
 | The same at the trained pair alone | | 1.02% | 0.49% | 1.83% | blocks |
 | Drawn code sets with no operating point | 0 of 8 | 0 | 0 | 0 | operating_point |
 | Smallest Vce less 0.3 V of a biased npn13G2, on the plan's die supply, 0 C | at least 0 | 138.1 mV | 25.7 mV | 129.7 mV | oppoint |
-| The same at 100 C | at least 0 | 51.6 mV | 55.9 mV | 65.2 mV | oppoint |
+| The same at 100 C | at least 0 | 51.6 mV | 55.0 mV | 65.1 mV | oppoint |
 | Smallest Vce less 0.3 V in sbuf and the preamps it drives, 0 and 100 C | at least 0 | 122.7, 55.9 mV | 128.9, 79.8 mV | 141.2, 62.9 mV | preamp_headroom |
 | Largest floating-base Vce, 0 and 100 C | at most 1.4 V | 0.43, 0.20 V | 0.44, 0.21 V | 0.43, 0.19 V | oppoint |
-| Largest reverse Vbe, 0 and 100 C | at most 1.0 V | 0.34, 0.16 V | 0.40, 0.16 V | 0.33, 0.15 V | oppoint |
+| Largest reverse Vbe, 0 and 100 C | at most 1.0 V | 0.59, 0.59 V | 0.56, 0.56 V | 0.62, 0.62 V | oppoint |
 | Largest sg13_lv terminal voltage, either power-up order | at most 1.32 V | 1.202 V | 1.142 V | 1.262 V | powerseq |
-| Largest floating-base Vce and reverse Vbe through the sequences | 1.4 V, 1.0 V | 0.784, 0.474 V | 0.724, 0.490 V | 0.810, 0.512 V at 0 C; 0.701, 0.467 V at 100 C | powerseq |
+| Largest floating-base Vce and reverse Vbe through the sequences | 1.4 V, 1.0 V | 0.784, 0.600 V | 0.724, 0.570 V | 0.810, 0.630 V at 0 C; 0.701, 0.626 V at 100 C | powerseq |
 
 The oppoint bench holds the die at the corner's supply less 30 mV of mean IR drop and 8 mV of ripple trough (2.337 V at ss).
 
-The energy row sums the lane's own vcc power over whole neighbour periods, less the neighbour's mean and the next-stage stand-ins, with the power of each deser block from two short decks at its own rate, times its count. The lane bench runs those decks at tt: a CML deck of clk_buf, both div2, one demux14 on PRBS at 8 Gb/s with six clock loads, and four data c2c, and a CMOS deck of the clock c2c, deser_clk and one deser18 with 24 tree clock loads. Neither deck compares bits.
+The energy row sums the lane's own vcc power over whole neighbour periods, less the neighbour's mean and the next-stage stand-ins, with the power of each deser block from two short decks at its own rate, times its count. The lane bench runs those decks at tt: a CML deck of clk_buf, both div2, one demux14 on PRBS at 8 Gb/s with six clock loads, and four data c2c, and a CMOS deck of the clock converter c2c_clock on div2's output stage, deser_clk and one deser18 with 24 tree clock loads. The decks also compare 16 bits through demux14 and its data c2c and 8 bits through deser18 in line order and latency, and count the clock converter's edges.
 
 | Block at tt (schematic) | Per instance | Instances | Slice |
 |---|---|---|---|
-| Lane front end (vcc, neighbour and stand-ins out) | 197.74 mW | 1 | 197.74 mW |
-| div2 | 4.48 mW | 2 | 8.97 mW |
-| demux14 with its retiming latch | 10.39 mW | 7 | 72.73 mW |
-| data c2c | 1.54 mW | 25 | 38.50 mW |
-| clock c2c | 2.53 mW | 1 | 2.53 mW |
+| Lane front end (vcc, neighbour and stand-ins out) | 197.73 mW | 1 | 197.73 mW |
+| div2 | 4.55 mW | 2 | 9.11 mW |
+| demux14 with its retiming latch | 10.39 mW | 7 | 72.74 mW |
+| data c2c | 1.41 mW | 25 | 35.30 mW |
+| clock converter c2c_clock | 1.75 mW | 1 | 1.75 mW |
 | deser_clk | 0.85 mW | 1 | 0.85 mW |
 | deser18 | 0.19 mW | 25 | 4.65 mW |
-| Slice | | | 325.97 mW, 10.19 pJ/bit |
+| Slice | | | 322.14 mW, 10.07 pJ/bit |
 
-In idle the front end draws 17.49 mW with the data group down, and the clock group (both div2, the clock c2c and deser_clk) keeps running. Each of the 25 data c2c still draws 0.16 mW through its input followers and each deser18 0.15 mW with its clocks running, which takes idle to 11.5% of active power against the stretch row's 10%. Sign-off reads that row as not measured, because it judges the row at every corner and the blocks bench reads idle power at tt alone.
+In idle the front end draws 17.49 mW with the data group down, and the clock group (both div2, the clock converter and deser_clk) keeps running. Each of the 25 data c2c still draws 0.16 mW through its input followers and each deser18 0.15 mW with its clocks running, which takes idle to 11.5% of active power against the stretch row's 10%. Sign-off reads that row as not measured, because it judges the row at every corner and the blocks bench reads idle power at tt alone.
 
 The blocks bench trains once on its bit-superposed model, runs the transistor pulse and burst at the pair it reached, fits the loop there and the summer's limit from the bursts, and trains again on that refined model; its rows read the second training, which ended on the same pair as the first at every corner. The bursts miss their agreement only at codes (31, 31), where the transistor loop compresses at full amplitude (Design failures, Model and logic). The lane trains on the bit-superposed model without the refit, and its model agrees with its transistors within 1.9 to 9.4% on the middle eye.
 
@@ -103,19 +104,19 @@ The logic bench runs once, on the model with synthetic responses, and prints no 
 
 CI's fault run plants three bugs in copies of the project and reruns the row each one aims at: the feed-forward tap's polarity swapped in iir (responses bench at every corner), the sbuf load slip (preamp_headroom at every corner) and a tap search that keeps its worst eye figure (logic bench). Each was caught.
 
-Each bench logs its CPU seconds, and `make test` prints their tally before the pending list. In the CI run their sum was 15,015 against the 7,650 that the tally holds the landed benches to (the plan's 11,850 less the deser, offset and psrr lines), and every lane, blocks, responses and operating_point run sat over its line of the plan's table, as did the flow. oppoint and operating_point, whose bench scripts and instanced circuits are unchanged since the CI run of 2155e3b, took 1.4 to 1.9 times their CPU seconds of that run, and why is not known. signoff/pending lists these as cpu_lines.
+Each bench logs its CPU seconds, and `make test` prints their tally before the pending list. In the CI run their sum was 10,661 against the 7,650 that the tally holds the landed benches to (the plan's 11,850 less the deser, offset and psrr lines), and the lane, blocks and oppoint runs and the flow sat over their lines of the plan's table. signoff/pending lists these as cpu_lines.
 
 | Bench | Runs | CPU seconds | Line of the plan |
 |---|---|---|---|
-| lane, with its training | tt, ss, ff | 964, 866, 891 | 800 each |
-| blocks | tt, ss, ff | 1,136, 949, 673 | 500 each |
-| responses, and the polarity fault on it | tt, ss, ff | 430, 415, 298, and 281, 273, 228 | 200 each |
-| operating_point | tt, ss, ff | 301, 349, 271 | 200 each |
-| oppoint | tt, ss, ff, each at 0 and 100 C | 133 and 136, 102 and 107, 112 and 133 | 150 each |
-| preamp_headroom, and the sbuf load slip on it | tt, ss, ff at 0 and 100 C | 66 in all, and 64 | 50 a corner |
-| powerseq | tt, ss, ff, and ff at 100 C | 127, 126, 118 and 101 | 150 each |
-| logic, and its fault | once each | 98, 97 | 900 with the flow |
-| flow | once | 5,170 | 900 with the logic |
+| lane, with its training | tt, ss, ff | 792, 732, 672 | 800 each |
+| blocks | tt, ss, ff | 833, 758, 643 | 500 each |
+| responses, and the polarity fault on it | tt, ss, ff | 116, 153, 120, and 130, 179, 112 | 200 each |
+| operating_point | tt, ss, ff | 124, 128, 95 | 200 each |
+| oppoint | tt, ss, ff, each at 0 and 100 C | 124 and 137, 102 and 134, 135 and 202 | 150 each |
+| preamp_headroom, and the sbuf load slip on it | tt, ss, ff at 0 and 100 C | 26 in all, and 56 | 50 a corner |
+| powerseq | tt, ss, ff, and ff at 100 C | 137, 129, 101 and 50 | 150 each |
+| logic, and its fault | once each | 60, 73 | 900 with the flow |
+| flow | once | 3,608 | 900 with the logic |
 
 The loop's gain at full feedback code still passes 0.7 at tt and ff, because the landed bias lets the loop and tap gains follow process; the feedback limit register keeps training below it (24 at tt, 16 at ff). The current-mode bias, the monotonic tap DACs, the all-pass delay element and the steered threshold DAC are not in the lane; signoff/pending and Design failures give what was measured of each and what stopped it. The specification judges eye height, eye width and peaking on an extracted layout, and no block is drawn yet.
 
@@ -141,7 +142,7 @@ You need the machine's ngspice, Icarus Verilog, Verilator, Yosys, OpenROAD and K
 | `make test` | unit tests, the channel netlist check, then `signoff run signoff/delquar.toml`, then the pending list |
 | `make blocks` | the blocks bench at `CORNER`: its equaliser, slicer and bias parts, the transistor responses, the model's parameter file and training on the model |
 | `make oppoint`, `make powerseq`, `make operating-point`, `make preamp-headroom` | the device-limit benches, the operating-point bench over drawn code sets and the short sbuf and preamp headroom deck, at `CORNER` |
-| `make crossed-corners` | the blocks bench's equaliser, slicer and bias parts once at the four crossed corners (slow and cold, fast and hot at 2.375 V, passives against transistors both ways), outside CI, into build/crossed |
+| `make crossed-corners` | the blocks bench's equaliser, slicer and bias parts and the deser power decks once at the four crossed corners (slow and cold, fast and hot at 2.375 V, passives against transistors both ways), outside CI, into build/crossed; doc/datasheet.md gives the last run in its Crossed corners section |
 | `make channel` | regenerate the channel netlist and its check and plot |
 | `make eye` | the typical lane's eye plot into doc/img |
 | `make model` | the logic trained on the real-number model, then the budget and bathtub, into build/model_run |
