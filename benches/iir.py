@@ -122,32 +122,39 @@ def corner_temperature(header):
 def header_at(header, temperature, folder):
     """A copy of the corner's header at another temperature, written into the run folder."""
     corner_temperature(header)
-    text = re.sub(r'^(\s*\.temp\s+)\S+', rf'\g<1>{temperature:g}', open(header).read(),
-                  flags=re.M | re.I)
-    path = os.path.join(folder, f'header_{temperature:g}c.spice')
-    open(path, 'w').write(text)
-    return path
+    return header_with(header, {'temperature': temperature},
+                       os.path.join(folder, f'header_{temperature:g}c.spice'))[0]
 
 
-def header_hot_low(header, folder):
-    """A copy of the corner's header at HOT_LOW's temperature and rails, and whether the
-    corner itself already sits there."""
+# Header lines that header_with rewrites, by setting
+HEADER_LINES = {'temperature': r'^(\s*\.temp\s+)(\S+)[ \t]*$',
+                'vdd': r'^(\s*\.param\s+vdd\s*=\s*)(\S+)[ \t]*$',
+                'vddl': r'^(\s*\.param\s+vddl\s*=\s*)(\S+)[ \t]*$'}
+
+
+def header_with(header, settings, path):
+    """A copy of the corner's header with each setting's one line rewritten, written to path,
+    and whether the corner already held every setting."""
     text = open(header).read()
     same = True
-    for pattern, value in ((r'^(\s*\.temp\s+)(\S+)[ \t]*$', HOT_LOW['temperature']),
-                           (r'^(\s*\.param\s+vdd\s*=\s*)(\S+)[ \t]*$', HOT_LOW['vdd']),
-                           (r'^(\s*\.param\s+vddl\s*=\s*)(\S+)[ \t]*$', HOT_LOW['vddl'])):
+    for setting, value in settings.items():
+        pattern = HEADER_LINES[setting]
         found = re.findall(pattern, text, re.M | re.I)
         if len(found) != 1:
-            raise runner.BenchError(f'{header} needs one line of {pattern!r} for the hot, low-supply deck')
+            raise runner.BenchError(f'{header} needs one line of {pattern!r}')
         try:
             same = same and abs(float(found[0][1]) - value) < 1e-6
         except ValueError:
             raise runner.BenchError(f'{header} gives {found[0][1]!r} where a number belongs') from None
         text = re.sub(pattern, rf'\g<1>{value:g}', text, flags=re.M | re.I)
-    path = os.path.join(folder, 'header_hot_low.spice')
     open(path, 'w').write(text)
     return path, same
+
+
+def header_hot_low(header, folder):
+    """A copy of the corner's header at HOT_LOW's temperature and rails, and whether the
+    corner itself already sits there."""
+    return header_with(header, HOT_LOW, os.path.join(folder, 'header_hot_low.spice'))
 
 
 def npn_devices(text):

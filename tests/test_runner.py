@@ -160,21 +160,6 @@ def test_stderr_notes_do_not_split_stdout_lines(tmp_path, ngspice):
     assert lines[-1] == "Note: Starting dynamic gmin stepping"
 
 
-@pytest.mark.parametrize("log, writes, exit_code, reason", [
-    (TIMESTEP_LOG, ["out.txt"], 0, "Timestep too small"),
-    (OP_FAILED_LOG, ["out.txt"], 0, "operating point could not"),
-    (CLEAN_LOG, ["out.txt"], 1, "exited with 1"),
-    (CLEAN_LOG, [], 0, "no output out.txt"),
-])
-def test_failed_runs_raise(tmp_path, ngspice, log, writes, exit_code, reason):
-    print(f"failing run: {reason}")
-    ngspice(log, writes=writes, exit_code=exit_code)
-    folder = tmp_path / "run"
-    folder.mkdir()
-    with pytest.raises(BenchError, match=reason):
-        runner.run_deck(folder, "deck.cir", DECK, outputs=["out.txt"])
-
-
 ISOTHERMAL_DECK = """* isothermal seed
 .param hbt_selft=0
 xq c b e 0 npn13G2 Nx=1 selft={hbt_selft}
@@ -187,6 +172,30 @@ print all > levels.txt
 """
 
 
+# Both ways of running a deck, each with its output named out.txt
+RUNS = {"run_deck": lambda folder: runner.run_deck(folder, "deck.cir", DECK, outputs=["out.txt"]),
+        "run_isothermal_deck": lambda folder: runner.run_isothermal_deck(
+            folder, "levels.cir", ISOTHERMAL_DECK, outputs=["out.txt"])}
+
+
+@pytest.mark.parametrize("run", sorted(RUNS))
+@pytest.mark.parametrize("log, writes, exit_code, reason", [
+    (TIMESTEP_LOG, ["out.txt"], 0, "Timestep too small"),
+    (OP_FAILED_LOG, ["out.txt"], 0, "operating point could not"),
+    (CLEAN_LOG, ["out.txt"], 1, "exited with 1"),
+    (CLEAN_LOG, [], 0, "no output out.txt"),
+])
+def test_failed_runs_raise(tmp_path, ngspice, run, log, writes, exit_code, reason):
+    print(f"failing run of {run}: {reason}")
+    ngspice(log, writes=writes, exit_code=exit_code)
+    folder = tmp_path / "run"
+    folder.mkdir()
+    with pytest.raises(BenchError, match=reason):
+        RUNS[run](folder)
+
+
+
+
 def test_isothermal_deck_runs_as_written_with_one_thread(tmp_path, ngspice):
     print("an isothermal seed deck runs unexpanded and returns its log")
     ngspice("v(a) = 1.0\n", writes=["levels.txt"])
@@ -196,21 +205,6 @@ def test_isothermal_deck_runs_as_written_with_one_thread(tmp_path, ngspice):
     assert "v(a) = 1.0" in text and (folder / "levels.log").read_text() == text
     assert (folder / "levels.cir").read_text() == ISOTHERMAL_DECK
     assert "set num_threads=1" in (folder / ".spiceinit").read_text()
-
-
-@pytest.mark.parametrize("log, writes, exit_code, reason", [
-    (TIMESTEP_LOG, ["levels.txt"], 0, "Timestep too small"),
-    (OP_FAILED_LOG, ["levels.txt"], 0, "operating point could not"),
-    ("v(a) = 1.0\n", ["levels.txt"], 1, "exited with 1"),
-    ("v(a) = 1.0\n", [], 0, "no output levels.txt"),
-])
-def test_isothermal_deck_fails_on_the_shared_rule(tmp_path, ngspice, log, writes, exit_code, reason):
-    print(f"failing isothermal run: {reason}")
-    ngspice(log, writes=writes, exit_code=exit_code)
-    folder = tmp_path / "run"
-    folder.mkdir()
-    with pytest.raises(BenchError, match=reason):
-        runner.run_isothermal_deck(folder, "levels.cir", ISOTHERMAL_DECK, outputs=["levels.txt"])
 
 
 @pytest.mark.parametrize("text, reason", [
